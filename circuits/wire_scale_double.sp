@@ -1,0 +1,2 @@
+* wire load scale, doubled
+.param wire_scale=2

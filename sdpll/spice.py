@@ -1,0 +1,184 @@
+"""ngspice runs at one corner"""
+
+import argparse
+import os
+import re
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CIRCUITS = ROOT / "circuits"
+LIMITS = ROOT / "signoff" / "sdpll.limits.toml"
+OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+
+LEAVES = ["refbuf", "pfd", "cp1", "cp2", "storage_cell", "ring", "bias",
+          "div23", "divext", "outbuf"]
+PARENTS = ["storage_array", "divider", "sdpll"]
+
+# Lines in an ngspice log that void a run
+LOG_FAILURES = re.compile(
+    r"(^\s*error\b|\berror:|timestep too small|"
+    r"simulation\(s\) aborted|no such vector|fatal|"
+    r"could not find|unknown subckt|unknown model|measure .* failed)",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    rscale: float
+    cscale: float
+    header: Path
+    netlist: Path
+    workdir: Path
+
+    def with_temp(self, temp, tag=None):
+        """The same corner at another temperature, with a header of its own."""
+        tag = tag or f"t{temp:+g}".replace("+", "p").replace("-", "m")
+        header = self.workdir / f"header_{tag}.spice"
+        text = self.header.read_text()
+        text = re.sub(r"^\.temp .*$", f".temp {temp}", text, flags=re.MULTILINE)
+        header.write_text(text)
+        return Corner(self.name, self.process, self.vdd, temp, self.rscale,
+                      self.cscale, header, self.netlist, self.workdir)
+
+
+def wire_file():
+    """Wire loads at their stated value, or doubled for the doubled-wire-load run."""
+    if os.environ.get("SDPLL_WIRES", "") == "double":
+        return CIRCUITS / "wire_scale_double.sp"
+    return CIRCUITS / "wire_scale.sp"
+
+
+def corner_table():
+    with open(LIMITS, "rb") as handle:
+        return {c["name"]: c for c in tomllib.load(handle)["corner"]}
+
+
+def write_dev_files(name, workdir):
+    """Header and leaf netlist as signoff writes them, for runs outside signoff."""
+    table = corner_table()
+    if name not in table:
+        raise SystemExit(f"unknown corner {name}; known: {', '.join(table)}")
+    corner = table[name]
+    model = {"tt": "TT", "ss": "SS", "ff": "FF"}[corner["process"]]
+    params = corner.get("params", {})
+    workdir.mkdir(parents=True, exist_ok=True)
+    header = workdir / "header.spice"
+    header.write_text(
+        f"* {name}\n"
+        f".include {OSDI.parent.parent}/ngspice/7nm_{model}.pm\n"
+        f".option seed=1\n"
+        f".temp {corner['temp']}\n"
+        f".param vdd={corner['vdd']}\n"
+        + "".join(f".param {k}={v}\n" for k, v in params.items()))
+    netlist = workdir / "cells.spice"
+    netlist.write_text("".join((CIRCUITS / f"{leaf}.sp").read_text() + "\n"
+                               for leaf in LEAVES if (CIRCUITS / f"{leaf}.sp").exists()))
+    return header, netlist
+
+
+def corner_from_environment(bench, argv=None):
+    """Corner given by signoff, or by --corner for a run outside it."""
+    parser = argparse.ArgumentParser(prog=bench)
+    parser.add_argument("--corner", help="corner name, for a run outside signoff")
+    parser.add_argument("--workdir", help="run folder, for a run outside signoff")
+    args, _ = parser.parse_known_args(argv)
+    if "SIGNOFF_HEADER" in os.environ and not args.corner:
+        env = os.environ
+        return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"],
+                      float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
+                      float(env.get("SIGNOFF_RSCALE", "1")),
+                      float(env.get("SIGNOFF_CSCALE", "1")),
+                      Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
+                      Path(env["SIGNOFF_DIR"]))
+    if not args.corner:
+        raise SystemExit(f"{bench}: no SIGNOFF_HEADER and no --corner given")
+    workdir = Path(args.workdir or ROOT / "build" / "dev" / bench / args.corner).resolve()
+    header, netlist = write_dev_files(args.corner, workdir)
+    table = corner_table()[args.corner]
+    params = table.get("params", {})
+    return Corner(args.corner, table["process"], float(table["vdd"]), float(table["temp"]),
+                  float(params.get("rscale", 1)), float(params.get("cscale", 1)),
+                  header, netlist, workdir)
+
+
+def deck(corner, title, body, parents=(), netlist=None):
+    """A deck at the corner: models, leaf cells, the named parents and the wire scale."""
+    lines = [title,
+             f".include {corner.header}",
+             f".include {netlist or corner.netlist}",
+             f".include {wire_file()}"]
+    lines += [f".include {CIRCUITS / (p + '.sp')}" for p in parents]
+    return "\n".join(lines) + "\n" + body.strip() + "\n.end\n"
+
+
+def control(*commands):
+    """A control block that loads the device models on one thread."""
+    return "\n".join([".control", f"pre_osdi {OSDI}", "set num_threads=1",
+                      *commands, "quit", ".endc"])
+
+
+def run(deck_text, stem, workdir, expect=(), timeout=None):
+    """Run one deck in batch mode; a log error, a missing output or an abort fails."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck_path = workdir / f"{stem}.sp"
+    log_path = workdir / f"{stem}.log"
+    deck_path.write_text(deck_text)
+    for name in expect:
+        (workdir / name).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                            cwd=workdir, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=timeout)
+    log = log_path.read_text(errors="replace") if log_path.exists() else ""
+    if result.returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exit {result.returncode}\n{log[-2000:]}")
+    bad = LOG_FAILURES.search(log)
+    if bad:
+        start = max(0, bad.start() - 300)
+        raise SimulationError(f"{deck_path}: {bad.group(0)!r} in log\n{log[start:bad.end() + 300]}")
+    for name in expect:
+        if not (workdir / name).exists() or (workdir / name).stat().st_size == 0:
+            raise SimulationError(f"{deck_path}: no output {name}\n{log[-2000:]}")
+    return log
+
+
+def read_wrdata(path, names):
+    """Columns written by wrdata: one time column, then one per vector."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names):
+        raise SimulationError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    out = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        out[name] = data[:, 2 * index + 1]
+    return out
+
+
+def printed(log, names):
+    """Values of 'name = number' lines that .meas or print wrote."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log,
+                           flags=re.MULTILINE | re.IGNORECASE)
+        if not found:
+            raise SimulationError(f"no value of {name} in log")
+        values[name] = float(found[-1])
+    return values
+
+
+def check_end(wave, tstop, tolerance=0.02):
+    """ngspice can stop early with exit 0, so the last time point must reach tstop."""
+    if wave["time"][-1] < tstop * (1 - tolerance):
+        raise SimulationError(f"run ended at {wave['time'][-1]:.4g} s of {tstop:.4g} s")

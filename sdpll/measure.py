@@ -1,0 +1,294 @@
+"""Loop waveform measurements"""
+
+import math
+
+import numpy as np
+from scipy import fft
+
+# Resampling limit, 61 fs at a 4 ns reference period
+MAX_PER_PERIOD = 65536
+
+
+class PairingError(ValueError):
+    """An fb edge has no reference edge of its own within half a period."""
+
+
+def _vector(name, data, least=1):
+    """A finite 1-D float array of at least `least` points."""
+    if data is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(data, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, not shape {array.shape}")
+    if array.size < least:
+        raise ValueError(f"{name} has {array.size} points, at least {least} needed")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def _edges(name, data, least=1):
+    """Edge times, strictly increasing."""
+    array = _vector(name, data, least)
+    if np.any(np.diff(array) <= 0):
+        raise ValueError(f"{name} is not strictly increasing")
+    return array
+
+
+def _waveform(time, value, least=2):
+    """A time axis and its samples, of equal length."""
+    time = _vector("time", time, least)
+    value = _vector("value", value, least)
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} points and value {value.size}")
+
+    # Accept repeated time points, since a step of zero length does no harm
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time decreases")
+    if time[-1] <= time[0]:
+        raise ValueError("time spans no interval")
+    return time, value
+
+
+def _scalar(name, number, positive=False):
+    try:
+        number = float(number)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {number!r}") from None
+    if not math.isfinite(number):
+        raise ValueError(f"{name} is not finite")
+    if positive and number <= 0:
+        raise ValueError(f"{name} must be positive, not {number}")
+    return number
+
+
+def _count(name, number, least=1):
+    valid = isinstance(number, (int, np.integer)) and not isinstance(number, bool)
+    if not valid or number < least:
+        raise ValueError(f"{name} must be an integer of at least {least}, not {number!r}")
+    return int(number)
+
+
+def crossings(time, value, level, edge):
+    """Linearly interpolated times where value crosses level on a "rise" or "fall"."""
+    time, value = _waveform(time, value)
+    level = _scalar("level", level)
+    if edge not in ("rise", "fall"):
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    # Find state changes, counting a sample at the level as above it
+    above = value >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+
+    # Interpolate inside each step
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def _pair(ref_edges, fb_edges):
+    """Reference index and fb-minus-ref offset of each fb edge."""
+    ref = _edges("ref_edges", ref_edges, least=2)
+    fb = _edges("fb_edges", fb_edges, least=1)
+    half = 0.5 * np.median(np.diff(ref))
+
+    # Take the nearer of the two reference edges around each fb edge
+    after = np.clip(np.searchsorted(ref, fb), 1, ref.size - 1)
+    before = after - 1
+    nearest = np.where(fb - ref[before] <= ref[after] - fb, before, after)
+    offset = fb - ref[nearest]
+
+    # Reject far, shared or skipped pairings
+    far = np.flatnonzero(np.abs(offset) >= half)
+    if far.size:
+        first = far[0]
+        raise PairingError(f"fb edge at {fb[first]:.6e} s is {offset[first]:.3e} s from "
+                           f"the nearest reference edge, beyond half a period")
+    step = np.diff(nearest)
+    if np.any(step == 0):
+        raise PairingError("two fb edges share one reference edge")
+    if np.any(step > 1):
+        raise PairingError("a reference edge between fb edges has no fb edge")
+    return nearest, offset
+
+
+def offsets(ref_edges, fb_edges):
+    """Offset of each fb edge from its nearest reference edge, positive when fb lags."""
+    return _pair(ref_edges, fb_edges)[1]
+
+
+def div_counts(vco_edges, ref_edges):
+    """VCO rising edges in each reference period [ref[i], ref[i+1])."""
+    vco = _edges("vco_edges", vco_edges, least=2)
+    ref = _edges("ref_edges", ref_edges, least=2)
+
+    # Refuse periods the VCO record does not cover, which would read short
+    if vco[0] > ref[0] or vco[-1] < ref[-1]:
+        raise ValueError(f"VCO edges span {vco[0]:.6e} to {vco[-1]:.6e} s, "
+                         f"reference edges {ref[0]:.6e} to {ref[-1]:.6e} s")
+    return np.diff(np.searchsorted(vco, ref, side="left"))
+
+
+def locked(ref_edges, fb_edges, out_edges, ratio=16, window=16, offset_tol=5e-12, ppm=100):
+    """Lock flag and details over the last `window` reference cycles.
+
+    The offsets are taken at the last `window` reference edges and the
+    frequency over the `window` periods that end at the last one. The details
+    hold offset_spread (largest departure from the mean) and offset_mean in
+    seconds, freq_error_ppm, and paired, which is False when an fb edge is
+    missing or doubled in the window.
+    """
+    ref = _edges("ref_edges", ref_edges, least=2)
+    fb = _edges("fb_edges", fb_edges, least=1)
+    out = _edges("out_edges", out_edges, least=2)
+    ratio = _scalar("ratio", ratio, positive=True)
+    window = _count("window", window, least=2)
+    offset_tol = _scalar("offset_tol", offset_tol, positive=True)
+    ppm = _scalar("ppm", ppm, positive=True)
+
+    # Drop a last reference edge whose fb edge may fall after the record ends.
+    # Only one is dropped, so a loop that stopped early cannot pass on older edges.
+    half = 0.5 * np.median(np.diff(ref))
+    if ref[-1] + half > out[-1]:
+        ref = ref[:-1]
+    if ref.size < window + 1:
+        raise ValueError(f"{ref.size} reference edges, {window + 1} needed")
+    span = ref[-(window + 1):]
+
+    # Measure the output frequency over whole reference periods
+    inside = out[(out >= span[0]) & (out <= span[-1])]
+    if out[0] > span[0] or out[-1] < span[-1] or inside.size < 2:
+        raise ValueError("output edges do not cover the lock window")
+    f_ref = window / (span[-1] - span[0])
+    f_out = (inside.size - 1) / (inside[-1] - inside[0])
+    error_ppm = (f_out / (ratio * f_ref) - 1.0) * 1e6
+    details = {"offset_spread": math.inf, "offset_mean": math.nan,
+               "freq_error_ppm": float(error_ppm), "paired": False}
+
+    # Pair fb edges with the window's reference edges
+    near = fb[(fb > span[1] - half) & (fb < span[-1] + half)]
+    try:
+        if near.size != window:
+            raise PairingError(f"{near.size} fb edges in a window of {window} cycles")
+        found = offsets(span, near)
+    except PairingError as error:
+        details["reason"] = str(error)
+        return False, details
+
+    mean = float(np.mean(found))
+    spread = float(np.max(np.abs(found - mean)))
+    details.update(offset_spread=spread, offset_mean=mean, paired=True)
+    flag = spread <= offset_tol and abs(error_ppm) <= ppm
+    return bool(flag), details
+
+
+def spur_dbc(time, value, f_ref, f_carrier, periods):
+    """Reference sidebands of the output over the last `periods` reference periods."""
+    time, value = _waveform(time, value)
+    f_ref = _scalar("f_ref", f_ref, positive=True)
+    f_carrier = _scalar("f_carrier", f_carrier, positive=True)
+    periods = _count("periods", periods)
+    if f_carrier <= f_ref:
+        raise ValueError("the carrier must lie above the reference frequency")
+
+    # Place the window on whole reference periods at the end of the record
+    t_stop = time[-1]
+    t_start = t_stop - periods / f_ref
+    if t_start < time[0]:
+        raise ValueError(f"{periods} reference periods are longer than the record")
+
+    # Check that the carrier falls on a bin of the window
+    carrier_bin = f_carrier * periods / f_ref
+    if abs(carrier_bin - round(carrier_bin)) > 1e-3:
+        raise ValueError(f"carrier lies at bin {carrier_bin:.4f}, not on a bin; "
+                         f"choose periods so that it does")
+    carrier_bin = int(round(carrier_bin))
+
+    # Refuse a record too coarse to hold the carrier
+    inside = time[(time >= t_start) & (time <= t_stop)]
+    if inside.size < 4 * carrier_bin:
+        raise ValueError(f"{inside.size} samples for {carrier_bin} carrier cycles, "
+                         f"at least 4 a cycle needed")
+
+    # Resample at least as finely as the simulator stepped, and at 8 points a carrier cycle
+    step = np.median(np.diff(inside))
+    per_period = max(math.ceil(1.0 / (f_ref * step)) if step > 0 else MAX_PER_PERIOD,
+                     math.ceil(8 * f_carrier / f_ref))
+    per_period = min(per_period, MAX_PER_PERIOD)
+    count = periods * per_period
+    grid = t_start + np.arange(count) * (t_stop - t_start) / count
+    samples = np.interp(grid, time, value)
+
+    # Read carrier and sidebands from their bins
+    spectrum = np.abs(fft.rfft(samples - samples.mean()))
+    carrier = spectrum[carrier_bin]
+    if carrier <= 0:
+        raise ValueError("the waveform has no carrier")
+
+    def level(offset_bin):
+        ratio = spectrum[carrier_bin + offset_bin] / carrier
+        return 20.0 * math.log10(ratio) if ratio > 0 else -math.inf
+
+    lower = level(-periods)
+    upper = level(periods)
+    return {"lower_dbc": lower, "upper_dbc": upper, "spur_dbc": max(lower, upper)}
+
+
+def power_mw(time, supply_current, vdd, t_start, t_stop):
+    """Mean power delivered by the supply over [t_start, t_stop], in mW."""
+    time, current = _waveform(time, supply_current)
+    vdd = _scalar("vdd", vdd, positive=True)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    if t_stop <= t_start:
+        raise ValueError("t_stop must follow t_start")
+    if t_start < time[0] or t_stop > time[-1]:
+        raise ValueError(f"window {t_start:.6e} to {t_stop:.6e} s lies outside the data "
+                         f"({time[0]:.6e} to {time[-1]:.6e} s)")
+
+    # Integrate the interpolated current, with the window ends as extra points
+    keep = (time > t_start) & (time < t_stop)
+    points = np.concatenate(([t_start], time[keep], [t_stop]))
+    samples = np.interp(points, time, current)
+    charge = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+
+    # Flip the sign, since ngspice gives a delivering source a negative current
+    power = -vdd * charge / (t_stop - t_start)
+    if power <= 0:
+        raise ValueError(f"the supply absorbs {-power:.4e} W on average; "
+                         f"pass the voltage source's own current")
+    return power * 1e3
+
+
+def period_change(fb_edges, t_event):
+    """First whole fb period after t_event minus the last whole one before it."""
+    fb = _edges("fb_edges", fb_edges, least=4)
+    t_event = _scalar("t_event", t_event)
+
+    # Skip the period that straddles the event, if one does
+    last = np.searchsorted(fb, t_event, side="right") - 1
+    first = np.searchsorted(fb, t_event, side="left")
+    if last < 1 or first > fb.size - 2:
+        raise ValueError("two fb edges are needed on each side of the event")
+    before = fb[last] - fb[last - 1]
+    after = fb[first + 1] - fb[first]
+    return float(after - before)
+
+
+def model_error_pct(transistor_sequence, model_sequence):
+    """RMS of the difference as a percentage of the transistor sequence RMS."""
+    transistor = _vector("transistor_sequence", transistor_sequence, least=2)
+    model = _vector("model_sequence", model_sequence, least=2)
+    if transistor.size != model.size:
+        raise ValueError(f"sequences differ in length ({transistor.size} and {model.size})")
+
+    scale = np.sqrt(np.mean(transistor ** 2))
+    if scale == 0:
+        raise ValueError("the transistor sequence is all zero")
+    return float(100.0 * np.sqrt(np.mean((transistor - model) ** 2)) / scale)

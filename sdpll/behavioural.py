@@ -40,7 +40,8 @@ Bon on vss V = {cells_on}
 Bfreq fvco vss V = pwl(V(on), {table}) + {kprop_ghz_per_v:.6g}*({prop_rest:.6g} - V(prop))
 
 * divided phase in feedback cycles
-Gphase vss phase cur = 'V(fvco)*1e9/{ratio}'
+* Hold the phase at its initial value through the operating point
+Gphase vss phase cur = 'V(fvco)*1e9/{ratio}*u(time)'
 Cphase phase vss 1
 
 * feedback edge, rising as the phase passes a whole cycle

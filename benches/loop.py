@@ -1,0 +1,398 @@
+#!/usr/bin/env python3
+"""Loop bench"""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from sdpll import behavioural, measure, spice  # noqa: E402
+import ring  # noqa: E402
+
+CELLS = 32
+BANDS = 16
+RATIO = 16
+F_REF = 250e6
+T_REF = 1 / F_REF
+TARGET_HZ = 4.0e9
+LEAD = 100e-12
+TRIM_MID = 8
+START_OFFSET_CELLS = -1.0
+SETTLE_CYCLES = 280
+CHECK_CYCLES = 10
+PRE_RUN = 13e-9
+START_UP = 2e-9
+EDGE = 15e-12
+SOURCE_OHMS = 1000
+SHAPE_LEVELS = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.0)
+FIT_CODES = tuple(range(0, CELLS + 1, 4))
+SPUR_PERIODS = 16
+SETTLE_MAX_STEP = "40p"
+CHECK_MAX_STEP = "2p"
+POWER_PERIODS = 4
+
+
+def log(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
+def child_cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def b_nets(prefix=""):
+    return " ".join(f"{prefix}b{k}" for k in range(1, CELLS + 1))
+
+
+def a_nets():
+    return " ".join(f"a{k}" for k in range(1, CELLS + 1))
+
+
+# Stimulus
+
+def logic_sources(corner, band, enable_at=None):
+    """Logic-driven inputs from sources through a source impedance."""
+    levels = {"preset": 0, "p0": 0, "p1": 0, "p2": 0, "p3": 0, "ext": 0}
+    levels.update({f"band{k}": v for k, v in enumerate(bits(band, 4))})
+    levels.update({f"trim1_{k}": v for k, v in enumerate(bits(TRIM_MID, 4))})
+    levels.update({f"trim2_{k}": v for k, v in enumerate(bits(TRIM_MID, 4))})
+    lines = []
+    for net, level in levels.items():
+        lines.append(f"Vsrc_{net} src_{net} 0 {corner.vdd if level else 0.0}")
+        lines.append(f"Rsrc_{net} src_{net} {net} {SOURCE_OHMS}")
+    if enable_at is None:
+        lines.append(f"Vsrc_en src_en 0 {corner.vdd}")
+    else:
+        lines.append(f"Vsrc_en src_en 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {corner.vdd})")
+    lines.append(f"Rsrc_en src_en en {SOURCE_OHMS}")
+    return "\n".join(lines)
+
+
+def reference_source(corner, first_edge, cycles):
+    """250 MHz reference pad edge through a source impedance."""
+    high = T_REF / 2 - EDGE
+    return (f"Vref ref_pad 0 PULSE(0 {corner.vdd} {first_edge:.6e} {EDGE} {EDGE} "
+            f"{high:.6e} {T_REF:.6e} {cycles + 2})\n"
+            f"Rref ref_pad ref_in {SOURCE_OHMS}\n"
+            "Cw_ref_in ref_in 0 {1f*wire_scale}")
+
+
+# Ring fit at this corner
+
+def ring_point(corner, stem, band, codes, props=None):
+    workdir = Path(corner.workdir) / stem
+    return [hertz for hertz, _ in ring.run_segments(corner, stem, workdir, band, list(codes),
+                                                       props=props)]
+
+
+def search_band(corner):
+    """Band search as the sequencer runs it: successive approximation on the mid-code, then the neighbour."""
+    band = 0
+    for bit in reversed(range(4)):
+        trial = band | (1 << bit)
+        hertz = ring_point(corner, f"search_band{trial:02d}", trial, [CELLS // 2])[0]
+        log(f"search: band {trial} mid-code {hertz / 1e9:.4f} GHz")
+        if hertz <= TARGET_HZ:
+            band = trial
+    candidates = {band: None}
+    if band + 1 < BANDS:
+        candidates[band + 1] = None
+    for trial in candidates:
+        candidates[trial] = ring_point(corner, f"search_band{trial:02d}", trial, [CELLS // 2])[0]
+    return min(candidates, key=lambda b: abs(candidates[b] - TARGET_HZ))
+
+
+def cell_shape(corner, band, code):
+    """How far cell code+1 is on against its b level, with cells 1..code on."""
+    count = len(SHAPE_LEVELS)
+    starts = ring.step_times(count, ring.SETTLE, ring.WINDOW)
+    lines = ring.testbench(band, [code] * count, [corner.vdd] * count, [None] * count, starts)
+    active = code + 1
+    levels = [level * corner.vdd / 0.7 if level < 1 else corner.vdd for level in SHAPE_LEVELS]
+    lines = [line for line in lines if not line.startswith(f"Vb{active} ")]
+    lines.append(f"Vb{active} bsrc{active} 0 {ring.pwl(levels, starts)}")
+    names = ["v(out)", "v(vdd)"]
+    body = "\n".join(lines) + "\n" + spice.control(
+        f"tran 1p {starts[-1]:.6g} 0 {ring.MAX_STEP:.3g}", "wrdata wave.txt " + " ".join(names))
+    workdir = Path(corner.workdir) / "shape"
+    spice.run(spice.deck(corner, "* cell shape", body), "shape", workdir, expect=["wave.txt"])
+    wave = spice.read_wrdata(workdir / "wave.txt", names)
+    spice.check_end(wave, starts[-1])
+    hertz = []
+    for index in range(count):
+        begin = starts[index] + ring.SETTLE
+        hertz.append(ring.frequency(wave["time"], wave["v(out)"], begin, begin + ring.WINDOW,
+                                    0.0, corner.vdd))
+    hertz = np.array(hertz)
+    on = (hertz - hertz[-1]) / (hertz[0] - hertz[-1])
+    # Force the share to fall with b, since one cell moves the ring by only a few periods' worth of resolution
+    on = np.minimum.accumulate(np.clip(on, 0.0, 1.0))
+    return np.array(levels), on
+
+
+def fit_ring(corner):
+    """Band, code table, cell shape and Kprop of the transistor ring at this corner."""
+    band = search_band(corner)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        table_job = pool.submit(ring_point, corner, "fit_codes", band, FIT_CODES)
+        coarse = np.array(table_job.result())
+        code = int(np.clip(np.interp(TARGET_HZ, coarse, FIT_CODES), 1, CELLS - 2))
+        shape_job = pool.submit(cell_shape, corner, band, code)
+        half = corner.vdd / 2
+        kprop_job = pool.submit(ring_point, corner, "fit_kprop", band, [code, code],
+                                [half - ring.PROP_SWING, half + ring.PROP_SWING])
+        shape_b, shape_on = shape_job.result()
+        slow_fast = kprop_job.result()
+    table = np.interp(np.arange(CELLS + 1), FIT_CODES, coarse)
+    kprop = (slow_fast[0] - slow_fast[1]) / (2 * ring.PROP_SWING)
+    log(f"band {band}: {table[0] / 1e9:.4f} to {table[-1] / 1e9:.4f} GHz, "
+        f"Kprop {kprop / 1e9:.3f} GHz/V, step near 4 GHz "
+        f"{(coarse[code // 4 + 1] - coarse[code // 4]) / 4e6:.2f} MHz")
+    return band, table, shape_b, shape_on, kprop
+
+
+# Settling run: transistor PFD, pumps, array and bias with the fitted ring and divider
+
+def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start):
+    twin = behavioural.oscillator_divider(table / 1e9, shape_b, shape_on, kprop / 1e9, corner.vdd / 2)
+    trim1 = " ".join(f"trim1_{k}" for k in range(4))
+    trim2 = " ".join(f"trim2_{k}" for k in range(4))
+    tstop = (SETTLE_CYCLES + 1) * T_REF
+    first_ref = T_REF
+    start_hz = fitted_frequency(table, b_start, shape_b, shape_on)
+    # Hold the PFD until half a period before the first reference edge, which fb follows by the lead
+    phase0 = -((first_ref + LEAD) * start_hz / RATIO) % 1.0
+    ics = [("prop", corner.vdd / 2), ("phase", phase0)]
+    ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
+    body = f"""{twin}
+Vdd vdd 0 {corner.vdd}
+{logic_sources(corner, band, first_ref - T_REF / 2)}
+{reference_source(corner, first_ref, SETTLE_CYCLES)}
+
+xrefbuf ref_in ref vdd 0 refbuf
+xpfd ref fb en up upb dn dnb vdd 0 pfd
+xcp1 up upb dn dnb {trim1} icp1 prop vdd 0 cp1
+xcp2 up upb dn dnb {trim2} icp2 upc upcb dnc dncb vbp2 vbn2 vdd 0 cp2
+xarray {b_nets()} {a_nets()} upc upcb dnc dncb vbp2 vbn2 preset vdd 0 storage_array
+xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias
+Rband_load iband 0 {{{corner.vdd / 2:.4f}/1.5m}}
+xfit {b_nets()} prop fb_fit phase fvco vdd 0 ring_divider_fit
+xfbbuf fb_fit fb vdd 0 refbuf
+
+Cw_ref ref 0 {{1f*wire_scale}}
+Cw_fb fb 0 {{1f*wire_scale}}
+Cw_up up 0 {{1f*wire_scale}}
+Cw_upb upb 0 {{1f*wire_scale}}
+Cw_dn dn 0 {{1f*wire_scale}}
+Cw_dnb dnb 0 {{1f*wire_scale}}
+Cw_prop prop 0 {{1f*wire_scale}}
+Cw_icp1 icp1 0 {{1f*wire_scale}}
+Cw_icp2 icp2 0 {{1f*wire_scale}}
+.ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)}
+.options method=trap
+""" + spice.control(
+        f"tran 1n {tstop:.6e} 0 {SETTLE_MAX_STEP} uic",
+        "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
+        "linearize " + " ".join(f"v(b{k})" for k in range(1, CELLS + 1)),
+        "wrdata cells.txt " + " ".join(f"v(b{k})" for k in range(1, CELLS + 1)))
+    return spice.deck(corner, "* loop settling run", body, parents=["storage_array"]), tstop
+
+
+def fitted_frequency(table, levels, shape_b, shape_on):
+    cells_on = sum(np.interp(level, shape_b, shape_on) for level in levels)
+    return float(np.interp(cells_on, np.arange(CELLS + 1), table))
+
+
+def cells_on(levels, shape_b, shape_on):
+    return float(sum(np.interp(level, shape_b, shape_on) for level in levels))
+
+
+def integer_crossings(time_axis, cycles):
+    """Times at which a rising cycle count passes each whole number."""
+    if np.any(np.diff(cycles) < 0):
+        raise ValueError("the oscillator phase runs backwards")
+    targets = np.arange(np.ceil(cycles[0]), np.floor(cycles[-1]) + 1)
+    return np.interp(targets, cycles, time_axis)
+
+
+def settle(corner, band, table, shape_b, shape_on, kprop):
+    half = corner.vdd / 2
+    b_start, code_start = behavioural.settled_state(table / 1e9, TARGET_HZ / 1e9, shape_b, shape_on,
+                                                    corner.vdd, START_OFFSET_CELLS)
+    log(f"settling run from {code_start:.2f} cells on, one cell below the settled code")
+    text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
+    workdir = Path(corner.workdir) / "settle"
+    spice.run(text, "settle", workdir, expect=["settle.txt", "cells.txt"])
+    wave = spice.read_wrdata(workdir / "settle.txt", ["ref", "fb", "prop", "phase"])
+    spice.check_end(wave, tstop)
+    cells = spice.read_wrdata(workdir / "cells.txt", [f"b{k}" for k in range(1, CELLS + 1)])
+    b_end = np.array([cells[f"b{k}"][-1] for k in range(1, CELLS + 1)])
+
+    ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
+    fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")
+    out_edges = integer_crossings(wave["time"], wave["phase"] * RATIO)
+    flag, details = measure.locked(ref_edges, fb_edges, out_edges)
+    offsets = measure.offsets(ref_edges, fb_edges)
+
+    # Spur of the fitted ring's output, rebuilt from its phase on a uniform grid
+    f_carrier = RATIO * F_REF
+    t_stop = wave["time"][-1]
+    t_start = t_stop - SPUR_PERIODS * T_REF
+    grid = np.linspace(t_start, t_stop, SPUR_PERIODS * RATIO * 64, endpoint=False)
+    cycles = np.interp(grid, wave["time"], wave["phase"] * RATIO)
+    spur = measure.spur_dbc(grid, np.sin(2 * np.pi * cycles), F_REF, f_carrier, SPUR_PERIODS)
+
+    return {
+        "locked": int(flag),
+        "offset_mean_ps": float(np.mean(offsets[-16:])) * 1e12,
+        "offset_first_ps": float(offsets[0]) * 1e12,
+        "array_cells_moved": cells_on(b_end, shape_b, shape_on) - code_start,
+        "ref_spur_dbc": spur["spur_dbc"],
+        "details": details,
+        "b_end": b_end,
+        "prop_end": float(wave["prop"][-1]),
+        "offsets": offsets,
+    }
+
+
+# Transistor run: every block on transistors, started from the settled state
+
+def transistor_deck(corner, band, b_state, prop, ref_first, tstop, enable_at):
+    trim1 = " ".join(f"trim1_{k}" for k in range(4))
+    trim2 = " ".join(f"trim2_{k}" for k in range(4))
+    cycles = int(np.ceil((tstop - ref_first) / T_REF)) + 1
+    ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
+    body = f"""Vdd vdd 0 {corner.vdd}
+{logic_sources(corner, band, enable_at)}
+{reference_source(corner, ref_first, cycles)}
+
+xdut ref_in en preset band0 band1 band2 band3 {trim1} {trim2} p0 p1 p2 p3 ext clk_out fb
++ {a_nets()} vdd 0 sdpll
+Cphy clk_out 0 20f
+.ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)} v(xdut.xring.n1)=0
+.options method=trap
+""" + spice.control(
+        f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP} uic",
+        "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
+    return spice.deck(corner, "* loop transistor run", body,
+                      parents=["storage_array", "divider", "sdpll"])
+
+
+def phase_deck(corner, band, b_state, prop):
+    """Ring, bias and divider alone, with the same start, to find fb's phase."""
+    b_lines = "\n".join(f"Vb{k} bsrc{k} 0 {b_state[k - 1]:.6f}\nRb{k} bsrc{k} b{k} {SOURCE_OHMS}"
+                         for k in range(1, CELLS + 1))
+    body = f"""Vdd vdd 0 {corner.vdd}
+{logic_sources(corner, band)}
+{b_lines}
+Vprop propsrc 0 {prop:.6f}
+Rprop propsrc prop 4k
+xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias
+xring {b_nets()} prop iband vcell out vdd 0 ring
+xdivider out fb p0 p1 p2 p3 ext vdd 0 divider
+xoutbuf out clk_out vdd 0 outbuf
+Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4
+Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4
+Cphy clk_out 0 20f
+Cw_out out 0 {{1f*wire_scale}}
+Cw_fb fb 0 {{1f*wire_scale}}
+.ic v(xring.n1)=0
+.options method=trap
+""" + spice.control(f"tran 1p {PRE_RUN:.6e} 0 {CHECK_MAX_STEP} uic", "wrdata phase.txt v(fb)")
+    return spice.deck(corner, "* loop phase pre-run", body, parents=["divider"])
+
+
+def transistor_run(corner, band, b_state, prop, offset):
+    """Ten reference cycles on transistors, started in lock with the reference leading."""
+    half = corner.vdd / 2
+    pre_dir = Path(corner.workdir) / "phase"
+    spice.run(phase_deck(corner, band, b_state, prop), "phase", pre_dir, expect=["phase.txt"])
+    pre = spice.read_wrdata(pre_dir / "phase.txt", ["fb"])
+    spice.check_end(pre, PRE_RUN)
+    fb_pre = measure.crossings(pre["time"], pre["fb"], half, "rise")
+    fb_pre = fb_pre[fb_pre > START_UP]
+    if fb_pre.size < 3:
+        raise spice.SimulationError(f"fb rose {fb_pre.size} times after start-up in the pre-run")
+    periods = np.diff(fb_pre)
+    fb_period = periods[-1]
+    if abs(periods[-1] - periods[-2]) > 0.01 * fb_period:
+        raise spice.SimulationError(f"fb periods {periods * 1e9} ns have not settled in the pre-run")
+
+    # Lead fb's next edge by the settled offset plus the lead, with the PFD released half a period before
+    ref_first = fb_pre[-1] + fb_period - offset - LEAD
+    enable_at = max(ref_first - 0.5 * T_REF, fb_pre[-1] + 0.1e-9)
+    tstop = ref_first + (CHECK_CYCLES + 0.5) * T_REF
+    log(f"pre-run: fb period {fb_period * 1e9:.4f} ns; reference from {ref_first * 1e9:.3f} ns")
+
+    names = ["ref", "fb", "out", "idd", "prop"]
+    check_dir = Path(corner.workdir) / "check"
+    text = transistor_deck(corner, band, b_state, prop, ref_first, tstop, enable_at)
+    spice.run(text, "check", check_dir, expect=["check.txt"])
+    wave = spice.read_wrdata(check_dir / "check.txt", names)
+    spice.check_end(wave, tstop)
+
+    ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
+    ref_edges = ref_edges[ref_edges > enable_at]
+    fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")
+    out_edges = measure.crossings(wave["time"], wave["out"], half, "rise")
+    counts = measure.div_counts(out_edges, ref_edges)
+    worst = int(counts[np.argmax(np.abs(counts - RATIO))])
+    lead = float(fb_edges[fb_edges > ref_edges[0]][0] - ref_edges[0])
+    change = measure.period_change(fb_edges, ref_edges[0])
+    power = measure.power_mw(wave["time"], wave["idd"], corner.vdd,
+                             ref_edges[-1] - POWER_PERIODS * T_REF, ref_edges[-1])
+    return {
+        "div_count": worst,
+        "div_counts": counts,
+        "lead_ps": lead * 1e12,
+        "fb_period_change_ps": change * 1e12,
+        "power_mw": power,
+    }
+
+
+def main():
+    corner = spice.corner_from_environment("loop")
+    began = child_cpu_seconds()
+    wall = time.time()
+    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
+
+    band, table, shape_b, shape_on, kprop = fit_ring(corner)
+    settled = settle(corner, band, table, shape_b, shape_on, kprop)
+    log(f"settling run: locked {settled['locked']}, offset {settled['offset_mean_ps']:.1f} ps, "
+        f"array moved {settled['array_cells_moved']:+.2f} cells, {settled['details']}")
+    check = transistor_run(corner, band, settled["b_end"], settled["prop_end"],
+                           settled["offset_mean_ps"] * 1e-12)
+    log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps")
+
+    log("figures from the settling run (behavioural ring and divider fitted to ring runs at this "
+        "corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
+        "array_cells_moved, ref_spur_dbc")
+    log("figures from the transistor run (every block on transistors, ten reference cycles "
+        "started from the settled state with the reference leading): div_count, "
+        "fb_period_change_ps, power_mw")
+    print(f"band = {band}")
+    print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
+    print(f"locked = {settled['locked']}")
+    print(f"offset_mean_ps = {settled['offset_mean_ps']:.2f}")
+    print(f"array_cells_moved = {settled['array_cells_moved']:.3f}")
+    print(f"ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
+    print(f"div_count = {check['div_count']}")
+    print(f"fb_period_change_ps = {check['fb_period_change_ps']:.2f}")
+    print(f"power_mw = {check['power_mw']:.3f}")
+    print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
+    log(f"wall {time.time() - wall:.0f} s")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,461 @@
+#!/usr/bin/env python3
+"""Ring oscillator bench"""
+
+import argparse
+import csv
+import dataclasses
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from sdpll import spice  # noqa: E402
+
+BANDS = tuple(range(16))
+CODES = tuple(range(33))
+CELLS = 32
+TARGET_HZ = 4.0e9
+SUPPLY_NOMINAL = 0.70
+SUPPLY_ENDS = (0.665, 0.735)
+TEMPERATURES = (-40.0, 25.0, 125.0)
+PROP_SWING = 0.020
+SPREAD = 0.005
+B_LEVELS = (1.0, 0.55 / 0.70, 0.45 / 0.70, 0.35 / 0.70, 0.25 / 0.70, 0.15 / 0.70, 0.0)
+
+START = 10e-9
+B_SETTLE = 6e-9
+SETTLE = 0.4e-9
+WINDOW = 1.9e-9
+SUPPLY_SETTLE = 8e-9
+EDGE = 15e-12
+MAX_STEP = 4e-12
+MIN_EDGES = 4
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+def progress(message):
+    print(f"ring: {message}", file=sys.stderr, flush=True)
+
+
+# Waveform measurement
+
+def rising_crossings(time_s, wave, threshold):
+    """Interpolated times at which wave rises through threshold."""
+    time_s = np.asarray(time_s, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time_s.shape != wave.shape or time_s.size < 2:
+        raise MeasurementError("time and wave must be equal, non-trivial arrays")
+    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(wave))):
+        raise MeasurementError("waveform holds a non-finite sample")
+    below = wave[:-1] < threshold
+    above = wave[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - wave[index]) / (wave[index + 1] - wave[index])
+    return time_s[index] + fraction * (time_s[index + 1] - time_s[index])
+
+
+def frequency(time_s, wave, start, stop, low, high):
+    """Mean frequency of a full-swing wave between start and stop, in Hz.
+
+    The swing must pass 20 % and 80 % of low..high, and every period must be
+    within 5 % of the mean, so a stalled or stuttering ring raises.
+    """
+    time_s = np.asarray(time_s, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    window = (time_s >= start) & (time_s <= stop)
+    if np.count_nonzero(window) < 10:
+        raise MeasurementError(f"no samples between {start:.4g} and {stop:.4g} s")
+    segment = wave[window]
+    swing = high - low
+    if segment.min() > low + 0.2 * swing or segment.max() < low + 0.8 * swing:
+        raise MeasurementError(
+            f"swing {segment.min():.3f} to {segment.max():.3f} V does not reach the rails")
+    edges = rising_crossings(time_s[window], segment, low + 0.5 * swing)
+    if edges.size < MIN_EDGES:
+        raise MeasurementError(f"{edges.size} rising edges between {start:.4g} and {stop:.4g} s")
+    periods = np.diff(edges)
+    mean = (edges[-1] - edges[0]) / periods.size
+    if np.max(np.abs(periods - mean)) > 0.05 * mean:
+        raise MeasurementError("periods differ by more than 5 % within one window")
+    return 1.0 / mean
+
+
+# Table arithmetic
+
+def band_intervals(table):
+    """Per band, the interval from code 0 to code 32, in Hz."""
+    intervals = {}
+    for band in sorted({band for band, _ in table}):
+        if (band, 0) not in table or (band, CELLS) not in table:
+            raise MeasurementError(f"band {band} lacks code 0 or code {CELLS}")
+        ends = sorted((table[band, 0], table[band, CELLS]))
+        intervals[band] = (ends[0], ends[1])
+    if not intervals:
+        raise MeasurementError("empty table")
+    return intervals
+
+
+def coverage(table, target=TARGET_HZ):
+    """Contiguous interval of the union of bands that holds target, in Hz.
+
+    A target that lies in a gap gives the empty interval (target, target).
+    """
+    intervals = sorted(band_intervals(table).values())
+    merged = [list(intervals[0])]
+    for low, high in intervals[1:]:
+        if low <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], high)
+        else:
+            merged.append([low, high])
+    for low, high in merged:
+        if low <= target <= high:
+            return low, high
+    return target, target
+
+
+def overlap_min_frac(table):
+    """Least overlap of adjacent bands, over the smaller band's span."""
+    intervals = band_intervals(table)
+    bands = sorted(intervals)
+    if len(bands) < 2:
+        raise MeasurementError("overlap needs two bands")
+    least = math.inf
+    for lower, upper in zip(bands, bands[1:]):
+        (low_a, high_a), (low_b, high_b) = intervals[lower], intervals[upper]
+        span = min(high_a - low_a, high_b - low_b)
+        if span <= 0:
+            raise MeasurementError(f"band {lower} or {upper} has no span")
+        least = min(least, (min(high_a, high_b) - max(low_a, low_b)) / span)
+    return least
+
+
+def cell_steps(table, band):
+    """Step of each cell k = 1..32 of one band, as a fraction of f(k - 1)."""
+    try:
+        values = np.array([table[band, code] for code in CODES])
+    except KeyError as missing:
+        raise MeasurementError(f"table lacks band and code {missing}") from None
+    return np.diff(values) / values[:-1]
+
+
+def step_max_pct(table):
+    """Largest step of one cell over every band, in percent (magnitude)."""
+    bands = sorted({band for band, _ in table})
+    return max(float(np.max(np.abs(cell_steps(table, band)))) for band in bands) * 100
+
+
+def operating_point(table, target=TARGET_HZ):
+    """Band whose mid-code lies nearest target, and its code nearest target."""
+    bands = sorted({band for band, _ in table})
+    middle = CELLS // 2
+    band = min(bands, key=lambda b: abs(table[b, middle] - target))
+    code = min(CODES, key=lambda c: (abs(table[band, c] - target), abs(c - middle)))
+    return band, code
+
+
+def kstep_hz(table, band, code, reach=4):
+    """Mean cell step of band over the codes within reach of code, in Hz."""
+    low = max(0, code - reach)
+    high = min(CELLS, code + reach)
+    return (table[band, high] - table[band, low]) / (high - low)
+
+
+def write_table(path, table):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "code", "frequency_hz"])
+        for (band, code), value in sorted(table.items()):
+            writer.writerow([band, code, f"{value:.6e}"])
+
+
+def read_table(path):
+    """Band, code and frequency rows of ring_table.csv; anything garbled raises."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"{path}: no table")
+    table = {}
+    with open(path, newline="") as handle:
+        rows = list(csv.reader(handle))
+    if not rows or rows[0] != ["band", "code", "frequency_hz"]:
+        raise MeasurementError(f"{path}: wrong header")
+    for number, row in enumerate(rows[1:], start=2):
+        try:
+            band, code, value = int(row[0]), int(row[1]), float(row[2])
+        except (ValueError, IndexError):
+            raise MeasurementError(f"{path}, line {number}: cannot read {row}") from None
+        if len(row) != 3 or not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{path}, line {number}: bad row {row}")
+        if (band, code) in table:
+            raise MeasurementError(f"{path}, line {number}: band {band} code {code} twice")
+        table[band, code] = value
+    if not table:
+        raise MeasurementError(f"{path}: no rows")
+    return table
+
+
+# Decks
+
+def step_times(count, settle, window):
+    """Start of each segment; the first one also waits for start-up."""
+    return [START + index * (settle + window) for index in range(count + 1)]
+
+
+def pwl(levels, starts, edge=EDGE):
+    """PWL text that holds levels[i] from starts[i], with edges of the given length."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            points += [(starts[index], levels[index - 1]),
+                       (starts[index] + edge, levels[index])]
+    return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def testbench(band, codes, supplies, props, starts, partial=None):
+    """Bias and ring with their loads, one code, supply and prop value a segment.
+
+    partial (cell, levels) sets one b line to its own level in each segment.
+    """
+    ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
+    high = supplies[0]
+    lines = [f"Vdd vdd 0 {pwl(supplies, starts, 100e-12)}",
+             "Xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias",
+             f"Xring {ports} prop iband vcell out vdd 0 ring",
+             "Cw_iband iband 0 {1f*wire_scale}",
+             "Cw_vcell vcell 0 {1f*wire_scale}"]
+
+    # pump inputs as diode loads
+    lines += ["Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
+              "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
+              "Cw_icp1 icp1 0 {1f*wire_scale}",
+              "Cw_icp2 icp2 0 {1f*wire_scale}"]
+
+    # band code through 1 kOhm
+    for bit in range(4):
+        level = high if (band >> bit) & 1 else 0.0
+        lines += [f"Vband{bit} bandsrc{bit} 0 {level}",
+                  f"Rband{bit} bandsrc{bit} band{bit} 1k",
+                  f"Cw_band{bit} band{bit} 0 {{1f*wire_scale}}"]
+
+    # cell code, cells 1..code low
+    for cell in range(1, CELLS + 1):
+        levels = [0.0 if cell <= code else high for code in codes]
+        if partial and partial[0] == cell:
+            levels = list(partial[1])
+        lines += [f"Vb{cell} bsrc{cell} 0 {pwl(levels, starts)}",
+                  f"Rb{cell} bsrc{cell} b{cell} 1k",
+                  f"Cw_b{cell} b{cell} 0 {{2f*wire_scale}}"]
+
+    # prop from the divider at VDD/2, or from a source through its 4 kOhm
+    if props[0] is None:
+        lines += ["R1 vdd prop {8k*rscale}", "R2 prop 0 {8k*rscale}",
+                  "Cprop prop 0 {0.5p*cscale}"]
+    else:
+        lines += [f"Vprop propsrc 0 {pwl(props, starts)}",
+                  "Rprop propsrc prop {4k*rscale}"]
+    lines.append("Cw_prop prop 0 {1f*wire_scale}")
+
+    # divider first cell and outbuf as inverter loads
+    lines += ["Cw_out out 0 {1f*wire_scale}",
+              "Nloadp1 load1 out vdd vdd pmos_lvt l=20n nfin=8",
+              "Nloadn1 load1 out 0 0 nmos_lvt l=20n nfin=8",
+              "Nloadp2 load2 out vdd vdd pmos_lvt l=20n nfin=4",
+              "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
+              "Cload1 load1 0 {2f*cscale}",
+              "Cload2 load2 0 {2f*cscale}",
+              ".nodeset v(xring.n1)=0",
+              ".option method=trap"]
+    return lines
+
+
+def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
+                 settle=SETTLE, window=WINDOW, partial=None):
+    """One transient over the segments; returns (frequency, supply power) of each."""
+    count = len(codes)
+    supplies = supplies or [corner.vdd] * count
+    props = props or [None] * count
+    starts = step_times(count, settle, window)
+    names = ["v(out)", "i(vdd)", "v(vdd)"]
+    body = "\n".join(testbench(band, codes, supplies, props, starts, partial))
+    body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
+                                 "wrdata wave.txt " + " ".join(names))
+    text = spice.deck(corner, f"* ring bench, {stem}", body)
+    spice.run(text, stem, workdir, expect=["wave.txt"])
+    wave = spice.read_wrdata(Path(workdir) / "wave.txt", names)
+    spice.check_end(wave, starts[-1])
+    results = []
+    for index in range(count):
+        begin = starts[index] + settle
+        end = begin + window
+        inside = (wave["time"] >= begin) & (wave["time"] <= end)
+        level = float(np.mean(wave["v(vdd)"][inside]))
+        try:
+            hertz = frequency(wave["time"], wave["v(out)"], begin, end, 0.0, level)
+        except MeasurementError as failure:
+            raise MeasurementError(f"{stem}, segment {index} (code {codes[index]}): {failure}") from None
+        power = -float(np.mean(wave["i(vdd)"][inside])) * level
+        results.append((hertz, power))
+    return results
+
+
+def sweep(corner, bands=BANDS, codes=CODES, prop_values=(None,), workers=2):
+    """Frequency and supply power of each band and code, keyed (band, code, prop)."""
+    jobs = [(band, prop) for prop in prop_values for band in bands]
+
+    def one(job):
+        band, prop = job
+        stem = f"band{band:02d}" + ("" if prop is None else f"_prop{prop * 1000:.0f}mv")
+        results = run_segments(corner, stem, Path(corner.workdir) / stem, band, list(codes),
+                               props=[prop] * len(codes))
+        progress(f"{stem}: {results[0][0] / 1e9:.3f} to {results[-1][0] / 1e9:.3f} GHz")
+        return job, results
+
+    table = {}
+    power = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+        for (band, prop), results in pool.map(one, jobs):
+            for code, (hertz, watts) in zip(codes, results):
+                table[band, code, prop] = hertz
+                power[band, code, prop] = watts
+    return table, power
+
+
+def measure(corner, bands=BANDS, codes=CODES, prop_values=(None,), workers=2):
+    """Frequency of each band and code at the corner in Hz, keyed (band, code, prop).
+
+    prop None is the resistor divider at VDD/2, and a number drives prop through 4 kOhm.
+    """
+    return sweep(corner, bands, codes, prop_values, workers)[0]
+
+
+def operating_runs(corner, band, code, workers=2):
+    """Kprop, supply and temperature runs at one band and code."""
+    half = corner.vdd / 2
+    others = [temp for temp in TEMPERATURES if temp != corner.temp]
+    supplies = [SUPPLY_NOMINAL, *SUPPLY_ENDS]
+
+    def one(kind):
+        workdir = Path(corner.workdir) / kind
+        if kind == "kprop":
+            props = [half - PROP_SWING, half + PROP_SWING]
+            return kind, run_segments(corner, kind, workdir, band, [code] * 2, props=props)
+        if kind == "bline":
+            active = min(code + 1, CELLS)
+            levels = [level * corner.vdd for level in B_LEVELS]
+            return kind, run_segments(corner, kind, workdir, band, [active - 1] * len(levels),
+                                      settle=B_SETTLE, partial=(active, levels))
+        if kind == "supply":
+            return kind, run_segments(corner, kind, workdir, band, [code] * 3, supplies=supplies,
+                                      settle=SUPPLY_SETTLE)
+        here = corner.with_temp(float(kind.split("_")[1]))
+        return kind, run_segments(here, kind, workdir, band, [code], supplies=[SUPPLY_NOMINAL],
+                                  settle=SUPPLY_SETTLE)
+
+    kinds = ["kprop", "supply", "bline"] + [f"temp_{temp:g}" for temp in others]
+    with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+        return dict(pool.map(one, kinds))
+
+
+def child_cpu_seconds():
+    usage = os.times()
+    return usage.children_user + usage.children_system
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="ring")
+    parser.add_argument("--workers", type=int, default=2, help="parallel ngspice runs, 1 or 2")
+    parser.add_argument("--temp", type=float, help="temperature for a crossing run outside signoff")
+    parser.add_argument("--vdd", type=float, help="supply for a crossing run outside signoff")
+    options = parser.parse_known_args()[0]
+    workers = options.workers
+    corner = spice.corner_from_environment("ring")
+
+    # move to a crossing
+    if options.temp is not None:
+        corner = corner.with_temp(options.temp)
+    if options.vdd is not None:
+        corner = dataclasses.replace(corner, vdd=options.vdd)
+    began = child_cpu_seconds()
+    progress(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
+
+    # sweep every band and code
+    full, power = sweep(corner, workers=workers)
+    table = {(band, code): value for (band, code, _), value in full.items()}
+    path = Path(corner.workdir) / "ring_table.csv"
+    write_table(path, table)
+    table = read_table(path)
+
+    # lock point
+    band, code = operating_point(table)
+    progress(f"operating point band {band} code {code}, {table[band, code] / 1e9:.4f} GHz")
+
+    # Kprop, supply and temperature at the lock point
+    runs = operating_runs(corner, band, code, workers)
+    (low, _), (high, _) = runs["kprop"]
+    kprop = -(high - low) / (2 * PROP_SWING)
+    nominal, *ends = [hertz for hertz, _ in runs["supply"]]
+    drift_supply = max(abs(value - nominal) for value in ends)
+    by_temp = {corner.temp: nominal}
+    by_temp.update({float(kind.split("_")[1]): result[0][0]
+                    for kind, result in runs.items() if kind.startswith("temp_")})
+    drift_temp = max(abs(value - by_temp[25.0]) for value in by_temp.values())
+
+    # one cell over its b voltage
+    curve = [hertz for hertz, _ in runs["bline"]]
+    levels = [level * corner.vdd for level in B_LEVELS]
+    full_step = curve[-1] - curve[0]
+    if full_step <= 0:
+        raise MeasurementError("the active cell does not speed the ring as b falls")
+    kb = max((curve[i + 1] - curve[i]) / (levels[i] - levels[i + 1]) for i in range(len(curve) - 1))
+    on_at = {round(v, 3): (f - curve[0]) / full_step for v, f in zip(levels, curve)}
+
+    # band 0 steps
+    for cell, value in enumerate(cell_steps(table, 0), start=1):
+        print(f"band0_step_pct_{cell} = {value * 100:.4f}", file=sys.stderr)
+
+    # room in the array
+    kstep = kstep_hz(table, band, code)
+    middle = CELLS // 2
+    spread_code = min(CODES, key=lambda c: abs(table[band, c] - table[band, code] * (1 - SPREAD)))
+    neighbours = [b for b in (band - 1, band + 1) if (b, middle) in table]
+    spacing = max(abs(table[b, middle] - table[band, middle]) for b in neighbours)
+    midway_code = middle - (spacing / 2 + SPREAD * TARGET_HZ) / kstep
+    power_mw = power[band, code, None] * 1e3
+    progress("supply drift " + ", ".join(f"{v:g} V {(f - nominal) / 1e6:+.1f} MHz"
+                                         for v, f in zip(SUPPLY_ENDS, ends)))
+    progress("temperature drift " + ", ".join(f"{t:g} C {(f - by_temp[25.0]) / 1e6:+.1f} MHz"
+                                              for t, f in sorted(by_temp.items())))
+    progress(f"room from code {code}: {(table[band, code] - table[band, 3]) / 1e6:.1f} MHz "
+             f"down to code 3, {(table[band, 30] - table[band, code]) / 1e6:.1f} MHz up to code 30")
+    progress(f"spread on at this point reaches code {spread_code}; with the target midway "
+             f"between band centres it reaches code {midway_code:.1f}")
+    progress("active cell share of its step against b: "
+             + ", ".join(f"{v:.3f} V {share:.3f}" for v, share in on_at.items()))
+    progress(f"ring and bias power {power_mw:.2f} mW at the operating point")
+    progress(f"ngspice CPU time {child_cpu_seconds() - began:.0f} s")
+
+    cover_low, cover_high = coverage(table)
+    print(f"cover_low_ghz = {cover_low / 1e9:.4f}")
+    print(f"cover_high_ghz = {cover_high / 1e9:.4f}")
+    print(f"overlap_min_frac = {overlap_min_frac(table):.4f}")
+    print(f"step_max_pct = {step_max_pct(table):.4f}")
+    print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
+    print(f"kstep_mhz = {kstep / 1e6:.3f}")
+    print(f"drift_supply_mhz = {drift_supply / 1e6:.2f}")
+    for name, value in (("drift_temp_mhz", drift_temp / 1e6), ("ring_power_mw", power_mw),
+                        ("kb_mhz_per_v", kb / 1e6)):
+        print(f"{name} = {value:.3f}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, MeasurementError) as failure:
+        progress(f"failed: {failure}")
+        sys.exit(1)

@@ -1,0 +1,97 @@
+* ring and pump bias
+.subckt bias band0 band1 band2 band3 iband vcell icp1 icp2 vdd vss
+
+* gate-source referenced core, 10 uA
+* Nref1 runs at 2.5 uA a fin, where its VGS barely moves with temperature, so the current
+* VGS/Rref is flat from -40 to 125 C. A constant-gm core was dropped because its current
+* rose by 38 % from 25 to 125 C while the ring at fixed current holds within 0.5 %.
+Nref1 b a vss vss nmos_slvt l=80n nfin=4 $ near the zero-temperature-coefficient density
+Rref a vss {30k*rscale} $ 10 uA at tt, and Icp times R does not follow the resistor spread
+Nref2 p b a vss nmos_slvt l=80n nfin=64 $ wide follower keeps b low, so Nref4p has headroom at 0.665 V
+Nref3p p p vdd vdd pmos_slvt l=80n nfin=8 $ mirror diode
+Nref4p b p vdd vdd pmos_slvt l=80n nfin=8 $ matched to Nref3p
+
+* start-up
+Rstart vdd kick {1Meg*rscale} $ under 1 uA while the core runs
+Nstart1 kick a vss vss nmos_slvt l=40n nfin=2 $ pulls kick low once a is up
+Nstart2 p kick a vss nmos_rvt l=40n nfin=1 $ rvt, so it is off with kick near ground
+
+* copy of the Rref current
+* The outputs mirror the PMOS side, which carries a/R, and never gate a itself, whose
+* few millivolts of supply drift would be amplified exponentially.
+Nref5p m p vdd vdd pmos_slvt l=80n nfin=8 $ matched to Nref3p
+Nref6 m m vss vss nmos_slvt l=80n nfin=4 $ diode for the NMOS outputs
+
+* pump references
+Nicp1 icp1 m vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
+Nicp2 icp2 m vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
+
+* band bias, a replica of one branch at 2.5 uA a fin
+Nvbsink vband m vss vss nmos_slvt l=80n nfin=8 $ 20 uA
+Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=8 $ on-state copy of the branch switch
+Nvbdiode vband vband vbmid vdd pmos_slvt l=40n nfin=8 $ same device and density as the sources
+Cvband vband vss {200f*cscale} $ holds vband against the band edges
+
+* cell bias, 8 % more cell current a band step
+* The cell current grows with the band, so the step reaches about 11 MHz at 4 GHz while
+* band 0, where a fixed current gives the largest step in percent, keeps its 10 uA.
+Nvcsink vcell m vss vss nmos_slvt l=80n nfin=12 $ 30 uA at band 0
+Nvcbit0 vcell m vcs0 vss nmos_slvt l=80n nfin=1 $ 2.5 uA, one band step
+Nvcsw0 vcs0 band0 vss vss nmos_lvt l=40n nfin=2 $ switch, far into triode when on
+Nvcbit1 vcell m vcs1 vss nmos_slvt l=80n nfin=2
+Nvcsw1 vcs1 band1 vss vss nmos_lvt l=40n nfin=4
+Nvcbit2 vcell m vcs2 vss nmos_slvt l=80n nfin=4
+Nvcsw2 vcs2 band2 vss vss nmos_lvt l=40n nfin=8
+Nvcbit3 vcell m vcs3 vss nmos_slvt l=80n nfin=8
+Nvcsw3 vcs3 band3 vss vss nmos_lvt l=40n nfin=16
+Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=72 $ on-state copy of the cell switch
+Nvcdiode vcell vcell vcmid vdd pmos_slvt l=40n nfin=12 $ 10 uA in the 4-fin cell source at band 0
+Cvcell vcell vss {200f*cscale} $ holds vcell against the b-line edges
+
+* band code inverters
+Nbandinv0p bandb0 band0 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
+Nbandinv0n bandb0 band0 vss vss nmos_rvt l=20n nfin=1
+Nbandinv1p bandb1 band1 vdd vdd pmos_rvt l=20n nfin=1
+Nbandinv1n bandb1 band1 vss vss nmos_rvt l=20n nfin=1
+Nbandinv2p bandb2 band2 vdd vdd pmos_rvt l=20n nfin=1
+Nbandinv2n bandb2 band2 vss vss nmos_rvt l=20n nfin=1
+Nbandinv3p bandb3 band3 vdd vdd pmos_rvt l=20n nfin=1
+Nbandinv3n bandb3 band3 vss vss nmos_rvt l=20n nfin=1
+
+* base branch, band 0 at code 0
+Nbaseswitch bmid0 vss vdd vdd pmos_lvt l=40n nfin=596 $ on-state switch, as in the replica
+Nbasesource iband vband bmid0 vdd pmos_slvt l=40n nfin=596 $ 1.49 mA with the prop current makes band 0 start near 2.8 GHz
+
+* binary band branches, 22 cell currents a step
+Nbandswitch0 bmid1 bandb0 vdd vdd pmos_lvt l=40n nfin=88 $ same fin count as its source
+Nbandsource0 iband vband bmid1 vdd pmos_slvt l=40n nfin=88 $ 220 uA, bands overlap by a third of a span
+Nbandswitch1 bmid2 bandb1 vdd vdd pmos_lvt l=40n nfin=176
+Nbandsource1 iband vband bmid2 vdd pmos_slvt l=40n nfin=176 $ 440 uA
+Nbandswitch2 bmid3 bandb2 vdd vdd pmos_lvt l=40n nfin=352
+Nbandsource2 iband vband bmid3 vdd pmos_slvt l=40n nfin=352 $ 880 uA
+Nbandswitch3 bmid4 bandb3 vdd vdd pmos_lvt l=40n nfin=704
+Nbandsource3 iband vband bmid4 vdd pmos_slvt l=40n nfin=704 $ 1.76 mA
+
+* wire loads
+Cw_a a vss {0.15f*wire_scale}
+Cw_b b vss {0.15f*wire_scale}
+Cw_p p vss {0.15f*wire_scale}
+Cw_m m vss {0.15f*wire_scale}
+Cw_kick kick vss {0.15f*wire_scale}
+Cw_vcmid vcmid vss {0.15f*wire_scale}
+Cw_vband vband vss {0.15f*wire_scale}
+Cw_vbmid vbmid vss {0.15f*wire_scale}
+Cw_vcs0 vcs0 vss {0.15f*wire_scale}
+Cw_vcs1 vcs1 vss {0.15f*wire_scale}
+Cw_vcs2 vcs2 vss {0.15f*wire_scale}
+Cw_vcs3 vcs3 vss {0.15f*wire_scale}
+Cw_bandb0 bandb0 vss {0.15f*wire_scale}
+Cw_bandb1 bandb1 vss {0.15f*wire_scale}
+Cw_bandb2 bandb2 vss {0.15f*wire_scale}
+Cw_bandb3 bandb3 vss {0.15f*wire_scale}
+Cw_bmid0 bmid0 vss {0.15f*wire_scale}
+Cw_bmid1 bmid1 vss {0.15f*wire_scale}
+Cw_bmid2 bmid2 vss {0.15f*wire_scale}
+Cw_bmid3 bmid3 vss {0.15f*wire_scale}
+Cw_bmid4 bmid4 vss {0.15f*wire_scale}
+.ends bias

@@ -1,0 +1,218 @@
+"""Ring bench measurement code"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+
+spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
+ring = importlib.util.module_from_spec(spec)
+sys.modules["ring_bench"] = ring
+spec.loader.exec_module(ring)
+
+GHZ = 1e9
+
+
+def linear_table(intervals):
+    """Bands that rise linearly from low to high over codes 0..32, in GHz."""
+    table = {}
+    for band, (low, high) in enumerate(intervals):
+        for code in range(33):
+            table[band, code] = (low + (high - low) * code / 32) * GHZ
+    return table
+
+
+def square_wave(hertz, duration=3e-9, step=1e-12, duty=0.5, high=0.7, rise=15e-12):
+    time_s = np.arange(0.0, duration, step)
+    phase = (time_s * hertz) % 1.0
+    wave = np.where(phase < duty, high, 0.0)
+    kernel = np.ones(int(rise / step)) / int(rise / step)
+    return time_s, np.convolve(wave, kernel, mode="same")
+
+
+# coverage and overlap
+
+def test_coverage_of_contiguous_bands():
+    print("coverage of three overlapping bands")
+    table = linear_table([(3.0, 3.4), (3.3, 3.8), (3.7, 4.5)])
+    low, high = ring.coverage(table)
+    assert low == pytest.approx(3.0 * GHZ)
+    assert high == pytest.approx(4.5 * GHZ)
+
+
+def test_gap_breaks_coverage():
+    print("a gap below the target cuts the covered interval")
+    table = linear_table([(3.0, 3.4), (3.5, 3.9), (3.85, 4.3)])
+    low, high = ring.coverage(table)
+    assert low == pytest.approx(3.5 * GHZ)
+    assert high == pytest.approx(4.3 * GHZ)
+    assert ring.overlap_min_frac(table) == pytest.approx(-0.25)
+
+
+def test_target_in_gap_gives_empty_coverage():
+    print("a target inside a gap gives an empty interval")
+    table = linear_table([(3.0, 3.9), (4.1, 4.5)])
+    assert ring.coverage(table) == (4.0 * GHZ, 4.0 * GHZ)
+
+
+def test_overlap_smaller_first():
+    print("least overlap in the lower pair")
+    table = linear_table([(3.0, 3.4), (3.3, 3.8), (3.6, 4.5)])
+    assert ring.overlap_min_frac(table) == pytest.approx(0.1 / 0.4)
+
+
+def test_overlap_smaller_last():
+    print("least overlap in the upper pair")
+    table = linear_table([(3.0, 3.4), (3.2, 3.8), (3.7, 4.5)])
+    assert ring.overlap_min_frac(table) == pytest.approx(0.1 / 0.6)
+
+
+def test_overlap_uses_smaller_span():
+    print("overlap over the smaller band's span")
+    table = linear_table([(3.0, 4.0), (3.9, 4.1)])
+    assert ring.overlap_min_frac(table) == pytest.approx(0.1 / 0.2)
+
+
+# cell steps
+
+def test_step_of_linear_band():
+    print("a linear band steps most at its first cell")
+    table = linear_table([(3.2, 3.6)])
+    assert ring.step_max_pct(table) == pytest.approx(0.0125 / 3.2 * 100)
+
+
+@pytest.mark.parametrize("band", [0, 2])
+def test_step_max_finds_the_large_step(band):
+    print(f"one large step in band {band}")
+    table = linear_table([(3.0, 3.4), (3.3, 3.8), (3.7, 4.1)])
+    for code in range(20, 33):
+        table[band, code] += 0.02 * GHZ
+    before = table[band, 19]
+    expected = (table[band, 20] - before) / before * 100
+    assert ring.step_max_pct(table) == pytest.approx(expected)
+
+
+def test_falling_step_counts_by_magnitude():
+    print("a cell that slows the ring counts by magnitude")
+    table = linear_table([(3.0, 3.4)])
+    for code in range(10, 33):
+        table[0, code] -= 0.05 * GHZ
+    before = table[0, 9]
+    expected = abs(table[0, 10] - before) / before * 100
+    assert ring.step_max_pct(table) == pytest.approx(expected)
+
+
+def test_operating_point_and_kstep():
+    print("band nearest the target at mid-code, and its cell step")
+    table = linear_table([(3.5, 3.82), (3.84, 4.16), (4.1, 4.42)])
+    band, code = ring.operating_point(table)
+    assert (band, code) == (1, 16)
+    assert ring.kstep_hz(table, band, code) == pytest.approx(0.01 * GHZ)
+
+
+def test_missing_code_raises():
+    print("a band without code 32 fails")
+    table = linear_table([(3.0, 3.4), (3.3, 3.8)])
+    del table[1, 32]
+    with pytest.raises(ring.MeasurementError):
+        ring.coverage(table)
+    with pytest.raises(ring.MeasurementError):
+        ring.step_max_pct(table)
+
+
+# frequency from a waveform
+
+@pytest.mark.parametrize("hertz", [2.7e9, 4.123e9, 6.5e9])
+def test_frequency_of_square_wave(hertz):
+    print(f"square wave at {hertz / GHZ} GHz")
+    time_s, wave = square_wave(hertz)
+    measured = ring.frequency(time_s, wave, 0.2e-9, 2.8e-9, 0.0, 0.7)
+    assert measured == pytest.approx(hertz, rel=2e-4)
+
+
+def test_frequency_ignores_duty_cycle():
+    print("a 30 % duty cycle gives the same frequency")
+    time_s, wave = square_wave(4.0e9, duty=0.3)
+    assert ring.frequency(time_s, wave, 0.2e-9, 2.8e-9, 0.0, 0.7) == pytest.approx(4.0e9, rel=2e-4)
+
+
+def test_stopped_ring_raises():
+    print("a flat output fails")
+    time_s = np.arange(0.0, 3e-9, 1e-12)
+    with pytest.raises(ring.MeasurementError):
+        ring.frequency(time_s, np.full(time_s.size, 0.35), 0.2e-9, 2.8e-9, 0.0, 0.7)
+
+
+def test_small_swing_raises():
+    print("an output that misses the rails fails")
+    time_s, wave = square_wave(4.0e9, high=0.3)
+    with pytest.raises(ring.MeasurementError):
+        ring.frequency(time_s, wave + 0.2, 0.2e-9, 2.8e-9, 0.0, 0.7)
+
+
+def test_stuttering_ring_raises():
+    print("a missing pulse fails")
+    time_s, wave = square_wave(4.0e9)
+    wave[(time_s > 1.45e-9) & (time_s < 1.70e-9)] = 0.0
+    with pytest.raises(ring.MeasurementError):
+        ring.frequency(time_s, wave, 0.2e-9, 2.8e-9, 0.0, 0.7)
+
+
+def test_too_few_edges_raises():
+    print("a window shorter than three periods fails")
+    time_s, wave = square_wave(1.0e9)
+    with pytest.raises(ring.MeasurementError):
+        ring.frequency(time_s, wave, 0.1e-9, 2.9e-9, 0.0, 0.7)
+
+
+def test_non_finite_sample_raises():
+    print("a NaN sample fails")
+    time_s, wave = square_wave(4.0e9)
+    wave[100] = np.nan
+    with pytest.raises(ring.MeasurementError):
+        ring.frequency(time_s, wave, 0.0, 2.9e-9, 0.0, 0.7)
+
+
+# table file
+
+def test_table_round_trip(tmp_path):
+    print("table written and read back")
+    table = linear_table([(3.0, 3.4), (3.3, 3.8)])
+    ring.write_table(tmp_path / "ring_table.csv", table)
+    back = ring.read_table(tmp_path / "ring_table.csv")
+    assert back.keys() == table.keys()
+    assert all(back[key] == pytest.approx(table[key], rel=1e-6) for key in table)
+
+
+def test_missing_table_raises(tmp_path):
+    print("a missing table fails")
+    with pytest.raises(ring.MeasurementError):
+        ring.read_table(tmp_path / "ring_table.csv")
+
+
+def test_garbled_table_raises():
+    print("a garbled number fails")
+    with pytest.raises(ring.MeasurementError):
+        ring.read_table(CASES / "ring_table_garbled.csv")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "band,code,freq\n0,0,3e9\n",
+    "band,code,frequency_hz\n",
+    "band,code,frequency_hz\n0,0,3e9\n0,0,3.1e9\n",
+    "band,code,frequency_hz\n0,0,-3e9\n",
+    "band,code,frequency_hz\n0,0,3e9,1\n",
+    "band,code,frequency_hz\n0,0\n",
+])
+def test_bad_tables_raise(tmp_path, text):
+    print(f"bad table {text!r}")
+    path = tmp_path / "ring_table.csv"
+    path.write_text(text)
+    with pytest.raises(ring.MeasurementError):
+        ring.read_table(path)

@@ -380,7 +380,7 @@ def main():
         "array_cells_moved, ref_spur_dbc")
     log("figures from the transistor run (every block on transistors, ten reference cycles "
         "started from the settled state with the reference leading): div_count, "
-        "fb_period_change_ps, power_mw")
+        "fb_period_shortening_ps, power_mw")
     print(f"band = {band}")
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
     print(f"locked = {settled['locked']}")
@@ -388,7 +388,7 @@ def main():
     print(f"array_cells_moved = {settled['array_cells_moved']:.3f}")
     print(f"ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
     print(f"div_count = {check['div_count']}")
-    print(f"fb_period_change_ps = {check['fb_period_change_ps']:.2f}")
+    print(f"fb_period_shortening_ps = {-check['fb_period_change_ps']:.2f}")
     print(f"power_mw = {check['power_mw']:.3f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     log(f"wall {time.time() - wall:.0f} s")

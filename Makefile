@@ -1,0 +1,45 @@
+# sdpll build and test targets
+
+PYTHON ?= python3
+CORNER ?= tt_0v70_25c
+CORNERS = tt_0v70_25c ss_0v665_125c ff_0v735_m40c
+RECORDS = doc/records
+
+.PHONY: test unit signoff loop ring pump divider doubled crossings pending clean
+
+# Run the tests and the sign-off
+test: unit signoff pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run signoff/sdpll.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# Run one bench at one corner
+loop ring pump divider:
+	$(PYTHON) benches/$@.py --corner $(CORNER)
+
+# Run the divider over all 1000 MASH cycles and record the result
+.PHONY: divider-full
+divider-full:
+	$(PYTHON) benches/divider.py --corner $(CORNER) --mash-cycles 1000 --top-frequency \
+	    --workdir build/full/divider/$(CORNER) --record $(RECORDS)/divider-full-$(CORNER).txt
+
+# Rerun the binding benches with every wire load doubled
+doubled:
+	mkdir -p $(RECORDS)
+	for corner in $(CORNERS); do \
+	    for bench in ring pump divider loop; do \
+	        SDPLL_WIRES=double $(PYTHON) benches/$$bench.py --corner $$corner \
+	            --workdir build/doubled/$$bench/$$corner > build/doubled-$$bench-$$corner.txt 2>&1; \
+	        echo "$$bench $$corner exit $$?" >> build/doubled-status.txt; \
+	    done; \
+	done
+
+clean:
+	rm -rf build

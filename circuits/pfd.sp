@@ -1,88 +1,105 @@
 * phase frequency detector
 .subckt pfd ref fb en up upb dn dnb vdd vss
 
-* ref flip-flop
-* Every stack node has a path to a rail in reset, so the operating point holds at -40 C.
-* The stack nodes are lifted by NMOS followers, because a PMOS that pinned yu_b at vdd
-* under an on Nnr2 stopped the transient with time-step failures at -40 C.
-Npr1 xu_a ref vdd vdd pmos_rvt l=20n nfin=2 $ precharge of xu while ref is low
-Npr2 xu rst xu_a vdd pmos_rvt l=20n nfin=2 $ opens the precharge during reset
-Nnr1 xu rst vss vss nmos_slvt l=20n nfin=2 $ clears xu on reset
-Npr3 yu xu vdd vdd pmos_slvt l=20n nfin=3 $ restores yu on reset, slvt for the overlap
-Nnr2 yu ref yu_b vss nmos_rvt l=20n nfin=2 $ stack that fires on the ref edge
-Nnr3 yu_b xu vss vss nmos_rvt l=20n nfin=2 $ armed by the precharged xu
-Nnr6 vdd rst yu_b vss nmos_rvt l=20n nfin=1 $ lifts yu_b in reset, minimum size
-Npr7 xu_a rst_b vdd vdd pmos_rvt l=20n nfin=1 $ holds xu_a high in reset, minimum size
-Npr4 upi yu vdd vdd pmos_rvt l=20n nfin=2 $ internal up
-Nnr4 upi yu vss vss nmos_rvt l=20n nfin=2 $ internal up
-* Keep yu static through a whole reference period, because leakage at 125 C can fire a floating yu.
-Npr5 yu upi vdd vdd pmos_rvt l=40n nfin=1 $ weak keeper, loses to the stack
-Nnr5 yu upi vss vss nmos_rvt l=40n nfin=1 $ weak keeper, loses to Npr3
+* ref arming latch, mu high once ref has been low since the last reset
+* A series node that can sit between two off devices has a minimum device that ties it to a
+* rail, so the operating point does not depend on leakage at -40 C.
+Npua1 mu ref vdd vdd pmos_rvt l=20n nfin=1 $ nand pull-up, minimum size
+Npua2 mu mbu vdd vdd pmos_rvt l=20n nfin=1 $ nand pull-up, minimum size
+Nnua1 mu ref ma vss nmos_rvt l=20n nfin=1 $ nand pull-down, minimum size
+Nnua2 ma mbu vss vss nmos_rvt l=20n nfin=1 $ nand pull-down, minimum size
+Npua3 ma mbu vdd vdd pmos_rvt l=20n nfin=1 $ ties ma high while armed, minimum size
+Npub1 mbu rstb vdd vdd pmos_rvt l=20n nfin=1 $ disarms on reset, minimum size
+Npub2 mbu mu vdd vdd pmos_rvt l=20n nfin=1 $ nand pull-up, minimum size
+Nnub1 mbu mu xu vss nmos_rvt l=20n nfin=1 $ shares the reset foot of the output latch
 
-* fb flip-flop
-Npf1 xd_a fb vdd vdd pmos_rvt l=20n nfin=2 $ precharge of xd while fb is low
-Npf2 xd rst xd_a vdd pmos_rvt l=20n nfin=2 $ opens the precharge during reset
-Nnf1 xd rst vss vss nmos_slvt l=20n nfin=2 $ clears xd on reset
-Npf3 yd xd vdd vdd pmos_slvt l=20n nfin=3 $ restores yd on reset, slvt for the overlap
-Nnf2 yd fb yd_b vss nmos_rvt l=20n nfin=2 $ stack that fires on the fb edge
-Nnf3 yd_b xd vss vss nmos_rvt l=20n nfin=2 $ armed by the precharged xd
-Nnf6 vdd rst yd_b vss nmos_rvt l=20n nfin=1 $ lifts yd_b in reset, minimum size
-Npf7 xd_a rst_b vdd vdd pmos_rvt l=20n nfin=1 $ holds xd_a high in reset, minimum size
-Npf4 dni yd vdd vdd pmos_rvt l=20n nfin=2 $ internal dn
-Nnf4 dni yd vss vss nmos_rvt l=20n nfin=2 $ internal dn
-Npf5 yd dni vdd vdd pmos_rvt l=40n nfin=1 $ weak keeper, loses to the stack
-Nnf5 yd dni vss vss nmos_rvt l=40n nfin=1 $ weak keeper, loses to Npf3
+* ref output latch, qbu low from the armed ref edge until reset
+Npuq1 qbu rstb vdd vdd pmos_rvt l=20n nfin=1 $ clears the latch on reset
+Npuq2 qbu ref qp vdd pmos_rvt l=20n nfin=1 $ set branch dual, minimum size
+Npuq3 qbu mu qp vdd pmos_rvt l=20n nfin=1 $ set branch dual, minimum size
+Npuq4 qp qu vdd vdd pmos_rvt l=20n nfin=1 $ hold branch dual, minimum size
+Nnuq1 qp qu vss vss nmos_rvt l=20n nfin=1 $ ties qp low while set, minimum size
+Nnuq2 qbu qu xu vss nmos_rvt l=20n nfin=1 $ holds the set state
+Nnuq3 qbu mu qs vss nmos_rvt l=20n nfin=2 $ set stack, two fins for a fast ref edge
+Nnuq4 qs ref xu vss nmos_rvt l=20n nfin=2 $ set stack, two fins for a fast ref edge
+Nnuq5 xu rstb vss vss nmos_rvt l=20n nfin=2 $ reset foot of both latches
+Npuq5 xu rstb vdd vdd pmos_rvt l=20n nfin=1 $ ties xu high in reset, minimum size
+Npui qu qbu vdd vdd pmos_slvt l=20n nfin=2 $ slvt so upb follows up within a few ps
+Nnui qu qbu vss vss nmos_slvt l=20n nfin=2 $ slvt so upb follows up within a few ps
 
-* reset, held while en is low
-* The reset path uses slvt devices to hold the overlap near 40 ps at tt and under 55 ps at ss.
-Npa1 both upi vdd vdd pmos_slvt l=20n nfin=2 $ and of up and dn, drives one gate
-Npa2 both dni vdd vdd pmos_slvt l=20n nfin=2 $ and of up and dn, drives one gate
-Nna1 both upi and_b vss nmos_slvt l=20n nfin=2 $ and of up and dn, drives one gate
-Nna2 and_b dni vss vss nmos_slvt l=20n nfin=2 $ and of up and dn, drives one gate
-Npa3 rst_a both vdd vdd pmos_slvt l=20n nfin=1 $ forces reset while en is low
-Npa4 rst_a en vdd vdd pmos_slvt l=20n nfin=1 $ forces reset while en is low
-Nna3 rst_a both en_b vss nmos_slvt l=20n nfin=1 $ forces reset while en is low
-Nna4 en_b en vss vss nmos_slvt l=20n nfin=1 $ forces reset while en is low
-Npa5 and_b dni vdd vdd pmos_rvt l=20n nfin=1 $ holds and_b high while dn is low, minimum size
-Npa6 en_b en vdd vdd pmos_rvt l=20n nfin=1 $ holds en_b high while en is low, minimum size
-* reset delay
-Npd1 rst_b rst_a vdd vdd pmos_slvt l=20n nfin=2 $ delay stage, sized with the nand for the overlap
-Nnd1 rst_b rst_a vss vss nmos_slvt l=20n nfin=2 $ delay stage, sized with the nand for the overlap
-Npd2 rst rst_b vdd vdd pmos_slvt l=20n nfin=2 $ drives six reset gates
-Nnd2 rst rst_b vss vss nmos_slvt l=20n nfin=2 $ drives six reset gates
+* fb arming latch
+Npda1 md fb vdd vdd pmos_rvt l=20n nfin=1 $ nand pull-up, minimum size
+Npda2 md mbd vdd vdd pmos_rvt l=20n nfin=1 $ nand pull-up, minimum size
+Nnda1 md fb mda vss nmos_rvt l=20n nfin=1 $ nand pull-down, minimum size
+Nnda2 mda mbd vss vss nmos_rvt l=20n nfin=1 $ nand pull-down, minimum size
+Npda3 mda mbd vdd vdd pmos_rvt l=20n nfin=1 $ ties mda high while armed, minimum size
+Npdb1 mbd rstb vdd vdd pmos_rvt l=20n nfin=1 $ disarms on reset, minimum size
+Npdb2 mbd md vdd vdd pmos_rvt l=20n nfin=1 $ nand pull-up, minimum size
+Nndb1 mbd md xd vss nmos_rvt l=20n nfin=1 $ shares the reset foot of the output latch
 
-* output pairs
-* A pass gate ahead of the up inverter matches the extra inverter of upb, so up and upb switch together.
-Npo1 upb upi vdd vdd pmos_rvt l=20n nfin=2 $ upb driver, sized with the up driver
-Nno1 upb upi vss vss nmos_rvt l=20n nfin=2 $ upb driver, sized with the up driver
-Npo2 yu vss yu_d vdd pmos_rvt l=20n nfin=1 $ always-on pass gate, one inverter of delay
-Nno2 yu vdd yu_d vss nmos_rvt l=20n nfin=1 $ always-on pass gate, one inverter of delay
-Npo3 up yu_d vdd vdd pmos_rvt l=20n nfin=2 $ up driver, full swing into the pumps
-Nno3 up yu_d vss vss nmos_rvt l=20n nfin=2 $ up driver, full swing into the pumps
-Npo4 dnb dni vdd vdd pmos_rvt l=20n nfin=2 $ dnb driver, sized with the dn driver
-Nno4 dnb dni vss vss nmos_rvt l=20n nfin=2 $ dnb driver, sized with the dn driver
-Npo5 yd vss yd_d vdd pmos_rvt l=20n nfin=1 $ always-on pass gate, one inverter of delay
-Nno5 yd vdd yd_d vss nmos_rvt l=20n nfin=1 $ always-on pass gate, one inverter of delay
-Npo6 dn yd_d vdd vdd pmos_rvt l=20n nfin=2 $ dn driver, full swing into the pumps
-Nno6 dn yd_d vss vss nmos_rvt l=20n nfin=2 $ dn driver, full swing into the pumps
+* fb output latch
+Npdq1 qbd rstb vdd vdd pmos_rvt l=20n nfin=1 $ clears the latch on reset
+Npdq2 qbd fb qdp vdd pmos_rvt l=20n nfin=1 $ set branch dual, minimum size
+Npdq3 qbd md qdp vdd pmos_rvt l=20n nfin=1 $ set branch dual, minimum size
+Npdq4 qdp qd vdd vdd pmos_rvt l=20n nfin=1 $ hold branch dual, minimum size
+Nndq1 qdp qd vss vss nmos_rvt l=20n nfin=1 $ ties qdp low while set, minimum size
+Nndq2 qbd qd xd vss nmos_rvt l=20n nfin=1 $ holds the set state
+Nndq3 qbd md qds vss nmos_rvt l=20n nfin=2 $ set stack, two fins for a fast fb edge
+Nndq4 qds fb xd vss nmos_rvt l=20n nfin=2 $ set stack, two fins for a fast fb edge
+Nndq5 xd rstb vss vss nmos_rvt l=20n nfin=2 $ reset foot of both latches
+Npdq5 xd rstb vdd vdd pmos_rvt l=20n nfin=1 $ ties xd high in reset, minimum size
+Npdi qd qbd vdd vdd pmos_slvt l=20n nfin=2 $ slvt so dnb follows dn within a few ps
+Nndi qd qbd vss vss nmos_slvt l=20n nfin=2 $ slvt so dnb follows dn within a few ps
+
+* reset, asserted when both latches are set or en is low
+* The rsta gate and the slvt inverter pair after it set the overlap (38 ps at tt, 52 ps at ss).
+Npe1 enb en vdd vdd pmos_rvt l=20n nfin=1 $ en inverter, minimum size
+Nne1 enb en vss vss nmos_rvt l=20n nfin=1 $ en inverter, minimum size
+Npr1 rp qu vdd vdd pmos_rvt l=20n nfin=1 $ releases reset, minimum size
+Npr2 rp qd vdd vdd pmos_rvt l=20n nfin=1 $ releases reset, minimum size
+Npr3 rsta enb rp vdd pmos_rvt l=20n nfin=1 $ releases reset, minimum size
+Nnr1 rsta qu rn vss nmos_slvt l=20n nfin=2 $ asserts reset, slvt for the overlap
+Nnr2 rn qd vss vss nmos_slvt l=20n nfin=2 $ asserts reset, slvt for the overlap
+Npr4 rn qd vdd vdd pmos_rvt l=20n nfin=1 $ ties rn high while dn is idle, minimum size
+Nnr3 rsta enb vss vss nmos_rvt l=20n nfin=1 $ holds reset while en is low
+Npr5 rstd rsta vdd vdd pmos_slvt l=20n nfin=1 $ delay stage, sized for the overlap
+Nnr5 rstd rsta vss vss nmos_slvt l=20n nfin=1 $ delay stage, sized for the overlap
+Npr6 rstb rstd vdd vdd pmos_slvt l=20n nfin=2 $ drives eight reset gates
+Nnr6 rstb rstd vss vss nmos_slvt l=20n nfin=2 $ drives eight reset gates
+
+* output drivers
+* up and dnb switch cp1 and cp2 and carry the load, so they are wider and must reach the rail
+* within the overlap at ss. upb and dn only see wire load.
+Npo1 upb qu vdd vdd pmos_slvt l=20n nfin=2 $ upb driver, aligned with up
+Nno1 upb qu vss vss nmos_slvt l=20n nfin=2 $ upb driver, aligned with up
+Npo3 up qbu vdd vdd pmos_slvt l=20n nfin=3 $ up rise into the cp1 and cp2 gates
+Nno3 up qbu vss vss nmos_slvt l=20n nfin=2 $ up fall, sized for equal up and dnb widths
+Npo4 dnb qd vdd vdd pmos_slvt l=20n nfin=2 $ dnb rise, sized for equal up and dnb widths
+Nno4 dnb qd vss vss nmos_slvt l=20n nfin=3 $ dnb fall into the cp1 and cp2 gates
+Npo6 dn qbd vdd vdd pmos_rvt l=20n nfin=1 $ dn driver, slow to stay aligned with dnb
+Nno6 dn qbd vss vss nmos_rvt l=20n nfin=1 $ dn driver, slow to stay aligned with dnb
 
 * local wires
+Cw_mu mu vss {0.15f*wire_scale}
+Cw_mbu mbu vss {0.15f*wire_scale}
+Cw_ma ma vss {0.15f*wire_scale}
 Cw_xu xu vss {0.15f*wire_scale}
-Cw_yu yu vss {0.15f*wire_scale}
-Cw_upi upi vss {0.15f*wire_scale}
+Cw_qbu qbu vss {0.15f*wire_scale}
+Cw_qp qp vss {0.15f*wire_scale}
+Cw_qs qs vss {0.15f*wire_scale}
+Cw_qu qu vss {0.15f*wire_scale}
+Cw_md md vss {0.15f*wire_scale}
+Cw_mbd mbd vss {0.15f*wire_scale}
+Cw_mda mda vss {0.15f*wire_scale}
 Cw_xd xd vss {0.15f*wire_scale}
-Cw_yd yd vss {0.15f*wire_scale}
-Cw_dni dni vss {0.15f*wire_scale}
-Cw_both both vss {0.15f*wire_scale}
-Cw_rst_a rst_a vss {0.15f*wire_scale}
-Cw_rst_b rst_b vss {0.15f*wire_scale}
-Cw_rst rst vss {0.15f*wire_scale}
-Cw_xu_a xu_a vss {0.15f*wire_scale}
-Cw_yu_b yu_b vss {0.15f*wire_scale}
-Cw_xd_a xd_a vss {0.15f*wire_scale}
-Cw_yd_b yd_b vss {0.15f*wire_scale}
-Cw_and_b and_b vss {0.15f*wire_scale}
-Cw_en_b en_b vss {0.15f*wire_scale}
-Cw_yu_d yu_d vss {0.15f*wire_scale}
-Cw_yd_d yd_d vss {0.15f*wire_scale}
+Cw_qbd qbd vss {0.15f*wire_scale}
+Cw_qdp qdp vss {0.15f*wire_scale}
+Cw_qds qds vss {0.15f*wire_scale}
+Cw_qd qd vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_rp rp vss {0.15f*wire_scale}
+Cw_rn rn vss {0.15f*wire_scale}
+Cw_rsta rsta vss {0.15f*wire_scale}
+Cw_rstd rstd vss {0.15f*wire_scale}
+Cw_rstb rstb vss {0.15f*wire_scale}
 .ends pfd

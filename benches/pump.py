@@ -264,7 +264,7 @@ Cw_vbp2 vbp2 vss {{8f*wire_scale}}
 Cw_vbn2 vbn2 vss {{8f*wire_scale}}
 
 .ic {' '.join(initial)}
-.option method=gear chgtol=1e-16 abstol=1e-10 reltol=2e-3
+.option method=gear chgtol=1e-18 abstol=1e-10 reltol=2e-3
 """
 
 

@@ -448,6 +448,7 @@ def main():
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
     print(f"kstep_mhz = {kstep / 1e6:.3f}")
     print(f"drift_supply_mhz = {drift_supply / 1e6:.2f}")
+    print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     for name, value in (("drift_temp_mhz", drift_temp / 1e6), ("ring_power_mw", power_mw),
                         ("kb_mhz_per_v", kb / 1e6)):
         print(f"{name} = {value:.3f}", file=sys.stderr)

@@ -23,8 +23,8 @@ T_REF = 1 / F_REF
 TARGET_HZ = 4.0e9
 LEAD = 100e-12
 TRIM_MID = 8
-START_OFFSET_CELLS = -1.0
-SETTLE_CYCLES = 280
+START_OFFSET_CELLS = -0.5
+SETTLE_CYCLES = 150
 CHECK_CYCLES = 10
 PRE_RUN = 13e-9
 START_UP = 2e-9
@@ -200,12 +200,13 @@ Cw_prop prop 0 {{1f*wire_scale}}
 Cw_icp1 icp1 0 {{1f*wire_scale}}
 Cw_icp2 icp2 0 {{1f*wire_scale}}
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)}
-.options method=trap
+.options method=trap chgtol=1e-18
 """ + spice.control(
-        f"tran 1n {tstop:.6e} 0 {SETTLE_MAX_STEP} uic",
+        f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP} uic",
         "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
-        "linearize " + " ".join(f"v(b{k})" for k in range(1, CELLS + 1)),
-        "wrdata cells.txt " + " ".join(f"v(b{k})" for k in range(1, CELLS + 1)))
+        "let last = length(time) - 1",
+        *[f"let b{k}_end = v(b{k})[last]" for k in range(1, CELLS + 1)],
+        "print " + " ".join(f"b{k}_end" for k in range(1, CELLS + 1)))
     return spice.deck(corner, "* loop settling run", body, parents=["storage_array"]), tstop
 
 
@@ -233,11 +234,11 @@ def settle(corner, band, table, shape_b, shape_on, kprop):
     log(f"settling run from {code_start:.2f} cells on, one cell below the settled code")
     text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
     workdir = Path(corner.workdir) / "settle"
-    spice.run(text, "settle", workdir, expect=["settle.txt", "cells.txt"])
+    log_text = spice.run(text, "settle", workdir, expect=["settle.txt"])
     wave = spice.read_wrdata(workdir / "settle.txt", ["ref", "fb", "prop", "phase"])
     spice.check_end(wave, tstop)
-    cells = spice.read_wrdata(workdir / "cells.txt", [f"b{k}" for k in range(1, CELLS + 1)])
-    b_end = np.array([cells[f"b{k}"][-1] for k in range(1, CELLS + 1)])
+    ends = spice.printed(log_text, [f"b{k}_end" for k in range(1, CELLS + 1)])
+    b_end = np.array([ends[f"b{k}_end"] for k in range(1, CELLS + 1)])
 
     ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
     fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")

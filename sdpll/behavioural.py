@@ -45,7 +45,9 @@ Gphase vss phase cur = 'V(fvco)*1e9/{ratio}*u(time)'
 Cphase phase vss 1
 
 * feedback edge, rising as the phase passes a whole cycle
-Bfb fb vss V = 'vdd/2*(1 + tanh(60*sin(6.283185307179586*V(phase))))'
+* The edge is kept slow (gain 8), because a sharp one that falls between
+* two 40 ps steps stopped the settling run on a time-step failure.
+Bfb fb vss V = 'vdd/2*(1 + tanh(8*sin(6.283185307179586*V(phase))))'
 .ends {name}
 """
 

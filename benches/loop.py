@@ -231,7 +231,7 @@ def settle(corner, band, table, shape_b, shape_on, kprop):
     half = corner.vdd / 2
     b_start, code_start = behavioural.settled_state(table / 1e9, TARGET_HZ / 1e9, shape_b, shape_on,
                                                     corner.vdd, START_OFFSET_CELLS)
-    log(f"settling run from {code_start:.2f} cells on, one cell below the settled code")
+    log(f"settling run from {code_start:.2f} cells on, {-START_OFFSET_CELLS:g} cell below the settled code")
     text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
     workdir = Path(corner.workdir) / "settle"
     log_text = spice.run(text, "settle", workdir, expect=["settle.txt"])

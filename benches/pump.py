@@ -32,17 +32,15 @@ CELL_VBP2_FF = 13.3
 RAIL_VOLTS = 0.37
 MAX_STEP = 500e-12
 ENABLE_AT = 0.1e-9
-HOLD = 0.6e-9
-HOLD_FALL = 0.5e-9
-HOLD_SPACING = 2e-9
-HOLD_WINDOW = (0.2e-9, 0.55e-9)
-IDLE_WINDOW = (-1.5e-9, -0.1e-9)
 SAMPLE_LEAD = 0.3e-9
 FIRST_EDGE = 0.6e-9
 COARSE_PS = (32, 24, 18, 14, 10, 6, 2, -2, -6, -10, -14, -18, -24, -32)
 FINE_SPAN_PS = 6
 RETRIES = 3
+SEED_STEPS = 6
+BISECT_PS = 1.5
 RETRY_STEPS_PS = (4, 10)
+TOP_NETS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "icp2", "upc", "upcb", "dnc", "dncb", "vbp2", "vbn2")
 
 # Integrating cells: one on each side of its threshold, as b / vdd
 CELLS = {"above": 0.45 / 0.70, "below": 0.25 / 0.70}
@@ -189,30 +187,34 @@ def clock_pwl(rises, falls, vdd):
 
 
 def schedule(offsets_ps):
-    """Clock edges: one reference cycle at each offset, then a held up pulse and a held down pulse.
-
-    Returns the rises of ref and fb, their common falls, the starts of the measured cycles
-    and the starts of the held pulses."""
-    count = len(offsets_ps)
-    cycles = FIRST_EDGE + T_REF * np.arange(count)
-    up_start = FIRST_EDGE + T_REF * count
-    down_start = up_start + HOLD_SPACING
-    ref = list(cycles) + [up_start, down_start + HOLD]
-    fb = list(cycles + np.array(offsets_ps, dtype=float) * 1e-12) + [up_start + HOLD, down_start]
-    falls = list(cycles + T_REF / 2) + [up_start + HOLD + HOLD_FALL, down_start + HOLD + HOLD_FALL]
-    return np.array(ref), np.array(fb), np.array(falls), cycles, (up_start, down_start)
+    """Rises of ref and fb, their common falls and the starts of the measured cycles."""
+    cycles = FIRST_EDGE + T_REF * np.arange(len(offsets_ps))
+    fb = cycles + np.array(offsets_ps, dtype=float) * 1e-12
+    return cycles, fb, cycles + T_REF / 2, cycles
 
 
-def bench_body(corner, ref_edges, fb_edges, falls, icp2):
+def initial_conditions(start):
+    """.nodeset cards from the seed's own operating point, and .ic cards that hold each cell at its level.
+
+    A uic start was tried and is not used. It leaves the devices' internal nodes at zero, and the
+    cell above its threshold then lost its bleed for more than 50 ns."""
+    if not start:
+        raise MeasureError("no operating point to start from")
+    cards = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items()) if not node.startswith("b_")]
+    held = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items()) if node.startswith("b_")]
+    lines = [".nodeset " + " ".join(cards[k:k + 6]) for k in range(0, len(cards), 6)]
+    return "\n".join(lines + [".ic " + " ".join(held)])
+
+
+def bench_body(corner, ref_edges, fb_edges, falls, icp2, start):
     vdd = corner.vdd
-    cells, initial = [], []
-    for index, (name, level) in enumerate(CELLS.items()):
+    cells = []
+    for index, name in enumerate(CELLS):
         cells += [f"Xcell_{name} vdd vss a_{name} b_{name} upc upcb dnc dncb vbp2 vbn2 vss vss vdd vss "
                   f"storage_cell_{index}",
                   f"Cw_b_{name} b_{name} vss {{2f*wire_scale}}",
                   f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}",
                   f"Cring_{name} b_{name} vdd {GATE_FF_PER_FIN * 2 * 4:.3f}f"]
-        initial.append(f"v(b_{name})={level * vdd:.4f}")
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
     return f"""
 Vdd vdd 0 {{vdd}}
@@ -263,7 +265,7 @@ Cw_dncb dncb vss {{8f*wire_scale}}
 Cw_vbp2 vbp2 vss {{8f*wire_scale}}
 Cw_vbn2 vbn2 vss {{8f*wire_scale}}
 
-.ic {' '.join(initial)}
+{initial_conditions(start)}
 .option method=gear chgtol=1e-18 abstol=1e-10 reltol=2e-3
 """
 
@@ -271,29 +273,20 @@ Cw_vbn2 vbn2 vss {{8f*wire_scale}}
 def corner_header(corner):
     """The corner with a header whose .temp is the corner's own temperature."""
     text = Path(corner.header).read_text()
+    corner.workdir.mkdir(parents=True, exist_ok=True)
     if re.search(r"^\.temp ", text, flags=re.MULTILINE):
         return corner.with_temp(corner.temp)
-    corner.workdir.mkdir(parents=True, exist_ok=True)
     header = corner.workdir / "header_pump.spice"
     header.write_text(text + f"\n.temp {corner.temp}\n")
     return replace(corner, header=header)
 
 
-def window_slope(wave, net, start, stop):
-    """Mean slope of a net over a time window, in V/s."""
-    if start < wave["time"][0] or stop > wave["time"][-1] or stop <= start:
-        raise MeasureError(f"{net}: window {start:.4g} to {stop:.4g} s is not inside the wave")
-    ends = np.interp([start, stop], wave["time"], wave[net])
-    return float((ends[1] - ends[0]) / (stop - start))
-
-
-def simulate(corner, seed, offsets_ps, folder, netlist, icp2):
-    """One transient: the charge per cycle into each cell (as volts on Cs) at each offset,
-    and the cell slopes with no pulse, a held up pulse and a held down pulse."""
-    ref, fb, falls, cycles, (up_start, down_start) = schedule(offsets_ps)
-    stop = down_start + HOLD + HOLD_FALL
+def simulate(corner, seed, offsets_ps, folder, netlist, start):
+    """One transient from the operating point: the change of each cell (volts on Cs) in each cycle."""
+    ref, fb, falls, cycles = schedule(offsets_ps)
+    stop = cycles[-1] + T_REF - SAMPLE_LEAD + 0.1e-9
     nets = [f"b_{name}" for name in CELLS]
-    body = bench_body(corner, ref, fb, falls, icp2) + spice.control(
+    body = bench_body(corner, ref, fb, falls, start["icp2_amps"], start["nodes"]) + spice.control(
         f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.3e}",
         "wrdata b.txt " + " ".join(f"v({net})" for net in nets))
     text = spice.deck(corner, f"* storage pump, seed {seed}", body, netlist=netlist)
@@ -302,60 +295,150 @@ def simulate(corner, seed, offsets_ps, folder, netlist, icp2):
     wave = spice.read_wrdata(folder / "b.txt", nets)
     spice.check_end(wave, stop)
     changes = cycle_changes(wave, nets, cycles, T_REF, SAMPLE_LEAD)
-    slopes = {}
-    for name in CELLS:
-        net = f"b_{name}"
-        idle = window_slope(wave, net, up_start + IDLE_WINDOW[0], up_start + IDLE_WINDOW[1])
-        up = window_slope(wave, net, up_start + HOLD_WINDOW[0], up_start + HOLD_WINDOW[1])
-        down = window_slope(wave, net, down_start + HOLD_WINDOW[0], down_start + HOLD_WINDOW[1])
-        slopes[name] = {"up": idle - up, "down": down - idle}
-    return {name: changes[f"b_{name}"] for name in CELLS}, slopes
+    return {name: changes[f"b_{name}"] for name in CELLS}
 
 
-def bias_current(corner, seed, folder, netlist):
-    """Current the bias block sinks from the cp2 reference, from one operating point."""
+def printed_nodes(log_text):
+    """Node voltages that 'print all' wrote, by lower-case name."""
+    nodes = {}
+    for match in re.finditer(r"^([a-z0-9_.#]+)\s*=\s*([-+0-9.e]+)\s*$", log_text,
+                             flags=re.MULTILINE | re.IGNORECASE):
+        nodes[match.group(1).lower()] = float(match.group(2))
+    return nodes
+
+
+def bench_node(name):
+    return name in TOP_NETS or name.startswith(("xpfd.", "xcp2.", "xcell_", "a_", "b_"))
+
+
+def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
+    """Bias current, starting node voltages and cell currents of one seed, from one small deck.
+
+    The bias block feeds cp2 directly, and each cell is held at
+    its level by a source. Two more copies of each cell carry a steady up or down current.
+    The PFD is held in reset with en low. Its operating point takes several seconds of gmin
+    stepping, so only the nominal run solves it and the seeds start their PFD from those nodes."""
+    vdd = corner.vdd
     bands = " ".join("vdd" if (BAND_MID >> bit) & 1 else "vss" for bit in range(4))
-    body = f"""
-Vdd vdd 0 {{vdd}}
-Vss vss 0 0
-Xbias {bands} iband vcell icp1 icp2 vdd vss bias_0
-Vrail iband 0 {RAIL_VOLTS}
-Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4 $ cp1 reference diode
-Vicp2 icp2_in icp2 0
-Nicp2 icp2_in icp2_in vdd vdd pmos_rvt l=80n nfin=16 $ the cp2 reference diode
-"""
-    text = spice.deck(corner, f"* storage pump bias, seed {seed}", body + spice.control("op", "print i(vicp2)"),
-                      netlist=netlist)
-    log_text = spice.run(text, "bias", folder)
-    amps = spice.printed(log_text, ["i(vicp2)"])["i(vicp2)"]
+    trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
+    lines = [
+        "Vdd vdd 0 {vdd}", "Vss vss 0 0",
+        f"Xbias {bands} iband vcell icp1 icp2_bias vdd vss bias_0",
+        f"Vrail iband 0 {RAIL_VOLTS}",
+        "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4 $ cp1 reference diode",
+        "Vicp2 icp2 icp2_bias 0",
+        "Vref ref 0 0", "Vfb fb 0 0", "Ven en 0 0"]
+    if pfd_nodes is None:
+        lines.append("Xpfd ref fb en up upb dn dnb vdd vss pfd_0")
+    else:
+        lines += ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
+    lines += [
+        f"Xcp2 up upb dn dnb {trims} icp2 upc upcb dnc dncb vbp2 vbn2 vdd vss cp2_0"]
+    probes = ["i(vicp2)"]
+    pulses = {"idle": "upc upcb dnc dncb", "up": "vdd vss vss vdd", "down": "vss vdd vdd vss"}
+    for index, (name, level) in enumerate(CELLS.items()):
+        for pulse, lines_on in pulses.items():
+            tag = name if pulse == "idle" else f"{pulse}_{name}"
+            lines += [f"Xcell_{tag} vdd vss a_{tag} b_{tag} {lines_on} vbp2 vbn2 vss vss vdd vss "
+                      f"storage_cell_{index}",
+                      f"Vb_{tag} b_{tag} 0 {level * vdd:.4f}"]
+            probes.append(f"i(vb_{tag})")
+    control = spice.control("op", "print all", "print " + " ".join(probes))
+    text = spice.deck(corner, f"* storage pump operating point, seed {seed}",
+                      "\n".join(lines) + "\n" + control, netlist=netlist)
+    log_text = spice.run(text, "op", folder)
+    values = spice.printed(log_text, probes)
+    amps = values["i(vicp2)"]
     if not 1e-6 < amps < 1e-4:
         raise MeasureError(f"seed {seed}: bias current {amps:.3g} A is outside 1 to 100 uA")
-    return amps
+
+    # Currents into each held cell, positive when the cell charges b upward
+    currents = {}
+    for name in CELLS:
+        idle = values[f"i(vb_{name})"]
+        up = idle - values[f"i(vb_up_{name})"]
+        down = values[f"i(vb_down_{name})"] - idle
+        if up <= 0 or down <= 0:
+            raise MeasureError(f"seed {seed}, cell {name}: up current {up:.3g} A, down current {down:.3g} A")
+        currents[name] = {"idle": idle, "up": up, "down": down}
+
+    nodes = {node: volts for node, volts in printed_nodes(log_text).items()
+             if bench_node(node) and "up_" not in node and "down_" not in node}
+    nodes.update(pfd_nodes or {})
+    missing = [net for net in TOP_NETS + tuple(f"b_{name}" for name in CELLS) if net not in nodes]
+    if missing:
+        raise MeasureError(f"seed {seed}: no operating point for {', '.join(missing)}")
+    return {"icp2_amps": amps, "nodes": nodes, "currents": currents}
 
 
-def analyse(offsets_ps, changes):
-    """Static offsets and the pair's common-mode rates of one run."""
-    order = np.argsort(offsets_ps)
-    offsets = np.array(offsets_ps, dtype=float)[order]
-    changes = {name: np.asarray(volts)[order] for name, volts in changes.items()}
-    result = {"static": {}}
+class Curve:
+    """Change per cycle of each cell over offset from the nominal sweep."""
 
-    # Find the offset at which each cell's charge per cycle is zero
-    for name, volts in changes.items():
-        result["static"][name] = zero_crossing(offsets, volts)
+    def __init__(self, offsets_ps, changes, currents):
+        order = np.argsort(offsets_ps)
+        self.offsets = np.asarray(offsets_ps, dtype=float)[order]
+        self.changes = {name: np.asarray(volts, dtype=float)[order] for name, volts in changes.items()}
+        self.currents = currents
 
-    # Rate of the pair's mean midway between the static offsets, where no net pulse reaches a cell
-    centre = (result["static"]["above"] + result["static"]["below"]) / 2
-    mean = sum(np.interp(centre, offsets, volts) for volts in changes.values()) / 2
-    result["drift"] = mean / T_REF * 1e-3
-    return result
+    def change(self, name, offset):
+        if not self.offsets[0] <= offset <= self.offsets[-1]:
+            raise MeasureError(f"{name}: offset {offset:+.2f} ps is outside the nominal sweep")
+        return float(np.interp(offset, self.offsets, self.changes[name]))
+
+    def secant(self, name, first, last, currents):
+        """Mean slope between two offsets, scaled by the seed's current on the side that pulses."""
+        if abs(last - first) < 0.05:
+            last = first + (0.1 if first < self.offsets[-1] else -0.1)
+        nominal = (self.change(name, last) - self.change(name, first)) / (last - first)
+        side = "up" if first + last > 0 else "down"
+        return nominal * currents[name][side] / self.currents[name][side]
+
+    def move(self, name, offset, volts, target, currents):
+        """Change of a cell at target, from its change at a measured offset nearby."""
+        return volts + self.secant(name, offset, target, currents) * (target - offset)
+
+    def root(self, name, offset, volts, currents):
+        """Offset at which the cell's change is zero, from one measured point."""
+        estimate = offset
+        for _ in range(4):
+            slope = self.secant(name, offset, estimate, currents)
+            if slope >= 0:
+                raise MeasureError(f"{name}: change does not fall with offset near {offset:+.2f} ps")
+            estimate = float(np.clip(offset - volts / slope, self.offsets[0], self.offsets[-1]))
+        return estimate
 
 
-def fine_offsets(nominal):
-    """Offsets for a seed: both sides of each nominal static offset."""
-    above, below = nominal["above"], nominal["below"]
-    return tuple(round(value, 2) for value in
-                 (above + FINE_SPAN_PS, above - FINE_SPAN_PS, below + FINE_SPAN_PS, below - FINE_SPAN_PS))
+def zero_estimate(curve, name, cycles, currents, anchor):
+    """Zero of a cell and the cycle it was carried from, kept between the last rising and the first
+    falling cycle.
+
+    The change falls as the offset grows, so the zero lies above every cycle that charged the
+    cell and below every cycle that discharged it. Of those two cycles the one nearer the nominal
+    zero (anchor) is used, because a seed can shift the dead zone and a cycle inside it on the far
+    side carries no information about where its edge lies."""
+    points = [(offset, volts[name]) for offset, volts in cycles]
+    rising = [point for point in points if point[1] > 0]
+    falling = [point for point in points if point[1] <= 0]
+    low = max(rising)[0] if rising else curve.offsets[0]
+    high = min(falling)[0] if falling else curve.offsets[-1]
+    if low >= high:
+        raise MeasureError(f"{name}: change does not fall with offset, "
+                           + ", ".join(f"{offset:+.2f} ps {volts * 1e3:+.3f} mV" for offset, volts in sorted(points)))
+    ends = ([max(rising)] if rising else []) + ([min(falling)] if falling else [])
+    offset, volts = min(ends, key=lambda point: abs(point[0] - anchor))
+    estimate = curve.root(name, offset, volts, currents)
+    if low < estimate < high or not (rising and falling):
+        return float(np.clip(estimate, low, high)), offset, False
+
+    # Bisect a bracket whose shape differs too far from the nominal, then interpolate
+    if high - low <= BISECT_PS:
+        return zero_crossing([low, high], [max(rising)[1], min(falling)[1]]), offset, False
+    return (low + high) / 2, offset, True
+
+
+def lock_drift(partner_change):
+    """Common-mode rate of the pair in mV/us while one cell holds lock and its partner changes."""
+    return partner_change / 2 / T_REF * 1e-3
 
 
 def retry_offsets(offsets_ps, changes):
@@ -376,38 +459,85 @@ def retry_offsets(offsets_ps, changes):
     return tuple(extra)
 
 
-def run_seed(corner, seed, offsets_ps):
-    """Static offsets, drift and up-to-down ratios for one seed, 0 being the nominal run."""
-    folder = corner.workdir / f"seed_{seed}"
+def nominal_run(corner):
+    """Coarse sweep with no offsets, extended until each cell's change crosses zero."""
+    folder = corner.workdir / "seed_0"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells_offset.spice"
-    devices = netlist_copy(corner.netlist, netlist, seed)
+    devices = netlist_copy(corner.netlist, netlist, 0)
     started = time.monotonic()
-    icp2 = bias_current(corner, seed, folder, netlist)
-    changes, slopes = simulate(corner, seed, offsets_ps, folder, netlist, icp2)
+    start = operating_point(corner, 0, folder, netlist)
+    offsets = tuple(COARSE_PS)
+    changes = simulate(corner, 0, offsets, folder, netlist, start)
     for attempt in range(RETRIES + 1):
         try:
-            result = analyse(offsets_ps, changes)
+            static = {name: zero_crossing(offsets, changes[name]) for name in CELLS}
             break
         except MeasureError as error:
             if attempt == RETRIES:
                 raise
-            extra = retry_offsets(offsets_ps, changes)
-            log(f"seed {seed}: {error}, adding offsets {extra}")
-            more, _ = simulate(corner, seed, extra, folder / f"retry_{attempt + 1}", netlist, icp2)
-            offsets_ps = tuple(offsets_ps) + extra
-            changes = {name: np.concatenate([changes[name], more[name]]) for name in changes}
-    result["ratio"] = {}
-    for name, pair in slopes.items():
-        if pair["up"] <= 0 or pair["down"] <= 0:
-            raise MeasureError(f"seed {seed}, cell {name}: up slope {pair['up']:.3g} V/s, "
-                               f"down slope {pair['down']:.3g} V/s")
-        result["ratio"][name] = pair["up"] / pair["down"]
-    result["slopes"] = slopes
-    result["icp2"] = icp2
-    result["seconds"] = time.monotonic() - started
-    result["devices"] = devices
-    return seed, result
+            extra = retry_offsets(offsets, changes)
+            log(f"nominal: {error}, adding offsets {extra}")
+            more = simulate(corner, 0, extra, folder / f"retry_{attempt + 1}", netlist, start)
+            offsets = offsets + extra
+            changes = {name: np.concatenate([changes[name], more[name]]) for name in CELLS}
+    curve = Curve(offsets, changes, start["currents"])
+    curve.pfd_nodes = {node: volts for node, volts in start["nodes"].items() if node.startswith("xpfd.")}
+    drift = {name: lock_drift(curve.change(partner, static[name]))
+             for name, partner in (("above", "below"), ("below", "above"))}
+    return curve, {"static": static, "drift": drift, "currents": start["currents"], "devices": devices,
+                   "seconds": time.monotonic() - started}
+
+
+def run_seed(corner, seed, curve, nominal_static):
+    """Static offsets and lock drift of one seed, from one cycle at each cell's nominal static offset.
+
+    The nominal curve, scaled by the seed's own up or down current, carries each cell from the
+    measured cycle to its zero. A cycle inside the dead zone has almost no slope, so a zero more
+    than FINE_SPAN_PS from every cycle is approached in steps of FINE_SPAN_PS."""
+    folder = corner.workdir / f"seed_{seed}"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / "cells_offset.spice"
+    netlist_copy(corner.netlist, netlist, seed)
+    started = time.monotonic()
+    start = operating_point(corner, seed, folder, netlist, curve.pfd_nodes)
+    currents = start["currents"]
+    names = list(CELLS)
+    offsets = [round(nominal_static[name], 2) for name in names]
+    changes = simulate(corner, seed, offsets, folder, netlist, start)
+    cycles = [(offsets[k], {n: float(changes[n][k]) for n in names}) for k in range(len(offsets))]
+
+    # Zero of each cell, stepping at most FINE_SPAN_PS toward any zero far from its cycle
+    for attempt in range(SEED_STEPS + 1):
+        static, start_at, extra = {}, {}, {}
+        for name in names:
+            static[name], start_at[name], bisect = zero_estimate(curve, name, cycles, currents,
+                                                                 nominal_static[name])
+            if bisect:
+                extra[name] = round(static[name], 2)
+        for name in names:
+            gap = static[name] - start_at[name]
+            if name not in extra and abs(gap) > FINE_SPAN_PS:
+                extra[name] = round(start_at[name] + np.sign(gap) * FINE_SPAN_PS, 2)
+        if not extra:
+            break
+        if attempt == SEED_STEPS:
+            raise MeasureError(f"seed {seed}: no cycle within {FINE_SPAN_PS} ps of the zero of {', '.join(extra)}")
+        added = ", ".join(f"{value:+.2f}" for value in extra.values())
+        log(f"seed {seed}: zero of {', '.join(extra)} far from its cycle, adding offsets {added} ps")
+        more = simulate(corner, seed, list(extra.values()), folder / f"retry_{attempt + 1}", netlist, start)
+        cycles += [(offset, {n: float(more[n][k]) for n in names}) for k, offset in enumerate(extra.values())]
+
+    # Partner change at each lock point, from the cycle nearest it
+    drift = {}
+    for name in names:
+        partner = next(n for n in names if n != name)
+        offset, volts = min(cycles, key=lambda cycle: abs(cycle[0] - static[name]))
+        drift[name] = lock_drift(curve.move(partner, offset, volts[partner], static[name], currents))
+
+    ratio = {name: currents[name]["up"] / currents[name]["down"] for name in names}
+    return seed, {"static": static, "drift": drift, "ratio": ratio, "currents": currents,
+                  "seconds": time.monotonic() - started}
 
 
 def main():
@@ -422,36 +552,46 @@ def main():
     log(f"corner {corner.name} at {corner.temp:g} C, vdd {corner.vdd} V")
     log(f"mismatch: delvtrand of {SIGMA_VT * 1e3:g} mV sigma on every transistor of the bench's "
         f"netlist copy, numpy default_rng seeds {SEEDS[0]} to {SEEDS[args.seeds - 1]}")
+    log("every transient starts from a .nodeset taken from its own seed's operating point "
+        "of bias, cp2 and the held cells")
+    log("drift: common-mode rate of the pair with the loop locked at one cell's static offset, "
+        "which is half the partner's change per cycle there, worst of the two cells holding lock "
+        "(this replaces the midpoint of the two static offsets)")
 
     # Nominal sweep over the coarse offsets
-    _, nominal = run_seed(corner, 0, COARSE_PS)
+    curve, nominal = nominal_run(corner)
     log(f"nominal: static offset {nominal['static']['above']:+.2f} ps (cell above its threshold), "
-        f"{nominal['static']['below']:+.2f} ps (below), {nominal['devices']} transistors, "
+        f"{nominal['static']['below']:+.2f} ps (below), drift {nominal['drift']['above']:+.2f} / "
+        f"{nominal['drift']['below']:+.2f} mV/us, {nominal['devices']} transistors in the copy, "
         f"{nominal['seconds']:.1f} s")
 
-    # Seeds around the nominal static offsets
-    offsets = fine_offsets(nominal["static"])
+    # Seeds at the nominal static offsets
     results = {0: nominal}
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(run_seed, corner, seed, offsets) for seed in SEEDS[:args.seeds]]
+        jobs = [pool.submit(run_seed, corner, seed, curve, nominal["static"]) for seed in SEEDS[:args.seeds]]
         for job in jobs:
             seed, result = job.result()
             results[seed] = result
-            log(f"seed {seed}: static {result['static']['above']:+.2f} / "
-                f"{result['static']['below']:+.2f} ps, up/down {result['ratio']['above']:.3f} / "
-                f"{result['ratio']['below']:.3f}, {result['seconds']:.1f} s")
+            log(f"seed {seed}: static {result['static']['above']:+.2f} / {result['static']['below']:+.2f} ps, "
+                f"drift {result['drift']['above']:+.2f} / {result['drift']['below']:+.2f} mV/us, "
+                f"up/down {result['ratio']['above']:.3f} / {result['ratio']['below']:.3f}, "
+                f"{result['seconds']:.1f} s")
 
     # Worst of nominal and seeds
-    spe = {}
-    drift = {}
+    spe, drift = {}, {}
+    rising = []
     for seed, result in results.items():
         side, value = worst(result["static"])
         spe[seed] = value
-        drift[seed] = result["drift"]
+        drift[seed] = worst(result["drift"])[1]
+        if result["currents"]["below"]["idle"] > 0:
+            rising.append(seed)
         if seed:
             print(f"seed_{seed}_up_down_ratio = {result['ratio'][side]:.4f}", file=sys.stderr)
     worst_seed, worst_spe = worst(spe)
     drift_seed, worst_drift = worst(drift)
+    log(f"cell below its threshold charging upward with no pulse: {len(rising)} of {len(results)} runs "
+        f"(seeds {', '.join(map(str, rising)) or 'none'})")
     cpu = sum(getattr(resource.getrusage(who), field)
               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
               for field in ("ru_utime", "ru_stime"))

@@ -16,12 +16,12 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - cp1 raised prop on UP, but the prop device is a PMOS, so a lead slowed the ring and both closed-loop poles sat in the right half plane.
      - Breaks the product
      - cp1 sinks on UP and sources on DN. Kprop = -df/dVprop is positive.
-     - ``tests/test_cp1_sign.py`` (prop falls on a lead and rises on a lag, at typical). The ring bench prints ``kprop_ghz_per_v`` with its sign. The loop bench prints ``fb_period_change_ps`` for the first cycle after the reference lead in the transistor run, which must be negative.
+     - ``tests/test_cp1_sign.py`` (prop falls on a lead and rises on a lag, at typical). The ring bench prints ``kprop_ghz_per_v`` with its sign. The loop bench prints ``fb_period_shortening_ps`` for the first fb period after the reference lead in the transistor run, held by the project row ``proportional_sign`` (at least 1 ps).
    * - DR-2
      - The loop holds only the sum of the two active cells, so unequal up and down charge walks the pair together until a cell is clamped from mid-swing.
      - Breaks the product
      - cp2 passes only the net pulse, a bleed pulls each active cell toward its own rail, and each ring cell branch is a bias-referenced current that saturates near both rails.
-     - The pump bench prints ``drift_mv_per_us`` over the 30 seeds at -40, 25 and 125 C. The 50 us steady-lock model run (``lock_offset``, ``clean_handover``) comes with the model bench, which is pending.
+     - The pump bench prints ``drift_mv_per_us`` over the 30 seeds at -40, 25 and 125 C. The ring bench prints how far one cell branch is on at 0.15 V and 0.55 V (95 % and under 1 % at typical, so the saturation is close but not complete). The 50 us steady-lock model run (``lock_offset``, ``clean_handover``) comes with the model bench, which is pending.
    * - DR-3
      - With ext high the fourth 2/3 cell kept dividing, so a 16 or 17 after an odd run of 14 and 15 closed after 8 or 9 VCO periods.
      - Breaks the product with spread on
@@ -60,18 +60,18 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R2-1
      - With spread on and 4.0 GHz midway between band centres, the settled code can sit within a cell or two of a[3], so loss of lock fires in a healthy loop.
      - Breaks the product with spread on
-     - Not built yet. The band search and the loss-of-lock test must leave room for the spread depth plus one count of search error.
-     - A spread-on logic case with 4.0 GHz midway between band centres, pending with the sequencer.
+     - The cell step was raised to about 12 MHz at typical (0.43 % worst in band 0 at the fast corner). The band search and the loss-of-lock test must still leave room for the spread depth plus one count of search error.
+     - The ring bench reports the lowest code that spread reaches with 4.0 GHz midway between band centres (5.9 typical, 6.9 slow, 3.5 fast in the ring runs of this landing). The fast corner is still within a cell of a[3], so the case stays open under ``spread-midway-room`` in ``signoff/pending``. A spread-on logic case comes with the sequencer.
    * - R2-2
      - A resistor-referenced ring bias follows the supply, so a loop locked at 0.70 V can run out of array at 0.665 V with the band fixed.
      - Breaks the product inside its supply range
-     - See the ring bench figure ``drift_supply_mhz`` and the bias design.
-     - The ring bench prints ``drift_supply_mhz`` at every corner.
+     - Not fixed. The bias was changed to a gate-source referenced core, which removed most of the temperature drift at typical but not the supply drift, because the rail PMOS sources have only about 0.3 V across them.
+     - The ring bench prints ``drift_supply_mhz`` at every corner (105 to 121 MHz per 35 mV in the ring runs of this landing, against 134 to 226 MHz of room from mid-code). The case stays open under ``supply-drift`` in ``signoff/pending``.
    * - R2-3
      - The transistor loop can pass its lock row with a dead storage array, because the proportional path alone removes a phase error.
      - Leaves the integral path untested on transistors
-     - The settling run starts with the array one cell below its settled code, so the array must move to reach lock.
-     - The loop bench prints ``array_cells_moved``, the change of the array's code over the settling run, which must be positive.
+     - The settling run starts with the array half a cell below its settled code, so the array must move to reach lock. A full cell was planned, but it doubles the settling run's CPU time.
+     - The loop bench prints ``array_cells_moved``, held by the project row ``array_moves`` (at least a quarter cell). In the behavioural loop a dead array (I2 = 0) kept ``locked`` at 1 with a 169 ps offset and moved the array by -0.2 cells.
    * - R2-4
      - A free-running ring up to 1.5 % off frequency passes four windows of 64 counts within one.
      - Lock on an unlocked clock

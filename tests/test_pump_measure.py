@@ -146,12 +146,74 @@ def test_cycle_changes_rejects_edge_outside_wave():
         pump.cycle_changes(wave, ["b"], [19.9e-9], period, 0.3e-9)
 
 
-def test_window_slope_known_answer():
-    time = np.linspace(0, 1e-9, 101)
-    wave = {"time": time, "b": 0.3 - 2e7 * time}
-    assert pump.window_slope(wave, "b", 0.2e-9, 0.6e-9) == pytest.approx(-2e7)
+# one-cycle zero from the nominal curve
+
+def nominal_curve():
+    """A nominal sweep with a dead zone from -4 to +4 ps and 8 nA of bleed on each cell."""
+    offsets = np.arange(-20.0, 21.0, 2.0)
+    above = cell_charge(offsets, dead_zone=4.0, bleed=0.2, current=0.05)
+    below = cell_charge(offsets, dead_zone=4.0, bleed=-0.2, current=0.05)
+    currents = {name: {"idle": 0.0, "up": 3.6e-6, "down": 3.6e-6} for name in ("above", "below")}
+    return pump.Curve(offsets, {"above": above, "below": below}, currents)
+
+
+def test_root_from_one_point_known_answer():
+    curve = nominal_curve()
+    seed = {"above": {"up": 3.6e-6 * 1.2, "down": 3.6e-6}, "below": {"up": 3.6e-6, "down": 3.6e-6 * 0.8}}
+
+    # Seed with 20 % more up current, measured at the nominal zero of 8 ps
+    volts = 0.2 - 0.05 * 1.2 * (8.0 - 4.0)
+    found = curve.root("above", 8.0, volts, seed)
+    report("above zero", found)
+    assert found == pytest.approx(4.0 + 0.2 / 0.06, abs=1e-6)
+
+    # Seed with 20 % less down current on the other side
+    volts = -0.2 - 0.05 * 0.8 * (-8.0 + 4.0)
+    found = curve.root("below", -8.0, volts, seed)
+    report("below zero", found)
+    assert found == pytest.approx(-4.0 - 0.2 / 0.04, abs=1e-6)
+
+
+def test_root_rejects_a_rising_change():
+    offsets = np.arange(-20.0, 21.0, 2.0)
+    currents = {"above": {"idle": 0.0, "up": 1e-6, "down": 1e-6}}
+    curve = pump.Curve(offsets, {"above": 0.05 * offsets}, currents)
     with pytest.raises(pump.MeasureError):
-        pump.window_slope(wave, "b", 2e-9, 3e-9)
+        curve.root("above", 4.0, 0.1, currents)
+
+
+def test_curve_rejects_offset_outside_the_sweep():
+    with pytest.raises(pump.MeasureError):
+        nominal_curve().change("above", 30.0)
+
+
+def test_lock_drift_is_half_the_partner_change():
+    assert pump.lock_drift(0.4e-3) == pytest.approx(50.0)
+    assert pump.lock_drift(-0.4e-3) == pytest.approx(-50.0)
+
+
+# operating point
+
+def test_printed_nodes_reads_print_all():
+    text = (CASES / "pump_print_all.txt").read_text()
+    nodes = pump.printed_nodes(text)
+    assert nodes["vbn2"] == pytest.approx(0.3012)
+    assert nodes["xcp2.upcint"] == pytest.approx(0.7)
+    assert nodes["n.xcell_above.nbleedp#di"] == pytest.approx(0.4502)
+    assert "circuit" not in nodes
+
+
+def test_initial_conditions_hold_only_the_cells():
+    text = pump.initial_conditions({"b_above": 0.45, "vbn2": 0.3012, "xcp2.upcint": 0.7})
+    report("cards", text)
+    assert ".ic v(b_above)=0.45" in text
+    assert "v(vbn2)=0.3012" in text and text.count(".nodeset") == 1
+    assert "v(b_above)" not in text.split(".ic")[0]
+
+
+def test_initial_conditions_refuse_nothing():
+    with pytest.raises(pump.MeasureError):
+        pump.initial_conditions({})
 
 
 # threshold offsets on the netlist copy
@@ -189,3 +251,34 @@ def test_netlist_copy_rejects_missing_block(tmp_path):
     source.write_text(NETLIST)
     with pytest.raises(pump.MeasureError):
         pump.netlist_copy(source, tmp_path / "copy.spice", 1)
+
+
+def test_zero_estimate_stays_on_the_right_side():
+    curve = nominal_curve()
+    currents = {name: {"idle": 0.0, "up": 3.6e-6, "down": 3.6e-6} for name in ("above", "below")}
+
+    # Both cycles discharge the cell below, so its zero lies below the lower cycle
+    cycles = [(8.0, {"above": 0.0, "below": -0.2}), (-8.0, {"above": 0.2, "below": -0.05})]
+    found, start, _ = pump.zero_estimate(curve, "below", cycles, currents, -8.0)
+    report("below zero", found)
+    assert found == pytest.approx(-9.0, abs=1e-6) and start == -8.0
+
+    # A bracket keeps the zero between its cycles
+    cycles = [(6.0, {"above": 0.1}), (10.0, {"above": -0.1})]
+    found, start, _ = pump.zero_estimate(curve, "above", cycles, currents, 9.0)
+    assert 6.0 <= found <= 10.0 and start == 10.0
+    assert found == pytest.approx(8.0, abs=1e-6)
+
+    # A bracket across the dead zone is carried from the cycle nearer the nominal zero
+    cycles = [(-9.0, {"below": 0.05}), (7.0, {"below": -0.19})]
+    found, start, _ = pump.zero_estimate(curve, "below", cycles, currents, -8.0)
+    report("below zero across the dead zone", found)
+    assert start == -9.0 and found == pytest.approx(-8.0, abs=1e-6)
+
+
+def test_zero_estimate_rejects_a_rising_change():
+    curve = nominal_curve()
+    currents = {"above": {"idle": 0.0, "up": 3.6e-6, "down": 3.6e-6}}
+    cycles = [(2.0, {"above": -0.1}), (10.0, {"above": 0.1})]
+    with pytest.raises(pump.MeasureError):
+        pump.zero_estimate(curve, "above", cycles, currents, 5.0)

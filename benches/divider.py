@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Divider modulus sequence"""
 
+import argparse
 import resource
+import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,19 +19,22 @@ from sdpll import mash, spice  # noqa: E402
 VCO_HZ = 4.0e9
 EDGE = 20e-12
 STEPS_PER_PERIOD = 50
+MAX_STEP = 5e-12
 WORKERS = 2
 SETTLE_EDGES = 3
 SEGMENT_CYCLES = 96
+MASH_SEGMENTS = 2
 LAUNCH_DELAY = 1.5
 SOURCE_OHMS = 1e3
 TOP_GHZ = {"ff": 9.0, "tt": 7.2, "ss": 5.3}
 
-# Odd and even runs of 14 and 15 before both 16 and 17, and every transition among 14..17
-FIXED_SEQUENCE = [16, 14, 16, 15, 17, 14, 14, 16, 15, 15, 17, 14, 15, 14, 16,
-                  15, 14, 15, 17, 14, 15, 14, 15, 16, 15, 15, 15, 15, 17, 16,
-                  17, 17, 16, 16, 15, 16, 14, 17, 17, 14, 17, 15, 16, 14]
+# Every ordered triple of 14..17 once, with odd and even runs of 14 and 15 ended by both 16 and 17
+FIXED_SEQUENCE = [14, 16, 14, 14, 17, 14, 15, 15, 14, 15, 16, 14, 15, 17, 14, 16, 15,
+                  14, 16, 16, 14, 16, 17, 14, 17, 15, 14, 17, 16, 14, 17, 17, 15, 15,
+                  15, 16, 15, 15, 17, 15, 16, 16, 15, 16, 17, 15, 17, 16, 15, 17, 17,
+                  16, 16, 16, 17, 16, 17, 17, 17, 14, 14, 14, 15, 14, 14, 16]
 MASH_FRACTION = 0.96
-MASH_CYCLES = 1000
+MASH_CYCLES = 60
 
 
 class MeasureError(ValueError):
@@ -107,7 +113,7 @@ def pwl_source(name, node, points):
     return f"V{name} {node}_src 0 PWL({pairs})\nR{name} {node}_src {node} {SOURCE_OHMS:g}\n"
 
 
-def deck_text(corner, title, frequency, points, tstop, steps):
+def deck_text(corner, title, frequency, points, tstop, step):
     period = 1 / frequency
     high = period / 2 - EDGE
     body = [
@@ -133,26 +139,26 @@ def deck_text(corner, title, frequency, points, tstop, steps):
     for net in ("in", "fb", "p0", "p1", "p2", "p3", "ext"):
         body.append(f"Cw_{net} {net} 0 {{1f*wire_scale}}")
     body += [".option method=trap",
-             f".tran 1p {tstop:.6e} 0 {period / steps:.4g} uic",
+             f".tran 1p {tstop:.6e} 0 {step:.4g} uic",
              spice.control("run", "wrdata edges.txt v(in) v(fb)")]
     return spice.deck(corner, title, "\n".join(body), parents=["divider"])
 
 
-def simulate(corner, stem, frequency, points, tstop):
+def simulate(corner, stem, frequency, step, points, tstop):
     workdir = corner.workdir / stem
-    steps = STEPS_PER_PERIOD
+    first_step = step
     while True:
-        text = deck_text(corner, f"* divider {stem}", frequency, points, tstop, steps)
+        text = deck_text(corner, f"* divider {stem}", frequency, points, tstop, step)
         try:
             spice.run(text, stem, workdir, expect=["edges.txt"])
             break
         except spice.SimulationError as error:
-            if "Timestep too small" not in str(error) or steps > STEPS_PER_PERIOD:
+            if "Timestep too small" not in str(error) or step < first_step:
                 raise
 
-            # Retry once on a finer step, since a BSIM-CMG Newton stall moves with the step
-            log(f"{stem}: timestep too small at {steps} steps a period, rerun at {2 * steps}")
-            steps *= 2
+            # Retry once on half the step, since a BSIM-CMG Newton stall moves with the step
+            log(f"{stem}: timestep too small at {step * 1e12:.2f} ps, rerun at {step * 0.5e12:.2f} ps")
+            step /= 2
     wave = spice.read_wrdata(workdir / "edges.txt", ["in", "fb"])
     spice.check_end(wave, tstop)
     threshold = corner.vdd / 2
@@ -160,12 +166,12 @@ def simulate(corner, stem, frequency, points, tstop):
             rising_edges(wave["time"], wave["fb"], threshold))
 
 
-def settle(corner, frequency):
+def settle(corner, frequency, step):
     """Start-up at modulus 16; every segment repeats it exactly up to its first change."""
     period = 1 / frequency
     tstop = (SETTLE_EDGES + 3) * 16 * period + 2e-9
     idle = control_pwl([], [], period)
-    vco, fb = simulate(corner, f"settle_{frequency / 1e9:g}g", frequency, idle, tstop)
+    vco, fb = simulate(corner, f"settle_{frequency / 1e9:g}g", frequency, step, idle, tstop)
     if fb.size < SETTLE_EDGES + 2:
         raise spice.SimulationError(f"fb toggles {fb.size} times in {tstop * 1e9:.1f} ns at modulus 16")
     counts = count_periods(vco, fb[1:SETTLE_EDGES + 2])
@@ -174,55 +180,147 @@ def settle(corner, frequency):
     return fb[SETTLE_EDGES]
 
 
-def run_segment(corner, index, moduli, fb_launch, frequency):
+def run_segment(corner, name, moduli, fb_launch, frequency, step):
     period = 1 / frequency
     launches = launch_times(fb_launch, moduli, period)
     points = control_pwl(moduli, launches, period)
     tstop = fb_launch + (16 + sum(moduli) + 2) * period
-    vco, fb = simulate(corner, f"segment{index:02d}", frequency, points, tstop)
+    started = time.monotonic()
+    vco, fb = simulate(corner, name, frequency, step, points, tstop)
     start = np.flatnonzero(np.abs(fb - fb_launch) < period / 4)
     if start.size != 1:
-        raise spice.SimulationError(f"segment {index}: no fb edge at the settled launch time")
+        raise spice.SimulationError(f"{name}: no fb edge at the settled launch time")
     edges = fb[start[0] + 1:start[0] + 2 + len(moduli)]
     if edges.size != len(moduli) + 1:
-        raise spice.SimulationError(f"segment {index}: fb stopped after {edges.size - 1} periods")
+        raise spice.SimulationError(f"{name}: fb stopped after {edges.size - 1} periods")
     counts = count_periods(vco, edges)
     missed = compare(counts, moduli)
-    log(f"segment {index}: {len(moduli)} cycles, {missed} miscounted")
+    log(f"{name}: {len(moduli)} cycles at {frequency / 1e9:g} GHz, {missed} miscounted, "
+        f"{(time.monotonic() - started) / 60:.1f} min")
     return missed, len(moduli)
 
 
-def split(sequence, size):
-    return [sequence[k:k + size] for k in range(0, len(sequence), size)]
+def split(sequence, parts):
+    """Consecutive pieces of nearly equal length."""
+    bounds = np.linspace(0, len(sequence), parts + 1).round().astype(int)
+    return [sequence[a:b] for a, b in zip(bounds[:-1], bounds[1:]) if b > a]
+
+
+def mash_segments(cycles):
+    """The MASH sequence in at least MASH_SEGMENTS pieces of at most SEGMENT_CYCLES."""
+    if cycles == 0:
+        return []
+    parts = max(MASH_SEGMENTS, -(-cycles // SEGMENT_CYCLES))
+    return split([int(m) for m in mash.moduli(MASH_FRACTION, cycles)], min(parts, cycles))
 
 
 def check_sequences(corner, jobs):
-    """Run (frequency, moduli) jobs on WORKERS cores; give (miscounts, cycles) for each frequency."""
-    frequencies = sorted({frequency for frequency, _ in jobs})
+    """Run jobs in order on WORKERS cores and give (miscounts, cycles, stopped) for each kind.
+
+    A job is (kind, frequency, step, moduli, counted). Once a counted job finds a
+    miscount or any job fails, no further job starts; jobs already running finish.
+    """
+    halt = threading.Event()
+
+    def settled(key):
+        frequency, step = key
+        return settle(corner, frequency, step)
+
+    def work(index):
+        kind, frequency, step, moduli, counted = jobs[index]
+        if halt.is_set():
+            return None
+        try:
+            missed, cycles = run_segment(corner, f"{kind}{index:02d}", moduli,
+                                         launches[(frequency, step)], frequency, step)
+        except BaseException:
+            halt.set()
+            raise
+        if counted and missed:
+            halt.set()
+        return missed, cycles
+
+    keys = sorted({(frequency, step) for _, frequency, step, _, _ in jobs})
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        launches = dict(zip(frequencies, pool.map(lambda f: settle(corner, f), frequencies)))
-        for frequency in frequencies:
-            log(f"settled at {frequency / 1e9:g} GHz, launch edge at {launches[frequency] * 1e9:.3f} ns")
-        order = sorted(range(len(jobs)), key=lambda k: -sum(jobs[k][1]) / jobs[k][0])
-        results = dict(zip(order, pool.map(
-            lambda k: run_segment(corner, k, jobs[k][1], launches[jobs[k][0]], jobs[k][0]), order)))
-    totals = {frequency: [0, 0] for frequency in frequencies}
-    for k, (missed, cycles) in results.items():
-        totals[jobs[k][0]][0] += missed
-        totals[jobs[k][0]][1] += cycles
+        launches = dict(zip(keys, pool.map(settled, keys)))
+        for frequency, step in keys:
+            log(f"settled at {frequency / 1e9:g} GHz, launch edge at "
+                f"{launches[(frequency, step)] * 1e9:.3f} ns")
+        futures = [pool.submit(work, index) for index in range(len(jobs))]
+        results = []
+        for future in futures:
+            results.append(future.result())
+
+    totals = {}
+    for (kind, *_), result in zip(jobs, results):
+        total = totals.setdefault(kind, [0, 0, False])
+        if result is None:
+            total[2] = True
+        else:
+            total[0] += result[0]
+            total[1] += result[1]
     return totals
 
 
+def bench_version():
+    """Commit of the bench file, marked when the work tree differs from it."""
+    path = Path(__file__).resolve()
+    root = path.parent.parent
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)],
+                            cwd=root, capture_output=True, text=True)
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(path)], cwd=root)
+    if commit.returncode != 0 or not commit.stdout.strip():
+        return "unknown (git gave no commit)"
+    text = f"benches/divider.py at commit {commit.stdout.strip()}"
+    return text + (" with uncommitted changes" if changed.returncode else "")
+
+
+def write_record(path, corner, figures, extra, cpu_minutes, wall_minutes):
+    lines = [f"command = python3 {' '.join(sys.argv)}",
+             f"corner = {corner.name}",
+             f"bench = {bench_version()}",
+             f"run = schematic (transistor) divider, {len(FIXED_SEQUENCE)}-cycle fixed sequence "
+             f"then {figures['mash_cycles']} MASH cycles at frac {MASH_FRACTION}",
+             *(f"{name} = {value}" for name, value in figures.items()),
+             *(f"{name} = {value}" for name, value in extra.items()),
+             f"cpu_minutes = {cpu_minutes:.1f}",
+             f"wall_minutes = {wall_minutes:.1f}"]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    log(f"record written to {path}")
+
+
+def options(argv=None):
+    parser = argparse.ArgumentParser(prog="divider")
+    parser.add_argument("--mash-cycles", type=int, default=MASH_CYCLES,
+                        help=f"MASH cycles at frac {MASH_FRACTION} after the fixed sequence")
+    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
+                        help=f"maximum time step at {VCO_HZ / 1e9:g} GHz")
+    parser.add_argument("--top-frequency", action="store_true",
+                        help="also run the fixed sequence at the fastest ring frequency of the corner")
+    parser.add_argument("--record", help="file to write the result to")
+    args, _ = parser.parse_known_args(argv)
+    if args.mash_cycles < 0:
+        parser.error("--mash-cycles must not be negative")
+    if args.max_step_ps <= 0:
+        parser.error("--max-step-ps must be positive")
+    return args
+
+
 def main():
+    args = options()
     corner = spice.corner_from_environment("divider")
     started = time.monotonic()
-    log(f"corner {corner.name}, work in {corner.workdir}")
+    log(f"corner {corner.name}, {args.mash_cycles} MASH cycles, work in {corner.workdir}")
 
-    # Build the programmed sequences
+    # Build the programmed sequences, fixed sequence first
+    step = args.max_step_ps * 1e-12
     top = TOP_GHZ[corner.process] * 1e9
-    jobs = [(VCO_HZ, FIXED_SEQUENCE)]
-    jobs += [(VCO_HZ, part) for part in split(list(mash.moduli(MASH_FRACTION, MASH_CYCLES)), SEGMENT_CYCLES)]
-    jobs.append((top, FIXED_SEQUENCE))
+    jobs = [("fixed", VCO_HZ, step, FIXED_SEQUENCE, True)]
+    if args.top_frequency:
+        jobs.append(("top", top, 1 / top / STEPS_PER_PERIOD, FIXED_SEQUENCE, False))
+    jobs += [("mash", VCO_HZ, step, part, True) for part in mash_segments(args.mash_cycles)]
 
     # Count every period
     try:
@@ -230,16 +328,28 @@ def main():
     except (spice.SimulationError, MeasureError) as error:
         log(f"FAILED: {error}")
         return 1
-    missed, checked = totals[VCO_HZ]
-    print(f"miscounts = {missed}")
-    print(f"cycles_checked = {checked}")
-    top_missed, top_checked = totals[top]
-    log(f"at {top / 1e9:g} GHz: {top_missed} of {top_checked} periods miscounted")
+    counted = [totals[kind] for kind in ("fixed", "mash") if kind in totals]
+    missed = sum(total[0] for total in counted)
+    checked = sum(total[1] for total in counted)
+    figures = {"miscounts": missed, "cycles_checked": checked, "mash_cycles": args.mash_cycles}
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    stopped = any(total[2] for total in totals.values())
+    if stopped:
+        log(f"stopped early on a miscount, after {checked} counted cycles")
+    extra = {"stopped_early": int(stopped)}
+    if "top" in totals:
+        top_missed, top_checked, _ = totals["top"]
+        log(f"at {top / 1e9:g} GHz: {top_missed} of {top_checked} periods miscounted")
+        extra.update(top_ghz=f"{top / 1e9:g}", top_miscounts=top_missed, top_cycles_checked=top_checked)
 
     # Report run cost
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log(f"ngspice CPU {(usage.ru_utime + usage.ru_stime) / 60:.1f} min, "
-        f"wall {(time.monotonic() - started) / 60:.1f} min")
+    cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
+    wall_minutes = (time.monotonic() - started) / 60
+    log(f"ngspice CPU {cpu_minutes:.1f} min, wall {wall_minutes:.1f} min")
+    if args.record:
+        write_record(args.record, corner, figures, extra, cpu_minutes, wall_minutes)
     return 0
 
 

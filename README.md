@@ -23,7 +23,27 @@ This is a pre-layout design. Every analog block is a hand-written transistor sub
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout). The loop figures come from the loop bench's two runs, described under "Transistor loop". The model, the logic bench and the flow are not built yet, so their rows stand in `signoff/pending`.
+
+| row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run |
+|---|---|---|---|---|---|
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.439 | ring bench |
+| band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.571 | ring bench |
+| band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench |
+| cell step, every cell of every band | at most 0.5 % | 0.403 | 0.378 | 0.426 | ring bench |
+| Kprop (signed, not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.19 GHz/V | ring bench |
+| static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C not run) | 16.6 | pump bench |
+| divider miscounts, 66 fixed cycles and 60 MASH cycles | 0 | 0 | 0 | 0 | divider bench |
+LOOP_ROWS
+
+The ring, pump and divider figures are from single runs of each bench at the code of this landing (the ring bench's slow and fast figures were taken with a 1.7 ns measuring window, the committed bench uses 1.9 ns). The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
+
+Open items of this landing, each also in `signoff/pending`:
+
+- The ring moves 105 to 121 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
+- Kprop spreads from 0.50 to 3.19 GHz/V over the corners, beyond the pump trim range.
+- The pump bench fails its nominal operating point at the slow corner at 25 C.
+- The divider bench checks 60 of the 1000 MASH cycles in CI.
 
 ## Getting started
 
@@ -43,7 +63,7 @@ Run the typical transistor loop and print its figures with:
 make loop CORNER=tt_0v70_25c
 ```
 
-The other benches run the same way (`make ring`, `make pump`, `make divider`, each with `CORNER=`). `make doubled` reruns the binding benches with every wire load doubled.
+The other benches run the same way (`make ring`, `make pump`, `make divider`, each with `CORNER=`). `make doubled` reruns the binding benches with every wire load doubled, and `make divider-full CORNER=...` runs the divider over all 1000 MASH cycles and records the result in `doc/records/`.
 
 ## Layout of the repository
 

@@ -348,6 +348,7 @@ def main():
     cpu_minutes = (usage.ru_utime + usage.ru_stime) / 60
     wall_minutes = (time.monotonic() - started) / 60
     log(f"ngspice CPU {cpu_minutes:.1f} min, wall {wall_minutes:.1f} min")
+    print(f"cpu_s = {cpu_minutes * 60:.0f}")
     if args.record:
         write_record(args.record, corner, figures, extra, cpu_minutes, wall_minutes)
     return 0

@@ -24,7 +24,7 @@ TARGET_HZ = 4.0e9
 LEAD = 100e-12
 TRIM_MID = 8
 START_OFFSET_CELLS = -0.5
-SETTLE_CYCLES = 150
+SETTLE_CYCLES = 240
 CHECK_CYCLES = 10
 PRE_RUN = 13e-9
 START_UP = 2e-9
@@ -228,31 +228,37 @@ def integer_crossings(time_axis, cycles):
 
 
 def settle(corner, band, table, shape_b, shape_on, kprop):
-    half = corner.vdd / 2
     b_start, code_start = behavioural.settled_state(table / 1e9, TARGET_HZ / 1e9, shape_b, shape_on,
                                                     corner.vdd, START_OFFSET_CELLS)
     log(f"settling run from {code_start:.2f} cells on, {-START_OFFSET_CELLS:g} cell below the settled code")
     text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
     workdir = Path(corner.workdir) / "settle"
     log_text = spice.run(text, "settle", workdir, expect=["settle.txt"])
+    return settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
+
+
+def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start):
+    """Lock, offset, array movement and spur of the settling run."""
+    half = corner.vdd / 2
     wave = spice.read_wrdata(workdir / "settle.txt", ["ref", "fb", "prop", "phase"])
     spice.check_end(wave, tstop)
     ends = spice.printed(log_text, [f"b{k}_end" for k in range(1, CELLS + 1)])
     b_end = np.array([ends[f"b{k}_end"] for k in range(1, CELLS + 1)])
 
+    # Drop fb edges from before the PFD was released
     ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
     fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")
+    fb_edges = fb_edges[fb_edges > ref_edges[0] - T_REF / 2]
     out_edges = integer_crossings(wave["time"], wave["phase"] * RATIO)
     flag, details = measure.locked(ref_edges, fb_edges, out_edges)
     offsets = measure.offsets(ref_edges, fb_edges)
 
-    # Spur of the fitted ring's output, rebuilt from its phase on a uniform grid
-    f_carrier = RATIO * F_REF
+    # Rebuild the fitted ring's output from its phase on a uniform grid for the spur
     t_stop = wave["time"][-1]
-    t_start = t_stop - SPUR_PERIODS * T_REF
-    grid = np.linspace(t_start, t_stop, SPUR_PERIODS * RATIO * 64, endpoint=False)
+    t_start = t_stop - (SPUR_PERIODS + 1) * T_REF
+    grid = np.linspace(t_start, t_stop, (SPUR_PERIODS + 1) * RATIO * 64 + 1)
     cycles = np.interp(grid, wave["time"], wave["phase"] * RATIO)
-    spur = measure.spur_dbc(grid, np.sin(2 * np.pi * cycles), F_REF, f_carrier, SPUR_PERIODS)
+    spur = measure.spur_dbc(grid, np.sin(2 * np.pi * cycles), F_REF, RATIO * F_REF, SPUR_PERIODS)
 
     return {
         "locked": int(flag),

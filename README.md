@@ -80,4 +80,4 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 
 ## Transistor loop
 
-A full transistor loop takes far more than 30 minutes a corner here (about 26 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a ring and divider fitted to fresh ring-bench runs at the same corner. It starts with the array one cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 280 reference cycles. The transistor run has every block on transistors. It starts from the settled run's codes and voltages, with the reference leading by 100 ps, and runs ten reference cycles. Each figure of the loop bench names its run in the bench's output.
+A full transistor loop takes far more than 30 minutes a corner here (about 26 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a ring and divider fitted to fresh ring-bench runs at the same corner. It starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 240 reference cycles. The transistor run has every block on transistors. It starts from the settled run's codes and voltages, with the reference leading by 100 ps, and runs ten reference cycles. Each figure of the loop bench names its run in the bench's output.

@@ -30,18 +30,20 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.439 | ring bench |
 | band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.571 | ring bench |
 | band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench |
-| cell step, every cell of every band | at most 0.5 % | 0.403 | 0.378 | 0.426 | ring bench |
-| Kprop (signed, not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.19 GHz/V | ring bench |
-| static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C not run) | 16.6 | pump bench |
+| cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench |
+| Kprop (signed, not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench |
+| supply drift at a fixed band and code, 35 mV (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench |
+| static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C failed its operating point) | 16.6 | pump bench |
 | divider miscounts, 66 fixed cycles and 60 MASH cycles | 0 | 0 | 0 | 0 | divider bench |
 LOOP_ROWS
 
-The ring, pump and divider figures are from single runs of each bench at the code of this landing (the ring bench's slow and fast figures were taken with a 1.7 ns measuring window, the committed bench uses 1.9 ns). The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
+The ring, pump, divider and loop figures are from the `signoff run` of the CI check of this landing, on a fresh clone. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
 
 Open items of this landing, each also in `signoff/pending`:
 
 - The ring moves 105 to 121 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
-- Kprop spreads from 0.50 to 3.19 GHz/V over the corners, beyond the pump trim range.
+- Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
+- The pump bench takes 140 to 232 s of CPU a corner and temperature, against a budget of 120 s.
 - The pump bench fails its nominal operating point at the slow corner at 25 C.
 - The divider bench checks 60 of the 1000 MASH cycles in CI.
 

@@ -35,9 +35,13 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | supply drift at a fixed band and code, 35 mV (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench |
 | static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C failed its operating point) | 16.6 | pump bench |
 | divider miscounts, 66 fixed cycles and 60 MASH cycles | 0 | 0 | 0 | 0 | divider bench |
-LOOP_ROWS
+| loop locked, settling run re-analysed (see below) | 1 | 1 | 1 | 1 | loop settling run |
+| fb-to-ref offset in lock, settling run (not a limit) | | 9.2 ps | 3.8 ps | 6.2 ps | loop settling run |
+| array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.51 | +0.44 | loop settling run |
+| reference spur, settling run re-analysed | at most -33 dBc | -62.5 | -63.4 | not re-analysed | loop settling run |
+| divide count, power, proportional sign | | not measured | not measured | | loop transistor run |
 
-The ring, pump, divider and loop figures are from the `signoff run` of the CI check of this landing, on a fresh clone. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
+The ring, pump, divider and loop figures are from the `signoff run` of the CI check of this landing, on a fresh clone. In that run the loop bench stopped in the transistor run's phase pre-run at typical and slow (its 13 ns were too short for the fb period to settle), so signoff got no loop figures there. The settling runs had finished, and the loop rows above were computed afterwards from their saved waveforms with the bench's own measurement code. They are schematic figures, but signoff did not judge them, and every loop row stays in `signoff/pending` until the transistor run is fixed. The fast-corner ff figures come from the bench's own output. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
 
 Open items of this landing, each also in `signoff/pending`:
 
@@ -46,6 +50,7 @@ Open items of this landing, each also in `signoff/pending`:
 - The pump bench takes 140 to 232 s of CPU a corner and temperature, against a budget of 120 s.
 - The pump bench fails its nominal operating point at the slow corner at 25 C.
 - The divider bench checks 60 of the 1000 MASH cycles in CI.
+- The loop bench's transistor run stops in its 13 ns phase pre-run at typical and slow, so lock, divide count, power and the proportional sign are not yet judged by signoff.
 
 ## Getting started
 

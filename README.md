@@ -88,3 +88,16 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 ## Transistor loop
 
 A full transistor loop takes far more than 30 minutes a corner here (about 26 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a ring and divider fitted to fresh ring-bench runs at the same corner. It starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 240 reference cycles. The transistor run has every block on transistors. It starts from the settled run's codes and voltages, with the reference leading by 100 ps, and runs ten reference cycles. Each figure of the loop bench names its run in the bench's output.
+
+## CPU time
+
+The CI check of this landing ran on 8 cores. Each bench prints its own CPU time as `cpu_s`.
+
+| bench | CPU a run | runs |
+|---|---|---|
+| ring | 1229 to 1373 s | one a corner, two workers |
+| pump | 140 to 232 s | one a corner and temperature (nine) |
+| divider | 723 to 747 s | one a corner, two workers, and one a corner for the planted fault |
+| loop | about 50 minutes of settling run a corner, then the transistor run | one a corner |
+
+The unit tests took 72 s. The loop bench is the critical path, so the CI check takes about 90 minutes against the aim of 30, well inside the 120-minute limit only while the loop stays near an hour. Shortening the settling run is the next CPU task.

@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - cp1 raised prop on UP, but the prop device is a PMOS, so a lead slowed the ring and both closed-loop poles sat in the right half plane.
      - Breaks the product
      - cp1 sinks on UP and sources on DN. Kprop = -df/dVprop is positive.
-     - ``tests/test_cp1_sign.py`` (prop falls on a lead and rises on a lag, at typical). The ring bench prints ``kprop_ghz_per_v`` with its sign. The loop bench prints ``fb_period_shortening_ps`` for the first fb period after the reference lead in the transistor run, held by the project row ``proportional_sign`` (at least 1 ps).
+     - ``tests/test_cp1_sign.py`` (prop falls on a lead and rises on a lag, at typical). The ring bench prints ``kprop_ghz_per_v`` with its sign. The loop bench prints ``fb_period_shortening_ps`` for the first fb period after the reference lead in the transistor run, held by the project row ``proportional_sign`` (at least 1 ps). That run stops in its phase pre-run in the CI check of the first landing, so the row is pending.
    * - DR-2
      - The loop holds only the sum of the two active cells, so unequal up and down charge walks the pair together until a cell is clamped from mid-swing.
      - Breaks the product
@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The transistor loop can pass its lock row with a dead storage array, because the proportional path alone removes a phase error.
      - Leaves the integral path untested on transistors
      - The settling run starts with the array half a cell below its settled code, so the array must move to reach lock. A full cell was planned, but it doubles the settling run's CPU time.
-     - The loop bench prints ``array_cells_moved``, held by the project row ``array_moves`` (at least a quarter cell). In the behavioural loop a dead array (I2 = 0) kept ``locked`` at 1 with a 169 ps offset and moved the array by -0.2 cells.
+     - The loop bench prints ``array_cells_moved``, held by the project row ``array_moves`` (at least a quarter cell). The settling runs of the first landing's CI check moved the array by +0.46, +0.51 and +0.44 cells at typical, slow and fast (the first two read from the saved waveforms after the bench stopped in its transistor run). In the behavioural loop a dead array (I2 = 0) kept ``locked`` at 1 with a 169 ps offset and moved the array by -0.2 cells.
    * - R2-4
      - A free-running ring up to 1.5 % off frequency passes four windows of 64 counts within one.
      - Lock on an unlocked clock

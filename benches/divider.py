@@ -160,7 +160,7 @@ def simulate(corner, stem, frequency, step, points, tstop):
             log(f"{stem}: timestep too small at {step * 1e12:.2f} ps, rerun at {step * 0.5e12:.2f} ps")
             step /= 2
     wave = spice.read_wrdata(workdir / "edges.txt", ["in", "fb"])
-    spice.check_end(wave, tstop)
+    spice.check_end(wave, tstop, step)
     threshold = corner.vdd / 2
     return (rising_edges(wave["time"], wave["in"], threshold),
             rising_edges(wave["time"], wave["fb"], threshold))

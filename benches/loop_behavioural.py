@@ -213,7 +213,7 @@ def main():
     spice.run(text, "loop", corner.workdir, expect=["loop.txt"])
     log(f"ngspice done in {time.monotonic() - started:.1f} s")
     wave = spice.read_wrdata(corner.workdir / "loop.txt", vectors)
-    spice.check_end(wave, tstop)
+    spice.check_end(wave, tstop, MAX_STEP)
     t = wave["time"]
     log(f"{t.size} time points")
 

@@ -293,7 +293,7 @@ def simulate(corner, seed, offsets_ps, folder, netlist, start):
     folder.mkdir(parents=True, exist_ok=True)
     spice.run(text, "pump", folder, expect=["b.txt"])
     wave = spice.read_wrdata(folder / "b.txt", nets)
-    spice.check_end(wave, stop)
+    spice.check_end(wave, stop, MAX_STEP)
     changes = cycle_changes(wave, nets, cycles, T_REF, SAMPLE_LEAD)
     return {name: changes[f"b_{name}"] for name in CELLS}
 

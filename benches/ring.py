@@ -288,7 +288,7 @@ def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
     text = spice.deck(corner, f"* ring bench, {stem}", body)
     spice.run(text, stem, workdir, expect=["wave.txt"])
     wave = spice.read_wrdata(Path(workdir) / "wave.txt", names)
-    spice.check_end(wave, starts[-1])
+    spice.check_end(wave, starts[-1], MAX_STEP)
     results = []
     for index in range(count):
         begin = starts[index] + settle

@@ -178,7 +178,10 @@ def printed(log, names):
     return values
 
 
-def check_end(wave, tstop, tolerance=0.02):
-    """ngspice can stop early with exit 0, so the last time point must reach tstop."""
-    if wave["time"][-1] < tstop * (1 - tolerance):
-        raise SimulationError(f"run ended at {wave['time'][-1]:.4g} s of {tstop:.4g} s")
+def check_end(wave, tstop, max_step):
+    """ngspice can stop early with exit 0, so the run must end within one time step of tstop."""
+    if max_step <= 0:
+        raise ValueError(f"max_step must be positive, not {max_step}")
+    if wave["time"].size == 0 or wave["time"][-1] < tstop - max_step:
+        end = wave["time"][-1] if wave["time"].size else float("nan")
+        raise SimulationError(f"run ended at {end:.6g} s of {tstop:.6g} s")

@@ -77,7 +77,7 @@ def prop_shift(fb_delay, tmp_path, stem):
 
     # Average the last period
     wave = spice.read_wrdata(tmp_path / f"{stem}.dat", ["prop"])
-    spice.check_end(wave, tstop)
+    spice.check_end(wave, tstop, 1e-12)
     time, prop = wave["time"], wave["prop"]
     window = time >= tstop - PERIOD
     shift = np.trapezoid(prop[window] - corner.vdd / 2, time[window]) / (time[window][-1] - time[window][0])

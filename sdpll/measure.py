@@ -240,6 +240,54 @@ def spur_dbc(time, value, f_ref, f_carrier, periods):
     return {"lower_dbc": lower, "upper_dbc": upper, "spur_dbc": max(lower, upper)}
 
 
+def edge_spur(edges, f_ref, t_start, t_stop, order=2):
+    """Reference sideband of a clock from its rising-edge times over [t_start, t_stop].
+
+    The edges are fitted, by least squares against their index, with a
+    polynomial of the given order (the carrier and its slow drift) plus a
+    sine and a cosine at f_ref in time. A phase modulation of peak time
+    deviation A gives each sideband a level of pi f0 A against the carrier,
+    in the narrow-band limit. Returns spur_dbc, the carrier f0 in Hz, and
+    the sine and cosine terms of the deviation in seconds, which are the
+    signed parts of an edge delay A sin(2 pi f_ref t + phase).
+    """
+    edges = _edges("edges", edges, least=2)
+    f_ref = _scalar("f_ref", f_ref, positive=True)
+    t_start = _scalar("t_start", t_start)
+    t_stop = _scalar("t_stop", t_stop)
+    order = _count("order", order, least=1)
+    if t_stop <= t_start:
+        raise ValueError("t_stop must follow t_start")
+    if edges[0] > t_start or edges[-1] < t_stop:
+        raise ValueError(f"edges span {edges[0]:.6e} to {edges[-1]:.6e} s, "
+                         f"window {t_start:.6e} to {t_stop:.6e} s")
+    periods = (t_stop - t_start) * f_ref
+    if periods < 2 - 1e-9:
+        raise ValueError(f"the window holds {periods:.2f} reference periods, at least 2 needed")
+
+    # Refuse a clock that does not sample the reference tone eight times a period
+    inside = edges[(edges >= t_start) & (edges <= t_stop)]
+    if inside.size < 8 * periods:
+        raise ValueError(f"{inside.size} edges for {periods:.2f} reference periods")
+
+    # Fit the drifting grid and the tone together
+    index = np.arange(inside.size, dtype=float)
+    scaled = 2.0 * index / index[-1] - 1.0
+    angle = 2.0 * np.pi * f_ref * (inside - t_start)
+    columns = [scaled ** power for power in range(order + 1)]
+    columns += [np.sin(angle), np.cos(angle)]
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), inside, rcond=None)
+    sine, cosine = float(solution[-2]), float(solution[-1])
+
+    # Take the carrier from the fitted grid's mean spacing
+    carrier = inside.size - 1
+    f0 = carrier / (inside[-1] - inside[0])
+    amplitude = math.hypot(sine, cosine)
+    level = math.pi * f0 * amplitude
+    spur = 20.0 * math.log10(level) if level > 0 else -math.inf
+    return {"spur_dbc": spur, "carrier_hz": float(f0), "sine_s": sine, "cosine_s": cosine}
+
+
 def power_mw(time, supply_current, vdd, t_start, t_stop):
     """Mean power delivered by the supply over [t_start, t_stop], in mW."""
     time, current = _waveform(time, supply_current)

@@ -329,6 +329,69 @@ def test_spur_bad_input():
         measure.spur_dbc(time[::500], value[::500], F_REF, F_OUT, 16)
 
 
+# edge_spur
+
+def modulated_edges(delay_s, phase=0.0, drift_s=100e-12, count=200, start=1e-9):
+    """Rising edges of a 4 GHz clock delayed by delay_s sin(2 pi f_ref t + phase) and a slow drift."""
+    grid = start + np.arange(count) / F_OUT
+    span = grid[-1] - grid[0]
+    drift = drift_s * ((grid - grid[0]) / span) ** 2
+    return grid + drift + delay_s * np.sin(2 * np.pi * F_REF * (grid - start) + phase)
+
+
+def delay_for(dbc):
+    return 10 ** (dbc / 20) / (np.pi * F_OUT)
+
+
+@pytest.mark.parametrize("dbc", [-40.0, -60.0])
+def test_edge_spur_known_sideband(dbc):
+    edges = modulated_edges(delay_for(dbc))
+    result = measure.edge_spur(edges, F_REF, 2e-9, 2e-9 + 8 * T_REF)
+    report("edge spur", result)
+    assert result["spur_dbc"] == pytest.approx(dbc, abs=0.2)
+    assert result["carrier_hz"] == pytest.approx(F_OUT, rel=0.01)
+
+
+def test_edge_spur_twice_the_delay():
+    once = measure.edge_spur(modulated_edges(delay_for(-50)), F_REF, 2e-9, 2e-9 + 8 * T_REF)
+    twice = measure.edge_spur(modulated_edges(2 * delay_for(-50)), F_REF, 2e-9, 2e-9 + 8 * T_REF)
+    assert twice["spur_dbc"] - once["spur_dbc"] == pytest.approx(6.02, abs=0.1)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_edge_spur_sign(sign):
+    # The window starts on a zero of the tone, so the delay is all in the sine term
+    edges = modulated_edges(sign * delay_for(-40), phase=-2 * np.pi * F_REF * 1e-9)
+    result = measure.edge_spur(edges, F_REF, 2e-9, 2e-9 + 8 * T_REF)
+    assert np.sign(result["sine_s"]) == sign
+    assert abs(result["sine_s"]) == pytest.approx(delay_for(-40), rel=0.02)
+    assert abs(result["cosine_s"]) < 0.05 * delay_for(-40)
+
+
+def test_edge_spur_clean_clock_under_drift():
+    result = measure.edge_spur(modulated_edges(0.0), F_REF, 2e-9, 2e-9 + 8 * T_REF)
+    assert result["spur_dbc"] < -100
+
+
+def test_edge_spur_bad_input():
+    edges = modulated_edges(delay_for(-40))
+    window = (2e-9, 2e-9 + 8 * T_REF)
+    with pytest.raises(ValueError):
+        measure.edge_spur(edges[::-1], F_REF, *window)
+    with pytest.raises(ValueError):
+        measure.edge_spur(np.where(edges > 20e-9, np.nan, edges), F_REF, *window)
+    with pytest.raises(ValueError):
+        measure.edge_spur(edges, F_REF, 2e-9, 2e-9 + 20 * T_REF)
+    with pytest.raises(ValueError):
+        measure.edge_spur(edges, F_REF, window[1], window[0])
+    with pytest.raises(ValueError):
+        measure.edge_spur(edges[::40], F_REF, *window)
+    with pytest.raises(ValueError):
+        measure.edge_spur(edges, F_REF, 2e-9, 2e-9 + T_REF)
+    with pytest.raises(ValueError):
+        measure.edge_spur(None, F_REF, *window)
+
+
 # power_mw
 
 def test_power_dc_sign():

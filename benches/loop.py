@@ -26,16 +26,19 @@ TRIM_MID = 8
 START_OFFSET_CELLS = -0.5
 SETTLE_CYCLES = 240
 CHECK_CYCLES = 10
-PRE_RUN = 13e-9
+PASS_TIME = 24e-9
 START_UP = 2e-9
+PERIOD_TOLERANCE = 10e-12
+LEAD_TOLERANCE = 20e-12
+STEP_SKEW = 0.5e-12
 EDGE = 15e-12
 SOURCE_OHMS = 1000
 SHAPE_LEVELS = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.0)
 FIT_CODES = tuple(range(0, CELLS + 1, 4))
 SPUR_PERIODS = 16
-SETTLE_MAX_STEP = "40p"
-CHECK_MAX_STEP = "2p"
-POWER_PERIODS = 4
+SETTLE_MAX_STEP = 40e-12
+CHECK_MAX_STEP = 4e-12
+SPUR_PERIODS_CHECK = 8
 
 
 def log(message):
@@ -62,7 +65,7 @@ def a_nets():
 # Stimulus
 
 def logic_sources(corner, band, enable_at=None):
-    """Logic-driven inputs from sources through a source impedance."""
+    """Logic-driven inputs from sources through a source impedance; en stays low without enable_at."""
     levels = {"preset": 0, "p0": 0, "p1": 0, "p2": 0, "p3": 0, "ext": 0}
     levels.update({f"band{k}": v for k, v in enumerate(bits(band, 4))})
     levels.update({f"trim1_{k}": v for k, v in enumerate(bits(TRIM_MID, 4))})
@@ -72,7 +75,7 @@ def logic_sources(corner, band, enable_at=None):
         lines.append(f"Vsrc_{net} src_{net} 0 {corner.vdd if level else 0.0}")
         lines.append(f"Rsrc_{net} src_{net} {net} {SOURCE_OHMS}")
     if enable_at is None:
-        lines.append(f"Vsrc_en src_en 0 {corner.vdd}")
+        lines.append("Vsrc_en src_en 0 0")
     else:
         lines.append(f"Vsrc_en src_en 0 PWL(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {corner.vdd})")
     lines.append(f"Rsrc_en src_en en {SOURCE_OHMS}")
@@ -128,7 +131,7 @@ def cell_shape(corner, band, code):
     workdir = Path(corner.workdir) / "shape"
     spice.run(spice.deck(corner, "* cell shape", body), "shape", workdir, expect=["wave.txt"])
     wave = spice.read_wrdata(workdir / "wave.txt", names)
-    spice.check_end(wave, starts[-1])
+    spice.check_end(wave, starts[-1], ring.MAX_STEP)
     hertz = []
     for index in range(count):
         begin = starts[index] + ring.SETTLE
@@ -202,7 +205,7 @@ Cw_icp2 icp2 0 {{1f*wire_scale}}
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)}
 .options method=trap chgtol=1e-18
 """ + spice.control(
-        f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP} uic",
+        f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP:.3e} uic",
         "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
         "let last = length(time) - 1",
         *[f"let b{k}_end = v(b{k})[last]" for k in range(1, CELLS + 1)],
@@ -241,7 +244,7 @@ def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_st
     """Lock, offset, array movement and spur of the settling run."""
     half = corner.vdd / 2
     wave = spice.read_wrdata(workdir / "settle.txt", ["ref", "fb", "prop", "phase"])
-    spice.check_end(wave, tstop)
+    spice.check_end(wave, tstop, SETTLE_MAX_STEP)
     ends = spice.printed(log_text, [f"b{k}_end" for k in range(1, CELLS + 1)])
     b_end = np.array([ends[f"b{k}_end"] for k in range(1, CELLS + 1)])
 
@@ -275,95 +278,122 @@ def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_st
 
 # Transistor run: every block on transistors, started from the settled state
 
-def transistor_deck(corner, band, b_state, prop, ref_first, tstop, enable_at):
+def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_at=None):
+    """The whole transistor loop; with no reference edge given, en stays low and ref_in rests."""
     trim1 = " ".join(f"trim1_{k}" for k in range(4))
     trim2 = " ".join(f"trim2_{k}" for k in range(4))
-    cycles = int(np.ceil((tstop - ref_first) / T_REF)) + 1
+    if ref_first is None:
+        reference = (f"Vref ref_pad 0 0\nRref ref_pad ref_in {SOURCE_OHMS}\n"
+                     "Cw_ref_in ref_in 0 {1f*wire_scale}")
+    else:
+        cycles = int(np.ceil((tstop - ref_first) / T_REF)) + 1
+        reference = reference_source(corner, ref_first, cycles)
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
     body = f"""Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
-{reference_source(corner, ref_first, cycles)}
+{reference}
 
 xdut ref_in en preset band0 band1 band2 band3 {trim1} {trim2} p0 p1 p2 p3 ext clk_out fb
 + {a_nets()} vdd 0 sdpll
 Cphy clk_out 0 20f
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)} v(xdut.xring.n1)=0
-.options method=trap
+.options method=trap chgtol=1e-18
 """ + spice.control(
-        f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP} uic",
+        f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP:.3e} uic",
         "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
     return spice.deck(corner, "* loop transistor run", body,
                       parents=["storage_array", "divider", "sdpll"])
 
 
-def phase_deck(corner, band, b_state, prop):
-    """Ring, bias and divider alone, with the same start, to find fb's phase."""
-    b_lines = "\n".join(f"Vb{k} bsrc{k} 0 {b_state[k - 1]:.6f}\nRb{k} bsrc{k} b{k} {SOURCE_OHMS}"
-                         for k in range(1, CELLS + 1))
-    body = f"""Vdd vdd 0 {corner.vdd}
-{logic_sources(corner, band)}
-{b_lines}
-Vprop propsrc 0 {prop:.6f}
-Rprop propsrc prop 4k
-xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias
-xring {b_nets()} prop iband vcell out vdd 0 ring
-xdivider out fb p0 p1 p2 p3 ext vdd 0 divider
-xoutbuf out clk_out vdd 0 outbuf
-Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4
-Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4
-Cphy clk_out 0 20f
-Cw_out out 0 {{1f*wire_scale}}
-Cw_fb fb 0 {{1f*wire_scale}}
-.ic v(xring.n1)=0
-.options method=trap
-""" + spice.control(f"tran 1p {PRE_RUN:.6e} 0 {CHECK_MAX_STEP} uic", "wrdata phase.txt v(fb)")
-    return spice.deck(corner, "* loop phase pre-run", body, parents=["divider"])
+def run_transistors(corner, stem, text, tstop):
+    names = ["ref", "fb", "out", "idd", "prop"]
+    workdir = Path(corner.workdir) / stem
+    spice.run(text, stem, workdir, expect=["check.txt"])
+    wave = spice.read_wrdata(workdir / "check.txt", names)
+    spice.check_end(wave, tstop, CHECK_MAX_STEP)
+    return wave
+
+
+def enable_low_pass(corner, band, b_state, prop):
+    """fb edges of the transistor deck with en held low and no reference edge."""
+    log(f"transistor deck with en low for {PASS_TIME * 1e9:.0f} ns")
+    wave = run_transistors(corner, "enable_low", transistor_deck(corner, band, b_state, prop, PASS_TIME),
+                           PASS_TIME)
+    half = corner.vdd / 2
+    fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
+    fb = fb[fb > START_UP]
+    if fb.size < 3:
+        raise spice.SimulationError(f"fb rose {fb.size} times after start-up with en low")
+    periods = np.diff(fb)
+    log(f"en low: fb periods {', '.join(f'{period * 1e9:.4f}' for period in periods)} ns")
+
+    # Lead the second-to-last edge, so that the pass also holds the period that follows it
+    for period in periods[-2:]:
+        if abs(period - T_REF) > PERIOD_TOLERANCE:
+            raise spice.SimulationError(
+                f"fb period {period * 1e9:.4f} ns with en low is more than "
+                f"{PERIOD_TOLERANCE * 1e12:.0f} ps from {T_REF * 1e9:.0f} ns")
+    return fb
 
 
 def transistor_run(corner, band, b_state, prop, offset):
     """Ten reference cycles on transistors, started in lock with the reference leading."""
     half = corner.vdd / 2
-    pre_dir = Path(corner.workdir) / "phase"
-    spice.run(phase_deck(corner, band, b_state, prop), "phase", pre_dir, expect=["phase.txt"])
-    pre = spice.read_wrdata(pre_dir / "phase.txt", ["fb"])
-    spice.check_end(pre, PRE_RUN)
-    fb_pre = measure.crossings(pre["time"], pre["fb"], half, "rise")
-    fb_pre = fb_pre[fb_pre > START_UP]
-    if fb_pre.size < 3:
-        raise spice.SimulationError(f"fb rose {fb_pre.size} times after start-up in the pre-run")
-    periods = np.diff(fb_pre)
-    fb_period = periods[-1]
-    if abs(periods[-1] - periods[-2]) > 0.01 * fb_period:
-        raise spice.SimulationError(f"fb periods {periods * 1e9} ns have not settled in the pre-run")
+    fb_low = enable_low_pass(corner, band, b_state, prop)
+    led = fb_low[-2]
+    period_low = fb_low[-1] - fb_low[-2]
 
-    # Lead fb's next edge by the settled offset plus the lead, with the PFD released half a period before
-    ref_first = fb_pre[-1] + fb_period - offset - LEAD
-    enable_at = max(ref_first - 0.5 * T_REF, fb_pre[-1] + 0.1e-9)
+    # Place the reference before the led fb edge by the settled offset plus the lead
+    ref_first = led - offset - LEAD
+    enable_at = ref_first - T_REF / 2
     tstop = ref_first + (CHECK_CYCLES + 0.5) * T_REF
-    log(f"pre-run: fb period {fb_period * 1e9:.4f} ns; reference from {ref_first * 1e9:.3f} ns")
+    log(f"reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
+    wave = run_transistors(corner, "check",
+                           transistor_deck(corner, band, b_state, prop, tstop, ref_first, enable_at),
+                           tstop)
 
-    names = ["ref", "fb", "out", "idd", "prop"]
-    check_dir = Path(corner.workdir) / "check"
-    text = transistor_deck(corner, band, b_state, prop, ref_first, tstop, enable_at)
-    spice.run(text, "check", check_dir, expect=["check.txt"])
-    wave = spice.read_wrdata(check_dir / "check.txt", names)
-    spice.check_end(wave, tstop)
-
+    # Check that both runs match up to the release of the PFD
     ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
-    ref_edges = ref_edges[ref_edges > enable_at]
     fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")
     out_edges = measure.crossings(wave["time"], wave["out"], half, "rise")
-    counts = measure.div_counts(out_edges, ref_edges)
+    before = fb_edges[(fb_edges > START_UP) & (fb_edges < enable_at)]
+    common = fb_low[fb_low < enable_at]
+    if before.size != common.size or before.size == 0:
+        raise spice.SimulationError(f"{before.size} fb edges before en rose, {common.size} with en low")
+    skew = float(np.max(np.abs(before - common)))
+    if skew > STEP_SKEW:
+        raise spice.SimulationError(f"fb edges before en rose differ by {skew * 1e12:.2f} ps "
+                                    f"from the pass with en low")
+
+    # Measure the lead at the first reference edge
+    ref_edges = ref_edges[ref_edges > enable_at]
+    first_fb = fb_edges[fb_edges > ref_edges[0]]
+    lead = float(first_fb[0] - ref_edges[0]) - offset
+    if abs(lead - LEAD) > LEAD_TOLERANCE:
+        raise spice.SimulationError(f"lead {lead * 1e12:.1f} ps at the first reference edge, "
+                                    f"{LEAD * 1e12:.0f} ps wanted")
+
+    # Compare the first fb period after the lead with the same period with en low
+    period_run = float(first_fb[1] - first_fb[0])
+    shortening = period_low - period_run
+
+    # Count ring edges between fb edges after that period
+    settled_fb = first_fb[1:]
+    counts = measure.div_counts(out_edges, settled_fb)
     worst = int(counts[np.argmax(np.abs(counts - RATIO))])
-    lead = float(fb_edges[fb_edges > ref_edges[0]][0] - ref_edges[0])
-    change = measure.period_change(fb_edges, ref_edges[0])
-    power = measure.power_mw(wave["time"], wave["idd"], corner.vdd,
-                             ref_edges[-1] - POWER_PERIODS * T_REF, ref_edges[-1])
+
+    # Take the spur and the power over the last reference periods
+    t_stop = ref_edges[-1]
+    t_start = t_stop - SPUR_PERIODS_CHECK * T_REF
+    spur = measure.edge_spur(out_edges, F_REF, t_start, t_stop)
+    power = measure.power_mw(wave["time"], wave["idd"], corner.vdd, t_start, t_stop)
     return {
         "div_count": worst,
         "div_counts": counts,
         "lead_ps": lead * 1e12,
-        "fb_period_change_ps": change * 1e12,
+        "skew_ps": skew * 1e12,
+        "fb_period_shortening_ps": shortening * 1e12,
+        "ref_spur_dbc": spur["spur_dbc"],
         "power_mw": power,
     }
 
@@ -380,22 +410,25 @@ def main():
         f"array moved {settled['array_cells_moved']:+.2f} cells, {settled['details']}")
     check = transistor_run(corner, band, settled["b_end"], settled["prop_end"],
                            settled["offset_mean_ps"] * 1e-12)
-    log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps")
+    log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps "
+        f"past the settled offset, fb edges within {check['skew_ps']:.2f} ps of the en-low pass "
+        f"before en rose")
 
     log("figures from the settling run (behavioural ring and divider fitted to ring runs at this "
         "corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
-        "array_cells_moved, ref_spur_dbc")
+        "array_cells_moved, settle_ref_spur_dbc")
     log("figures from the transistor run (every block on transistors, ten reference cycles "
         "started from the settled state with the reference leading): div_count, "
-        "fb_period_shortening_ps, power_mw")
+        "fb_period_shortening_ps, ref_spur_dbc, power_mw")
     print(f"band = {band}")
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
     print(f"locked = {settled['locked']}")
     print(f"offset_mean_ps = {settled['offset_mean_ps']:.2f}")
     print(f"array_cells_moved = {settled['array_cells_moved']:.3f}")
-    print(f"ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
+    print(f"settle_ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
     print(f"div_count = {check['div_count']}")
-    print(f"fb_period_shortening_ps = {-check['fb_period_change_ps']:.2f}")
+    print(f"fb_period_shortening_ps = {check['fb_period_shortening_ps']:.2f}")
+    print(f"ref_spur_dbc = {check['ref_spur_dbc']:.2f}")
     print(f"power_mw = {check['power_mw']:.3f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     log(f"wall {time.time() - wall:.0f} s")

@@ -203,7 +203,7 @@ Cw_prop prop 0 {{1f*wire_scale}}
 Cw_icp1 icp1 0 {{1f*wire_scale}}
 Cw_icp2 icp2 0 {{1f*wire_scale}}
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)}
-.options method=trap chgtol=1e-18
+.options method=trap chgtol=1e-18 klu
 """ + spice.control(
         f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP:.3e} uic",
         "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
@@ -297,7 +297,7 @@ xdut ref_in en preset band0 band1 band2 band3 {trim1} {trim2} p0 p1 p2 p3 ext cl
 + {a_nets()} vdd 0 sdpll
 Cphy clk_out 0 20f
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)} v(xdut.xring.n1)=0
-.options method=trap chgtol=1e-18
+.options method=trap chgtol=1e-18 klu
 """ + spice.control(
         f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP:.3e} uic",
         "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
@@ -336,15 +336,22 @@ def enable_low_pass(corner, band, b_state, prop):
     return fb
 
 
-def transistor_run(corner, band, b_state, prop, offset):
+def locked_state(corner, table, shape_b, shape_on):
+    """b voltages that put the fitted ring at 4.0 GHz, the state that the settling run heads for."""
+    b_lock, code = behavioural.settled_state(table / 1e9, TARGET_HZ / 1e9, shape_b, shape_on, corner.vdd)
+    log(f"transistor run from {code:.2f} cells on, the fitted ring's code for 4.0 GHz")
+    return b_lock
+
+
+def transistor_run(corner, band, b_state, prop):
     """Ten reference cycles on transistors, started in lock with the reference leading."""
     half = corner.vdd / 2
     fb_low = enable_low_pass(corner, band, b_state, prop)
     led = fb_low[-2]
     period_low = fb_low[-1] - fb_low[-2]
 
-    # Place the reference before the led fb edge by the settled offset plus the lead
-    ref_first = led - offset - LEAD
+    # Place the reference the lead before the led fb edge
+    ref_first = led - LEAD
     enable_at = ref_first - T_REF / 2
     tstop = ref_first + (CHECK_CYCLES + 0.5) * T_REF
     log(f"reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
@@ -368,7 +375,7 @@ def transistor_run(corner, band, b_state, prop, offset):
     # Measure the lead at the first reference edge
     ref_edges = ref_edges[ref_edges > enable_at]
     first_fb = fb_edges[fb_edges > ref_edges[0]]
-    lead = float(first_fb[0] - ref_edges[0]) - offset
+    lead = float(first_fb[0] - ref_edges[0])
     if abs(lead - LEAD) > LEAD_TOLERANCE:
         raise spice.SimulationError(f"lead {lead * 1e12:.1f} ps at the first reference edge, "
                                     f"{LEAD * 1e12:.0f} ps wanted")
@@ -405,20 +412,24 @@ def main():
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
 
     band, table, shape_b, shape_on, kprop = fit_ring(corner)
-    settled = settle(corner, band, table, shape_b, shape_on, kprop)
+
+    # Run the settling and transistor runs side by side, since neither needs the other
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        settle_job = pool.submit(settle, corner, band, table, shape_b, shape_on, kprop)
+        check_job = pool.submit(transistor_run, corner, band,
+                                locked_state(corner, table, shape_b, shape_on), corner.vdd / 2)
+        settled = settle_job.result()
+        check = check_job.result()
     log(f"settling run: locked {settled['locked']}, offset {settled['offset_mean_ps']:.1f} ps, "
         f"array moved {settled['array_cells_moved']:+.2f} cells, {settled['details']}")
-    check = transistor_run(corner, band, settled["b_end"], settled["prop_end"],
-                           settled["offset_mean_ps"] * 1e-12)
-    log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps "
-        f"past the settled offset, fb edges within {check['skew_ps']:.2f} ps of the en-low pass "
-        f"before en rose")
+    log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps, "
+        f"fb edges within {check['skew_ps']:.2f} ps of the en-low pass before en rose")
 
     log("figures from the settling run (behavioural ring and divider fitted to ring runs at this "
         "corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
         "array_cells_moved, settle_ref_spur_dbc")
     log("figures from the transistor run (every block on transistors, ten reference cycles "
-        "started from the settled state with the reference leading): div_count, "
+        "started from the fitted ring's code for 4.0 GHz with the reference leading): div_count, "
         "fb_period_shortening_ps, ref_spur_dbc, power_mw")
     print(f"band = {band}")
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")

@@ -31,6 +31,8 @@ START_UP = 2e-9
 PERIOD_TOLERANCE = 10e-12
 LEAD_TOLERANCE = 20e-12
 STEP_SKEW = 0.5e-12
+PROBE_AT = 1e-9
+PROBE_WIDTH = 1e-9
 EDGE = 15e-12
 SOURCE_OHMS = 1000
 SHAPE_LEVELS = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.0)
@@ -279,15 +281,21 @@ def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_st
 # Transistor run: every block on transistors, started from the settled state
 
 def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_at=None):
-    """The whole transistor loop; with no reference edge given, en stays low and ref_in rests."""
+    """The whole transistor loop; with no reference edge given, en stays low and ref_in rests after the probe."""
     trim1 = " ".join(f"trim1_{k}" for k in range(4))
     trim2 = " ".join(f"trim2_{k}" for k in range(4))
+    # Send one probe pulse through the reference path while en is low, to time refbuf
+    probe = (f"Vprobe ref_pad ref_train PULSE(0 {corner.vdd} {PROBE_AT:.6e} {EDGE} {EDGE} "
+             f"{PROBE_WIDTH:.6e})")
     if ref_first is None:
-        reference = (f"Vref ref_pad 0 0\nRref ref_pad ref_in {SOURCE_OHMS}\n"
-                     "Cw_ref_in ref_in 0 {1f*wire_scale}")
+        train = "Vref ref_train 0 0"
     else:
         cycles = int(np.ceil((tstop - ref_first) / T_REF)) + 1
-        reference = reference_source(corner, ref_first, cycles)
+        high = T_REF / 2 - EDGE
+        train = (f"Vref ref_train 0 PULSE(0 {corner.vdd} {ref_first:.6e} {EDGE} {EDGE} "
+                 f"{high:.6e} {T_REF:.6e} {cycles + 2})")
+    reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
+                 "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
     body = f"""Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
@@ -320,6 +328,14 @@ def enable_low_pass(corner, band, b_state, prop):
     wave = run_transistors(corner, "enable_low", transistor_deck(corner, band, b_state, prop, PASS_TIME),
                            PASS_TIME)
     half = corner.vdd / 2
+
+    # Time the reference path from the probe's pad edge to the PFD input
+    probe = measure.crossings(wave["time"], wave["ref"], half, "rise")
+    if probe.size != 1:
+        raise spice.SimulationError(f"ref rose {probe.size} times for one probe pulse")
+    delay = float(probe[0]) - PROBE_AT
+    log(f"en low: reference path {delay * 1e12:.1f} ps from the pad edge's start")
+
     fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
     fb = fb[fb > START_UP]
     if fb.size < 3:
@@ -333,7 +349,7 @@ def enable_low_pass(corner, band, b_state, prop):
             raise spice.SimulationError(
                 f"fb period {period * 1e9:.4f} ns with en low is more than "
                 f"{PERIOD_TOLERANCE * 1e12:.0f} ps from {T_REF * 1e9:.0f} ns")
-    return fb
+    return fb, delay
 
 
 def locked_state(corner, table, shape_b, shape_on):
@@ -345,19 +361,24 @@ def locked_state(corner, table, shape_b, shape_on):
 
 def transistor_run(corner, band, b_state, prop):
     """Ten reference cycles on transistors, started in lock with the reference leading."""
-    half = corner.vdd / 2
-    fb_low = enable_low_pass(corner, band, b_state, prop)
+    fb_low, delay = enable_low_pass(corner, band, b_state, prop)
     led = fb_low[-2]
-    period_low = fb_low[-1] - fb_low[-2]
 
-    # Place the reference the lead before the led fb edge
-    ref_first = led - LEAD
+    # Place the reference so that it reaches the PFD the lead before the led fb edge
+    ref_first = led - LEAD - delay
     enable_at = ref_first - T_REF / 2
     tstop = ref_first + (CHECK_CYCLES + 0.5) * T_REF
     log(f"reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
     wave = run_transistors(corner, "check",
                            transistor_deck(corner, band, b_state, prop, tstop, ref_first, enable_at),
                            tstop)
+    return check_figures(wave, fb_low, enable_at, corner.vdd)
+
+
+def check_figures(wave, fb_low, enable_at, vdd):
+    """Count, sign, spur and power of the transistor run against its en-low pass."""
+    half = vdd / 2
+    period_low = fb_low[-1] - fb_low[-2]
 
     # Check that both runs match up to the release of the PFD
     ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
@@ -393,7 +414,7 @@ def transistor_run(corner, band, b_state, prop):
     t_stop = ref_edges[-1]
     t_start = t_stop - SPUR_PERIODS_CHECK * T_REF
     spur = measure.edge_spur(out_edges, F_REF, t_start, t_stop)
-    power = measure.power_mw(wave["time"], wave["idd"], corner.vdd, t_start, t_stop)
+    power = measure.power_mw(wave["time"], wave["idd"], vdd, t_start, t_stop)
     return {
         "div_count": worst,
         "div_counts": counts,

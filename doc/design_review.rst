@@ -16,7 +16,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - cp1 raised prop on UP, but the prop device is a PMOS, so a lead slowed the ring and both closed-loop poles sat in the right half plane.
      - Breaks the product
      - cp1 sinks on UP and sources on DN. Kprop = -df/dVprop is positive.
-     - ``tests/test_cp1_sign.py`` (prop falls on a lead and rises on a lag, at typical). The ring bench prints ``kprop_ghz_per_v`` with its sign. The loop bench prints ``fb_period_shortening_ps`` for the first fb period after the reference lead in the transistor run, held by the project row ``proportional_sign`` (at least 1 ps). That run stops in its phase pre-run in the CI check of the first landing, so the row is pending.
+     - ``tests/test_cp1_sign.py`` (prop falls on a lead and rises on a lag, at typical). The ring bench prints ``kprop_ghz_per_v`` with its sign. The loop bench prints ``fb_period_shortening_ps``, the first fb period after a 100 ps reference lead in the transistor run against the same period of an en-low pass of the same deck, held by the project row ``proportional_sign`` (at least 1 ps).
    * - DR-2
      - The loop holds only the sum of the two active cells, so unequal up and down charge walks the pair together until a cell is clamped from mid-swing.
      - Breaks the product
@@ -55,7 +55,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - DR-9
      - The per-corner chain of benches took about 49 CPU minutes in series.
      - Misses the 30-minute CI aim
-     - The transistor loop uses the two-run form, the pump bench is held to about 2 CPU minutes a corner and temperature, and the doubled-wire-load run is a make target.
+     - The transistor loop uses the two-run form, and its transistor run starts from the fitted lock code so that it runs beside the settling run. The pump bench is held to about 2 CPU minutes a corner and temperature, and the doubled-wire-load run is a make target.
      - Every bench prints ``cpu_s``. The CPU record in the README gives each bench's CPU time and the CI wall time.
    * - R2-1
      - With spread on and 4.0 GHz midway between band centres, the settled code can sit within a cell or two of a[3], so loss of lock fires in a healthy loop.

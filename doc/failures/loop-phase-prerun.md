@@ -10,7 +10,7 @@ The bias and the ring start from a zero state (`uic`), and the ring needs about 
 
 ## Fix
 
-The pre-run is now the transistor run's own deck with en held low and the reference pad at rest for 24 ns. The two runs are the same circuit from the same initial state until en rises, so the fb edge that the reference leads is an edge already seen in the pass, not an extrapolated one. The bench leads the second-to-last fb edge of the pass by the settling run's offset plus 100 ps and releases the PFD half a reference period earlier. It stops unless both fb periods around that edge lie within 10 ps of 4 ns, unless the fb edges before en rose agree with the pass within 0.5 ps, and unless the measured lead is 100 ps within 20 ps. The divide count is taken between consecutive fb edges after the first fb period that follows the lead. The proportional sign compares that first period with the same period of the pass.
+The pre-run is now the transistor run's own deck with en held low and the reference pad at rest for 24 ns. The two runs are the same circuit from the same initial state until en rises, so the fb edge that the reference leads is an edge already seen in the pass, not an extrapolated one. The bench leads the second-to-last fb edge of the pass by 100 ps and releases the PFD half a reference period earlier. It stops unless both fb periods around that edge lie within 10 ps of 4 ns, unless the fb edges before en rose agree with the pass within 0.5 ps, and unless the measured lead is 100 ps within 20 ps. The divide count is taken between consecutive fb edges after the first fb period that follows the lead. The proportional sign compares that first period with the same period of the pass.
 
 ## Runs that show it
 

@@ -71,7 +71,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The transistor loop can pass its lock row with a dead storage array, because the proportional path alone removes a phase error.
      - Leaves the integral path untested on transistors
      - The settling run starts with the array half a cell below its settled code, so the array must move to reach lock. A full cell was planned, but it doubles the settling run's CPU time.
-     - The loop bench prints ``array_cells_moved``, held by the project row ``array_moves`` (at least a quarter cell). The settling runs of the first landing's CI check moved the array by +0.46, +0.51 and +0.44 cells at typical, slow and fast (the first two read from the saved waveforms after the bench stopped in its transistor run). In the behavioural loop a dead array (I2 = 0) kept ``locked`` at 1 with a 169 ps offset and moved the array by -0.2 cells.
+     - The loop bench prints ``array_cells_moved``, held by the project row ``array_moves`` (at least a quarter cell). The settling runs of this landing's CI check moved the array by +0.46, +0.51 and +0.44 cells at typical, slow and fast. In the behavioural loop a dead array (I2 = 0) kept ``locked`` at 1 with a 169 ps offset and moved the array by -0.2 cells.
    * - R2-4
      - A free-running ring up to 1.5 % off frequency passes four windows of 64 counts within one.
      - Lock on an unlocked clock

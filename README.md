@@ -23,34 +23,37 @@ This is a pre-layout design. Every analog block is a hand-written transistor sub
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout). The loop figures come from the loop bench's two runs, described under "Transistor loop". The model, the logic bench and the flow are not built yet, so their rows stand in `signoff/pending`.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout). The loop figures come from the loop bench's two runs, described under "Transistor loop": the settling run rests on a ring and divider fitted at that corner, and the transistor run has every block on transistors. The model, the logic bench and the flow are not built yet, so their rows stand in `signoff/pending`.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run |
 |---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.439 | ring bench |
-| band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.571 | ring bench |
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench |
+| band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench |
 | band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench |
 | cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench |
 | Kprop (signed, not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench |
 | supply drift at a fixed band and code, 35 mV (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench |
 | static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C failed its operating point) | 16.6 | pump bench |
 | divider miscounts, 66 fixed cycles and 60 MASH cycles | 0 | 0 | 0 | 0 | divider bench |
-| loop locked, settling run re-analysed (see below) | 1 | 1 | 1 | 1 | loop settling run |
-| fb-to-ref offset in lock, settling run (not a limit) | | 9.2 ps | 3.8 ps | 6.2 ps | loop settling run |
+| loop locked | 1 | 1 | 1 | 1 | loop settling run |
+| fb-to-ref offset in lock (not a limit) | | 9.2 ps | 3.9 ps | 6.2 ps | loop settling run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.51 | +0.44 | loop settling run |
-| reference spur, settling run re-analysed | at most -33 dBc | -62.5 | -63.4 | not re-analysed | loop settling run |
-| divide count, power, proportional sign | | not measured | not measured | | loop transistor run |
+| reference spur of the settling run (not a limit) | | -62.4 dBc | -63.4 dBc | -57.4 dBc | loop settling run |
+| reference spur | at most -33 dBc | -50.3 | -59.4 | -43.9 | loop transistor run |
+| ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 6.11 | 2.62 | 12.95 | loop transistor run |
+| power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run |
 
-The ring, pump, divider and loop figures are from the `signoff run` of the CI check of this landing, on a fresh clone. In that run the loop bench stopped in the transistor run's phase pre-run at typical and slow (its 13 ns were too short for the fb period to settle), so signoff got no loop figures there. The settling runs had finished, and the loop rows above were computed afterwards from their saved waveforms with the bench's own measurement code. They are schematic figures, but signoff did not judge them, and every loop row stays in `signoff/pending` until the transistor run is fixed. The fast-corner ff figures come from the bench's own output. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
+Every figure in the table is from the `signoff run` of the CI check of this landing, on a fresh clone. In the transistor run the measured lead at the PFD input was 99.5, 99.6 and 100.4 ps at typical, slow and fast, and the fb edges before en rose matched the en-low pass exactly. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
 
 Open items of this landing, each also in `signoff/pending`:
 
-- The ring moves 105 to 121 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
+- The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
 - Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
-- The pump bench takes 140 to 232 s of CPU a corner and temperature, against a budget of 120 s.
+- The pump bench takes 168 to 249 s of CPU a corner and temperature, against a budget of 120 s.
 - The pump bench fails its nominal operating point at the slow corner at 25 C.
 - The divider bench checks 60 of the 1000 MASH cycles in CI.
-- The loop bench's transistor run stops in its 13 ns phase pre-run at typical and slow, so lock, divide count, power and the proportional sign are not yet judged by signoff.
+- The model, the logic and its bench, the flow, the jitter estimate and the doubled-wire-load run are not built yet.
 
 ## Getting started
 
@@ -97,11 +100,11 @@ The transistor run has every block on transistors. It starts from the storage vo
 
 The CI check of this landing ran on 8 cores. Each bench prints its own CPU time as `cpu_s`.
 
-| bench | CPU a run | runs |
-|---|---|---|
-| ring | 1229 to 1373 s | one a corner, two workers |
-| pump | 140 to 232 s | one a corner and temperature (nine) |
-| divider | 723 to 747 s | one a corner, two workers, and one a corner for the planted fault |
-| loop | about 50 minutes of settling run a corner, then the transistor run | one a corner |
+| bench | CPU a run | wall a run | runs |
+|---|---|---|---|
+| ring | 1491 to 1681 s | | one a corner, two workers |
+| pump | 168 to 249 s | | one a corner and temperature (nine) |
+| divider | 884 to 932 s | | one a corner, two workers, and one a corner for the planted fault |
+| loop | 5510 s (ss), 6601 s (tt), 7166 s (ff) | 3494 s (ss), 3951 s (tt), 3892 s (ff) | one a corner, the settling and transistor runs side by side |
 
-The unit tests took 72 s. The loop bench is the critical path, so the CI check takes about 90 minutes against the aim of 30, well inside the 120-minute limit only while the loop stays near an hour. Shortening the settling run is the next CPU task.
+`signoff run` starts the loop runs after the ring, pump and divider runs, and the last of them started about 25 minutes in, so the loop bench is the critical path. The planted fault then reruns the divider bench at each corner. The settling run, about 55 CPU minutes at typical, is the next CPU task.

@@ -107,4 +107,4 @@ The CI check of this landing ran on 8 cores. Each bench prints its own CPU time 
 | divider | 884 to 932 s | | one a corner, two workers, and one a corner for the planted fault |
 | loop | 5510 s (ss), 6601 s (tt), 7166 s (ff) | 3494 s (ss), 3951 s (tt), 3892 s (ff) | one a corner, the settling and transistor runs side by side |
 
-`signoff run` starts the loop runs after the ring, pump and divider runs, and the last of them started about 25 minutes in, so the loop bench is the critical path. The planted fault then reruns the divider bench at each corner. The settling run, about 55 CPU minutes at typical, is the next CPU task.
+The whole CI check took 99 minutes (5919 s, exit 0, `SIGNOFF OPEN`), against the aim of 30 and the limit of 120. `signoff run` starts the loop runs after the ring, pump and divider runs, and the last of them started about 25 minutes in, so the loop bench is the critical path. The planted fault then reruns the divider bench at each corner. The settling run, about 55 CPU minutes at typical, is the next CPU task.

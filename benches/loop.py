@@ -84,11 +84,16 @@ def logic_sources(corner, band, enable_at=None):
     return "\n".join(lines)
 
 
+def reference_pulses(corner, first_edge, cycles, node="ref_pad"):
+    """250 MHz reference edges from first_edge onwards."""
+    high = T_REF / 2 - EDGE
+    return (f"Vref {node} 0 PULSE(0 {corner.vdd} {first_edge:.6e} {EDGE} {EDGE} "
+            f"{high:.6e} {T_REF:.6e} {cycles + 2})")
+
+
 def reference_source(corner, first_edge, cycles):
     """250 MHz reference pad edge through a source impedance."""
-    high = T_REF / 2 - EDGE
-    return (f"Vref ref_pad 0 PULSE(0 {corner.vdd} {first_edge:.6e} {EDGE} {EDGE} "
-            f"{high:.6e} {T_REF:.6e} {cycles + 2})\n"
+    return (reference_pulses(corner, first_edge, cycles) + "\n"
             f"Rref ref_pad ref_in {SOURCE_OHMS}\n"
             "Cw_ref_in ref_in 0 {1f*wire_scale}")
 
@@ -291,9 +296,7 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
         train = "Vref ref_train 0 0"
     else:
         cycles = int(np.ceil((tstop - ref_first) / T_REF)) + 1
-        high = T_REF / 2 - EDGE
-        train = (f"Vref ref_train 0 PULSE(0 {corner.vdd} {ref_first:.6e} {EDGE} {EDGE} "
-                 f"{high:.6e} {T_REF:.6e} {cycles + 2})")
+        train = reference_pulses(corner, ref_first, cycles, node="ref_train")
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]

@@ -38,7 +38,9 @@ SOURCE_OHMS = 1000
 SHAPE_LEVELS = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.0)
 FIT_CODES = tuple(range(0, CELLS + 1, 4))
 SPUR_PERIODS = 16
-SETTLE_MAX_STEP = 40e-12
+SETTLE_MAX_STEP = 200e-12
+REPORT_CYCLES = 20
+REPORT_NS = 8
 CHECK_MAX_STEP = 4e-12
 SPUR_PERIODS_CHECK = 8
 
@@ -185,6 +187,9 @@ def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start):
     phase0 = -((first_ref + LEAD) * start_hz / RATIO) % 1.0
     ics = [("prop", corner.vdd / 2), ("phase", phase0)]
     ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
+    marks = list(range(REPORT_CYCLES, SETTLE_CYCLES, REPORT_CYCLES))
+    stops, resumes = spice.progress_stops([first_ref + mark * T_REF for mark in marks],
+                                          [f"cycle {mark} of {SETTLE_CYCLES}" for mark in marks])
     body = f"""{twin}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, first_ref - T_REF / 2)}
@@ -212,7 +217,9 @@ Cw_icp2 icp2 0 {{1f*wire_scale}}
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)}
 .options method=trap chgtol=1e-18 klu
 """ + spice.control(
+        *stops,
         f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP:.3e} uic",
+        *resumes,
         "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
         "let last = length(time) - 1",
         *[f"let b{k}_end = v(b{k})[last]" for k in range(1, CELLS + 1)],
@@ -243,7 +250,8 @@ def settle(corner, band, table, shape_b, shape_on, kprop):
     log(f"settling run from {code_start:.2f} cells on, {-START_OFFSET_CELLS:g} cell below the settled code")
     text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
     workdir = Path(corner.workdir) / "settle"
-    log_text = spice.run(text, "settle", workdir, expect=["settle.txt"])
+    log_text = spice.run(text, "settle", workdir, expect=["settle.txt"],
+                         report=lambda line: log(f"settling run: {line}"))
     return settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
 
 
@@ -299,6 +307,9 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
         train = reference_pulses(corner, ref_first, cycles, node="ref_train")
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
+    marks = np.arange(REPORT_NS, tstop * 1e9 - 0.5, REPORT_NS)
+    stops, resumes = spice.progress_stops([mark * 1e-9 for mark in marks],
+                                          [f"{mark:.0f} of {tstop * 1e9:.0f} ns" for mark in marks])
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
     body = f"""Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
@@ -310,7 +321,9 @@ Cphy clk_out 0 20f
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)} v(xdut.xring.n1)=0
 .options method=trap chgtol=1e-18 klu
 """ + spice.control(
+        *stops,
         f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP:.3e} uic",
+        *resumes,
         "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
     return spice.deck(corner, "* loop transistor run", body,
                       parents=["storage_array", "divider", "sdpll"])
@@ -319,7 +332,8 @@ Cphy clk_out 0 20f
 def run_transistors(corner, stem, text, tstop):
     names = ["ref", "fb", "out", "idd", "prop"]
     workdir = Path(corner.workdir) / stem
-    spice.run(text, stem, workdir, expect=["check.txt"])
+    spice.run(text, stem, workdir, expect=["check.txt"],
+              report=lambda line: log(f"transistor run, {stem}: {line}"))
     wave = spice.read_wrdata(workdir / "check.txt", names)
     spice.check_end(wave, tstop, CHECK_MAX_STEP)
     return wave

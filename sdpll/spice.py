@@ -27,6 +27,11 @@ LOG_FAILURES = re.compile(
     re.IGNORECASE | re.MULTILINE)
 
 
+# Progress lines that a paused transient echoes, and how often a running deck is looked at
+PROGRESS = re.compile(r"^progress (.+)$", re.MULTILINE)
+PROGRESS_POLL_S = 20
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -130,8 +135,12 @@ def control(*commands):
                       *commands, "quit", ".endc"])
 
 
-def run(deck_text, stem, workdir, expect=(), timeout=None):
-    """Run one deck in batch mode; a log error, a missing output or an abort fails."""
+def run(deck_text, stem, workdir, expect=(), report=None):
+    """Run one deck in batch mode; a log error, a missing output or an abort fails.
+
+    With report given, each 'progress ...' line that the deck echoes is passed to it while the
+    run goes on (see progress_stops).
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{stem}.sp"
@@ -139,12 +148,22 @@ def run(deck_text, stem, workdir, expect=(), timeout=None):
     deck_path.write_text(deck_text)
     for name in expect:
         (workdir / name).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
-                            cwd=workdir, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=timeout)
+    with subprocess.Popen(["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                          cwd=workdir, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                          stderr=subprocess.PIPE, text=True) as process:
+        seen = 0
+        while True:
+            try:
+                process.communicate(timeout=None if report is None else PROGRESS_POLL_S)
+                break
+            except subprocess.TimeoutExpired:
+                seen = _report_progress(log_path, seen, report)
+        returncode = process.returncode
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if result.returncode != 0:
-        raise SimulationError(f"{deck_path}: ngspice exit {result.returncode}\n{log[-2000:]}")
+    if report is not None:
+        _report_progress(log_path, seen, report)
+    if returncode != 0:
+        raise SimulationError(f"{deck_path}: ngspice exit {returncode}\n{log[-2000:]}")
     bad = LOG_FAILURES.search(log)
     if bad:
         start = max(0, bad.start() - 300)
@@ -153,6 +172,32 @@ def run(deck_text, stem, workdir, expect=(), timeout=None):
         if not (workdir / name).exists() or (workdir / name).stat().st_size == 0:
             raise SimulationError(f"{deck_path}: no output {name}\n{log[-2000:]}")
     return log
+
+
+def _report_progress(log_path, seen, report):
+    """Pass progress lines past the first `seen` to report; returns how many there are now."""
+    if not log_path.exists():
+        return seen
+    lines = PROGRESS.findall(log_path.read_text(errors="replace"))
+    for line in lines[seen:]:
+        report(line)
+    return max(seen, len(lines))
+
+
+def progress_stops(times, labels):
+    """Control lines that pause a transient at each time, echo its label and resume.
+
+    Put the first list before the tran command and the second after it.
+    """
+    if len(times) != len(labels):
+        raise ValueError("one label a stop")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("stop times must rise")
+    stops = [f"stop when time = {time:.9e}" for time in times]
+    resumes = []
+    for label in labels:
+        resumes += [f"echo progress {label}", "resume"]
+    return stops, resumes
 
 
 def read_wrdata(path, names):

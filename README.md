@@ -21,6 +21,24 @@ sdpll is a 4.0 GHz spread-spectrum transmit clock for the serial-link PHY of a n
 
 This is a pre-layout design. Every analog block is a hand-written transistor subcircuit under `circuits/`, and nothing is drawn yet.
 
+## Ports
+
+The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital input is a full-swing CMOS level from the logic, and every digital output drives 1 fF of wire to it.
+
+| port | direction | function |
+|---|---|---|
+| `ref_in` | input | 250 MHz reference from the pad, restored by refbuf |
+| `en` | input | PFD enable; while low the PFD is held in reset and neither pump moves |
+| `preset` | input | while high, pulls the b nodes of cells 1 to 16 to ground and of cells 17 to 32 to VDD (mid-code) |
+| `band0` to `band3` | input | ring band code, binary, `band3` most significant |
+| `trim1_0` to `trim1_3` | input | cp1 current trim, (8 + code)/16 of nominal |
+| `trim2_0` to `trim2_3` | input | cp2 current trim, (8 + code)/16 of nominal |
+| `p0` to `p3`, `ext` | input | divider modulus from the MASH (8 + p with ext high, 16 + p with ext low), taken one fb cycle after the edge that launched it |
+| `clk_out` | output | 4.0 GHz clock into the 20 fF PHY load |
+| `fb` | output | divider output, the PFD feedback and the logic's div_clk |
+| `a1` to `a32` | output | thermometer code of the storage array, one bit a cell |
+| `vdd`, `vss` | supply | 0.7 V within 5 %, and ground |
+
 ## Results
 
 Every figure below is from a schematic run (transistors, estimated wire loads, no layout). The loop figures come from the loop bench's two runs, described under "Transistor loop": the settling run rests on a ring and divider fitted at that corner, and the transistor run has every block on transistors. The model, the logic bench and the flow are not built yet, so their rows stand in `signoff/pending`.

@@ -6,16 +6,16 @@ With the en-low pass in place, one loop bench at tt_0v70_25c ran its parts in se
 
 ## Cause
 
-The transistor run waited for the settling run only to take its final storage and prop voltages and its lock offset. Both runs start from the same fitted ring, and the settling run ends where the fitted ring reads 4.0 GHz, so the wait bought nothing that the en-low pass does not check.
+The transistor run waited for the settling run only to take its final storage and prop voltages and its lock offset. Both runs start from the same fitted ring, and the settling run ends where the fitted ring reads 4.0 GHz. The wait therefore bought nothing that the en-low pass does not check.
 
 ## Fix
 
-The transistor run now starts from the storage voltages that put the fitted ring at 4.0 GHz, with prop at VDD/2, and runs beside the settling run on a second worker. It places the reference from its own en-low pass, which also times the reference path with a probe pulse, so the lead is set at the PFD input without the settling run's offset. Both decks also use the KLU solver.
+The transistor run now starts from the storage voltages that put the fitted ring at 4.0 GHz, with prop at VDD/2, and runs beside the settling run on a second worker. It places the reference from the en-low pass of its own deck, which also times the reference path with a probe pulse. The lead is thus set at the PFD input without the lock offset of the settling run. Both decks also use the KLU solver.
 
-## Runs that show it
+## Runs
 
-The CI check of this landing gives the wall time of each loop bench and of the whole check in the README.
+The start time of 28 minutes comes from a CI check. The wall time of each loop bench and of the whole CI check of this landing is given in the "CPU time" section of the sdpll document.
 
-## What this does not cover
+## Not covered
 
-The settling run itself is still about 57 CPU minutes at typical, so it remains the critical path of CI. A 200 ps maximum step in the settling run, which the kit notes report as 12 % faster, was not tried here.
+The settling run itself is still about 57 CPU minutes at typical, and it remains the critical path of CI. A 200 ps maximum step in the settling run, which the kit notes report as 12 % faster, was not tried here.

@@ -16,7 +16,7 @@ You must set `.option chgtol=1e-18` in any deck that runs kit logic at a maximum
 
 Each input has an arming latch, which is set while its input is low and cleared by reset. It also has an output latch, which is set by the input edge while armed and cleared by reset. Reset is asserted when both outputs are set, or while en is low, through one gate and an slvt inverter pair that sets the overlap. Every series node that can sit between two off devices has a minimum device that ties it to a rail, so the operating point at -40 C does not depend on leakage. The PFD has 61 transistors, against 50 before.
 
-## Runs that show it
+## Runs
 
 Reproduction deck (no pump loads), trap, maximum step 40 ps, tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c, each at -40, 25 and 125 C:
 
@@ -41,3 +41,7 @@ Pulse widths from the schematic (transistor) run use the same loads, a 1 ps maxi
 | ff_0v735_m40c, -40 C | static | 128.0 | 129.1 | 29.2 / 30.0 | 734 |
 
 The static PFD drives up to within 8 mV of VDD in the overlap at every corner, while the dynamic one stopped 51 to 72 mV short at tt and ss. up and upb are aligned within 4.5 ps at tt and 6.1 ps at ss. dn and dnb are aligned within 7.1 ps at tt and 11.3 ps at ss. Note that dn and upb drive no pump input.
+
+## Not covered
+
+The note does not record a run at any charge tolerance between the default and 1e-18.

@@ -1,12 +1,14 @@
 // MASH 1-1 modulator
 
+`default_nettype none
+
 module sdpll_mash (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        enable,
-    input  logic [23:0] frac,
-    output logic [3:0]  p,
-    output logic        ext
+    input  wire logic        clk,
+    input  wire logic        rst_n,
+    input  wire logic        enable,
+    input  wire logic [23:0] frac,
+    output logic      [3:0]  p,
+    output logic             ext
 );
 
     logic [23:0] acc1;
@@ -50,3 +52,5 @@ module sdpll_mash (
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,13 +1,15 @@
 // Spread triangle generator
 
+`default_nettype none
+
 module sdpll_triangle (
-    input  logic        clk,
-    input  logic        rst_n,
-    input  logic        enable,
-    input  logic [23:0] frac_min,
-    input  logic [23:0] frac_step,
-    output logic [23:0] frac,
-    output logic        running
+    input  wire logic        clk,
+    input  wire logic        rst_n,
+    input  wire logic        enable,
+    input  wire logic [23:0] frac_min,
+    input  wire logic [23:0] frac_step,
+    output logic      [23:0] frac,
+    output logic             running
 );
 
     localparam logic [23:0] TOP    = 24'hFFFFFF;
@@ -66,3 +68,5 @@ module sdpll_triangle (
     end
 
 endmodule
+
+`default_nettype wire

@@ -1,0 +1,158 @@
+"""Logic bench tally and loop plant"""
+
+import importlib.util
+import json
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "logic" / "tb"))
+
+import loop_plant  # noqa: E402
+from loop_plant import Geometry, Loop, modulus_of, thermometer, trim_factor  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def write_records(path, records):
+    path.write_text("".join(json.dumps(record) + "\n" for record in records))
+    return path
+
+
+# Tally
+
+def test_tally_counts_listed_misses():
+    records = bench.read_results(CASES / "logic_results_misses.jsonl")
+    failures, cases, reset_unknown, misses = bench.tally(records)
+    assert cases == len(bench.CASES) == 11
+    assert reset_unknown == 2
+    assert [name for name, _ in misses] == ["midway", "reference_stopped", "reset"]
+    assert failures == 3
+    assert "52 of 64" in dict(misses)["reference_stopped"]
+
+
+def test_tally_all_passed(tmp_path):
+    records = [{"case": name, "passed": True} for name in bench.CASES]
+    records.append({"case": "reset", "passed": True, "unknown": 0})
+    path = write_records(tmp_path / "results.jsonl", records)
+    assert bench.tally(bench.read_results(path)) == (0, 11, 0, [])
+
+
+def test_tally_without_reset_count(tmp_path):
+    records = [{"case": name, "passed": True} for name in bench.CASES]
+    records.append({"case": "reset", "passed": True})
+    path = write_records(tmp_path / "results.jsonl", records)
+    failures, _, reset_unknown, misses = bench.tally(bench.read_results(path))
+    assert reset_unknown is None and failures == 1 and misses[0][0] == "reset"
+
+
+def test_tally_rejects_unknown_case(tmp_path):
+    path = write_records(tmp_path / "results.jsonl", [{"case": "surprise", "passed": True}])
+    with pytest.raises(bench.BenchError):
+        bench.tally(bench.read_results(path))
+
+
+def test_read_rejects_garbled():
+    with pytest.raises(bench.BenchError):
+        bench.read_results(CASES / "logic_results_garbled.jsonl")
+
+
+@pytest.mark.parametrize("record", [{"passed": True}, {"case": "midway"}, {"case": "midway", "passed": "yes"}, [1]])
+def test_read_rejects_incomplete(tmp_path, record):
+    with pytest.raises(bench.BenchError):
+        bench.read_results(write_records(tmp_path / "results.jsonl", [record]))
+
+
+def test_read_rejects_duplicate(tmp_path):
+    record = {"case": "midway", "passed": True}
+    with pytest.raises(bench.BenchError):
+        bench.read_results(write_records(tmp_path / "results.jsonl", [record, record]))
+
+
+def test_read_rejects_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.read_results(tmp_path / "absent.jsonl")
+
+
+# Plant
+
+def test_geometry_typical_and_corners():
+    typical = Geometry.corner("typical")
+    assert typical.frequency(0, 0) == pytest.approx(2.75e9)
+    assert typical.frequency(15, 32) == pytest.approx(2.75e9 + 15 * 190e6 + 32 * 12e6)
+    assert typical.span_hz(0) == pytest.approx(288e6)
+    assert Geometry.corner("slow").frequency(8, 16) == pytest.approx(0.75 * typical.frequency(8, 16))
+    assert Geometry.corner("fast").frequency(8, 16) == pytest.approx(1.30 * typical.frequency(8, 16))
+    assert typical.frequency(9, 16) > typical.frequency(8, 16) > typical.frequency(8, 15)
+    with pytest.raises(ValueError):
+        typical.frequency(16, 0)
+
+
+def test_thermometer():
+    assert thermometer(16) == 0x0000FFFF
+    assert thermometer(0) == 0
+    assert thermometer(32) == 0xFFFFFFFF
+    assert thermometer(2.4) == 0b11
+    assert thermometer(2.5) == 0b111
+
+
+def test_trim_and_modulus():
+    assert trim_factor(0) == 0.5
+    assert trim_factor(8) == 1.0
+    assert trim_factor(15) == pytest.approx(1.4375)
+    with pytest.raises(ValueError):
+        trim_factor(16)
+    assert [modulus_of(6, 1), modulus_of(7, 1), modulus_of(0, 0), modulus_of(1, 0)] == [14, 15, 16, 17]
+    with pytest.raises(ValueError):
+        modulus_of(8, 1)
+
+
+def pumped(first, second):
+    """Position and phase after one edge pair 100 ps apart, from mid-code."""
+    loop = Loop(Geometry.corner("typical"), free_running_hz=None)
+    loop.control(band=8, preset=False, en=True, cp1=8, cp2=8)
+    edges = {"ref": loop.reference_edge, "fb": loop.feedback_edge}
+    start_phase = loop.frequency() * 1e-9
+    edges[first](1e-9)
+    edges[second](1.1e-9)
+    extra_phase = loop.phase - start_phase - loop.geometry.frequency(8, 16) * 0.1e-9
+    return loop.position - 16, extra_phase
+
+
+def test_late_feedback_pumps_up():
+    moved, kicked = pumped("ref", "fb")
+    assert moved == pytest.approx(loop_plant.CELLS_PER_SECOND * 100e-12, rel=1e-6)
+    assert moved == pytest.approx(4.5e-3, rel=1e-3)
+    assert kicked == pytest.approx(255e6 * 100e-12, rel=0.05)
+
+
+def test_early_feedback_pumps_down():
+    moved, kicked = pumped("fb", "ref")
+    assert moved == pytest.approx(-4.5e-3, rel=1e-3)
+    assert kicked < 0
+
+
+def test_disabled_loop_holds():
+    loop = Loop(Geometry.corner("typical"))
+    loop.control(band=8, preset=False, en=False, cp1=8, cp2=8)
+    loop.reference_edge(1e-9)
+    loop.feedback_edge(2e-9)
+    assert loop.position == 16
+
+
+def test_preset_returns_mid_code():
+    loop = Loop(Geometry.corner("typical"), position=3.2)
+    loop.control(band=8, preset=True, en=False, cp1=8, cp2=8)
+    assert loop.position == 16
+
+
+def test_time_runs_forward_only():
+    loop = Loop(Geometry.corner("typical"))
+    loop.advance(2e-9)
+    with pytest.raises(ValueError):
+        loop.advance(1e-9)

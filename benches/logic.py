@@ -29,6 +29,7 @@ CASES = [
     "spread_on_off",
     "auto_restart",
     "registers",
+    "overrides",
 ]
 RESET_CASE = "reset"
 

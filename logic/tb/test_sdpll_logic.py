@@ -35,6 +35,8 @@ TRIM_TABLE = 0x40
 ENABLE = 1 << 0
 SPREAD = 1 << 1
 AUTO_RESTART = 1 << 2
+BAND_OVERRIDE = 1 << 3
+TRIM_OVERRIDE = 1 << 4
 
 PRESET, SEARCH, ACQUIRE, TRIM, LOCKED, FAIL = range(6)
 STATE_NAMES = ["PRESET", "SEARCH", "ACQUIRE", "TRIM", "LOCKED", "FAIL"]
@@ -342,6 +344,43 @@ async def cold_start(dut, name):
     return {"lock_us": lock_us, "band": band}
 
 
+@cocotb.test()
+async def reset_outputs(dut):
+    """Count outputs that are unknown after reset, before and after the clocks start."""
+    unknown = set()
+
+    def check():
+        for name in OUTPUTS:
+            if not getattr(dut, name).value.is_resolvable:
+                unknown.add(name)
+
+    dut.rst_n.value = 1
+    await Timer(1, unit="ps")
+    dut.rst_n.value = 0
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+    dut.paddr.value = 0
+    dut.pwdata.value = 0
+    dut.ref_clk.value = 0
+    dut.div_clk.value = 0
+    dut.a.value = thermometer(MID_CODE)
+    await Timer(1, unit="ps")
+    check()
+    bench = Bench(dut, Loop(Geometry.corner("typical")))
+    for _ in range(8):
+        await bench.run(1)
+        check()
+    dut.rst_n.value = 1
+    for _ in range(64):
+        await bench.run(1)
+        check()
+    record({"case": "reset", "passed": not unknown, "unknown": len(unknown),
+            "detail": ", ".join(sorted(unknown))})
+    log(f"reset: {len(unknown)} outputs unknown after reset {sorted(unknown)}")
+    assert not unknown, f"unknown after reset: {sorted(unknown)}"
+
+
 @case
 async def case_cold_start_typical(dut):
     return await cold_start(dut, "typical")
@@ -446,6 +485,11 @@ async def case_reference_stopped(dut):
         assert int(dut.lock.value) == 0, "lock returned without new lock windows"
     status = await bench.status()
     assert status["lost"] == 1, f"status {status}"
+
+    async def relocked():
+        return int(dut.lock.value) == 1
+    cycles = await wait_for(bench, relocked, COLD_LOCK_CYCLES)
+    assert cycles is not None, "no lock again after the reference returned"
 
 
 @case
@@ -571,38 +615,21 @@ async def case_registers(dut):
     assert status["state"] == PRESET and status["lock"] == 0, f"status {status}"
 
 
-@cocotb.test()
-async def reset_outputs(dut):
-    """Count outputs that are unknown after reset, before and after the clocks start."""
-    unknown = set()
+@case
+async def case_overrides(dut):
+    geometry = Geometry.corner("typical")
+    bench = await start(dut, Loop(geometry))
+    band = nearest_band(geometry)
+    control = ENABLE | BAND_OVERRIDE | TRIM_OVERRIDE | (band << 8) | (3 << 16) | (12 << 20)
+    await configure(bench, control, span_counts(geometry))
+    seen = set()
 
-    def check():
-        for name in OUTPUTS:
-            if not getattr(dut, name).value.is_resolvable:
-                unknown.add(name)
-
-    dut.rst_n.value = 1
-    await Timer(1, unit="ps")
-    dut.rst_n.value = 0
-    dut.psel.value = 0
-    dut.penable.value = 0
-    dut.pwrite.value = 0
-    dut.paddr.value = 0
-    dut.pwdata.value = 0
-    dut.ref_clk.value = 0
-    dut.div_clk.value = 0
-    dut.a.value = thermometer(MID_CODE)
-    await Timer(1, unit="ps")
-    check()
-    bench = Bench(dut, Loop(Geometry.corner("typical")))
-    for _ in range(8):
-        await bench.run(1)
-        check()
-    dut.rst_n.value = 1
-    for _ in range(64):
-        await bench.run(1)
-        check()
-    record({"case": "reset", "passed": not unknown, "unknown": len(unknown),
-            "detail": ", ".join(sorted(unknown))})
-    log(f"reset: {len(unknown)} outputs unknown after reset {sorted(unknown)}")
-    assert not unknown, f"unknown after reset: {sorted(unknown)}"
+    async def locked():
+        seen.add(int(dut.state.value))
+        return int(dut.lock.value) == 1 and int(dut.state.value) == LOCKED
+    cycles = await wait_for(bench, locked, COLD_LOCK_CYCLES, step=4)
+    assert cycles is not None, f"no lock with the band set by CTRL, states seen {sorted(seen)}"
+    assert SEARCH not in seen, "the band search ran despite the band override"
+    status = await bench.status()
+    assert status["band"] == band, f"band {status['band']}, CTRL asked for {band}"
+    assert (status["cp1"], status["cp2"]) == (3, 12), f"trims {status['cp1']}, {status['cp2']}, CTRL asked for 3, 12"

@@ -5,7 +5,7 @@ CORNER ?= tt_0v70_25c
 CORNERS = tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 RECORDS = doc/records
 
-.PHONY: test unit signoff loop ring pump divider doubled crossings pending clean
+.PHONY: test unit signoff loop ring pump divider logic doubled crossings pending clean
 
 # Run the tests and the sign-off
 test: unit signoff pending
@@ -23,6 +23,10 @@ pending:
 # Run one bench at one corner
 loop ring pump divider:
 	$(PYTHON) benches/$@.py --corner $(CORNER)
+
+# Run the logic bench, which has no corner
+logic:
+	$(PYTHON) benches/logic.py
 
 # Run the divider over all 1000 MASH cycles and record the result
 .PHONY: divider-full

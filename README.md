@@ -96,6 +96,70 @@ The settling run has the PFD, both pumps, the storage array, the bias and the re
 
 The transistor run has every block on transistors. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
 
+## Logic
+
+The control logic is synthesisable SystemVerilog under `logic/`, one module a file, with `sdpll_logic` as its top. The sequencer, the band search, the lock detector, the bandwidth trim and the register block run on ref_clk. The triangle generator and the MASH run on div_clk, the divider output, so the modulus changes once a divider cycle. Configuration bits reach div_clk through two-stage synchronisers, and the two fraction words through a bus synchroniser that passes a word only after it has held for two edges. div_clk edges are counted in a Gray-coded counter that ref_clk reads behind a two-stage synchroniser, and the thermometer a[32:1] is synchronised before it is read. Each domain has its own reset synchroniser on the one rst_n.
+
+| state | code | outputs | leaves when |
+|---|---|---|---|
+| PRESET | 0 | band 8, trims 8 and 8, preset high, en low | 16 reference cycles after enable, to SEARCH (or to ACQUIRE with the band override set) |
+| SEARCH | 1 | trial band, preset high, en low | the search is done, to ACQUIRE, or to FAIL on a miss |
+| ACQUIRE | 2 | preset low, en high | lock, to TRIM; FAIL after 4096 cycles or when a[1] is 0 or a[32] is 1 |
+| TRIM | 3 | trims still 8 and 8 | 64 cycles, to LOCKED |
+| LOCKED | 4 | trims from TRIM_TABLE, spread allowed | a loss of lock, to PRESET with auto_restart set, else the loss is only flagged |
+| FAIL | 5 | cal_fail high, band held, preset high, en low | reset, or a new rising edge of enable |
+
+Clearing enable returns every state except FAIL to PRESET.
+
+The band search finds band[3:0] by successive approximation, MSB first. Each trial settles for 64 reference cycles and then counts div_clk edges over 256, and the bit is kept when the count is at most 256. The search then measures whichever of the two bands around 256 has no count yet and keeps the one nearer to 256. It fails only when that count misses 256 by more than 3/8 of SPAN_COUNTS plus 2 counts.
+
+Lock is set after four 64-cycle windows in a row whose div_clk count is within 1 of 64, together with a running difference of div_clk and ref_clk counts that has stayed within 1 for 1024 cycles. Lock is lost when two windows in a row miss by 2 or more, when the synchronised a[3] is 0 or a[30] is 1, or when the reference watchdog fires. The watchdog runs on div_clk and fires after 8 div_clk cycles without a toggle of ref_clk. Its event is held in the div_clk domain and clears the lock output at once, because a stopped reference also stops the ref_clk domain. The event is released once ref_clk runs again and has seen it.
+
+Spread runs only in LOCKED with spread_en set. The triangle starts with the fraction at its top and, once spread_en is cleared, runs on until it has returned there, so neither change steps the frequency. The MASH is bypassed whenever the triangle is not running, and the divider then holds 16.
+
+### Registers
+
+The register block is APB-style on ref_clk with an 8-bit address. pready is always high, and pslverr is raised for an unknown address or a write to STATUS.
+
+| address | register | bits | reset |
+|---|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 spread_en, 2 auto_restart, 3 band override, 4 trim override, 11:8 override band, 19:16 override cp1 trim, 23:20 override cp2 trim | 0x00880800 |
+| 0x04 | FRAC_MIN | 23:0 lowest fraction of the triangle | 15435039 (0.92) |
+| 0x08 | FRAC_STEP | 23:0 fraction step a divider cycle | 336 |
+| 0x0C | SPAN_COUNTS | 7:0 band span in div_clk counts over 256 reference cycles | 18 |
+| 0x10 | STATUS (read only) | 2:0 state, 3 lock, 4 cal_fail, 5 spreading, 6 lost, 11:8 band, 17:12 settled position, 21:18 cp1 trim, 25:22 cp2 trim | |
+| 0x40 + 4 band | TRIM_TABLE | 3:0 cp1 code, 7:4 cp2 code | parameter TRIM_TABLE_RESET, 8 and 8 for every band |
+
+spreading reads 1 only while the triangle is running. lost is set by a loss of lock and cleared by a new enable. The settled position is the number of ones in the thermometer at the end of TRIM.
+
+### Logic bench
+
+You run the logic bench with `make logic`, or through the sign-off with:
+
+```
+signoff sim signoff/sdpll.toml logic --corner tt_0v70_25c
+```
+
+It builds `sdpll_logic` in Icarus and runs cocotb (2.1, through its runner) with the cases in `logic/tb/test_sdpll_logic.py`. Each case closes the logic's loops around the loop plant in `logic/tb/loop_plant.py`, a reference-cycle model of the analog loop. The plant turns band and thermometer position into a ring frequency, integrates the PFD pulses into the storage array, adds the proportional kick to the ring phase, and places each div_clk edge from the ring phase and the modulus that the logic sets. Its parameters are written out in the plant with their sources. The bench prints `failures`, `cases`, `reset_unknown` and `cpu_s`, and lists every failed case as a miss.
+
+| case | checks |
+|---|---|
+| reset | no output is x or z from reset on, before and after the clocks start |
+| cold_start_typical, cold_start_slow, cold_start_fast | cold start to LOCKED with the typical band geometry and with the ring 25 % slower and 30 % faster, the band within half a band spacing plus a count of 4.0 GHz, the trims from TRIM_TABLE, lock held for 1024 cycles |
+| midway | 4.0 GHz midway between two band centres locks |
+| beyond_last_band | a 6.4 GHz target sets cal_fail with band 15 held |
+| array_used_up | a drifting ring walks the array down, and lock clears within 6 cycles of a[3] falling |
+| reference_stopped | lock clears within 12 div_clk cycles of a stopped reference, stays clear for 128 cycles after it returns, and comes back later |
+| free_running | a ring 1 % off never reads as locked, and ACQUIRE times out |
+| spread_on_off | spread runs exactly one 8000-cycle period, every 256-cycle mean of the modulus follows the ideal triangle within 3/256, the modulus is 16 outside it, and lock holds |
+| auto_restart | a ring step beyond the array clears lock, and the sequencer runs PRESET, SEARCH, ACQUIRE and TRIM again to a new lock |
+| registers | reset values, write and read back, pslverr |
+| overrides | the band and trim overrides skip the search and set band and trims |
+
+The last run gave `failures = 0`, `cases = 12` and `reset_unknown = 0` in about 19 CPU seconds. The cold starts locked in 10.85, 9.57 and 10.85 us (typical, slow, fast) in bands 6, 13 and 1. The planted fault `tests/faults/watchdog_not_latched.patch` leaves the watchdog event unlatched, and the bench then fails the reference_stopped case.
+
+`tests/test_logic_synth.py` synthesises the logic in Yosys with `read_slang` and fails on a latch, a logic loop or an unexplained warning.
+
 ## CPU time
 
 The CI check of this landing ran on 8 cores. Each bench prints its own CPU time as `cpu_s`.

@@ -163,7 +163,12 @@ def main():
         print(f"reset_unknown = {reset_unknown}")
     print(f"cpu_s = {cpu:.1f}")
     log(f"{failures} of {cases + 1} checks failed")
-    return 0 if reset_unknown is not None else 1
+
+    # A case without a record means the simulation stopped early
+    finished = all(name in records for name in CASES + [RESET_CASE])
+    if not finished:
+        log("error: the simulation did not finish every case")
+    return 0 if finished else 1
 
 
 if __name__ == "__main__":

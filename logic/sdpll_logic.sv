@@ -95,7 +95,7 @@ module sdpll_logic #(
     sdpll_reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
     sdpll_reset_sync div_reset (.clk(div_clk), .rst_n(rst_n), .rst_n_sync(div_rst_n));
 
-    // Registers
+    // Hold the configuration
     sdpll_registers #(
         .TRIM_TABLE_RESET (TRIM_TABLE_RESET),
         .FRAC_MIN_RESET   (FRAC_MIN_RESET),

@@ -6,23 +6,28 @@ CELLS = 32
 MID_CODE = 16
 BANDS = 16
 
-# Band geometry at typical from the architecture's band plan budget: 16 bands
-# about 190 MHz apart with about 288 MHz spans from 2.75 GHz, and a cell step
-# of about 9 MHz in band 0 growing to about 12 MHz in band 15.
+# Band geometry at typical, from the band plan row of "sdpll architecture",
+# Budgets: 16 bands about 190 MHz apart with about 288 MHz spans from 2.75 GHz.
+# The cell step runs from the first-cut Kstep of 9 MHz in band 0 to about
+# 12 MHz in band 15, as in the first landing ("sdpll architecture", Loop
+# equations).
 BAND0_LOW_HZ = 2.75e9
 BAND_SPACING_HZ = 190e6
 STEP_LOW_HZ = 9e6
 STEP_HIGH_HZ = 12e6
 
-# Slow and fast corners of the same plan: the ring 25 % slower and 30 % faster.
+# Slow and fast geometries from the same band plan row: the ring 25 % slower
+# and 30 % faster than typical.
 GEOMETRY_SCALE = {"typical": 1.0, "slow": 0.75, "fast": 1.30}
 
-# Integral path from the architecture's first-cut loop parameters: I2 = 3.6 uA
-# into Cs = 200 fF moves b by 1.8e7 V/s, and one cell spans about 0.4 V of b.
+# Integral path from the first-cut table of "sdpll architecture", Loop
+# equations: I2 = 3.6 uA into Cs = 200 fF moves b by 1.8e7 V/s, and one cell
+# covers about 0.4 V of b (Kb about 22 MHz/V, 9 MHz a cell).
 CELLS_PER_SECOND = 3.6e-6 / 200e-15 / 0.4
 
-# Proportional path: Icp1 R = 0.17 V on a Kprop of 1.5 GHz/V, held for the
-# length of the pulse. The Cprop pole at 80 MHz is left out.
+# Proportional path from the same table: Icp1 R = 0.17 V on a Kprop of
+# 1.5 GHz/V, held for the length of the pulse. The Cprop pole at 80 MHz is
+# left out.
 PROPORTIONAL_HZ = 0.17 * 1.5e9
 
 # Pump trims scale the currents from 0.5x (code 0) in 1/16 steps.

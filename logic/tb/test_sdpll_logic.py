@@ -2,7 +2,6 @@
 
 import functools
 import json
-import math
 import os
 import sys
 
@@ -23,7 +22,6 @@ TRIANGLE_PERIOD = 8000
 TRIANGLE_HALF = 4000
 DIV_HIGH_PS = 1000
 COUNT_HZ = RATIO * 250e6 / 256
-SETTLE_PS = 1000
 
 CTRL = 0x00
 FRAC_MIN_ADDRESS = 0x04
@@ -130,9 +128,7 @@ class Bench:
         self.loop.phase = 0.0
         self.boundary = self.now
         self.thermometer = None
-        self.ref_edges = 0
         self.div_edges = 0
-        self.last_ref_edge = self.now
         self.div_hook = None
         self.schedule_div()
 
@@ -172,8 +168,6 @@ class Bench:
             if t == self.next_ref_rise:
                 self.loop.reference_edge(seconds)
                 self.dut.ref_clk.value = 1
-                self.ref_edges += 1
-                self.last_ref_edge = t
                 self.read_outputs()
                 self.next_ref_fall = t + self.reference_ps // 2
                 self.next_ref_rise = t + self.reference_ps if self.reference_running else None

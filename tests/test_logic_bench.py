@@ -156,3 +156,27 @@ def test_time_runs_forward_only():
     loop.advance(2e-9)
     with pytest.raises(ValueError):
         loop.advance(1e-9)
+
+
+# Testbench references
+
+def test_ideal_triangle():
+    import test_sdpll_logic as testbench
+    values = testbench.ideal_triangle(8001)
+    top = testbench.FRAC_TOP
+    assert values[0] == top and values[8000] == top
+    assert values[1] == top - 336 and values[4001] > values[4000]
+    assert min(values) == testbench.FRAC_MIN
+    assert all(values[k] >= values[k + 1] for k in range(4000))
+    assert all(values[k] <= values[k + 1] for k in range(4000, 8000))
+
+
+def test_status_fields_and_span():
+    import test_sdpll_logic as testbench
+    word = 4 | (1 << 3) | (1 << 5) | (6 << 8) | (11 << 12) | (7 << 18) | (9 << 22)
+    fields = testbench.status_fields(word)
+    assert fields == {"state": 4, "lock": 1, "cal_fail": 0, "spreading": 1, "lost": 0,
+                      "band": 6, "position": 11, "cp1": 7, "cp2": 9}
+    assert testbench.status_fields(1 << 4)["cal_fail"] == 1
+    assert testbench.span_counts(Geometry.corner("typical"), band=0) == 18
+    assert testbench.span_counts(Geometry.corner("fast"), band=0) == 24

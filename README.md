@@ -105,8 +105,8 @@ The control logic is synthesisable SystemVerilog under `logic/`, one module a fi
 | PRESET | 0 | band 8, trims 8 and 8, preset high, en low | 16 reference cycles after enable, to SEARCH (or to ACQUIRE with the band override set) |
 | SEARCH | 1 | trial band, preset high, en low | the search is done, to ACQUIRE, or to FAIL on a miss |
 | ACQUIRE | 2 | preset low, en high | lock, to TRIM; FAIL after 4096 cycles or when a[1] is 0 or a[32] is 1 |
-| TRIM | 3 | trims still 8 and 8 | 64 cycles, to LOCKED |
-| LOCKED | 4 | trims from TRIM_TABLE, spread allowed | a loss of lock, to PRESET with auto_restart set, else the loss is only flagged |
+| TRIM | 3 | preset low, en high, trims still 8 and 8 | 64 cycles, to LOCKED |
+| LOCKED | 4 | preset low, en high, trims from TRIM_TABLE, spread allowed | a loss of lock, to PRESET with auto_restart set, else the loss is only flagged |
 | FAIL | 5 | cal_fail high, band held, preset high, en low | reset, or a new rising edge of enable |
 
 Clearing enable returns every state except FAIL to PRESET.
@@ -156,7 +156,7 @@ It builds `sdpll_logic` in Icarus and runs cocotb (2.1, through its runner) with
 | registers | reset values, write and read back, pslverr |
 | overrides | the band and trim overrides skip the search and set band and trims |
 
-The last run gave `failures = 0`, `cases = 12` and `reset_unknown = 0` in about 19 CPU seconds. The cold starts locked in 10.85, 9.57 and 10.85 us (typical, slow, fast) in bands 6, 13 and 1. The planted fault `tests/faults/watchdog_not_latched.patch` leaves the watchdog event unlatched, and the bench then fails the reference_stopped case.
+The `signoff sim` run above gave `failures = 0`, `cases = 12` and `reset_unknown = 0` in 16 to 19 CPU seconds. The cold starts locked in 10.85, 9.57 and 10.85 us (typical, slow, fast) in bands 6, 13 and 1. The planted fault `tests/faults/watchdog_not_latched.patch` leaves the watchdog event unlatched. signoff's faults check with it read `failures = 1` (the reference_stopped case), so the row failed as it must.
 
 `tests/test_logic_synth.py` synthesises the logic in Yosys with `read_slang` and fails on a latch, a logic loop or an unexplained warning.
 

@@ -38,9 +38,8 @@ SOURCE_OHMS = 1000
 SHAPE_LEVELS = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.0)
 FIT_CODES = tuple(range(0, CELLS + 1, 4))
 SPUR_PERIODS = 16
-SETTLE_MAX_STEP = 200e-12
+SETTLE_MAX_STEP = 40e-12
 REPORT_CYCLES = 20
-REPORT_NS = 8
 CHECK_MAX_STEP = 4e-12
 SPUR_PERIODS_CHECK = 8
 
@@ -98,6 +97,20 @@ def reference_source(corner, first_edge, cycles):
     return (reference_pulses(corner, first_edge, cycles) + "\n"
             f"Rref ref_pad ref_in {SOURCE_OHMS}\n"
             "Cw_ref_in ref_in 0 {1f*wire_scale}")
+
+
+def cycle_reporter(label, first_ref, cycles, every=None):
+    """A progress report for spice.run that logs every few reference cycles of a transient."""
+    every = every or max(1, min(REPORT_CYCLES, cycles // 4))
+    marks = iter(range(every, cycles, every))
+    state = {"next": next(marks, None)}
+
+    def report(time_s):
+        while state["next"] is not None and time_s >= first_ref + state["next"] * T_REF:
+            log(f"{label}: cycle {state['next']} of {cycles}")
+            state["next"] = next(marks, None)
+
+    return report
 
 
 # Ring fit at this corner
@@ -187,9 +200,6 @@ def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start):
     phase0 = -((first_ref + LEAD) * start_hz / RATIO) % 1.0
     ics = [("prop", corner.vdd / 2), ("phase", phase0)]
     ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
-    marks = list(range(REPORT_CYCLES, SETTLE_CYCLES, REPORT_CYCLES))
-    stops, resumes = spice.progress_stops([first_ref + mark * T_REF for mark in marks],
-                                          [f"cycle {mark} of {SETTLE_CYCLES}" for mark in marks])
     body = f"""{twin}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, first_ref - T_REF / 2)}
@@ -217,9 +227,7 @@ Cw_icp2 icp2 0 {{1f*wire_scale}}
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)}
 .options method=trap chgtol=1e-18 klu
 """ + spice.control(
-        *stops,
         f"tran 1p {tstop:.6e} 0 {SETTLE_MAX_STEP:.3e} uic",
-        *resumes,
         "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
         "let last = length(time) - 1",
         *[f"let b{k}_end = v(b{k})[last]" for k in range(1, CELLS + 1)],
@@ -251,7 +259,7 @@ def settle(corner, band, table, shape_b, shape_on, kprop):
     text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
     workdir = Path(corner.workdir) / "settle"
     log_text = spice.run(text, "settle", workdir, expect=["settle.txt"],
-                         report=lambda line: log(f"settling run: {line}"))
+                         report=cycle_reporter("settling run", T_REF, SETTLE_CYCLES))
     return settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
 
 
@@ -307,9 +315,6 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
         train = reference_pulses(corner, ref_first, cycles, node="ref_train")
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
-    marks = np.arange(REPORT_NS, tstop * 1e9 - 0.5, REPORT_NS)
-    stops, resumes = spice.progress_stops([mark * 1e-9 for mark in marks],
-                                          [f"{mark:.0f} of {tstop * 1e9:.0f} ns" for mark in marks])
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
     body = f"""Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
@@ -321,9 +326,7 @@ Cphy clk_out 0 20f
 .ic {" ".join(f"v({net})={value:.6f}" for net, value in ics)} v(xdut.xring.n1)=0
 .options method=trap chgtol=1e-18 klu
 """ + spice.control(
-        *stops,
         f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP:.3e} uic",
-        *resumes,
         "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
     return spice.deck(corner, "* loop transistor run", body,
                       parents=["storage_array", "divider", "sdpll"])
@@ -333,7 +336,7 @@ def run_transistors(corner, stem, text, tstop):
     names = ["ref", "fb", "out", "idd", "prop"]
     workdir = Path(corner.workdir) / stem
     spice.run(text, stem, workdir, expect=["check.txt"],
-              report=lambda line: log(f"transistor run, {stem}: {line}"))
+              report=cycle_reporter(f"transistor run, {stem}", 0.0, int(round(tstop / T_REF))))
     wave = spice.read_wrdata(workdir / "check.txt", names)
     spice.check_end(wave, tstop, CHECK_MAX_STEP)
     return wave

@@ -27,9 +27,8 @@ LOG_FAILURES = re.compile(
     re.IGNORECASE | re.MULTILINE)
 
 
-# Progress lines that a paused transient echoes, and how often a running deck is looked at
-PROGRESS = re.compile(r"^progress (.+)$", re.MULTILINE)
-PROGRESS_POLL_S = 20
+# Time of a running transient, as interactive ngspice prints it
+REFERENCE_VALUE = re.compile(r"Reference value\s*:\s*([-+0-9.eE]+)")
 
 
 class SimulationError(RuntimeError):
@@ -136,10 +135,9 @@ def control(*commands):
 
 
 def run(deck_text, stem, workdir, expect=(), report=None):
-    """Run one deck in batch mode; a log error, a missing output or an abort fails.
+    """Run one deck; a log error, a missing output or an abort fails.
 
-    With report given, each 'progress ...' line that the deck echoes is passed to it while the
-    run goes on (see progress_stops).
+    With report given, the transient's time is passed to it as the run goes on (see watch).
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -148,20 +146,14 @@ def run(deck_text, stem, workdir, expect=(), report=None):
     deck_path.write_text(deck_text)
     for name in expect:
         (workdir / name).unlink(missing_ok=True)
-    with subprocess.Popen(["ngspice", "-b", deck_path.name, "-o", log_path.name],
-                          cwd=workdir, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                          stderr=subprocess.PIPE, text=True) as process:
-        seen = 0
-        while True:
-            try:
-                process.communicate(timeout=None if report is None else PROGRESS_POLL_S)
-                break
-            except subprocess.TimeoutExpired:
-                seen = _report_progress(log_path, seen, report)
-        returncode = process.returncode
+    if report is None:
+        result = subprocess.run(["ngspice", "-b", deck_path.name, "-o", log_path.name],
+                                cwd=workdir, stdin=subprocess.DEVNULL,
+                                capture_output=True, text=True)
+        returncode = result.returncode
+    else:
+        returncode = watch(["ngspice", deck_path.name], workdir, log_path, report)
     log = log_path.read_text(errors="replace") if log_path.exists() else ""
-    if report is not None:
-        _report_progress(log_path, seen, report)
     if returncode != 0:
         raise SimulationError(f"{deck_path}: ngspice exit {returncode}\n{log[-2000:]}")
     bad = LOG_FAILURES.search(log)
@@ -174,30 +166,34 @@ def run(deck_text, stem, workdir, expect=(), report=None):
     return log
 
 
-def _report_progress(log_path, seen, report):
-    """Pass progress lines past the first `seen` to report; returns how many there are now."""
-    if not log_path.exists():
-        return seen
-    lines = PROGRESS.findall(log_path.read_text(errors="replace"))
-    for line in lines[seen:]:
-        report(line)
-    return max(seen, len(lines))
+def watch(command, workdir, log_path, report):
+    """Run ngspice in its interactive form, which prints the transient's time as it goes.
 
-
-def progress_stops(times, labels):
-    """Control lines that pause a transient at each time, echo its label and resume.
-
-    Put the first list before the tran command and the second after it.
+    Batch mode prints nothing while a transient runs, and a paused and resumed transient
+    stopped on 'Timestep too small' in the settling run. The time lines are passed to report
+    and left out of the log; everything else is written to it.
     """
-    if len(times) != len(labels):
-        raise ValueError("one label a stop")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise ValueError("stop times must rise")
-    stops = [f"stop when time = {time:.9e}" for time in times]
-    resumes = []
-    for label in labels:
-        resumes += [f"echo progress {label}", "resume"]
-    return stops, resumes
+    kept = []
+    with subprocess.Popen(command, cwd=workdir, stdin=subprocess.DEVNULL,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT) as process:
+        pending = b""
+        while True:
+            chunk = process.stdout.read1(65536)
+            if not chunk:
+                break
+            pending += chunk
+            *pieces, pending = re.split(rb"[\r\n]", pending)
+            for piece in pieces:
+                text = piece.decode(errors="replace")
+                found = REFERENCE_VALUE.fullmatch(text.strip())
+                if found:
+                    report(float(found.group(1)))
+                else:
+                    kept.append(text)
+        kept.append(pending.decode(errors="replace"))
+        returncode = process.wait()
+    log_path.write_text("\n".join(kept) + "\n")
+    return returncode
 
 
 def read_wrdata(path, names):

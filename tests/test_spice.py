@@ -31,45 +31,46 @@ def test_check_end_empty_or_bad_step():
         spice.check_end(wave_to(1e-9), 1e-9, 0.0)
 
 
-def test_progress_stops_pairs_each_stop():
-    stops, resumes = spice.progress_stops([1e-9, 2e-9], ["one", "two"])
-    assert stops == ["stop when time = 1.000000000e-09", "stop when time = 2.000000000e-09"]
-    assert resumes == ["echo progress one", "resume", "echo progress two", "resume"]
+RC_DECK = """* progress report
+V1 a 0 SIN(0 1 1g)
+R1 a b 1k
+C1 b 0 1p
+.control
+set num_threads=1
+tran 1p 300n 0 1p
+let last = length(time) - 1
+let end_time = time[last]
+let end_b = v(b)[last]
+print end_time end_b
+quit
+.endc
+.end
+"""
 
 
-def test_progress_stops_rejects_bad_lists():
-    with pytest.raises(ValueError):
-        spice.progress_stops([2e-9, 1e-9], ["late", "early"])
-    with pytest.raises(ValueError):
-        spice.progress_stops([1e-9], ["one", "two"])
-
-
-def test_run_reports_progress_and_ends(tmp_path):
-    # An RC deck paused twice must report both stops in order and still reach its end
-    stops, resumes = spice.progress_stops([10e-9, 20e-9], ["10 ns", "20 ns"])
-    deck = "\n".join([
-        "* progress report",
-        "V1 a 0 SIN(0 1 1g)",
-        "R1 a b 1k",
-        "C1 b 0 1p",
-        ".control",
-        "set num_threads=1",
-        *stops,
-        "tran 10p 30n 0 10p",
-        *resumes,
-        "wrdata wave.txt v(b)",
-        "quit",
-        ".endc",
-        ".end",
-    ])
+def test_run_reports_rising_times_and_ends(tmp_path):
+    # Enough steps for ngspice to print its time, which it does every few thousand
     seen = []
-    spice.run(deck, "progress", tmp_path, expect=["wave.txt"], report=seen.append)
-    assert seen == ["10 ns", "20 ns"]
-    wave = spice.read_wrdata(tmp_path / "wave.txt", ["b"])
-    spice.check_end(wave, 30e-9, 10e-12)
+    log = spice.run(RC_DECK, "progress", tmp_path, report=seen.append)
+    assert seen, "no progress reported"
+    assert all(later >= earlier for earlier, later in zip(seen, seen[1:]))
+    assert 0 < seen[-1] <= 300e-9
+    assert "Reference value" not in log
+    watched = spice.printed(log, ["end_time", "end_b"])
+    assert watched["end_time"] == pytest.approx(300e-9)
+
+    # Check that the watched run gives the batch run's numbers
+    batch = spice.printed(spice.run(RC_DECK, "batch", tmp_path / "batch"), ["end_time", "end_b"])
+    assert watched == batch
 
 
-def test_run_without_output_fails(tmp_path):
+def test_watched_run_without_output_fails(tmp_path):
     deck = "* no output\nR1 a 0 1k\n.control\nop\nquit\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
-        spice.run(deck, "missing", tmp_path, expect=["wave.txt"], report=lambda line: None)
+        spice.run(deck, "missing", tmp_path, expect=["wave.txt"], report=lambda time_s: None)
+
+
+def test_watched_run_with_error_fails(tmp_path):
+    deck = "* bad\nR1 a 0 1k\nX1 a b nosuchcell\n.control\ntran 1p 1n\nquit\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, "bad", tmp_path, report=lambda time_s: None)

@@ -1,5 +1,6 @@
 * storage pump cp2
-.subckt cp2 up upb dn dnb trim0 trim1 trim2 trim3 ibias upc upcb dnc dncb vbp2 vbn2 vdd vss
+.subckt cp2 up upb dn dnb trim0 trim1 trim2 trim3 ibias upc dncb vbp2 vbn2 vdd vss
+* in: up upb dn dnb trim0 to trim3, ibias (sinks the reference); out: upc dncb vbp2 vbn2
 
 * Sharpen the PFD edges, from up and dnb, which leave the PFD together
 Nupbfp upbfast up vdd vdd pmos_slvt l=20n nfin=3 $ light load on the PFD
@@ -26,12 +27,6 @@ Ndnbufp dncbint dncint vdd vdd pmos_slvt l=20n nfin=6 $ taper to the line driver
 Ndnbufn dncbint dncint vss vss nmos_slvt l=20n nfin=6 $ taper to the line driver
 Ndndrvp dncb dncbint vdd vdd pmos_slvt l=20n nfin=20 $ drives 32 switch gates and the 8 fF line
 Ndndrvn dncb dncbint vss vss nmos_slvt l=20n nfin=20 $ matched to the pull-up
-
-* Complements for the array lines
-Nupcbp upcb upc vdd vdd pmos_rvt l=20n nfin=2 $ drives only its line
-Nupcbn upcb upc vss vss nmos_rvt l=20n nfin=2 $ drives only its line
-Ndncp dnc dncb vdd vdd pmos_rvt l=20n nfin=2 $ drives only its line
-Ndncn dnc dncb vss vss nmos_rvt l=20n nfin=2 $ drives only its line
 
 * Reference diode for the 10 uA sunk at ibias
 Nref1 ibias ibias vdd vdd pmos_rvt l=80n nfin=1 $ reference unit, 16 fins carry 10 uA

@@ -1,5 +1,5 @@
 * storage cell
-.subckt storage_cell l h a b upc upcb dnc dncb vbp2 vbn2 plo phi vdd vss
+.subckt storage_cell l h a b upc dncb vbp2 vbn2 plo phi vdd vss
 
 * Storage capacitor, 196 fF plus about 4 fF of gate and b-line wire
 Cs b vss {196f*cscale}

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sdpll import spice  # noqa: E402
+from sdpll import measure, spice  # noqa: E402
 
 T_REF = 4e-9
 EDGE = 15e-12
@@ -40,10 +40,12 @@ RETRIES = 3
 SEED_STEPS = 6
 BISECT_PS = 1.5
 RETRY_STEPS_PS = (4, 10)
-TOP_NETS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "icp2", "upc", "upcb", "dnc", "dncb", "vbp2", "vbn2")
+TOP_NETS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "icp2", "upc", "dncb", "vbp2", "vbn2")
+PFD_NETS = ("up", "upb", "dn", "dnb")
 
 # Integrating cells: one on each side of its threshold, as b / vdd
 CELLS = {"above": 0.45 / 0.70, "below": 0.25 / 0.70}
+CELL_RAILS = {"above": 1, "below": -1}
 
 
 def log(message):
@@ -206,15 +208,22 @@ def initial_conditions(start):
     return "\n".join(lines + [".ic " + " ".join(held)])
 
 
-def bench_body(corner, ref_edges, fb_edges, falls, icp2, start):
+def ring_branch(tag, rail):
+    """The ring's branch switch and source of one cell, as the load on its b line."""
+    return [f"Nswitch_{tag} cm_{tag} b_{tag} vdd vdd pmos_lvt l=40n nfin=24",
+            f"Nsource_{tag} {rail} vcell cm_{tag} vdd pmos_slvt l=40n nfin=4",
+            f"Cw_cm_{tag} cm_{tag} vss {{0.15f*wire_scale}}"]
+
+
+def bench_body(corner, ref_edges, fb_edges, falls, start):
     vdd = corner.vdd
     cells = []
     for index, name in enumerate(CELLS):
-        cells += [f"Xcell_{name} vdd vss a_{name} b_{name} upc upcb dnc dncb vbp2 vbn2 vss vss vdd vss "
+        cells += [f"Xcell_{name} vdd vss a_{name} b_{name} upc dncb vbp2 vbn2 vss vss vdd vss "
                   f"storage_cell_{index}",
                   f"Cw_b_{name} b_{name} vss {{2f*wire_scale}}",
-                  f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}",
-                  f"Cring_{name} b_{name} vdd {GATE_FF_PER_FIN * 2 * 4:.3f}f"]
+                  f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}"]
+        cells += ring_branch(name, "rail")
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
     return f"""
 Vdd vdd 0 {{vdd}}
@@ -230,8 +239,8 @@ Ren en_src en {SOURCE_OHMS}
 
 * PFD and storage pump, with the bias output current from this seed's operating point
 Xpfd ref fb en up upb dn dnb vdd vss pfd_0
-Xcp2 up upb dn dnb {trims} icp2 upc upcb dnc dncb vbp2 vbn2 vdd vss cp2_0
-Iicp2 icp2 vss {icp2:.6e}
+Xcp2 up upb dn dnb {trims} icp2 upc dncb vbp2 vbn2 vdd vss cp2_0
+Iicp2 icp2 vss {start["icp2_amps"]:.6e}
 
 * Gate loads, as capacitors because a transistor with all its terminals tied leaves the
 * model's internal nodes singular and stalls the operating point
@@ -240,8 +249,10 @@ Ccp1_upb upb vss {GATE_FF_PER_FIN * 4:.3f}f
 Ccp1_dn dn vss {GATE_FF_PER_FIN * 4:.3f}f
 Ccp1_dnb dnb vss {GATE_FF_PER_FIN * 4:.3f}f
 
-* Integrating cells
+* Integrating cells, each loaded by its ring branch, with the ring rail and vcell at this seed's operating point
 {chr(10).join(cells)}
+Vrail rail 0 {RAIL_VOLTS}
+Vvcell vcell 0 {start["vcell"]:.6g}
 
 * The other cells on the array lines
 Cload_upc upc vss {OTHER_CELLS * GATE_FF_PER_FIN * 2:.3f}f
@@ -259,13 +270,11 @@ Cw_dn dn vss {{1f*wire_scale}}
 Cw_dnb dnb vss {{1f*wire_scale}}
 Cw_icp2 icp2 vss {{1f*wire_scale}}
 Cw_upc upc vss {{8f*wire_scale}}
-Cw_upcb upcb vss {{8f*wire_scale}}
-Cw_dnc dnc vss {{8f*wire_scale}}
 Cw_dncb dncb vss {{8f*wire_scale}}
 Cw_vbp2 vbp2 vss {{8f*wire_scale}}
 Cw_vbn2 vbn2 vss {{8f*wire_scale}}
 
-{initial_conditions(start)}
+{initial_conditions(start["nodes"])}
 .option method=gear chgtol=1e-18 abstol=1e-10 reltol=2e-3
 """
 
@@ -286,7 +295,7 @@ def simulate(corner, seed, offsets_ps, folder, netlist, start):
     ref, fb, falls, cycles = schedule(offsets_ps)
     stop = cycles[-1] + T_REF - SAMPLE_LEAD + 0.1e-9
     nets = [f"b_{name}" for name in CELLS]
-    body = bench_body(corner, ref, fb, falls, start["icp2_amps"], start["nodes"]) + spice.control(
+    body = bench_body(corner, ref, fb, falls, start) + spice.control(
         f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.3e}",
         "wrdata b.txt " + " ".join(f"v({net})" for net in nets))
     text = spice.deck(corner, f"* storage pump, seed {seed}", body, netlist=netlist)
@@ -308,16 +317,31 @@ def printed_nodes(log_text):
 
 
 def bench_node(name):
-    return name in TOP_NETS or name.startswith(("xpfd.", "xcp2.", "xcell_", "a_", "b_"))
+    return name in TOP_NETS or name.startswith(("xpfd.", "xcp2.", "xcell_", "a_", "b_", "cm_"))
 
 
-def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
-    """Bias current, starting node voltages and cell currents of one seed, from one small deck.
+def pfd_point(corner, seed, folder, netlist):
+    """Node voltages of the PFD held in reset with en low, from a deck of its own."""
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vref ref 0 0", "Vfb fb 0 0", "Ven en 0 0",
+             "Xpfd ref fb en up upb dn dnb vdd vss pfd_0"]
+    text = spice.deck(corner, f"* storage pump PFD operating point, seed {seed}",
+                      "\n".join(lines) + "\n" + spice.control("op", "print all"), netlist=netlist)
+    nodes = {node: volts for node, volts in printed_nodes(spice.run(text, "pfd_op", folder)).items()
+             if node in PFD_NETS + ("ref", "fb", "en") or node.startswith("xpfd.")}
+    missing = [net for net in PFD_NETS if net not in nodes]
+    if missing:
+        raise MeasureError(f"seed {seed}: no PFD operating point for {', '.join(missing)}")
+    return nodes
 
-    The bias block feeds cp2 directly, and each cell is held at
-    its level by a source. Two more copies of each cell carry a steady up or down current.
-    The PFD is held in reset with en low. Its operating point takes several seconds of gmin
-    stepping, so only the nominal run solves it and the seeds start their PFD from those nodes."""
+
+def operating_point(corner, seed, folder, netlist):
+    """Bias current, starting node voltages and cell currents of one seed.
+
+    The PFD is solved alone and its outputs are then held at their levels, because a
+    solve of the PFD together with cp2 and the held cells from no guess diverged at
+    ss_0v665_125c and 25 C. The bias block feeds cp2 directly, each cell is held at its
+    level by a source, and two more copies of each cell carry a steady up or down current."""
+    pfd_nodes = pfd_point(corner, seed, folder, netlist)
     vdd = corner.vdd
     bands = " ".join("vdd" if (BAND_MID >> bit) & 1 else "vss" for bit in range(4))
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
@@ -326,22 +350,18 @@ def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
         f"Xbias {bands} iband vcell icp1 icp2_bias vdd vss bias_0",
         f"Vrail iband 0 {RAIL_VOLTS}",
         "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4 $ cp1 reference diode",
-        "Vicp2 icp2 icp2_bias 0",
-        "Vref ref 0 0", "Vfb fb 0 0", "Ven en 0 0"]
-    if pfd_nodes is None:
-        lines.append("Xpfd ref fb en up upb dn dnb vdd vss pfd_0")
-    else:
-        lines += ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
-    lines += [
-        f"Xcp2 up upb dn dnb {trims} icp2 upc upcb dnc dncb vbp2 vbn2 vdd vss cp2_0"]
+        "Vicp2 icp2 icp2_bias 0"]
+    lines += [f"V{net} {net} 0 {pfd_nodes[net]:.6g}" for net in PFD_NETS]
+    lines += [f"Xcp2 up upb dn dnb {trims} icp2 upc dncb vbp2 vbn2 vdd vss cp2_0"]
     probes = ["i(vicp2)"]
-    pulses = {"idle": "upc upcb dnc dncb", "up": "vdd vss vss vdd", "down": "vss vdd vdd vss"}
+    pulses = {"idle": "upc dncb", "up": "vdd vdd", "down": "vss vss"}
     for index, (name, level) in enumerate(CELLS.items()):
         for pulse, lines_on in pulses.items():
             tag = name if pulse == "idle" else f"{pulse}_{name}"
             lines += [f"Xcell_{tag} vdd vss a_{tag} b_{tag} {lines_on} vbp2 vbn2 vss vss vdd vss "
                       f"storage_cell_{index}",
                       f"Vb_{tag} b_{tag} 0 {level * vdd:.4f}"]
+            lines += ring_branch(tag, "iband")
             probes.append(f"i(vb_{tag})")
     control = spice.control("op", "print all", "print " + " ".join(probes))
     text = spice.deck(corner, f"* storage pump operating point, seed {seed}",
@@ -362,13 +382,22 @@ def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
             raise MeasureError(f"seed {seed}, cell {name}: up current {up:.3g} A, down current {down:.3g} A")
         currents[name] = {"idle": idle, "up": up, "down": down}
 
-    nodes = {node: volts for node, volts in printed_nodes(log_text).items()
+    # Keep the bench's own nodes, and the threshold side of each cell
+    printed_all = printed_nodes(log_text)
+    nodes = {node: volts for node, volts in printed_all.items()
              if bench_node(node) and "up_" not in node and "down_" not in node}
-    nodes.update(pfd_nodes or {})
-    missing = [net for net in TOP_NETS + tuple(f"b_{name}" for name in CELLS) if net not in nodes]
+    nodes.update(pfd_nodes)
+    missing = [net for net in TOP_NETS + tuple(f"b_{name}" for name in CELLS) + ("vcell",)
+               if net not in nodes and net not in printed_all]
     if missing:
         raise MeasureError(f"seed {seed}: no operating point for {', '.join(missing)}")
-    return {"icp2_amps": amps, "nodes": nodes, "currents": currents}
+    rails = {name: measure.rail_sign(nodes[f"a_{name}"], vdd) for name in CELLS}
+    for name, side in rails.items():
+        if side != CELL_RAILS[name]:
+            raise MeasureError(f"seed {seed}: cell {name} rests on the wrong side of its threshold "
+                               f"(a = {nodes[f'a_{name}']:.3f} V)")
+    return {"icp2_amps": amps, "vcell": printed_all["vcell"], "nodes": nodes, "currents": currents,
+            "rails": rails}
 
 
 class Curve:
@@ -436,9 +465,9 @@ def zero_estimate(curve, name, cycles, currents, anchor):
     return (low + high) / 2, offset, True
 
 
-def lock_drift(partner_change):
-    """Common-mode rate of the pair in mV/us while one cell holds lock and its partner changes."""
-    return partner_change / 2 / T_REF * 1e-3
+def pair_drift(corner, start, partner, change):
+    """Drift of the pair in mV/us, positive when the partner moves toward its own rail."""
+    return measure.drift_toward_rail(change, start["nodes"][f"a_{partner}"], corner.vdd, T_REF)
 
 
 def retry_offsets(offsets_ps, changes):
@@ -482,8 +511,7 @@ def nominal_run(corner):
             offsets = offsets + extra
             changes = {name: np.concatenate([changes[name], more[name]]) for name in CELLS}
     curve = Curve(offsets, changes, start["currents"])
-    curve.pfd_nodes = {node: volts for node, volts in start["nodes"].items() if node.startswith("xpfd.")}
-    drift = {name: lock_drift(curve.change(partner, static[name]))
+    drift = {name: pair_drift(corner, start, partner, curve.change(partner, static[name]))
              for name, partner in (("above", "below"), ("below", "above"))}
     return curve, {"static": static, "drift": drift, "currents": start["currents"], "devices": devices,
                    "seconds": time.monotonic() - started}
@@ -500,7 +528,7 @@ def run_seed(corner, seed, curve, nominal_static):
     netlist = folder / "cells_offset.spice"
     netlist_copy(corner.netlist, netlist, seed)
     started = time.monotonic()
-    start = operating_point(corner, seed, folder, netlist, curve.pfd_nodes)
+    start = operating_point(corner, seed, folder, netlist)
     currents = start["currents"]
     names = list(CELLS)
     offsets = [round(nominal_static[name], 2) for name in names]
@@ -533,7 +561,8 @@ def run_seed(corner, seed, curve, nominal_static):
     for name in names:
         partner = next(n for n in names if n != name)
         offset, volts = min(cycles, key=lambda cycle: abs(cycle[0] - static[name]))
-        drift[name] = lock_drift(curve.move(partner, offset, volts[partner], static[name], currents))
+        drift[name] = pair_drift(corner, start, partner,
+                                 curve.move(partner, offset, volts[partner], static[name], currents))
 
     ratio = {name: currents[name]["up"] / currents[name]["down"] for name in names}
     return seed, {"static": static, "drift": drift, "ratio": ratio, "currents": currents,
@@ -555,8 +584,9 @@ def main():
     log("every transient starts from a .nodeset taken from its own seed's operating point "
         "of bias, cp2 and the held cells")
     log("drift: common-mode rate of the pair with the loop locked at one cell's static offset, "
-        "which is half the partner's change per cycle there, worst of the two cells holding lock "
-        "(this replaces the midpoint of the two static offsets)")
+        "which is half the partner's change per cycle there, positive when the partner moves toward "
+        "its own rail (VDD above its threshold, ground below it); drift_mv_per_us is the smallest "
+        "over both cells, the nominal and the seeds")
 
     # Nominal sweep over the coarse offsets
     curve, nominal = nominal_run(corner)
@@ -583,23 +613,27 @@ def main():
     for seed, result in results.items():
         side, value = worst(result["static"])
         spe[seed] = value
-        drift[seed] = worst(result["drift"])[1]
+        for name, rate in result["drift"].items():
+            drift[(seed, name)] = rate
         if result["currents"]["below"]["idle"] > 0:
             rising.append(seed)
         if seed:
             print(f"seed_{seed}_up_down_ratio = {result['ratio'][side]:.4f}", file=sys.stderr)
     worst_seed, worst_spe = worst(spe)
-    drift_seed, worst_drift = worst(drift)
+    drift_low = min(drift, key=drift.get)
+    drift_high = max(drift, key=drift.get)
     log(f"cell below its threshold charging upward with no pulse: {len(rising)} of {len(results)} runs "
         f"(seeds {', '.join(map(str, rising)) or 'none'})")
     cpu = sum(getattr(resource.getrusage(who), field)
               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
               for field in ("ru_utime", "ru_stime"))
-    log(f"worst static offset {worst_spe:+.2f} ps at seed {worst_seed}, "
-        f"worst drift {worst_drift:+.2f} mV/us at seed {drift_seed}")
+    log(f"worst static offset {worst_spe:+.2f} ps at seed {worst_seed}; drift from "
+        f"{drift[drift_low]:+.2f} mV/us (seed {drift_low[0]}, {drift_low[1]} cell holding lock) to "
+        f"{drift[drift_high]:+.2f} mV/us (seed {drift_high[0]}, {drift_high[1]} cell holding lock)")
     print(f"spe_ps = {abs(worst_spe):.3f}")
     print(f"spe_nominal_ps = {abs(spe[0]):.3f}")
-    print(f"drift_mv_per_us = {abs(worst_drift):.3f}")
+    print(f"drift_mv_per_us = {drift[drift_low]:.3f}")
+    print(f"drift_max_mv_per_us = {drift[drift_high]:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -340,3 +340,26 @@ def model_error_pct(transistor_sequence, model_sequence):
     if scale == 0:
         raise ValueError("the transistor sequence is all zero")
     return float(100.0 * np.sqrt(np.mean((transistor - model) ** 2)) / scale)
+
+
+def rail_sign(a_volts, vdd):
+    """+1 for a storage cell that rests above its threshold (a low, rail VDD), -1 below it (a high, rail ground)."""
+    a_volts = _scalar("a_volts", a_volts)
+    vdd = _scalar("vdd", vdd, positive=True)
+
+    # Refuse a cell near its trip point, whose rail is not defined
+    if a_volts < 0.3 * vdd:
+        return 1
+    if a_volts > 0.7 * vdd:
+        return -1
+    raise ValueError(f"a at {a_volts:.4g} V of {vdd:.4g} V shows no side of the threshold")
+
+
+def drift_toward_rail(change_volts, a_volts, vdd, period):
+    """Common-mode rate of the active pair in mV/us while one cell holds lock and its partner moves.
+
+    change_volts is the partner's change of b over one period and a_volts its threshold output.
+    The rate is positive when the partner heads for its own rail."""
+    change_volts = _scalar("change_volts", change_volts)
+    period = _scalar("period", period, positive=True)
+    return rail_sign(a_volts, vdd) * change_volts / 2 / period * 1e-3

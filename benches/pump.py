@@ -31,6 +31,7 @@ CELL_VBN2_FF = 5.3
 CELL_VBP2_FF = 13.3
 RAIL_VOLTS = 0.37
 MAX_STEP = 500e-12
+ENABLE_AT = 0.1e-9
 SAMPLE_LEAD = 0.3e-9
 FIRST_EDGE = 0.6e-9
 COARSE_PS = (32, 24, 18, 14, 10, 6, 2, -2, -6, -10, -14, -18, -24, -32)
@@ -233,7 +234,7 @@ Vref ref_src 0 {clock_pwl(ref_edges, falls, vdd)}
 Rref ref_src ref {SOURCE_OHMS}
 Vfb fb_src 0 {clock_pwl(fb_edges, falls, vdd)}
 Rfb fb_src fb {SOURCE_OHMS}
-Ven en_src 0 {vdd}
+Ven en_src 0 PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})
 Ren en_src en {SOURCE_OHMS}
 
 * PFD and storage pump, with the bias output current from this seed's operating point
@@ -325,41 +326,31 @@ def nodeset(guess):
     return "\n".join(".nodeset " + " ".join(cards[k:k + 6]) for k in range(0, len(cards), 6))
 
 
-def pfd_point(corner, seed, folder, netlist, guess=None):
-    """Node voltages of the PFD at rest with en high, from decks of its own.
-
-    Without a guess the PFD is first solved in reset with en low, where its state is
-    unique, and that solution starts the solve with en high. The transients start there,
-    so they spend no time steps on the release of the reset."""
-    stages = [("pfd_reset", "0")] if guess is None else []
-    nodes = guess
-    for stage, enable in stages + [("pfd_idle", "{vdd}")]:
-        lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vref ref 0 0", "Vfb fb 0 0", f"Ven en 0 {enable}",
-                 "Xpfd ref fb en up upb dn dnb vdd vss pfd_0",
-                 nodeset({node: volts for node, volts in (nodes or {}).items() if node.startswith("xpfd.")})]
-        text = spice.deck(corner, f"* storage pump PFD operating point, seed {seed}",
-                          "\n".join(lines) + "\n" + spice.control("op", "print all"), netlist=netlist)
-        nodes = {node: volts for node, volts in printed_nodes(spice.run(text, stage, folder)).items()
-                 if node in PFD_NETS + ("ref", "fb", "en") or node.startswith("xpfd.")}
-        missing = [net for net in PFD_NETS + ("en",) if net not in nodes]
-        if missing:
-            raise MeasureError(f"seed {seed}: no PFD operating point for {', '.join(missing)}")
+def pfd_point(corner, folder, netlist):
+    """Node voltages of the nominal PFD held in reset with en low, from a deck of its own."""
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vref ref 0 0", "Vfb fb 0 0", "Ven en 0 0",
+             "Xpfd ref fb en up upb dn dnb vdd vss pfd_0"]
+    text = spice.deck(corner, "* storage pump PFD operating point",
+                      "\n".join(lines) + "\n" + spice.control("op", "print all"), netlist=netlist)
+    nodes = {node: volts for node, volts in printed_nodes(spice.run(text, "pfd_op", folder)).items()
+             if node in PFD_NETS + ("ref", "fb", "en") or node.startswith("xpfd.")}
+    missing = [net for net in PFD_NETS + ("ref", "fb", "en") if net not in nodes]
+    if missing:
+        raise MeasureError(f"no PFD operating point for {', '.join(missing)}")
     vdd = corner.vdd
-    if not (nodes["en"] > 0.9 * vdd and max(nodes["up"], nodes["dn"]) < 0.1 * vdd
-            and min(nodes["upb"], nodes["dnb"]) > 0.9 * vdd):
-        raise MeasureError(f"seed {seed}: PFD not at rest with en high, "
+    if not (max(nodes["up"], nodes["dn"]) < 0.1 * vdd and min(nodes["upb"], nodes["dnb"]) > 0.9 * vdd):
+        raise MeasureError("PFD outputs not at rest in reset, "
                            + ", ".join(f"{net} = {nodes[net]:.3f} V" for net in PFD_NETS))
     return nodes
 
 
-def operating_point(corner, seed, folder, netlist, guess=None):
+def operating_point(corner, seed, folder, netlist, pfd_nodes, guess=None):
     """Bias current, starting node voltages and cell currents of one seed.
 
-    The PFD is solved alone and its outputs are then held at their levels, because a
-    solve of the PFD together with cp2 and the held cells from no guess diverged at
-    ss_0v665_125c and 25 C. The bias block feeds cp2 directly, each cell is held at its
-    level by a source, and two more copies of each cell carry a steady up or down current."""
-    pfd_nodes = pfd_point(corner, seed, folder, netlist, guess and guess["pfd"])
+    The PFD outputs are held at the levels of the nominal PFD's own solve, because a solve
+    of the PFD together with cp2 and the held cells from no guess diverged at ss_0v665_125c
+    and 25 C. The bias block feeds cp2 directly, each cell is held at its level by a source,
+    and two more copies of each cell carry a steady up or down current."""
     vdd = corner.vdd
     bands = " ".join("vdd" if (BAND_MID >> bit) & 1 else "vss" for bit in range(4))
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
@@ -381,7 +372,7 @@ def operating_point(corner, seed, folder, netlist, guess=None):
                       f"Vb_{tag} b_{tag} 0 {level * vdd:.4f}"]
             lines += ring_branch(tag, "iband")
             probes.append(f"i(vb_{tag})")
-    lines.append(nodeset(guess and guess["cells"]))
+    lines.append(nodeset(guess))
     control = spice.control("op", "print all", "print " + " ".join(probes))
     text = spice.deck(corner, f"* storage pump operating point, seed {seed}",
                       "\n".join(lines) + "\n" + control, netlist=netlist)
@@ -415,9 +406,8 @@ def operating_point(corner, seed, folder, netlist, guess=None):
         if side != CELL_RAILS[name]:
             raise MeasureError(f"seed {seed}: cell {name} rests on the wrong side of its threshold "
                                f"(a = {nodes[f'a_{name}']:.3f} V)")
-    guess = {"pfd": {node: volts for node, volts in pfd_nodes.items() if node.startswith("xpfd.")},
-             "cells": {node: volts for node, volts in printed_all.items()
-                       if not node.startswith(("n.", "b_")) and node not in PFD_NETS + ("vdd", "vss", "iband")}}
+    guess = {node: volts for node, volts in printed_all.items()
+             if not node.startswith(("n.", "b_")) and node not in PFD_NETS + ("vdd", "vss", "iband")}
     return {"icp2_amps": amps, "vcell": printed_all["vcell"], "nodes": nodes, "currents": currents,
             "rails": rails, "guess": guess}
 
@@ -517,7 +507,8 @@ def nominal_run(corner):
     netlist = folder / "cells_offset.spice"
     devices = netlist_copy(corner.netlist, netlist, 0)
     started = time.monotonic()
-    start = operating_point(corner, 0, folder, netlist)
+    pfd_nodes = pfd_point(corner, folder, netlist)
+    start = operating_point(corner, 0, folder, netlist, pfd_nodes)
     offsets = tuple(COARSE_PS)
     changes = simulate(corner, 0, offsets, folder, netlist, start)
     for attempt in range(RETRIES + 1):
@@ -534,6 +525,7 @@ def nominal_run(corner):
             changes = {name: np.concatenate([changes[name], more[name]]) for name in CELLS}
     curve = Curve(offsets, changes, start["currents"])
     curve.guess = start["guess"]
+    curve.pfd_nodes = pfd_nodes
     drift = {name: pair_drift(corner, start, partner, curve.change(partner, static[name]))
              for name, partner in (("above", "below"), ("below", "above"))}
     return curve, {"static": static, "drift": drift, "currents": start["currents"], "devices": devices,
@@ -551,7 +543,7 @@ def run_seed(corner, seed, curve, nominal_static):
     netlist = folder / "cells_offset.spice"
     netlist_copy(corner.netlist, netlist, seed)
     started = time.monotonic()
-    start = operating_point(corner, seed, folder, netlist, curve.guess)
+    start = operating_point(corner, seed, folder, netlist, curve.pfd_nodes, curve.guess)
     currents = start["currents"]
     names = list(CELLS)
     offsets = [round(nominal_static[name], 2) for name in names]

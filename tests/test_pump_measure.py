@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import pump  # noqa: E402
+from sdpll import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -187,9 +188,50 @@ def test_curve_rejects_offset_outside_the_sweep():
         nominal_curve().change("above", 30.0)
 
 
-def test_lock_drift_is_half_the_partner_change():
-    assert pump.lock_drift(0.4e-3) == pytest.approx(50.0)
-    assert pump.lock_drift(-0.4e-3) == pytest.approx(-50.0)
+# signed pair drift
+
+def test_drift_toward_rail_known_answer_both_sides():
+    # Partner above its threshold (a low, rail VDD) rising 0.4 mV a cycle: half of it is the pair's rate
+    assert measure.drift_toward_rail(0.4e-3, 0.01, 0.70, 4e-9) == pytest.approx(50.0)
+    assert measure.drift_toward_rail(-0.4e-3, 0.01, 0.70, 4e-9) == pytest.approx(-50.0)
+
+    # Partner below its threshold (a high, rail ground): falling is toward its rail
+    assert measure.drift_toward_rail(-0.4e-3, 0.69, 0.70, 4e-9) == pytest.approx(50.0)
+    assert measure.drift_toward_rail(0.4e-3, 0.69, 0.70, 4e-9) == pytest.approx(-50.0)
+
+
+def test_drift_toward_rail_scales_with_the_period():
+    assert measure.drift_toward_rail(0.4e-3, 0.0, 0.665, 8e-9) == pytest.approx(25.0)
+
+
+def test_rail_sign_follows_the_threshold_output():
+    assert measure.rail_sign(0.05, 0.70) == 1
+    assert measure.rail_sign(0.65, 0.70) == -1
+    assert measure.rail_sign(0.0, 0.735) == 1 and measure.rail_sign(0.735, 0.735) == -1
+
+
+@pytest.mark.parametrize("change, a_volts, vdd, period", [
+    (float("nan"), 0.01, 0.70, 4e-9),
+    (None, 0.01, 0.70, 4e-9),
+    ("0.4m", 0.01, 0.70, 4e-9),
+    (0.4e-3, 0.35, 0.70, 4e-9),
+    (0.4e-3, float("inf"), 0.70, 4e-9),
+    (0.4e-3, 0.01, 0.0, 4e-9),
+    (0.4e-3, 0.01, 0.70, 0.0),
+    (0.4e-3, 0.01, 0.70, -4e-9),
+])
+def test_drift_toward_rail_rejects_garbled_input(change, a_volts, vdd, period):
+    with pytest.raises(ValueError):
+        measure.drift_toward_rail(change, a_volts, vdd, period)
+
+
+def test_pair_drift_takes_the_partner_side():
+    corner = type("Corner", (), {"vdd": 0.70})()
+    start = {"nodes": {"a_above": 0.002, "a_below": 0.698}}
+    assert pump.pair_drift(corner, start, "below", -0.4e-3) == pytest.approx(50.0)
+    assert pump.pair_drift(corner, start, "above", -0.4e-3) == pytest.approx(-50.0)
+    with pytest.raises(KeyError):
+        pump.pair_drift(corner, {"nodes": {}}, "above", 0.4e-3)
 
 
 # operating point
@@ -282,3 +324,14 @@ def test_zero_estimate_rejects_a_rising_change():
     cycles = [(2.0, {"above": -0.1}), (10.0, {"above": 0.1})]
     with pytest.raises(pump.MeasureError):
         pump.zero_estimate(curve, "above", cycles, currents, 5.0)
+
+
+def test_nodeset_skips_device_nodes_and_wraps():
+    guess = {f"xcp2.n{k}": 0.1 * k for k in range(7)}
+    guess["vdd#branch"] = -1e-5
+    text = pump.nodeset(guess)
+    report("nodeset", text)
+    lines = text.splitlines()
+    assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
+    assert "v(xcp2.n3)=0.3" in lines[0] and "#" not in text
+    assert pump.nodeset(None) == "" and pump.nodeset({}) == ""

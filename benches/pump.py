@@ -36,6 +36,7 @@ SAMPLE_LEAD = 0.3e-9
 FIRST_EDGE = 0.6e-9
 COARSE_PS = (32, 24, 18, 14, 10, 6, 2, -2, -6, -10, -14, -18, -24, -32)
 FINE_SPAN_PS = 6
+INWARD_STEP_PS = 3
 RETRIES = 3
 SEED_STEPS = 6
 BISECT_PS = 1.5
@@ -471,6 +472,10 @@ def zero_estimate(curve, name, cycles, currents, anchor):
     if low < estimate < high or not (rising and falling):
         return float(np.clip(estimate, low, high)), offset, False
 
+    # Head for the far end of a bracket that spans the dead zone, rather than bisect it
+    if high - low > FINE_SPAN_PS:
+        return (high if offset == low else low), offset, False
+
     # Bisect a bracket whose shape differs too far from the nominal, then interpolate
     if high - low <= BISECT_PS:
         return zero_crossing([low, high], [max(rising)[1], min(falling)[1]]), offset, False
@@ -537,7 +542,9 @@ def run_seed(corner, seed, curve, nominal_static):
 
     The nominal curve, scaled by the seed's own up or down current, carries each cell from the
     measured cycle to its zero. A cycle inside the dead zone has almost no slope, so a zero more
-    than FINE_SPAN_PS from every cycle is approached in steps of FINE_SPAN_PS."""
+    than FINE_SPAN_PS from every cycle is approached in steps of FINE_SPAN_PS. The change flattens
+    toward the dead zone, where the nominal curve overshoots, so a zero that lies toward zero
+    offset is accepted and approached within INWARD_STEP_PS only."""
     folder = corner.workdir / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells_offset.spice"
@@ -560,8 +567,9 @@ def run_seed(corner, seed, curve, nominal_static):
                 extra[name] = round(static[name], 2)
         for name in names:
             gap = static[name] - start_at[name]
-            if name not in extra and abs(gap) > FINE_SPAN_PS:
-                extra[name] = round(start_at[name] + np.sign(gap) * FINE_SPAN_PS, 2)
+            limit = INWARD_STEP_PS if gap * start_at[name] < 0 else FINE_SPAN_PS
+            if name not in extra and abs(gap) > limit:
+                extra[name] = round(start_at[name] + np.sign(gap) * limit, 2)
         if not extra:
             break
         if attempt == SEED_STEPS:

@@ -335,3 +335,19 @@ def test_nodeset_skips_device_nodes_and_wraps():
     assert len(lines) == 2 and all(line.startswith(".nodeset ") for line in lines)
     assert "v(xcp2.n3)=0.3" in lines[0] and "#" not in text
     assert pump.nodeset(None) == "" and pump.nodeset({}) == ""
+
+
+def test_zero_estimate_heads_across_a_wide_bracket_without_bisecting():
+    curve = nominal_curve()
+    currents = {"below": {"idle": 0.0, "up": 3.6e-6, "down": 3.6e-6}}
+
+    # The nominal curve carries the cycle at -8 ps past the falling cycle at +10 ps
+    cycles = [(-8.0, {"below": 2.0}), (10.0, {"below": -0.2})]
+    found, start, bisect = pump.zero_estimate(curve, "below", cycles, currents, -8.0)
+    report("far end of a wide bracket", found)
+    assert (found, start, bisect) == (10.0, -8.0, False)
+
+    # The same miss inside a narrow bracket is bisected
+    cycles = [(-8.0, {"below": 2.0}), (-4.0, {"below": -0.2})]
+    found, start, bisect = pump.zero_estimate(curve, "below", cycles, currents, -8.0)
+    assert (found, start, bisect) == (-6.0, -8.0, True)

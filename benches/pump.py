@@ -605,7 +605,7 @@ def main():
     log(f"mismatch: delvtrand of {SIGMA_VT * 1e3:g} mV sigma on every transistor of the bench's "
         f"netlist copy, numpy default_rng seeds {SEEDS[0]} to {SEEDS[args.seeds - 1]}")
     log("every transient starts from a .nodeset taken from its own seed's operating point "
-        "of bias, cp2 and the held cells")
+        "of bias, cp2 and the held cells, and from the nominal PFD solved alone in reset")
     log("drift: common-mode rate of the pair with the loop locked at one cell's static offset, "
         "which is half the partner's change per cycle there, positive when the partner moves toward "
         "its own rail (VDD above its threshold, ground below it); drift_mv_per_us is the smallest "

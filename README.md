@@ -50,8 +50,8 @@ Open items of this landing, each also in `signoff/pending`:
 
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
 - Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
-- The pump bench takes 168 to 249 s of CPU a corner and temperature, against a budget of 120 s.
-- The pump bench fails its nominal operating point at the slow corner at 25 C.
+- The pump bench takes 168 to 249 s of CPU a corner and temperature in the CI check, against a budget of 120 s. Runs outside signoff with the current bench take 108 to 190 s (see Pump bench).
+- The pump bench failed its nominal operating point at the slow corner at 25 C in the CI check. The bench now solves the PFD alone first, and the run outside signoff passes there.
 - The divider bench checks 60 of the 1000 MASH cycles in CI.
 - The model, the logic and its bench, the flow, the jitter estimate and the doubled-wire-load run are not built yet.
 
@@ -95,6 +95,36 @@ A full transistor loop takes far more than 30 minutes a corner here (about 25 ms
 The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a ring and divider fitted to fresh ring-bench runs at the same corner. It starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 240 reference cycles. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
 
 The transistor run has every block on transistors. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
+
+## Pump bench
+
+The pump bench measures the static phase error of the integral path. It runs the PFD, cp2 and two storage cells on transistors, from a copy of the netlist in which every transistor carries its own `delvtrand` threshold offset. The bias is solved with them at each seed's operating point, and its cp2 reference current and vcell then hold those values through the transients. One cell rests above its threshold (b at 0.45/0.70 of VDD) and the other below it (0.25/0.70 of VDD). Each b line carries its 2 fF wire and the ring's branch switch and source (24 and 4 fins), whose far ends sit at the ring rail (0.37 V) and at the bias's vcell. ref and fb come through 1 kOhm with 15 ps edges, and the other 30 cells load the array lines as capacitors.
+
+A cell's static phase error is the ref-to-fb offset at which its change of b over one reference period is zero. A nominal sweep over 14 offsets from -32 to +32 ps gives the shape of that change. Each of the 30 fixed seeds of 12 mV sigma then runs one cycle at each cell's nominal zero, and the nominal shape, scaled by the seed's own up or down current, carries each cell to its zero. A zero that lies more than 6 ps from every measured cycle, or more than 3 ps toward the dead zone, gets a further cycle, and a bracket wider than 1.5 ps is bisected.
+
+| figure | meaning |
+|---|---|
+| `spe_ps` | largest static phase error over both cells, the nominal and the seeds, as a magnitude |
+| `spe_nominal_ps` | the same for the nominal run alone |
+| `drift_mv_per_us` | smallest drift of the active pair over both cells, the nominal and the seeds |
+| `drift_max_mv_per_us` | largest drift of the active pair |
+| `cpu_s` | CPU time of the bench and its ngspice runs |
+
+The drift is the pair's common-mode rate while one cell holds lock at its static offset, which is half its partner's change per reference period there. It is positive when the partner moves toward its own rail, which is VDD for a cell above its threshold and ground for one below it, as its threshold output a shows. A negative drift would push the resting cell toward mid-swing.
+
+| corner | temperature | spe_ps | spe_nominal_ps | drift_mv_per_us | drift_max_mv_per_us | cpu_s |
+|---|---|---|---|---|---|---|
+| tt_0v70_25c | -40 C | 15.013 | 10.887 | +0.972 | +87.443 | 131.7 |
+| tt_0v70_25c | 25 C | 19.710 | 11.998 | +4.826 | +115.480 | 116.0 |
+| tt_0v70_25c | 125 C | 21.071 | 14.098 | +15.283 | +127.270 | 144.8 |
+| ss_0v665_125c | -40 C | 16.816 | 12.749 | +1.453 | +43.783 | 150.7 |
+| ss_0v665_125c | 25 C | 21.279 | 15.447 | +4.317 | +65.585 | 137.3 |
+| ss_0v665_125c | 125 C | 23.816 | 16.738 | +14.109 | +96.255 | 107.6 |
+| ff_0v735_m40c | -40 C | 13.142 | 8.326 | +2.071 | +131.269 | 189.6 |
+| ff_0v735_m40c | 25 C | 15.758 | 11.089 | +8.618 | +155.839 | 166.8 |
+| ff_0v735_m40c | 125 C | 17.907 | 11.643 | +14.917 | +167.125 | 142.6 |
+
+These figures come from the schematic, each from `python3 benches/pump.py --corner CORNER --temp T` with one worker, run outside signoff on a host shared with other runs. Every point meets the specification's limit of 40 ps, and the drift is positive at every point, so the resting partner is pushed toward its own rail. The CPU time meets the budget of 120 s at two points of nine and reaches 190 s at the fast corner, where each seed takes about twice as long.
 
 ## CPU time
 

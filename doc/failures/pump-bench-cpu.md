@@ -2,17 +2,47 @@
 
 ## What was seen
 
-At tt_0v70_25c and 25 C the pump bench took 180 s of CPU for the nominal and 30 seeds, against 120 s for each corner and temperature. Each seed ran four reference cycles, a held up pulse and a held down pulse (about 1400 time points), and each rising clock edge costs about 150 points at chgtol=1e-18.
+The pump bench took 168 to 249 s of CPU a corner and temperature in the CI check of the first landing, against 120 s. An earlier version, with four reference cycles, a held up pulse and a held down pulse for each seed, took 180 s at tt_0v70_25c and 25 C.
+
+## Cause
+
+Device evaluation is about 90 % of each transient, so the CPU follows the number of time points. A reference cycle costs about 200 accepted time points (about 150 at the rising edges and the PFD reset, 45 at the falling edges) and a quarter as many rejected ones. Besides the cycles, each seed paid about 0.9 s of gmin stepping in its operating point deck, and each transient about 80 time points for its start and the release of the PFD reset. Seeds whose zero lies toward the dead zone ran three to five extra transients, because the nominal curve is flat there and carried the estimate far past the zero.
 
 ## Fix
 
-The held pulses are replaced by the operating point deck of each seed, which holds two more copies of each cell with the up or down switch on and reads the current from the source that holds b. The up-to-down ratios agree with the held-pulse slopes (seed 1 at tt_0v70_25c and 25 C: 1.171 and 0.946 against 1.171 and 0.944). Each seed then runs one cycle for each cell at the nominal static offset, as described in the note on the wide bracket. A seed whose zero lies far from its cycle runs further cycles, so its CPU time grows.
+- The held pulses were replaced by an operating point deck of each seed, which holds two more copies of each cell with the up or down switch on. Each seed then runs one cycle for each cell at the nominal static offset.
+- Each seed's operating point deck starts from a `.nodeset` of the nominal deck, which cut it from about 0.9 s to 0.07 s.
+- The transients use KLU. The waveforms matched the default solver to the last printed digit and the transient took 7 % less CPU.
+- A zero that lies toward the dead zone is approached in 3 ps steps rather than 6 ps steps, and a bracket that spans the whole dead zone is no longer bisected. At ss_0v665_125c and 25 C this took the extra transients from 28 to 18 and left every seed's static offset within 0.05 ps.
+- The unused upcb and dnc drivers of cp2 were removed (four devices).
 
-## Runs that show it
+These were tried and are not used:
 
-| corner | temperature | seeds run | cpu_s | spe_ps | spe_nominal_ps | drift_mv_per_us |
-|---|---|---|---|---|---|---|
-| tt_0v70_25c | 25 C | 2 | 27.1 | 12.97 | 12.04 | 40.2 |
-| tt_0v70_25c | -40 C | 6 | 46.0 | 11.54 | 10.90 | 42.1 |
+| change | CPU of one seed's transient | change of b per cycle |
+|---|---|---|
+| chgtol 1e-17 | 28 % less | 0.006 to 0.009 mV (0.3 to 0.5 ps) off a reltol 1e-3 run, against 0.003 mV for the bench's settings |
+| trapezoidal integration | 25 % less | up to 0.013 mV off, and time-step failures at PFD edges before |
+| a PFD at rest with en high at the start | no time points for the reset release | its operating point needed 1.9 s of gmin stepping in a third of the seeds |
+| a first time step of 10 ps | none | none |
 
-A seed took 2.7 to 3.2 s of wall time on two cores, and 7.7 to 7.9 s when the dead zone had moved far enough to need four more cycles. The nominal run takes 17 to 21 s. A full run of 30 seeds is therefore expected near 110 s when no seed needs extra cycles and above 120 s when several do. It has not been run.
+## Runs
+
+Every run is `python3 benches/pump.py --corner CORNER --temp T` with one worker, on a host shared with other runs, so the CPU time varies by about 20 % from run to run.
+
+| corner | temperature | cpu_s | extra transients |
+|---|---|---|---|
+| tt_0v70_25c | -40 C | 131.7 | 12 |
+| tt_0v70_25c | 25 C | 116.0 | 13 |
+| tt_0v70_25c | 125 C | 144.8 | 17 |
+| ss_0v665_125c | -40 C | 150.7 | 28 |
+| ss_0v665_125c | 25 C | 137.3 | 18 |
+| ss_0v665_125c | 125 C | 107.6 | 17 |
+| ff_0v735_m40c | -40 C | 189.6 | 20 |
+| ff_0v735_m40c | 25 C | 166.8 | 20 |
+| ff_0v735_m40c | 125 C | 142.6 | 14 |
+
+The nominal run took 14 to 26 s of these. A seed with no extra transient took about 2 s at the slow and typical corners and 4 to 5 s at the fast corner.
+
+## Not covered
+
+The budget of 120 s is not met at every point. Most of what remains is the cycles themselves (14 for the nominal, two for each seed and one for each extra transient). A looser charge tolerance or fewer nominal offsets would cut more, but both move the result, and neither was taken.

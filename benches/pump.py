@@ -43,6 +43,7 @@ BISECT_PS = 1.5
 RETRY_STEPS_PS = (4, 10)
 TOP_NETS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "icp2", "upc", "dncb", "vbp2", "vbn2")
 PFD_NETS = ("up", "upb", "dn", "dnb")
+REST_NETS = PFD_NETS + ("upc", "dncb")
 
 # Integrating cells: one on each side of its threshold, as b / vdd
 CELLS = {"above": 0.45 / 0.70, "below": 0.25 / 0.70}
@@ -196,15 +197,19 @@ def schedule(offsets_ps):
     return cycles, fb, cycles + T_REF / 2, cycles
 
 
-def initial_conditions(start):
-    """.nodeset cards from the seed's own operating point, and .ic cards that hold each cell at its level.
+def initial_conditions(start, held_nodes=None):
+    """.nodeset cards from the seed's own operating point, and .ic cards that hold each cell at its
+    level and each of held_nodes at its given value.
 
     A uic start was tried and is not used. It leaves the devices' internal nodes at zero, and the
     cell above its threshold then lost its bleed for more than 50 ns."""
     if not start:
         raise MeasureError("no operating point to start from")
-    cards = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items()) if not node.startswith("b_")]
+    held_nodes = held_nodes or {}
+    cards = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items())
+             if not node.startswith("b_") and node not in held_nodes]
     held = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items()) if node.startswith("b_")]
+    held += [f"v({node})={volts:.6g}" for node, volts in sorted(held_nodes.items())]
     lines = [".nodeset " + " ".join(cards[k:k + 6]) for k in range(0, len(cards), 6)]
     return "\n".join(lines + [".ic " + " ".join(held)])
 
@@ -216,7 +221,7 @@ def ring_branch(tag, rail):
             f"Cw_cm_{tag} cm_{tag} vss {{0.15f*wire_scale}}"]
 
 
-def bench_body(corner, ref_edges, fb_edges, falls, start):
+def bench_body(corner, ref_edges, fb_edges, falls, start, rest=None):
     vdd = corner.vdd
     cells = []
     for index, name in enumerate(CELLS):
@@ -226,6 +231,10 @@ def bench_body(corner, ref_edges, fb_edges, falls, start):
                   f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}"]
         cells += ring_branch(name, "rail")
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
+
+    # Release the PFD's reset, or start it at rest from the nodes it reached after the release
+    enable = f"PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})" if rest is None else f"{vdd}"
+    held = {node: volts for node, volts in (rest or {}).items() if node != "en"}
     return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -235,7 +244,7 @@ Vref ref_src 0 {clock_pwl(ref_edges, falls, vdd)}
 Rref ref_src ref {SOURCE_OHMS}
 Vfb fb_src 0 {clock_pwl(fb_edges, falls, vdd)}
 Rfb fb_src fb {SOURCE_OHMS}
-Ven en_src 0 PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})
+Ven en_src 0 {enable}
 Ren en_src en {SOURCE_OHMS}
 
 * PFD and storage pump, with the bias output current from this seed's operating point
@@ -275,7 +284,8 @@ Cw_dncb dncb vss {{8f*wire_scale}}
 Cw_vbp2 vbp2 vss {{8f*wire_scale}}
 Cw_vbn2 vbn2 vss {{8f*wire_scale}}
 
-{initial_conditions(start["nodes"])}
+{initial_conditions({node: volts for node, volts in start["nodes"].items()
+                     if rest is None or (node not in rest and node != "en")}, held)}
 .option klu method=gear chgtol=1e-18 abstol=1e-10 reltol=2e-3
 """
 
@@ -291,21 +301,43 @@ def corner_header(corner):
     return replace(corner, header=header)
 
 
-def simulate(corner, seed, offsets_ps, folder, netlist, start):
-    """One transient from the operating point: the change of each cell (volts on Cs) in each cycle."""
+def pfd_at_rest(wave, corner, times):
+    """Raise unless the PFD outputs and the pump lines are idle at each of the given times."""
+    vdd = corner.vdd
+    for moment in times:
+        level = {net: float(np.interp(moment, wave["time"], wave[net])) for net in REST_NETS}
+        if max(level["up"], level["dn"], level["upc"]) > 0.1 * vdd or \
+                min(level["upb"], level["dnb"], level["dncb"]) < 0.9 * vdd:
+            raise MeasureError(f"PFD not at rest at {moment * 1e9:.3f} ns: "
+                               + ", ".join(f"{net} = {volts:.3f} V" for net, volts in level.items()))
+
+
+def simulate(corner, seed, offsets_ps, folder, netlist, start, rest=None, probe=()):
+    """One transient from the operating point: the change of each cell (volts on Cs) in each cycle,
+    and the probed nodes at rest before the first edge.
+
+    Without rest nodes the transient releases the PFD's reset with en. With them en is high from
+    the start and the PFD is held at those nodes until the transient starts, which saves the time
+    steps of the release."""
     ref, fb, falls, cycles = schedule(offsets_ps)
     stop = cycles[-1] + T_REF - SAMPLE_LEAD + 0.1e-9
     nets = [f"b_{name}" for name in CELLS]
-    body = bench_body(corner, ref, fb, falls, start) + spice.control(
+    watched = list(REST_NETS) + [node for node in probe if node not in REST_NETS]
+    body = bench_body(corner, ref, fb, falls, start, rest) + spice.control(
         f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata b.txt " + " ".join(f"v({net})" for net in nets))
+        "wrdata b.txt " + " ".join(f"v({net})" for net in nets),
+        "wrdata pfd.txt " + " ".join(f"v({net})" for net in watched))
     text = spice.deck(corner, f"* storage pump, seed {seed}", body, netlist=netlist)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(text, "pump", folder, expect=["b.txt"])
+    spice.run(text, "pump", folder, expect=["b.txt", "pfd.txt"])
     wave = spice.read_wrdata(folder / "b.txt", nets)
     spice.check_end(wave, stop, MAX_STEP)
+    pfd_wave = spice.read_wrdata(folder / "pfd.txt", watched)
+    pfd_at_rest(pfd_wave, corner, cycles - SAMPLE_LEAD)
     changes = cycle_changes(wave, nets, cycles, T_REF, SAMPLE_LEAD)
-    return {name: changes[f"b_{name}"] for name in CELLS}
+    before = cycles[0] - SAMPLE_LEAD / 2
+    resting = {node: float(np.interp(before, pfd_wave["time"], pfd_wave[node])) for node in probe}
+    return {name: changes[f"b_{name}"] for name in CELLS}, resting
 
 
 def printed_nodes(log_text):
@@ -515,7 +547,8 @@ def nominal_run(corner):
     pfd_nodes = pfd_point(corner, folder, netlist)
     start = operating_point(corner, 0, folder, netlist, pfd_nodes)
     offsets = tuple(COARSE_PS)
-    changes = simulate(corner, 0, offsets, folder, netlist, start)
+    probe = [node for node in pfd_nodes if node.startswith("xpfd.")] + list(REST_NETS)
+    changes, rest = simulate(corner, 0, offsets, folder, netlist, start, probe=probe)
     for attempt in range(RETRIES + 1):
         try:
             static = {name: zero_crossing(offsets, changes[name]) for name in CELLS}
@@ -525,12 +558,13 @@ def nominal_run(corner):
                 raise
             extra = retry_offsets(offsets, changes)
             log(f"nominal: {error}, adding offsets {extra}")
-            more = simulate(corner, 0, extra, folder / f"retry_{attempt + 1}", netlist, start)
+            more, _ = simulate(corner, 0, extra, folder / f"retry_{attempt + 1}", netlist, start, rest)
             offsets = offsets + extra
             changes = {name: np.concatenate([changes[name], more[name]]) for name in CELLS}
     curve = Curve(offsets, changes, start["currents"])
     curve.guess = start["guess"]
     curve.pfd_nodes = pfd_nodes
+    curve.rest = rest
     drift = {name: pair_drift(corner, start, partner, curve.change(partner, static[name]))
              for name, partner in (("above", "below"), ("below", "above"))}
     return curve, {"static": static, "drift": drift, "currents": start["currents"], "devices": devices,
@@ -554,7 +588,7 @@ def run_seed(corner, seed, curve, nominal_static):
     currents = start["currents"]
     names = list(CELLS)
     offsets = [round(nominal_static[name], 2) for name in names]
-    changes = simulate(corner, seed, offsets, folder, netlist, start)
+    changes, _ = simulate(corner, seed, offsets, folder, netlist, start, curve.rest)
     cycles = [(offsets[k], {n: float(changes[n][k]) for n in names}) for k in range(len(offsets))]
 
     # Zero of each cell, stepping at most FINE_SPAN_PS toward any zero far from its cycle
@@ -576,7 +610,8 @@ def run_seed(corner, seed, curve, nominal_static):
             raise MeasureError(f"seed {seed}: no cycle within {FINE_SPAN_PS} ps of the zero of {', '.join(extra)}")
         added = ", ".join(f"{value:+.2f}" for value in extra.values())
         log(f"seed {seed}: zero of {', '.join(extra)} far from its cycle, adding offsets {added} ps")
-        more = simulate(corner, seed, list(extra.values()), folder / f"retry_{attempt + 1}", netlist, start)
+        more, _ = simulate(corner, seed, list(extra.values()), folder / f"retry_{attempt + 1}", netlist, start,
+                           curve.rest)
         cycles += [(offset, {n: float(more[n][k]) for n in names}) for k, offset in enumerate(extra.values())]
 
     # Partner change at each lock point, from the cycle nearest it

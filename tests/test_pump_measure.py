@@ -351,3 +351,45 @@ def test_zero_estimate_heads_across_a_wide_bracket_without_bisecting():
     cycles = [(-8.0, {"below": 2.0}), (-4.0, {"below": -0.2})]
     found, start, bisect = pump.zero_estimate(curve, "below", cycles, currents, -8.0)
     assert (found, start, bisect) == (-6.0, -8.0, True)
+
+
+# PFD at rest before each cycle
+
+def resting_wave(vdd=0.7):
+    time = np.linspace(0.0, 10e-9, 101)
+    wave = {"time": time}
+    for net in pump.REST_NETS:
+        wave[net] = np.full(time.size, vdd if net in ("upb", "dnb", "dncb") else 0.0)
+    return wave
+
+
+def test_pfd_at_rest_passes_idle_lines():
+    corner = type("Corner", (), {"vdd": 0.7})()
+    pump.pfd_at_rest(resting_wave(), corner, [0.3e-9, 4.3e-9])
+
+
+@pytest.mark.parametrize("net, volts", [("up", 0.5), ("dn", 0.2), ("upc", 0.7), ("upb", 0.1), ("dncb", 0.3)])
+def test_pfd_at_rest_catches_a_line_that_is_not_idle(net, volts):
+    corner = type("Corner", (), {"vdd": 0.7})()
+    wave = resting_wave()
+    wave[net][wave["time"] >= 4e-9] = volts
+    pump.pfd_at_rest(wave, corner, [0.3e-9])
+    with pytest.raises(pump.MeasureError):
+        pump.pfd_at_rest(wave, corner, [0.3e-9, 4.3e-9])
+
+
+def test_pfd_at_rest_refuses_a_missing_line():
+    corner = type("Corner", (), {"vdd": 0.7})()
+    wave = resting_wave()
+    del wave["dncb"]
+    with pytest.raises(KeyError):
+        pump.pfd_at_rest(wave, corner, [0.3e-9])
+
+
+def test_initial_conditions_hold_the_resting_pfd():
+    text = pump.initial_conditions({"b_above": 0.45, "xpfd.qu": 0.69, "vbn2": 0.3},
+                                   {"xpfd.qu": 0.001})
+    report("cards", text)
+    nodeset, ic = text.split(".ic")
+    assert "xpfd.qu" not in nodeset and "v(vbn2)=0.3" in nodeset
+    assert "v(xpfd.qu)=0.001" in ic and "v(b_above)=0.45" in ic

@@ -6,7 +6,7 @@ The pump bench took 168 to 249 s of CPU a corner and temperature in the CI check
 
 ## Cause
 
-Device evaluation is about 90 % of each transient, so the CPU follows the number of time points. A reference cycle costs about 200 accepted time points (about 150 at the rising edges and the PFD reset, 45 at the falling edges) and a quarter as many rejected ones. Besides the cycles, each seed paid about 0.9 s of gmin stepping in its operating point deck, and each transient about 80 time points for its start and the release of the PFD reset. Seeds whose zero lies toward the dead zone ran three to five extra transients, because the nominal curve is flat there and carried the estimate far past the zero.
+Device evaluation is about 90 % of each transient, so the CPU follows the number of time points. A reference cycle costs about 200 accepted time points (about 150 at the rising edges and the PFD reset, 45 at the falling edges) and a quarter as many rejected ones. Besides the cycles, each seed paid about 0.9 s of gmin stepping in its operating point deck, and each transient about 80 time points for its start and the release of the PFD's reset. Seeds whose zero lies toward the dead zone ran three to five extra transients, because the nominal curve is flat there and carried the estimate far past the zero.
 
 ## Fix
 
@@ -14,6 +14,7 @@ Device evaluation is about 90 % of each transient, so the CPU follows the number
 - Each seed's operating point deck starts from a `.nodeset` of the nominal deck, which cut it from about 0.9 s to 0.07 s.
 - The transients use KLU. The waveforms matched the default solver to the last printed digit and the transient took 7 % less CPU.
 - A zero that lies toward the dead zone is approached in 3 ps steps rather than 6 ps steps, and a bracket that spans the whole dead zone is no longer bisected. At ss_0v665_125c and 25 C this took the extra transients from 28 to 18 and left every seed's static offset within 0.05 ps.
+- The seeds' transients start with en high and the PFD held at rest by `.ic`, at the nodes that the nominal sweep reached after its own release of the reset. This saves about 80 time points and 15 % of a seed's transient. It also removed a start-up error of about 0.004 mV in the first cycle, which the release 0.2 ns before it had left. With the first edge 2 ns later the change per cycle moved by under 0.0001 mV, and the static offsets moved by up to 0.09 ps.
 - The unused upcb and dnc drivers of cp2 were removed (four devices).
 
 These were tried and are not used:
@@ -22,7 +23,7 @@ These were tried and are not used:
 |---|---|---|
 | chgtol 1e-17 | 28 % less | 0.006 to 0.009 mV (0.3 to 0.5 ps) off a reltol 1e-3 run, against 0.003 mV for the bench's settings |
 | trapezoidal integration | 25 % less | up to 0.013 mV off, and time-step failures at PFD edges before |
-| a PFD at rest with en high at the start | no time points for the reset release | its operating point needed 1.9 s of gmin stepping in a third of the seeds |
+| a PFD at rest solved as an operating point with en high | no time points for the reset release | the solve needed 1.9 s of gmin stepping in a third of the seeds |
 | a first time step of 10 ps | none | none |
 
 ## Runs

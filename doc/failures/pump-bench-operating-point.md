@@ -15,13 +15,13 @@ The circuit has a solution, and each part of the deck found it alone. The failur
 | PFD, bias and cp2, no cells | converged with dynamic gmin stepping in 2.4 s |
 | the failing deck with a `.nodeset` from the PFD-alone solve | converged in 5 s |
 
-The PFD's latches and reset chain, solved from zero together with about 200 other devices, sent the gmin path into a region where the models returned NaN.
+Solved from zero together with about 200 other devices, the PFD's latches and reset chain left every stepping path, and the last iteration held NaN on every node.
 
 ## Fix
 
 The bench now solves the nominal PFD alone in reset and holds its four outputs at those levels in the operating point deck of bias, cp2 and cells. Every seed's operating point deck starts from a `.nodeset` of the nominal one, and every transient starts from its own seed's nodes and the PFD's nodes. A seed's deck then converges in about 0.07 s without stepping, against about 0.9 s before. A solve that still fails stops the bench, as before.
 
-Solving the PFD at rest with en high, so that the transients need not release the reset, was tried and is not used. From the nominal nodes a third of the seeds needed 1.9 s of gmin stepping, and from no guess the solve diverged, because the PFD's latches have more than one state with en high.
+The nominal sweep releases the PFD's reset with en, and the PFD's nodes just before its first edge then hold each seed's PFD at rest through the seed's operating point (`.ic`), so the seeds' transients start with en high. Solving that state as an operating point with en high was tried and is not used. From the nominal nodes a third of the seeds needed 1.9 s of gmin stepping, and from no guess the solve diverged, because the PFD's latches have more than one state with en high. Every transient now checks that up, dn, upc and their complements rest before each measured cycle.
 
 ## Runs
 

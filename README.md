@@ -50,7 +50,7 @@ Open items of this landing, each also in `signoff/pending`:
 
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
 - Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
-- The pump bench takes 168 to 249 s of CPU a corner and temperature in the CI check, against a budget of 120 s. Runs outside signoff with the current bench take 108 to 190 s (see Pump bench).
+- The pump bench takes 168 to 249 s of CPU a corner and temperature in the CI check, against a budget of 120 s. Runs outside signoff with the current bench take 113 to 163 s (see Pump bench).
 - The pump bench failed its nominal operating point at the slow corner at 25 C in the CI check. The bench now solves the PFD alone first, and the run outside signoff passes there.
 - The divider bench checks 60 of the 1000 MASH cycles in CI.
 - The model, the logic and its bench, the flow, the jitter estimate and the doubled-wire-load run are not built yet.
@@ -114,17 +114,17 @@ The drift is the pair's common-mode rate while one cell holds lock at its static
 
 | corner | temperature | spe_ps | spe_nominal_ps | drift_mv_per_us | drift_max_mv_per_us | cpu_s |
 |---|---|---|---|---|---|---|
-| tt_0v70_25c | -40 C | 15.013 | 10.887 | +0.972 | +87.443 | 131.7 |
-| tt_0v70_25c | 25 C | 19.710 | 11.998 | +4.826 | +115.480 | 116.0 |
-| tt_0v70_25c | 125 C | 21.071 | 14.098 | +15.283 | +127.270 | 144.8 |
-| ss_0v665_125c | -40 C | 16.816 | 12.749 | +1.453 | +43.783 | 150.7 |
-| ss_0v665_125c | 25 C | 21.279 | 15.447 | +4.317 | +65.585 | 137.3 |
-| ss_0v665_125c | 125 C | 23.816 | 16.738 | +14.109 | +96.255 | 107.6 |
-| ff_0v735_m40c | -40 C | 13.142 | 8.326 | +2.071 | +131.269 | 189.6 |
-| ff_0v735_m40c | 25 C | 15.758 | 11.089 | +8.618 | +155.839 | 166.8 |
-| ff_0v735_m40c | 125 C | 17.907 | 11.643 | +14.917 | +167.125 | 142.6 |
+| tt_0v70_25c | -40 C | 15.013 | 10.887 | +0.946 | +87.491 | 136.1 |
+| tt_0v70_25c | 25 C | 19.777 | 11.998 | +4.669 | +115.535 | 125.4 |
+| tt_0v70_25c | 125 C | 21.061 | 14.098 | +15.282 | +127.270 | 120.1 |
+| ss_0v665_125c | -40 C | 16.816 | 12.749 | +1.476 | +43.820 | 148.8 |
+| ss_0v665_125c | 25 C | 21.279 | 15.447 | +4.139 | +65.561 | 126.3 |
+| ss_0v665_125c | 125 C | 23.807 | 16.738 | +14.108 | +96.278 | 113.4 |
+| ff_0v735_m40c | -40 C | 13.142 | 8.326 | +1.305 | +131.269 | 162.7 |
+| ff_0v735_m40c | 25 C | 15.758 | 11.089 | +8.060 | +155.862 | 156.1 |
+| ff_0v735_m40c | 125 C | 17.907 | 11.643 | +14.913 | +167.108 | 113.4 |
 
-These figures come from the schematic, each from `python3 benches/pump.py --corner CORNER --temp T` with one worker, run outside signoff on a host shared with other runs. Every point meets the specification's limit of 40 ps, and the drift is positive at every point, so the resting partner is pushed toward its own rail. The CPU time meets the budget of 120 s at two points of nine and reaches 190 s at the fast corner, where each seed takes about twice as long.
+These figures come from the schematic, each from `python3 benches/pump.py --corner CORNER --temp T` with one worker, run outside signoff on a host shared with other runs. Every point meets the specification's limit of 40 ps, and the drift is positive at every point, so the resting partner is pushed toward its own rail. The CPU time meets the budget of 120 s at two points of nine and reaches 163 s at the fast corner and -40 C. Seeds whose zero needs extra cycles take most of the excess.
 
 ## CPU time
 

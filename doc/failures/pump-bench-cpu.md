@@ -32,17 +32,17 @@ Every run is `python3 benches/pump.py --corner CORNER --temp T` with one worker,
 
 | corner | temperature | cpu_s | extra transients |
 |---|---|---|---|
-| tt_0v70_25c | -40 C | 131.7 | 12 |
-| tt_0v70_25c | 25 C | 116.0 | 13 |
-| tt_0v70_25c | 125 C | 144.8 | 17 |
-| ss_0v665_125c | -40 C | 150.7 | 28 |
-| ss_0v665_125c | 25 C | 137.3 | 18 |
-| ss_0v665_125c | 125 C | 107.6 | 17 |
-| ff_0v735_m40c | -40 C | 189.6 | 20 |
-| ff_0v735_m40c | 25 C | 166.8 | 20 |
-| ff_0v735_m40c | 125 C | 142.6 | 14 |
+| tt_0v70_25c | -40 C | 136.1 | 12 |
+| tt_0v70_25c | 25 C | 125.4 | 13 |
+| tt_0v70_25c | 125 C | 120.1 | 15 |
+| ss_0v665_125c | -40 C | 148.8 | 28 |
+| ss_0v665_125c | 25 C | 126.3 | 19 |
+| ss_0v665_125c | 125 C | 113.4 | 17 |
+| ff_0v735_m40c | -40 C | 162.7 | 24 |
+| ff_0v735_m40c | 25 C | 156.1 | 22 |
+| ff_0v735_m40c | 125 C | 113.4 | 14 |
 
-The nominal run took 14 to 26 s of these. A seed with no extra transient took about 2 s at the slow and typical corners and 4 to 5 s at the fast corner.
+The nominal run took 13 to 28 s of these. A seed with no extra transient took 1.6 to 4.8 s of wall time, and one with extra transients 2.9 to 9.0 s.
 
 ## Not covered
 

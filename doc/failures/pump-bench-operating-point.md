@@ -28,9 +28,9 @@ The nominal sweep releases the PFD's reset with en, and the PFD's nodes just bef
 | command | corner | temperature | result |
 |---|---|---|---|
 | `python3 benches/pump.py --corner ss_0v665_125c --temp 25 --seeds 0`, before the fix | ss_0v665_125c | 25 C | operating point failed |
-| `python3 benches/pump.py --corner ss_0v665_125c --temp 25`, after the fix | ss_0v665_125c | 25 C | passed, spe_ps = 21.279 |
+| `python3 benches/pump.py --corner ss_0v665_125c --temp 25`, after the fix | ss_0v665_125c | 25 C | passed, spe_ps = 21.279, cpu_s = 126.3 |
 
-With the fix, every corner at -40, 25 and 125 C passed its operating points and transients (spe_ps from 13.1 to 23.8 ps), each run as `python3 benches/pump.py --corner CORNER --temp T`.
+With the fix, every corner at -40, 25 and 125 C passed its operating points and transients (spe_ps from 13.1 to 23.8 ps, every figure from the schematic), each run as `python3 benches/pump.py --corner CORNER --temp T`.
 
 ## Not covered
 

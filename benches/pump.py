@@ -216,8 +216,8 @@ def initial_conditions(start, held_nodes=None):
 
 def ring_branch(tag, rail):
     """The ring's branch switch and source of one cell, as the load on its b line."""
-    return [f"Nswitch_{tag} cm_{tag} b_{tag} vdd vdd pmos_lvt l=40n nfin=24",
-            f"Nsource_{tag} {rail} vcell cm_{tag} vdd pmos_slvt l=40n nfin=4",
+    return [f"Nswitch_{tag} cm_{tag} b_{tag} vdd vdd pmos_lvt l=40n nfin=24 $ the ring's Nswitch",
+            f"Nsource_{tag} {rail} vcell cm_{tag} vdd pmos_slvt l=40n nfin=4 $ the ring's Nsource",
             f"Cw_cm_{tag} cm_{tag} vss {{0.15f*wire_scale}}"]
 
 

@@ -208,8 +208,8 @@ Vdd vdd 0 {corner.vdd}
 xrefbuf ref_in ref vdd 0 refbuf
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp1 up upb dn dnb {trim1} icp1 prop vdd 0 cp1
-xcp2 up upb dn dnb {trim2} icp2 upc upcb dnc dncb vbp2 vbn2 vdd 0 cp2
-xarray {b_nets()} {a_nets()} upc upcb dnc dncb vbp2 vbn2 preset vdd 0 storage_array
+xcp2 up upb dn dnb {trim2} icp2 upc dncb vbp2 vbn2 vdd 0 cp2
+xarray {b_nets()} {a_nets()} upc dncb vbp2 vbn2 preset vdd 0 storage_array
 xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias
 Rband_load iband 0 {{{corner.vdd / 2:.4f}/1.5m}}
 xfit {b_nets()} prop fb_fit phase fvco vdd 0 ring_divider_fit

@@ -14,14 +14,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sdpll import spice  # noqa: E402
+from sdpll import measure, spice  # noqa: E402
 
 T_REF = 4e-9
 EDGE = 15e-12
 SOURCE_OHMS = 1000
 SIGMA_VT = 0.012
 SEEDS = tuple(range(1, 31))
-WORKERS = 2
+WORKERS = 1
 TRIM_MID = 8
 BAND_MID = 8
 OTHER_CELLS = 30
@@ -36,14 +36,18 @@ SAMPLE_LEAD = 0.3e-9
 FIRST_EDGE = 0.6e-9
 COARSE_PS = (32, 24, 18, 14, 10, 6, 2, -2, -6, -10, -14, -18, -24, -32)
 FINE_SPAN_PS = 6
+INWARD_STEP_PS = 3
 RETRIES = 3
 SEED_STEPS = 6
 BISECT_PS = 1.5
 RETRY_STEPS_PS = (4, 10)
-TOP_NETS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "icp2", "upc", "upcb", "dnc", "dncb", "vbp2", "vbn2")
+TOP_NETS = ("ref", "fb", "en", "up", "upb", "dn", "dnb", "icp2", "upc", "dncb", "vbp2", "vbn2")
+PFD_NETS = ("up", "upb", "dn", "dnb")
+REST_NETS = PFD_NETS + ("upc", "dncb")
 
 # Integrating cells: one on each side of its threshold, as b / vdd
 CELLS = {"above": 0.45 / 0.70, "below": 0.25 / 0.70}
+CELL_RAILS = {"above": 1, "below": -1}
 
 
 def log(message):
@@ -193,29 +197,44 @@ def schedule(offsets_ps):
     return cycles, fb, cycles + T_REF / 2, cycles
 
 
-def initial_conditions(start):
-    """.nodeset cards from the seed's own operating point, and .ic cards that hold each cell at its level.
+def initial_conditions(start, held_nodes=None):
+    """.nodeset cards from the seed's own operating point, and .ic cards that hold each cell at its
+    level and each of held_nodes at its given value.
 
     A uic start was tried and is not used. It leaves the devices' internal nodes at zero, and the
     cell above its threshold then lost its bleed for more than 50 ns."""
     if not start:
         raise MeasureError("no operating point to start from")
-    cards = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items()) if not node.startswith("b_")]
+    held_nodes = held_nodes or {}
+    cards = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items())
+             if not node.startswith("b_") and node not in held_nodes]
     held = [f"v({node})={volts:.6g}" for node, volts in sorted(start.items()) if node.startswith("b_")]
+    held += [f"v({node})={volts:.6g}" for node, volts in sorted(held_nodes.items())]
     lines = [".nodeset " + " ".join(cards[k:k + 6]) for k in range(0, len(cards), 6)]
     return "\n".join(lines + [".ic " + " ".join(held)])
 
 
-def bench_body(corner, ref_edges, fb_edges, falls, icp2, start):
+def ring_branch(tag, rail):
+    """The ring's branch switch and source of one cell, as the load on its b line."""
+    return [f"Nswitch_{tag} cm_{tag} b_{tag} vdd vdd pmos_lvt l=40n nfin=24 $ the ring's Nswitch",
+            f"Nsource_{tag} {rail} vcell cm_{tag} vdd pmos_slvt l=40n nfin=4 $ the ring's Nsource",
+            f"Cw_cm_{tag} cm_{tag} vss {{0.15f*wire_scale}}"]
+
+
+def bench_body(corner, ref_edges, fb_edges, falls, start, rest=None):
     vdd = corner.vdd
     cells = []
     for index, name in enumerate(CELLS):
-        cells += [f"Xcell_{name} vdd vss a_{name} b_{name} upc upcb dnc dncb vbp2 vbn2 vss vss vdd vss "
+        cells += [f"Xcell_{name} vdd vss a_{name} b_{name} upc dncb vbp2 vbn2 vss vss vdd vss "
                   f"storage_cell_{index}",
                   f"Cw_b_{name} b_{name} vss {{2f*wire_scale}}",
-                  f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}",
-                  f"Cring_{name} b_{name} vdd {GATE_FF_PER_FIN * 2 * 4:.3f}f"]
+                  f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}"]
+        cells += ring_branch(name, "rail")
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
+
+    # Release the PFD's reset, or start it at rest from the nodes it reached after the release
+    enable = f"PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})" if rest is None else f"{vdd}"
+    held = {node: volts for node, volts in (rest or {}).items() if node != "en"}
     return f"""
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
@@ -225,13 +244,13 @@ Vref ref_src 0 {clock_pwl(ref_edges, falls, vdd)}
 Rref ref_src ref {SOURCE_OHMS}
 Vfb fb_src 0 {clock_pwl(fb_edges, falls, vdd)}
 Rfb fb_src fb {SOURCE_OHMS}
-Ven en_src 0 PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})
+Ven en_src 0 {enable}
 Ren en_src en {SOURCE_OHMS}
 
 * PFD and storage pump, with the bias output current from this seed's operating point
 Xpfd ref fb en up upb dn dnb vdd vss pfd_0
-Xcp2 up upb dn dnb {trims} icp2 upc upcb dnc dncb vbp2 vbn2 vdd vss cp2_0
-Iicp2 icp2 vss {icp2:.6e}
+Xcp2 up upb dn dnb {trims} icp2 upc dncb vbp2 vbn2 vdd vss cp2_0
+Iicp2 icp2 vss {start["icp2_amps"]:.6e}
 
 * Gate loads, as capacitors because a transistor with all its terminals tied leaves the
 * model's internal nodes singular and stalls the operating point
@@ -240,8 +259,10 @@ Ccp1_upb upb vss {GATE_FF_PER_FIN * 4:.3f}f
 Ccp1_dn dn vss {GATE_FF_PER_FIN * 4:.3f}f
 Ccp1_dnb dnb vss {GATE_FF_PER_FIN * 4:.3f}f
 
-* Integrating cells
+* Integrating cells, each loaded by its ring branch, with the ring rail and vcell at this seed's operating point
 {chr(10).join(cells)}
+Vrail rail 0 {RAIL_VOLTS}
+Vvcell vcell 0 {start["vcell"]:.6g}
 
 * The other cells on the array lines
 Cload_upc upc vss {OTHER_CELLS * GATE_FF_PER_FIN * 2:.3f}f
@@ -259,14 +280,13 @@ Cw_dn dn vss {{1f*wire_scale}}
 Cw_dnb dnb vss {{1f*wire_scale}}
 Cw_icp2 icp2 vss {{1f*wire_scale}}
 Cw_upc upc vss {{8f*wire_scale}}
-Cw_upcb upcb vss {{8f*wire_scale}}
-Cw_dnc dnc vss {{8f*wire_scale}}
 Cw_dncb dncb vss {{8f*wire_scale}}
 Cw_vbp2 vbp2 vss {{8f*wire_scale}}
 Cw_vbn2 vbn2 vss {{8f*wire_scale}}
 
-{initial_conditions(start)}
-.option method=gear chgtol=1e-18 abstol=1e-10 reltol=2e-3
+{initial_conditions({node: volts for node, volts in start["nodes"].items()
+                     if rest is None or (node not in rest and node != "en")}, held)}
+.option klu method=gear chgtol=1e-18 abstol=1e-10 reltol=2e-3
 """
 
 
@@ -281,21 +301,43 @@ def corner_header(corner):
     return replace(corner, header=header)
 
 
-def simulate(corner, seed, offsets_ps, folder, netlist, start):
-    """One transient from the operating point: the change of each cell (volts on Cs) in each cycle."""
+def pfd_at_rest(wave, corner, times):
+    """Raise unless the PFD outputs and the pump lines are idle at each of the given times."""
+    vdd = corner.vdd
+    for moment in times:
+        level = {net: float(np.interp(moment, wave["time"], wave[net])) for net in REST_NETS}
+        if max(level["up"], level["dn"], level["upc"]) > 0.1 * vdd or \
+                min(level["upb"], level["dnb"], level["dncb"]) < 0.9 * vdd:
+            raise MeasureError(f"PFD not at rest at {moment * 1e9:.3f} ns: "
+                               + ", ".join(f"{net} = {volts:.3f} V" for net, volts in level.items()))
+
+
+def simulate(corner, seed, offsets_ps, folder, netlist, start, rest=None, probe=()):
+    """One transient from the operating point: the change of each cell (volts on Cs) in each cycle,
+    and the probed nodes at rest before the first edge.
+
+    Without rest nodes the transient releases the PFD's reset with en. With them en is high from
+    the start and the PFD is held at those nodes until the transient starts, which saves the time
+    steps of the release."""
     ref, fb, falls, cycles = schedule(offsets_ps)
     stop = cycles[-1] + T_REF - SAMPLE_LEAD + 0.1e-9
     nets = [f"b_{name}" for name in CELLS]
-    body = bench_body(corner, ref, fb, falls, start["icp2_amps"], start["nodes"]) + spice.control(
+    watched = list(REST_NETS) + [node for node in probe if node not in REST_NETS]
+    body = bench_body(corner, ref, fb, falls, start, rest) + spice.control(
         f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.3e}",
-        "wrdata b.txt " + " ".join(f"v({net})" for net in nets))
+        "wrdata b.txt " + " ".join(f"v({net})" for net in nets),
+        "wrdata pfd.txt " + " ".join(f"v({net})" for net in watched))
     text = spice.deck(corner, f"* storage pump, seed {seed}", body, netlist=netlist)
     folder.mkdir(parents=True, exist_ok=True)
-    spice.run(text, "pump", folder, expect=["b.txt"])
+    spice.run(text, "pump", folder, expect=["b.txt", "pfd.txt"])
     wave = spice.read_wrdata(folder / "b.txt", nets)
     spice.check_end(wave, stop, MAX_STEP)
+    pfd_wave = spice.read_wrdata(folder / "pfd.txt", watched)
+    pfd_at_rest(pfd_wave, corner, cycles - SAMPLE_LEAD)
     changes = cycle_changes(wave, nets, cycles, T_REF, SAMPLE_LEAD)
-    return {name: changes[f"b_{name}"] for name in CELLS}
+    before = cycles[0] - SAMPLE_LEAD / 2
+    resting = {node: float(np.interp(before, pfd_wave["time"], pfd_wave[node])) for node in probe}
+    return {name: changes[f"b_{name}"] for name in CELLS}, resting
 
 
 def printed_nodes(log_text):
@@ -308,16 +350,40 @@ def printed_nodes(log_text):
 
 
 def bench_node(name):
-    return name in TOP_NETS or name.startswith(("xpfd.", "xcp2.", "xcell_", "a_", "b_"))
+    return name in TOP_NETS or name.startswith(("xpfd.", "xcp2.", "xcell_", "a_", "b_", "cm_"))
 
 
-def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
-    """Bias current, starting node voltages and cell currents of one seed, from one small deck.
+def nodeset(guess):
+    """.nodeset cards for every plain node of an earlier solve."""
+    cards = [f"v({node})={volts:.6g}" for node, volts in sorted((guess or {}).items()) if "#" not in node]
+    return "\n".join(".nodeset " + " ".join(cards[k:k + 6]) for k in range(0, len(cards), 6))
 
-    The bias block feeds cp2 directly, and each cell is held at
-    its level by a source. Two more copies of each cell carry a steady up or down current.
-    The PFD is held in reset with en low. Its operating point takes several seconds of gmin
-    stepping, so only the nominal run solves it and the seeds start their PFD from those nodes."""
+
+def pfd_point(corner, folder, netlist):
+    """Node voltages of the nominal PFD held in reset with en low, from a deck of its own."""
+    lines = ["Vdd vdd 0 {vdd}", "Vss vss 0 0", "Vref ref 0 0", "Vfb fb 0 0", "Ven en 0 0",
+             "Xpfd ref fb en up upb dn dnb vdd vss pfd_0"]
+    text = spice.deck(corner, "* storage pump PFD operating point",
+                      "\n".join(lines) + "\n" + spice.control("op", "print all"), netlist=netlist)
+    nodes = {node: volts for node, volts in printed_nodes(spice.run(text, "pfd_op", folder)).items()
+             if node in PFD_NETS + ("ref", "fb", "en") or node.startswith("xpfd.")}
+    missing = [net for net in PFD_NETS + ("ref", "fb", "en") if net not in nodes]
+    if missing:
+        raise MeasureError(f"no PFD operating point for {', '.join(missing)}")
+    vdd = corner.vdd
+    if not (max(nodes["up"], nodes["dn"]) < 0.1 * vdd and min(nodes["upb"], nodes["dnb"]) > 0.9 * vdd):
+        raise MeasureError("PFD outputs not at rest in reset, "
+                           + ", ".join(f"{net} = {nodes[net]:.3f} V" for net in PFD_NETS))
+    return nodes
+
+
+def operating_point(corner, seed, folder, netlist, pfd_nodes, guess=None):
+    """Bias current, starting node voltages and cell currents of one seed.
+
+    The PFD outputs are held at the levels of the nominal PFD's own solve, because a solve
+    of the PFD together with cp2 and the held cells from no guess diverged at ss_0v665_125c
+    and 25 C. The bias block feeds cp2 directly, each cell is held at its level by a source,
+    and two more copies of each cell carry a steady up or down current."""
     vdd = corner.vdd
     bands = " ".join("vdd" if (BAND_MID >> bit) & 1 else "vss" for bit in range(4))
     trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
@@ -326,23 +392,20 @@ def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
         f"Xbias {bands} iband vcell icp1 icp2_bias vdd vss bias_0",
         f"Vrail iband 0 {RAIL_VOLTS}",
         "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4 $ cp1 reference diode",
-        "Vicp2 icp2 icp2_bias 0",
-        "Vref ref 0 0", "Vfb fb 0 0", "Ven en 0 0"]
-    if pfd_nodes is None:
-        lines.append("Xpfd ref fb en up upb dn dnb vdd vss pfd_0")
-    else:
-        lines += ["Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}"]
-    lines += [
-        f"Xcp2 up upb dn dnb {trims} icp2 upc upcb dnc dncb vbp2 vbn2 vdd vss cp2_0"]
+        "Vicp2 icp2 icp2_bias 0"]
+    lines += [f"V{net} {net} 0 {pfd_nodes[net]:.6g}" for net in PFD_NETS]
+    lines += [f"Xcp2 up upb dn dnb {trims} icp2 upc dncb vbp2 vbn2 vdd vss cp2_0"]
     probes = ["i(vicp2)"]
-    pulses = {"idle": "upc upcb dnc dncb", "up": "vdd vss vss vdd", "down": "vss vdd vdd vss"}
+    pulses = {"idle": "upc dncb", "up": "vdd vdd", "down": "vss vss"}
     for index, (name, level) in enumerate(CELLS.items()):
         for pulse, lines_on in pulses.items():
             tag = name if pulse == "idle" else f"{pulse}_{name}"
             lines += [f"Xcell_{tag} vdd vss a_{tag} b_{tag} {lines_on} vbp2 vbn2 vss vss vdd vss "
                       f"storage_cell_{index}",
                       f"Vb_{tag} b_{tag} 0 {level * vdd:.4f}"]
+            lines += ring_branch(tag, "iband")
             probes.append(f"i(vb_{tag})")
+    lines.append(nodeset(guess))
     control = spice.control("op", "print all", "print " + " ".join(probes))
     text = spice.deck(corner, f"* storage pump operating point, seed {seed}",
                       "\n".join(lines) + "\n" + control, netlist=netlist)
@@ -362,13 +425,24 @@ def operating_point(corner, seed, folder, netlist, pfd_nodes=None):
             raise MeasureError(f"seed {seed}, cell {name}: up current {up:.3g} A, down current {down:.3g} A")
         currents[name] = {"idle": idle, "up": up, "down": down}
 
-    nodes = {node: volts for node, volts in printed_nodes(log_text).items()
+    # Keep the bench's own nodes, and the threshold side of each cell
+    printed_all = printed_nodes(log_text)
+    nodes = {node: volts for node, volts in printed_all.items()
              if bench_node(node) and "up_" not in node and "down_" not in node}
-    nodes.update(pfd_nodes or {})
-    missing = [net for net in TOP_NETS + tuple(f"b_{name}" for name in CELLS) if net not in nodes]
+    nodes.update(pfd_nodes)
+    missing = [net for net in TOP_NETS + tuple(f"b_{name}" for name in CELLS) + ("vcell",)
+               if net not in nodes and net not in printed_all]
     if missing:
         raise MeasureError(f"seed {seed}: no operating point for {', '.join(missing)}")
-    return {"icp2_amps": amps, "nodes": nodes, "currents": currents}
+    rails = {name: measure.rail_sign(nodes[f"a_{name}"], vdd) for name in CELLS}
+    for name, side in rails.items():
+        if side != CELL_RAILS[name]:
+            raise MeasureError(f"seed {seed}: cell {name} rests on the wrong side of its threshold "
+                               f"(a = {nodes[f'a_{name}']:.3f} V)")
+    guess = {node: volts for node, volts in printed_all.items()
+             if not node.startswith(("n.", "b_")) and node not in PFD_NETS + ("vdd", "vss", "iband")}
+    return {"icp2_amps": amps, "vcell": printed_all["vcell"], "nodes": nodes, "currents": currents,
+            "rails": rails, "guess": guess}
 
 
 class Curve:
@@ -430,15 +504,19 @@ def zero_estimate(curve, name, cycles, currents, anchor):
     if low < estimate < high or not (rising and falling):
         return float(np.clip(estimate, low, high)), offset, False
 
+    # Head for the far end of a bracket that spans the dead zone, rather than bisect it
+    if high - low > FINE_SPAN_PS:
+        return (high if offset == low else low), offset, False
+
     # Bisect a bracket whose shape differs too far from the nominal, then interpolate
     if high - low <= BISECT_PS:
         return zero_crossing([low, high], [max(rising)[1], min(falling)[1]]), offset, False
     return (low + high) / 2, offset, True
 
 
-def lock_drift(partner_change):
-    """Common-mode rate of the pair in mV/us while one cell holds lock and its partner changes."""
-    return partner_change / 2 / T_REF * 1e-3
+def pair_drift(corner, start, partner, change):
+    """Drift of the pair in mV/us, positive when the partner moves toward its own rail."""
+    return measure.drift_toward_rail(change, start["nodes"][f"a_{partner}"], corner.vdd, T_REF)
 
 
 def retry_offsets(offsets_ps, changes):
@@ -466,9 +544,11 @@ def nominal_run(corner):
     netlist = folder / "cells_offset.spice"
     devices = netlist_copy(corner.netlist, netlist, 0)
     started = time.monotonic()
-    start = operating_point(corner, 0, folder, netlist)
+    pfd_nodes = pfd_point(corner, folder, netlist)
+    start = operating_point(corner, 0, folder, netlist, pfd_nodes)
     offsets = tuple(COARSE_PS)
-    changes = simulate(corner, 0, offsets, folder, netlist, start)
+    probe = [node for node in pfd_nodes if node.startswith("xpfd.")] + list(REST_NETS)
+    changes, rest = simulate(corner, 0, offsets, folder, netlist, start, probe=probe)
     for attempt in range(RETRIES + 1):
         try:
             static = {name: zero_crossing(offsets, changes[name]) for name in CELLS}
@@ -478,12 +558,14 @@ def nominal_run(corner):
                 raise
             extra = retry_offsets(offsets, changes)
             log(f"nominal: {error}, adding offsets {extra}")
-            more = simulate(corner, 0, extra, folder / f"retry_{attempt + 1}", netlist, start)
+            more, _ = simulate(corner, 0, extra, folder / f"retry_{attempt + 1}", netlist, start, rest)
             offsets = offsets + extra
             changes = {name: np.concatenate([changes[name], more[name]]) for name in CELLS}
     curve = Curve(offsets, changes, start["currents"])
-    curve.pfd_nodes = {node: volts for node, volts in start["nodes"].items() if node.startswith("xpfd.")}
-    drift = {name: lock_drift(curve.change(partner, static[name]))
+    curve.guess = start["guess"]
+    curve.pfd_nodes = pfd_nodes
+    curve.rest = rest
+    drift = {name: pair_drift(corner, start, partner, curve.change(partner, static[name]))
              for name, partner in (("above", "below"), ("below", "above"))}
     return curve, {"static": static, "drift": drift, "currents": start["currents"], "devices": devices,
                    "seconds": time.monotonic() - started}
@@ -494,17 +576,19 @@ def run_seed(corner, seed, curve, nominal_static):
 
     The nominal curve, scaled by the seed's own up or down current, carries each cell from the
     measured cycle to its zero. A cycle inside the dead zone has almost no slope, so a zero more
-    than FINE_SPAN_PS from every cycle is approached in steps of FINE_SPAN_PS."""
+    than FINE_SPAN_PS from every cycle is approached in steps of FINE_SPAN_PS. The change flattens
+    toward the dead zone, where the nominal curve overshoots, so a zero that lies toward zero
+    offset is accepted and approached within INWARD_STEP_PS only."""
     folder = corner.workdir / f"seed_{seed}"
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "cells_offset.spice"
     netlist_copy(corner.netlist, netlist, seed)
     started = time.monotonic()
-    start = operating_point(corner, seed, folder, netlist, curve.pfd_nodes)
+    start = operating_point(corner, seed, folder, netlist, curve.pfd_nodes, curve.guess)
     currents = start["currents"]
     names = list(CELLS)
     offsets = [round(nominal_static[name], 2) for name in names]
-    changes = simulate(corner, seed, offsets, folder, netlist, start)
+    changes, _ = simulate(corner, seed, offsets, folder, netlist, start, curve.rest)
     cycles = [(offsets[k], {n: float(changes[n][k]) for n in names}) for k in range(len(offsets))]
 
     # Zero of each cell, stepping at most FINE_SPAN_PS toward any zero far from its cycle
@@ -517,15 +601,17 @@ def run_seed(corner, seed, curve, nominal_static):
                 extra[name] = round(static[name], 2)
         for name in names:
             gap = static[name] - start_at[name]
-            if name not in extra and abs(gap) > FINE_SPAN_PS:
-                extra[name] = round(start_at[name] + np.sign(gap) * FINE_SPAN_PS, 2)
+            limit = INWARD_STEP_PS if gap * start_at[name] < 0 else FINE_SPAN_PS
+            if name not in extra and abs(gap) > limit:
+                extra[name] = round(start_at[name] + np.sign(gap) * limit, 2)
         if not extra:
             break
         if attempt == SEED_STEPS:
             raise MeasureError(f"seed {seed}: no cycle within {FINE_SPAN_PS} ps of the zero of {', '.join(extra)}")
         added = ", ".join(f"{value:+.2f}" for value in extra.values())
         log(f"seed {seed}: zero of {', '.join(extra)} far from its cycle, adding offsets {added} ps")
-        more = simulate(corner, seed, list(extra.values()), folder / f"retry_{attempt + 1}", netlist, start)
+        more, _ = simulate(corner, seed, list(extra.values()), folder / f"retry_{attempt + 1}", netlist, start,
+                           curve.rest)
         cycles += [(offset, {n: float(more[n][k]) for n in names}) for k, offset in enumerate(extra.values())]
 
     # Partner change at each lock point, from the cycle nearest it
@@ -533,7 +619,8 @@ def run_seed(corner, seed, curve, nominal_static):
     for name in names:
         partner = next(n for n in names if n != name)
         offset, volts = min(cycles, key=lambda cycle: abs(cycle[0] - static[name]))
-        drift[name] = lock_drift(curve.move(partner, offset, volts[partner], static[name], currents))
+        drift[name] = pair_drift(corner, start, partner,
+                                 curve.move(partner, offset, volts[partner], static[name], currents))
 
     ratio = {name: currents[name]["up"] / currents[name]["down"] for name in names}
     return seed, {"static": static, "drift": drift, "ratio": ratio, "currents": currents,
@@ -553,10 +640,11 @@ def main():
     log(f"mismatch: delvtrand of {SIGMA_VT * 1e3:g} mV sigma on every transistor of the bench's "
         f"netlist copy, numpy default_rng seeds {SEEDS[0]} to {SEEDS[args.seeds - 1]}")
     log("every transient starts from a .nodeset taken from its own seed's operating point "
-        "of bias, cp2 and the held cells")
+        "of bias, cp2 and the held cells, and from the nominal PFD solved alone in reset")
     log("drift: common-mode rate of the pair with the loop locked at one cell's static offset, "
-        "which is half the partner's change per cycle there, worst of the two cells holding lock "
-        "(this replaces the midpoint of the two static offsets)")
+        "which is half the partner's change per cycle there, positive when the partner moves toward "
+        "its own rail (VDD above its threshold, ground below it); drift_mv_per_us is the smallest "
+        "over both cells, the nominal and the seeds")
 
     # Nominal sweep over the coarse offsets
     curve, nominal = nominal_run(corner)
@@ -583,23 +671,27 @@ def main():
     for seed, result in results.items():
         side, value = worst(result["static"])
         spe[seed] = value
-        drift[seed] = worst(result["drift"])[1]
+        for name, rate in result["drift"].items():
+            drift[(seed, name)] = rate
         if result["currents"]["below"]["idle"] > 0:
             rising.append(seed)
         if seed:
             print(f"seed_{seed}_up_down_ratio = {result['ratio'][side]:.4f}", file=sys.stderr)
     worst_seed, worst_spe = worst(spe)
-    drift_seed, worst_drift = worst(drift)
+    drift_low = min(drift, key=drift.get)
+    drift_high = max(drift, key=drift.get)
     log(f"cell below its threshold charging upward with no pulse: {len(rising)} of {len(results)} runs "
         f"(seeds {', '.join(map(str, rising)) or 'none'})")
     cpu = sum(getattr(resource.getrusage(who), field)
               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)
               for field in ("ru_utime", "ru_stime"))
-    log(f"worst static offset {worst_spe:+.2f} ps at seed {worst_seed}, "
-        f"worst drift {worst_drift:+.2f} mV/us at seed {drift_seed}")
+    log(f"worst static offset {worst_spe:+.2f} ps at seed {worst_seed}; drift from "
+        f"{drift[drift_low]:+.2f} mV/us (seed {drift_low[0]}, {drift_low[1]} cell holding lock) to "
+        f"{drift[drift_high]:+.2f} mV/us (seed {drift_high[0]}, {drift_high[1]} cell holding lock)")
     print(f"spe_ps = {abs(worst_spe):.3f}")
     print(f"spe_nominal_ps = {abs(spe[0]):.3f}")
-    print(f"drift_mv_per_us = {abs(worst_drift):.3f}")
+    print(f"drift_mv_per_us = {drift[drift_low]:.3f}")
+    print(f"drift_max_mv_per_us = {drift[drift_high]:.3f}")
     print(f"cpu_s = {cpu:.1f}")
 
 

@@ -68,8 +68,8 @@ Open items of this landing, each also in `signoff/pending`:
 
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
 - Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
-- The pump bench takes 168 to 249 s of CPU a corner and temperature, against a budget of 120 s.
-- The pump bench fails its nominal operating point at the slow corner at 25 C.
+- The pump bench takes 168 to 249 s of CPU a corner and temperature in the CI check, against a budget of 120 s. Runs outside signoff with the current bench take 113 to 163 s (see Pump bench).
+- The pump bench failed its nominal operating point at the slow corner at 25 C in the CI check. The bench now solves the PFD alone first, and the run outside signoff passes there.
 - The divider bench checks 60 of the 1000 MASH cycles in CI.
 - The model, the logic and its bench, the flow, the jitter estimate and the doubled-wire-load run are not built yet.
 
@@ -177,6 +177,36 @@ It builds `sdpll_logic` in Icarus and runs cocotb (2.1, through its runner) with
 The `signoff sim` run above gave `failures = 0`, `cases = 12` and `reset_unknown = 0` in 16 to 19 CPU seconds. The cold starts locked in 10.85, 9.57 and 10.85 us (typical, slow, fast) in bands 6, 13 and 1. The planted fault `tests/faults/watchdog_not_latched.patch` leaves the watchdog event unlatched. signoff's faults check with it read `failures = 1` (the reference_stopped case), so the row failed as it must.
 
 `tests/test_logic_synth.py` synthesises the logic in Yosys with `read_slang` and fails on a latch, a logic loop or an unexplained warning.
+
+## Pump bench
+
+The pump bench measures the static phase error of the integral path. It runs the PFD, cp2 and two storage cells on transistors, from a copy of the netlist in which every transistor carries its own `delvtrand` threshold offset. The bias is solved with them at each seed's operating point, and its cp2 reference current and vcell then hold those values through the transients. One cell rests above its threshold (b at 0.45/0.70 of VDD) and the other below it (0.25/0.70 of VDD). Each b line carries its 2 fF wire and the ring's branch switch and source (24 and 4 fins), whose far ends sit at the ring rail (0.37 V) and at the bias's vcell. ref and fb come through 1 kOhm with 15 ps edges, and the other 30 cells load the array lines as capacitors.
+
+A cell's static phase error is the ref-to-fb offset at which its change of b over one reference period is zero. A nominal sweep over 14 offsets from -32 to +32 ps gives the shape of that change. Each of the 30 fixed seeds of 12 mV sigma then runs one cycle at each cell's nominal zero, and the nominal shape, scaled by the seed's own up or down current, carries each cell to its zero. A zero that lies more than 6 ps from every measured cycle, or more than 3 ps toward the dead zone, gets a further cycle, and a bracket wider than 1.5 ps is bisected.
+
+| figure | meaning |
+|---|---|
+| `spe_ps` | largest static phase error over both cells, the nominal and the seeds, as a magnitude |
+| `spe_nominal_ps` | the same for the nominal run alone |
+| `drift_mv_per_us` | smallest drift of the active pair over both cells, the nominal and the seeds |
+| `drift_max_mv_per_us` | largest drift of the active pair |
+| `cpu_s` | CPU time of the bench and its ngspice runs |
+
+The drift is the pair's common-mode rate while one cell holds lock at its static offset, which is half its partner's change per reference period there. It is positive when the partner moves toward its own rail, which is VDD for a cell above its threshold and ground for one below it, as its threshold output a shows. A negative drift would push the resting cell toward mid-swing.
+
+| corner | temperature | spe_ps | spe_nominal_ps | drift_mv_per_us | drift_max_mv_per_us | cpu_s |
+|---|---|---|---|---|---|---|
+| tt_0v70_25c | -40 C | 15.013 | 10.887 | +0.946 | +87.491 | 136.1 |
+| tt_0v70_25c | 25 C | 19.777 | 11.998 | +4.669 | +115.535 | 125.4 |
+| tt_0v70_25c | 125 C | 21.061 | 14.098 | +15.282 | +127.270 | 120.1 |
+| ss_0v665_125c | -40 C | 16.816 | 12.749 | +1.476 | +43.820 | 148.8 |
+| ss_0v665_125c | 25 C | 21.279 | 15.447 | +4.139 | +65.561 | 126.3 |
+| ss_0v665_125c | 125 C | 23.807 | 16.738 | +14.108 | +96.278 | 113.4 |
+| ff_0v735_m40c | -40 C | 13.142 | 8.326 | +1.305 | +131.269 | 162.7 |
+| ff_0v735_m40c | 25 C | 15.758 | 11.089 | +8.060 | +155.862 | 156.1 |
+| ff_0v735_m40c | 125 C | 17.907 | 11.643 | +14.913 | +167.108 | 113.4 |
+
+These figures come from the schematic, each from `python3 benches/pump.py --corner CORNER --temp T` with one worker, run outside signoff on a host shared with other runs. Every point meets the specification's limit of 40 ps, and the drift is positive at every point, so the resting partner is pushed toward its own rail. The CPU time meets the budget of 120 s at two points of nine and reaches 163 s at the fast corner and -40 C. Seeds whose zero needs extra cycles take most of the excess.
 
 ## CPU time
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added five cases (R2-1 to R2-5). Each accepted fault is listed here with the test or run that covers it. A run that is not built yet names the part that will carry it, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added five cases (R2-1 to R2-5), and a review of the first transistor loop added six more (R3-1 to R3-6). Each accepted fault is listed here with the test or run that covers it. A run that is not built yet names the part that will carry it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The loop holds only the sum of the two active cells, so unequal up and down charge walks the pair together until a cell is clamped from mid-swing.
      - Breaks the product
      - cp2 passes only the net pulse, a bleed pulls each active cell toward its own rail, and each ring cell branch is a bias-referenced current that saturates near both rails.
-     - The pump bench prints ``drift_mv_per_us`` over the 30 seeds at -40, 25 and 125 C. The ring bench prints how far one cell branch is on at 0.15 V and 0.55 V (95 % and under 1 % at typical, so the saturation is close but not complete). The 50 us steady-lock model run (``lock_offset``, ``clean_handover``) comes with the model bench, which is pending.
+     - The pump bench prints the pair's drift signed, positive toward the resting cell's own rail (``drift_mv_per_us`` the least and ``drift_max_mv_per_us`` the largest over the 30 seeds at -40, 25 and 125 C; +0.95 to +167 mV/us at every corner and temperature in the pump runs recorded in the README). The ring bench prints how far one cell branch is on at 0.15 V and 0.55 V. The model bench's 50 us steady-lock run gives ``lock_offset_max_ps`` and ``midswing_clamps`` at every corner, and the planted fault ``tests/faults/bleed_wrong_rail.patch`` (bleed toward the wrong rail) must fail ``clean_handover``.
    * - DR-3
      - With ext high the fourth 2/3 cell kept dividing, so a 16 or 17 after an odd run of 14 and 15 closed after 8 or 9 VCO periods.
      - Breaks the product with spread on
@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The band search failed parts whose target lay up to 9.2 counts from the nearest mid-code, against a 6.1-count limit.
      - Misses cold_lock
      - FAIL only beyond 3/8 of a band span plus 2 counts, with the span in a register. A used-up array fails ACQUIRE.
-     - Cocotb cases against the model (target midway between bands locks, target beyond the last band sets cal_fail). Pending with the sequencer and the model.
+     - The logic bench's cases ``midway`` (4.0 GHz midway between two band centres locks) and ``beyond_last_band`` (cal_fail set with band 15 held), against the bench's loop plant. The same cases against the fitted model come with ``cold_lock``, which is pending.
    * - DR-5
      - The crossover, not the closed-loop bandwidth, was set to 3 MHz, so bandwidth and peaking held only with exact trims.
      - Misses bandwidth_high and peaking
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - Lock stayed asserted with the array used up or the reference lost.
      - Breaks the product
      - Loss of lock also on a synchronised a[3] = 0 or a[30] = 1, and from a reference watchdog in the div_clk domain.
-     - Cocotb cases for a used-up array and a stopped reference, and a model run whose ring moves to 125 C. Pending with the lock detector and the model.
+     - The logic bench's cases ``array_used_up`` (lock clears within 6 cycles of a[3] falling) and ``reference_stopped`` (lock clears within 12 div_clk cycles). The planted fault ``tests/faults/watchdog_not_latched.patch`` leaves the watchdog event unlatched and must fail ``logic_bench``. A model run whose ring moves to 125 C is not built.
    * - DR-9
      - The per-corner chain of benches took about 49 CPU minutes in series.
      - Misses the 30-minute CI aim
@@ -75,10 +75,40 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R2-4
      - A free-running ring up to 1.5 % off frequency passes four windows of 64 counts within one.
      - Lock on an unlocked clock
-     - Not built yet. Lock needs a running count difference that stays within one for 1024 cycles.
-     - Pending with the lock detector.
+     - Lock needs a running count difference that stays within one for 1024 cycles, besides the four windows.
+     - The logic bench's case ``free_running`` (a ring 1 % off never reads as locked and ACQUIRE times out).
    * - R2-5
      - Lock state is clocked by the reference, so a lost reference cannot clear lock.
      - Lock shown on a lost reference
-     - Not built yet. The watchdog event must be latched in the div_clk domain and clear the lock pin asynchronously.
-     - A stopped-reference logic case, pending with the lock detector.
+     - The watchdog event is latched in the div_clk domain and clears the lock output asynchronously.
+     - The logic bench's case ``reference_stopped`` and the planted fault ``tests/faults/watchdog_not_latched.patch``.
+   * - R3-1
+     - The prop PMOS's current is referenced to nothing, so Kprop was 0.50, 1.45 and 3.20 GHz/V at ss, tt and ff, and at ss even the top trim leaves the closed-loop bandwidth near 1.5 MHz.
+     - Misses bandwidth_low and bandwidth_high
+     - An NMOS pair on prop against a second VDD/2 divider, with a band-scaled tail and a PMOS mirror into the rail, TRIM_TABLE indexed by band and a wider trim range. Not in the ring yet, so the case stays open under ``kprop-spread``.
+     - The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` after trim at every corner (1.43 to 2.14 MHz at ss and 3.11 to 4.89 MHz at ff in the model runs recorded in ``doc/records``, with the first trim table). The ring bench prints ``kprop_ghz_per_v`` at every corner.
+   * - R3-2
+     - The vband and vcell replicas hold their drain at their gate while the real sources see VDD minus the rail, so a 35 mV supply step moved the ring 105 to 121 MHz, and the band search can leave the code where only about 60 MHz remain to a[3].
+     - Breaks lock inside the supply range
+     - A source bias whose replica holds its drain at the rail, and a band plan whose worst settled code keeps room for 35 mV, 50 C and the spread depth. Not in the ring yet, so the case stays open under ``supply-drift`` and ``spread-midway-room``.
+     - The ring bench prints ``drift_supply_mhz`` at every corner. The temperature span, the worst settled code and ``hold_room_mhz`` come with the rail-referenced bias.
+   * - R3-3
+     - The cell threshold trips at 0.35 V while the branch is half on at 0.45 V, and the branch is steep, so Kb ran 4x to 24x of the plan within 0.1 V of b and Ki reached 4.4x nominal at tt.
+     - Misses peaking
+     - A replica threshold at the branch's half-current point and a linearised branch (largest Kb over 10 % to 90 % of its current at most twice the mean). Not in the ring yet.
+     - The model bench takes Ki at the worst settled position of the active cell, with both cells moving during hand-over, and prints ``peaking_db`` (2.00, 2.52 and 2.89 dB at tt, ss and ff in the recorded model runs, row ``peaking`` pending). Kb over b in 10 mV steps comes with the linearised branch.
+   * - R3-4
+     - run in divext rose while co3 was high when ext fell into a modulus with p[2] = 1 (23 after 15 counted 15), and the divider was never run at the ring's top frequency.
+     - Breaks moduli 8 to 31
+     - run changes only while co3 is low. The divider is checked at 1.2 times the ring's top frequency at each corner.
+     - The divider bench's fixed sequence takes every modulus from 8 to 31 after one from each side of the ext boundary, plus a short sequence at the top frequency, at every corner (row ``divider_sequence``). The planted fault ``tests/faults/free_fourth_cell.patch`` must still fail that row.
+   * - R3-5
+     - The transistor run's pre-run was another netlist, its count took the worst period including the correction, its sign compared two periods, its spur came from an unwindowed FFT over the correction, and ``check_end`` accepted a run 4.6 reference cycles short.
+     - Leaves the lock rows unjudged
+     - An en-low pass of the same deck, gated at 10 ps of fb period, places the reference, and the lead is checked at 100 ps within 20 ps. Counts run between fb edges after the correction, the sign is taken against the en-low pass, the spur comes from detrended edge times, and a run may end at most one time step short. The ring fit settles each code for 2 ns.
+     - ``tests/test_measure.py`` (``edge_spur`` known sideband, factor 2, sign, drift, garbled input) and ``tests/test_spice.py`` (``check_end``). The loop bench prints ``div_count``, ``fb_period_shortening_ps``, ``ref_spur_dbc`` and ``power_mw`` from the transistor run at every corner.
+   * - R3-6
+     - The CPU budget left out the loop bench's two transistor passes, the model bench at every corner and the planted faults, which together reach about 600 CPU minutes.
+     - Misses the CI limit
+     - Per-bench budgets, KLU in every transient deck, the en-low pass cut to the cycles it needs, and CI aimed at 60 minutes. A 200 ps settling step stopped the settling run and is not used (``doc/failures/loop-settling-step.md``).
+     - Every bench prints ``cpu_s``, and the README's CPU table gives each bench's CPU time and the CI wall time. Benches over their budget stand in ``signoff/pending`` (``loop-cpu``, ``ring-cpu``, ``divider-cpu``, ``pump-cpu``).

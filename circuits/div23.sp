@@ -1,5 +1,6 @@
 * 2/3 divider cell
-.subckt div23 ci co mi mo p vdd vss
+* inputs ci mi p, outputs co mo, qb is the toggle state that divext presets in the fourth cell
+.subckt div23 ci co mi mo p qb vdd vss
 
 * Two TSPC registers clocked by ci. The clocked pull-up of each first stage
 * sits next to the stage output, so input changes while ci is high cannot

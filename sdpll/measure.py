@@ -340,3 +340,14 @@ def model_error_pct(transistor_sequence, model_sequence):
     if scale == 0:
         raise ValueError("the transistor sequence is all zero")
     return float(100.0 * np.sqrt(np.mean((transistor - model) ** 2)) / scale)
+
+
+def miscounts(counts, moduli):
+    """Number of divider periods whose VCO count differs from the programmed modulus."""
+    counted = _vector("counts", counts)
+    programmed = _vector("moduli", moduli)
+    if counted.size != programmed.size:
+        raise ValueError(f"{counted.size} periods counted for {programmed.size} programmed")
+    if np.any(counted != np.round(counted)) or np.any(programmed != np.round(programmed)):
+        raise ValueError("counts and moduli must be whole numbers")
+    return int(np.count_nonzero(counted != programmed))

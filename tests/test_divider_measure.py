@@ -1,4 +1,4 @@
-"""Divider period counter"""
+"""Divider period counter and bench sequences"""
 
 import importlib.util
 import sys
@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
-from sdpll import spice  # noqa: E402
+from sdpll import measure, spice  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
 bench = importlib.util.module_from_spec(spec)
@@ -28,57 +28,54 @@ def synthetic_edges(moduli, extra=4):
     return vco, fb
 
 
+def side(modulus):
+    return "three cells" if modulus < 16 else "four cells"
+
+
 def test_exact_sequence_counts_zero():
-    moduli = [16, 14, 15, 17, 14, 16, 15, 17]
+    moduli = [16, 14, 15, 17, 8, 31, 23, 9]
     vco, fb = synthetic_edges(moduli)
     print("counting", len(moduli), "clean periods")
-    assert bench.count_periods(vco, fb).tolist() == moduli
-    assert bench.compare(bench.count_periods(vco, fb), moduli) == 0
+    counts = measure.div_counts(vco, fb)
+    assert counts.tolist() == moduli
+    assert measure.miscounts(counts, moduli) == 0
 
 
 def test_one_planted_period_counts_one():
-    moduli = [16, 14, 15, 17, 14, 16, 15, 17]
+    moduli = [16, 14, 15, 17, 23, 16, 15, 17]
     planted = list(moduli)
-    planted[4] = 8
+    planted[4] = 15
     vco, fb = synthetic_edges(planted)
-    print("counting with period 4 planted at 8")
-    assert bench.compare(bench.count_periods(vco, fb), moduli) == 1
+    print("counting with period 4 planted at 15")
+    assert measure.miscounts(measure.div_counts(vco, fb), moduli) == 1
 
 
 def test_planted_period_in_both_directions():
-    moduli = [16, 17, 16]
-    for wrong in (15, 18):
+    moduli = [16, 23, 16]
+    for wrong in (15, 31):
         vco, fb = synthetic_edges([16, wrong, 16])
         print("planted", wrong)
-        assert bench.compare(bench.count_periods(vco, fb), moduli) == 1
+        assert measure.miscounts(measure.div_counts(vco, fb), moduli) == 1
 
 
 def test_swapped_edges_fail():
     moduli = [16, 14, 17]
     vco, fb = synthetic_edges(moduli)
     print("swapping fb and VCO edges")
-    with pytest.raises(bench.MeasureError):
-        bench.compare(bench.count_periods(fb, vco), moduli)
-    with pytest.raises(bench.MeasureError):
-        bench.compare(bench.count_periods(fb[1:], vco[2:-2]), moduli)
-
-
-def test_rising_edges_interpolate():
-    times = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
-    wave = np.array([0.0, 0.7, 0.7, 0.0, 0.0, 0.35 * 4])
-    edges = bench.rising_edges(times, wave, 0.35)
-    print("edges", edges)
-    assert edges == pytest.approx([0.5, 4.25])
+    with pytest.raises(ValueError):
+        measure.div_counts(fb, vco)
+    with pytest.raises(ValueError):
+        measure.div_counts(fb[1:], vco[2:-2])
 
 
 def test_file_with_planted_period():
     wave = spice.read_wrdata(CASES / "divider_planted.txt", ["in", "fb"])
-    vco = bench.rising_edges(wave["time"], wave["in"], 0.35)
-    fb = bench.rising_edges(wave["time"], wave["fb"], 0.35)
-    counts = bench.count_periods(vco, fb)
+    vco = measure.crossings(wave["time"], wave["in"], 0.35, "rise")
+    fb = measure.crossings(wave["time"], wave["fb"], 0.35, "rise")
+    counts = measure.div_counts(vco, fb)
     print("counts from file", counts.tolist())
     assert counts.tolist() == [16, 14, 16, 15, 16]
-    assert bench.compare(counts, [16, 14, 17, 15, 16]) == 1
+    assert measure.miscounts(counts, [16, 14, 17, 15, 16]) == 1
 
 
 def test_garbled_file_raises():
@@ -92,28 +89,11 @@ def test_missing_file_raises():
         spice.read_wrdata(CASES / "divider_absent.txt", ["in", "fb"])
 
 
-@pytest.mark.parametrize("times, wave", [
-    ([], []),
-    ([0.0], [0.0]),
-    ([0.0, 1.0, 2.0], [0.0, 0.7]),
-    ([0.0, 2.0, 1.0], [0.0, 0.7, 0.0]),
-    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.7]),
-])
-def test_bad_wave_raises(times, wave):
-    with pytest.raises(bench.MeasureError):
-        bench.rising_edges(times, wave, 0.35)
-
-
 def test_bad_edges_raise():
     vco, fb = synthetic_edges([16, 16])
-    with pytest.raises(bench.MeasureError):
-        bench.count_periods(vco, fb[:1])
-    with pytest.raises(bench.MeasureError):
-        bench.count_periods(vco, fb[::-1])
-    with pytest.raises(bench.MeasureError):
-        bench.count_periods([], fb)
-    with pytest.raises(bench.MeasureError):
-        bench.compare([16, 16], [16, 16, 16])
+    for bad_vco, bad_fb in ((vco, fb[:1]), (vco, fb[::-1]), ([], fb), (vco, [fb[0], np.nan])):
+        with pytest.raises(ValueError):
+            measure.div_counts(bad_vco, bad_fb)
 
 
 def test_control_words_follow_launch_edges():
@@ -128,8 +108,30 @@ def test_control_words_follow_launch_edges():
     assert [v for t, v in points["p0"]] == [0, 0, 1]
 
 
+def test_control_words_of_the_extremes():
+    moduli = [8, 31, 24, 23]
+    points = bench.control_pwl(moduli, bench.launch_times(0.0, moduli, 1.0), 1.0)
+    finals = {name: [v for t, v in values][-1] for name, values in points.items()}
+    print("last word", finals)
+    assert finals == {"p0": 1, "p1": 1, "p2": 1, "p3": 0, "ext": 0}
+    assert [v for t, v in points["p3"]] == [0, 0, 1, 1, 0]
+
+
+def predecessors(sequence):
+    return list(zip([bench.IDLE_MODULUS] + list(sequence[:-1]), sequence))
+
+
+def test_fixed_sequence_crosses_the_ext_boundary():
+    pairs = predecessors(bench.FIXED_SEQUENCE)
+    print(len(bench.FIXED_SEQUENCE), "moduli,", sum(bench.FIXED_SEQUENCE), "VCO periods")
+    for target in range(8, 32):
+        sides = {side(before) for before, after in pairs if after == target}
+        assert sides == {"three cells", "four cells"}, target
+    assert set(bench.FIXED_SEQUENCE) == set(range(8, 32))
+
+
 def runs_below_16(sequence):
-    """(length, next modulus) of every run of 14 and 15, counted from idle at 16."""
+    """(length, next modulus) of every run of 8..15, counted from idle at 16."""
     runs, length = [], 0
     for modulus in sequence:
         if modulus < 16:
@@ -140,37 +142,28 @@ def runs_below_16(sequence):
     return runs
 
 
-def test_fixed_sequence_holds_every_triple():
-    sequence = bench.FIXED_SEQUENCE
-    triples = {tuple(sequence[k:k + 3]) for k in range(len(sequence) - 2)}
-    print(len(sequence), "moduli,", len(triples), "distinct triples")
-    assert len(sequence) == 66
-    assert set(sequence) == {14, 15, 16, 17}
-    assert len(triples) == 64
-
-
 def test_fixed_sequence_ends_odd_and_even_runs_both_ways():
     kinds = {(length % 2, after) for length, after in runs_below_16(bench.FIXED_SEQUENCE)}
     print("run parity and next modulus", sorted(kinds))
-    assert kinds == {(0, 16), (0, 17), (1, 16), (1, 17)}
+    assert {(0, 16), (0, 17), (1, 16), (1, 17)} <= kinds
 
 
-@pytest.mark.parametrize("cycles, sizes", [
-    (0, []),
-    (1, [1]),
-    (120, [60, 60]),
-    (121, [60, 61]),
-    (1000, [91, 91, 91, 91, 91, 91, 91, 91, 91, 91, 90]),
-])
-def test_mash_segments_cover_the_sequence(cycles, sizes):
-    segments = bench.mash_segments(cycles)
-    print(cycles, "cycles in", [len(s) for s in segments])
-    assert sorted(len(s) for s in segments) == sorted(sizes)
-    joined = [m for segment in segments for m in segment]
-    assert joined == [int(m) for m in bench.mash.moduli(bench.MASH_FRACTION, cycles)]
+def test_top_sequence_crosses_both_ways():
+    pairs = predecessors(bench.TOP_SEQUENCE)
+    kinds = {(side(before), side(after)) for before, after in pairs}
+    print("top sequence changes", sorted(kinds))
+    assert ("three cells", "four cells") in kinds and ("four cells", "three cells") in kinds
+    assert min(bench.TOP_SEQUENCE) == 8 and max(bench.TOP_SEQUENCE) == 31
 
 
-def test_mash_cycles_option():
+def test_top_frequency_per_corner():
+    for process, ghz in (("ff", 9.0864), ("tt", 7.158), ("ss", 5.4828)):
+        corner = spice.Corner(f"{process}_corner", process, 0.7, 25, 1, 1, None, None, Path("."))
+        print(process, bench.top_frequency(corner) / 1e9)
+        assert bench.top_frequency(corner) == pytest.approx(ghz * 1e9, rel=1e-4)
+
+
+def test_options():
     assert bench.options([]).mash_cycles == bench.MASH_CYCLES
     assert bench.options(["--mash-cycles", "1000", "--corner", "tt_0v70_25c"]).mash_cycles == 1000
     for bad in (["--mash-cycles", "-1"], ["--mash-cycles", "many"], ["--max-step-ps", "0"]):
@@ -178,48 +171,92 @@ def test_mash_cycles_option():
             bench.options(bad)
 
 
-def test_miscount_stops_later_segments(monkeypatch):
-    started = []
+def run_main(monkeypatch, tmp_path, counter, argv=()):
+    corner = spice.Corner("tt_0v70_25c", "tt", 0.7, 25, 1, 1, None, None, tmp_path)
+    runs = []
 
-    def fake_segment(corner, name, moduli, fb_launch, frequency, step):
-        started.append(name)
-        return (2 if name == "fixed00" else 0), len(moduli)
+    def fake_run(corner, name, moduli, frequency, step):
+        runs.append((name, frequency))
+        return np.array(counter(name, list(moduli)))
 
-    monkeypatch.setattr(bench, "settle", lambda corner, frequency, step: 0.0)
-    monkeypatch.setattr(bench, "run_segment", fake_segment)
-    monkeypatch.setattr(bench, "WORKERS", 1)
-    jobs = [("fixed", 4e9, 5e-12, [16, 14], True),
-            ("top", 7e9, 2e-12, [16, 14], False),
-            ("mash", 4e9, 5e-12, [15, 16, 17], True)]
-    totals = bench.check_sequences(None, jobs)
-    print("started", started, "totals", totals)
-    assert started == ["fixed00"]
-    assert totals["fixed"] == [2, 2, False]
-    assert totals["top"][2] and totals["mash"][2]
+    monkeypatch.setattr(bench.spice, "corner_from_environment", lambda bench_name: corner)
+    monkeypatch.setattr(bench, "run_sequence", fake_run)
+    monkeypatch.setattr(sys, "argv", ["divider.py", *argv])
+    return bench.main(), runs
 
 
-def test_clean_run_checks_every_segment(monkeypatch):
-    monkeypatch.setattr(bench, "settle", lambda corner, frequency, step: 0.0)
-    monkeypatch.setattr(bench, "run_segment",
-                        lambda corner, name, moduli, *rest: (0, len(moduli)))
-    jobs = [("fixed", 4e9, 5e-12, [16, 14], True),
-            ("top", 7e9, 2e-12, [16, 14], False),
-            ("mash", 4e9, 5e-12, [15, 16, 17], True),
-            ("mash", 4e9, 5e-12, [15, 15], True)]
-    totals = bench.check_sequences(None, jobs)
-    print("totals", totals)
-    assert totals == {"fixed": [0, 2, False], "top": [0, 2, False], "mash": [0, 5, False]}
+def figures_of(text):
+    return dict(line.split(" = ", 1) for line in text.splitlines())
+
+
+def test_clean_run_prints_every_figure(monkeypatch, tmp_path, capsys):
+    status, runs = run_main(monkeypatch, tmp_path, lambda name, moduli: moduli)
+    figures = figures_of(capsys.readouterr().out)
+    print(figures)
+    assert status == 0
+    assert [name for name, frequency in runs] == ["fixed", "top"]
+    assert runs[1][1] == pytest.approx(7.158e9)
+    assert figures["miscounts"] == "0"
+    assert figures["mash_cycles"] == str(bench.MASH_CYCLES)
+    assert figures["cycles_checked"] == str(len(bench.FIXED_SEQUENCE) + bench.MASH_CYCLES
+                                            + len(bench.TOP_SEQUENCE))
+    assert "cpu_s" in figures
+
+
+def test_top_miscount_reaches_the_judged_figure(monkeypatch, tmp_path, capsys):
+    def counter(name, moduli):
+        return [m - 8 if name == "top" and m >= 24 else m for m in moduli]
+
+    status, runs = run_main(monkeypatch, tmp_path, counter)
+    figures = figures_of(capsys.readouterr().out)
+    print(figures)
+    assert status == 0
+    expected = sum(m >= 24 for m in bench.TOP_SEQUENCE)
+    assert figures["top_miscounts"] == str(expected)
+    assert figures["miscounts"] == str(expected)
+
+
+def test_miscount_at_4ghz_skips_the_top_run(monkeypatch, tmp_path, capsys):
+    def counter(name, moduli):
+        counts = list(moduli)
+        counts[2] -= 8
+        counts[-1] += 1
+        return counts
+
+    status, runs = run_main(monkeypatch, tmp_path, counter)
+    figures = figures_of(capsys.readouterr().out)
+    print(figures)
+    assert [name for name, frequency in runs] == ["fixed"]
+    assert (figures["fixed_miscounts"], figures["mash_miscounts"]) == ("1", "1")
+    assert figures["miscounts"] == "2"
+    assert figures["top_cycles_checked"] == "0"
+
+
+def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
+    def counter(name, moduli):
+        raise spice.SimulationError("run ended at 1e-9 s of 3e-7 s")
+
+    status, runs = run_main(monkeypatch, tmp_path, counter)
+    print("status", status)
+    assert status != 0
+    assert "miscounts" not in capsys.readouterr().out
+
+
+def test_short_count_exits_non_zero(monkeypatch, tmp_path, capsys):
+    status, runs = run_main(monkeypatch, tmp_path, lambda name, moduli: moduli[:-1])
+    print("status", status)
+    assert status != 0
 
 
 def test_record_holds_the_result(tmp_path):
     corner = spice.Corner("tt_0v70_25c", "tt", 0.7, 25, 1, 1, None, None, tmp_path)
-    figures = {"miscounts": 3, "cycles_checked": 1066, "mash_cycles": 1000}
+    figures = {"miscounts": 3, "cycles_checked": 1069, "mash_cycles": 1000, "top_ghz": "7.158"}
     path = tmp_path / "records" / "divider-full-tt_0v70_25c.txt"
-    bench.write_record(path, corner, figures, {"stopped_early": 0}, 101.26, 52.0)
+    bench.write_record(path, corner, figures, 101.26, 52.0)
     lines = dict(line.split(" = ", 1) for line in path.read_text().splitlines())
     print(lines)
     assert lines["command"].startswith("python3 ")
     assert lines["corner"] == "tt_0v70_25c"
     assert lines["bench"].startswith("benches/divider.py at commit ")
-    assert (lines["miscounts"], lines["cycles_checked"]) == ("3", "1066")
+    assert (lines["miscounts"], lines["cycles_checked"]) == ("3", "1069")
     assert lines["cpu_minutes"] == "101.3"

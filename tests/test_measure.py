@@ -485,3 +485,37 @@ def test_model_error_offset():
 def test_model_error_bad_input(transistor, model):
     with pytest.raises(ValueError):
         measure.model_error_pct(transistor, model)
+
+
+# miscounts
+
+def test_miscounts_known():
+    moduli = [16, 8, 31, 23, 15]
+    assert measure.miscounts(moduli, moduli) == 0
+    assert measure.miscounts([16, 8, 23, 23, 15], moduli) == 1
+    assert measure.miscounts([16, 16, 15, 15, 15], moduli) == 3
+
+
+def test_miscounts_catch_half_and_double():
+    moduli = [16, 24, 30]
+    report("halved", measure.miscounts([8, 12, 15], moduli))
+    assert measure.miscounts([8, 12, 15], moduli) == 3
+    assert measure.miscounts([32, 24, 30], moduli) == 1
+
+
+def test_miscounts_swapped_periods():
+    assert measure.miscounts([23, 15], [15, 23]) == 2
+
+
+@pytest.mark.parametrize("counts, moduli", [
+    ([16, 16], [16, 16, 16]),
+    ([16, 16, 16], [16, 16]),
+    ([], []),
+    ([16, np.nan], [16, 16]),
+    ([16, 15.5], [16, 16]),
+    (["16", "x"], [16, 16]),
+    (None, [16]),
+])
+def test_miscounts_bad_input(counts, moduli):
+    with pytest.raises(ValueError):
+        measure.miscounts(counts, moduli)

@@ -141,7 +141,9 @@ def idle_counts(vco, fb, last):
 def settle(corner, name, frequency, step):
     """Start-up at modulus 16 up to the launch edge, which every later run repeats exactly."""
     period = 1 / frequency
-    tstop = (SETTLE_EDGES + 1) * IDLE_MODULUS * period + 1e-9
+
+    # Stop 1 ns after the launch edge; the first period from the uic start is about 8 long
+    tstop = SETTLE_EDGES * IDLE_MODULUS * period + 1e-9
     started = time.monotonic()
     vco, fb = simulate(corner, f"{name}_settle", frequency, step,
                        control_pwl([], [], period), tstop)

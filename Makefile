@@ -27,7 +27,7 @@ loop ring pump divider:
 # Run the divider over all 1000 MASH cycles and record the result
 .PHONY: divider-full
 divider-full:
-	$(PYTHON) benches/divider.py --corner $(CORNER) --mash-cycles 1000 --top-frequency \
+	$(PYTHON) benches/divider.py --corner $(CORNER) --mash-cycles 1000 \
 	    --workdir build/full/divider/$(CORNER) --record $(RECORDS)/divider-full-$(CORNER).txt
 
 # Rerun the binding benches with every wire load doubled

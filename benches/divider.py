@@ -142,7 +142,7 @@ def settle(corner, name, frequency, step):
     """Start-up at modulus 16 up to the launch edge, which every later run repeats exactly."""
     period = 1 / frequency
 
-    # Stop 1 ns after the launch edge; the first period from the uic start is about 8 long
+    # Stop soon after the launch edge, which comes about 24 input periods after the uic start
     tstop = SETTLE_EDGES * IDLE_MODULUS * period + 1e-9
     started = time.monotonic()
     vco, fb = simulate(corner, f"{name}_settle", frequency, step,

@@ -2,14 +2,12 @@
 * inputs ext co3 mo1 mo2 mo4 p3, outputs ci4 mi3 fb, qb4 drives the fourth cell's toggle state
 .subckt divext ext co3 mo1 mo2 mo4 p3 ci4 mi3 qb4 fb vdd vss
 
-* ext is read on the rise of mo2, two input periods before fb, so a word set
-* after one fb edge rules the next period. co3 can be high at that moment (a
-* period with p2 set after one without ext, or any period whose next word sets
-* p2), and a gate opened then would clock the fourth cell early. The run latch
-* therefore passes arm on to the clock gate only while co3 is low.
-* While the fourth cell is stopped it rests at the end of a four-cell cycle
-* (mo4 high), and its toggle state is preset to the p3 of the coming word, which
-* it would otherwise have read at the end of a four-cell period.
+* ext is sampled on the rise of mo2, two input periods before fb. co3 is high
+* then whenever the coming word sets p2, so the sample reaches the clock gate
+* through a latch that is open only while co3 is low.
+* The stopped fourth cell rests at the end of its cycle with mo4 high. Its toggle
+* state is preset to the coming p3, which it would otherwise have read at the
+* end of the last four-cell period.
 
 * ext register, arm = not ext on the rise of mo2
 Narm_input_up arm_feed ext vdd vdd pmos_rvt l=20n nfin=1

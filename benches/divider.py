@@ -2,6 +2,7 @@
 """Divider modulus sequence"""
 
 import argparse
+import re
 import resource
 import subprocess
 import sys
@@ -119,7 +120,10 @@ def simulate(corner, stem, frequency, step, points, tstop):
                 raise
 
             # Retry once on half the step, since a BSIM-CMG Newton stall moves with the step
-            log(f"{stem}: timestep too small at {step * 1e12:.2f} ps, rerun at {step * 0.5e12:.2f} ps")
+            stall = re.search(r"Timestep too small; time = (\S+),", str(error))
+            at = f" at {float(stall.group(1)) * 1e9:.3f} ns" if stall else ""
+            log(f"{stem}: timestep too small{at} with a {step * 1e12:.2f} ps step, "
+                f"rerun at {step * 0.5e12:.2f} ps")
             step /= 2
     wave = spice.read_wrdata(workdir / "edges.txt", ["in", "fb"])
     spice.check_end(wave, tstop, step)

@@ -260,3 +260,39 @@ def test_record_holds_the_result(tmp_path):
     assert lines["bench"].startswith("benches/divider.py at commit ")
     assert (lines["miscounts"], lines["cycles_checked"]) == ("3", "1069")
     assert lines["cpu_minutes"] == "101.3"
+
+
+def fake_wave(tstop):
+    time = np.linspace(0.0, tstop, 4001)
+    square = 0.7 * (np.sin(2 * np.pi * 4e9 * time) > 0)
+    return {"time": time, "in": square, "fb": 0.7 * (np.sin(2 * np.pi * 0.25e9 * time) > 0)}
+
+
+def test_stall_reruns_once_on_half_the_step(monkeypatch, tmp_path):
+    corner = spice.Corner("ff_0v735_m40c", "ff", 0.735, -40, 1, 1, None, None, tmp_path)
+    steps = []
+
+    def fake_run(text, stem, workdir, expect=()):
+        steps.append(float(text.split(".tran ")[1].split()[3]))
+        if len(steps) == 1:
+            raise spice.SimulationError("TRAN:  Timestep too small; time = 6.088e-09, timestep = 1e-23")
+
+    monkeypatch.setattr(bench.spice, "deck", lambda corner, title, body, parents: body)
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    monkeypatch.setattr(bench.spice, "read_wrdata", lambda path, names: fake_wave(20e-9))
+    vco, fb = bench.simulate(corner, "fixed", 4e9, 5e-12, bench.control_pwl([], [], 250e-12), 20e-9)
+    print("steps", steps, "fb edges", fb.size)
+    assert steps == [5e-12, 2.5e-12]
+    assert vco.size == 80 and fb.size == 5
+
+
+def test_second_stall_fails(monkeypatch, tmp_path):
+    corner = spice.Corner("ff_0v735_m40c", "ff", 0.735, -40, 1, 1, None, None, tmp_path)
+
+    def fake_run(text, stem, workdir, expect=()):
+        raise spice.SimulationError("TRAN:  Timestep too small; time = 1e-09, timestep = 1e-23")
+
+    monkeypatch.setattr(bench.spice, "deck", lambda corner, title, body, parents: body)
+    monkeypatch.setattr(bench.spice, "run", fake_run)
+    with pytest.raises(spice.SimulationError):
+        bench.simulate(corner, "fixed", 4e9, 5e-12, bench.control_pwl([], [], 250e-12), 20e-9)

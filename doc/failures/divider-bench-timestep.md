@@ -5,3 +5,5 @@ The first tt_0v70_25c divider run at a 5 ps maximum step stopped at 0.16 ns with
 Later, at ff_0v735_m40c with a 9 GHz input and the same 5 ps step, the run of the fixed sequence stopped at 39.3 ns. ngspice named the node between the two input inverters. The failure time moved with every change of tolerance or integration method, and some settings stopped the run within 2 ns, so the cause was not isolated beyond a Newton stall in the transistor models.
 
 The bench now sets the maximum step to a fiftieth of the input period, which is 2.2 ps at 9 GHz, and the 9 GHz fixed sequence at ff_0v735_m40c then ran to the end with no miscounted period. A run that still stops this way is repeated once at twice the step count, and the bench logs the rerun.
+
+With the run latch and preset in divext, the 4 GHz run of the fixed sequence at ff_0v735_m40c stopped again with a timestep too small at 5 ps and was rerun at 2.5 ps, which roughly doubles its CPU time at that corner. tt_0v70_25c and ss_0v665_125c ran through at 5 ps. At tt_0v70_25c a 93 ns part of the sequence stopped at 6.1 ns with an 8 ps step and at 0.34 ns with 10 ps. With `.option chgtol=1e-18` the 10 ps run went through, but the truncation control then took 58722 steps where the default options at 5 ps took 23206 (363 s against 131 s of CPU), so the bench keeps the default options. The cause is the one given in the note on PFD time-step failures after reset events: the default chgtol lies far above the charge on these nodes, so the step is never limited by truncation error.

@@ -34,7 +34,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | Kprop (signed, not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench |
 | supply drift at a fixed band and code, 35 mV (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench |
 | static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C failed its operating point) | 16.6 | pump bench |
-| divider miscounts, 66 fixed cycles and 60 MASH cycles | 0 | 0 | 0 | 0 | divider bench |
+| divider miscounts, 60 fixed periods and 12 MASH cycles at 4 GHz, 9 periods at the top frequency | 0 | 0 | 0 | 0 | divider bench, outside CI (see Divider) |
 | loop locked | 1 | 1 | 1 | 1 | loop settling run |
 | fb-to-ref offset in lock (not a limit) | | 9.2 ps | 3.9 ps | 6.2 ps | loop settling run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.51 | +0.44 | loop settling run |
@@ -44,7 +44,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | fb period shortening after a 100 ps lead | at least 1 ps | 6.11 | 2.62 | 12.95 | loop transistor run |
 | power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run |
 
-Every figure in the table is from the `signoff run` of the CI check of this landing, on a fresh clone. In the transistor run the measured lead at the PFD input was 99.5, 99.6 and 100.4 ps at typical, slow and fast, and the fb edges before en rose matched the en-low pass exactly. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`).
+Every figure in the table except the divider row is from the `signoff run` of the CI check of this landing, on a fresh clone. In the transistor run the measured lead at the PFD input was 99.5, 99.6 and 100.4 ps at typical, slow and fast, and the fb edges before en rose matched the en-low pass exactly. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 
 Open items of this landing, each also in `signoff/pending`:
 
@@ -52,7 +52,8 @@ Open items of this landing, each also in `signoff/pending`:
 - Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
 - The pump bench takes 168 to 249 s of CPU a corner and temperature, against a budget of 120 s.
 - The pump bench fails its nominal operating point at the slow corner at 25 C.
-- The divider bench checks 60 of the 1000 MASH cycles in CI.
+- The divider bench checks 12 of the 1000 MASH cycles in CI, and the full run has not been repeated with the present divext.
+- The divider bench takes 583 to 1186 s of CPU a corner, against a budget of 360 s.
 - The model, the logic and its bench, the flow, the jitter estimate and the doubled-wire-load run are not built yet.
 
 ## Getting started
@@ -96,6 +97,35 @@ The settling run has the PFD, both pumps, the storage array, the bias and the re
 
 The transistor run has every block on transistors. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
 
+## Divider
+
+The divider is four TSPC 2/3 cells and divext. With ext high the fourth cell is stopped and the chain divides by 8 to 15, and with ext low it divides by 16 to 31. A word set after one fb edge rules the period that starts at the next. divext samples ext on the rise of mo2, two input periods before fb, and a latch passes the sample to the fourth cell's clock gate only while co3 is low, so the gate never starts or cuts a co3 pulse. The stopped cell rests at the end of its cycle, and divext presets its toggle state from p3, so a modulus of 24 or more counts right straight after one below 16.
+
+The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. Its first run, at 4 GHz, takes the fixed sequence and then 12 MASH cycles at frac 0.96. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The second run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the ring bench's `cover_high_ghz` in the first landing's CI check, which is band 15 at full code: 5.965, 4.569 and 7.572 GHz at typical, slow and fast. Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. `miscounts` adds the miscounted periods of both runs, and a miscount at 4 GHz skips the second run.
+
+The results below are from the schematic, each from `python3 benches/divider.py --corner CORNER` outside CI, one run at a time on a shared machine.
+
+| corner | miscounted at 4 GHz | top frequency | miscounted there | cpu_s |
+|---|---|---|---|---|
+| tt_0v70_25c | 0 of 72 | 7.158 GHz | 0 of 9 | 676 |
+| ss_0v665_125c | 0 of 72 | 5.483 GHz | 0 of 9 | 583 |
+| ff_0v735_m40c | 0 of 72 | 9.086 GHz | 0 of 9 | 1186 |
+
+The typical run used a start-up run of 13 ns at 4 GHz, before it was cut to 9 ns. At ff_0v735_m40c the 4 GHz run stopped with a timestep too small at 5 ps and was rerun at 2.5 ps, which doubled its CPU time. The planted fault `tests/faults/free_fourth_cell.patch`, applied to a copy, gave `miscounts = 59` at tt_0v70_25c (49 in the fixed sequence and 10 in the MASH cycles, 535 s), and the bench then skipped its top-frequency run.
+
+The CPU time is set by the 4 GHz run, 332 ns (about 1330 input periods) at a 5 ps maximum step, which cost 1.45 to 1.66 CPU seconds a simulated ns. The bench took 884 to 932 s a corner before these steps, without the top-frequency run:
+
+| step | effect |
+|---|---|
+| 12 MASH cycles in CI instead of 60 | about 190 ns less simulation, roughly 300 s |
+| one run for the fixed sequence and the MASH cycles, in place of segments that each repeated the start-up | about 20 ns less, roughly 30 s |
+| start-up run stopped soon after its launch edge (9 ns in place of 26 ns at 4 GHz) | about 17 ns less, roughly 25 s |
+| KLU in place of the default solver | the same iterations and 12 % less analysis time over one 20 ns run |
+| fixed sequence across the ext boundary (1096 input periods in place of 1023) | about 18 ns more, roughly 30 s |
+| top-frequency run in CI | 90 to 100 s more |
+
+A larger maximum step did not run. At 4 GHz, 8 and 10 ps stopped with a timestep too small, also with the gear method, a 100 or 300 Ohm clock source, a sine clock, or a larger gmin or rshunt. chgtol 1e-18 lets 10 ps run but more than doubles the step count, as the failure note "Divider bench stopped on a timestep too small" shows. The bench therefore keeps 5 ps at 4 GHz and 50 steps a period at the top frequency, and it stays above its budget of 6 CPU minutes a corner.
+
 ## CPU time
 
 The CI check of this landing ran on 8 cores. Each bench prints its own CPU time as `cpu_s`.
@@ -104,7 +134,7 @@ The CI check of this landing ran on 8 cores. Each bench prints its own CPU time 
 |---|---|---|---|
 | ring | 1491 to 1681 s | | one a corner, two workers |
 | pump | 168 to 249 s | | one a corner and temperature (nine) |
-| divider | 884 to 932 s | | one a corner, two workers, and one a corner for the planted fault |
+| divider | 884 to 932 s (CI check); 583 to 1186 s in the bench runs under Divider | | one a corner, and one a corner for the planted fault |
 | loop | 5510 s (ss), 6601 s (tt), 7166 s (ff) | 3494 s (ss), 3951 s (tt), 3892 s (ff) | one a corner, the settling and transistor runs side by side |
 
 The whole CI check took 99 minutes (5919 s, exit 0, `SIGNOFF OPEN`), against the aim of 30 and the limit of 120. `signoff run` starts the loop runs after the ring, pump and divider runs, and the last of them started about 25 minutes in, so the loop bench is the critical path. The planted fault then reruns the divider bench at each corner. The settling run, about 55 CPU minutes at typical, is the next CPU task.

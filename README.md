@@ -107,13 +107,13 @@ The results below are from the schematic, each from `python3 benches/divider.py 
 
 | corner | miscounted at 4 GHz | top frequency | miscounted there | cpu_s |
 |---|---|---|---|---|
-| tt_0v70_25c | 0 of 72 | 7.158 GHz | 0 of 9 | 676 |
+| tt_0v70_25c | 0 of 72 | 7.158 GHz | 0 of 9 | 745 |
 | ss_0v665_125c | 0 of 72 | 5.483 GHz | 0 of 9 | 583 |
 | ff_0v735_m40c | 0 of 72 | 9.086 GHz | 0 of 9 | 1186 |
 
-The typical run used a start-up run of 13 ns at 4 GHz, before it was cut to 9 ns. At ff_0v735_m40c the 4 GHz run stopped with a timestep too small at 5 ps and was rerun at 2.5 ps, which doubled its CPU time. The planted fault `tests/faults/free_fourth_cell.patch`, applied to a copy, gave `miscounts = 59` at tt_0v70_25c (49 in the fixed sequence and 10 in the MASH cycles, 535 s), and the bench then skipped its top-frequency run.
+An earlier typical run, with a start-up run of 13 ns at 4 GHz before it was cut to 9 ns, counted the same and took 676 s, so the CPU figures spread by about 10 % between runs on this machine. At ff_0v735_m40c the 4 GHz run stopped with a timestep too small at 5 ps and was rerun at 2.5 ps, which doubled its CPU time. The planted fault `tests/faults/free_fourth_cell.patch`, applied to a copy, gave `miscounts = 59` at tt_0v70_25c (49 in the fixed sequence and 10 in the MASH cycles, 535 s), and the bench then skipped its top-frequency run.
 
-The CPU time is set by the 4 GHz run, 332 ns (about 1330 input periods) at a 5 ps maximum step, which cost 1.45 to 1.66 CPU seconds a simulated ns. The bench took 884 to 932 s a corner before these steps, without the top-frequency run:
+The CPU time is set by the 4 GHz run, 332 ns (about 1330 input periods) at a 5 ps maximum step, which cost 1.45 to 1.97 CPU seconds a simulated ns. The bench took 884 to 932 s a corner before these steps, without the top-frequency run:
 
 | step | effect |
 |---|---|

@@ -363,3 +363,12 @@ def drift_toward_rail(change_volts, a_volts, vdd, period):
     change_volts = _scalar("change_volts", change_volts)
     period = _scalar("period", period, positive=True)
     return rail_sign(a_volts, vdd) * change_volts / 2 / period * 1e-3
+def miscounts(counts, moduli):
+    """Number of divider periods whose VCO count differs from the programmed modulus."""
+    counted = _vector("counts", counts)
+    programmed = _vector("moduli", moduli)
+    if counted.size != programmed.size:
+        raise ValueError(f"{counted.size} periods counted for {programmed.size} programmed")
+    if np.any(counted != np.round(counted)) or np.any(programmed != np.round(programmed)):
+        raise ValueError("counts and moduli must be whole numbers")
+    return int(np.count_nonzero(counted != programmed))

@@ -340,3 +340,111 @@ def model_error_pct(transistor_sequence, model_sequence):
     if scale == 0:
         raise ValueError("the transistor sequence is all zero")
     return float(100.0 * np.sqrt(np.mean((transistor - model) ** 2)) / scale)
+
+
+def ring_frequency(time, value, start, stop, low, high, least_edges=4):
+    """Mean frequency of a full-swing wave between start and stop, in Hz.
+
+    The swing must pass 20 % and 80 % of low..high and every period must lie
+    within 5 % of the mean, so a stalled or stuttering ring raises.
+    """
+    time, value = _waveform(time, value)
+    start, stop = _scalar("start", start), _scalar("stop", stop)
+    low, high = _scalar("low", low), _scalar("high", high)
+    if high <= low:
+        raise ValueError("high must lie above low")
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 10:
+        raise ValueError(f"no samples between {start:.4g} and {stop:.4g} s")
+    segment = value[window]
+    swing = high - low
+    if segment.min() > low + 0.2 * swing or segment.max() < low + 0.8 * swing:
+        raise ValueError(f"swing {segment.min():.3f} to {segment.max():.3f} V does not reach the rails")
+    edges = crossings(time[window], segment, low + 0.5 * swing, "rise")
+    if edges.size < least_edges:
+        raise ValueError(f"{edges.size} rising edges between {start:.4g} and {stop:.4g} s")
+    periods = np.diff(edges)
+    mean = (edges[-1] - edges[0]) / periods.size
+    if np.max(np.abs(periods - mean)) > 0.05 * mean:
+        raise ValueError("periods differ by more than 5 % within one window")
+    return 1.0 / mean
+
+
+def pulse_widths(time, value, starts, stops, low, high, invert=False):
+    """Area width of a pulse in each window: the integral of the level as a share of the swing."""
+    time, value = _waveform(time, value)
+    starts = _vector("starts", starts)
+    stops = _vector("stops", stops)
+    if starts.size != stops.size or np.any(stops <= starts):
+        raise ValueError("each window needs a start before its stop")
+    if starts[0] < time[0] or stops[-1] > time[-1]:
+        raise ValueError("a window lies outside the record")
+    level = (value - low) / (high - low)
+    if invert:
+        level = 1.0 - level
+    level = np.clip(level, 0.0, 1.0)
+    widths = []
+    for first, last in zip(starts, stops):
+        keep = (time > first) & (time < last)
+        points = np.concatenate(([first], time[keep], [last]))
+        samples = np.interp(points, time, level)
+        widths.append(float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))))
+    return np.array(widths)
+
+
+def block_average_frequency(edges, counts, cycles_per_block):
+    """Mean output frequency of consecutive blocks of divider cycles, with each block's mid time.
+
+    edges holds the fb edges and counts[k] the ring cycles between edges[k] and edges[k + 1].
+    """
+    edges = _edges("edges", edges, least=2)
+    counts = _vector("counts", counts)
+    cycles_per_block = _count("cycles_per_block", cycles_per_block)
+    if counts.size != edges.size - 1:
+        raise ValueError(f"{counts.size} counts for {edges.size} edges")
+    blocks = counts.size // cycles_per_block
+    if blocks < 2:
+        raise ValueError(f"{counts.size} cycles hold fewer than two blocks")
+    times, freqs = [], []
+    for block in range(blocks):
+        first = block * cycles_per_block
+        last = first + cycles_per_block
+        span = edges[last] - edges[first]
+        freqs.append(float(np.sum(counts[first:last])) / span)
+        times.append(0.5 * (edges[last] + edges[first]))
+    return np.array(times), np.array(freqs)
+
+
+def triangle(time, period, depth, delay=0.0):
+    """Down-going triangle of the given depth and period: 0 at its top, -depth at its bottom."""
+    phase = ((np.asarray(time, dtype=float) - delay) / period) % 1.0
+    return -depth * (1.0 - np.abs(2.0 * phase - 1.0))
+
+
+def spread_profile(times, freqs, period, depth_ideal, top, steps=2000):
+    """Depth of a spread profile and its largest departure from the ideal triangle.
+
+    The depth is the span of the averaged frequency as a percentage of top. The ideal triangle
+    keeps its period and depth and is fitted in offset and delay only, so as to make the largest
+    departure least. Returns (depth_pct, error_pct of the ideal depth, delay, offset).
+    """
+    times = _vector("times", times, least=4)
+    freqs = _vector("freqs", freqs, least=4)
+    if times.size != freqs.size:
+        raise ValueError(f"{times.size} times for {freqs.size} frequencies")
+    period = _scalar("period", period, positive=True)
+    depth_ideal = _scalar("depth_ideal", depth_ideal, positive=True)
+    top = _scalar("top", top, positive=True)
+    if times[-1] - times[0] < 0.75 * period:
+        raise ValueError("the profile covers less than three quarters of a period")
+    depth_pct = 100.0 * (freqs.max() - freqs.min()) / top
+
+    # Scan the delay; for each the best offset is the middle of the residuals
+    best = (math.inf, 0.0, 0.0)
+    for delay in np.linspace(0.0, period, steps, endpoint=False):
+        residual = freqs - triangle(times, period, depth_ideal, delay)
+        offset = 0.5 * (residual.max() + residual.min())
+        worst = 0.5 * (residual.max() - residual.min())
+        if worst < best[0]:
+            best = (worst, delay, offset)
+    return depth_pct, 100.0 * best[0] / depth_ideal, best[1], best[2]

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 
-import json
 import os
 import re
 import sys
@@ -42,7 +41,7 @@ PRE_CYCLES = 1500
 LOCK_CYCLES = 12500
 SPREAD_CYCLES = 8000
 SPREAD_PRE_CYCLES = 1000
-BLOCK_CYCLES = 250
+WINDOW_CYCLES = 250
 SPREAD_FRAC_MIN = 0.92
 START_LEAD = 100e-12
 
@@ -431,23 +430,18 @@ def spread_figures(fit, trims, start_levels):
     loop = model.Loop(fit, *trims)
     state = loop.start(start_levels, fit.pump1.rest, 0.0)
     loop.run(state, SPREAD_PRE_CYCLES)
-    moduli = model.spread_moduli(SPREAD_CYCLES + 1, SPREAD_FRAC_MIN)
-    record = loop.run(state, SPREAD_CYCLES + 1, moduli=moduli)
-    counts = record.moduli[1:]
-    times, freqs = measure.block_average_frequency(record.fb, counts, BLOCK_CYCLES)
+    moduli = model.spread_moduli(SPREAD_CYCLES + WINDOW_CYCLES + 1, SPREAD_FRAC_MIN)
+    record = loop.run(state, moduli.size, moduli=moduli)
+    counts = record.moduli[:-1]
+    times, freqs = measure.moving_average_frequency(record.fb, counts, WINDOW_CYCLES)
     top = RATIO * F_REF
     depth_ideal = (1.0 - SPREAD_FRAC_MIN) * F_REF
     depth_pct, error_pct, _, _ = measure.spread_profile(times, freqs, SPREAD_CYCLES * T_REF, depth_ideal, top)
     return depth_pct, error_pct, record
 
 
-def main():
-    corner = spice.corner_from_environment("model")
-    began = child_cpu_seconds()
-    wall = time.time()
-    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
-
-    # Measure the blocks
+def measure_blocks(corner):
+    """Fit every block of the model at the corner."""
     pump1 = cp1_sweeps(corner)
     b, i_up, i_down, i_static, threshold, c_cell, trim2 = cell_sweeps(corner)
     pulses = pulse_widths(corner)
@@ -461,25 +455,25 @@ def main():
     log(f"Kprop {ring.kprop() / 1e9:.3f} GHz/V at rest, {ring.kprop(-0.1) / 1e9:.3f} at -0.1 V and "
         f"{ring.kprop(0.1) / 1e9:.3f} at +0.1 V; Kstep {ring.kstep(lock_code) / 1e6:.2f} MHz; "
         f"Cs {cells.capacitance * 1e15:.1f} fF")
-    record_fit(corner, fit)
-    sims_cpu = child_cpu_seconds() - began
-    log(f"block fits took {sims_cpu:.0f} s of ngspice CPU")
+    return fit
 
-    # Bandwidth and peaking with the table's trims for this band
-    trims = TRIM_TABLE[band]
+
+def evaluate(fit):
+    """Bandwidth, peaking, steady lock and spread of the fitted model with the table's trims."""
+    trims = TRIM_TABLE[fit.ring.band]
     figures = model.loop_figures(fit, *trims)
-    log(f"trims cp1 {trims[0]} cp2 {trims[1]} for band {band}: wc {figures['wc'] / 2 / np.pi / 1e6:.2f} MHz, "
-        f"Ki {figures['ki_min']:.3g} to {figures['ki_max']:.3g} s^-2")
+    log(f"trims cp1 {trims[0]} cp2 {trims[1]} for band {fit.ring.band}: "
+        f"wc {figures['wc'] / 2 / np.pi / 1e6:.2f} MHz, Ki {figures['ki_min']:.3g} to {figures['ki_max']:.3g} s^-2")
 
     # Run 50 us of steady lock, spread off
     loop = model.Loop(fit, *trims)
     start_levels = model.settled_levels(fit, TARGET_HZ)
-    state = loop.start(start_levels, pump1.rest, START_LEAD)
-    log(f"model: {PRE_CYCLES} cycles to settle from code "
-        f"{loop.cells_on(state.b):.2f} with a {START_LEAD * 1e12:.0f} ps lead")
+    state = loop.start(start_levels, fit.pump1.rest, START_LEAD)
+    log(f"{PRE_CYCLES} cycles to settle from code {loop.cells_on(state.b):.2f} "
+        f"with a {START_LEAD * 1e12:.0f} ps lead")
     loop.run(state, PRE_CYCLES)
     state.clamps.clear()
-    log(f"model: {LOCK_CYCLES} cycles of steady lock")
+    log(f"{LOCK_CYCLES} cycles of steady lock")
     lock = loop.run(state, LOCK_CYCLES)
     offset_max = float(np.max(np.abs(lock.dt)))
     log(f"lock: offset {np.mean(lock.dt) * 1e12:+.2f} ps mean, {offset_max * 1e12:.2f} ps largest, "
@@ -488,39 +482,42 @@ def main():
         log(f"clamp at {when * 1e6:.3f} us: cell {cell} from {level:.3f} V to {rail_level:.2f} V")
 
     # Run one triangle with spread on
-    log(f"model: one triangle of {SPREAD_CYCLES} cycles with spread on")
+    log(f"one triangle of {SPREAD_CYCLES} cycles with spread on")
     depth_pct, profile_pct, _ = spread_figures(fit, trims, start_levels)
-    area = analog_area_um2(corner)
+    return {
+        "band": fit.ring.band,
+        "trim1": trims[0],
+        "trim2": trims[1],
+        "kprop_ghz_per_v": fit.ring.kprop() / 1e9,
+        "bw_min_mhz": figures["bw_min_hz"] / 1e6,
+        "bw_max_mhz": figures["bw_max_hz"] / 1e6,
+        "peaking_db": figures["peaking_db"],
+        "spread_depth_pct": depth_pct,
+        "spread_profile_err_pct": profile_pct,
+        "lock_offset_max_ps": offset_max * 1e12,
+        "midswing_clamps": len(lock.clamps),
+    }
+
+
+def main():
+    corner = spice.corner_from_environment("model")
+    began = child_cpu_seconds()
+    wall = time.time()
+    log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
+
+    fit = measure_blocks(corner)
+    model.save_fit(fit, Path(corner.workdir) / "model_fit.json")
+    log(f"block fits took {child_cpu_seconds() - began:.0f} s of ngspice CPU")
+    figures = evaluate(fit)
+    figures["analog_area_um2"] = analog_area_um2(corner)
 
     log("figures from the model fitted at this corner: bw_min_mhz, bw_max_mhz, peaking_db, "
         "spread_depth_pct, spread_profile_err_pct, lock_offset_max_ps, midswing_clamps; "
         "analog_area_um2 is an estimate from the netlist")
-    print(f"band = {band}")
-    print(f"trim1 = {trims[0]}")
-    print(f"trim2 = {trims[1]}")
-    print(f"kprop_ghz_per_v = {ring.kprop() / 1e9:.4f}")
-    print(f"bw_min_mhz = {figures['bw_min_hz'] / 1e6:.3f}")
-    print(f"bw_max_mhz = {figures['bw_max_hz'] / 1e6:.3f}")
-    print(f"peaking_db = {figures['peaking_db']:.3f}")
-    print(f"spread_depth_pct = {depth_pct:.4f}")
-    print(f"spread_profile_err_pct = {profile_pct:.3f}")
-    print(f"lock_offset_max_ps = {offset_max * 1e12:.3f}")
-    print(f"midswing_clamps = {len(lock.clamps)}")
-    print(f"analog_area_um2 = {area:.1f}")
+    for name, value in figures.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {child_cpu_seconds() - began + time.process_time():.0f}")
     log(f"wall {time.time() - wall:.0f} s")
-
-
-def record_fit(corner, fit):
-    """Write the fitted tables into the run folder, for reading only."""
-    def plain(value):
-        if isinstance(value, np.ndarray):
-            return value.tolist()
-        if hasattr(value, "__dataclass_fields__"):
-            return {key: plain(getattr(value, key)) for key in value.__dataclass_fields__}
-        return value
-    path = Path(corner.workdir) / "model_fit.json"
-    path.write_text(json.dumps(plain(fit), indent=1))
 
 
 if __name__ == "__main__":

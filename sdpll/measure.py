@@ -392,27 +392,23 @@ def pulse_widths(time, value, starts, stops, low, high, invert=False):
     return np.array(widths)
 
 
-def block_average_frequency(edges, counts, cycles_per_block):
-    """Mean output frequency of consecutive blocks of divider cycles, with each block's mid time.
+def moving_average_frequency(edges, counts, cycles_per_window):
+    """Mean output frequency over every run of cycles_per_window divider cycles, with its mid time.
 
     edges holds the fb edges and counts[k] the ring cycles between edges[k] and edges[k + 1].
     """
     edges = _edges("edges", edges, least=2)
     counts = _vector("counts", counts)
-    cycles_per_block = _count("cycles_per_block", cycles_per_block)
+    cycles_per_window = _count("cycles_per_window", cycles_per_window)
     if counts.size != edges.size - 1:
         raise ValueError(f"{counts.size} counts for {edges.size} edges")
-    blocks = counts.size // cycles_per_block
-    if blocks < 2:
-        raise ValueError(f"{counts.size} cycles hold fewer than two blocks")
-    times, freqs = [], []
-    for block in range(blocks):
-        first = block * cycles_per_block
-        last = first + cycles_per_block
-        span = edges[last] - edges[first]
-        freqs.append(float(np.sum(counts[first:last])) / span)
-        times.append(0.5 * (edges[last] + edges[first]))
-    return np.array(times), np.array(freqs)
+    if counts.size < 2 * cycles_per_window:
+        raise ValueError(f"{counts.size} cycles hold fewer than two windows")
+    total = np.concatenate(([0.0], np.cumsum(counts)))
+    first = np.arange(counts.size - cycles_per_window + 1)
+    last = first + cycles_per_window
+    freqs = (total[last] - total[first]) / (edges[last] - edges[first])
+    return 0.5 * (edges[last] + edges[first]), freqs
 
 
 def triangle(time, period, depth, delay=0.0):
@@ -421,7 +417,7 @@ def triangle(time, period, depth, delay=0.0):
     return -depth * (1.0 - np.abs(2.0 * phase - 1.0))
 
 
-def spread_profile(times, freqs, period, depth_ideal, top, steps=2000):
+def spread_profile(times, freqs, period, depth_ideal, top, steps=512):
     """Depth of a spread profile and its largest departure from the ideal triangle.
 
     The depth is the span of the averaged frequency as a percentage of top. The ideal triangle
@@ -443,8 +439,15 @@ def spread_profile(times, freqs, period, depth_ideal, top, steps=2000):
     best = (math.inf, 0.0, 0.0)
     for delay in np.linspace(0.0, period, steps, endpoint=False):
         residual = freqs - triangle(times, period, depth_ideal, delay)
-        offset = 0.5 * (residual.max() + residual.min())
-        worst = 0.5 * (residual.max() - residual.min())
-        if worst < best[0]:
-            best = (worst, delay, offset)
-    return depth_pct, 100.0 * best[0] / depth_ideal, best[1], best[2]
+        high, low = residual.max(), residual.min()
+        if 0.5 * (high - low) < best[0]:
+            best = (0.5 * (high - low), delay, 0.5 * (high + low))
+
+    # Refine the delay about the best step
+    width = period / steps
+    for delay in np.linspace(best[1] - width, best[1] + width, 41):
+        residual = freqs - triangle(times, period, depth_ideal, delay)
+        high, low = residual.max(), residual.min()
+        if 0.5 * (high - low) < best[0]:
+            best = (0.5 * (high - low), delay, 0.5 * (high + low))
+    return depth_pct, 100.0 * best[0] / depth_ideal, best[1] % period, best[2]

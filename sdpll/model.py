@@ -1,7 +1,9 @@
 """Edge-by-edge loop model"""
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, fields
+from pathlib import Path
 
 import numpy as np
 
@@ -228,6 +230,32 @@ class Fit:
     @property
     def t_ref(self):
         return 1.0 / self.f_ref
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if hasattr(value, "__dataclass_fields__"):
+        return {item.name: _plain(getattr(value, item.name)) for item in fields(value)}
+    return value
+
+
+def save_fit(fit, path):
+    Path(path).write_text(json.dumps(_plain(fit), indent=1))
+
+
+def load_fit(path):
+    """A fit written by save_fit; a missing or garbled table fails."""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise FitError(f"{path}: cannot read the fit ({error})") from None
+    parts = {"ring": Ring, "pump1": Pump1, "cells": Cells, "pulses": Pulses}
+    try:
+        blocks = {name: kind(**data[name]) for name, kind in parts.items()}
+        return Fit(vdd=float(data["vdd"]), f_ref=float(data["f_ref"]), ratio=int(data["ratio"]), **blocks)
+    except (KeyError, TypeError) as error:
+        raise FitError(f"{path}: incomplete fit ({error})") from None
 
 
 # Loop state

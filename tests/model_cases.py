@@ -29,13 +29,13 @@ def pump1(icp1=ICP1, resistance=R_PROP, capacitance=C_PROP):
                        rest=VDD / 2, resistance=resistance, capacitance=capacitance, trim=trim)
 
 
-def cells(i2=I2, static=0.0, share_low=0.15, share_high=0.55):
+def cells(i2=I2, static=0.0, share_low=0.15, share_high=0.55, threshold=VDD / 2):
     b = np.linspace(0.0, VDD, 71)
     share_b = np.linspace(0.0, VDD, 71)
     share = np.clip((share_high - share_b) / (share_high - share_low), 0.0, 1.0)
     return model.Cells(b=b, up=np.full(b.size, i2), down=np.full(b.size, i2),
-                       static=np.where(b < VDD / 2, -static, static), capacitance=CS,
-                       threshold=VDD / 2, share_b=share_b, share=share,
+                       static=np.where(b < threshold, -static, static), capacitance=CS,
+                       threshold=threshold, share_b=share_b, share=share,
                        trim=(8 + np.arange(16)) / 16)
 
 

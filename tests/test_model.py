@@ -1,0 +1,237 @@
+"""Loop model tests"""
+
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model_cases as cases  # noqa: E402
+from sdpll import model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+T_REF = 4e-9
+PS = 1e-12
+
+
+def report(name, value):
+    print(f"{name}: {value}", file=sys.stderr)
+
+
+def proportional_fit(kprop=cases.KPROP, capacitance=cases.C_PROP):
+    """A loop whose cells move no frequency, so only cp1 acts."""
+    flat = cases.cells()
+    flat.share = np.full(flat.share_b.size, 0.5)
+    return cases.fit(ring=cases.ring(kprop=kprop), pump1=cases.pump1(capacitance=capacitance),
+                     cells=flat, pulses=cases.pulses(overlap=0.0))
+
+
+def proportional_z(dt0, cycles, kprop, tau):
+    """Closed form of E[i+1] = E[i] - c S[i], S[i] = a S[i-1] + E[i], from the roots of
+    z^2 - (1 + a - c) z + a = 0, with a = exp(-T/tau) and c = K (1 - a), K = Kprop Icp1 R / f0."""
+    a = math.exp(-T_REF / tau)
+    c = kprop * cases.ICP1 * cases.R_PROP / 4e9 * (1 - a)
+    roots = np.roots([1.0, -(1 + a - c), a]).astype(complex)
+    first, second = dt0, dt0 * (1 - c)
+    weights = np.linalg.solve(np.array([[1, 1], roots]), np.array([first, second], dtype=complex))
+    index = np.arange(cycles)
+    return np.real(weights[0] * roots[0] ** index + weights[1] * roots[1] ** index)
+
+
+# Proportional loop against its z-domain solution
+
+def test_proportional_step_matches_z_domain():
+    fit = proportional_fit()
+    tau = fit.pump1.tau
+    errors = model.phase_errors(fit, model.settled_levels(fit, 4.0e9), fit.pump1.rest, 20 * PS, 60)
+    expected = proportional_z(20 * PS, 60, cases.KPROP, tau)
+    report("model dt (ps)", np.round(errors[:8] / PS, 3))
+    report("z-domain dt (ps)", np.round(expected[:8] / PS, 3))
+    assert np.max(np.abs(errors - expected)) < 0.2 * PS
+
+    # A doubled gain or a flipped sign must land far from the model
+    doubled = proportional_z(20 * PS, 60, 2 * cases.KPROP, tau)
+    flipped = proportional_z(20 * PS, 60, -cases.KPROP, tau)
+    assert np.max(np.abs(errors - doubled)) > 2 * PS
+    assert np.max(np.abs(errors - flipped)) > 2 * PS
+
+
+def test_proportional_sign_lead_speeds_ring():
+    fit = proportional_fit()
+    errors = model.phase_errors(fit, model.settled_levels(fit, 4.0e9), fit.pump1.rest, 50 * PS, 4)
+    report("errors after a 50 ps lead (ps)", errors / PS)
+    assert errors[0] == pytest.approx(50 * PS, abs=0.5 * PS)
+    assert 0 < errors[1] < errors[0]
+    lagging = model.phase_errors(fit, model.settled_levels(fit, 4.0e9), fit.pump1.rest, -50 * PS, 4)
+    assert lagging[0] < lagging[1] < 0
+
+
+def test_proportional_pole_changes_response():
+    slow = proportional_fit(capacitance=2e-12)
+    fast = proportional_fit(capacitance=0.1e-12)
+    levels = model.settled_levels(slow, 4.0e9)
+    a = model.phase_errors(slow, levels, slow.pump1.rest, 20 * PS, 3)
+    b = model.phase_errors(fast, levels, fast.pump1.rest, 20 * PS, 3)
+    report("second error, slow and fast pole (ps)", (a[1] / PS, b[1] / PS))
+    assert a[1] > b[1] + 0.3 * PS
+
+
+# Second-order loop bandwidth and peaking
+
+def second_order(zeta, wn):
+    return model.Gains(kprop=2 * zeta * wn * 16 / (cases.ICP1 * cases.R_PROP),
+                       icp1_r=cases.ICP1 * cases.R_PROP, tau=1e-15, ki=wn ** 2, ratio=16, t_ref=1e-15)
+
+
+@pytest.mark.parametrize("zeta", [0.7, 1.0, 1.6])
+def test_bandwidth_of_second_order_loop(zeta):
+    wn = 2 * math.pi * 1e6
+    f3, peak = model.bandwidth_peaking(second_order(zeta, wn))
+    expected = wn / (2 * math.pi) * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+
+    # Take the peak at its closed-form frequency
+    wp = wn / (2 * zeta) * math.sqrt(math.sqrt(1 + 8 * zeta ** 2) - 1)
+    s = 1j * wp
+    gain = abs((2 * zeta * wn * s + wn ** 2) / (s ** 2 + 2 * zeta * wn * s + wn ** 2))
+    report(f"zeta {zeta}: bandwidth and peaking", (f3, peak, expected, 20 * math.log10(gain)))
+    assert f3 == pytest.approx(expected, rel=2e-3)
+    assert peak == pytest.approx(20 * math.log10(gain), abs=0.01)
+
+
+def test_bandwidth_catches_doubled_gain():
+    wn = 2 * math.pi * 1e6
+    base, _ = model.bandwidth_peaking(second_order(1.0, wn))
+    gains = second_order(1.0, wn)
+    gains.kprop *= 2
+    doubled, _ = model.bandwidth_peaking(gains)
+    report("bandwidth, Kprop doubled", (base, doubled))
+    assert doubled > 1.5 * base
+
+
+def test_delay_and_pole_add_peaking():
+    gains = model.Gains(kprop=1.5e9, icp1_r=0.17, tau=1e-15, ki=2.5e13, ratio=16, t_ref=1e-15)
+    clean = model.bandwidth_peaking(gains)[1]
+    gains.tau, gains.t_ref = 2e-9, 4e-9
+    real = model.bandwidth_peaking(gains)[1]
+    report("peaking without and with the pole and delay", (clean, real))
+    assert real > clean
+
+
+# Linear transfer against the edge-by-edge model
+
+@pytest.mark.parametrize("f_mod", [1e6, 3e6, 8e6])
+def test_transfer_matches_edge_model(f_mod):
+    # Lock with cell 17 half on, away from its threshold, so that one cell integrates
+    fit = cases.fit(ring=cases.ring(base=4.0e9 - 16.5 * cases.KSTEP), cells=cases.cells(threshold=0.2))
+    gains = model.loop_gains(fit, 8, 8, 0.35)
+    expected = abs(complex(model.closed_loop(gains, [f_mod])[0]))
+
+    # Modulate the reference phase and read the fb phase at the modulation frequency
+    cycles = 3000
+    amplitude = 10 * PS
+    index = np.arange(cycles)
+    ref_offsets = amplitude * np.sin(2 * math.pi * f_mod * index * T_REF)
+    loop = model.Loop(fit)
+    state = loop.start(model.settled_levels(fit, 4.0e9), fit.pump1.rest, 0.0)
+    record = loop.run(state, cycles, ref_offsets=ref_offsets)
+    keep = index >= 1000
+    fb_phase = record.fb[keep] - (state.ref_time - T_REF * (cycles - index[keep]))
+    angle = 2 * math.pi * f_mod * index[keep] * T_REF
+    columns = np.column_stack([np.sin(angle), np.cos(angle), np.ones(angle.size)])
+    solution, *_ = np.linalg.lstsq(columns, fb_phase, rcond=None)
+    measured = math.hypot(solution[0], solution[1]) / amplitude
+    report(f"|H| at {f_mod / 1e6:g} MHz, edge model and transfer", (measured, expected))
+    assert measured == pytest.approx(expected, rel=0.08)
+
+
+# Storage array
+
+def test_thermometer_modes():
+    a = np.array([1] * 10 + [0] * 22)
+    modes = model.cell_modes(a)
+    assert modes[0] == model.LOW
+    assert modes[9] == model.ACTIVE and modes[10] == model.ACTIVE
+    assert modes[8] == model.LOW and modes[11] == model.HIGH
+    assert model.cell_modes(np.zeros(32, dtype=int))[0] == model.ACTIVE
+    assert model.cell_modes(np.ones(32, dtype=int))[31] == model.ACTIVE
+
+
+def test_hand_over_moves_up_the_array():
+    fit = cases.fit()
+    loop = model.Loop(fit)
+    state = loop.start(model.settled_levels(fit, 4.0e9, -3.0), fit.pump1.rest, 0.0)
+
+    # Start three cells slow: the array must fill upward and settle at code 16
+    record = loop.run(state, 1500)
+    report("code at the start and the end", (record.cells_on[0], record.cells_on[-1]))
+    assert record.cells_on[0] < 13.5
+    assert record.cells_on[-1] == pytest.approx(16.0, abs=0.05)
+    assert np.all(np.diff(record.b_end) >= 0)
+    assert abs(record.dt[-1]) < 1 * PS
+
+
+def test_bleed_holds_resting_partner():
+    fit = cases.fit(cells=cases.cells(static=8e-9))
+    loop = model.Loop(fit)
+    state = loop.start(model.settled_levels(fit, 4.0e9, 0.3), fit.pump1.rest, 0.0)
+    record = loop.run(state, 3000)
+    report("clamps and last offset (ps)", (len(record.clamps), record.dt[-1] / PS))
+    assert len(record.clamps) == 0
+    assert abs(record.dt[-1]) < 40 * PS
+
+
+# Spread moduli
+
+def test_spread_moduli_mean_follows_triangle():
+    moduli = model.spread_moduli(8000, 0.92)
+    assert set(np.unique(moduli)) <= {14, 15, 16, 17}
+    first, middle = moduli[:200].mean(), moduli[3900:4100].mean()
+    report("mean modulus at the top and the bottom", (first, middle))
+    assert first == pytest.approx(16.0, abs=0.02)
+    assert middle == pytest.approx(15.92, abs=0.02)
+
+
+# Fit input
+
+def test_fit_round_trip(tmp_path):
+    path = tmp_path / "fit.json"
+    model.save_fit(cases.fit(), path)
+    again = model.load_fit(path)
+    assert again.ring.kprop() == pytest.approx(cases.KPROP, rel=1e-6)
+
+
+def test_garbled_fit_fails():
+    with pytest.raises(model.FitError):
+        model.load_fit(CASES / "model_fit_garbled.json")
+
+
+def test_missing_fit_fails(tmp_path):
+    with pytest.raises(model.FitError):
+        model.load_fit(tmp_path / "absent.json")
+
+
+def test_fit_with_wrong_kprop_sign_fails():
+    with pytest.raises(model.FitError):
+        model.load_fit(CASES / "model_fit_kprop_sign.json")
+
+
+def test_fit_with_missing_table_fails(tmp_path):
+    data = json.loads((CASES / "model_fit_kprop_sign.json").read_text())
+    data["ring"]["prop_freq"] = sorted(data["ring"]["prop_freq"], reverse=True)
+    del data["cells"]["share"]
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(model.FitError):
+        model.load_fit(path)
+
+
+def test_nan_in_table_fails():
+    with pytest.raises(model.FitError):
+        cases.fit(pump1=model.Pump1(prop=[0.1, 0.2, 0.3], up=[1e-5, math.nan, 1e-5], down=[1e-5] * 3,
+                                    rest=0.2, resistance=4e3, capacitance=5e-13,
+                                    trim=(8 + np.arange(16)) / 16))

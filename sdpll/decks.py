@@ -76,9 +76,11 @@ def ring_bench(corner, ports, band, codes, props, starts):
                   f"Cw_band{bit} band{bit} 0 {{1f*wire_scale}}"]
 
     # Turn cells 1..code on in each segment
+    # Every cell starts off, as in the ring bench's first segment, because the operating
+    # point with half the cells on failed to converge at the fast corner.
     for cell in range(1, CELLS + 1):
-        levels = [0.0 if cell <= code else vdd for code in codes]
-        lines += [f"Vb{cell} bsrc{cell} 0 {pwl(levels, starts)}",
+        levels = [vdd] + [0.0 if cell <= code else vdd for code in codes]
+        lines += [f"Vb{cell} bsrc{cell} 0 {pwl(levels, [0.0] + list(starts))}",
                   f"Rb{cell} bsrc{cell} b{cell} 1k",
                   f"Cw_b{cell} b{cell} 0 {{2f*wire_scale}}"]
 

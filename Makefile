@@ -5,7 +5,7 @@ CORNER ?= tt_0v70_25c
 CORNERS = tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 RECORDS = doc/records
 
-.PHONY: test unit signoff loop ring pump divider doubled crossings pending clean
+.PHONY: test unit signoff loop ring pump divider model doubled crossings pending clean
 
 # Run the tests and the sign-off
 test: unit signoff pending
@@ -21,7 +21,7 @@ pending:
 	@cat signoff/pending
 
 # Run one bench at one corner
-loop ring pump divider:
+loop ring pump divider model:
 	$(PYTHON) benches/$@.py --corner $(CORNER)
 
 # Run the divider over all 1000 MASH cycles and record the result

@@ -607,3 +607,27 @@ def loop_figures(fit, trim1, trim2):
             "peaking_db": max(r[1] for r in results),
             "ki_min": min(g.ki for g in cases), "ki_max": max(g.ki for g in cases),
             "wc": cases[0].wc}
+
+
+def centred_trims(fit, target_hz=3e6):
+    """Trim codes that centre the closed-loop bandwidth on target_hz with wz near wc / 10.
+
+    For each cp1 code the cp2 code is taken whose mean Ki over the settled positions puts wz
+    nearest wc / 10, and the pair whose bandwidth at that Ki lies nearest the target is kept.
+    """
+    positions = settled_range(fit.cells)
+    best = None
+    for trim1 in range(TRIM_CODES):
+        wc = loop_gains(fit, trim1, TRIM_MID, positions[0]).wc
+
+        def mean_ki(trim2):
+            return float(np.mean([loop_gains(fit, trim1, trim2, b).ki for b in positions]))
+
+        trim2 = min(range(TRIM_CODES), key=lambda code: abs(math.log(mean_ki(code) / wc * 10 / wc)))
+        gains = loop_gains(fit, trim1, trim2, positions[0])
+        gains.ki = mean_ki(trim2)
+        bandwidth = bandwidth_peaking(gains)[0]
+        score = abs(math.log(bandwidth / target_hz))
+        if best is None or score < best[0]:
+            best = (score, trim1, trim2, bandwidth)
+    return best[1], best[2], best[3]

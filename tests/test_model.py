@@ -235,3 +235,25 @@ def test_nan_in_table_fails():
         cases.fit(pump1=model.Pump1(prop=[0.1, 0.2, 0.3], up=[1e-5, math.nan, 1e-5], down=[1e-5] * 3,
                                     rest=0.2, resistance=4e3, capacitance=5e-13,
                                     trim=(8 + np.arange(16)) / 16))
+
+
+# Trim table
+
+def test_trim_table_covers_every_band():
+    from sdpll.trim_table import TRIM_TABLE
+    assert sorted(TRIM_TABLE) == list(range(16))
+    for band, codes in TRIM_TABLE.items():
+        assert len(codes) == 2 and all(0 <= code <= 15 for code in codes), band
+
+    # A faster ring locks in a lower band and needs less cp1 current
+    cp1 = [TRIM_TABLE[band][0] for band in range(16)]
+    assert cp1 == sorted(cp1)
+
+
+def test_centred_trims_follow_the_gain():
+    fit = cases.fit()
+    nominal = model.centred_trims(fit)
+    slow = model.centred_trims(cases.fit(ring=cases.ring(kprop=cases.KPROP * 0.8)))
+    report("trims at Kprop and 0.8 Kprop", (nominal, slow))
+    assert slow[0] > nominal[0]
+    assert nominal[2] == pytest.approx(3e6, rel=0.1)

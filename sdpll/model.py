@@ -381,8 +381,10 @@ class Loop:
 
     # Run
 
-    def start(self, b, prop, lead, modulus=None):
+    def start(self, b, prop, lead, band=None, modulus=None):
         """State half a reference period before the first reference edge, which fb follows by lead."""
+        if band is not None and band != self.fit.ring.band:
+            raise FitError(f"the fit holds band {self.fit.ring.band}, not band {band}")
         b = np.array(_table("b voltages", b, size=CELLS), dtype=float)
         if np.any(b < 0) or np.any(b > self.fit.vdd):
             raise FitError("b voltages must lie between the rails")
@@ -468,10 +470,10 @@ class Loop:
         return Record(dt_all, fb_all, moduli_used, cells_all, prop_all, list(state.clamps), state.b.copy())
 
 
-def phase_errors(fit, b, prop, lead, cycles, trim1=TRIM_MID, trim2=TRIM_MID):
+def phase_errors(fit, b, prop, lead, cycles, trim1=TRIM_MID, trim2=TRIM_MID, band=None):
     """PFD error (fb minus ref, seconds) of each reference cycle from a given start."""
     loop = Loop(fit, trim1, trim2)
-    return loop.run(loop.start(b, prop, lead), cycles).dt
+    return loop.run(loop.start(b, prop, lead, band), cycles).dt
 
 
 def settled_levels(fit, target_hz, offset_cells=0.0):

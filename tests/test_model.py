@@ -257,3 +257,39 @@ def test_centred_trims_follow_the_gain():
     report("trims at Kprop and 0.8 Kprop", (nominal, slow))
     assert slow[0] > nominal[0]
     assert nominal[2] == pytest.approx(3e6, rel=0.1)
+
+
+def test_start_refuses_another_band():
+    fit = cases.fit()
+    with pytest.raises(model.FitError):
+        model.phase_errors(fit, model.settled_levels(fit, 4.0e9), fit.pump1.rest, 0.0, 2, band=9)
+
+
+# Worst cases in either order
+
+def test_loop_figures_pick_the_steep_end_either_way():
+    steep_low = cases.cells()
+    b = steep_low.share_b
+    steep_low.share = 1 - np.sqrt(np.clip((b - 0.15) / 0.4, 0, 1))
+    steep_high = cases.cells()
+    steep_high.share = np.sqrt(np.clip((0.55 - b) / 0.4, 0, 1))
+    low = model.loop_figures(cases.fit(cells=steep_low), 8, 8)
+    high = model.loop_figures(cases.fit(cells=steep_high), 8, 8)
+    flat = model.loop_figures(cases.fit(), 8, 8)
+    report("bw_max with the steep end low, high and a linear branch",
+           (low["bw_max_hz"], high["bw_max_hz"], flat["bw_max_hz"]))
+    assert low["bw_max_hz"] == pytest.approx(high["bw_max_hz"], rel=0.02)
+    assert low["peaking_db"] == pytest.approx(high["peaking_db"], abs=0.05)
+    assert low["peaking_db"] > flat["peaking_db"]
+
+
+def test_dead_zone_takes_the_wider_side_either_way():
+    dt = np.linspace(-200e-12, 200e-12, 81)
+
+    def pulses(up_zone, down_zone):
+        return model.Pulses(dt=dt, up=np.clip(dt, 0, None) + 40e-12, down=np.clip(-dt, 0, None) + 40e-12,
+                            upc=np.clip(dt - up_zone, 0, None), dnc=np.clip(-dt - down_zone, 0, None))
+
+    assert pulses(5e-12, 15e-12).dead_zone() == pytest.approx(15e-12)
+    assert pulses(15e-12, 5e-12).dead_zone() == pytest.approx(15e-12)
+    assert pulses(0.0, 0.0).dead_zone() == pytest.approx(0.0)

@@ -121,10 +121,6 @@ def fit_ring(corner, band, rest):
 
 # DC sweeps
 
-def sweep_points(vdd):
-    return np.round(np.arange(0.0, vdd + B_STEP / 2, B_STEP), 6)
-
-
 def sweep_file(workdir, name, columns):
     return spice.read_wrdata(Path(workdir) / name, columns)
 

@@ -331,7 +331,6 @@ class Loop:
 
     def _time_to(self, need, u0, u_inf, f_code):
         """Duration of a segment that holds exactly `need` ring cycles."""
-        tau = self.fit.pump1.tau
         duration = need / f_code
         for _ in range(20):
             cycles, u_end = self._segment_cycles(duration, u0, u_inf, f_code)

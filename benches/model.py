@@ -45,10 +45,10 @@ WINDOW_CYCLES = 250
 SPREAD_FRAC_MIN = 0.92
 START_LEAD = 100e-12
 
-# Area of a device, a capacitor and a resistor on ASAP7 (an estimate, no layout exists):
-# a fin pitch of 27 nm by the gate length plus one contacted gate pitch of 54 nm, doubled
-# for diffusion breaks and spacing; 2 fF/um2 for a metal stack capacitor; 500 Ohm a square
-# at 100 nm width for a resistor.
+# Area estimate, since nothing is drawn. A device takes its fins at a 27 nm pitch by its
+# length plus one 54 nm gate pitch, doubled for diffusion breaks and spacing. A capacitor
+# takes 2 fF/um2 of metal stack, and a resistor 500 Ohm a square at 100 nm width. Wire
+# loads are left out.
 FIN_PITCH_UM = 0.027
 GATE_PITCH_UM = 0.054
 DEVICE_SPACING = 2.0

@@ -5,15 +5,15 @@
 # (8 + code) / 16, for cp1 and cp2 alike.
 #
 # The codes at the three corners' locked bands were chosen by sdpll.model.centred_trims from
-# the model fitted by the model bench at each corner: for each cp1 code the cp2 code whose
+# the model fitted by the model bench at each corner (the runs recorded in doc/records): for each cp1 code the cp2 code whose
 # mean Ki over the settled positions puts wz nearest wc / 10, and the pair whose closed-loop
 # bandwidth at that Ki lies nearest 3 MHz. The model's gains at trim 8 were:
 #
 # | corner        | band | Kprop GHz/V | Icp1 R V | wc / 2 pi MHz | Ki over the cell, s^-2 | codes  |
 # |---------------|------|-------------|----------|---------------|------------------------|--------|
 # | ff_0v735_m40c | 1    | 3.24        | 0.171    | 5.52          | 2.3e13 to 2.2e14       | (0, 0) |
-# | tt_0v70_25c   | 5    | 1.51        | 0.172    | 2.58          | 1.2e13 to 1.1e14       | (8, 0) |
-# | ss_0v665_125c | 11   | 0.53        | 0.176    | 0.93          | 5.7e12 to 4.1e13       | (15, 0)|
+# | tt_0v70_25c   | 5    | 1.49        | 0.172    | 2.56          | 1.2e13 to 1.1e14       | (8, 0) |
+# | ss_0v665_125c | 11   | 0.53        | 0.176    | 0.94          | 5.7e12 to 4.1e13       | (15, 0)|
 #
 # Bands between two of these take the cp1 code interpolated linearly in band and rounded,
 # and bands beyond them take the code of the nearest one. Every cp2 code is 0, because Ki

@@ -5,9 +5,10 @@
 # (8 + code) / 16, for cp1 and cp2 alike.
 #
 # The codes at the three corners' locked bands were chosen by sdpll.model.centred_trims from
-# the model fitted by the model bench at each corner (the runs recorded in doc/records): for each cp1 code the cp2 code whose
-# mean Ki over the settled positions puts wz nearest wc / 10, and the pair whose closed-loop
-# bandwidth at that Ki lies nearest 3 MHz. The model's gains at trim 8 were:
+# the model that the model bench fitted at each corner, in the runs recorded in doc/records.
+# For each cp1 code it takes the cp2 code whose mean Ki over the settled positions puts wz
+# nearest wc / 10, and it keeps the pair whose closed-loop bandwidth at that Ki lies nearest
+# 3 MHz. The model's gains at trim 8 were:
 #
 # | corner        | band | Kprop GHz/V | Icp1 R V | wc / 2 pi MHz | Ki over the cell, s^-2 | codes  |
 # |---------------|------|-------------|----------|---------------|------------------------|--------|

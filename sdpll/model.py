@@ -421,17 +421,16 @@ class Loop:
             if free <= t_r:
                 fb = free
                 _, u = self._segment_cycles(fb - state.time, u, 0.0, f_code)
-                counted = 0.0
             else:
                 counted, u = self._segment_cycles(t_r - state.time, u, 0.0, f_code)
-                need = state.cycles_left - counted
-                span = self._time_to(need, u, -i_up * r, f_code)
+                span = self._time_to(state.cycles_left - counted, u, -i_up * r, f_code)
                 fb = t_r + span
                 _, u = self._segment_cycles(span, u, -i_up * r, f_code)
-                counted = 0.0
             dt = fb - t_r
 
-            # Place the pump segments after the later edge
+            # Place the pump segments after the fb edge
+            # An up pulse has already acted up to fb, so the last segment carries only the
+            # charge that the measured gate widths add beyond dt (mostly the reset overlap).
             w_up, w_down, w_upc, w_dnc = pulses.widths(dt)
             charge = i_down * w_down - i_up * w_up
             segments = []

@@ -150,7 +150,7 @@ The area is an estimate from the netlist: the fins and lengths of every device, 
 
 Peaking is missed at every corner, the least bandwidth at the slow corner and the largest bandwidth at the fast corner. The ring's cell branch is still the first landing's steep switch (half on at 0.45 V while the cell's threshold sits at 0.35 V at typical), so Ki varies about ninefold over the cell's travel, and Kprop still spreads from 0.53 to 3.2 GHz/V. The trims cannot reach 2 to 4 MHz with at most 1.5 dB of peaking with that swing. A sweep of continuous trim multipliers over the fitted gains of these runs finds the rows met with cp1 at 1.0x to 1.2x and cp2 at most 0.36x at typical, cp1 at 2.0x to 3.5x and cp2 at most 1.0x at slow, and cp1 at 0.35x to 0.65x and cp2 at most 0.2x at fast. A trim range of 0.5x to 3x for cp1 and 0.2x to 1x for cp2 would cover all three, with wz far below wc / 10. With a linearised branch whose Kb varies at most twofold over the cell, the present range of 0.5x to 1.44x may suffice, and `TRIM_TABLE` must then be chosen again from the model's gains.
 
-A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell. At typical the patched copy gave 17 mid-swing clamps and a largest offset of 69.4 ps over the 50 us run (`doc/records/model-fault-bleed-tt_0v70_25c.txt`), against 0 and 16.4 ps clean.
+A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell. The patched copy gave 17, 17 and 10 mid-swing clamps at typical, slow and fast over the 50 us run, against none clean, and a largest offset of 69.4, 22.7 and 108.0 ps (`doc/records/model-fault-bleed-CORNER.txt`).
 
 The cold-start lock time and the jitter estimate are not printed yet. The cold start needs the logic RTL under cocotb against the model, and the jitter estimate needs the ring's impulse sensitivity and `.noise`.
 

@@ -292,3 +292,41 @@ def test_dead_zone_takes_the_wider_side_either_way():
     assert pulses(5e-12, 15e-12).dead_zone() == pytest.approx(15e-12)
     assert pulses(15e-12, 5e-12).dead_zone() == pytest.approx(15e-12)
     assert pulses(0.0, 0.0).dead_zone() == pytest.approx(0.0)
+
+
+# Linear step response against the edge-by-edge model
+
+def linear_error_step(gains, times, f_top=5e8, points=100001):
+    """Phase error after a unit reference step, e(t) = (2/pi) int Re{E(jw)} cos(wt) dw with
+    E(s) = 1 / (s (1 + L(s))), for t > 0."""
+    freq = np.linspace(0.0, f_top, points)[1:]
+    omega = 2 * math.pi * freq
+    loop = model.open_loop(gains, freq)
+    real = np.real(1.0 / (1j * omega * (1 + loop)))
+    step = omega[1] - omega[0]
+    return np.array([2 / math.pi * np.sum(real * np.cos(omega * t)) * step for t in times])
+
+
+def test_step_response_matches_transfer():
+    fit = cases.fit(ring=cases.ring(base=4.0e9 - 16.5 * cases.KSTEP), cells=cases.cells(threshold=0.2))
+    gains = model.loop_gains(fit, 8, 8, 0.35)
+    step = 10 * PS
+    settle = 200
+    cycles = settle + 200
+    offsets = np.where(np.arange(cycles) >= settle, step, 0.0)
+    loop = model.Loop(fit)
+    state = loop.start(model.settled_levels(fit, 4.0e9), fit.pump1.rest, 0.0)
+    record = loop.run(state, cycles, ref_offsets=offsets)
+    measured = -record.dt[settle:] / step
+
+    # Sample the linear response at the reference edges after the step
+    expected = linear_error_step(gains, T_REF * (np.arange(cycles - settle) + 0.5))
+    rms = float(np.sqrt(np.mean((measured - expected) ** 2)))
+    report("edge model and linear step error, first cycles", (np.round(measured[:6], 3), np.round(expected[:6], 3)))
+    report("RMS difference as a share of the step", rms)
+    assert rms < 0.05
+
+    # The same transfer with a doubled integral gain must sit further off
+    doubled = model.Gains(gains.kprop, gains.icp1_r, gains.tau, 2 * gains.ki, gains.ratio, gains.t_ref)
+    wrong = linear_error_step(doubled, T_REF * (np.arange(cycles - settle) + 0.5))
+    assert float(np.sqrt(np.mean((measured - wrong) ** 2))) > 2 * rms

@@ -102,7 +102,7 @@ The loop model (`sdpll/model.py`) steps the loop from one reference edge to the 
 
 The ring frequency is the table of the locked band over the cells on, where every cell counts with its share of branch current at its b, plus the frequency change for prop's deviation, taken from a table over prop's whole swing. The divider counts the modulus, which is 16 with spread off. With spread on, the MASH 1-1 of `sdpll/mash.py` runs on the triangle from 16.00 down to 15.92, and each modulus counts one cycle after the fb edge that launched it.
 
-You can start the model from any band, b voltages, prop voltage and phase lead, and `model.phase_errors` returns the error of each reference cycle for the comparison with the transistor loop. Bandwidth and peaking come from the linear loop of the model's gains: Kprop, Icp1 R, the Cprop pole, half a reference period of delay and Ki = Kb (I2 / Cs) / N. Kb is taken at every position over which the active cell carries 10 % to 90 % of its branch current, and the largest Ki is doubled for the hand-over, when both cells move. A test holds the linear transfer against the edge-by-edge model under reference phase modulation at 1, 3 and 8 MHz.
+You can start the model from any band, b voltages, prop voltage and phase lead, and `model.phase_errors` returns the error of each reference cycle for the comparison with the transistor loop. Bandwidth and peaking come from the linear loop of the model's gains: Kprop, Icp1 R, the Cprop pole, half a reference period of delay and Ki = Kb (I2 / Cs) / N. Kb is taken at every position over which the active cell carries 10 % to 90 % of its branch current, and the largest Ki is doubled for the hand-over, when both cells move. Tests hold the linear transfer against the edge-by-edge model, both for a reference phase step (within 0.4 % RMS of the step) and for reference phase modulation at 1, 3 and 8 MHz.
 
 ### Fit
 
@@ -129,7 +129,7 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-Every figure in this table is a model figure, from the model fitted at that corner by the model bench, except the area. The runs are `python3 benches/model.py --corner CORNER` on this landing, recorded in `doc/records/model-CORNER.txt`.
+Every figure in this table is a model figure, from the model fitted at that corner by the model bench, except the area. The runs are `python3 benches/model.py --corner CORNER` on this landing, one at a time on one core, recorded in `doc/records/model-CORNER.txt`.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|---|
@@ -144,7 +144,7 @@ Every figure in this table is a model figure, from the model fitted at that corn
 | largest fb-to-ref offset over 50 us, spread off | at most 40 ps | 16.4 | 29.2 | 9.8 |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 |
 | analog area, an estimate (not a limit) |  | 5033 um2 | 5033 um2 | 5033 um2 |
-| CPU time of the bench |  | 232 s | 231 s | 221 s |
+| CPU time of the bench |  | 265 s | 218 s | 250 s |
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 

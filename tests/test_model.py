@@ -8,33 +8,82 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-
-import model_cases as cases  # noqa: E402
-from sdpll import model  # noqa: E402
+from sdpll import model
 
 CASES = Path(__file__).resolve().parent / "cases"
 T_REF = 4e-9
 PS = 1e-12
 
 
+# Synthetic fits with known gains
+
+VDD = 0.7
+KPROP = 1.5e9
+KSTEP = 12.5e6
+ICP1 = 42.5e-6
+R_PROP = 4e3
+C_PROP = 0.5e-12
+I2 = 3.6e-6
+CS = 200e-15
+OVERLAP = 40e-12
+
+
+def synthetic_ring(kprop=KPROP, kstep=KSTEP, base=3.8e9, band=8):
+    codes = np.arange(33.0)
+    prop = np.linspace(0.1, 0.6, 11)
+    return model.Ring(band=band, codes=codes, freq=base + kstep * codes, prop=prop,
+                      prop_freq=4.0e9 - kprop * (prop - VDD / 2), prop_rest=VDD / 2)
+
+
+def synthetic_pump1(icp1=ICP1, resistance=R_PROP, capacitance=C_PROP):
+    prop = np.linspace(0.0, VDD, 15)
+    trim = (8 + np.arange(16)) / 16
+    return model.Pump1(prop=prop, up=np.full(prop.size, icp1), down=np.full(prop.size, icp1),
+                       rest=VDD / 2, resistance=resistance, capacitance=capacitance, trim=trim)
+
+
+def synthetic_cells(i2=I2, static=0.0, share_low=0.15, share_high=0.55, threshold=VDD / 2):
+    b = np.linspace(0.0, VDD, 71)
+    share_b = np.linspace(0.0, VDD, 71)
+    share = np.clip((share_high - share_b) / (share_high - share_low), 0.0, 1.0)
+    return model.Cells(b=b, up=np.full(b.size, i2), down=np.full(b.size, i2),
+                       static=np.where(b < threshold, -static, static), capacitance=CS,
+                       threshold=threshold, share_b=share_b, share=share,
+                       trim=(8 + np.arange(16)) / 16)
+
+
+def synthetic_pulses(overlap=OVERLAP, dead_zone=0.0):
+    dt = np.linspace(-200e-12, 200e-12, 81)
+    net_up = np.clip(dt - dead_zone, 0.0, None)
+    net_down = np.clip(-dt - dead_zone, 0.0, None)
+    return model.Pulses(dt=dt, up=np.clip(dt, 0.0, None) + overlap,
+                        down=np.clip(-dt, 0.0, None) + overlap, upc=net_up, dnc=net_down)
+
+
+def synthetic_fit(**changes):
+    parts = {"ring": synthetic_ring(), "pump1": synthetic_pump1(), "cells": synthetic_cells(),
+             "pulses": synthetic_pulses()}
+    parts.update(changes)
+    return model.Fit(vdd=VDD, **parts)
+
+
 def report(name, value):
     print(f"{name}: {value}", file=sys.stderr)
 
 
-def proportional_fit(kprop=cases.KPROP, capacitance=cases.C_PROP):
+def proportional_fit(kprop=KPROP, capacitance=C_PROP):
     """A loop whose cells move no frequency, so only cp1 acts."""
-    flat = cases.cells()
+    flat = synthetic_cells()
     flat.share = np.full(flat.share_b.size, 0.5)
-    return cases.fit(ring=cases.ring(kprop=kprop), pump1=cases.pump1(capacitance=capacitance),
-                     cells=flat, pulses=cases.pulses(overlap=0.0))
+    return synthetic_fit(ring=synthetic_ring(kprop=kprop), pump1=synthetic_pump1(capacitance=capacitance),
+                     cells=flat, pulses=synthetic_pulses(overlap=0.0))
 
 
 def proportional_z(dt0, cycles, kprop, tau):
     """Closed form of E[i+1] = E[i] - c S[i], S[i] = a S[i-1] + E[i], from the roots of
     z^2 - (1 + a - c) z + a = 0, with a = exp(-T/tau) and c = K (1 - a), K = Kprop Icp1 R / f0."""
     a = math.exp(-T_REF / tau)
-    c = kprop * cases.ICP1 * cases.R_PROP / 4e9 * (1 - a)
+    c = kprop * ICP1 * R_PROP / 4e9 * (1 - a)
     roots = np.roots([1.0, -(1 + a - c), a]).astype(complex)
     first, second = dt0, dt0 * (1 - c)
     weights = np.linalg.solve(np.array([[1, 1], roots]), np.array([first, second], dtype=complex))
@@ -48,14 +97,14 @@ def test_proportional_step_matches_z_domain():
     fit = proportional_fit()
     tau = fit.pump1.tau
     errors = model.phase_errors(fit, model.settled_levels(fit, 4.0e9), fit.pump1.rest, 20 * PS, 60)
-    expected = proportional_z(20 * PS, 60, cases.KPROP, tau)
+    expected = proportional_z(20 * PS, 60, KPROP, tau)
     report("model dt (ps)", np.round(errors[:8] / PS, 3))
     report("z-domain dt (ps)", np.round(expected[:8] / PS, 3))
     assert np.max(np.abs(errors - expected)) < 0.2 * PS
 
     # A doubled gain or a flipped sign must land far from the model
-    doubled = proportional_z(20 * PS, 60, 2 * cases.KPROP, tau)
-    flipped = proportional_z(20 * PS, 60, -cases.KPROP, tau)
+    doubled = proportional_z(20 * PS, 60, 2 * KPROP, tau)
+    flipped = proportional_z(20 * PS, 60, -KPROP, tau)
     assert np.max(np.abs(errors - doubled)) > 2 * PS
     assert np.max(np.abs(errors - flipped)) > 2 * PS
 
@@ -83,8 +132,8 @@ def test_proportional_pole_changes_response():
 # Second-order loop bandwidth and peaking
 
 def second_order(zeta, wn):
-    return model.Gains(kprop=2 * zeta * wn * 16 / (cases.ICP1 * cases.R_PROP),
-                       icp1_r=cases.ICP1 * cases.R_PROP, tau=1e-15, ki=wn ** 2, ratio=16, t_ref=1e-15)
+    return model.Gains(kprop=2 * zeta * wn * 16 / (ICP1 * R_PROP),
+                       icp1_r=ICP1 * R_PROP, tau=1e-15, ki=wn ** 2, ratio=16, t_ref=1e-15)
 
 
 @pytest.mark.parametrize("zeta", [0.7, 1.0, 1.6])
@@ -126,7 +175,7 @@ def test_delay_and_pole_add_peaking():
 @pytest.mark.parametrize("f_mod", [1e6, 3e6, 8e6])
 def test_transfer_matches_edge_model(f_mod):
     # Lock with cell 17 half on, away from its threshold, so that one cell integrates
-    fit = cases.fit(ring=cases.ring(base=4.0e9 - 16.5 * cases.KSTEP), cells=cases.cells(threshold=0.2))
+    fit = synthetic_fit(ring=synthetic_ring(base=4.0e9 - 16.5 * KSTEP), cells=synthetic_cells(threshold=0.2))
     gains = model.loop_gains(fit, 8, 8, 0.35)
     expected = abs(complex(model.closed_loop(gains, [f_mod])[0]))
 
@@ -161,7 +210,7 @@ def test_thermometer_modes():
 
 
 def test_hand_over_moves_up_the_array():
-    fit = cases.fit()
+    fit = synthetic_fit()
     loop = model.Loop(fit)
     state = loop.start(model.settled_levels(fit, 4.0e9, -3.0), fit.pump1.rest, 0.0)
 
@@ -175,7 +224,7 @@ def test_hand_over_moves_up_the_array():
 
 
 def test_bleed_holds_resting_partner():
-    fit = cases.fit(cells=cases.cells(static=8e-9))
+    fit = synthetic_fit(cells=synthetic_cells(static=8e-9))
     loop = model.Loop(fit)
     state = loop.start(model.settled_levels(fit, 4.0e9, 0.3), fit.pump1.rest, 0.0)
     record = loop.run(state, 3000)
@@ -199,9 +248,9 @@ def test_spread_moduli_mean_follows_triangle():
 
 def test_fit_round_trip(tmp_path):
     path = tmp_path / "fit.json"
-    model.save_fit(cases.fit(), path)
+    model.save_fit(synthetic_fit(), path)
     again = model.load_fit(path)
-    assert again.ring.kprop() == pytest.approx(cases.KPROP, rel=1e-6)
+    assert again.ring.kprop() == pytest.approx(KPROP, rel=1e-6)
 
 
 def test_garbled_fit_fails():
@@ -231,7 +280,7 @@ def test_fit_with_missing_table_fails(tmp_path):
 
 def test_nan_in_table_fails():
     with pytest.raises(model.FitError):
-        cases.fit(pump1=model.Pump1(prop=[0.1, 0.2, 0.3], up=[1e-5, math.nan, 1e-5], down=[1e-5] * 3,
+        synthetic_fit(pump1=model.Pump1(prop=[0.1, 0.2, 0.3], up=[1e-5, math.nan, 1e-5], down=[1e-5] * 3,
                                     rest=0.2, resistance=4e3, capacitance=5e-13,
                                     trim=(8 + np.arange(16)) / 16))
 
@@ -250,16 +299,16 @@ def test_trim_table_covers_every_band():
 
 
 def test_centred_trims_follow_the_gain():
-    fit = cases.fit()
+    fit = synthetic_fit()
     nominal = model.centred_trims(fit)
-    slow = model.centred_trims(cases.fit(ring=cases.ring(kprop=cases.KPROP * 0.8)))
+    slow = model.centred_trims(synthetic_fit(ring=synthetic_ring(kprop=KPROP * 0.8)))
     report("trims at Kprop and 0.8 Kprop", (nominal, slow))
     assert slow[0] > nominal[0]
     assert nominal[2] == pytest.approx(3e6, rel=0.1)
 
 
 def test_start_refuses_another_band():
-    fit = cases.fit()
+    fit = synthetic_fit()
     with pytest.raises(model.FitError):
         model.phase_errors(fit, model.settled_levels(fit, 4.0e9), fit.pump1.rest, 0.0, 2, band=9)
 
@@ -267,14 +316,14 @@ def test_start_refuses_another_band():
 # Worst cases in either order
 
 def test_loop_figures_pick_the_steep_end_either_way():
-    steep_low = cases.cells()
+    steep_low = synthetic_cells()
     b = steep_low.share_b
     steep_low.share = 1 - np.sqrt(np.clip((b - 0.15) / 0.4, 0, 1))
-    steep_high = cases.cells()
+    steep_high = synthetic_cells()
     steep_high.share = np.sqrt(np.clip((0.55 - b) / 0.4, 0, 1))
-    low = model.loop_figures(cases.fit(cells=steep_low), 8, 8)
-    high = model.loop_figures(cases.fit(cells=steep_high), 8, 8)
-    flat = model.loop_figures(cases.fit(), 8, 8)
+    low = model.loop_figures(synthetic_fit(cells=steep_low), 8, 8)
+    high = model.loop_figures(synthetic_fit(cells=steep_high), 8, 8)
+    flat = model.loop_figures(synthetic_fit(), 8, 8)
     report("bw_max with the steep end low, high and a linear branch",
            (low["bw_max_hz"], high["bw_max_hz"], flat["bw_max_hz"]))
     assert low["bw_max_hz"] == pytest.approx(high["bw_max_hz"], rel=0.02)
@@ -308,7 +357,7 @@ def linear_error_step(gains, times, f_top=5e8, points=100001):
 
 
 def test_step_response_matches_transfer():
-    fit = cases.fit(ring=cases.ring(base=4.0e9 - 16.5 * cases.KSTEP), cells=cases.cells(threshold=0.2))
+    fit = synthetic_fit(ring=synthetic_ring(base=4.0e9 - 16.5 * KSTEP), cells=synthetic_cells(threshold=0.2))
     gains = model.loop_gains(fit, 8, 8, 0.35)
     step = 10 * PS
     settle = 200

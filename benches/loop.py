@@ -10,10 +10,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from sdpll import behavioural, measure, spice  # noqa: E402
-import ring  # noqa: E402
+from sdpll import behavioural, fitting, measure, model, spice  # noqa: E402
 
 CELLS = 32
 BANDS = 16
@@ -35,8 +33,7 @@ PROBE_AT = 1e-9
 PROBE_WIDTH = 1e-9
 EDGE = 15e-12
 SOURCE_OHMS = 1000
-SHAPE_LEVELS = (0.0, 0.1, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 1.0)
-FIT_CODES = tuple(range(0, CELLS + 1, 4))
+COMPARE_CYCLES = 64
 SPUR_PERIODS = 16
 SETTLE_MAX_STEP = 40e-12
 REPORT_CYCLES = 20
@@ -113,78 +110,37 @@ def cycle_reporter(label, first_ref, cycles, every=None):
     return report
 
 
-# Ring fit at this corner
+# Block fits at this corner
 
-def ring_point(corner, stem, band, codes, props=None):
-    workdir = Path(corner.workdir) / stem
-    return [hertz for hertz, _ in ring.run_segments(corner, stem, workdir, band, list(codes),
-                                                       props=props)]
+def fit_blocks(corner):
+    """The model's block fits; its ring and cell branch also set the settling run's oscillator."""
+    fit = fitting.measure_blocks(corner)
+    ring_fit = fit.ring
+    table = np.interp(np.arange(CELLS + 1), ring_fit.codes, ring_fit.freq)
 
-
-def search_band(corner):
-    """Band search as the sequencer runs it: successive approximation on the mid-code, then the neighbour."""
-    band = 0
-    for bit in reversed(range(4)):
-        trial = band | (1 << bit)
-        hertz = ring_point(corner, f"search_band{trial:02d}", trial, [CELLS // 2])[0]
-        log(f"search: band {trial} mid-code {hertz / 1e9:.4f} GHz")
-        if hertz <= TARGET_HZ:
-            band = trial
-    candidates = {band: None}
-    if band + 1 < BANDS:
-        candidates[band + 1] = None
-    for trial in candidates:
-        candidates[trial] = ring_point(corner, f"search_band{trial:02d}", trial, [CELLS // 2])[0]
-    return min(candidates, key=lambda b: abs(candidates[b] - TARGET_HZ))
+    # Keep the branch share falling with b, so that a level maps back to one b
+    shape_b = np.array(fit.cells.share_b, dtype=float)
+    shape_on = np.minimum.accumulate(np.clip(np.array(fit.cells.share, dtype=float), 0.0, 1.0))
+    kprop = ring_fit.kprop()
+    log(f"band {ring_fit.band}: {table[0] / 1e9:.4f} to {table[-1] / 1e9:.4f} GHz, "
+        f"Kprop {kprop / 1e9:.3f} GHz/V")
+    return fit, ring_fit.band, table, shape_b, shape_on, kprop
 
 
-def cell_shape(corner, band, code):
-    """How far cell code+1 is on against its b level, with cells 1..code on."""
-    count = len(SHAPE_LEVELS)
-    starts = ring.step_times(count, ring.SETTLE, ring.WINDOW)
-    lines = ring.testbench(band, [code] * count, [corner.vdd] * count, [None] * count, starts)
-    active = code + 1
-    levels = [level * corner.vdd / 0.7 if level < 1 else corner.vdd for level in SHAPE_LEVELS]
-    lines = [line for line in lines if not line.startswith(f"Vb{active} ")]
-    lines.append(f"Vb{active} bsrc{active} 0 {ring.pwl(levels, starts)}")
-    names = ["v(out)", "v(vdd)"]
-    body = "\n".join(lines) + "\n" + spice.control(
-        f"tran 1p {starts[-1]:.6g} 0 {ring.MAX_STEP:.3g}", "wrdata wave.txt " + " ".join(names))
-    workdir = Path(corner.workdir) / "shape"
-    spice.run(spice.deck(corner, "* cell shape", body), "shape", workdir, expect=["wave.txt"])
-    wave = spice.read_wrdata(workdir / "wave.txt", names)
-    spice.check_end(wave, starts[-1], ring.MAX_STEP)
-    hertz = []
-    for index in range(count):
-        begin = starts[index] + ring.SETTLE
-        hertz.append(ring.frequency(wave["time"], wave["v(out)"], begin, begin + ring.WINDOW,
-                                    0.0, corner.vdd))
-    hertz = np.array(hertz)
-    on = (hertz - hertz[-1]) / (hertz[0] - hertz[-1])
-    # Force the share to fall with b, since one cell moves the ring by only a few periods' worth of resolution
-    on = np.minimum.accumulate(np.clip(on, 0.0, 1.0))
-    return np.array(levels), on
+def model_error(corner, fit, settled):
+    """Model against settling run over the first cycles, from the settling run's start.
 
-
-def fit_ring(corner):
-    """Band, code table, cell shape and Kprop of the transistor ring at this corner."""
-    band = search_band(corner)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        table_job = pool.submit(ring_point, corner, "fit_codes", band, FIT_CODES)
-        coarse = np.array(table_job.result())
-        code = int(np.clip(np.interp(TARGET_HZ, coarse, FIT_CODES), 1, CELLS - 2))
-        shape_job = pool.submit(cell_shape, corner, band, code)
-        half = corner.vdd / 2
-        kprop_job = pool.submit(ring_point, corner, "fit_kprop", band, [code, code],
-                                [half - ring.PROP_SWING, half + ring.PROP_SWING])
-        shape_b, shape_on = shape_job.result()
-        slow_fast = kprop_job.result()
-    table = np.interp(np.arange(CELLS + 1), FIT_CODES, coarse)
-    kprop = (slow_fast[0] - slow_fast[1]) / (2 * ring.PROP_SWING)
-    log(f"band {band}: {table[0] / 1e9:.4f} to {table[-1] / 1e9:.4f} GHz, "
-        f"Kprop {kprop / 1e9:.3f} GHz/V, step near 4 GHz "
-        f"{(coarse[code // 4 + 1] - coarse[code // 4]) / 4e6:.2f} MHz")
-    return band, table, shape_b, shape_on, kprop
+    The model starts from the settling run's first measured offset, since the buffers add
+    about 10 ps to the lead that the deck sets.
+    """
+    transistor = settled["offsets"][:COMPARE_CYCLES]
+    if transistor.size < COMPARE_CYCLES:
+        raise spice.SimulationError(f"the settling run paired only {transistor.size} edges")
+    sequence = model.phase_errors(fit, settled["b_start"], corner.vdd / 2, float(transistor[0]),
+                                  COMPARE_CYCLES, TRIM_MID, TRIM_MID, band=fit.ring.band)
+    log("model against settling run, ps: " + ", ".join(
+        f"{t * 1e12:.1f}/{m * 1e12:.1f}" for t, m in zip(transistor[::8], sequence[::8])))
+    return measure.model_error_pct(transistor, sequence)
 
 
 # Settling run: transistor PFD, pumps, array and bias with the fitted ring and divider
@@ -260,7 +216,9 @@ def settle(corner, band, table, shape_b, shape_on, kprop):
     workdir = Path(corner.workdir) / "settle"
     log_text = spice.run(text, "settle", workdir, expect=["settle.txt"],
                          report=cycle_reporter("settling run", T_REF, SETTLE_CYCLES))
-    return settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
+    settled = settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
+    settled["b_start"] = b_start
+    return settled
 
 
 def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start):
@@ -452,7 +410,7 @@ def main():
     wall = time.time()
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
 
-    band, table, shape_b, shape_on, kprop = fit_ring(corner)
+    fit, band, table, shape_b, shape_on, kprop = fit_blocks(corner)
 
     # Run the settling and transistor runs side by side, since neither needs the other
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -461,14 +419,17 @@ def main():
                                 locked_state(corner, table, shape_b, shape_on), corner.vdd / 2)
         settled = settle_job.result()
         check = check_job.result()
+    model_error_pct = model_error(corner, fit, settled)
     log(f"settling run: locked {settled['locked']}, offset {settled['offset_mean_ps']:.1f} ps, "
         f"array moved {settled['array_cells_moved']:+.2f} cells, {settled['details']}")
     log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps, "
         f"fb edges within {check['skew_ps']:.2f} ps of the en-low pass before en rose")
 
-    log("figures from the settling run (behavioural ring and divider fitted to ring runs at this "
-        "corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
+    log("figures from the settling run (behavioural ring and divider fitted to ring and branch runs "
+        "at this corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
         "array_cells_moved, settle_ref_spur_dbc")
+    log(f"model_error_pct compares the model fitted at this corner with the settling run's first "
+        f"{COMPARE_CYCLES} phase errors, from the same start and with the same fitted ring")
     log("figures from the transistor run (every block on transistors, ten reference cycles "
         "started from the fitted ring's code for 4.0 GHz with the reference leading): div_count, "
         "fb_period_shortening_ps, ref_spur_dbc, power_mw")
@@ -482,6 +443,7 @@ def main():
     print(f"fb_period_shortening_ps = {check['fb_period_shortening_ps']:.2f}")
     print(f"ref_spur_dbc = {check['ref_spur_dbc']:.2f}")
     print(f"power_mw = {check['power_mw']:.3f}")
+    print(f"model_error_pct = {model_error_pct:.2f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     log(f"wall {time.time() - wall:.0f} s")
 

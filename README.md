@@ -100,9 +100,9 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 |---|---|
 | `circuits/` | one subcircuit a block, the parents `storage_array`, `divider` and `sdpll`, and `wire_scale.sp` |
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
-| `benches/` | the command benches `ring`, `pump`, `divider` and `loop`, and the behavioural loop |
-| `logic/` | SystemVerilog: MASH 1-1 modulator and triangle generator |
-| `sdpll/` | ngspice runner, waveform measurements, MASH reference and the fitted ring and divider |
+| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, and the behavioural loop |
+| `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
+| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the trim table, MASH reference and the behavioural ring and divider |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table and design failure notes |
@@ -111,7 +111,9 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 
 A full transistor loop takes far more than 30 minutes a corner here (about 25 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form.
 
-The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a ring and divider fitted to fresh ring-bench runs at the same corner. It starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 240 reference cycles. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
+The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a behavioural ring and divider built from those fits: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 240 reference cycles, reporting every 20 cycles as it goes. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
+
+`model_error_pct` compares the model with the settling run. The model, with the same fitted ring, starts from the settling run's storage voltages and prop, and from its first measured fb-to-ref offset, and runs 64 reference cycles. The figure is the RMS difference of the two phase-error sequences as a share of the settling run's RMS.
 
 The transistor run has every block on transistors. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
 
@@ -246,7 +248,7 @@ You can start the model from any band, b voltages, prop voltage and phase lead, 
 
 ### Fit
 
-The model bench (`benches/model.py`) fits every table at the corner that it runs at. No gain is typed in.
+The model bench (`benches/model.py`, with the fits in `sdpll/fitting.py`) fits every table at the corner that it runs at. No gain is typed in.
 
 | table | run |
 |---|---|
@@ -255,7 +257,7 @@ The model bench (`benches/model.py`) fits every table at the corner that it runs
 | share of one cell's branch current against its b | DC sweep of the ring with its rail held at its running voltage, and an AC point for the branch's gate load |
 | cp1 and cp2 gate widths against dt | one transient of the PFD, cp1, cp2 and a cell over 21 reference edges with offsets from -150 to +150 ps |
 | locked band | the band search as the sequencer runs it, one transient a trial band at mid-code |
-| frequency over the code, and over prop at the code nearest 4.0 GHz | two transients of the ring and bias at the locked band, settling 1 ns a segment |
+| frequency over the code, and over prop at the code nearest 4.0 GHz | two transients of the ring and bias at the locked band, settling 2 ns a segment |
 
 The bench takes the trim codes for the locked band from `TRIM_TABLE` in `sdpll/trim_table.py`, runs 1500 reference cycles to settle from the code for 4.0 GHz with a 100 ps lead, then 12500 cycles (50 us) of steady lock with spread off, and then one 32 us triangle with spread on. Spread depth is the span of the output frequency averaged over a sliding 1 us, and the profile error is its largest departure from the ideal 0.5 % triangle, fitted in offset and delay only.
 

@@ -175,17 +175,21 @@ def branch_share(corner, band, code, rail, rest):
     return b, share, gate
 
 
+def integral_path_nets():
+    """Nets of cp2 and one active storage cell, by port name."""
+    cp2_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "icp2", "upc": "upc",
+                "dncb": "dncb", "vbp2": "vbp2", "vbn2": "vbn2", "vdd": "vdd", "vss": "0"}
+    cp2_nets.update({f"trim{k}": f"trim2_{k}" for k in range(4)})
+    cell_nets = {"l": "vdd", "h": "0", "a": "a", "b": "b", "upc": "upc", "dncb": "dncb",
+                 "vbp2": "vbp2", "vbn2": "vbn2", "plo": "0", "phi": "0", "vdd": "vdd", "vss": "0"}
+    return cp2_nets, cell_nets
+
+
 def cell_sweeps(corner):
     """One active cell fed by cp2 and the bias: up, down and static current against b, and trims."""
     ports = decks.netlist_ports(corner)
     vdd = corner.vdd
-    cp2_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "icp2", "upc": "upc",
-                "dncb": "dncb", "vbp2": "vbp2", "vbn2": "vbn2",
-                "vdd": "vdd", "vss": "0"}
-    cp2_nets.update({f"trim{k}": f"trim2_{k}" for k in range(4)})
-    cell_nets = {"l": "vdd", "h": "0", "a": "a", "b": "b", "upc": "upc",
-                 "dncb": "dncb", "vbp2": "vbp2", "vbn2": "vbn2", "plo": "0", "phi": "0",
-                 "vdd": "vdd", "vss": "0"}
+    cp2_nets, cell_nets = integral_path_nets()
     lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, 8),
              f"Vrail iband 0 {vdd / 2:.4f}",
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
@@ -314,13 +318,7 @@ def pulse_widths(corner):
     cp1_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "icp1", "prop": "prop",
                 "vdd": "vdd", "vss": "0"}
     cp1_nets.update({f"trim{k}": f"trim1_{k}" for k in range(4)})
-    cp2_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "icp2", "upc": "upc",
-                "dncb": "dncb", "vbp2": "vbp2", "vbn2": "vbn2",
-                "vdd": "vdd", "vss": "0"}
-    cp2_nets.update({f"trim{k}": f"trim2_{k}" for k in range(4)})
-    cell_nets = {"l": "vdd", "h": "0", "a": "a", "b": "b", "upc": "upc",
-                 "dncb": "dncb", "vbp2": "vbp2", "vbn2": "vbn2", "plo": "0", "phi": "0",
-                 "vdd": "vdd", "vss": "0"}
+    cp2_nets, cell_nets = integral_path_nets()
     lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, 8),
              f"Vrail iband 0 {vdd / 2:.4f}",
              decks.instance("Xpfd", "pfd", pfd_nets, ports),

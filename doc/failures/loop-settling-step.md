@@ -19,3 +19,5 @@ The settling run keeps its 40 ps maximum step, which ran 240 cycles at every cor
 ## Not covered
 
 The 12 % saving of a 200 ps step is not taken, so the settling run stays the loop bench's longest part. Other steps between 40 and 200 ps were not tried.
+
+Under `signoff run` the sign-off's own ngspice init file sets `norefvalue`, which turns the time print off, so the loop bench reports no cycles there and only `make loop` shows them. Any `set` or `unset` of `norefvalue` in the deck also left the print off in ngspice 45, so the deck cannot turn it back on.

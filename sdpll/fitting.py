@@ -336,7 +336,8 @@ def pulse_widths(corner):
                                                                   "prop", "icp1", "icp2")],
              *[f"Cw_{net} {net} 0 {{8f*wire_scale}}" for net in ("upc", "dncb", "vbp2", "vbn2")],
              "Cw_a a 0 {1f*wire_scale}",
-             ".option method=trap chgtol=1e-18"]
+             # Shunt every node by 1 TOhm, since a cell slip at ff left the operating point unsolved
+             ".option method=trap chgtol=1e-18 rshunt=1e12"]
     names = ["v(up)", "v(dnb)", "v(upc)", "v(dncb)"]
     body = "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:.6e} 0 {PULSE_MAX_STEP:.3g}",
                                                    "wrdata pulses.txt " + " ".join(names))

@@ -41,38 +41,54 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout). The loop figures come from the loop bench's two runs, described under "Transistor loop": the settling run rests on a ring and divider fitted at that corner, and the transistor run has every block on transistors. The model, the logic bench and the flow are not built yet, so their rows stand in `signoff/pending`.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 9d152dc on a fresh clone with an empty HOME (8 cores). The CPU column gives each bench's CPU time a run at tt, ss and ff.
 
-| row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run |
-|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench |
-| band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench |
-| band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench |
-| cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench |
-| Kprop (signed, not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench |
-| supply drift at a fixed band and code, 35 mV (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench |
-| static phase error, worst of -40, 25 and 125 C with 30 seeds | at most 40 ps | 19.3 | 23.0 (25 C failed its operating point) | 16.6 | pump bench |
-| divider miscounts, 60 fixed periods and 12 MASH cycles at 4 GHz, 9 periods at the top frequency | 0 | 0 | 0 | 0 | divider bench, outside CI (see Divider) |
-| loop locked | 1 | 1 | 1 | 1 | loop settling run |
-| fb-to-ref offset in lock (not a limit) | | 9.2 ps | 3.9 ps | 6.2 ps | loop settling run |
-| array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.51 | +0.44 | loop settling run |
-| reference spur of the settling run (not a limit) | | -62.4 dBc | -63.4 dBc | -57.4 dBc | loop settling run |
-| reference spur | at most -33 dBc | -50.3 | -59.4 | -43.9 | loop transistor run |
-| ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 6.11 | 2.62 | 12.95 | loop transistor run |
-| power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run |
+| row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
+|---|---|---|---|---|---|---|
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 28, 27, 31 min |
+| band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench | same run |
+| band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench | same run |
+| cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench | same run |
+| Kprop at the locked band (not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench | same run |
+| supply drift, 35 mV at a fixed band and code (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench | same run |
+| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds | at most 40 ps | 21.1 | 23.8 | 17.9 | pump bench | 2.1 to 3.1 min a temperature |
+| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.94 mV/us | +1.48 mV/us | +1.30 mV/us | pump bench | same runs |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 12, 12, 20 min |
+| MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
+| cold start to lock, logic against the model | at most 20 us | not printed | not printed | not printed | model bench | |
+| least bandwidth after trim | at least 2 MHz | 2.83 | 1.44 | 3.11 | model bench | 4.3, 4.2, 5.6 min |
+| largest bandwidth after trim | at most 4 MHz | 3.88 | 2.14 | 4.86 | model bench | same run |
+| largest peaking after trim | at most 1.5 dB | 2.00 | 2.51 | 2.86 | model bench | same run |
+| jitter, 1 to 100 MHz, spread off | at most 5 ps (stretch 4) | not built | not built | not built | | |
+| spread depth | 0.45 to 0.55 % | 0.489 | 0.493 | 0.487 | model bench | same run |
+| spread profile error | at most 5 % | 1.48 | 1.34 | 1.68 | model bench | same run |
+| largest fb-to-ref offset over 50 us of lock | at most 40 ps | 16.3 | 28.9 | 9.8 | model bench | same run |
+| mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
+| analog area, an estimate (not binding) | | 5033 um2 | 5033 um2 | 5033 um2 | model bench, from the netlist | same run |
+| loop locked | 1 | TT_LOCKED | 1 | 1 | loop settling run | 100, 79, 104 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | TT_OFFSET | 3.3 ps | 6.1 ps | loop settling run | same run |
+| array movement from half a cell below the settled code | at least 0.25 cells | TT_MOVED | +0.48 | +0.44 | loop settling run | same run |
+| reference spur of the settling run (not a limit) | | TT_SPUR | -59.4 dBc | -57.4 dBc | loop settling run | same run |
+| model against settling run, first 64 cycles | at most 20 % | 4.7 | 1.7 | 20.2 | loop settling run and model | same run |
+| reference spur | at most -33 dBc | -48.8 | -57.8 | -42.4 | loop transistor run | same run |
+| ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run | same run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 6.02 | 2.95 | 13.03 | loop transistor run | same run |
+| power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run | same run |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.3 min |
+| flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-Every figure in the table except the divider row is from the `signoff run` of the CI check of this landing, on a fresh clone. In the transistor run the measured lead at the PFD input was 99.5, 99.6 and 100.4 ps at typical, slow and fast, and the fb edges before en rose matched the en-low pass exactly. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
+TT_NOTE
 
-Open items of this landing, each also in `signoff/pending`:
+The settling runs of that check ran 240 reference cycles. The slow and fast runs locked, and the model's 64-cycle comparison uses only the start of the run, so those figures stand for the 320-cycle run too. In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 
-- The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, which is close to the array's room. The bias is not yet supply independent.
-- Kprop spreads from 0.50 to 3.20 GHz/V over the corners, beyond the pump trim range.
-- The pump bench takes 168 to 249 s of CPU a corner and temperature in the CI check, against a budget of 120 s. Runs outside signoff with the current bench take 113 to 163 s (see Pump bench).
-- The pump bench failed its nominal operating point at the slow corner at 25 C in the CI check. The bench now solves the PFD alone first, and the run outside signoff passes there.
-- The divider bench checks 12 of the 1000 MASH cycles in CI, and the full run has not been repeated with the present divext.
-- The divider bench takes 583 to 1186 s of CPU a corner, against a budget of 360 s.
-- The model, the logic and its bench, the flow, the jitter estimate and the doubled-wire-load run are not built yet.
+Open items, each also in `signoff/pending`:
+
+- Bandwidth and peaking after trim miss at the slow and fast corners and peaking at every corner. Kprop spreads from 0.50 to 3.20 GHz/V over the corners, the cell branch is steep, and the pump trims span only 0.5x to 1.44x.
+- The model and the settling run differ by 20.2 % over the first 64 cycles at the fast corner, against 20 %.
+- The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, close to the array's room, and with spread on and 4.0 GHz midway between bands the fast corner comes within a cell of a[3].
+- The loop, ring, divider and pump benches are over their CPU budgets (see CPU time).
+- The divider bench checks 12 of the 1000 MASH cycles in CI.
+- The cold-start figure (the logic's RTL against the fitted model), the jitter estimate, the logic's flow, the range crossings and the doubled-wire-load run are not built or not run yet.
 
 ## Getting started
 
@@ -271,40 +287,27 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-Every figure in this table is a model figure, from the model fitted at that corner by the model bench, except the area. The runs are `python3 benches/model.py --corner CORNER` on this landing, one at a time on one core, recorded in `doc/records/model-CORNER.txt`.
-
-| row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
-|---|---|---|---|---|
-| locked band (not a limit) |  | 5 | 11 | 1 |
-| cp1 and cp2 trim codes from `TRIM_TABLE` (not a limit) |  | 8, 0 | 15, 0 | 0, 0 |
-| Kprop at prop rest (not a limit) |  | 1.49 GHz/V | 0.53 GHz/V | 3.24 GHz/V |
-| least bandwidth after trim | at least 2 MHz | 2.81 | 1.43 | 3.11 |
-| largest bandwidth after trim | at most 4 MHz | 3.86 | 2.14 | 4.89 |
-| largest peaking after trim | at most 1.5 dB | 2.00 | 2.52 | 2.89 |
-| spread depth | 0.45 to 0.55 % | 0.489 | 0.497 | 0.487 |
-| spread profile error | at most 5 % | 1.52 | 1.36 | 1.68 |
-| largest fb-to-ref offset over 50 us, spread off | at most 40 ps | 16.4 | 29.2 | 9.8 |
-| mid-swing clamps in the same run | 0 | 0 | 0 | 0 |
-| analog area, an estimate (not a limit) |  | 5033 um2 | 5033 um2 | 5033 um2 |
-| CPU time of the bench |  | 265 s | 218 s | 250 s |
+The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, `TRIM_TABLE` gave cp1 and cp2 codes of 8 and 0, 15 and 0, and 0 and 0, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. The records in `doc/records/model-CORNER.txt` are earlier runs of the bench outside signoff, made before the ring table's segments settled for 2 ns and before the pump repairs, and they differ from the CI figures by at most 0.05 MHz of bandwidth and 0.04 dB of peaking.
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 
 Peaking is missed at every corner, the least bandwidth at the slow corner and the largest bandwidth at the fast corner. The ring's cell branch is still the first landing's steep switch (half on at 0.45 V while the cell's threshold sits at 0.35 V at typical), so Ki varies about ninefold over the cell's travel, and Kprop still spreads from 0.53 to 3.2 GHz/V. The trims cannot reach 2 to 4 MHz with at most 1.5 dB of peaking with that swing. A sweep of continuous trim multipliers over the fitted gains of these runs finds the rows met with cp1 at 1.0x to 1.2x and cp2 at most 0.36x at typical, cp1 at 2.0x to 3.5x and cp2 at most 1.0x at slow, and cp1 at 0.35x to 0.65x and cp2 at most 0.2x at fast. A trim range of 0.5x to 3x for cp1 and 0.2x to 1x for cp2 would cover all three, with wz far below wc / 10. With a linearised branch whose Kb varies at most twofold over the cell, the present range of 0.5x to 1.44x may suffice, and `TRIM_TABLE` must then be chosen again from the model's gains.
 
-A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell. The patched copy gave 17, 17 and 10 mid-swing clamps at typical, slow and fast over the 50 us run, against none clean, and a largest offset of 69.4, 22.7 and 108.0 ps (`doc/records/model-fault-bleed-CORNER.txt`).
+A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit 9d152dc signoff's fault run gave 17 and 16 mid-swing clamps at typical and slow over the 50 us run, against none clean, but the pulse-width deck found no operating point at fast (see the note "Planted bleed fault stopped the model bench at the fast corner"). With every node of that deck shunted by 1 TOhm, a patched copy gave 10 clamps and a largest offset of 107.2 ps at fast outside signoff, and the clean figures there did not move beyond 0.002 ps. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
 
 The cold-start lock time and the jitter estimate are not printed yet. The cold start needs the logic RTL under cocotb against the model, and the jitter estimate needs the ring's impulse sensitivity and `.noise`.
 
 ## CPU time
 
-The CI check of this landing ran on 8 cores. Each bench prints its own CPU time as `cpu_s`.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 9d152dc on 8 cores, against the budgets of the architecture.
 
-| bench | CPU a run | wall a run | runs |
+| bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 1491 to 1681 s | | one a corner, two workers |
-| pump | 168 to 249 s | | one a corner and temperature (nine) |
-| divider | 884 to 932 s (CI check); 583 to 1186 s in the bench runs under Divider | | one a corner, and one a corner for the planted fault |
-| loop | 5510 s (ss), 6601 s (tt), 7166 s (ff) | 3494 s (ss), 3951 s (tt), 3892 s (ff) | one a corner, the settling and transistor runs side by side |
+| ring | 20 min | 1669, 1597, 1842 s | one a corner, two workers |
+| pump | 2 min | 127 to 187 s | one a corner and temperature (nine) |
+| divider | 6 min | 738, 704, 1222 s | one a corner, and one a corner for the planted fault |
+| model | 10 min | 255, 251, 333 s | one a corner, and one a corner for the planted fault |
+| loop | 50 min | 6008, 4741, 6239 s | one a corner: block fits, then the settling and transistor runs side by side |
+| logic | 5 min | 18 s | one, and one for the planted fault |
 
-The whole CI check took 99 minutes (5919 s, exit 0, `SIGNOFF OPEN`), against the aim of 30 and the limit of 120. `signoff run` starts the loop runs after the ring, pump and divider runs, and the last of them started about 25 minutes in, so the loop bench is the critical path. The planted fault then reruns the divider bench at each corner. The settling run, about 55 CPU minutes at typical, is the next CPU task.
+The whole CI check took CI_WALL minutes, against the aim of 60 and the limit of 120. `signoff run` starts the loop runs after the ring, pump, divider and model runs, and the last of them started about 14 minutes in, so the loop bench is the critical path. The settling run took about 50 CPU minutes at 240 cycles, and the 320 cycles that it now runs add about a third. The planted faults then rerun the divider and model benches at each corner and the logic bench once.

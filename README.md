@@ -310,4 +310,4 @@ Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check
 | loop | 50 min | 6008, 4741, 6239 s | one a corner: block fits, then the settling and transistor runs side by side |
 | logic | 5 min | 18 s | one, and one for the planted fault |
 
-The whole CI check took CI_WALL minutes, against the aim of 60 and the limit of 120. `signoff run` starts the loop runs after the ring, pump, divider and model runs, and the last of them started about 14 minutes in, so the loop bench is the critical path. The settling run took about 50 CPU minutes at 240 cycles, and the 320 cycles that it now runs add about a third. The planted faults then rerun the divider and model benches at each corner and the logic bench once.
+The whole CI check took 104 minutes (6246 s; exit 2 with SIGNOFF FAIL on the two failures that the notes "Settling run still moving at typical after 240 cycles" and "Planted bleed fault stopped the model bench at the fast corner" describe, both mended since), against the aim of 60 and the limit of 120. `signoff run` starts the loop runs after the ring, pump, divider and model runs, and the last of them started about 14 minutes in, so the loop bench is the critical path. The settling run took about 50 CPU minutes at 240 cycles, and the 320 cycles that it now runs add about a third. The planted faults then rerun the divider and model benches at each corner and the logic bench once.

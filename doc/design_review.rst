@@ -100,8 +100,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R3-4
      - run in divext rose while co3 was high when ext fell into a modulus with p[2] = 1 (23 after 15 counted 15), and the divider was never run at the ring's top frequency.
      - Breaks moduli 8 to 31
-     - run changes only while co3 is low. The divider is checked at 1.2 times the ring's top frequency at each corner.
-     - The divider bench's fixed sequence takes every modulus from 8 to 31 after one from each side of the ext boundary, plus a short sequence at the top frequency, at every corner (row ``divider_sequence``). The planted fault ``tests/faults/free_fourth_cell.patch`` must still fail that row.
+     - run passes through a latch that is open only while co3 is low, and the stopped fourth cell is preset from p3 (without it, 24 to 31 after a modulus below 16 counted 8 short). The divider is checked at 1.2 times the ring's top frequency at each corner.
+     - The divider bench's fixed sequence takes every modulus from 8 to 31 after one from each side of the ext boundary, plus 9 periods at 1.2 times the ring's top frequency (7.16, 5.48 and 9.09 GHz), at every corner (row ``divider_sequence``, 0 miscounts at every corner in the CI check of commit 9d152dc). The planted fault ``tests/faults/free_fourth_cell.patch`` failed that row in the same check.
    * - R3-5
      - The transistor run's pre-run was another netlist, its count took the worst period including the correction, its sign compared two periods, its spur came from an unwindowed FFT over the correction, and ``check_end`` accepted a run 4.6 reference cycles short.
      - Leaves the lock rows unjudged

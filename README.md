@@ -65,10 +65,10 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | largest fb-to-ref offset over 50 us of lock | at most 40 ps | 16.3 | 28.9 | 9.8 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
 | analog area, an estimate (not binding) | | 5033 um2 | 5033 um2 | 5033 um2 | model bench, from the netlist | same run |
-| loop locked | 1 | TT_LOCKED | 1 | 1 | loop settling run | 100, 79, 104 min for the whole loop bench |
-| fb-to-ref offset in lock (not a limit) | | TT_OFFSET | 3.3 ps | 6.1 ps | loop settling run | same run |
-| array movement from half a cell below the settled code | at least 0.25 cells | TT_MOVED | +0.48 | +0.44 | loop settling run | same run |
-| reference spur of the settling run (not a limit) | | TT_SPUR | -59.4 dBc | -57.4 dBc | loop settling run | same run |
+| loop locked | 1 | 1 (320 cycles) | 1 | 1 | loop settling run | 100, 79, 104 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | 8.6 ps | 3.3 ps | 6.1 ps | loop settling run | same run |
+| array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
+| reference spur of the settling run (not a limit) | | -64.8 dBc | -59.4 dBc | -57.4 dBc | loop settling run | same run |
 | model against settling run, first 64 cycles | at most 20 % | 4.7 | 1.7 | 20.2 | loop settling run and model | same run |
 | reference spur | at most -33 dBc | -48.8 | -57.8 | -42.4 | loop transistor run | same run |
 | ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run | same run |
@@ -77,7 +77,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-TT_NOTE
+The typical settling row comes from a rerun of that check's typical settling deck with 320 reference cycles, outside signoff with the sign-off's ngspice settings, because the 240-cycle run in the check was still settling (locked 0, offset 14.9 ps, 138 ppm; see the note "Settling run still moving at typical after 240 cycles"). The rerun locked with an offset spread of 0.35 ps and a frequency error of 6.4 ppm over its last 16 cycles.
 
 The settling runs of that check ran 240 reference cycles. The slow and fast runs locked, and the model's 64-cycle comparison uses only the start of the run, so those figures stand for the 320-cycle run too. In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 

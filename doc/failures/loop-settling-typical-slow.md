@@ -14,7 +14,7 @@ The settling run now lasts 320 reference cycles instead of 240, which costs abou
 
 ## Runs
 
-The CI check of the landing that moved the fits onto the model gave the failure. The typical settling deck of that check was then run again with 320 cycles, outside signoff with the sign-off's ngspice settings, and checked with the bench's lock test.
+The CI check of the landing that moved the fits onto the model gave the failure. The typical settling deck of that check was then run again with 320 cycles, outside signoff with the sign-off's ngspice settings, and checked with the bench's lock test: locked, offset 8.6 ps, spread 0.35 ps and 6.4 ppm over the last 16 cycles, array moved +0.46 cells. The offset passed 10 ps near cycle 240 and settled by about cycle 270.
 
 ## Not covered
 

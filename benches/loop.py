@@ -14,7 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sdpll import behavioural, fitting, measure, model, spice  # noqa: E402
 
 CELLS = 32
-BANDS = 16
 RATIO = 16
 F_REF = 250e6
 T_REF = 1 / F_REF
@@ -429,7 +428,8 @@ def main():
         "at this corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
         "array_cells_moved, settle_ref_spur_dbc")
     log(f"model_error_pct compares the model fitted at this corner with the settling run's first "
-        f"{COMPARE_CYCLES} phase errors, from the same start and with the same fitted ring")
+        f"{COMPARE_CYCLES} phase errors, from the same start and the same ring and branch fits "
+        f"(the settling run takes Kprop at prop's rest, the model its table over prop)")
     log("figures from the transistor run (every block on transistors, ten reference cycles "
         "started from the fitted ring's code for 4.0 GHz with the reference leading): div_count, "
         "fb_period_shortening_ps, ref_spur_dbc, power_mw")

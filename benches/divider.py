@@ -7,6 +7,7 @@ import resource
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -188,6 +189,21 @@ def run_sequence(corner, name, moduli, frequency, step):
     return counts
 
 
+def split_fixed(sequence):
+    """Two runs that together hold every change of the sequence.
+
+    The second run starts one modulus before the middle change, with a modulus of 16 or more,
+    because such a period leaves the divider in the state that the idle start-up at 16 does.
+    Its first period repeats the last of the first run, and both are counted.
+    """
+    middle = len(sequence) // 2
+    starts = [k for k in range(1, len(sequence) - 1) if sequence[k] >= IDLE_MODULUS]
+    if not starts:
+        raise ValueError("the sequence holds no modulus of 16 or more to split at")
+    k = min(starts, key=lambda index: abs(index - middle))
+    return list(sequence[:k + 1]), list(sequence[k:])
+
+
 def top_frequency(corner):
     return TOP_MARGIN * RING_TOP_GHZ[corner.process] * 1e9
 
@@ -210,7 +226,8 @@ def write_record(path, corner, figures, cpu_minutes, wall_minutes):
              f"corner = {corner.name}",
              f"bench = {bench_version()}",
              f"run = schematic (transistor) divider, {len(FIXED_SEQUENCE)}-period fixed sequence "
-             f"then {figures['mash_cycles']} MASH cycles at frac {MASH_FRACTION} at "
+             f"in two runs, the second followed by {figures['mash_cycles']} MASH cycles at frac "
+             f"{MASH_FRACTION} at "
              f"{VCO_HZ / 1e9:g} GHz, and {len(TOP_SEQUENCE)} periods at {figures['top_ghz']} GHz",
              *(f"{name} = {value}" for name, value in figures.items()),
              f"cpu_minutes = {cpu_minutes:.1f}",
@@ -249,25 +266,28 @@ def main():
     log(f"corner {corner.name}, {args.mash_cycles} MASH cycles, top frequency "
         f"{top / 1e9:.3f} GHz, work in {corner.workdir}")
 
-    # Run the fixed sequence and the MASH cycles at 4 GHz, then the top frequency
+    # Run the two halves of the fixed sequence with the MASH cycles at 4 GHz and the top
+    # frequency side by side, one ngspice run each
     mash_moduli = [int(m) for m in mash.moduli(MASH_FRACTION, args.mash_cycles)]
-    fixed_count = len(FIXED_SEQUENCE)
+    first, second = split_fixed(FIXED_SEQUENCE)
+    step = args.max_step_ps * 1e-12
+    runs = {"fixed_first": (first, VCO_HZ, step),
+            "fixed_second": (second + mash_moduli, VCO_HZ, step),
+            "top": (TOP_SEQUENCE, top, 1 / top / STEPS_PER_PERIOD)}
     try:
-        counts = run_sequence(corner, "fixed", FIXED_SEQUENCE + mash_moduli, VCO_HZ,
-                              args.max_step_ps * 1e-12)
-        fixed_missed = measure.miscounts(counts[:fixed_count], FIXED_SEQUENCE)
-        mash_missed = measure.miscounts(counts[fixed_count:], mash_moduli) if mash_moduli else 0
-        top_missed, top_checked = 0, 0
-        if fixed_missed or mash_missed:
-            log("top-frequency run skipped after a miscount at 4 GHz")
-        else:
-            top_counts = run_sequence(corner, "top", TOP_SEQUENCE, top,
-                                      1 / top / STEPS_PER_PERIOD)
-            top_missed = measure.miscounts(top_counts, TOP_SEQUENCE)
-            top_checked = len(TOP_SEQUENCE)
+        with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+            jobs = {name: pool.submit(run_sequence, corner, name, *run) for name, run in runs.items()}
+            counts = {name: job.result() for name, job in jobs.items()}
+        fixed_missed = (measure.miscounts(counts["fixed_first"], first)
+                        + measure.miscounts(counts["fixed_second"][:len(second)], second))
+        mash_missed = (measure.miscounts(counts["fixed_second"][len(second):], mash_moduli)
+                       if mash_moduli else 0)
+        top_missed = measure.miscounts(counts["top"], TOP_SEQUENCE)
     except (spice.SimulationError, ValueError) as error:
         log(f"FAILED: {error}")
         return 1
+    top_checked = len(TOP_SEQUENCE)
+    fixed_count = len(FIXED_SEQUENCE)
 
     figures = {"miscounts": fixed_missed + mash_missed + top_missed,
                "fixed_miscounts": fixed_missed,

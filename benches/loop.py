@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop bench"""
 
+import argparse
 import os
 import sys
 import time
@@ -35,6 +36,9 @@ SOURCE_OHMS = 1000
 COMPARE_CYCLES = 64
 SPUR_PERIODS = 16
 SETTLE_MAX_STEP = 40e-12
+# Cells each side of the active one that the settling run keeps on transistors
+HELD_MARGIN = 3
+WINDOW_RAIL_MARGIN = 0.05
 REPORT_CYCLES = 20
 CHECK_MAX_STEP = 4e-12
 SPUR_PERIODS_CHECK = 8
@@ -144,8 +148,30 @@ def model_error(corner, fit, settled):
 
 # Settling run: transistor PFD, pumps, array and bias with the fitted ring and divider
 
-def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start):
+def transistor_window(b_start, vdd, full=False):
+    """Cells on transistors: the active cell and HELD_MARGIN cells each side, with one more
+    above, since the settling run moves the array up by half a cell; every cell when full."""
+    if full:
+        return 1, CELLS
+    between = np.flatnonzero((b_start > 0.0) & (b_start < vdd))
+    active = int(between[0]) + 1 if between.size else int(np.count_nonzero(b_start <= 0.0)) + 1
+    return max(1, active - HELD_MARGIN), min(CELLS, active + HELD_MARGIN + 1)
+
+
+def settling_array(corner, first, last, name="storage_array_settle"):
+    """The storage array with the cells outside first..last held at their rails.
+
+    A held cell keeps its gate loads on the shared lines and its static a output; a full-array
+    run of 13 reference cycles at tt moved the fb edges by at most 0.33 ps against it.
+    """
+    array_text = (spice.CIRCUITS / "storage_array.sp").read_text()
+    cell_text = behavioural.subckt_text(Path(corner.netlist).read_text(), "storage_cell")
+    return behavioural.held_array(array_text, cell_text, first, last, name=name)
+
+
+def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=False):
     twin = behavioural.oscillator_divider(table / 1e9, shape_b, shape_on, kprop / 1e9, corner.vdd / 2)
+    first, last = transistor_window(b_start, corner.vdd, full)
     trim1 = " ".join(f"trim1_{k}" for k in range(4))
     trim2 = " ".join(f"trim2_{k}" for k in range(4))
     tstop = (SETTLE_CYCLES + 1) * T_REF
@@ -156,6 +182,7 @@ def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start):
     ics = [("prop", corner.vdd / 2), ("phase", phase0)]
     ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
     body = f"""{twin}
+{settling_array(corner, first, last)}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, first_ref - T_REF / 2)}
 {reference_source(corner, first_ref, SETTLE_CYCLES)}
@@ -164,7 +191,7 @@ xrefbuf ref_in ref vdd 0 refbuf
 xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp1 up upb dn dnb {trim1} icp1 prop vdd 0 cp1
 xcp2 up upb dn dnb {trim2} icp2 upc dncb vbp2 vbn2 vdd 0 cp2
-xarray {b_nets()} {a_nets()} upc dncb vbp2 vbn2 preset vdd 0 storage_array
+xarray {b_nets()} {a_nets()} upc dncb vbp2 vbn2 preset vdd 0 storage_array_settle
 xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias
 Rband_load iband 0 {{{corner.vdd / 2:.4f}/1.5m}}
 xfit {b_nets()} prop fb_fit phase fvco vdd 0 ring_divider_fit
@@ -187,7 +214,7 @@ Cw_icp2 icp2 0 {{1f*wire_scale}}
         "let last = length(time) - 1",
         *[f"let b{k}_end = v(b{k})[last]" for k in range(1, CELLS + 1)],
         "print " + " ".join(f"b{k}_end" for k in range(1, CELLS + 1)))
-    return spice.deck(corner, "* loop settling run", body, parents=["storage_array"]), tstop
+    return spice.deck(corner, "* loop settling run", body), tstop, (first, last)
 
 
 def fitted_frequency(table, levels, shape_b, shape_on):
@@ -207,17 +234,33 @@ def integer_crossings(time_axis, cycles):
     return np.interp(targets, cycles, time_axis)
 
 
-def settle(corner, band, table, shape_b, shape_on, kprop):
+def settle(corner, band, table, shape_b, shape_on, kprop, full=False):
     b_start, code_start = behavioural.settled_state(table / 1e9, TARGET_HZ / 1e9, shape_b, shape_on,
                                                     corner.vdd, START_OFFSET_CELLS)
     log(f"settling run from {code_start:.2f} cells on, {-START_OFFSET_CELLS:g} cell below the settled code")
-    text, tstop = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start)
+    text, tstop, window = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full)
+    log(f"settling run: cells {window[0]} to {window[1]} on transistors, the others held at their rails")
     workdir = Path(corner.workdir) / "settle"
     log_text = spice.run(text, "settle", workdir, expect=["settle.txt"],
                          report=cycle_reporter("settling run", T_REF, SETTLE_CYCLES))
     settled = settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
     settled["b_start"] = b_start
+    check_window(settled["b_end"], window, corner.vdd)
     return settled
+
+
+def check_window(b_end, window, vdd):
+    """The cells at the window's edges must end at their rails, or the held cells would have moved."""
+    first, last = window
+    moved = []
+    if first > 1 and b_end[first - 1] > WINDOW_RAIL_MARGIN:
+        moved.append(f"cell {first} ended at {b_end[first - 1]:.3f} V")
+    if last < CELLS and b_end[last - 1] < vdd - WINDOW_RAIL_MARGIN:
+        moved.append(f"cell {last} ended at {b_end[last - 1]:.3f} V")
+    if moved:
+        raise spice.SimulationError(
+            f"{' and '.join(moved)}, more than {WINDOW_RAIL_MARGIN * 1e3:.0f} mV from its rail, "
+            f"so the held cells beside the window would have moved")
 
 
 def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start):
@@ -256,9 +299,9 @@ def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_st
     }
 
 
-# Transistor run: every block on transistors, started from the settled state
+# Transistor run: every block on transistors (the array's far cells held), started in lock
 
-def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_at=None):
+def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_at=None, full=False):
     """The whole transistor loop; with no reference edge given, en stays low and ref_in rests after the probe."""
     trim1 = " ".join(f"trim1_{k}" for k in range(4))
     trim2 = " ".join(f"trim2_{k}" for k in range(4))
@@ -273,7 +316,9 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
-    body = f"""Vdd vdd 0 {corner.vdd}
+    first, last = transistor_window(b_state, corner.vdd, full)
+    body = f"""{settling_array(corner, first, last, name="storage_array")}
+Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
 {reference}
 
@@ -285,8 +330,7 @@ Cphy clk_out 0 20f
 """ + spice.control(
         f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP:.3e} uic",
         "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
-    return spice.deck(corner, "* loop transistor run", body,
-                      parents=["storage_array", "divider", "sdpll"])
+    return spice.deck(corner, "* loop transistor run", body, parents=["divider", "sdpll"])
 
 
 def run_transistors(corner, stem, text, tstop):
@@ -299,10 +343,10 @@ def run_transistors(corner, stem, text, tstop):
     return wave
 
 
-def enable_low_pass(corner, band, b_state, prop):
+def enable_low_pass(corner, band, b_state, prop, full=False):
     """fb edges of the transistor deck with en held low and no reference edge."""
     log(f"transistor deck with en low for {PASS_TIME * 1e9:.0f} ns")
-    wave = run_transistors(corner, "enable_low", transistor_deck(corner, band, b_state, prop, PASS_TIME),
+    wave = run_transistors(corner, "enable_low", transistor_deck(corner, band, b_state, prop, PASS_TIME, full=full),
                            PASS_TIME)
     half = corner.vdd / 2
 
@@ -336,9 +380,9 @@ def locked_state(corner, table, shape_b, shape_on):
     return b_lock
 
 
-def transistor_run(corner, band, b_state, prop):
+def transistor_run(corner, band, b_state, prop, full=False):
     """Ten reference cycles on transistors, started in lock with the reference leading."""
-    fb_low, delay = enable_low_pass(corner, band, b_state, prop)
+    fb_low, delay = enable_low_pass(corner, band, b_state, prop, full)
     led = fb_low[-2]
 
     # Place the reference so that it reaches the PFD the lead before the led fb edge
@@ -347,7 +391,7 @@ def transistor_run(corner, band, b_state, prop):
     tstop = ref_first + (CHECK_CYCLES + 0.5) * T_REF
     log(f"reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
     wave = run_transistors(corner, "check",
-                           transistor_deck(corner, band, b_state, prop, tstop, ref_first, enable_at),
+                           transistor_deck(corner, band, b_state, prop, tstop, ref_first, enable_at, full),
                            tstop)
     return check_figures(wave, fb_low, enable_at, corner.vdd)
 
@@ -409,13 +453,20 @@ def main():
     wall = time.time()
     log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
 
+    parser = argparse.ArgumentParser(prog="loop")
+    parser.add_argument("--full-array", action="store_true",
+                        help="every cell of the array on transistors, not only the window")
+    full = parser.parse_known_args()[0].full_array
+    log("every array cell on transistors" if full else
+        f"array cells within {HELD_MARGIN} of the active one on transistors, the others held")
+
     fit, band, table, shape_b, shape_on, kprop = fit_blocks(corner)
 
     # Run the settling and transistor runs side by side, since neither needs the other
     with ThreadPoolExecutor(max_workers=2) as pool:
-        settle_job = pool.submit(settle, corner, band, table, shape_b, shape_on, kprop)
+        settle_job = pool.submit(settle, corner, band, table, shape_b, shape_on, kprop, full)
         check_job = pool.submit(transistor_run, corner, band,
-                                locked_state(corner, table, shape_b, shape_on), corner.vdd / 2)
+                                locked_state(corner, table, shape_b, shape_on), corner.vdd / 2, full)
         settled = settle_job.result()
         check = check_job.result()
     model_error_pct = model_error(corner, fit, settled)
@@ -424,13 +475,14 @@ def main():
     log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps, "
         f"fb edges within {check['skew_ps']:.2f} ps of the en-low pass before en rose")
 
+    held = "" if full else f" (array cells more than {HELD_MARGIN} from the active one held at their rails)"
     log("figures from the settling run (behavioural ring and divider fitted to ring and branch runs "
-        "at this corner; PFD, pumps, array, bias and buffers on transistors): locked, offset_mean_ps, "
-        "array_cells_moved, settle_ref_spur_dbc")
+        f"at this corner; PFD, pumps, array, bias and buffers on transistors{held}): locked, "
+        "offset_mean_ps, array_cells_moved, settle_ref_spur_dbc")
     log(f"model_error_pct compares the model fitted at this corner with the settling run's first "
         f"{COMPARE_CYCLES} phase errors, from the same start and the same ring and branch fits "
         f"(the settling run takes Kprop at prop's rest, the model its table over prop)")
-    log("figures from the transistor run (every block on transistors, ten reference cycles "
+    log(f"figures from the transistor run (every block on transistors{held}, ten reference cycles "
         "started from the fitted ring's code for 4.0 GHz with the reference leading): div_count, "
         "fb_period_shortening_ps, ref_spur_dbc, power_mw")
     print(f"band = {band}")

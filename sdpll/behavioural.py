@@ -1,5 +1,7 @@
 """Behavioural oscillator and divider for the settling run"""
 
+import re
+
 import numpy as np
 
 CELLS = 32
@@ -75,3 +77,105 @@ def settled_state(freq_by_code_ghz, target_ghz, shape_b, shape_on, vdd, offset_c
     levels[whole] = b_active
     levels[whole + 1:] = vdd
     return levels, cells
+
+
+# Settling run's array: the cells near the hand-over on transistors, the rest held
+
+# Gate load of one fin at l = 20 nm, as the model's pulse deck takes it for the cells it leaves out
+GATE_FF_PER_FIN = 0.042
+GATE_L_NM = 20.0
+SHARED_LINES = ("upc", "dncb", "vbp2", "vbn2")
+HOLD_OHMS = 10e3
+
+
+def length_nm(text):
+    """A device length such as 20n or 3u, in nm."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([nu]?)", text)
+    if not match:
+        raise ValueError(f"unreadable length {text}")
+    scale = {"n": 1.0, "u": 1e3, "": 1e9}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def subckt_text(netlist, name):
+    """Lines of one subcircuit of a netlist, from .subckt to .ends."""
+    match = re.search(rf"^\.subckt\s+{name}\b.*?^\.ends\b[^\n]*", netlist, re.M | re.S | re.I)
+    if not match:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    return match.group(0)
+
+
+def gate_loads_ff(cell_text):
+    """Gate capacitance that one cell puts on each shared line, in fF, from its devices.
+
+    A device adds GATE_FF_PER_FIN for each fin and each 20 nm of its length. The load goes to
+    vdd for a PMOS gate and to vss for an NMOS gate.
+    """
+    loads = {line: 0.0 for line in SHARED_LINES}
+    rails = {}
+    for line in re.sub(r"\n\+", " ", cell_text).splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0][:1].lower() == "n":
+            continue
+        gate, device = words[2].lower(), words[5].lower()
+        if gate not in loads:
+            continue
+        params = dict(w.lower().split("=", 1) for w in words[6:] if "=" in w)
+        if "l" not in params or "nfin" not in params:
+            raise ValueError(f"device {words[0]} on {gate} gives no l or nfin")
+        loads[gate] += GATE_FF_PER_FIN * int(params["nfin"]) * length_nm(params["l"]) / GATE_L_NM
+        rail = "vdd" if device.startswith("pmos") else "vss"
+        if rails.setdefault(gate, rail) != rail:
+            raise ValueError(f"line {gate} drives both NMOS and PMOS gates")
+    missing = [line for line, value in loads.items() if value <= 0]
+    if missing:
+        raise ValueError(f"no gate found on {', '.join(missing)}")
+    return loads, rails
+
+
+def held_cell(kind, loads, rails):
+    """A cell held at its rail: b and a through the hold resistance, its gate loads on the lines."""
+    b_rail, a_rail = ("vss", "vdd") if kind == "on" else ("vdd", "vss")
+    lines = [f".subckt storage_cell_held_{kind} l h a b upc dncb vbp2 vbn2 plo phi vdd vss",
+             f"Rb b {b_rail} {HOLD_OHMS:g}",
+             f"Ra a {a_rail} {HOLD_OHMS:g}"]
+    lines += [f"Cg_{line} {line} {rails[line]} {loads[line]:.4f}f" for line in SHARED_LINES]
+    lines.append(f".ends storage_cell_held_{kind}")
+    return "\n".join(lines)
+
+
+def held_array(array_text, cell_text, first, last, name="storage_array_settle"):
+    """The storage array with cells first..last (1-based) on transistors and the others held.
+
+    Cells below `first` are held on (b at vss) and cells above `last` held off (b at vdd). Their
+    only links to the cells that move are the shared lines, which they load by their gate
+    capacitance, and their a outputs, which are static.
+    """
+    if not 1 <= first <= last <= CELLS:
+        raise ValueError(f"window {first}..{last} lies outside 1..{CELLS}")
+    loads, rails = gate_loads_ff(cell_text)
+    out = []
+    found = set()
+    for line in array_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            if words[1].lower() != "storage_array":
+                raise ValueError(f"expected the storage_array subcircuit, found {words[1]}")
+            words[1] = name
+            line = " ".join(words)
+        elif words and words[0].lower() == ".ends":
+            line = f".ends {name}"
+        match = re.match(r"xcell(\d+)$", words[0].lower()) if words else None
+        if match:
+            index = int(match.group(1))
+            found.add(index)
+            if words[-1].lower() != "storage_cell":
+                raise ValueError(f"{words[0]} is not a storage_cell")
+            if index < first:
+                line = " ".join(words[:-1] + ["storage_cell_held_on"])
+            elif index > last:
+                line = " ".join(words[:-1] + ["storage_cell_held_off"])
+        out.append(line)
+    if found != set(range(1, CELLS + 1)):
+        raise ValueError(f"the array holds cells {sorted(found)}, not 1..{CELLS}")
+    return "\n".join([held_cell("on", loads, rails), held_cell("off", loads, rails), *out])

@@ -194,8 +194,8 @@ def test_clean_run_prints_every_figure(monkeypatch, tmp_path, capsys):
     figures = figures_of(capsys.readouterr().out)
     print(figures)
     assert status == 0
-    assert [name for name, frequency in runs] == ["fixed", "top"]
-    assert runs[1][1] == pytest.approx(7.158e9)
+    assert sorted(name for name, frequency in runs) == ["fixed_first", "fixed_second", "top"]
+    assert dict(runs)["top"] == pytest.approx(7.158e9)
     assert figures["miscounts"] == "0"
     assert figures["mash_cycles"] == str(bench.MASH_CYCLES)
     assert figures["cycles_checked"] == str(len(bench.FIXED_SEQUENCE) + bench.MASH_CYCLES
@@ -216,20 +216,37 @@ def test_top_miscount_reaches_the_judged_figure(monkeypatch, tmp_path, capsys):
     assert figures["miscounts"] == str(expected)
 
 
-def test_miscount_at_4ghz_skips_the_top_run(monkeypatch, tmp_path, capsys):
+def test_miscounts_at_4ghz_are_kept_apart(monkeypatch, tmp_path, capsys):
     def counter(name, moduli):
         counts = list(moduli)
-        counts[2] -= 8
-        counts[-1] += 1
+        if name == "fixed_first":
+            counts[2] -= 8
+        if name == "fixed_second":
+            counts[0] += 1
+            counts[-1] += 1
         return counts
 
     status, runs = run_main(monkeypatch, tmp_path, counter)
     figures = figures_of(capsys.readouterr().out)
     print(figures)
-    assert [name for name, frequency in runs] == ["fixed"]
-    assert (figures["fixed_miscounts"], figures["mash_miscounts"]) == ("1", "1")
-    assert figures["miscounts"] == "2"
-    assert figures["top_cycles_checked"] == "0"
+    assert (figures["fixed_miscounts"], figures["mash_miscounts"]) == ("2", "1")
+    assert figures["miscounts"] == "3"
+    assert figures["top_cycles_checked"] == str(len(bench.TOP_SEQUENCE))
+
+
+def test_split_keeps_every_change():
+    first, second = bench.split_fixed(bench.FIXED_SEQUENCE)
+    pairs = set(zip(first, first[1:])) | set(zip(second, second[1:]))
+    print(len(first), len(second), first[-1], second[0])
+    assert pairs == set(zip(bench.FIXED_SEQUENCE, bench.FIXED_SEQUENCE[1:]))
+    assert first[-1] == second[0] >= bench.IDLE_MODULUS
+    assert first + second[1:] == bench.FIXED_SEQUENCE
+    assert abs(len(first) - len(second)) <= 4
+
+
+def test_split_needs_a_long_modulus():
+    with pytest.raises(ValueError):
+        bench.split_fixed([8, 9, 10, 11, 12])
 
 
 def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):

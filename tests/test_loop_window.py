@@ -1,0 +1,104 @@
+"""Held cells of the loop bench's array and the window of cells on transistors"""
+
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from sdpll import behavioural, spice  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+ARRAY = (ROOT / "circuits" / "storage_array.sp").read_text()
+VDD = 0.7
+
+
+def test_lengths():
+    assert behavioural.length_nm("20n") == 20
+    assert behavioural.length_nm("3u") == 3000
+    assert behavioural.length_nm("4e-8") == pytest.approx(40)
+    with pytest.raises(ValueError):
+        behavioural.length_nm("long")
+
+
+def test_gate_loads_of_the_test_cell():
+    loads, rails = behavioural.gate_loads_ff((CASES / "held_cell.sp").read_text())
+    unit = behavioural.GATE_FF_PER_FIN
+    print(loads, rails)
+    assert loads["upc"] == pytest.approx(2 * unit)
+    assert loads["dncb"] == pytest.approx(3 * unit)
+    assert loads["vbn2"] == pytest.approx(4 * unit + 150 * unit)
+    assert loads["vbp2"] == pytest.approx(4 * unit)
+    assert rails == {"upc": "vss", "dncb": "vdd", "vbn2": "vss", "vbp2": "vdd"}
+
+
+def test_gate_loads_need_every_line():
+    text = (CASES / "held_cell.sp").read_text().replace(" upc sink", " vdd sink")
+    with pytest.raises(ValueError, match="upc"):
+        behavioural.gate_loads_ff(text)
+
+
+def test_gate_loads_need_a_size():
+    text = (CASES / "held_cell.sp").read_text().replace("l=80n nfin=1", "nfin=1")
+    with pytest.raises(ValueError):
+        behavioural.gate_loads_ff(text)
+
+
+def test_held_array_keeps_the_window():
+    cell = (CASES / "held_cell.sp").read_text()
+    text = behavioural.held_array(ARRAY, cell, 5, 12)
+    kinds = {}
+    for line in text.splitlines():
+        if line.startswith("Xcell"):
+            words = line.split()
+            kinds[int(words[0][5:])] = words[-1]
+    assert sorted(kinds) == list(range(1, 33))
+    assert all(kinds[k] == "storage_cell_held_on" for k in range(1, 5))
+    assert all(kinds[k] == "storage_cell" for k in range(5, 13))
+    assert all(kinds[k] == "storage_cell_held_off" for k in range(13, 33))
+    assert ".subckt storage_array_settle b1" in text
+    assert "Rb b vss" in text and "Rb b vdd" in text
+
+
+def test_held_array_refuses_a_bad_window_or_array():
+    cell = (CASES / "held_cell.sp").read_text()
+    with pytest.raises(ValueError):
+        behavioural.held_array(ARRAY, cell, 12, 5)
+    with pytest.raises(ValueError):
+        behavioural.held_array(ARRAY.replace("Xcell7 ", "Xother7 "), cell, 5, 12)
+
+
+def test_window_follows_the_active_cell():
+    levels = np.array([0.0] * 7 + [0.4] + [VDD] * 24)
+    assert bench.transistor_window(levels, VDD) == (5, 12)
+    levels = np.array([0.0] * 2 + [0.3] + [VDD] * 29)
+    assert bench.transistor_window(levels, VDD) == (1, 7)
+    levels = np.array([0.0] * 30 + [0.2] + [VDD])
+    assert bench.transistor_window(levels, VDD) == (28, 32)
+
+
+def test_window_edges_must_end_at_their_rails():
+    levels = np.array([0.0] * 8 + [0.3] + [VDD] * 23)
+    bench.check_window(levels, (5, 12), VDD)
+    moved_low = levels.copy()
+    moved_low[4] = 0.08
+    with pytest.raises(spice.SimulationError, match="^cell 5 ended at 0.080 V,"):
+        bench.check_window(moved_low, (5, 12), VDD)
+    moved_high = levels.copy()
+    moved_high[11] = VDD - 0.08
+    with pytest.raises(spice.SimulationError, match="^cell 12 ended at 0.620 V,"):
+        bench.check_window(moved_high, (5, 12), VDD)
+    both = moved_low.copy()
+    both[11] = VDD - 0.08
+    with pytest.raises(spice.SimulationError, match="^cell 5 .* and cell 12 "):
+        bench.check_window(both, (5, 12), VDD)
+    # A window at the array's ends has no held cell beyond it
+    bench.check_window(np.array([0.3] + [VDD] * 31), (1, 5), VDD)

@@ -127,11 +127,11 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 
 A full transistor loop takes far more than 30 minutes a corner here (about 25 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form.
 
-The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a behavioural ring and divider built from those fits: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
+The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). In both of its runs only eight cells of the storage array are on transistors: the active cell, three below it and four above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. This cut the loop bench's CPU time by about half, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a behavioural ring and divider built from those fits: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
 
 `model_error_pct` compares the model with the settling run. The model, with the same ring and branch fits (its Kprop from the table over prop, where the settling run takes the slope at rest), starts from the settling run's storage voltages and prop, and from its first measured fb-to-ref offset, and runs 64 reference cycles. The figure is the RMS difference of the two phase-error sequences as a share of the settling run's RMS.
 
-The transistor run has every block on transistors. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
+The transistor run has every block on transistors, with the array's far cells held as above. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
 
 ## Logic
 
@@ -230,7 +230,7 @@ These figures come from the schematic, each from `python3 benches/pump.py --corn
 
 The divider is four TSPC 2/3 cells and divext. With ext high the fourth cell is stopped and the chain divides by 8 to 15, and with ext low it divides by 16 to 31. A word set after one fb edge rules the period that starts at the next. divext samples ext on the rise of mo2, two input periods before fb, and a latch passes the sample to the fourth cell's clock gate only while co3 is low, so the gate never starts or cuts a co3 pulse. The stopped cell rests at the end of its cycle, and divext presets its toggle state from p3, so a modulus of 24 or more counts right straight after one below 16.
 
-The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. Its first run, at 4 GHz, takes the fixed sequence and then 12 MASH cycles at frac 0.96. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The second run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the ring bench's `cover_high_ghz` in the first landing's CI check, which is band 15 at full code: 5.965, 4.569 and 7.572 GHz at typical, slow and fast. Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. `miscounts` adds the miscounted periods of both runs, and a miscount at 4 GHz skips the second run.
+The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. At 4 GHz it takes the fixed sequence in two runs and then 12 MASH cycles at frac 0.96 at the end of the second. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The fixed sequence is split at a modulus of 16 or more, which leaves the divider in the state of its idle start-up, and the second run repeats the last period of the first, so every change in the sequence is counted. The top-frequency run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the ring bench's `cover_high_ghz` in the first landing's CI check, which is band 15 at full code: 5.965, 4.569 and 7.572 GHz at typical, slow and fast. Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. The three runs go side by side, one ngspice run each, and `miscounts` adds the miscounted periods of all three. (Before the split, the sequence and the MASH cycles were one run, and a miscount at 4 GHz skipped the top-frequency run; the results below are from that form.)
 
 The results below are from the schematic, each from `python3 benches/divider.py --corner CORNER` outside CI, one run at a time on a shared machine.
 

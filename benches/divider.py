@@ -189,18 +189,21 @@ def run_sequence(corner, name, moduli, frequency, step):
     return counts
 
 
-def split_fixed(sequence):
-    """Two runs that together hold every change of the sequence.
+def split_fixed(sequence, tail=()):
+    """Two runs that together hold every change of the sequence, the second ending with `tail`.
 
-    The second run starts one modulus before the middle change, with a modulus of 16 or more,
-    because such a period leaves the divider in the state that the idle start-up at 16 does.
-    Its first period repeats the last of the first run, and both are counted.
+    The second run starts at a modulus of 16 or more, because such a period leaves the divider in
+    the state that the idle start-up at 16 does, and it repeats the last period of the first run.
+    The split is placed where the two runs are closest in length.
     """
-    middle = len(sequence) // 2
     starts = [k for k in range(1, len(sequence) - 1) if sequence[k] >= IDLE_MODULUS]
     if not starts:
         raise ValueError("the sequence holds no modulus of 16 or more to split at")
-    k = min(starts, key=lambda index: abs(index - middle))
+
+    def imbalance(k):
+        return abs(sum(sequence[:k + 1]) - sum(sequence[k:]) - sum(tail))
+
+    k = min(starts, key=imbalance)
     return list(sequence[:k + 1]), list(sequence[k:])
 
 
@@ -269,7 +272,7 @@ def main():
     # Run the two halves of the fixed sequence with the MASH cycles at 4 GHz and the top
     # frequency side by side, one ngspice run each
     mash_moduli = [int(m) for m in mash.moduli(MASH_FRACTION, args.mash_cycles)]
-    first, second = split_fixed(FIXED_SEQUENCE)
+    first, second = split_fixed(FIXED_SEQUENCE, mash_moduli)
     step = args.max_step_ps * 1e-12
     runs = {"fixed_first": (first, VCO_HZ, step),
             "fixed_second": (second + mash_moduli, VCO_HZ, step),

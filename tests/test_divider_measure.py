@@ -241,7 +241,15 @@ def test_split_keeps_every_change():
     assert pairs == set(zip(bench.FIXED_SEQUENCE, bench.FIXED_SEQUENCE[1:]))
     assert first[-1] == second[0] >= bench.IDLE_MODULUS
     assert first + second[1:] == bench.FIXED_SEQUENCE
-    assert abs(len(first) - len(second)) <= 4
+    assert abs(sum(first) - sum(second)) <= 2 * 31
+
+
+def test_split_balances_the_tail():
+    tail = [16] * 12
+    first, second = bench.split_fixed(bench.FIXED_SEQUENCE, tail)
+    print(sum(first), sum(second) + sum(tail))
+    assert abs(sum(first) - sum(second) - sum(tail)) <= 2 * 31
+    assert sum(first) > sum(bench.split_fixed(bench.FIXED_SEQUENCE)[0])
 
 
 def test_split_needs_a_long_modulus():

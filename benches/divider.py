@@ -43,6 +43,10 @@ TOP_SEQUENCE = [15, 23, 9, 31, 8, 28, 16, 14, 17]
 MASH_FRACTION = 0.96
 MASH_CYCLES = 12
 
+# The 4 GHz sequence runs in three parts side by side, since a Newton stall at the fast corner
+# restarts a whole run at half the step
+FIXED_PARTS = 3
+
 
 def log(message):
     print(f"divider: {message}", file=sys.stderr, flush=True)
@@ -189,22 +193,24 @@ def run_sequence(corner, name, moduli, frequency, step):
     return counts
 
 
-def split_fixed(sequence, tail=()):
-    """Two runs that together hold every change of the sequence, the second ending with `tail`.
+def split_fixed(sequence, tail=(), parts=FIXED_PARTS):
+    """Runs that together hold every change of the sequence, the last ending with `tail`.
 
-    The second run starts at a modulus of 16 or more, because such a period leaves the divider in
-    the state that the idle start-up at 16 does, and it repeats the last period of the first run.
-    The split is placed where the two runs are closest in length.
+    Each later run starts at a modulus of 16 or more, because such a period leaves the divider
+    in the state that the idle start-up at 16 does, and it repeats the last period of the run
+    before. Each split is placed where the runs' lengths come closest to equal shares.
     """
-    starts = [k for k in range(1, len(sequence) - 1) if sequence[k] >= IDLE_MODULUS]
-    if not starts:
-        raise ValueError("the sequence holds no modulus of 16 or more to split at")
-
-    def imbalance(k):
-        return abs(sum(sequence[:k + 1]) - sum(sequence[k:]) - sum(tail))
-
-    k = min(starts, key=imbalance)
-    return list(sequence[:k + 1]), list(sequence[k:])
+    total = sum(sequence) + sum(tail)
+    cuts = []
+    for part in range(1, parts):
+        target = total * part / parts
+        starts = [k for k in range(1, len(sequence) - 1)
+                  if sequence[k] >= IDLE_MODULUS and (not cuts or k > cuts[-1])]
+        if not starts:
+            raise ValueError(f"the sequence holds too few moduli of 16 or more for {parts} runs")
+        cuts.append(min(starts, key=lambda k: abs(sum(sequence[:k + 1]) - target)))
+    bounds = [0, *cuts, len(sequence) - 1]
+    return [list(sequence[start:end + 1]) for start, end in zip(bounds[:-1], bounds[1:])]
 
 
 def top_frequency(corner):
@@ -269,21 +275,22 @@ def main():
     log(f"corner {corner.name}, {args.mash_cycles} MASH cycles, top frequency "
         f"{top / 1e9:.3f} GHz, work in {corner.workdir}")
 
-    # Run the two halves of the fixed sequence with the MASH cycles at 4 GHz and the top
+    # Run the parts of the fixed sequence, the last with the MASH cycles, at 4 GHz and the top
     # frequency side by side, one ngspice run each
     mash_moduli = [int(m) for m in mash.moduli(MASH_FRACTION, args.mash_cycles)]
-    first, second = split_fixed(FIXED_SEQUENCE, mash_moduli)
+    pieces = split_fixed(FIXED_SEQUENCE, mash_moduli)
+    names = [f"fixed_{index + 1}" for index in range(len(pieces))]
     step = args.max_step_ps * 1e-12
-    runs = {"fixed_first": (first, VCO_HZ, step),
-            "fixed_second": (second + mash_moduli, VCO_HZ, step),
-            "top": (TOP_SEQUENCE, top, 1 / top / STEPS_PER_PERIOD)}
+    runs = {name: (piece, VCO_HZ, step) for name, piece in zip(names, pieces)}
+    runs[names[-1]] = (pieces[-1] + mash_moduli, VCO_HZ, step)
+    runs["top"] = (TOP_SEQUENCE, top, 1 / top / STEPS_PER_PERIOD)
     try:
         with ThreadPoolExecutor(max_workers=len(runs)) as pool:
             jobs = {name: pool.submit(run_sequence, corner, name, *run) for name, run in runs.items()}
             counts = {name: job.result() for name, job in jobs.items()}
-        fixed_missed = (measure.miscounts(counts["fixed_first"], first)
-                        + measure.miscounts(counts["fixed_second"][:len(second)], second))
-        mash_missed = (measure.miscounts(counts["fixed_second"][len(second):], mash_moduli)
+        fixed_missed = sum(measure.miscounts(counts[name][:len(piece)], piece)
+                           for name, piece in zip(names, pieces))
+        mash_missed = (measure.miscounts(counts[names[-1]][len(pieces[-1]):], mash_moduli)
                        if mash_moduli else 0)
         top_missed = measure.miscounts(counts["top"], TOP_SEQUENCE)
     except (spice.SimulationError, ValueError) as error:

@@ -194,7 +194,7 @@ def test_clean_run_prints_every_figure(monkeypatch, tmp_path, capsys):
     figures = figures_of(capsys.readouterr().out)
     print(figures)
     assert status == 0
-    assert sorted(name for name, frequency in runs) == ["fixed_first", "fixed_second", "top"]
+    assert sorted(name for name, frequency in runs) == ["fixed_1", "fixed_2", "fixed_3", "top"]
     assert dict(runs)["top"] == pytest.approx(7.158e9)
     assert figures["miscounts"] == "0"
     assert figures["mash_cycles"] == str(bench.MASH_CYCLES)
@@ -219,10 +219,11 @@ def test_top_miscount_reaches_the_judged_figure(monkeypatch, tmp_path, capsys):
 def test_miscounts_at_4ghz_are_kept_apart(monkeypatch, tmp_path, capsys):
     def counter(name, moduli):
         counts = list(moduli)
-        if name == "fixed_first":
+        if name == "fixed_1":
             counts[2] -= 8
-        if name == "fixed_second":
+        if name == "fixed_2":
             counts[0] += 1
+        if name == "fixed_3":
             counts[-1] += 1
         return counts
 
@@ -235,26 +236,37 @@ def test_miscounts_at_4ghz_are_kept_apart(monkeypatch, tmp_path, capsys):
 
 
 def test_split_keeps_every_change():
-    first, second = bench.split_fixed(bench.FIXED_SEQUENCE)
-    pairs = set(zip(first, first[1:])) | set(zip(second, second[1:]))
-    print(len(first), len(second), first[-1], second[0])
-    assert pairs == set(zip(bench.FIXED_SEQUENCE, bench.FIXED_SEQUENCE[1:]))
-    assert first[-1] == second[0] >= bench.IDLE_MODULUS
-    assert first + second[1:] == bench.FIXED_SEQUENCE
-    assert abs(sum(first) - sum(second)) <= 2 * 31
+    for parts in (2, 3, 4):
+        pieces = bench.split_fixed(bench.FIXED_SEQUENCE, parts=parts)
+        print(parts, [len(piece) for piece in pieces], [sum(piece) for piece in pieces])
+        assert len(pieces) == parts
+        pairs = set()
+        for piece in pieces:
+            pairs |= set(zip(piece, piece[1:]))
+        assert pairs == set(zip(bench.FIXED_SEQUENCE, bench.FIXED_SEQUENCE[1:]))
+        joined = pieces[0] + [m for piece in pieces[1:] for m in piece[1:]]
+        assert joined == bench.FIXED_SEQUENCE
+        for before, after in zip(pieces, pieces[1:]):
+            assert before[-1] == after[0] >= bench.IDLE_MODULUS
+        share = sum(bench.FIXED_SEQUENCE) / parts
+        assert all(abs(sum(piece) - share) <= 2 * 31 for piece in pieces)
 
 
 def test_split_balances_the_tail():
     tail = [16] * 12
-    first, second = bench.split_fixed(bench.FIXED_SEQUENCE, tail)
-    print(sum(first), sum(second) + sum(tail))
-    assert abs(sum(first) - sum(second) - sum(tail)) <= 2 * 31
-    assert sum(first) > sum(bench.split_fixed(bench.FIXED_SEQUENCE)[0])
+    pieces = bench.split_fixed(bench.FIXED_SEQUENCE, tail, parts=3)
+    lengths = [sum(piece) for piece in pieces[:-1]] + [sum(pieces[-1]) + sum(tail)]
+    share = (sum(bench.FIXED_SEQUENCE) + sum(tail)) / 3
+    print(lengths, share)
+    assert all(abs(length - share) <= 2 * 31 for length in lengths)
+    assert len(pieces[-1]) < len(bench.split_fixed(bench.FIXED_SEQUENCE, parts=3)[-1])
 
 
 def test_split_needs_a_long_modulus():
     with pytest.raises(ValueError):
         bench.split_fixed([8, 9, 10, 11, 12])
+    with pytest.raises(ValueError):
+        bench.split_fixed([8, 16, 9, 10], parts=3)
 
 
 def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):

@@ -161,8 +161,8 @@ def transistor_window(b_start, vdd, full=False):
 def settling_array(corner, first, last, name="storage_array_settle"):
     """The storage array with the cells outside first..last held at their rails.
 
-    A held cell keeps its gate loads on the shared lines and its static a output; a full-array
-    run of 13 reference cycles at tt moved the fb edges by at most 0.33 ps against it.
+    A held cell keeps its gate loads on the shared lines and its static a output. Over 12
+    settling cycles at tt the fb offsets moved by at most 0.75 ps against the full array.
     """
     array_text = (spice.CIRCUITS / "storage_array.sp").read_text()
     cell_text = behavioural.subckt_text(Path(corner.netlist).read_text(), "storage_cell")

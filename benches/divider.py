@@ -19,6 +19,9 @@ from sdpll import mash, measure, spice  # noqa: E402
 VCO_HZ = 4.0e9
 EDGE = 20e-12
 MAX_STEP = 5e-12
+# At the fast corner every 4 GHz run of over 100 ns has stalled at 5 ps and been rerun at
+# half the step, so it starts there
+MAX_STEP_BY_PROCESS = {"ff": 2.5e-12}
 STEPS_PER_PERIOD = 50
 SETTLE_EDGES = 2
 LAUNCH_DELAY = 1.5
@@ -251,13 +254,14 @@ def options(argv=None):
     parser = argparse.ArgumentParser(prog="divider")
     parser.add_argument("--mash-cycles", type=int, default=MASH_CYCLES,
                         help=f"MASH cycles at frac {MASH_FRACTION} after the fixed sequence")
-    parser.add_argument("--max-step-ps", type=float, default=MAX_STEP * 1e12,
-                        help=f"maximum time step at {VCO_HZ / 1e9:g} GHz")
+    parser.add_argument("--max-step-ps", type=float,
+                        help=f"maximum time step at {VCO_HZ / 1e9:g} GHz (default {MAX_STEP * 1e12:g} ps, "
+                             f"{MAX_STEP_BY_PROCESS['ff'] * 1e12:g} ps at the fast corner)")
     parser.add_argument("--record", help="file to write the result to")
     args, _ = parser.parse_known_args(argv)
     if args.mash_cycles < 0:
         parser.error("--mash-cycles must not be negative")
-    if args.max_step_ps <= 0:
+    if args.max_step_ps is not None and args.max_step_ps <= 0:
         parser.error("--max-step-ps must be positive")
     return args
 
@@ -280,7 +284,8 @@ def main():
     mash_moduli = [int(m) for m in mash.moduli(MASH_FRACTION, args.mash_cycles)]
     pieces = split_fixed(FIXED_SEQUENCE, mash_moduli)
     names = [f"fixed_{index + 1}" for index in range(len(pieces))]
-    step = args.max_step_ps * 1e-12
+    step = (args.max_step_ps * 1e-12 if args.max_step_ps is not None
+            else MAX_STEP_BY_PROCESS.get(corner.process, MAX_STEP))
     runs = {name: (piece, VCO_HZ, step) for name, piece in zip(names, pieces)}
     runs[names[-1]] = (pieces[-1] + mash_moduli, VCO_HZ, step)
     runs["top"] = (TOP_SEQUENCE, top, 1 / top / STEPS_PER_PERIOD)

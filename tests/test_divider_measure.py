@@ -171,12 +171,14 @@ def test_options():
             bench.options(bad)
 
 
-def run_main(monkeypatch, tmp_path, counter, argv=()):
-    corner = spice.Corner("tt_0v70_25c", "tt", 0.7, 25, 1, 1, None, None, tmp_path)
+def run_main(monkeypatch, tmp_path, counter, argv=(), process="tt", steps=None):
+    corner = spice.Corner(f"{process}_corner", process, 0.7, 25, 1, 1, None, None, tmp_path)
     runs = []
 
     def fake_run(corner, name, moduli, frequency, step):
         runs.append((name, frequency))
+        if steps is not None:
+            steps[name] = step
         return np.array(counter(name, list(moduli)))
 
     monkeypatch.setattr(bench.spice, "corner_from_environment", lambda bench_name: corner)
@@ -333,3 +335,18 @@ def test_second_stall_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.spice, "run", fake_run)
     with pytest.raises(spice.SimulationError):
         bench.simulate(corner, "fixed", 4e9, 5e-12, bench.control_pwl([], [], 250e-12), 20e-9)
+
+
+def test_step_at_4ghz_by_corner(monkeypatch, tmp_path, capsys):
+    for process, expected in (("tt", 5e-12), ("ss", 5e-12), ("ff", 2.5e-12)):
+        steps = {}
+        status, runs = run_main(monkeypatch, tmp_path, lambda name, moduli: moduli, process=process,
+                                steps=steps)
+        print(process, steps)
+        assert status == 0
+        assert steps["fixed_1"] == pytest.approx(expected, rel=1e-9, abs=0)
+        assert steps["top"] != pytest.approx(expected, rel=1e-3, abs=0)
+    steps = {}
+    run_main(monkeypatch, tmp_path, lambda name, moduli: moduli, argv=["--max-step-ps", "4"],
+             process="ff", steps=steps)
+    assert steps["fixed_2"] == pytest.approx(4e-12, rel=1e-9, abs=0)

@@ -230,7 +230,7 @@ These figures come from the schematic, each from `python3 benches/pump.py --corn
 
 The divider is four TSPC 2/3 cells and divext. With ext high the fourth cell is stopped and the chain divides by 8 to 15, and with ext low it divides by 16 to 31. A word set after one fb edge rules the period that starts at the next. divext samples ext on the rise of mo2, two input periods before fb, and a latch passes the sample to the fourth cell's clock gate only while co3 is low, so the gate never starts or cuts a co3 pulse. The stopped cell rests at the end of its cycle, and divext presets its toggle state from p3, so a modulus of 24 or more counts right straight after one below 16.
 
-The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. At 4 GHz it takes the fixed sequence in three runs and then 12 MASH cycles at frac 0.96 at the end of the third. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The fixed sequence is split at moduli of 16 or more, which leave the divider in the state of its idle start-up, where the runs (the MASH cycles included) come closest to equal length, and each later run repeats the last period of the one before, so every change in the sequence is counted. Shorter runs also cost less when a Newton stall at the fast corner restarts one at half the step. The top-frequency run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the ring bench's `cover_high_ghz` in the first landing's CI check, which is band 15 at full code: 5.965, 4.569 and 7.572 GHz at typical, slow and fast. Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. The four runs go side by side, one ngspice run each, and `miscounts` adds the miscounted periods of all four. (Before the split, the sequence and the MASH cycles were one run, and a miscount at 4 GHz skipped the top-frequency run; the results below are from that form.)
+The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. At 4 GHz it takes the fixed sequence in three runs and then 12 MASH cycles at frac 0.96 at the end of the third. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The fixed sequence is split at moduli of 16 or more, which leave the divider in the state of its idle start-up, where the runs (the MASH cycles included) come closest to equal length, and each later run repeats the last period of the one before, so every change in the sequence is counted. At the fast corner the 4 GHz runs take a 2.5 ps step from the start, because every run of over 100 ns there stalled at 5 ps (at 15, 92 and 101 ns in three runs) and was restarted at half the step. The top-frequency run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the ring bench's `cover_high_ghz` in the first landing's CI check, which is band 15 at full code: 5.965, 4.569 and 7.572 GHz at typical, slow and fast. Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. The four runs go side by side, one ngspice run each, and `miscounts` adds the miscounted periods of all four. (Before the split, the sequence and the MASH cycles were one run, and a miscount at 4 GHz skipped the top-frequency run; the results below are from that form.)
 
 The results below are from the schematic, each from `python3 benches/divider.py --corner CORNER` outside CI, one run at a time on a shared machine.
 

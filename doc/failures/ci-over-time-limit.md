@@ -14,7 +14,7 @@ Both loop runs spent most of their time on the 32 storage cells (768 of about 96
 
 Both loop runs now keep on transistors only the active cell, three cells below it and four above (the settling run moves the array up by half a cell). Every other cell is held at its rail through 10 kOhm, with its a output static, and puts on upc, dncb, vbp2 and vbn2 the gate load of its devices there (0.042 fF a fin and 20 nm of length, the rule that the model's pulse deck uses for the cells it leaves out). The settling run fails if either edge cell of the window ends more than 50 mV from its rail. `python3 benches/loop.py --full-array` keeps every cell on transistors.
 
-The divider bench splits the fixed sequence into three runs of about equal length (the MASH cycles included) at moduli of 16 or more, which leave the divider in the state of its idle start-up, and runs them with the top-frequency run side by side, one ngspice run each. Each later run repeats the last period of the one before, so every change of the sequence is still counted, and the MASH cycles follow the last. At the fast corner a Newton stall restarts a run at half the step, and a shorter run loses less to it.
+The divider bench splits the fixed sequence into three runs of about equal length (the MASH cycles included) at moduli of 16 or more, which leave the divider in the state of its idle start-up, and runs them with the top-frequency run side by side, one ngspice run each. Each later run repeats the last period of the one before, so every change of the sequence is still counted, and the MASH cycles follow the last. At the fast corner the parts still stalled at 5 ps, so there they start at 2.5 ps (see the note "Divider bench stopped on a timestep too small").
 
 ## Runs
 

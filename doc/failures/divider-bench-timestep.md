@@ -12,7 +12,7 @@ In the first run the stack nodes inside div23 and divext had no wire load. The l
 
 ## Fix
 
-Every net now carries its 0.15 fF wire load. The bench sets the maximum step to a fiftieth of the input period, which is 2.2 ps at 9 GHz. A run that still stops this way is repeated once at twice the step count, and the bench logs the rerun. At ff_0v735_m40c the 4 GHz run is rerun at 2.5 ps, which roughly doubles its CPU time at that corner.
+Every net now carries its 0.15 fF wire load. The bench sets the maximum step to a fiftieth of the input period, which is 2.2 ps at 9 GHz. A run that still stops this way is repeated once at twice the step count, and the bench logs the rerun. At ff_0v735_m40c the 4 GHz runs kept stalling at 5 ps once the sequence was split into parts run side by side (at 15.4, 91.9 and 101.1 ns of three parts), so at that corner they now start at 2.5 ps instead of losing the part before the stall.
 
 With `.option chgtol=1e-18` a 10 ps run went through, but the truncation control then took 58722 steps where the default options at 5 ps took 23206 (363 s against 131 s of CPU), so the bench keeps the default options.
 

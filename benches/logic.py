@@ -2,18 +2,18 @@
 """Logic bench"""
 
 import argparse
-import json
 import os
 import resource
-import shutil
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LOGIC = ROOT / "logic"
-TESTBENCH = LOGIC / "tb"
-TOP = "sdpll_logic"
+sys.path.insert(0, str(ROOT / "logic" / "tb"))
+
+import logic_sim  # noqa: E402
+from logic_sim import BenchError, read_results  # noqa: E402
+
 TEST_MODULE = "test_sdpll_logic"
 SEED = 20261221
 
@@ -34,36 +34,8 @@ CASES = [
 RESET_CASE = "reset"
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 def log(message):
     print(f"logic: {message}", file=sys.stderr, flush=True)
-
-
-def sources():
-    found = sorted(LOGIC.glob("sdpll_*.sv"))
-    if not any(path.stem == TOP for path in found):
-        raise BenchError(f"no {TOP}.sv under {LOGIC}")
-    return found
-
-
-def read_results(path):
-    """Case records written by the testbench, one JSON object a line, by case name."""
-    records = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
-        try:
-            entry = json.loads(line)
-        except json.JSONDecodeError as error:
-            raise BenchError(f"line {number} of {path} is not JSON: {error}") from None
-        if not isinstance(entry, dict) or not isinstance(entry.get("case"), str) \
-                or not isinstance(entry.get("passed"), bool):
-            raise BenchError(f"line {number} of {path} has no case and passed fields")
-        if entry["case"] in records:
-            raise BenchError(f"case {entry['case']} recorded twice in {path}")
-        records[entry["case"]] = entry
-    return records
 
 
 def tally(records, cases=CASES, reset_case=RESET_CASE):
@@ -94,34 +66,9 @@ def tally(records, cases=CASES, reset_case=RESET_CASE):
 
 
 def simulate(workdir, results):
-    try:
-        from cocotb_tools.runner import get_runner
-    except ImportError as error:
-        raise BenchError(f"cocotb is not installed: {error}") from None
-    for tool in ("iverilog", "vvp"):
-        if not shutil.which(tool):
-            raise BenchError(f"{tool} is not on PATH")
-
-    # The runner hands its own sys.path to the simulator's Python
-    sys.path.insert(0, str(TESTBENCH))
-    runner = get_runner("icarus")
-
-    log(f"building {TOP} from {len(sources())} files")
-    build_log = workdir / "build.log"
-    try:
-        runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=workdir / "sim_build",
-                     timescale=("1ns", "1ps"), always=True, log_file=build_log)
-    except (RuntimeError, SystemExit) as error:
-        raise BenchError(f"build failed ({error}), see {build_log}") from None
-
+    runner = logic_sim.build(workdir, log)
     log("running the cases in Icarus")
-    test_log = workdir / "test.log"
-    try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=workdir / "sim_build",
-                    test_dir=workdir, seed=SEED, log_file=test_log,
-                    extra_env={"SDPLL_LOGIC_RESULTS": str(results)})
-    except (RuntimeError, SystemExit) as error:
-        log(f"the simulation ended with {error}, see {test_log}")
+    logic_sim.run(runner, workdir, TEST_MODULE, SEED, results, log)
 
 
 def main():

@@ -5,9 +5,107 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
+import logic_sim  # noqa: E402
+import model_plant  # noqa: E402
 from sdpll import fitting, model, spice  # noqa: E402
+
+TEST_MODULE = "test_cold_start"
+SEED = 20261221
+
+
+def cpu_seconds():
+    return fitting.child_cpu_seconds() + time.process_time()
+
+
+class ColdStart:
+    """The logic's RTL in Icarus against the fitted plant, in two stages.
+
+    The search stage runs the band search against the mid-code table alone, so that the
+    ring table can be fitted at the band the logic picks. The lock stage repeats the same
+    search against the whole fit and runs on to lock.
+    """
+
+    def __init__(self, corner):
+        self.workdir = Path(corner.workdir) / "cold_start"
+        self.vdd = corner.vdd
+        self.runner = None
+        self.band = None
+        self.miss = None
+        self.broken = None
+        self.cpu = 0.0
+
+    def _stage(self, stage, environment):
+        began = cpu_seconds()
+        try:
+            if self.runner is None:
+                self.workdir.mkdir(parents=True, exist_ok=True)
+                self.runner = logic_sim.build(self.workdir, fitting.log)
+            results = self.workdir / stage / "cold_start.jsonl"
+            fitting.log(f"cold start, {stage} stage, in Icarus")
+            logic_sim.run(self.runner, self.workdir, TEST_MODULE, SEED, results, fitting.log,
+                          extra_env={"SDPLL_COLD_START_STAGE": stage, **environment},
+                          test_dir=self.workdir / stage)
+            return logic_sim.read_cold_start(results, stage)
+        finally:
+            self.cpu += cpu_seconds() - began
+
+    def search(self, mid_code):
+        """Band for the ring table: the logic's, or search_band's when the logic gives none.
+
+        Each search stage runs until the logic trials a band without a mid-code frequency,
+        which is then measured, so the fit holds the bands that the logic visits.
+        """
+        bands = self.workdir / "bands.json"
+        table = {}
+        needed = model_plant.PRESET_BAND
+        try:
+            self.workdir.mkdir(parents=True, exist_ok=True)
+            for _ in range(fitting.BANDS + 1):
+                table[needed] = mid_code(needed)
+                model_plant.save_bands(bands, table, self.vdd)
+                result = self._stage("search", {"SDPLL_COLD_START_BANDS": str(bands)})
+                if "band" in result:
+                    self.band = result["band"]
+                    break
+                needed = result["needs_band"]
+                if needed in table:
+                    raise logic_sim.BenchError(f"the search asked again for band {needed}")
+            else:
+                raise logic_sim.BenchError("the search asked for more bands than there are")
+        except logic_sim.ColdStartMiss as miss:
+            self.miss = f"search stage: {miss}"
+        except Exception as failure:  # noqa: BLE001
+            self.broken = f"search stage: {type(failure).__name__}: {failure}"
+        if self.band is None:
+            band = fitting.search_band(mid_code)
+            fitting.log(f"cold start failed ({self.miss or self.broken}); "
+                        f"the ring table takes band {band} from search_band")
+            return band
+        fitting.log(f"the logic chose band {self.band} after visiting bands {sorted(table)}")
+        return self.band
+
+    def lock_us(self, fit_path, fit_band):
+        """Lock time from the rising edge of enable, or None with the reason logged."""
+        if self.band is None:
+            return None
+        try:
+            result = self._stage("lock", {"SDPLL_COLD_START_FIT": str(fit_path)})
+            if result["band"] != fit_band:
+                raise logic_sim.ColdStartMiss(f"the lock stage chose band {result['band']}, "
+                                              f"the ring table holds band {fit_band}")
+        except logic_sim.ColdStartMiss as miss:
+            self.miss = f"lock stage: {miss}"
+            return None
+        except Exception as failure:  # noqa: BLE001
+            self.broken = f"lock stage: {type(failure).__name__}: {failure}"
+            return None
+        fitting.log(f"cold start: band {result['band']}, lock output {result['lock_us']:.3f} us and "
+                    f"LOCKED {result['locked_state_us']:.3f} us after the rising edge of enable")
+        return result["lock_us"]
 
 
 def main():
@@ -16,24 +114,39 @@ def main():
     wall = time.time()
     fitting.log(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
 
-    fit = fitting.measure_blocks(corner)
-    model.save_fit(fit, Path(corner.workdir) / "model_fit.json")
-    fitting.log(f"block fits took {fitting.child_cpu_seconds() - began:.0f} s of ngspice CPU")
-    figures = fitting.evaluate(fit)
+    cold_start = ColdStart(corner)
+    fit = fitting.measure_blocks(corner, search=cold_start.search)
+    fit_path = Path(corner.workdir) / "model_fit.json"
+    model.save_fit(fit, fit_path)
+    fitting.log(f"block fits took {fitting.child_cpu_seconds() - began - cold_start.cpu:.0f} s of ngspice CPU")
+    lock_us = cold_start.lock_us(fit_path, fit.ring.band)
+    figures = {}
+    if lock_us is not None:
+        figures["cold_lock_us"] = lock_us
+    else:
+        fitting.log(f"no cold_lock_us: {cold_start.miss or cold_start.broken}")
+    fitting.log(f"cold start took {cold_start.cpu:.1f} s of CPU")
+    figures.update(fitting.evaluate(fit))
     figures["analog_area_um2"] = fitting.analog_area_um2(corner)
 
-    fitting.log("figures from the model fitted at this corner: bw_min_mhz, bw_max_mhz, peaking_db, "
-                "spread_depth_pct, spread_profile_err_pct, lock_offset_max_ps, midswing_clamps; "
-                "analog_area_um2 is an estimate from the netlist")
+    fitting.log("figures from the model fitted at this corner: cold_lock_us (the logic's RTL against "
+                "the model), bw_min_mhz, bw_max_mhz, peaking_db, spread_depth_pct, spread_profile_err_pct, "
+                "lock_offset_max_ps, midswing_clamps; analog_area_um2 is an estimate from the netlist")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {fitting.child_cpu_seconds() - began + time.process_time():.0f}")
     fitting.log(f"wall {time.time() - wall:.0f} s")
 
+    # A cold start that could not run is a failed simulation; one that ran and missed is a figure
+    if cold_start.broken:
+        fitting.log(f"failed: the cold start did not run ({cold_start.broken})")
+        return 1
+    return 0
+
 
 if __name__ == "__main__":
     try:
-        main()
+        sys.exit(main())
     except (spice.SimulationError, model.FitError, ValueError) as failure:
         fitting.log(f"failed: {failure}")
         sys.exit(1)

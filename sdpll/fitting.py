@@ -69,18 +69,25 @@ def bits(value):
 
 # Ring: band search, code table and prop
 
-def search_band(corner):
-    """Successive approximation on the mid-code, MSB first, then the nearer of the band and the next one."""
+def mid_code_meter(corner, rest):
+    """A function that measures a band's mid-code frequency once, and the table it fills."""
     measured = {}
 
     def mid_code(band):
+        if not 0 <= band < BANDS:
+            raise spice.SimulationError(f"band {band} outside 0..{BANDS - 1}")
         if band not in measured:
             hertz, _ = decks.ring_segments(corner, f"search_band{band:02d}", band, [CELLS // 2],
-                                           [corner.vdd / 2], SEARCH_SETTLE, WINDOW)[0]
+                                           [rest], SEARCH_SETTLE, WINDOW)[0]
             measured[band] = hertz
             log(f"search: band {band} mid-code {hertz / 1e9:.4f} GHz")
         return measured[band]
 
+    return mid_code, measured
+
+
+def search_band(mid_code):
+    """Successive approximation on the mid-code, MSB first, then the nearer of the band and the next one."""
     band = 0
     for bit in reversed(range(4)):
         trial = band | (1 << bit)
@@ -432,18 +439,27 @@ def spread_figures(fit, trims, start_levels):
     return depth_pct, error_pct, record
 
 
-def measure_blocks(corner):
-    """Fit every block of the model at the corner."""
+def measure_blocks(corner, search=search_band):
+    """Fit every block of the model at the corner.
+
+    search gets a function that measures a band's mid-code frequency and returns the band
+    at which the ring table is fitted. Every band that it measured stays in the fit.
+    """
     pump1 = cp1_sweeps(corner)
     b, i_up, i_down, i_static, threshold, c_cell, trim2 = cell_sweeps(corner)
     pulses = pulse_widths(corner)
-    band = search_band(corner)
+    mid_code, band_mid = mid_code_meter(corner, pump1.rest)
+    band = int(search(mid_code))
+    if not 0 <= band < BANDS:
+        raise spice.SimulationError(f"band {band} chosen for the ring table")
     ring, lock_code, rail = fit_ring(corner, band, pump1.rest)
+    log(f"band {band} at mid-code: {ring.code_frequency(CELLS // 2) / 1e9:.4f} GHz in the code table, "
+        f"{mid_code(band) / 1e9:.4f} GHz in its search transient")
     share_b, share, c_gate = branch_share(corner, band, lock_code, rail, pump1.rest)
     cells = model.Cells(b=b, up=i_up, down=i_down, static=i_static, capacitance=c_cell + c_gate,
                         threshold=threshold, share_b=share_b, share=share, trim=trim2)
     fit = model.Fit(ring=ring, pump1=pump1, cells=cells, pulses=pulses, vdd=corner.vdd,
-                    f_ref=F_REF, ratio=RATIO)
+                    f_ref=F_REF, ratio=RATIO, band_mid=band_mid)
     log(f"Kprop {ring.kprop() / 1e9:.3f} GHz/V at rest, {ring.kprop(-0.1) / 1e9:.3f} at -0.1 V and "
         f"{ring.kprop(0.1) / 1e9:.3f} at +0.1 V; Kstep {ring.kstep(lock_code) / 1e6:.2f} MHz; "
         f"Cs {cells.capacitance * 1e15:.1f} fF")

@@ -10,6 +10,8 @@ import numpy as np
 from sdpll import mash
 
 CELLS = 32
+MID_CODE = CELLS // 2
+BANDS = 16
 TRIM_MID = 8
 TRIM_CODES = 16
 CLAMP_MARGIN = 0.050
@@ -217,6 +219,32 @@ class Pulses:
         return float(np.max(np.abs(self.dt[quiet]), initial=0.0))
 
 
+def band_table(values):
+    """Mid-code frequency by band for the bands measured, which must rise with the band."""
+    if not isinstance(values, dict) or not values:
+        raise FitError("the band table must map bands to their mid-code frequency")
+    table = {}
+    for key, hertz in values.items():
+        try:
+            band = int(key)
+        except (TypeError, ValueError):
+            raise FitError(f"band {key!r} is not a number") from None
+        if str(band) != str(key).strip() or not 0 <= band < BANDS:
+            raise FitError(f"band {key!r} is not 0 to {BANDS - 1}")
+        table[band] = _positive(f"mid-code frequency of band {band}", hertz)
+    bands = sorted(table)
+    if len(bands) != len(values):
+        raise FitError("a band appears twice in the band table")
+    if any(table[low] >= table[high] for low, high in zip(bands, bands[1:])):
+        raise FitError("the mid-code frequency must rise with the band")
+    return {band: table[band] for band in bands}
+
+
+def preset_levels(vdd):
+    """b voltages of the preset: cells 1 to 16 at ground and 17 to 32 at VDD."""
+    return np.concatenate((np.zeros(MID_CODE), np.full(CELLS - MID_CODE, float(vdd))))
+
+
 @dataclass
 class Fit:
     ring: Ring
@@ -226,6 +254,11 @@ class Fit:
     vdd: float
     f_ref: float = 250e6
     ratio: int = 16
+    band_mid: dict = None
+
+    def __post_init__(self):
+        if self.band_mid is not None:
+            self.band_mid = band_table(self.band_mid)
 
     @property
     def t_ref(self):
@@ -253,7 +286,8 @@ def load_fit(path):
     parts = {"ring": Ring, "pump1": Pump1, "cells": Cells, "pulses": Pulses}
     try:
         blocks = {name: kind(**data[name]) for name, kind in parts.items()}
-        return Fit(vdd=float(data["vdd"]), f_ref=float(data["f_ref"]), ratio=int(data["ratio"]), **blocks)
+        return Fit(vdd=float(data["vdd"]), f_ref=float(data["f_ref"]), ratio=int(data["ratio"]),
+                   band_mid=data.get("band_mid"), **blocks)
     except (KeyError, TypeError) as error:
         raise FitError(f"{path}: incomplete fit ({error})") from None
 

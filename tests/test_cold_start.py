@@ -207,9 +207,20 @@ def test_search_result_read(tmp_path):
 
 
 def test_miss_gives_the_reason(tmp_path):
-    missed = {"case": "cold_start", "passed": False, "detail": "AssertionError: calibration failed"}
+    missed = {"case": "cold_start", "passed": False, "detail": "AssertionError: calibration failed",
+              "error": "AssertionError"}
     with pytest.raises(logic_sim.ColdStartMiss, match="calibration failed"):
         logic_sim.read_cold_start(write(tmp_path / "r.jsonl", missed), "lock")
+
+
+def test_testbench_error_is_no_miss(tmp_path):
+    stopped = {"case": "cold_start", "passed": False, "detail": "FitError: cannot read the fit",
+               "error": "FitError"}
+    with pytest.raises(logic_sim.BenchError, match="cannot read the fit"):
+        logic_sim.read_cold_start(write(tmp_path / "r.jsonl", stopped), "lock")
+    unlabelled = {"case": "cold_start", "passed": False, "detail": "AssertionError: no lock"}
+    with pytest.raises(logic_sim.BenchError):
+        logic_sim.read_cold_start(write(tmp_path / "u.jsonl", unlabelled), "lock")
 
 
 @pytest.mark.parametrize("change", [
@@ -235,3 +246,65 @@ def test_missing_or_garbled_file_fails(tmp_path):
     both = {"case": "cold_start", "passed": True, "stage": "search", "band": 6, "needs_band": 7}
     with pytest.raises(logic_sim.BenchError):
         logic_sim.read_cold_start(write(tmp_path / "both.jsonl", both), "search")
+
+
+# Search stages of the model bench
+
+def model_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+class Corner:
+    vdd = VDD
+
+    def __init__(self, workdir):
+        self.workdir = workdir
+
+
+def scripted_search(tmp_path, answers):
+    """ColdStart.search with each search stage's result taken from answers in turn."""
+    bench = model_bench()
+    cold_start = bench.ColdStart(Corner(tmp_path))
+    stages = iter(answers)
+
+    def stage(name, environment):
+        answer = next(stages)
+        if isinstance(answer, Exception):
+            raise answer
+        return answer
+
+    cold_start._stage = stage
+    measured = []
+
+    def mid_code(band):
+        measured.append(band)
+        return 3.0e9 + 0.19e9 * band
+
+    return cold_start, cold_start.search(mid_code), measured
+
+
+def test_search_measures_each_band_the_logic_asks_for(tmp_path):
+    answers = [{"needs_band": 4}, {"needs_band": 6}, {"needs_band": 5}, {"band": 5}]
+    cold_start, band, measured = scripted_search(tmp_path, answers)
+    assert band == 5 and cold_start.band == 5
+    assert measured == [8, 4, 6, 5]
+    assert cold_start.miss is None and cold_start.broken is None
+
+
+def test_search_miss_falls_back_to_the_table_search(tmp_path):
+    answers = [{"needs_band": 12}, logic_sim.ColdStartMiss("the band search failed")]
+    cold_start, band, measured = scripted_search(tmp_path, answers)
+
+    # 4.0 GHz lies between bands 5 (3.95) and 6 (4.14), nearer band 5
+    assert band == 5 and cold_start.band is None
+    assert "band search failed" in cold_start.miss and cold_start.broken is None
+
+
+def test_search_asking_twice_is_broken(tmp_path):
+    cold_start, band, _ = scripted_search(tmp_path, [{"needs_band": 4}, {"needs_band": 4}])
+    assert cold_start.band is None and "asked again for band 4" in cold_start.broken
+    assert cold_start.lock_us(tmp_path / "fit.json", band) is None

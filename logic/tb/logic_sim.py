@@ -97,8 +97,8 @@ def read_cold_start(path, stage):
     """The cold start's record for one stage: band, and for the lock stage the lock time.
 
     The search stage may instead ask for a band's mid-code frequency ({"needs_band": N}).
-    A missing, garbled or extra record raises BenchError; a cold start that ran and missed
-    raises ColdStartMiss with the testbench's reason.
+    A missing, garbled or extra record, or a testbench that stopped on an error, raises
+    BenchError; a cold start that ran and failed a check raises ColdStartMiss with its reason.
     """
     if stage not in STAGES:
         raise ValueError(f"unknown cold start stage {stage!r}")
@@ -110,8 +110,12 @@ def read_cold_start(path, stage):
     entry = records[COLD_START]
     if entry.get("stage") != stage and entry["passed"]:
         raise BenchError(f"{path} records stage {entry.get('stage')!r}, not {stage}")
+    # A failed check is the logic's miss; any other error stopped the testbench itself
     if not entry["passed"]:
-        raise ColdStartMiss(entry.get("detail") or "the testbench gave no reason")
+        detail = entry.get("detail") or "the testbench gave no reason"
+        if entry.get("error") == "AssertionError":
+            raise ColdStartMiss(detail)
+        raise BenchError(f"the testbench stopped: {detail}")
 
     if stage == "search" and "needs_band" in entry:
         if "band" in entry:

@@ -67,7 +67,8 @@ def case(function):
             figures = await function(dut) or {}
         except Exception as error:
             detail = str(error).splitlines()[0] if str(error) else ""
-            record({"case": name, "passed": False, "detail": f"{type(error).__name__}: {detail}"})
+            record({"case": name, "passed": False, "detail": f"{type(error).__name__}: {detail}",
+                    "error": type(error).__name__})
             log(f"case {name} failed: {error}")
             raise
         record({"case": name, "passed": True, "detail": "", **figures})

@@ -272,7 +272,7 @@ The model bench (`benches/model.py`, with the fits in `sdpll/fitting.py`) fits e
 | cell up, down and static current against b, the threshold, and each cp2 trim code | DC sweeps of one active cell fed by cp2 and the bias, and an AC point for the cell's capacitance |
 | share of one cell's branch current against its b | DC sweep of the ring with its rail held at its running voltage, and an AC point for the branch's gate load |
 | cp1 and cp2 gate widths against dt | one transient of the PFD, cp1, cp2 and a cell over 21 reference edges with offsets from -150 to +150 ps |
-| locked band | the band search as the sequencer runs it, one transient a trial band at mid-code |
+| locked band | the logic's band search in Icarus (see Cold start), one transient of the ring at mid-code for each band that it trials |
 | frequency over the code, and over prop at the code nearest 4.0 GHz | two transients of the ring and bias at the locked band, settling 2 ns a segment |
 
 The bench takes the trim codes for the locked band from `TRIM_TABLE` in `sdpll/trim_table.py`, runs 1500 reference cycles to settle from the code for 4.0 GHz with a 100 ps lead, then 12500 cycles (50 us) of steady lock with spread off, and then one 32 us triangle with spread on. Spread depth is the span of the output frequency averaged over a sliding 1 us, and the profile error is its largest departure from the ideal 0.5 % triangle, fitted in offset and delay only.
@@ -295,7 +295,13 @@ Peaking is missed at every corner, the least bandwidth at the slow corner and th
 
 A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit 9d152dc signoff's fault run gave 17 and 16 mid-swing clamps at typical and slow over the 50 us run, against none clean, but the pulse-width deck found no operating point at fast (see the note "Planted bleed fault stopped the model bench at the fast corner"). With every node of that deck shunted by 1 TOhm, a patched copy gave 10 clamps and a largest offset of 107.2 ps at fast outside signoff, and the clean figures there did not move beyond 0.002 ps. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
 
-The cold-start lock time and the jitter estimate are not printed yet. The cold start needs the logic RTL under cocotb against the model, and the jitter estimate needs the ring's impulse sensitivity and `.noise`.
+The jitter estimate is not printed yet. It needs the ring's impulse sensitivity and `.noise`.
+
+### Cold start
+
+The model bench runs `sdpll_logic` in Icarus under cocotb (`logic/tb/test_cold_start.py`) against the plant in `logic/tb/model_plant.py`, which steps the fitted loop from edge to edge with the logic's band, preset, en and trims. While preset is high, the ring runs at the mid-code frequency of the band the logic sets, and the PFD is held. Once en rises, the plant runs the model's equations at the fitted band (a tri-state PFD pairs the reference and fb edges, and each pair moves prop and the cells as one cycle of `model.Loop`). A test holds the plant's fb edges within 0.05 ps of `model.Loop` over 300 cycles. The run has two stages. The search stage runs the logic's band search alone, and whenever the logic trials a band whose mid-code frequency is not yet known, that band is measured in its own ring transient (as above) and the stage is run again. The ring table is then fitted at the band the logic chose, so the table always follows the logic. The lock stage repeats the same search against the whole fit, writes `TRIM_TABLE` from `sdpll/trim_table.py` and runs on to LOCKED, and lock must then hold for 1024 reference cycles. `cold_lock_us` is the time from the rising edge of enable to the last rising edge of the lock output. The stages are bounded at 3000 and 8000 reference cycles from enable, which covers the whole ACQUIRE time-out. A cold start that fails a check prints no `cold_lock_us` and gives its reason on stderr, and the other figures still print. A testbench that cannot run or leaves no readable result also makes the bench exit 1.
+
+At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff) the logic trialled bands 8, 4, 6 and 5 and chose band 5, the same as the mid-code search of the fit. The lock output rose 9.30 us after enable (5.21 us to the end of the search, 4.09 us in ACQUIRE), and LOCKED followed at 9.57 us. The cold start took 24 s of the bench's 383 CPU seconds. The slow and fast corners have not been run with the cold start yet.
 
 ## CPU time
 

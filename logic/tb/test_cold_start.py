@@ -96,7 +96,9 @@ async def cold_start(dut):
     lock_us = (lock_rises[-1] - enabled_at) * 1e-6
     log(f"lock output after {lock_us:.3f} us, LOCKED after {locked_state_us:.3f} us, "
         f"position {plant.position}, {plant.pairs} PFD pairs, {len(plant.clamps)} clamps")
+    rises = len(lock_rises)
     await check_lock_holds(bench, HOLD_CYCLES)
+    assert len(lock_rises) == rises, "lock fell and rose again while it was held"
     return {"stage": stage, "band": band, "search_us": search_us, "lock_us": lock_us,
             "locked_state_us": locked_state_us, "position": plant.position,
             "clamps": len(plant.clamps)}

@@ -148,6 +148,11 @@ def test_another_band_is_refused():
     assert missing.value.band == 5
 
 
+def test_fit_without_band_table_is_refused():
+    with pytest.raises(model.FitError, match="mid-code"):
+        FittedLoop(synthetic_fit())
+
+
 def test_search_plant_needs_preset_band_and_refuses_release():
     with pytest.raises(UnmeasuredBand):
         FittedLoop(band_mid={4: 3.6e9}, vdd=VDD)

@@ -51,7 +51,7 @@ class FittedLoop:
             band_mid = fit.band_mid if band_mid is None else band_mid
             vdd = fit.vdd
         if band_mid is None:
-            raise model.FitError("the plant needs the mid-code frequency of every band")
+            raise model.FitError("the plant needs the mid-code frequency of the bands it runs")
         if vdd is None or not vdd > 0:
             raise model.FitError(f"supply {vdd!r} is not a voltage")
         self.fit = fit

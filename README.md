@@ -301,7 +301,7 @@ The jitter estimate is not printed yet. It needs the ring's impulse sensitivity 
 
 The model bench runs `sdpll_logic` in Icarus under cocotb (`logic/tb/test_cold_start.py`) against the plant in `logic/tb/model_plant.py`, which steps the fitted loop from edge to edge with the logic's band, preset, en and trims. While preset is high, the ring runs at the mid-code frequency of the band the logic sets, and the PFD is held. Once en rises, the plant runs the model's equations at the fitted band (a tri-state PFD pairs the reference and fb edges, and each pair moves prop and the cells as one cycle of `model.Loop`). A test holds the plant's fb edges within 0.05 ps of `model.Loop` over 300 cycles. The run has two stages. The search stage runs the logic's band search alone, and whenever the logic trials a band whose mid-code frequency is not yet known, that band is measured in its own ring transient (as above) and the stage is run again. A band step settles far more slowly than a code step (in one transient that stepped through every band with 2 ns of settling, band 8 read 7.8 MHz below its own transient at tt and was still rising), so each band has a transient of its own. The ring table is then fitted at the band the logic chose, so the table always follows the logic. The lock stage repeats the same search against the whole fit, writes `TRIM_TABLE` from `sdpll/trim_table.py` and runs on to LOCKED, and lock must then hold for 1024 reference cycles. `cold_lock_us` is the time from the rising edge of enable to the last rising edge of the lock output. The stages are bounded at 3000 and 8000 reference cycles from enable, which covers the whole ACQUIRE time-out. A cold start that fails a check prints no `cold_lock_us` and gives its reason on stderr, and the other figures still print. A testbench that cannot run or leaves no readable result also makes the bench exit 1.
 
-At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff) the logic trialled bands 8, 4, 6 and 5 and chose band 5, as `search_band` does on the same measurements. The lock output rose 9.30 us after enable (5.21 us to the end of the search, 4.09 us in ACQUIRE), and LOCKED followed at 9.57 us. The cold start took 24 CPU seconds, and the whole bench 384 (the bench without the cold start took 331 on the same machine that hour, against 255 in the CI check of commit 9d152dc). The other figures did not change. The slow and fast corners have not been run with the cold start yet.
+At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff) the logic trialled bands 8, 4, 6 and 5 and chose band 5, as `search_band` does on the same measurements. The lock output rose 9.30 us after enable (5.21 us to the end of the search, 4.09 us in ACQUIRE), and LOCKED followed at 9.57 us. The cold start took 24 CPU seconds, and the whole bench 384 and 342 in two runs (the bench without the cold start took 331 on the same shared machine that hour, against 255 in the CI check of commit 9d152dc). The other figures did not change. The slow and fast corners have not been run with the cold start yet.
 
 ## CPU time
 

@@ -55,7 +55,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.94 mV/us | +1.48 mV/us | +1.30 mV/us | pump bench | same runs |
 | divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 12, 12, 20 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model | at most 20 us | not printed | not printed | not printed | model bench | |
+| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench, outside signoff (see Cold start) | |
 | least bandwidth after trim | at least 2 MHz | 2.83 | 1.44 | 3.11 | model bench | 4.3, 4.2, 5.6 min |
 | largest bandwidth after trim | at most 4 MHz | 3.88 | 2.14 | 4.86 | model bench | same run |
 | largest peaking after trim | at most 1.5 dB | 2.00 | 2.51 | 2.86 | model bench | same run |
@@ -88,7 +88,7 @@ Open items, each also in `signoff/pending`:
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, close to the array's room, and with spread on and 4.0 GHz midway between bands the fast corner comes within a cell of a[3].
 - The loop, ring, divider and pump benches are over their CPU budgets (see CPU time).
 - The divider bench checks 12 of the 1000 MASH cycles in CI.
-- The cold-start figure (the logic's RTL against the fitted model), the jitter estimate, the logic's flow, the range crossings and the doubled-wire-load run are not built or not run yet.
+- The jitter estimate, the logic's flow, the range crossings and the doubled-wire-load run are not built or not run yet.
 
 ## Getting started
 
@@ -301,7 +301,15 @@ The jitter estimate is not printed yet. It needs the ring's impulse sensitivity 
 
 The model bench runs `sdpll_logic` in Icarus under cocotb (`logic/tb/test_cold_start.py`) against the plant in `logic/tb/model_plant.py`, which steps the fitted loop from edge to edge with the logic's band, preset, en and trims. While preset is high, the ring runs at the mid-code frequency of the band the logic sets, and the PFD is held. Once en rises, the plant runs the model's equations at the fitted band (a tri-state PFD pairs the reference and fb edges, and each pair moves prop and the cells as one cycle of `model.Loop`). A test holds the plant's fb edges within 0.05 ps of `model.Loop` over 300 cycles. The run has two stages. The search stage runs the logic's band search alone, and whenever the logic trials a band whose mid-code frequency is not yet known, that band is measured in its own ring transient (as above) and the stage is run again. A band step settles far more slowly than a code step (in one transient that stepped through every band with 2 ns of settling, band 8 read 7.8 MHz below its own transient at tt and was still rising), so each band has a transient of its own. The ring table is then fitted at the band the logic chose, so the table always follows the logic. The lock stage repeats the same search against the whole fit, writes `TRIM_TABLE` from `sdpll/trim_table.py` and runs on to LOCKED, and lock must then hold for 1024 reference cycles. `cold_lock_us` is the time from the rising edge of enable to the last rising edge of the lock output. The stages are bounded at 3000 and 8000 reference cycles from enable, which covers the whole ACQUIRE time-out. A cold start that fails a check prints no `cold_lock_us` and gives its reason on stderr, and the other figures still print. A testbench that cannot run or leaves no readable result also makes the bench exit 1.
 
-At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff) the logic trialled bands 8, 4, 6 and 5 and chose band 5, as `search_band` does on the same measurements. The lock output rose 9.30 us after enable (5.21 us to the end of the search, 4.09 us in ACQUIRE), and LOCKED followed at 9.57 us. The cold start took 24 CPU seconds, and the whole bench 384 and 342 in two runs (the bench without the cold start took 331 on the same shared machine that hour, against 255 in the CI check of commit 9d152dc). The other figures did not change. The slow and fast corners have not been run with the cold start yet.
+At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff) the logic trialled bands 8, 4, 6 and 5 and chose band 5, as `search_band` does on the same measurements. The lock output rose 9.30 us after enable (5.21 us to the end of the search, 4.09 us in ACQUIRE), and LOCKED followed at 9.57 us. The cold start took 24 CPU seconds, and the whole bench 384 and 342 in two runs (the bench without the cold start took 331 on the same shared machine that hour, against 255 in the CI check of commit 9d152dc). The other figures did not change. Runs of the same command at the other corners gave:
+
+| corner | bands trialled | band | lock output | LOCKED | cold start CPU |
+|---|---|---|---|---|---|
+| tt_0v70_25c | 8, 4, 6, 5 | 5 | 9.304 us | 9.570 us | 24 s |
+| ss_0v665_125c | 8, 10, 11, 12 | 11 | 9.304 us | 9.570 us | 23 s |
+| ff_0v735_m40c | 8, 4, 2, 1 | 1 | 10.584 us | 10.850 us | 24 s |
+
+The times fall on whole reference cycles of the logic's own schedule. Each search trial takes 320 cycles and the lock output waits for the 1024-cycle count test after the loop has pulled in, so two corners that trial the same number of bands lock at the same time, and the fast corner's fifth trial (the neighbour band) adds 1.28 us.
 
 ## CPU time
 

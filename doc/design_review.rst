@@ -31,7 +31,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The band search failed parts whose target lay up to 9.2 counts from the nearest mid-code, against a 6.1-count limit.
      - Misses cold_lock
      - FAIL only beyond 3/8 of a band span plus 2 counts, with the span in a register. A used-up array fails ACQUIRE.
-     - The logic bench's cases ``midway`` (4.0 GHz midway between two band centres locks) and ``beyond_last_band`` (cal_fail set with band 15 held), against the bench's loop plant. The same cases against the fitted model come with ``cold_lock``, which is pending.
+     - The logic bench's cases ``midway`` (4.0 GHz midway between two band centres locks) and ``beyond_last_band`` (cal_fail set with band 15 held), against the bench's loop plant. The model bench's cold start (row ``cold_lock``) runs the same RTL against the model fitted at each corner, from enable through the band search to lock. The ``midway`` and ``beyond_last_band`` cases are not run against the fitted model.
    * - DR-5
      - The crossover, not the closed-loop bandwidth, was set to 3 MHz, so bandwidth and peaking held only with exact trims.
      - Misses bandwidth_high and peaking

@@ -41,22 +41,22 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 9d152dc on a fresh clone with an empty HOME (8 cores). The CPU column gives each bench's CPU time a run at tt, ss and ff.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 7c246c4 on a fresh clone with an empty HOME (8 cores). The CPU column gives each bench's CPU time a run at tt, ss and ff.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 28, 27, 31 min |
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 33, 32, 37 min |
 | band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench | same run |
 | band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench | same run |
 | cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench | same run |
 | Kprop at the locked band (not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench | same run |
 | supply drift, 35 mV at a fixed band and code (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench | same run |
-| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds | at most 40 ps | 21.1 | 23.8 | 17.9 | pump bench | 2.1 to 3.1 min a temperature |
+| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds | at most 40 ps | 21.1 | 23.8 | 17.9 | pump bench | 1.8 to 3.2 min a temperature |
 | pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.94 mV/us | +1.48 mV/us | +1.30 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 12, 12, 20 min |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 15, 17, 26 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench, outside signoff (see Cold start) | |
-| least bandwidth after trim | at least 2 MHz | 2.83 | 1.44 | 3.11 | model bench | 4.3, 4.2, 5.6 min |
+| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 6.6, 6.3, 6.8 min |
+| least bandwidth after trim | at least 2 MHz | 2.83 | 1.44 | 3.11 | model bench | same run |
 | largest bandwidth after trim | at most 4 MHz | 3.88 | 2.14 | 4.86 | model bench | same run |
 | largest peaking after trim | at most 1.5 dB | 2.00 | 2.51 | 2.86 | model bench | same run |
 | jitter, 1 to 100 MHz, spread off | at most 5 ps (stretch 4) | not built | not built | not built | | |
@@ -65,26 +65,26 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | largest fb-to-ref offset over 50 us of lock | at most 40 ps | 16.3 | 28.9 | 9.8 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
 | analog area, an estimate (not binding) | | 5033 um2 | 5033 um2 | 5033 um2 | model bench, from the netlist | same run |
-| loop locked | 1 | 1 (320 cycles) | 1 | 1 | loop settling run | 100, 79, 104 min for the whole loop bench |
-| fb-to-ref offset in lock (not a limit) | | 8.6 ps | 3.3 ps | 6.1 ps | loop settling run | same run |
+| loop locked | 1 | 1 | 1 | 1 | loop settling run | 73, 57, 76 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | 9.1 ps | 17.1 ps | 6.3 ps | loop settling run | same run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
-| reference spur of the settling run (not a limit) | | -64.8 dBc | -59.4 dBc | -57.4 dBc | loop settling run | same run |
-| model against settling run, first 64 cycles | at most 20 % | 4.7 | 1.7 | 20.2 | loop settling run and model | same run |
-| reference spur | at most -33 dBc | -48.8 | -57.8 | -42.4 | loop transistor run | same run |
+| reference spur of the settling run (not a limit) | | -64.3 dBc | -70.0 dBc | -58.0 dBc | loop settling run | same run |
+| model against settling run, first 64 cycles | at most 20 % | 5.2 | 1.8 | 17.5 | loop settling run and model | same run |
+| reference spur | at most -33 dBc | -48.5 | -57.9 | -42.6 | loop transistor run | same run |
 | ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run | same run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 6.02 | 2.95 | 13.03 | loop transistor run | same run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 5.69 | 2.51 | 12.88 | loop transistor run | same run |
 | power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run | same run |
 | logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-The typical settling row comes from a rerun of that check's typical settling deck with 320 reference cycles, outside signoff with the sign-off's ngspice settings, because the 240-cycle run in the check was still settling (locked 0, offset 14.9 ps, 138 ppm; see the note "Settling run still moving at typical after 240 cycles"). The rerun locked with an offset spread of 0.35 ps and a frequency error of 6.4 ppm over its last 16 cycles.
+Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 to 17.1 ps between the two checks, which also differ in the settling run's length (240 and 320 cycles); the cause was not traced.
 
-The settling runs of that check ran 240 reference cycles. The slow and fast runs locked, and the model's 64-cycle comparison uses only the start of the run, so those figures stand for the 320-cycle run too. In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
+In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 
 Open items, each also in `signoff/pending`:
 
 - Bandwidth and peaking after trim miss at the slow and fast corners and peaking at every corner. Kprop spreads from 0.50 to 3.20 GHz/V over the corners, the cell branch is steep, and the pump trims span only 0.5x to 1.44x.
-- The model and the settling run differ by 20.2 % over the first 64 cycles at the fast corner, against 20 %.
+- The model and the settling run differ by 17.5 % over the first 64 cycles at the fast corner with the held cells, and by 20.2 % with the whole array, against 20 %.
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, close to the array's room, and with spread on and 4.0 GHz midway between bands the fast corner comes within a cell of a[3].
 - The loop, ring, divider and pump benches are over their CPU budgets (see CPU time).
 - The divider bench checks 12 of the 1000 MASH cycles in CI.
@@ -127,7 +127,7 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 
 A full transistor loop takes far more than 30 minutes a corner here (about 25 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form.
 
-The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). In both of its runs only eight cells of the storage array are on transistors: the active cell, three below it and four above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. This cut the loop bench's CPU time by about half, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a behavioural ring and divider built from those fits: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
+The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). In both of its runs only eight cells of the storage array are on transistors: the active cell, three below it and four above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. It took the loop bench from 100, 79 and 104 to 73, 57 and 76 CPU minutes at tt, ss and ff while the settling run grew from 240 to 320 cycles, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a behavioural ring and divider built from those fits: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
 
 `model_error_pct` compares the model with the settling run. The model, with the same ring and branch fits (its Kprop from the table over prop, where the settling run takes the slope at rest), starts from the settling run's storage voltages and prop, and from its first measured fb-to-ref offset, and runs 64 reference cycles. The figure is the RMS difference of the two phase-error sequences as a share of the settling run's RMS.
 
@@ -293,7 +293,7 @@ The area is an estimate from the netlist: the fins and lengths of every device, 
 
 Peaking is missed at every corner, the least bandwidth at the slow corner and the largest bandwidth at the fast corner. The ring's cell branch is still the first landing's steep switch (half on at 0.45 V while the cell's threshold sits at 0.35 V at typical), so Ki varies about ninefold over the cell's travel, and Kprop still spreads from 0.53 to 3.2 GHz/V. The trims cannot reach 2 to 4 MHz with at most 1.5 dB of peaking with that swing. A sweep of continuous trim multipliers over the fitted gains of these runs finds the rows met with cp1 at 1.0x to 1.2x and cp2 at most 0.36x at typical, cp1 at 2.0x to 3.5x and cp2 at most 1.0x at slow, and cp1 at 0.35x to 0.65x and cp2 at most 0.2x at fast. A trim range of 0.5x to 3x for cp1 and 0.2x to 1x for cp2 would cover all three, with wz far below wc / 10. With a linearised branch whose Kb varies at most twofold over the cell, the present range of 0.5x to 1.44x may suffice, and `TRIM_TABLE` must then be chosen again from the model's gains.
 
-A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit 9d152dc signoff's fault run gave 17 and 16 mid-swing clamps at typical and slow over the 50 us run, against none clean, but the pulse-width deck found no operating point at fast (see the note "Planted bleed fault stopped the model bench at the fast corner"). With every node of that deck shunted by 1 TOhm, a patched copy gave 10 clamps and a largest offset of 107.2 ps at fast outside signoff, and the clean figures there did not move beyond 0.002 ps. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
+A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit 7c246c4 signoff's fault run gave 17, 16 and 10 mid-swing clamps at typical, slow and fast over the 50 us run (largest offsets 62.1, 33.1 and 107.2 ps), against none clean. In the check of commit 9d152dc the fast run had stopped because the pulse-width deck found no operating point (see the note "Planted bleed fault stopped the model bench at the fast corner"); every node of that deck is now shunted by 1 TOhm. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
 
 The jitter estimate is not printed yet. It needs the ring's impulse sensitivity and `.noise`.
 
@@ -313,15 +313,15 @@ The times fall on whole reference cycles of the logic's own schedule. Each searc
 
 ## CPU time
 
-Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 9d152dc on 8 cores, against the budgets of the architecture.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 7c246c4 on 8 cores, against the budgets of the architecture.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 20 min | 1669, 1597, 1842 s | one a corner, two workers |
-| pump | 2 min | 127 to 187 s | one a corner and temperature (nine) |
-| divider | 6 min | 738, 704, 1222 s | one a corner, and one a corner for the planted fault |
-| model | 10 min | 255, 251, 333 s | one a corner, and one a corner for the planted fault |
-| loop | 50 min | 6008, 4741, 6239 s | one a corner: block fits, then the settling and transistor runs side by side |
-| logic | 5 min | 18 s | one, and one for the planted fault |
+| ring | 20 min | 1992, 1921, 2199 s | one a corner, two workers |
+| pump | 2 min | 108 to 194 s | one a corner and temperature (nine) |
+| divider | 6 min | 916, 1009, 1582 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
+| model | 10 min | 396, 376, 407 s | one a corner, and one a corner for the planted fault |
+| loop | 50 min | 4371, 3430, 4582 s | one a corner: block fits, then the settling and transistor runs side by side |
+| logic | 5 min | 22 s | one, and one for the planted fault |
 
-The whole CI check took 104 minutes (6246 s; exit 2 with SIGNOFF FAIL on the two failures that the notes "Settling run still moving at typical after 240 cycles" and "Planted bleed fault stopped the model bench at the fast corner" describe, both mended since), against the aim of 60 and the limit of 120. `signoff run` starts the loop runs after the ring, pump, divider and model runs, and the last of them started about 14 minutes in, so the loop bench is the critical path. The settling run took about 50 CPU minutes at 240 cycles, and the 320 cycles that it now runs add about a third. The planted faults then rerun the divider and model benches at each corner and the logic bench once.
+The whole CI check took 87 minutes (5216 s, SIGNOFF OPEN), against the aim of 60 and the limit of 120. The check of commit 9d152dc had taken 104 minutes here and did not finish within 120 on the CI host (see the note "Landing CI did not finish within its 7200 s"). `signoff run` starts runs in the order of the rows, eight at a time, so the loop runs started 21, 25 and 26 minutes in, behind about 190 CPU minutes of ring, pump, divider and model runs. Each loop bench then took 35 to 46 minutes of wall time: about 6 for the block fits, and 30 to 40 for the settling run and the transistor run's two passes side by side. The spec phase ended after 68 minutes and the planted faults took 15 more, set by the divider's fault run at the fast corner. The whole check used about 500 CPU minutes, so on 8 cores it cannot end much before an hour.

@@ -27,8 +27,8 @@ Trial runs at tt_0v70_25c outside signoff, from the settling and en-low decks of
 
 Both decks took the same number of time steps with and without the held cells (4513 against 4484, and 5169 against 5208), so the saving is in device evaluation alone. A 5 ps in place of a 4 ps maximum step in the transistor deck saved nothing (399 s against 384 s for the 8 ns), because the ring's edges set the step there, and the gear method made the settling run slower. Neither was kept.
 
-The CPU times and the wall time of the CI check with these changes are in the "CPU time" section of the sdpll document.
+The CI check of commit 7c246c4 on this machine, with these changes, took 87 minutes (5216 s) against 104, and ended SIGNOFF OPEN. The loop benches took 73, 57 and 76 CPU minutes (45, 35 and 46 minutes of wall time), and the planted faults 15 minutes. The loop figures moved little against the whole array (offset in lock 9.1 against 8.6 ps at typical in a full-array rerun at 320 cycles, shortening 5.69 against 6.02 ps, spur -48.5 against -48.8 dBc, power unchanged), but the model row at the fast corner went from 20.23 to 17.47 %, and the slow corner's offset in lock from 3.3 to 17.1 ps over a settling run that was also 80 cycles longer. The other CPU times are in the "CPU time" section of the sdpll document.
 
 ## Not covered
 
-No full-array loop run has been made since this change; `--full-array` is there for one. The held cells' gate loads come from the fin rule, not from an AC run of a held cell.
+No full-array loop run has been made since this change; `--full-array` is there for one. The held cells' gate loads come from the fin rule, not from an AC run of a held cell, and they carry no gate or junction leakage onto the bias lines, which may matter at 125 C. The CI host was at least 15 % slower than this machine in the last check, so 87 minutes here leaves less room there than the figure suggests.

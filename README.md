@@ -77,7 +77,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 to 17.1 ps between the two checks, mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors, cut to 120 cycles (outside signoff), tracked the held-cell run within 1.7 ps, the held run trailing, and read 6.1 ps against 7.1 ps at cycle 119.
+Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 to 17.1 ps between the two checks, mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
 
 In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 

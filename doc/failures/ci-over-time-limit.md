@@ -27,8 +27,8 @@ Trial runs at tt_0v70_25c outside signoff, from the settling and en-low decks of
 
 Both decks took the same number of time steps with and without the held cells (4513 against 4484, and 5169 against 5208), so the saving is in device evaluation alone. A 5 ps in place of a 4 ps maximum step in the transistor deck saved nothing (399 s against 384 s for the 8 ns), because the ring's edges set the step there, and the gear method made the settling run slower. Neither was kept.
 
-The CI check of commit 7c246c4 on this machine, with these changes, took 87 minutes (5216 s) against 104, and ended SIGNOFF OPEN. The loop benches took 73, 57 and 76 CPU minutes (45, 35 and 46 minutes of wall time), and the planted faults 15 minutes. The loop figures moved little against the whole array (offset in lock 9.1 against 8.6 ps at typical in a full-array rerun at 320 cycles, shortening 5.69 against 6.02 ps, spur -48.5 against -48.8 dBc, power unchanged), but the model row at the fast corner went from 20.23 to 17.47 %, and the slow corner's offset in lock from 3.3 to 17.1 ps over a settling run that was also 80 cycles longer. At the slow corner the offset undershoots to -3.7 ps near cycle 170 and then creeps up to its static value over the last 150 cycles, so most of that change is the run's length. A rerun of the check's slow settling deck with the whole array, cut to 120 cycles, tracked the held-cell run within 1.7 ps (6.1 against 7.1 ps at cycle 119), the held run trailing. The other CPU times are in the "CPU time" section of the sdpll document.
+The CI check of commit 7c246c4 on this machine, with these changes, took 87 minutes (5216 s) against 104, and ended SIGNOFF OPEN. The loop benches took 73, 57 and 76 CPU minutes (45, 35 and 46 minutes of wall time), and the planted faults 15 minutes. The loop figures moved little against the whole array (offset in lock 9.1 against 8.6 ps at typical in a full-array rerun at 320 cycles, shortening 5.69 against 6.02 ps, spur -48.5 against -48.8 dBc, power unchanged), but the model row at the fast corner went from 20.23 to 17.47 %, and the slow corner's offset in lock from 3.3 to 17.1 ps over a settling run that was also 80 cycles longer. At the slow corner the offset undershoots to -3.7 ps near cycle 170 and then creeps up to its static value over the last 150 cycles, so most of that change is the run's length. A rerun of the check's slow settling deck with the whole array (3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and ended at 16.6 ps against 17.1 ps. The other CPU times are in the "CPU time" section of the sdpll document.
 
 ## Not covered
 
-No full-array loop run has been made since this change; `--full-array` is there for one. The held cells' gate loads come from the fin rule, not from an AC run of a held cell, and they carry no gate or junction leakage onto the bias lines, which may matter at 125 C. The CI host was at least 15 % slower than this machine in the last check, so 87 minutes here leaves less room there than the figure suggests.
+No full-array loop bench run has been made since this change (only the slow settling deck above); `--full-array` is there for one. The held cells' gate loads come from the fin rule, not from an AC run of a held cell, and they carry no gate or junction leakage onto the bias lines, which may matter at 125 C. The CI host was at least 15 % slower than this machine in the last check, so 87 minutes here leaves less room there than the figure suggests.

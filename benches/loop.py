@@ -36,7 +36,7 @@ SOURCE_OHMS = 1000
 COMPARE_CYCLES = 64
 SPUR_PERIODS = 16
 SETTLE_MAX_STEP = 40e-12
-# Cells each side of the active one that the settling run keeps on transistors
+# Cells each side of the active one that both loop runs keep on transistors
 HELD_MARGIN = 3
 WINDOW_RAIL_MARGIN = 0.05
 REPORT_CYCLES = 20
@@ -149,8 +149,8 @@ def model_error(corner, fit, settled):
 # Settling run: transistor PFD, pumps, array and bias with the fitted ring and divider
 
 def transistor_window(b_start, vdd, full=False):
-    """Cells on transistors: the active cell and HELD_MARGIN cells each side, with one more
-    above, since the settling run moves the array up by half a cell; every cell when full."""
+    """Cells on transistors in both runs: the active cell and HELD_MARGIN cells each side, with one
+    more above, since the settling run moves the array up by half a cell; every cell when full."""
     if full:
         return 1, CELLS
     between = np.flatnonzero((b_start > 0.0) & (b_start < vdd))
@@ -158,7 +158,7 @@ def transistor_window(b_start, vdd, full=False):
     return max(1, active - HELD_MARGIN), min(CELLS, active + HELD_MARGIN + 1)
 
 
-def settling_array(corner, first, last, name="storage_array_settle"):
+def windowed_array(corner, first, last, name="storage_array_settle"):
     """The storage array with the cells outside first..last held at their rails.
 
     A held cell keeps its gate loads on the shared lines and its static a output. Over 12
@@ -182,7 +182,7 @@ def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=F
     ics = [("prop", corner.vdd / 2), ("phase", phase0)]
     ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
     body = f"""{twin}
-{settling_array(corner, first, last)}
+{windowed_array(corner, first, last)}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, first_ref - T_REF / 2)}
 {reference_source(corner, first_ref, SETTLE_CYCLES)}
@@ -317,7 +317,7 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
     first, last = transistor_window(b_state, corner.vdd, full)
-    body = f"""{settling_array(corner, first, last, name="storage_array")}
+    body = f"""{windowed_array(corner, first, last, name="storage_array")}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
 {reference}

@@ -81,7 +81,7 @@ def settled_state(freq_by_code_ghz, target_ghz, shape_b, shape_on, vdd, offset_c
 
 # Settling run's array: the cells near the hand-over on transistors, the rest held
 
-# Gate load of one fin at l = 20 nm, as the model's pulse deck takes it for the cells it leaves out
+# Gate load of one fin at l = 20 nm, for cells that a deck leaves out or holds
 GATE_FF_PER_FIN = 0.042
 GATE_L_NM = 20.0
 SHARED_LINES = ("upc", "dncb", "vbp2", "vbn2")

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from sdpll import decks, measure, model, spice
+from sdpll import behavioural, decks, measure, model, spice
 from sdpll.trim_table import TRIM_TABLE
 
 CELLS = 32
@@ -30,8 +30,6 @@ PULSE_PERIOD = 1e-9
 PULSE_OFFSETS_PS = (-150, -60, -30, -20, -12, -8, -5, -3, -2, -1, 0, 1, 2, 3, 5, 8, 12, 20, 30, 60, 150)
 PULSE_MAX_STEP = 5e-12
 SOURCE_OHMS = 1000
-# Gate load of one fin at l = 20 nm, for the cells that the pulse deck leaves out
-GATE_FF_PER_FIN = 0.042
 OTHER_CELLS = 31
 
 PRE_CYCLES = 1500
@@ -337,8 +335,8 @@ def pulse_widths(corner):
              f"Vfb fb_src 0 {clock_pwl(fbs, falls, vdd)}", f"Rfb fb_src fb {SOURCE_OHMS}",
              f"Ven en_src 0 PWL(0 0 1e-9 0 {1e-9 + decks.EDGE:.4e} {vdd})", f"Ren en_src en {SOURCE_OHMS}",
              f"Vb b 0 {vdd / 2:.4f}",
-             f"Cload_upc upc 0 {OTHER_CELLS * GATE_FF_PER_FIN * 2:.3f}f",
-             f"Cload_dncb dncb vdd {OTHER_CELLS * GATE_FF_PER_FIN * 2:.3f}f",
+             f"Cload_upc upc 0 {OTHER_CELLS * behavioural.GATE_FF_PER_FIN * 2:.3f}f",
+             f"Cload_dncb dncb vdd {OTHER_CELLS * behavioural.GATE_FF_PER_FIN * 2:.3f}f",
              *[f"Cw_{net} {net} 0 {{1f*wire_scale}}" for net in ("ref", "fb", "en", "up", "upb", "dn", "dnb",
                                                                   "prop", "icp1", "icp2")],
              *[f"Cw_{net} {net} 0 {{8f*wire_scale}}" for net in ("upc", "dncb", "vbp2", "vbn2")],

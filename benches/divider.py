@@ -46,8 +46,8 @@ TOP_SEQUENCE = [15, 23, 9, 31, 8, 28, 16, 14, 17]
 MASH_FRACTION = 0.96
 MASH_CYCLES = 12
 
-# The 4 GHz sequence runs in three parts side by side, since a Newton stall at the fast corner
-# restarts a whole run at half the step
+# Run the 4 GHz sequence in three parts side by side, which cuts the wall time of the bench
+# and of its planted fault
 FIXED_PARTS = 3
 
 
@@ -238,7 +238,7 @@ def write_record(path, corner, figures, cpu_minutes, wall_minutes):
              f"corner = {corner.name}",
              f"bench = {bench_version()}",
              f"run = schematic (transistor) divider, {len(FIXED_SEQUENCE)}-period fixed sequence "
-             f"in two runs, the second followed by {figures['mash_cycles']} MASH cycles at frac "
+             f"in {FIXED_PARTS} runs, the last followed by {figures['mash_cycles']} MASH cycles at frac "
              f"{MASH_FRACTION} at "
              f"{VCO_HZ / 1e9:g} GHz, and {len(TOP_SEQUENCE)} periods at {figures['top_ghz']} GHz",
              *(f"{name} = {value}" for name, value in figures.items()),

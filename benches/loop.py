@@ -20,7 +20,6 @@ F_REF = 250e6
 T_REF = 1 / F_REF
 TARGET_HZ = 4.0e9
 LEAD = 100e-12
-TRIM_MID = 8
 START_OFFSET_CELLS = -0.5
 SETTLE_CYCLES = 320
 CHECK_CYCLES = 10
@@ -71,8 +70,8 @@ def logic_sources(corner, band, enable_at=None):
     """Logic-driven inputs from sources through a source impedance; en stays low without enable_at."""
     levels = {"preset": 0, "p0": 0, "p1": 0, "p2": 0, "p3": 0, "ext": 0}
     levels.update({f"band{k}": v for k, v in enumerate(bits(band, 4))})
-    levels.update({f"trim1_{k}": v for k, v in enumerate(bits(TRIM_MID, 4))})
-    levels.update({f"trim2_{k}": v for k, v in enumerate(bits(TRIM_MID, 4))})
+    levels.update({f"trim1_{k}": v for k, v in enumerate(bits(model.CP1_NOMINAL, 4))})
+    levels.update({f"trim2_{k}": v for k, v in enumerate(bits(model.CP2_NOMINAL, 4))})
     lines = []
     for net, level in levels.items():
         lines.append(f"Vsrc_{net} src_{net} 0 {corner.vdd if level else 0.0}")
@@ -140,7 +139,7 @@ def model_error(corner, fit, settled):
     if transistor.size < COMPARE_CYCLES:
         raise spice.SimulationError(f"the settling run paired only {transistor.size} edges")
     sequence = model.phase_errors(fit, settled["b_start"], corner.vdd / 2, float(transistor[0]),
-                                  COMPARE_CYCLES, TRIM_MID, TRIM_MID, band=fit.ring.band)
+                                  COMPARE_CYCLES, band=fit.ring.band)
     log("model against settling run, ps: " + ", ".join(
         f"{t * 1e12:.1f}/{m * 1e12:.1f}" for t, m in zip(transistor[::8], sequence[::8])))
     return measure.model_error_pct(transistor, sequence)

@@ -14,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sdpll import measure, spice  # noqa: E402
+from sdpll import measure, model, spice  # noqa: E402
 
 T_REF = 4e-9
 EDGE = 15e-12
@@ -22,7 +22,6 @@ SOURCE_OHMS = 1000
 SIGMA_VT = 0.012
 SEEDS = tuple(range(1, 31))
 WORKERS = 1
-TRIM_MID = 8
 BAND_MID = 8
 OTHER_CELLS = 30
 # Gate capacitance per fin at l = 20 nm, and the bias-line load of one cell with its long bleed devices
@@ -230,7 +229,7 @@ def bench_body(corner, ref_edges, fb_edges, falls, start, rest=None):
                   f"Cw_b_{name} b_{name} vss {{2f*wire_scale}}",
                   f"Cw_a_{name} a_{name} vss {{1f*wire_scale}}"]
         cells += ring_branch(name, "rail")
-    trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
+    trims = " ".join("vdd" if (model.CP2_NOMINAL >> bit) & 1 else "vss" for bit in range(4))
 
     # Release the PFD's reset, or start it at rest from the nodes it reached after the release
     enable = f"PWL(0 0 {ENABLE_AT:.4e} 0 {ENABLE_AT + EDGE:.4e} {vdd})" if rest is None else f"{vdd}"
@@ -386,7 +385,7 @@ def operating_point(corner, seed, folder, netlist, pfd_nodes, guess=None):
     and two more copies of each cell carry a steady up or down current."""
     vdd = corner.vdd
     bands = " ".join("vdd" if (BAND_MID >> bit) & 1 else "vss" for bit in range(4))
-    trims = " ".join("vdd" if (TRIM_MID >> bit) & 1 else "vss" for bit in range(4))
+    trims = " ".join("vdd" if (model.CP2_NOMINAL >> bit) & 1 else "vss" for bit in range(4))
     lines = [
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
         f"Xbias {bands} iband vcell icp1 icp2_bias vdd vss bias_0",
@@ -504,8 +503,9 @@ def zero_estimate(curve, name, cycles, currents, anchor):
     if low < estimate < high or not (rising and falling):
         return float(np.clip(estimate, low, high)), offset, False
 
-    # Head for the far end of a bracket that spans the dead zone, rather than bisect it
-    if high - low > FINE_SPAN_PS:
+    # Head for the far end of a bracket that spans the dead zone, rather than bisect it.
+    # Offsets are kept to 0.01 ps, so the width is rounded first: 19.92 - 13.92 is above 6 in binary.
+    if round(high - low, 6) > FINE_SPAN_PS:
         return (high if offset == low else low), offset, False
 
     # Bisect a bracket whose shape differs too far from the nominal, then interpolate

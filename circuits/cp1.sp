@@ -13,16 +13,18 @@ Npref ibias ibias vdd vdd pmos_rvt l=40n nfin=30 $ 30 fins set the 1/16 step
 * trim legs into the nmos diode
 * Each switch sits below its leg, so an idle leg node rests at vdd.
 * A leg node floating between two off devices stopped the operating point at ff and -40 C.
-Npleg_base leg_base ibias vdd vdd pmos_rvt l=40n nfin=16 $ fixed half scale
-Npsw_base vbn vss leg_base vdd pmos_lvt l=20n nfin=8 $ always-on replica of the trim switches
-Npleg0 leg0 ibias vdd vdd pmos_rvt l=40n nfin=2 $ trim0, 1/16
-Npsw0 vbn trimb0 leg0 vdd pmos_lvt l=20n nfin=1 $ trim0 switch, same current density
-Npleg1 leg1 ibias vdd vdd pmos_rvt l=40n nfin=4 $ trim1, 2/16
-Npsw1 vbn trimb1 leg1 vdd pmos_lvt l=20n nfin=2 $ trim1 switch, same current density
-Npleg2 leg2 ibias vdd vdd pmos_rvt l=40n nfin=8 $ trim2, 4/16
-Npsw2 vbn trimb2 leg2 vdd pmos_lvt l=20n nfin=4 $ trim2 switch, same current density
-Npleg3 leg3 ibias vdd vdd pmos_rvt l=40n nfin=16 $ trim3, 8/16
-Npsw3 vbn trimb3 leg3 vdd pmos_lvt l=20n nfin=8 $ trim3 switch, same current density
+* Icp1 is (4 + 3 trim) / 16 of nominal, 0.25x to 3.06x, nominal at trim 4: Kprop spreads about
+* 6x over the corners, and the slow corner needs about 2.7x to keep 15 % above 2 MHz.
+Npleg_base leg_base ibias vdd vdd pmos_rvt l=40n nfin=8 $ fixed quarter scale
+Npsw_base vbn vss leg_base vdd pmos_lvt l=20n nfin=4 $ always-on replica of the trim switches
+Npleg0 leg0 ibias vdd vdd pmos_rvt l=40n nfin=6 $ trim0, 3/16
+Npsw0 vbn trimb0 leg0 vdd pmos_lvt l=20n nfin=3 $ trim0 switch, same current density
+Npleg1 leg1 ibias vdd vdd pmos_rvt l=40n nfin=12 $ trim1, 6/16
+Npsw1 vbn trimb1 leg1 vdd pmos_lvt l=20n nfin=6 $ trim1 switch, same current density
+Npleg2 leg2 ibias vdd vdd pmos_rvt l=40n nfin=24 $ trim2, 12/16
+Npsw2 vbn trimb2 leg2 vdd pmos_lvt l=20n nfin=12 $ trim2 switch, same current density
+Npleg3 leg3 ibias vdd vdd pmos_rvt l=40n nfin=48 $ trim3, 24/16
+Npsw3 vbn trimb3 leg3 vdd pmos_lvt l=20n nfin=24 $ trim3 switch, same current density
 
 * trim inverters
 Nptinv0 trimb0 trim0 vdd vdd pmos_rvt l=20n nfin=1 $ static

@@ -46,8 +46,9 @@ Nref14 ibias ibias vdd vdd pmos_rvt l=80n nfin=1 $ reference unit, 16 fins carry
 Nref15 ibias ibias vdd vdd pmos_rvt l=80n nfin=1 $ reference unit, 16 fins carry 10 uA
 Nref16 ibias ibias vdd vdd pmos_rvt l=80n nfin=1 $ reference unit, 16 fins carry 10 uA
 
-* Trim mirror, (8 + trim) of 16 fins
-Ntrimfix vbn2 ibias vdd vdd pmos_rvt l=80n nfin=8 $ fixed half of the nominal current
+* Trim mirror, (2 + trim) of 16 fins: 0.125x to 1.06x, nominal at trim 14
+* Ki swings about tenfold over the cell's travel, so the trim must reach far below nominal.
+Ntrimfix vbn2 ibias vdd vdd pmos_rvt l=80n nfin=2 $ fixed eighth of the nominal current
 Ntrim0 trimd0 ibias vdd vdd pmos_rvt l=80n nfin=1 $ weight 1 of 16
 Ntrim1 trimd1 ibias vdd vdd pmos_rvt l=80n nfin=2 $ weight 2 of 16
 Ntrim2 trimd2 ibias vdd vdd pmos_rvt l=80n nfin=4 $ weight 4 of 16
@@ -58,13 +59,13 @@ Ntrimsw2 trimd2 trim2 vbn2 vss nmos_lvt l=20n nfin=2 $ switch, Vgs near 0.4 V is
 Ntrimsw3 trimd3 trim3 vbn2 vss nmos_lvt l=20n nfin=2 $ switch, Vgs near 0.4 V is ample for 5 uA
 
 * Diode for vbn2
-Nbn1 vbn2 vbn2 bn vss nmos_slvt l=160n nfin=10 $ 10 fins set 3.6 uA in a cell mirror at trim 8
+Nbn1 vbn2 vbn2 bn vss nmos_slvt l=160n nfin=10 $ 10 fins set 3.6 uA in a cell mirror at trim 14
 Nbn2 bn vbn2 vss vss nmos_slvt l=160n nfin=10 $ diode stack
 
 * Copy into the diode for vbp2
 Ncp1 vbp2 vbn2 cp vss nmos_slvt l=160n nfin=10 $ same stack as the vbn2 diode
 Ncp2 cp vbn2 vss vss nmos_slvt l=160n nfin=10 $ copy stack
-Nbp1 vbp2 vbp2 bp vdd pmos_slvt l=160n nfin=10 $ 10 fins set 3.6 uA in a cell mirror at trim 8
+Nbp1 vbp2 vbp2 bp vdd pmos_slvt l=160n nfin=10 $ 10 fins set 3.6 uA in a cell mirror at trim 14
 Nbp2 bp vbp2 vdd vdd pmos_slvt l=160n nfin=10 $ diode stack
 
 * Bias decoupling against the switch kicks of 32 cells

@@ -3,6 +3,8 @@
 `default_nettype none
 
 module sdpll_bandwidth_trim #(
+    parameter logic [3:0] CP1_NOMINAL = 4'd4,
+    parameter logic [3:0] CP2_NOMINAL = 4'd14,
     parameter int CYCLES = 64
 ) (
     input  wire logic         clk,
@@ -30,8 +32,8 @@ module sdpll_bandwidth_trim #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             cycle            <= '0;
-            cp1_trim         <= 4'd8;
-            cp2_trim         <= 4'd8;
+            cp1_trim         <= CP1_NOMINAL;
+            cp2_trim         <= CP2_NOMINAL;
             settled_position <= 6'd16;
             done             <= 1'b0;
         end else if (!active) begin

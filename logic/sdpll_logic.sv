@@ -3,7 +3,10 @@
 `default_nettype none
 
 module sdpll_logic #(
-    parameter logic [127:0] TRIM_TABLE_RESET = {16{8'h88}}
+    // Codes at which cp1 ((4 + 3 code) / 16) and cp2 ((2 + code) / 16) give their nominal current
+    parameter logic [3:0]   CP1_NOMINAL      = 4'd4,
+    parameter logic [3:0]   CP2_NOMINAL      = 4'd14,
+    parameter logic [127:0] TRIM_TABLE_RESET = {16{CP2_NOMINAL, CP1_NOMINAL}}
 ) (
     input  wire logic        ref_clk,
     input  wire logic        div_clk,
@@ -97,6 +100,8 @@ module sdpll_logic #(
 
     // Hold the configuration
     sdpll_registers #(
+        .CP1_NOMINAL      (CP1_NOMINAL),
+        .CP2_NOMINAL      (CP2_NOMINAL),
         .TRIM_TABLE_RESET (TRIM_TABLE_RESET),
         .FRAC_MIN_RESET   (FRAC_MIN_RESET),
         .FRAC_STEP_RESET  (FRAC_STEP_RESET)
@@ -178,7 +183,10 @@ module sdpll_logic #(
     );
 
     // Calibrate and monitor
-    sdpll_sequencer sequencer (
+    sdpll_sequencer #(
+        .CP1_NOMINAL (CP1_NOMINAL),
+        .CP2_NOMINAL (CP2_NOMINAL)
+    ) sequencer (
         .clk           (ref_clk),
         .rst_n         (ref_rst_n),
         .enable        (enable),
@@ -231,7 +239,10 @@ module sdpll_logic #(
         .loss       (loss)
     );
 
-    sdpll_bandwidth_trim bandwidth_trim (
+    sdpll_bandwidth_trim #(
+        .CP1_NOMINAL (CP1_NOMINAL),
+        .CP2_NOMINAL (CP2_NOMINAL)
+    ) bandwidth_trim (
         .clk              (ref_clk),
         .rst_n            (ref_rst_n),
         .active           (trim_active),

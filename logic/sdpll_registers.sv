@@ -3,7 +3,9 @@
 `default_nettype none
 
 module sdpll_registers #(
-    parameter logic [127:0] TRIM_TABLE_RESET = {16{8'h88}},
+    parameter logic [3:0]   CP1_NOMINAL      = 4'd4,
+    parameter logic [3:0]   CP2_NOMINAL      = 4'd14,
+    parameter logic [127:0] TRIM_TABLE_RESET = {16{CP2_NOMINAL, CP1_NOMINAL}},
     parameter logic [23:0]  FRAC_MIN_RESET   = 24'd15435039,
     parameter logic [23:0]  FRAC_STEP_RESET  = 24'd336,
     parameter logic [7:0]   SPAN_RESET       = 8'd18
@@ -84,8 +86,8 @@ module sdpll_registers #(
             band_override <= 1'b0;
             trim_override <= 1'b0;
             override_band <= 4'd8;
-            override_cp1  <= 4'd8;
-            override_cp2  <= 4'd8;
+            override_cp1  <= CP1_NOMINAL;
+            override_cp2  <= CP2_NOMINAL;
             frac_min      <= FRAC_MIN_RESET;
             frac_step     <= FRAC_STEP_RESET;
             span_counts   <= SPAN_RESET;

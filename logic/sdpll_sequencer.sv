@@ -3,6 +3,8 @@
 `default_nettype none
 
 module sdpll_sequencer #(
+    parameter logic [3:0] CP1_NOMINAL = 4'd4,
+    parameter logic [3:0] CP2_NOMINAL = 4'd14,
     parameter int PRESET_CYCLES  = 16,
     parameter int ACQUIRE_CYCLES = 4096
 ) (
@@ -58,8 +60,8 @@ module sdpll_sequencer #(
     assign lock_active   = en;
     assign trim_active   = state == TRIM;
     assign cal_fail      = state == FAIL;
-    assign cp1_trim      = (state == LOCKED) ? trim_cp1 : 4'd8;
-    assign cp2_trim      = (state == LOCKED) ? trim_cp2 : 4'd8;
+    assign cp1_trim      = (state == LOCKED) ? trim_cp1 : CP1_NOMINAL;
+    assign cp2_trim      = (state == LOCKED) ? trim_cp2 : CP2_NOMINAL;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -16,7 +16,6 @@ TARGET_HZ = 4.0e9
 F_REF = 250e6
 T_REF = 1 / F_REF
 RATIO = 16
-TRIM_MID = 8
 
 SEARCH_SETTLE = 2e-9
 # Settle each code for 2 ns, since 0.4 ns left the fitted ring 2 to 2.7 MHz slow
@@ -136,6 +135,30 @@ def bias_lines(ports, band, band_prefix="band"):
     return lines
 
 
+# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution
+BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m")
+
+
+def bias_nodeset(corner, band, rail):
+    """A .nodeset line with the bias core's own operating point at band and rail voltage.
+
+    The bias solved alone converges where a deck that holds it with more blocks may not: with
+    cp2 at code 14, the storage cell's and the pulse decks at ff stopped on "trouble with node
+    xbias.b" or a failed transient operating point.
+    """
+    ports = decks.netlist_ports(corner)
+    lines = [f".param vdd={corner.vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
+             f"Vrail iband 0 {rail:.4f}",
+             "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4"]
+    names = [f"v_{node.split('.')[-1]}" for node in BIAS_CORE_NODES]
+    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_CORE_NODES)]
+    commands += [f"print {name}" for name in names]
+    body = "\n".join(lines) + "\n" + spice.control(*commands)
+    text = spice.run(spice.deck(corner, "* bias operating point", body), "bias", Path(corner.workdir) / "bias_point")
+    values = spice.printed(text, names)
+    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, BIAS_CORE_NODES))
+
+
 def trim_sources(prefix, code, vdd):
     return [f"V{prefix}{k} {prefix}{k} 0 {vdd if level else 0.0}" for k, level in enumerate(bits(code))]
 
@@ -200,10 +223,11 @@ def cell_sweeps(corner):
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
              decks.instance("Xcp2", "cp2", cp2_nets, ports),
              decks.instance("Xcell", "storage_cell", cell_nets, ports),
-             *trim_sources("trim2_", TRIM_MID, vdd),
+             *trim_sources("trim2_", model.CP2_NOMINAL, vdd),
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
              f"Vb b 0 dc {vdd / 2:.4f} ac 1",
-             "Cw_b b 0 {2f*wire_scale}", "Cw_a a 0 {1f*wire_scale}"]
+             "Cw_b b 0 {2f*wire_scale}", "Cw_a a 0 {1f*wire_scale}",
+             bias_nodeset(corner, 8, vdd / 2)]
     up_on = [f"alter Vup dc={vdd}", "alter Vupb dc=0"]
     up_off = ["alter Vup dc=0", f"alter Vupb dc={vdd}"]
     dn_on = [f"alter Vdn dc={vdd}", "alter Vdnb dc=0"]
@@ -255,7 +279,7 @@ def cp1_sweeps(corner):
              f"Vrail iband 0 {vdd / 2:.4f}",
              "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
              decks.instance("Xcp1", "cp1", nets, ports),
-             *trim_sources("trim1_", TRIM_MID, vdd),
+             *trim_sources("trim1_", model.CP1_NOMINAL, vdd),
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
              f"Vprop prop 0 dc {vdd / 2:.4f} ac 1", "Cw_prop prop 0 {1f*wire_scale}"]
     up_on = [f"alter Vup dc={vdd}", "alter Vupb dc=0"]
@@ -330,7 +354,7 @@ def pulse_widths(corner):
              decks.instance("Xcp1", "cp1", cp1_nets, ports),
              decks.instance("Xcp2", "cp2", cp2_nets, ports),
              decks.instance("Xcell", "storage_cell", cell_nets, ports),
-             *trim_sources("trim1_", TRIM_MID, vdd), *trim_sources("trim2_", TRIM_MID, vdd),
+             *trim_sources("trim1_", model.CP1_NOMINAL, vdd), *trim_sources("trim2_", model.CP2_NOMINAL, vdd),
              f"Vref ref_src 0 {clock_pwl(refs, falls, vdd)}", f"Rref ref_src ref {SOURCE_OHMS}",
              f"Vfb fb_src 0 {clock_pwl(fbs, falls, vdd)}", f"Rfb fb_src fb {SOURCE_OHMS}",
              f"Ven en_src 0 PWL(0 0 1e-9 0 {1e-9 + decks.EDGE:.4e} {vdd})", f"Ren en_src en {SOURCE_OHMS}",
@@ -342,7 +366,8 @@ def pulse_widths(corner):
              *[f"Cw_{net} {net} 0 {{8f*wire_scale}}" for net in ("upc", "dncb", "vbp2", "vbn2")],
              "Cw_a a 0 {1f*wire_scale}",
              # Shunt every node by 1 TOhm, since a cell slip at ff left the operating point unsolved
-             ".option method=trap chgtol=1e-18 rshunt=1e12"]
+             ".option method=trap chgtol=1e-18 rshunt=1e12",
+             bias_nodeset(corner, 8, vdd / 2)]
     names = ["v(up)", "v(dnb)", "v(upc)", "v(dncb)"]
     body = "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:.6e} 0 {PULSE_MAX_STEP:.3g}",
                                                    "wrdata pulses.txt " + " ".join(names))

@@ -12,8 +12,13 @@ from sdpll import mash
 CELLS = 32
 MID_CODE = CELLS // 2
 BANDS = 16
-TRIM_MID = 8
 TRIM_CODES = 16
+
+# Codes at which the pumps give their nominal current: cp1 is (4 + 3 code) / 16 and cp2
+# (2 + code) / 16 of it. The logic holds these codes until it has trimmed, and the fits
+# measure both pumps there.
+CP1_NOMINAL = 4
+CP2_NOMINAL = 14
 CLAMP_MARGIN = 0.050
 
 # Gauss-Legendre nodes for the integral of the ring frequency over one segment
@@ -102,7 +107,7 @@ class Ring:
 
 @dataclass
 class Pump1:
-    """cp1 into the prop divider: sink on up and source on dn, against prop, at the middle trim."""
+    """cp1 into the prop divider: sink on up and source on dn, against prop, at the nominal trim."""
     prop: np.ndarray
     up: np.ndarray
     down: np.ndarray
@@ -128,7 +133,7 @@ class Pump1:
         return self.resistance * self.capacitance
 
     def currents(self, volts, code):
-        scale = self.trim[code] / self.trim[TRIM_MID]
+        scale = self.trim[code] / self.trim[CP1_NOMINAL]
         return (scale * float(np.interp(volts, self.prop, self.up)),
                 scale * float(np.interp(volts, self.prop, self.down)))
 
@@ -336,13 +341,13 @@ def cell_modes(a):
 class Loop:
     """The closed loop at one corner, stepped from one fb edge to the next."""
 
-    def __init__(self, fit, trim1=TRIM_MID, trim2=TRIM_MID):
+    def __init__(self, fit, trim1=CP1_NOMINAL, trim2=CP2_NOMINAL):
         if not (0 <= trim1 < TRIM_CODES and 0 <= trim2 < TRIM_CODES):
             raise FitError(f"trim codes {trim1}, {trim2} outside 0..{TRIM_CODES - 1}")
         self.fit = fit
         self.trim1 = int(trim1)
         self.trim2 = int(trim2)
-        self.cp2_scale = fit.cells.trim[self.trim2] / fit.cells.trim[TRIM_MID]
+        self.cp2_scale = fit.cells.trim[self.trim2] / fit.cells.trim[CP2_NOMINAL]
 
     # Ring
 
@@ -502,7 +507,7 @@ class Loop:
         return Record(dt_all, fb_all, moduli_used, cells_all, prop_all, list(state.clamps), state.b.copy())
 
 
-def phase_errors(fit, b, prop, lead, cycles, trim1=TRIM_MID, trim2=TRIM_MID, band=None):
+def phase_errors(fit, b, prop, lead, cycles, trim1=CP1_NOMINAL, trim2=CP2_NOMINAL, band=None):
     """PFD error (fb minus ref, seconds) of each reference cycle from a given start."""
     loop = Loop(fit, trim1, trim2)
     return loop.run(loop.start(b, prop, lead, band), cycles).dt
@@ -609,7 +614,7 @@ def loop_gains(fit, trim1, trim2, b_active, cells_moving=1, code=None):
     if code is None:
         code = float(np.interp(fit.ratio * fit.f_ref, ring.freq, ring.codes))
     i_up, i_down = pump1.currents(pump1.rest, trim1)
-    scale2 = cells.trim[trim2] / cells.trim[TRIM_MID]
+    scale2 = cells.trim[trim2] / cells.trim[CP2_NOMINAL]
     i2 = scale2 * 0.5 * (float(np.interp(b_active, cells.b, cells.up))
                          + float(np.interp(b_active, cells.b, cells.down)))
     kb = ring.kstep(code) * cells.slope(b_active)
@@ -643,25 +648,38 @@ def loop_figures(fit, trim1, trim2):
             "wc": cases[0].wc}
 
 
-def centred_trims(fit, target_hz=3e6):
-    """Trim codes that centre the closed-loop bandwidth on target_hz with wz near wc / 10.
+# The specification's bandwidth and peaking limits after trim, and the share of each that a
+# chosen trim pair keeps in hand for the fit's errors and the trim step
+BW_MIN_HZ = 2e6
+BW_MAX_HZ = 4e6
+PEAKING_MAX_DB = 1.5
+TRIM_MARGIN = 0.15
 
-    For each cp1 code the cp2 code is taken whose mean Ki over the settled positions puts wz
-    nearest wc / 10, and the pair whose bandwidth at that Ki lies nearest the target is kept.
+
+def trim_margin(figures):
+    """Least relative margin of loop_figures to the bandwidth and peaking limits (negative: a miss)."""
+    return min(figures["bw_min_hz"] / BW_MIN_HZ - 1, 1 - figures["bw_max_hz"] / BW_MAX_HZ,
+               1 - figures["peaking_db"] / PEAKING_MAX_DB)
+
+
+def margin_trims(fit, margin=TRIM_MARGIN, target_hz=3e6):
+    """Trim codes (cp1, cp2) and their loop_figures, with the most cp2 current that keeps the margin.
+
+    Every pair is judged over the settled positions and the hand-over. Of the pairs that keep
+    `margin` to every limit, those with the most cp2 current (the fastest integral path) are
+    kept, and of those the pair whose bandwidth span is centred nearest target_hz. Where no
+    pair keeps the margin, the pair with the largest least margin is returned.
     """
-    positions = settled_range(fit.cells)
-    best = None
+    scored = []
     for trim1 in range(TRIM_CODES):
-        wc = loop_gains(fit, trim1, TRIM_MID, positions[0]).wc
-
-        def mean_ki(trim2):
-            return float(np.mean([loop_gains(fit, trim1, trim2, b).ki for b in positions]))
-
-        trim2 = min(range(TRIM_CODES), key=lambda code: abs(math.log(mean_ki(code) / wc * 10 / wc)))
-        gains = loop_gains(fit, trim1, trim2, positions[0])
-        gains.ki = mean_ki(trim2)
-        bandwidth = bandwidth_peaking(gains)[0]
-        score = abs(math.log(bandwidth / target_hz))
-        if best is None or score < best[0]:
-            best = (score, trim1, trim2, bandwidth)
-    return best[1], best[2], best[3]
+        for trim2 in range(TRIM_CODES):
+            figures = loop_figures(fit, trim1, trim2)
+            centre = math.sqrt(figures["bw_min_hz"] * figures["bw_max_hz"])
+            scored.append((trim_margin(figures), fit.cells.trim[trim2], -abs(math.log(centre / target_hz)),
+                           trim1, trim2, figures))
+    kept = [entry for entry in scored if entry[0] >= margin]
+    if kept:
+        best = max(kept, key=lambda entry: (entry[1], entry[2]))
+    else:
+        best = max(scored, key=lambda entry: entry[0])
+    return best[3], best[4], best[5]

@@ -28,7 +28,7 @@ def fitted(**changes):
 
 def released(fit, levels):
     plant = FittedLoop(fit)
-    plant.control(fit.ring.band, preset=False, en=True, cp1=8, cp2=8)
+    plant.control(fit.ring.band, preset=False, en=True, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
     plant.b[:] = levels
     return plant
 
@@ -42,12 +42,12 @@ def report(name, value):
 def test_preset_runs_the_band_table():
     plant = FittedLoop(fitted())
     for band, hertz in BAND_MID.items():
-        plant.control(band, preset=True, en=False, cp1=8, cp2=8)
+        plant.control(band, preset=True, en=False, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
         assert plant.frequency() == hertz
     assert plant.position == 16 and plant.thermometer_code() == 0x0000FFFF
 
     # Four free-running fb periods at band 4
-    plant.control(4, preset=True, en=False, cp1=8, cp2=8)
+    plant.control(4, preset=True, en=False, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
     wait = plant.time_to_phase(64)
     assert wait == pytest.approx(64 / 3.62e9, rel=1e-12)
     plant.advance(wait)
@@ -100,7 +100,7 @@ def test_early_feedback_pumps_down():
 def test_disabled_loop_holds():
     fit = fitted()
     plant = released(fit, model.settled_levels(fit, 4.0e9))
-    plant.control(fit.ring.band, preset=False, en=False, cp1=8, cp2=8)
+    plant.control(fit.ring.band, preset=False, en=False, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
     before = plant.b.copy()
     plant.reference_edge(1e-9)
     plant.feedback_edge(1.3e-9)
@@ -140,11 +140,11 @@ def test_edges_follow_the_fitted_loop():
 def test_another_band_is_refused():
     fit = fitted()
     plant = FittedLoop(fit)
-    plant.control(7, preset=True, en=False, cp1=8, cp2=8)
+    plant.control(7, preset=True, en=False, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
     with pytest.raises(PlantError, match="band 7"):
-        plant.control(7, preset=False, en=True, cp1=8, cp2=8)
+        plant.control(7, preset=False, en=True, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
     with pytest.raises(UnmeasuredBand) as missing:
-        plant.control(5, preset=True, en=False, cp1=8, cp2=8)
+        plant.control(5, preset=True, en=False, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
     assert missing.value.band == 5
 
 
@@ -158,7 +158,7 @@ def test_search_plant_needs_preset_band_and_refuses_release():
         FittedLoop(band_mid={4: 3.6e9}, vdd=VDD)
     plant = FittedLoop(band_mid={8: 4.0e9}, vdd=VDD)
     with pytest.raises(PlantError, match="band table only"):
-        plant.control(8, preset=False, en=True, cp1=8, cp2=8)
+        plant.control(8, preset=False, en=True, cp1=model.CP1_NOMINAL, cp2=model.CP2_NOMINAL)
 
 
 @pytest.mark.parametrize("table", [{}, [4.0e9] * 16, {"8": 4.0e9, "9": 3.9e9}, {"16": 4.0e9},

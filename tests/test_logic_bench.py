@@ -12,7 +12,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import loop_plant  # noqa: E402
-from loop_plant import Geometry, Loop, modulus_of, thermometer, trim_factor  # noqa: E402
+from loop_plant import Geometry, Loop, cp1_factor, cp2_factor, modulus_of, thermometer  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
 bench = importlib.util.module_from_spec(spec)
@@ -102,11 +102,13 @@ def test_thermometer():
 
 
 def test_trim_and_modulus():
-    assert trim_factor(0) == 0.5
-    assert trim_factor(8) == 1.0
-    assert trim_factor(15) == pytest.approx(1.4375)
-    with pytest.raises(ValueError):
-        trim_factor(16)
+    assert [cp1_factor(0), cp1_factor(4), cp1_factor(15)] == [0.25, 1.0, 3.0625]
+    assert [cp2_factor(0), cp2_factor(14), cp2_factor(15)] == [0.125, 1.0, 1.0625]
+    for factor in (cp1_factor, cp2_factor):
+        with pytest.raises(ValueError):
+            factor(16)
+        with pytest.raises(ValueError):
+            factor(-1)
     assert [modulus_of(6, 1), modulus_of(7, 1), modulus_of(0, 0), modulus_of(1, 0)] == [14, 15, 16, 17]
     with pytest.raises(ValueError):
         modulus_of(8, 1)
@@ -115,7 +117,7 @@ def test_trim_and_modulus():
 def pumped(first, second):
     """Position and phase after one edge pair 100 ps apart, from mid-code."""
     loop = Loop(Geometry.corner("typical"), free_running_hz=None)
-    loop.control(band=8, preset=False, en=True, cp1=8, cp2=8)
+    loop.control(band=8, preset=False, en=True, cp1=loop_plant.CP1_NOMINAL, cp2=loop_plant.CP2_NOMINAL)
     edges = {"ref": loop.reference_edge, "fb": loop.feedback_edge}
     start_phase = loop.frequency() * 1e-9
     edges[first](1e-9)
@@ -139,7 +141,7 @@ def test_early_feedback_pumps_down():
 
 def test_disabled_loop_holds():
     loop = Loop(Geometry.corner("typical"))
-    loop.control(band=8, preset=False, en=False, cp1=8, cp2=8)
+    loop.control(band=8, preset=False, en=False, cp1=loop_plant.CP1_NOMINAL, cp2=loop_plant.CP2_NOMINAL)
     loop.reference_edge(1e-9)
     loop.feedback_edge(2e-9)
     assert loop.position == 16
@@ -147,7 +149,7 @@ def test_disabled_loop_holds():
 
 def test_preset_returns_mid_code():
     loop = Loop(Geometry.corner("typical"), position=3.2)
-    loop.control(band=8, preset=True, en=False, cp1=8, cp2=8)
+    loop.control(band=8, preset=True, en=False, cp1=loop_plant.CP1_NOMINAL, cp2=loop_plant.CP2_NOMINAL)
     assert loop.position == 16
 
 

@@ -37,7 +37,7 @@ def synthetic_ring(kprop=KPROP, kstep=KSTEP, base=3.8e9, band=8):
 
 def synthetic_pump1(icp1=ICP1, resistance=R_PROP, capacitance=C_PROP):
     prop = np.linspace(0.0, VDD, 15)
-    trim = (8 + np.arange(16)) / 16
+    trim = (4 + 3 * np.arange(16)) / 16
     return model.Pump1(prop=prop, up=np.full(prop.size, icp1), down=np.full(prop.size, icp1),
                        rest=VDD / 2, resistance=resistance, capacitance=capacitance, trim=trim)
 
@@ -49,7 +49,7 @@ def synthetic_cells(i2=I2, static=0.0, share_low=0.15, share_high=0.55, threshol
     return model.Cells(b=b, up=np.full(b.size, i2), down=np.full(b.size, i2),
                        static=np.where(b < threshold, -static, static), capacitance=CS,
                        threshold=threshold, share_b=share_b, share=share,
-                       trim=(8 + np.arange(16)) / 16)
+                       trim=(2 + np.arange(16)) / 16)
 
 
 def synthetic_pulses(overlap=OVERLAP, dead_zone=0.0):
@@ -176,7 +176,7 @@ def test_delay_and_pole_add_peaking():
 def test_transfer_matches_edge_model(f_mod):
     # Lock with cell 17 half on, away from its threshold, so that one cell integrates
     fit = synthetic_fit(ring=synthetic_ring(base=4.0e9 - 16.5 * KSTEP), cells=synthetic_cells(threshold=0.2))
-    gains = model.loop_gains(fit, 8, 8, 0.35)
+    gains = model.loop_gains(fit, model.CP1_NOMINAL, model.CP2_NOMINAL, 0.35)
     expected = abs(complex(model.closed_loop(gains, [f_mod])[0]))
 
     # Modulate the reference phase and read the fb phase at the modulation frequency
@@ -298,13 +298,40 @@ def test_trim_table_covers_every_band():
     assert cp1 == sorted(cp1)
 
 
-def test_centred_trims_follow_the_gain():
+def test_margin_trims_follow_the_gain():
     fit = synthetic_fit()
-    nominal = model.centred_trims(fit)
-    slow = model.centred_trims(synthetic_fit(ring=synthetic_ring(kprop=KPROP * 0.8)))
-    report("trims at Kprop and 0.8 Kprop", (nominal, slow))
-    assert slow[0] > nominal[0]
-    assert nominal[2] == pytest.approx(3e6, rel=0.1)
+    nominal = model.margin_trims(fit)
+    slow = model.margin_trims(synthetic_fit(ring=synthetic_ring(kprop=KPROP * 0.5)))
+    fast = model.margin_trims(synthetic_fit(ring=synthetic_ring(kprop=KPROP * 2.0)))
+    report("trims at Kprop, 0.5 Kprop and 2 Kprop", [(t1, t2, round(model.trim_margin(f), 3))
+                                                     for t1, t2, f in (nominal, slow, fast)])
+    for trim1, trim2, figures in (nominal, slow, fast):
+        assert model.trim_margin(figures) >= model.TRIM_MARGIN
+    assert nominal[2] == model.loop_figures(fit, nominal[0], nominal[1])
+    assert slow[0] > nominal[0] > fast[0]
+
+    # The pair kept has the most cp2 current: one code more loses the margin at every cp1 code
+    trim1, trim2, _ = nominal
+    if trim2 < model.TRIM_CODES - 1:
+        assert all(model.trim_margin(model.loop_figures(fit, code, trim2 + 1)) < model.TRIM_MARGIN
+                   for code in range(model.TRIM_CODES))
+
+
+def test_trim_margin_takes_the_worst_limit_either_way():
+    assert model.trim_margin({"bw_min_hz": 2.2e6, "bw_max_hz": 3.0e6, "peaking_db": 0.3}) == pytest.approx(0.1)
+    assert model.trim_margin({"bw_min_hz": 3.0e6, "bw_max_hz": 3.6e6, "peaking_db": 0.3}) == pytest.approx(0.1)
+    assert model.trim_margin({"bw_min_hz": 3.0e6, "bw_max_hz": 3.0e6, "peaking_db": 1.65}) == pytest.approx(-0.1)
+    assert model.trim_margin({"bw_min_hz": 1.0e6, "bw_max_hz": 3.0e6, "peaking_db": 0.0}) == pytest.approx(-0.5)
+
+
+def test_margin_trims_without_a_kept_pair_give_the_least_miss():
+    # Ki swings far more than any cp2 code can hold, so no pair keeps the margin
+    steep = synthetic_cells(i2=I2 * 40)
+    fit = synthetic_fit(cells=steep)
+    trim1, trim2, figures = model.margin_trims(fit)
+    best = max(model.trim_margin(model.loop_figures(fit, t1, t2)) for t1 in range(16) for t2 in range(16))
+    assert model.trim_margin(figures) == pytest.approx(best)
+    assert model.trim_margin(figures) < model.TRIM_MARGIN
 
 
 def test_start_refuses_another_band():
@@ -321,9 +348,9 @@ def test_loop_figures_pick_the_steep_end_either_way():
     steep_low.share = 1 - np.sqrt(np.clip((b - 0.15) / 0.4, 0, 1))
     steep_high = synthetic_cells()
     steep_high.share = np.sqrt(np.clip((0.55 - b) / 0.4, 0, 1))
-    low = model.loop_figures(synthetic_fit(cells=steep_low), 8, 8)
-    high = model.loop_figures(synthetic_fit(cells=steep_high), 8, 8)
-    flat = model.loop_figures(synthetic_fit(), 8, 8)
+    low = model.loop_figures(synthetic_fit(cells=steep_low), model.CP1_NOMINAL, model.CP2_NOMINAL)
+    high = model.loop_figures(synthetic_fit(cells=steep_high), model.CP1_NOMINAL, model.CP2_NOMINAL)
+    flat = model.loop_figures(synthetic_fit(), model.CP1_NOMINAL, model.CP2_NOMINAL)
     report("bw_max with the steep end low, high and a linear branch",
            (low["bw_max_hz"], high["bw_max_hz"], flat["bw_max_hz"]))
     assert low["bw_max_hz"] == pytest.approx(high["bw_max_hz"], rel=0.02)
@@ -358,7 +385,7 @@ def linear_error_step(gains, times, f_top=5e8, points=100001):
 
 def test_step_response_matches_transfer():
     fit = synthetic_fit(ring=synthetic_ring(base=4.0e9 - 16.5 * KSTEP), cells=synthetic_cells(threshold=0.2))
-    gains = model.loop_gains(fit, 8, 8, 0.35)
+    gains = model.loop_gains(fit, model.CP1_NOMINAL, model.CP2_NOMINAL, 0.35)
     step = 10 * PS
     settle = 200
     cycles = settle + 200

@@ -352,6 +352,12 @@ def test_zero_estimate_heads_across_a_wide_bracket_without_bisecting():
     found, start, bisect = pump.zero_estimate(curve, "below", cycles, currents, -8.0)
     assert (found, start, bisect) == (-6.0, -8.0, True)
 
+    # A bracket of exactly the fine span is bisected, though 19.92 - 13.92 is above 6 in binary.
+    # Heading for its far end had added the same offset again until the seed ran out of steps.
+    cycles = [(13.92, {"below": 2.0}), (19.92, {"below": -0.2})]
+    found, start, bisect = pump.zero_estimate(curve, "below", cycles, currents, 13.92)
+    assert bisect and start == 13.92 and found == pytest.approx(16.92, abs=1e-9)
+
 
 # PFD at rest before each cycle
 

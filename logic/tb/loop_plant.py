@@ -30,15 +30,26 @@ CELLS_PER_SECOND = 3.6e-6 / 200e-15 / 0.4
 # left out.
 PROPORTIONAL_HZ = 0.17 * 1.5e9
 
-# Pump trims scale the currents from 0.5x (code 0) in 1/16 steps.
-TRIM_MID = 8
+# Pump trims: cp1 gives (4 + 3 code) / 16 and cp2 (2 + code) / 16 of its nominal current,
+# which the codes 4 and 14 give ("sdpll architecture", Loop equations, widened in this project).
+CP1_NOMINAL = 4
+CP2_NOMINAL = 14
 
 
-def trim_factor(code):
-    """Current scale of a 4-bit pump trim code."""
+def _trim_code(code):
     if not 0 <= code <= 15:
         raise ValueError(f"trim code {code} outside 0..15")
-    return 0.5 + code / 16
+    return code
+
+
+def cp1_factor(code):
+    """Current scale of cp1 at a 4-bit trim code."""
+    return (4 + 3 * _trim_code(code)) / 16
+
+
+def cp2_factor(code):
+    """Current scale of cp2 at a 4-bit trim code."""
+    return (2 + _trim_code(code)) / 16
 
 
 def modulus_of(p, ext):
@@ -96,8 +107,8 @@ class Loop:
     geometry: Geometry
     position: float = MID_CODE
     band: int = 8
-    cp1: int = TRIM_MID
-    cp2: int = TRIM_MID
+    cp1: int = CP1_NOMINAL
+    cp2: int = CP2_NOMINAL
     enabled: bool = False
     free_running_hz: float | None = None
     drift_hz_per_s: float = 0.0
@@ -127,9 +138,9 @@ class Loop:
         """UP (positive) speeds the ring: the array integrates and prop kicks the phase."""
         if self.free_running_hz is not None:
             return
-        self.position += CELLS_PER_SECOND * trim_factor(self.cp2) * signed_width
+        self.position += CELLS_PER_SECOND * cp2_factor(self.cp2) * signed_width
         self.position = min(max(self.position, 0.0), float(CELLS))
-        self.phase += PROPORTIONAL_HZ * trim_factor(self.cp1) * signed_width
+        self.phase += PROPORTIONAL_HZ * cp1_factor(self.cp1) * signed_width
 
     def reference_edge(self, time):
         self.advance(time)

@@ -9,7 +9,6 @@ import numpy as np
 from sdpll import model
 
 MID_CODE = model.MID_CODE
-TRIM_MID = model.TRIM_MID
 PRESET_BAND = 8
 
 
@@ -63,7 +62,7 @@ class FittedLoop:
         self.band = PRESET_BAND
         self.preset = True
         self.enabled = False
-        self.trims = (TRIM_MID, TRIM_MID)
+        self.trims = (model.CP1_NOMINAL, model.CP2_NOMINAL)
         self.loop = model.Loop(fit) if fit else None
         self.b = model.preset_levels(self.vdd)
         self.clamps = []

@@ -590,13 +590,13 @@ async def case_auto_restart(dut):
 @case
 async def case_registers(dut):
     bench = await start(dut, Loop(Geometry.corner("typical")))
-    resets = {CTRL: 0x00880800, FRAC_MIN_ADDRESS: FRAC_MIN, FRAC_STEP_ADDRESS: FRAC_STEP, SPAN_COUNTS: 18}
+    resets = {CTRL: 0x00E40800, FRAC_MIN_ADDRESS: FRAC_MIN, FRAC_STEP_ADDRESS: FRAC_STEP, SPAN_COUNTS: 18}
     for address, value in resets.items():
         got = await bench.read(address)
         assert got == value, f"0x{address:02x} resets to 0x{got:x}, expected 0x{value:x}"
     for band in range(16):
         got = await bench.read(TRIM_TABLE + 4 * band)
-        assert got == 0x88, f"TRIM_TABLE[{band}] resets to 0x{got:x}"
+        assert got == 0xE4, f"TRIM_TABLE[{band}] resets to 0x{got:x}"
     writes = {CTRL: 0x00A50F1E, FRAC_MIN_ADDRESS: 0x00ABCDEF, FRAC_STEP_ADDRESS: 0x00000155,
               SPAN_COUNTS: 0x17, TRIM_TABLE + 4 * 5: 0x3C}
     for address, value in writes.items():

@@ -629,12 +629,9 @@ def run_seed(corner, seed, curve, nominal_static):
 
 def main():
     parser = argparse.ArgumentParser(prog="pump")
-    parser.add_argument("--temp", type=float, help="temperature of a run outside signoff")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="number of seeds")
     args, _ = parser.parse_known_args()
     corner = spice.corner_from_environment("pump")
-    if args.temp is not None:
-        corner = corner.with_temp(args.temp)
     corner = corner_header(corner)
     log(f"corner {corner.name} at {corner.temp:g} C, vdd {corner.vdd} V")
     log(f"mismatch: delvtrand of {SIGMA_VT * 1e3:g} mV sigma on every transistor of the bench's "

@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import dataclasses
 import math
 import os
 import sys
@@ -370,17 +369,9 @@ def child_cpu_seconds():
 def main():
     parser = argparse.ArgumentParser(prog="ring")
     parser.add_argument("--workers", type=int, default=2, help="parallel ngspice runs, 1 or 2")
-    parser.add_argument("--temp", type=float, help="temperature for a crossing run outside signoff")
-    parser.add_argument("--vdd", type=float, help="supply for a crossing run outside signoff")
     options = parser.parse_known_args()[0]
     workers = options.workers
     corner = spice.corner_from_environment("ring")
-
-    # move to a crossing
-    if options.temp is not None:
-        corner = corner.with_temp(options.temp)
-    if options.vdd is not None:
-        corner = dataclasses.replace(corner, vdd=options.vdd)
     began = child_cpu_seconds()
     progress(f"corner {corner.name}, {corner.vdd} V, {corner.temp:g} C, in {corner.workdir}")
 

@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The crossover, not the closed-loop bandwidth, was set to 3 MHz, so bandwidth and peaking held only with exact trims.
      - Misses bandwidth_high and peaking
      - Closed-loop bandwidth centred at 3 MHz with Icp1 R = 0.17 V and wz near wc/10, 4-bit trims in 1/16 steps, Cprop fixed at 0.5 pF.
-     - Model rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` at every corner. Pending with the model bench.
+     - Model rows ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` at every corner. The 1/16 steps of the plan became 3/16 for cp1 to reach 3.06x.
    * - DR-6
      - A fixed cell current gives the largest step in percent in band 0, which broke 0.5 % at the fast corner.
      - Misses cell_step
@@ -85,8 +85,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R3-1
      - The prop PMOS's current is referenced to nothing, so Kprop was 0.50, 1.45 and 3.20 GHz/V at ss, tt and ff, and at ss even the top trim leaves the closed-loop bandwidth near 1.5 MHz.
      - Misses bandwidth_low and bandwidth_high
-     - An NMOS pair on prop against a second VDD/2 divider, with a band-scaled tail and a PMOS mirror into the rail, TRIM_TABLE indexed by band and a wider trim range. Not in the ring yet, so the case stays open under ``kprop-spread``.
-     - The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` after trim at every corner (1.43 to 2.14 MHz at ss and 3.11 to 4.89 MHz at ff in the model runs recorded in ``doc/records``, with the first trim table). The ring bench prints ``kprop_ghz_per_v`` at every corner.
+     - TRIM_TABLE indexed by band and trims widened to 0.25x to 3.06x (cp1) and 0.125x to 1.06x (cp2), with the table chosen for 15 % margin to every bandwidth and peaking limit at the worst settled position (``doc/failures/bandwidth-trim-range.md``). The NMOS pair on prop is not in the ring yet, so the trims carry the whole sixfold spread and the case stays open under ``kprop-spread``.
+     - The model bench prints ``bw_min_mhz``, ``bw_max_mhz`` and ``peaking_db`` after trim at every corner (2.64 to 3.37 MHz and at most 1.27 dB over the three corners in the model runs recorded in ``doc/records``, commit a3716e9). The ring bench prints ``kprop_ghz_per_v`` at every corner.
    * - R3-2
      - The vband and vcell replicas hold their drain at their gate while the real sources see VDD minus the rail, so a 35 mV supply step moved the ring 105 to 121 MHz, and the band search can leave the code where only about 60 MHz remain to a[3].
      - Breaks lock inside the supply range
@@ -95,8 +95,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R3-3
      - The cell threshold trips at 0.35 V while the branch is half on at 0.45 V, and the branch is steep, so Kb ran 4x to 24x of the plan within 0.1 V of b and Ki reached 4.4x nominal at tt.
      - Misses peaking
-     - A replica threshold at the branch's half-current point and a linearised branch (largest Kb over 10 % to 90 % of its current at most twice the mean). Not in the ring yet.
-     - The model bench takes Ki at the worst settled position of the active cell, with both cells moving during hand-over, and prints ``peaking_db`` (2.00, 2.52 and 2.89 dB at tt, ss and ff in the recorded model runs, row ``peaking`` pending). Kb over b in 10 mV steps comes with the linearised branch.
+     - A replica threshold at the branch's half-current point and a linearised branch (largest Kb over 10 % to 90 % of its current at most twice the mean). Not in the ring yet; the widened cp2 trim (down to 0.125x) holds peaking in the meantime, at the cost of the steady-lock offset at ff (37.4 ps against 40).
+     - The model bench takes Ki at the worst settled position of the active cell, with both cells moving during hand-over, and prints ``peaking_db`` (1.20, 1.26 and 1.27 dB at tt, ss and ff in the model runs recorded in ``doc/records``, commit a3716e9). Kb over b in 10 mV steps comes with the linearised branch.
    * - R3-4
      - run in divext rose while co3 was high when ext fell into a modulus with p[2] = 1 (23 after 15 counted 15), and the divider was never run at the ring's top frequency.
      - Breaks moduli 8 to 31

@@ -70,12 +70,14 @@ def corner_table():
         return {c["name"]: c for c in tomllib.load(handle)["corner"]}
 
 
-def write_dev_files(name, workdir):
-    """Header and leaf netlist as signoff writes them, for runs outside signoff."""
+def write_dev_files(name, workdir, corner=None):
+    """Header and leaf netlist as signoff writes them, for runs outside signoff.
+
+    corner, a corner table entry, may move the named corner to a crossing."""
     table = corner_table()
     if name not in table:
         raise SystemExit(f"unknown corner {name}; known: {', '.join(table)}")
-    corner = table[name]
+    corner = corner or table[name]
     model = {"tt": "TT", "ss": "SS", "ff": "FF"}[corner["process"]]
     params = corner.get("params", {})
     workdir.mkdir(parents=True, exist_ok=True)
@@ -93,13 +95,25 @@ def write_dev_files(name, workdir):
     return header, netlist
 
 
+CROSSING_OPTIONS = ("temp", "vdd", "rscale", "cscale")
+
+
 def corner_from_environment(bench, argv=None):
-    """Corner given by signoff, or by --corner for a run outside it."""
+    """Corner given by signoff, or by --corner for a run outside it.
+
+    Outside signoff, --temp, --vdd, --rscale and --cscale move the named corner to a range
+    crossing (for example the ss models at -40 C); the run folder then names the crossing.
+    """
     parser = argparse.ArgumentParser(prog=bench)
     parser.add_argument("--corner", help="corner name, for a run outside signoff")
     parser.add_argument("--workdir", help="run folder, for a run outside signoff")
+    for option in CROSSING_OPTIONS:
+        parser.add_argument(f"--{option}", type=float, help=f"{option} of a crossing run outside signoff")
     args, _ = parser.parse_known_args(argv)
+    moved = {option: getattr(args, option) for option in CROSSING_OPTIONS if getattr(args, option) is not None}
     if "SIGNOFF_HEADER" in os.environ and not args.corner:
+        if moved:
+            raise SystemExit(f"{bench}: {', '.join('--' + k for k in moved)} only outside signoff, with --corner")
         env = os.environ
         return Corner(env["SIGNOFF_CORNER"], env["SIGNOFF_PROCESS"],
                       float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]),
@@ -109,11 +123,22 @@ def corner_from_environment(bench, argv=None):
                       Path(env["SIGNOFF_DIR"]))
     if not args.corner:
         raise SystemExit(f"{bench}: no SIGNOFF_HEADER and no --corner given")
-    workdir = Path(args.workdir or ROOT / "build" / "dev" / bench / args.corner).resolve()
-    header, netlist = write_dev_files(args.corner, workdir)
-    table = corner_table()[args.corner]
-    params = table.get("params", {})
-    return Corner(args.corner, table["process"], float(table["vdd"]), float(table["temp"]),
+    for option, value in moved.items():
+        if not (value > 0 or option == "temp") or not np.isfinite(value):
+            raise SystemExit(f"{bench}: --{option} {value} is not a usable value")
+    tag = "".join(f"_{option}{value:g}" for option, value in moved.items())
+    workdir = Path(args.workdir or ROOT / "build" / "dev" / bench / (args.corner + tag)).resolve()
+    table = corner_table()
+    if args.corner not in table:
+        raise SystemExit(f"unknown corner {args.corner}; known: {', '.join(table)}")
+    entry = dict(table[args.corner])
+    params = dict(entry.get("params", {}))
+    entry["temp"] = moved.get("temp", entry["temp"])
+    entry["vdd"] = moved.get("vdd", entry["vdd"])
+    params.update({k: moved[k] for k in ("rscale", "cscale") if k in moved})
+    entry["params"] = params
+    header, netlist = write_dev_files(args.corner, workdir, entry)
+    return Corner(args.corner, entry["process"], float(entry["vdd"]), float(entry["temp"]),
                   float(params.get("rscale", 1)), float(params.get("cscale", 1)),
                   header, netlist, workdir)
 

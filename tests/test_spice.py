@@ -74,3 +74,43 @@ def test_watched_run_with_error_fails(tmp_path):
     deck = "* bad\nR1 a 0 1k\nX1 a b nosuchcell\n.control\ntran 1p 1n\nquit\n.endc\n.end\n"
     with pytest.raises(spice.SimulationError):
         spice.run(deck, "bad", tmp_path, report=lambda time_s: None)
+
+
+# Range crossings outside signoff
+
+def test_crossing_moves_the_named_corner(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    corner = spice.corner_from_environment("ring", ["--corner", "ff_0v735_m40c", "--temp", "125", "--vdd", "0.665",
+                                                    "--workdir", str(tmp_path)])
+    assert (corner.process, corner.vdd, corner.temp, corner.rscale, corner.cscale) == ("ff", 0.665, 125.0, 0.85, 0.9)
+    header = corner.header.read_text()
+    assert ".temp 125" in header and ".param vdd=0.665" in header and ".param rscale=0.85" in header
+    assert "7nm_FF.pm" in header
+
+    passives = spice.corner_from_environment("model", ["--corner", "tt_0v70_25c", "--rscale", "0.85",
+                                                       "--cscale", "1.1", "--workdir", str(tmp_path / "rc")])
+    assert (passives.vdd, passives.temp, passives.rscale, passives.cscale) == (0.7, 25.0, 0.85, 1.1)
+    assert ".param rscale=0.85" in passives.header.read_text()
+    assert ".param cscale=1.1" in passives.header.read_text()
+
+
+def test_crossing_names_its_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    corner = spice.corner_from_environment("pump", ["--corner", "ss_0v665_125c", "--temp", "-40"])
+    assert corner.workdir.name == "ss_0v665_125c_temp-40" and corner.temp == -40.0
+
+
+def test_crossing_refused_under_signoff(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    with pytest.raises(SystemExit):
+        spice.corner_from_environment("ring", ["--temp", "-40"])
+
+
+@pytest.mark.parametrize("argv", [["--corner", "nokit_0v70_25c"],
+                                  ["--corner", "tt_0v70_25c", "--vdd", "-0.7"],
+                                  ["--corner", "tt_0v70_25c", "--rscale", "0"],
+                                  ["--corner", "tt_0v70_25c", "--temp", "nan"]])
+def test_crossing_rejects_an_unknown_corner_or_value(tmp_path, monkeypatch, argv):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(SystemExit):
+        spice.corner_from_environment("ring", argv + ["--workdir", str(tmp_path)])

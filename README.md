@@ -31,8 +31,8 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 | `en` | input | PFD enable; while low the PFD is held in reset and neither pump moves |
 | `preset` | input | while high, pulls the b nodes of cells 1 to 16 to ground and of cells 17 to 32 to VDD (mid-code) |
 | `band0` to `band3` | input | ring band code, binary, `band3` most significant |
-| `trim1_0` to `trim1_3` | input | cp1 current trim, (8 + code)/16 of nominal |
-| `trim2_0` to `trim2_3` | input | cp2 current trim, (8 + code)/16 of nominal |
+| `trim1_0` to `trim1_3` | input | cp1 current trim, (4 + 3 code)/16 of nominal (0.25x to 3.06x, nominal at code 4) |
+| `trim2_0` to `trim2_3` | input | cp2 current trim, (2 + code)/16 of nominal (0.125x to 1.06x, nominal at code 14) |
 | `p0` to `p3`, `ext` | input | divider modulus from the MASH (8 + p with ext high, 16 + p with ext low), taken one fb cycle after the edge that launched it |
 | `clk_out` | output | 4.0 GHz clock into the 20 fF PHY load |
 | `fb` | output | divider output, the PFD feedback and the logic's div_clk |
@@ -83,7 +83,7 @@ In the transistor run the measured lead at the PFD input was 100 ps within 1 ps 
 
 Open items, each also in `signoff/pending`:
 
-- Bandwidth and peaking after trim miss at the slow and fast corners and peaking at every corner. Kprop spreads from 0.50 to 3.20 GHz/V over the corners, the cell branch is steep, and the pump trims span only 0.5x to 1.44x.
+- Kprop spreads from 0.54 to 3.24 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone, and at the fast corner the steady-lock offset (cp2 at its lowest code) is close to its limit.
 - The model and the settling run differ by 17.5 % over the first 64 cycles at the fast corner with the held cells, and by 20.2 % with the whole array, against 20 %.
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, close to the array's room, and with spread on and 4.0 GHz midway between bands the fast corner comes within a cell of a[3].
 - The loop, ring, divider and pump benches are over their CPU budgets (see CPU time).
@@ -139,10 +139,10 @@ The control logic is synthesisable SystemVerilog under `logic/`, one module a fi
 
 | state | code | outputs | leaves when |
 |---|---|---|---|
-| PRESET | 0 | band 8, trims 8 and 8, preset high, en low | 16 reference cycles after enable, to SEARCH (or to ACQUIRE with the band override set) |
+| PRESET | 0 | band 8, trims 4 and 14 (nominal currents), preset high, en low | 16 reference cycles after enable, to SEARCH (or to ACQUIRE with the band override set) |
 | SEARCH | 1 | trial band, preset high, en low | the search is done, to ACQUIRE, or to FAIL on a miss |
 | ACQUIRE | 2 | preset low, en high | lock, to TRIM; FAIL after 4096 cycles or when a[1] is 0 or a[32] is 1 |
-| TRIM | 3 | preset low, en high, trims still 8 and 8 | 64 cycles, to LOCKED |
+| TRIM | 3 | preset low, en high, trims still 4 and 14 | 64 cycles, to LOCKED |
 | LOCKED | 4 | preset low, en high, trims from TRIM_TABLE, spread allowed | a loss of lock, to PRESET with auto_restart set, else the loss is only flagged |
 | FAIL | 5 | cal_fail high, band held, preset high, en low | reset, or a new rising edge of enable |
 
@@ -160,12 +160,12 @@ The register block is APB-style on ref_clk with an 8-bit address. pready is alwa
 
 | address | register | bits | reset |
 |---|---|---|---|
-| 0x00 | CTRL | 0 enable, 1 spread_en, 2 auto_restart, 3 band override, 4 trim override, 11:8 override band, 19:16 override cp1 trim, 23:20 override cp2 trim | 0x00880800 |
+| 0x00 | CTRL | 0 enable, 1 spread_en, 2 auto_restart, 3 band override, 4 trim override, 11:8 override band, 19:16 override cp1 trim, 23:20 override cp2 trim | 0x00E40800 |
 | 0x04 | FRAC_MIN | 23:0 lowest fraction of the triangle | 15435039 (0.92) |
 | 0x08 | FRAC_STEP | 23:0 fraction step a divider cycle | 336 |
 | 0x0C | SPAN_COUNTS | 7:0 band span in div_clk counts over 256 reference cycles | 18 |
 | 0x10 | STATUS (read only) | 2:0 state, 3 lock, 4 cal_fail, 5 spreading, 6 lost, 11:8 band, 17:12 settled position, 21:18 cp1 trim, 25:22 cp2 trim | |
-| 0x40 + 4 band | TRIM_TABLE | 3:0 cp1 code, 7:4 cp2 code | parameter TRIM_TABLE_RESET, 8 and 8 for every band |
+| 0x40 + 4 band | TRIM_TABLE | 3:0 cp1 code, 7:4 cp2 code | parameter TRIM_TABLE_RESET, 4 and 14 for every band |
 
 spreading reads 1 only while the triangle is running. lost is set by a loss of lock and cleared by a new enable. The settled position is the number of ones in the thermometer at the end of TRIM.
 
@@ -287,11 +287,13 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, `TRIM_TABLE` gave cp1 and cp2 codes of 8 and 0, 15 and 0, and 0 and 0, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. The records in `doc/records/model-CORNER.txt` are earlier runs of the bench outside signoff, made before the ring table's segments settled for 2 ns and before the pump repairs, and they differ from the CI figures by at most 0.05 MHz of bandwidth and 0.04 dB of peaking.
+The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2 (1.0x and 0.25x of nominal), 14 and 9 (2.88x and 0.69x) and 1 and 0 (0.44x and 0.125x). The records in `doc/records/model-CORNER.txt` are the runs of the bench outside signoff (schematic blocks, commit a3716e9) whose fits made the table.
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 
-Peaking is missed at every corner, the least bandwidth at the slow corner and the largest bandwidth at the fast corner. The ring's cell branch is still the first landing's steep switch (half on at 0.45 V while the cell's threshold sits at 0.35 V at typical), so Ki varies about ninefold over the cell's travel, and Kprop still spreads from 0.53 to 3.2 GHz/V. The trims cannot reach 2 to 4 MHz with at most 1.5 dB of peaking with that swing. A sweep of continuous trim multipliers over the fitted gains of these runs finds the rows met with cp1 at 1.0x to 1.2x and cp2 at most 0.36x at typical, cp1 at 2.0x to 3.5x and cp2 at most 1.0x at slow, and cp1 at 0.35x to 0.65x and cp2 at most 0.2x at fast. A trim range of 0.5x to 3x for cp1 and 0.2x to 1x for cp2 would cover all three, with wz far below wc / 10. With a linearised branch whose Kb varies at most twofold over the cell, the present range of 0.5x to 1.44x may suffice, and `TRIM_TABLE` must then be chosen again from the model's gains.
+The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the three fits: `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 15.7 %, 16.2 % and 15.2 % at tt, ss and ff.
+
+The cost is in the integral path. At the fast corner only cp2 at its lowest code keeps the peaking, and the bleed and leakage of the active cell then need a larger static offset: `lock_offset_max_ps` is 37.4 ps there against the limit of 40, and 31.6 ps at typical (cp2 at 0.25x). The pump bench's static phase error is taken before trim, with cp2 at its nominal code. A linearised branch (R3-3) would let cp2 run higher and take this margin back.
 
 A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit 7c246c4 signoff's fault run gave 17, 16 and 10 mid-swing clamps at typical, slow and fast over the 50 us run (largest offsets 62.1, 33.1 and 107.2 ps), against none clean. In the check of commit 9d152dc the fast run had stopped because the pulse-width deck found no operating point (see the note "Planted bleed fault stopped the model bench at the fast corner"); every node of that deck is now shunted by 1 TOhm. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
 

@@ -1,10 +1,15 @@
 #!/usr/bin/env python3
-"""Write sdpll/trim_table.py from the model fits of the three corners.
+"""Write sdpll/trim_table.py from the model fits of the three corners and the range crossings.
 
-    python3 benches/trim_table.py build/dev/model/*/model_fit.json
+    python3 benches/trim_table.py CORNER_FIT ... --crossing CROSSING_FIT ...
 
-Each fit is the model_fit.json that the model bench leaves in its run folder. For each fit,
-sdpll.model.margin_trims picks the cp1 and cp2 codes at the band that the fit locked in.
+Each fit is the model_fit.json that the model bench leaves in its run folder, the corner
+fits from runs at tt, ss and ff and the crossing fits from runs moved to a range crossing
+(--temp, --vdd, --rscale, --cscale). For each band that a corner fit locked in,
+sdpll.model.margin_trims keeps the corner's 15 % margin and meets the limits at the crossing
+fits that locked in the same band, or comes as near to them as it can. A band that only crossing fits
+locked in keeps 5 % at its first crossing fit, with the most cp2 current, judged with the
+others as crossings.
 Bands between two fitted bands take both codes interpolated linearly in band and rounded,
 and bands beyond them take the codes of the nearest one.
 """
@@ -20,18 +25,33 @@ from sdpll import model  # noqa: E402
 
 TABLE = ROOT / "sdpll" / "trim_table.py"
 
+# Margin kept at a band that only crossing fits locked in. Less cp2 buys margin there but costs
+# static offset in lock, since the cell's bleed must be met by a wider net pulse.
+CROSSING_MARGIN = 0.05
 
-def chosen(fits):
-    """(band, cp1, cp2, figures, fit name) for each fit, by band; two fits at one band fail."""
-    rows = {}
-    for path in fits:
-        fit = model.load_fit(path)
-        band = fit.ring.band
-        if band in rows:
-            raise SystemExit(f"two fits locked in band {band}: {rows[band][4]} and {path}")
-        trim1, trim2, figures = model.margin_trims(fit)
-        rows[band] = (band, trim1, trim2, figures, str(path), fit)
-    return [rows[band] for band in sorted(rows)]
+
+def chosen(corner_paths, crossing_paths=()):
+    """(band, cp1, cp2, [(fit name, fit, figures, crossing)]) for each fitted band, by band."""
+    fits = [(str(path), model.load_fit(path), False) for path in corner_paths]
+    fits += [(str(path), model.load_fit(path), True) for path in crossing_paths]
+    by_band = {}
+    for entry in fits:
+        by_band.setdefault(entry[1].ring.band, []).append(entry)
+    rows = []
+    for band in sorted(by_band):
+        group = by_band[band]
+        corners = [entry for entry in group if not entry[2]]
+        if len(corners) > 1:
+            raise SystemExit(f"two corner fits locked in band {band}: {corners[0][0]} and {corners[1][0]}")
+        primary = corners[0] if corners else group[0]
+        others = [entry for entry in group if entry is not primary]
+        # A corner keeps the full margin; a band with crossing fits only keeps CROSSING_MARGIN
+        margin = model.TRIM_MARGIN if corners else CROSSING_MARGIN
+        trim1, trim2, _ = model.margin_trims(primary[1], margin=margin, crossings=[entry[1] for entry in others])
+        judged = [(entry[0], entry[1], model.loop_figures(entry[1], trim1, trim2), entry[2])
+                  for entry in [primary] + others]
+        rows.append((band, trim1, trim2, judged))
+    return rows
 
 
 def interpolate(rows):
@@ -65,15 +85,20 @@ def render(rows, table):
              "# The band that the search settles on tracks the ring's speed, so the table is indexed by band.",
              "# sdpll.model.margin_trims chose the codes at each fitted band: of the pairs that keep "
              f"{model.TRIM_MARGIN:.0%}",
-             "# to 2 MHz, 4 MHz and 1.5 dB over the settled positions and the hand-over, the one with the most",
-             "# cp2 current, then the bandwidth centred nearest 3 MHz. Other bands are interpolated in band.",
+             "# to 2 MHz, 4 MHz and 1.5 dB over the settled positions and the hand-over at the corner's fit,",
+             "# those that meet the limits at the band's crossing fits, or come nearest, then the most cp2",
+             "# current, then the bandwidth centred nearest 3 MHz. A band with crossing fits only keeps",
+             f"# {CROSSING_MARGIN:.0%} there, since less cp2 buys margin at the cost of static offset in lock.",
+             "# Other bands are interpolated in band.",
              "#",
-             "# | fit | band | Kprop GHz/V | codes | bw_min MHz | bw_max MHz | peaking dB | margin |",
-             "# |---|---|---|---|---|---|---|---|"]
-    for band, trim1, trim2, figures, path, fit in rows:
-        lines.append(f"# | {corner_name(path)} | {band} | {fit.ring.kprop() / 1e9:.2f} | ({trim1}, {trim2}) | "
-                     f"{figures['bw_min_hz'] / 1e6:.2f} | {figures['bw_max_hz'] / 1e6:.2f} | "
-                     f"{figures['peaking_db']:.2f} | {model.trim_margin(figures):.3f} |")
+             "# | fit | kind | band | Kprop GHz/V | codes | bw_min MHz | bw_max MHz | peaking dB | margin |",
+             "# |---|---|---|---|---|---|---|---|---|"]
+    for band, trim1, trim2, judged in rows:
+        for path, fit, figures, crossing in judged:
+            lines.append(f"# | {corner_name(path)} | {'crossing' if crossing else 'corner'} | {band} | "
+                         f"{fit.ring.kprop() / 1e9:.2f} | ({trim1}, {trim2}) | "
+                         f"{figures['bw_min_hz'] / 1e6:.2f} | {figures['bw_max_hz'] / 1e6:.2f} | "
+                         f"{figures['peaking_db']:.2f} | {model.trim_margin(figures):.3f} |")
     lines += ["", "TRIM_TABLE = {"]
     for start in range(0, model.BANDS, 4):
         lines.append("    " + " ".join(f"{band}: {table[band]}," for band in range(start, start + 4)))
@@ -84,9 +109,10 @@ def render(rows, table):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("fits", nargs="+", help="model_fit.json of each corner")
+    parser.add_argument("--crossing", nargs="*", default=[], help="model_fit.json of each range crossing")
     parser.add_argument("--output", default=str(TABLE), help="file to write")
     args = parser.parse_args()
-    rows = chosen(args.fits)
+    rows = chosen(args.fits, args.crossing)
     text = render(rows, interpolate(rows))
     Path(args.output).write_text(text)
     print(text)

@@ -662,24 +662,31 @@ def trim_margin(figures):
                1 - figures["peaking_db"] / PEAKING_MAX_DB)
 
 
-def margin_trims(fit, margin=TRIM_MARGIN, target_hz=3e6):
-    """Trim codes (cp1, cp2) and their loop_figures, with the most cp2 current that keeps the margin.
+def margin_trims(fit, margin=TRIM_MARGIN, target_hz=3e6, crossings=()):
+    """Trim codes (cp1, cp2) and their loop_figures at fit, with the most cp2 current that keeps the margin.
 
     Every pair is judged over the settled positions and the hand-over. Of the pairs that keep
-    `margin` to every limit, those with the most cp2 current (the fastest integral path) are
-    kept, and of those the pair whose bandwidth span is centred nearest target_hz. Where no
-    pair keeps the margin, the pair with the largest least margin is returned.
+    `margin` to every limit at fit, those are kept that meet every limit at the fits in crossings
+    (the same band at range crossings), or come nearest to it; of those, the ones with
+    the most cp2 current (the fastest integral path); and of those, the pair whose bandwidth span
+    at fit is centred nearest target_hz. Where no pair keeps the margin at fit, the pair with
+    the largest least margin there is returned.
     """
     scored = []
     for trim1 in range(TRIM_CODES):
         for trim2 in range(TRIM_CODES):
             figures = loop_figures(fit, trim1, trim2)
             centre = math.sqrt(figures["bw_min_hz"] * figures["bw_max_hz"])
-            scored.append((trim_margin(figures), fit.cells.trim[trim2], -abs(math.log(centre / target_hz)),
-                           trim1, trim2, figures))
+            scored.append((trim_margin(figures), trim1, trim2, figures, -abs(math.log(centre / target_hz))))
     kept = [entry for entry in scored if entry[0] >= margin]
-    if kept:
-        best = max(kept, key=lambda entry: (entry[1], entry[2]))
-    else:
+    if not kept:
         best = max(scored, key=lambda entry: entry[0])
-    return best[3], best[4], best[5]
+        return best[1], best[2], best[3]
+
+    def crossing_margin(entry):
+        if not crossings:
+            return 0.0
+        return min(0.0, min(trim_margin(loop_figures(other, entry[1], entry[2])) for other in crossings))
+
+    best = max(kept, key=lambda entry: (crossing_margin(entry), fit.cells.trim[entry[2]], entry[4]))
+    return best[1], best[2], best[3]

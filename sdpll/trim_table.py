@@ -5,18 +5,25 @@
 # cp1 gives (4 + 3 code) / 16 and cp2 (2 + code) / 16 of its nominal current (codes 4 and 14).
 # The band that the search settles on tracks the ring's speed, so the table is indexed by band.
 # sdpll.model.margin_trims chose the codes at each fitted band: of the pairs that keep 15%
-# to 2 MHz, 4 MHz and 1.5 dB over the settled positions and the hand-over, the one with the most
-# cp2 current, then the bandwidth centred nearest 3 MHz. Other bands are interpolated in band.
+# to 2 MHz, 4 MHz and 1.5 dB over the settled positions and the hand-over at the corner's fit,
+# those that meet the limits at the band's crossing fits, or come nearest, then the most cp2
+# current, then the bandwidth centred nearest 3 MHz. A band with crossing fits only keeps
+# 5% there, since less cp2 buys margin at the cost of static offset in lock.
+# Other bands are interpolated in band.
 #
-# | fit | band | Kprop GHz/V | codes | bw_min MHz | bw_max MHz | peaking dB | margin |
-# |---|---|---|---|---|---|---|---|
-# | ff_0v735_m40c | 1 | 3.24 | (1, 0) | 2.64 | 3.23 | 1.27 | 0.152 |
-# | tt_0v70_25c | 5 | 1.50 | (4, 2) | 2.79 | 3.37 | 1.20 | 0.157 |
-# | ss_0v665_125c | 11 | 0.54 | (14, 9) | 2.71 | 3.30 | 1.26 | 0.162 |
+# | fit | kind | band | Kprop GHz/V | codes | bw_min MHz | bw_max MHz | peaking dB | margin |
+# |---|---|---|---|---|---|---|---|---|
+# | ff_0v735_m40c | corner | 1 | 3.24 | (1, 0) | 2.64 | 3.23 | 1.27 | 0.152 |
+# | ff_0v735_m40c_temp125_vdd0.665 | crossing | 1 | 1.79 | (1, 0) | 1.49 | 1.95 | 1.67 | -0.253 |
+# | tt_0v70_25c_rscale0.85_cscale1.1 | crossing | 4 | 1.33 | (5, 3) | 3.00 | 3.71 | 1.35 | 0.071 |
+# | tt_0v70_25c | corner | 5 | 1.50 | (4, 2) | 2.79 | 3.37 | 1.20 | 0.157 |
+# | tt_0v70_25c_rscale1.15_cscale0.9 | crossing | 5 | 1.68 | (4, 2) | 3.10 | 3.59 | 0.96 | 0.103 |
+# | ss_0v665_125c_temp-40 | crossing | 9 | 1.00 | (7, 4) | 2.81 | 3.53 | 1.42 | 0.055 |
+# | ss_0v665_125c | corner | 11 | 0.54 | (14, 9) | 2.71 | 3.30 | 1.26 | 0.162 |
 
 TRIM_TABLE = {
-    0: (1, 0), 1: (1, 0), 2: (2, 0), 3: (2, 1),
-    4: (3, 2), 5: (4, 2), 6: (6, 3), 7: (7, 4),
-    8: (9, 6), 9: (11, 7), 10: (12, 8), 11: (14, 9),
+    0: (1, 0), 1: (1, 0), 2: (2, 1), 3: (4, 2),
+    4: (5, 3), 5: (4, 2), 6: (5, 2), 7: (6, 3),
+    8: (6, 4), 9: (7, 4), 10: (10, 6), 11: (14, 9),
     12: (14, 9), 13: (14, 9), 14: (14, 9), 15: (14, 9),
 }

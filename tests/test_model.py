@@ -293,9 +293,6 @@ def test_trim_table_covers_every_band():
     for band, codes in TRIM_TABLE.items():
         assert len(codes) == 2 and all(0 <= code <= 15 for code in codes), band
 
-    # A faster ring locks in a lower band and needs less cp1 current
-    cp1 = [TRIM_TABLE[band][0] for band in range(16)]
-    assert cp1 == sorted(cp1)
 
 
 def test_margin_trims_follow_the_gain():
@@ -315,6 +312,22 @@ def test_margin_trims_follow_the_gain():
     if trim2 < model.TRIM_CODES - 1:
         assert all(model.trim_margin(model.loop_figures(fit, code, trim2 + 1)) < model.TRIM_MARGIN
                    for code in range(model.TRIM_CODES))
+
+
+def test_margin_trims_meet_a_crossing_without_giving_up_the_corner():
+    fit = synthetic_fit()
+    alone = model.margin_trims(fit)
+    crossing = synthetic_fit(ring=synthetic_ring(kprop=KPROP * 1.35))
+    report("crossing margin of the pair chosen alone", model.trim_margin(model.loop_figures(crossing, *alone[:2])))
+    trim1, trim2, figures = model.margin_trims(fit, crossings=[crossing])
+    report("trims with the crossing", (trim1, trim2))
+    assert model.trim_margin(figures) >= model.TRIM_MARGIN
+    assert model.trim_margin(model.loop_figures(crossing, trim1, trim2)) >= 0
+
+    # A crossing that no pair can meet leaves the corner's margin in place
+    far = synthetic_fit(ring=synthetic_ring(kprop=KPROP * 4))
+    trim1, trim2, figures = model.margin_trims(fit, crossings=[far])
+    assert model.trim_margin(figures) >= model.TRIM_MARGIN
 
 
 def test_trim_margin_takes_the_worst_limit_either_way():

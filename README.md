@@ -287,11 +287,11 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2 (1.0x and 0.25x of nominal), 14 and 9 (2.88x and 0.69x) and 1 and 0 (0.44x and 0.125x). The records in `doc/records/model-CORNER.txt` are the runs of the bench outside signoff (schematic blocks, commit a3716e9) whose fits made the table.
+The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2 (1.0x and 0.25x of nominal), 14 and 9 (2.88x and 0.69x) and 1 and 0 (0.44x and 0.125x). The records in `doc/records/model-CORNER.txt` are runs of the bench outside signoff with the final table (schematic blocks, commit 2a5f95e); the fits that made the table came from runs of commit a3716e9, whose blocks are the same.
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 
-The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the three fits: `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 15.7 %, 16.2 % and 15.2 % at tt, ss and ff.
+The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the fits of the three corners and of the four range crossings (see Range crossings): `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB at the corner that locked in the band, prefers those that also meet the limits at the crossings that locked in the same band, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. A band that only crossings locked in (band 4 with the resistors at 0.85x, band 9 with the slow models at -40 C) keeps 5 % there, because less cp2 buys margin only at the cost of static offset in lock. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 15.7 %, 16.2 % and 15.2 % at tt, ss and ff.
 
 The cost is in the integral path. At the fast corner only cp2 at its lowest code keeps the peaking, and the bleed and leakage of the active cell then need a larger static offset: `lock_offset_max_ps` is 37.4 ps there against the limit of 40, and 31.6 ps at typical (cp2 at 0.25x). The pump bench's static phase error is taken before trim, with cp2 at its nominal code. A linearised branch (R3-3) would let cp2 run higher and take this margin back.
 
@@ -312,6 +312,29 @@ At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff
 | ff_0v735_m40c | 8, 4, 2, 1 | 1 | 10.584 us | 10.850 us | 24 s |
 
 The times fall on whole reference cycles of the logic's own schedule. Each search trial takes 320 cycles and the lock output waits for the 1024-cycle count test after the loop has pulled in, so two corners that trial the same number of bands lock at the same time, and the fast corner's fifth trial (the neighbour band) adds 1.28 us.
+
+## Range crossings
+
+Each block's shortest bench was run once outside CI at the crossings of the range: the ss models at -40 C, the ff models at 125 C and 0.665 V, and tt with the resistors at 0.85x and the capacitors at 1.10x, and the reverse. Every bench takes `--temp`, `--vdd`, `--rscale` and `--cscale` after `--corner` for such a run (they are refused under signoff), for example `python3 benches/model.py --corner ss_0v665_125c --temp -40`. The logs are in `doc/records/crossing-BENCH-CROSSING.txt`, each with its command and commit. All figures are schematic runs, and the model's figures come from the model fitted at the crossing.
+
+| bench and row | limit | ss, -40 C | ff, 125 C, 0.665 V | tt, R 0.85x, C 1.10x | tt, R 1.15x, C 0.90x |
+|---|---|---|---|---|---|
+| ring: band cover, low and high end, GHz | at most 3.6, at least 4.4 | 2.167, 4.980 | 3.492, 6.769 | 2.934, 6.168 | 2.715, 5.833 |
+| ring: band overlap | at least 0.25 | 0.306 | 0.313 | 0.313 | 0.309 |
+| ring: cell step, % | at most 0.5 | 0.446 | 0.356 | 0.414 | 0.403 |
+| ring: Kprop at the locked band, GHz/V (not a limit) | | 0.96 | 1.74 | 1.28 | 1.63 |
+| pump: static phase error over 30 seeds, ps | at most 40 | 17.2 | 20.7 | 23.8 | 17.3 |
+| divider: miscounts | 0 | 0 | 0 | 0 | 0 |
+| model: locked band, trims | | 9, (7, 4) | 1, (1, 0) | 4, (5, 3) | 5, (4, 2) |
+| model: bandwidth after trim, least and largest, MHz | 2 to 4 | 2.81, 3.53 | **1.49**, 1.95 | 3.00, 3.71 | 3.10, 3.59 |
+| model: peaking after trim, dB | at most 1.5 | 1.42 | **1.67** | 1.35 | 0.96 |
+| model: largest offset over 50 us of lock, ps | at most 40 | 16.0 | **97.0** | 29.6 | 27.9 |
+| model: cold start to lock, us | at most 20 | 10.58 | 10.58 | 10.58 | 10.58 |
+| model: mid-swing clamps | 0 | 0 | 0 | 0 | 0 |
+
+The ring, pump and divider rows are met at every crossing. The model rows are met at three of the four, with the trim table chosen from these fits as well as the corners' (see Model figures). The fast models at 125 C and 0.665 V miss the least bandwidth, the peaking and the lock offset. That crossing locks in band 1 with the fast corner at -40 C, but its Kprop is 1.74 GHz/V against 3.24, and no trim pair meets both in one band: the table, indexed by band, cannot tell them apart. At cp2's lowest code, which the cold fast corner needs for its peaking, the hot corner's bleed then needs a 97 ps offset. A trim that follows Kprop itself, or the NMOS pair on prop that the plan asks for (R3-1), is the fix, and the case stays in `signoff/pending` under `crossings`.
+
+The divider's top-frequency run used the corner's own top frequency (1.2 times the ring's top at the corner), not the crossing's: 5.48 GHz at ss and -40 C, where the crossing's ring reaches 4.98 GHz (1.2 times is 5.98 GHz), and 9.09 GHz at ff and 125 C, where 1.2 times the crossing's top is 8.12 GHz. The slow cold crossing's top frequency is therefore not checked.
 
 ## CPU time
 

@@ -18,4 +18,4 @@ Schematic runs outside signoff: `python3 benches/model.py --corner ff_0v735_m40c
 
 ## Not covered
 
-The other decks that hold the bias (the ring decks, the cp1 sweeps, the pump bench and the loop bench) do not take the nodeset. They solved in the runs named above and in the loop runs of the same change, but their operating points have the same two solutions.
+The other decks that hold the bias (the ring decks, the cp1 sweeps, the pump bench and the loop bench) do not take the nodeset. They solved in the pump and loop bench runs of commit a3716e9 at all three corners and in the crossing runs of commit a2c8798, but their operating points have the same two solutions.

@@ -111,4 +111,4 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The CPU budget left out the loop bench's two transistor passes, the model bench at every corner and the planted faults, which together reach about 600 CPU minutes.
      - Misses the CI limit
      - Per-bench budgets, KLU in every transient deck, the en-low pass cut to the cycles it needs, and CI aimed at 60 minutes. A 200 ps settling step stopped the settling run and is not used (``doc/failures/loop-settling-step.md``). After a CI run past 120 minutes, both loop runs keep only eight array cells around the active one on transistors and hold the rest at their rails, and the divider bench runs its sequence in parts side by side (``doc/failures/ci-over-time-limit.md``).
-     - Every bench prints ``cpu_s``, and the README's CPU table gives each bench's CPU time and the CI wall time (87 minutes in the CI check of commit 7c246c4). Benches over their budget stand in ``signoff/pending`` (``loop-cpu``, ``ring-cpu``, ``divider-cpu``, ``pump-cpu``).
+     - Every bench prints ``cpu_s``, and the README's CPU table gives each bench's CPU time and the CI wall time (33.5 minutes in the CI check of commit e6bed10, where the loop, ring, pump, model and logic benches met their budgets). The divider bench, over its budget, stands in ``signoff/pending`` (``divider-cpu``).

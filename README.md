@@ -41,43 +41,46 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 7c246c4 on a fresh clone with an empty HOME (8 cores). The CPU column gives each bench's CPU time a run at tt, ss and ff.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit e6bed10 on a fresh clone with an empty HOME (8 cores). The CPU column gives each bench's CPU time a run at tt, ss and ff.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 33, 32, 37 min |
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 13.7, 13.2, 15.1 min |
 | band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench | same run |
 | band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench | same run |
 | cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench | same run |
 | Kprop at the locked band (not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench | same run |
 | supply drift, 35 mV at a fixed band and code (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench | same run |
-| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds | at most 40 ps | 21.1 | 23.8 | 17.9 | pump bench | 1.8 to 3.2 min a temperature |
-| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.94 mV/us | +1.48 mV/us | +1.30 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 15, 17, 26 min |
+| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 22.0 | 24.5 | 19.1 | pump bench | 0.9 to 1.5 min a temperature |
+| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.56 mV/us | +0.89 mV/us | +0.82 mV/us | pump bench | same runs |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 7.7, 7.6, 11.5 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 6.6, 6.3, 6.8 min |
-| least bandwidth after trim | at least 2 MHz | 2.83 | 1.44 | 3.11 | model bench | same run |
-| largest bandwidth after trim | at most 4 MHz | 3.88 | 2.14 | 4.86 | model bench | same run |
-| largest peaking after trim | at most 1.5 dB | 2.00 | 2.51 | 2.86 | model bench | same run |
+| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 2.8, 2.5, 2.5 min |
+| trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 11) | 1, 0 (band 1) | model bench | same run |
+| least bandwidth after trim | at least 2 MHz | 2.79 | 2.71 | 2.64 | model bench | same run |
+| largest bandwidth after trim | at most 4 MHz | 3.37 | 3.30 | 3.23 | model bench | same run |
+| largest peaking after trim | at most 1.5 dB | 1.20 | 1.26 | 1.27 | model bench | same run |
 | jitter, 1 to 100 MHz, spread off | at most 5 ps (stretch 4) | not built | not built | not built | | |
-| spread depth | 0.45 to 0.55 % | 0.489 | 0.493 | 0.487 | model bench | same run |
-| spread profile error | at most 5 % | 1.48 | 1.34 | 1.68 | model bench | same run |
-| largest fb-to-ref offset over 50 us of lock | at most 40 ps | 16.3 | 28.9 | 9.8 | model bench | same run |
+| spread depth | 0.45 to 0.55 % | 0.487 | 0.493 | 0.487 | model bench | same run |
+| spread profile error | at most 5 % | 1.74 | 1.05 | 1.81 | model bench | same run |
+| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.6 | 21.6 | 37.4 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
-| analog area, an estimate (not binding) | | 5033 um2 | 5033 um2 | 5033 um2 | model bench, from the netlist | same run |
-| loop locked | 1 | 1 | 1 | 1 | loop settling run | 73, 57, 76 min for the whole loop bench |
-| fb-to-ref offset in lock (not a limit) | | 9.1 ps | 17.1 ps | 6.3 ps | loop settling run | same run |
+| analog area, an estimate (not binding) | | 5034 um2 | 5034 um2 | 5034 um2 | model bench, from the netlist | same run |
+| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 27.5, 22.6, 29.2 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | 9.1 ps | 17.0 ps | 6.2 ps | loop settling run | same run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
-| reference spur of the settling run (not a limit) | | -64.3 dBc | -70.0 dBc | -58.0 dBc | loop settling run | same run |
+| reference spur of the settling run (not a limit) | | -64.3 dBc | -69.9 dBc | -58.0 dBc | loop settling run | same run |
 | model against settling run, first 64 cycles | at most 20 % | 5.2 | 1.8 | 17.5 | loop settling run and model | same run |
-| reference spur | at most -33 dBc | -48.5 | -57.9 | -42.6 | loop transistor run | same run |
+| reference spur | at most -33 dBc | -49.0 | -59.0 | -42.4 | loop transistor run | same run |
 | ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run | same run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 5.69 | 2.51 | 12.88 | loop transistor run | same run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 5.81 | 2.89 | 12.36 | loop transistor run | same run |
 | power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run | same run |
-| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.3 min |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.1 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 to 17.1 ps between the two checks, mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
+The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. The figures of the range crossings are in the section Range crossings.
+
+Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 ps in that check to 17.1 ps in the check of commit 7c246c4 (17.0 ps in that of e6bed10), mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
 
 In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 
@@ -86,9 +89,10 @@ Open items, each also in `signoff/pending`:
 - Kprop spreads from 0.54 to 3.24 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone, and at the fast corner the steady-lock offset (cp2 at its lowest code) is close to its limit.
 - The model and the settling run differ by 17.5 % over the first 64 cycles at the fast corner with the held cells, and by 20.2 % with the whole array, against 20 %.
 - The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, close to the array's room, and with spread on and 4.0 GHz midway between bands the fast corner comes within a cell of a[3].
-- The loop, ring, divider and pump benches are over their CPU budgets (see CPU time).
+- The divider bench is over its CPU budget (see CPU time).
 - The divider bench checks 12 of the 1000 MASH cycles in CI.
-- The jitter estimate, the logic's flow, the range crossings and the doubled-wire-load run are not built or not run yet.
+- At the range crossing of the fast models at 125 C and 0.665 V the model misses the least bandwidth, the peaking and the lock offset (see Range crossings).
+- The jitter estimate, the logic's flow and the doubled-wire-load run are not built or not run yet.
 
 ## Getting started
 
@@ -215,17 +219,17 @@ The drift is the pair's common-mode rate while one cell holds lock at its static
 
 | corner | temperature | spe_ps | spe_nominal_ps | drift_mv_per_us | drift_max_mv_per_us | cpu_s |
 |---|---|---|---|---|---|---|
-| tt_0v70_25c | -40 C | 15.013 | 10.887 | +0.946 | +87.491 | 136.1 |
-| tt_0v70_25c | 25 C | 19.777 | 11.998 | +4.669 | +115.535 | 125.4 |
-| tt_0v70_25c | 125 C | 21.061 | 14.098 | +15.282 | +127.270 | 120.1 |
-| ss_0v665_125c | -40 C | 16.816 | 12.749 | +1.476 | +43.820 | 148.8 |
-| ss_0v665_125c | 25 C | 21.279 | 15.447 | +4.139 | +65.561 | 126.3 |
-| ss_0v665_125c | 125 C | 23.807 | 16.738 | +14.108 | +96.278 | 113.4 |
-| ff_0v735_m40c | -40 C | 13.142 | 8.326 | +1.305 | +131.269 | 162.7 |
-| ff_0v735_m40c | 25 C | 15.758 | 11.089 | +8.060 | +155.862 | 156.1 |
-| ff_0v735_m40c | 125 C | 17.907 | 11.643 | +14.913 | +167.108 | 113.4 |
+| tt_0v70_25c | -40 C | 15.447 | 10.886 | +0.556 | +94.409 | 70.9 |
+| tt_0v70_25c | 25 C | 20.957 | 11.995 | +3.321 | +119.699 | 69.4 |
+| tt_0v70_25c | 125 C | 22.032 | 14.093 | +5.197 | +134.494 | 70.2 |
+| ss_0v665_125c | -40 C | 17.150 | 12.738 | +0.889 | +46.809 | 92.3 |
+| ss_0v665_125c | 25 C | 20.457 | 15.440 | +3.461 | +68.837 | 77.2 |
+| ss_0v665_125c | 125 C | 24.466 | 16.727 | +12.496 | +99.979 | 58.8 |
+| ff_0v735_m40c | -40 C | 13.439 | 8.323 | +0.817 | +128.797 | 81.8 |
+| ff_0v735_m40c | 25 C | 16.416 | 11.088 | +2.252 | +154.040 | 74.7 |
+| ff_0v735_m40c | 125 C | 19.051 | 11.641 | +6.664 | +173.099 | 56.9 |
 
-These figures come from the schematic, each from `python3 benches/pump.py --corner CORNER --temp T` with one worker, run outside signoff on a host shared with other runs. Every point meets the specification's limit of 40 ps, and the drift is positive at every point, so the resting partner is pushed toward its own rail. The CPU time meets the budget of 120 s at two points of nine and reaches 163 s at the fast corner and -40 C. Seeds whose zero needs extra cycles take most of the excess.
+These figures come from the schematic, from the `signoff run` of the CI check of commit e6bed10 (one run a corner and temperature, each with one worker), with cp2 at its nominal code 14. Every point meets the specification's limit of 40 ps, and the drift is positive at every point, so the resting partner is pushed toward its own rail. Every point met the CPU budget of 120 s in that check (57 to 92 s). Outside signoff the bench runs at one corner and temperature with `python3 benches/pump.py --corner CORNER --temp T`.
 ## Divider
 
 The divider is four TSPC 2/3 cells and divext. With ext high the fourth cell is stopped and the chain divides by 8 to 15, and with ext low it divides by 16 to 31. A word set after one fb edge rules the period that starts at the next. divext samples ext on the rise of mo2, two input periods before fb, and a latch passes the sample to the fourth cell's clock gate only while co3 is low, so the gate never starts or cuts a co3 pulse. The stopped cell rests at the end of its cycle, and divext presets its toggle state from p3, so a modulus of 24 or more counts right straight after one below 16.
@@ -295,7 +299,7 @@ The ring's prop device and cell branch are still those of the first landing, so 
 
 The cost is in the integral path. At the fast corner only cp2 at its lowest code keeps the peaking, and the bleed and leakage of the active cell then need a larger static offset: `lock_offset_max_ps` is 37.4 ps there against the limit of 40, and 31.6 ps at typical (cp2 at 0.25x). The pump bench's static phase error is taken before trim, with cp2 at its nominal code. A linearised branch (R3-3) would let cp2 run higher and take this margin back.
 
-A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit 7c246c4 signoff's fault run gave 17, 16 and 10 mid-swing clamps at typical, slow and fast over the 50 us run (largest offsets 62.1, 33.1 and 107.2 ps), against none clean. In the check of commit 9d152dc the fast run had stopped because the pulse-width deck found no operating point (see the note "Planted bleed fault stopped the model bench at the fast corner"); every node of that deck is now shunted by 1 TOhm. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
+A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit e6bed10 signoff's fault run gave 16, 16 and 10 mid-swing clamps at typical, slow and fast over the 50 us run (largest offsets 64.0, 17.4 and 127.0 ps), against none clean. In the check of commit 9d152dc the fast run had stopped because the pulse-width deck found no operating point (see the note "Planted bleed fault stopped the model bench at the fast corner"); every node of that deck is now shunted by 1 TOhm. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
 
 The jitter estimate is not printed yet. It needs the ring's impulse sensitivity and `.noise`.
 
@@ -338,15 +342,15 @@ The divider's top-frequency run used the corner's own top frequency (1.2 times t
 
 ## CPU time
 
-Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 7c246c4 on 8 cores, against the budgets of the architecture.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit e6bed10 on 8 cores of this machine, against the budgets of the architecture.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 20 min | 1992, 1921, 2199 s | one a corner, two workers |
-| pump | 2 min | 108 to 194 s | one a corner and temperature (nine) |
-| divider | 6 min | 916, 1009, 1582 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
-| model | 10 min | 396, 376, 407 s | one a corner, and one a corner for the planted fault |
-| loop | 50 min | 4371, 3430, 4582 s | one a corner: block fits, then the settling and transistor runs side by side |
-| logic | 5 min | 22 s | one, and one for the planted fault |
+| ring | 20 min | 823, 789, 905 s | one a corner, two workers |
+| pump | 2 min | 57 to 92 s | one a corner and temperature (nine) |
+| divider | 6 min | 460, 454, 691 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
+| model | 10 min | 166, 149, 150 s | one a corner, and one a corner for the planted fault (119 to 128 s) |
+| loop | 50 min | 1652, 1358, 1751 s | one a corner: block fits, then the settling and transistor runs side by side |
+| logic | 5 min | 8 s | one, and one for the planted fault |
 
-The whole CI check took 87 minutes (5216 s, SIGNOFF OPEN), against the aim of 60 and the limit of 120. The check of commit 9d152dc had taken 104 minutes here and did not finish within 120 on the CI host (see the note "Landing CI did not finish within its 7200 s"). `signoff run` starts runs in the order of the rows, eight at a time, so the loop runs started 21, 25 and 26 minutes in, behind about 190 CPU minutes of ring, pump, divider and model runs. Each loop bench then took 35 to 46 minutes of wall time: about 6 for the block fits, and 30 to 40 for the settling run and the transistor run's two passes side by side. The spec phase ended after 68 minutes and the planted faults took 15 more, set by the divider's fault run at the fast corner. The whole check used about 500 CPU minutes, so on 8 cores it cannot end much before an hour.
+The whole CI check took 33.5 minutes (SIGNOFF OPEN), against the aim of 60 and the limit of 120: about 2.5 minutes for the Python packages and the unit tests, 26.5 for the spec rows and 4.6 for the planted faults. The loop runs started 10.5 to 12 minutes in, behind the ring, pump, divider and model runs, and ended 22 to 27 minutes in. The earlier check of commit 7c246c4 had taken 87 minutes on this machine, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain the difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.

@@ -131,7 +131,9 @@ def main():
 
     fitting.log("figures from the model fitted at this corner: cold_lock_us (the logic's RTL against "
                 "the model), bw_min_mhz, bw_max_mhz, peaking_db, spread_depth_pct, spread_profile_err_pct, "
-                "lock_offset_max_ps, midswing_clamps; analog_area_um2 is an estimate from the netlist")
+                "lock_offset_max_ps, midswing_clamps; analog_area_um2 is an estimate from the netlist, and "
+                "kb_max_over_mean (not a limit) is the largest Kb of the active cell over 10 % to 90 % of its "
+                "branch current against the mean there, from the branch sweep and the ring's cell step")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {fitting.child_cpu_seconds() - began + time.process_time():.0f}")

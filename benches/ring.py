@@ -166,6 +166,50 @@ def kstep_hz(table, band, code, reach=4):
     return (table[band, high] - table[band, low]) / (high - low)
 
 
+def hold_room(table, band, supply_hz, temp_hz, spread_hz=SPREAD * TARGET_HZ, low=3, high=30):
+    """Worst settled codes of band and the least room left from them, in Hz.
+
+    The search keeps band while the target lies within half the spacing of its mid-code to
+    either neighbour's, so the target can settle at either half-way point. From the lower one
+    the array must still hold a[low] against a supply change (supply_hz), a temperature change
+    (temp_hz) and the down-spread (spread_hz); from the upper one it must hold a[high] against
+    the supply and temperature changes. Returns the two settled codes and the smaller room
+    (negative when the array runs out).
+    """
+    middle = CELLS // 2
+    try:
+        freq = np.array([table[band, code] for code in CODES])
+        centre = table[band, middle]
+    except KeyError as missing:
+        raise MeasurementError(f"table lacks band and code {missing}") from None
+    if not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise MeasurementError(f"band {band} does not rise with its code")
+    for name, value in (("supply", supply_hz), ("temperature", temp_hz), ("spread", spread_hz)):
+        if not np.isfinite(value) or value < 0:
+            raise MeasurementError(f"{name} change {value!r} is not a frequency magnitude")
+    spacing = {side: abs(table[band + side, middle] - centre)
+               for side in (-1, 1) if (band + side, middle) in table}
+    if not spacing:
+        raise MeasurementError(f"band {band} has no neighbour")
+    target_low = centre - spacing.get(-1, spacing.get(1)) / 2
+    target_high = centre + spacing.get(1, spacing.get(-1)) / 2
+    codes = np.array(CODES, dtype=float)
+    code_low = float(np.interp(target_low, freq, codes))
+    code_high = float(np.interp(target_high, freq, codes))
+    room_down = target_low - table[band, low] - supply_hz - temp_hz - spread_hz
+    room_up = table[band, high] - target_high - supply_hz - temp_hz
+    return code_low, code_high, min(room_down, room_up)
+
+
+def temp_change_hz(by_temp, change=50.0, reference=25.0):
+    """Largest frequency change for a temperature change of `change` C, from runs at several temperatures."""
+    if reference not in by_temp or len(by_temp) < 2:
+        raise MeasurementError(f"temperature runs {sorted(by_temp)} lack {reference:g} C or another point")
+    slopes = [abs(hertz - by_temp[reference]) / abs(temp - reference)
+              for temp, hertz in by_temp.items() if temp != reference]
+    return max(slopes) * change
+
+
 def write_table(path, table):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -426,6 +470,11 @@ def main():
              f"down to code 3, {(table[band, 30] - table[band, code]) / 1e6:.1f} MHz up to code 30")
     progress(f"spread on at this point reaches code {spread_code}; with the target midway "
              f"between band centres it reaches code {midway_code:.1f}")
+    temp_hz = temp_change_hz(by_temp)
+    code_low, code_high, room = hold_room(table, band, drift_supply, temp_hz)
+    progress(f"hold room: settled codes {code_low:.1f} to {code_high:.1f} with the target midway to either "
+             f"neighbour band; {drift_supply / 1e6:.1f} MHz for 35 mV, {temp_hz / 1e6:.1f} MHz for 50 C and "
+             f"{SPREAD * TARGET_HZ / 1e6:.0f} MHz of spread leave {room / 1e6:.1f} MHz to a[3] or a[30]")
     progress("active cell share of its step against b: "
              + ", ".join(f"{v:.3f} V {share:.3f}" for v, share in on_at.items()))
     progress(f"ring and bias power {power_mw:.2f} mW at the operating point")
@@ -439,6 +488,10 @@ def main():
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
     print(f"kstep_mhz = {kstep / 1e6:.3f}")
     print(f"drift_supply_mhz = {drift_supply / 1e6:.2f}")
+    print(f"temp_span_mhz = {(max(by_temp.values()) - min(by_temp.values())) / 1e6:.2f}")
+    print(f"settled_code_low = {code_low:.2f}")
+    print(f"settled_code_high = {code_high:.2f}")
+    print(f"hold_room_mhz = {room / 1e6:.2f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     for name, value in (("drift_temp_mhz", drift_temp / 1e6), ("ring_power_mw", power_mw),
                         ("kb_mhz_per_v", kb / 1e6)):

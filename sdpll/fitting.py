@@ -496,6 +496,10 @@ def evaluate(fit):
     log(f"trims cp1 {trims[0]} cp2 {trims[1]} for band {fit.ring.band}: "
         f"wc {figures['wc'] / 2 / np.pi / 1e6:.2f} MHz, Ki {figures['ki_min']:.3g} to {figures['ki_max']:.3g} s^-2")
 
+    # Kb over the active cell's travel
+    kb_b, kb, kb_ratio = model.kb_profile(fit)
+    log("Kb in 10 mV steps of b, MHz/V: " + ", ".join(f"{b:.3f} V {k / 1e6:.1f}" for b, k in zip(kb_b, kb)))
+
     # Run 50 us of steady lock, spread off
     loop = model.Loop(fit, *trims)
     start_levels = model.settled_levels(fit, TARGET_HZ)
@@ -520,6 +524,7 @@ def evaluate(fit):
         "trim1": trims[0],
         "trim2": trims[1],
         "kprop_ghz_per_v": fit.ring.kprop() / 1e9,
+        "kb_max_over_mean": kb_ratio,
         "bw_min_mhz": figures["bw_min_hz"] / 1e6,
         "bw_max_mhz": figures["bw_max_hz"] / 1e6,
         "peaking_db": figures["peaking_db"],

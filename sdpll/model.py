@@ -633,6 +633,27 @@ def settled_range(cells, low=0.1, high=0.9, points=41):
     return np.linspace(inside.min(), inside.max(), points)
 
 
+def kb_profile(fit, step=0.01, low=0.1, high=0.9):
+    """Kb of the active cell in Hz/V, in steps of b over its whole travel.
+
+    Kb is the branch share's slope against b times the ring's cell step at the code for the
+    target, so it follows the DC sweep of the branch and the ring's transients. Returns the
+    middle of each step, Kb there, and the largest Kb over the steps whose share lies within
+    low to high of the branch current, divided by the mean over the same steps.
+    """
+    cells = fit.cells
+    grid = np.arange(cells.share_b[0], cells.share_b[-1] + step / 2, step)
+    share = cells.on(grid)
+    middle = 0.5 * (grid[1:] + grid[:-1])
+    code = float(np.interp(fit.ratio * fit.f_ref, fit.ring.freq, fit.ring.codes))
+    kb = fit.ring.kstep(code) * -np.diff(share) / np.diff(grid)
+    on = 0.5 * (share[1:] + share[:-1])
+    inside = (on >= low) & (on <= high)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(kb)) or np.mean(kb[inside]) <= 0:
+        raise FitError("the branch share does not pass 10 % to 90 % in steps of b")
+    return middle, kb, float(np.max(kb[inside]) / np.mean(kb[inside]))
+
+
 def loop_figures(fit, trim1, trim2):
     """Least and largest bandwidth and largest peaking over the settled positions and the hand-over."""
     cases = []

@@ -371,6 +371,32 @@ def test_loop_figures_pick_the_steep_end_either_way():
     assert low["peaking_db"] > flat["peaking_db"]
 
 
+def test_kb_profile_known_answer_and_steep_end_either_way():
+    # A branch linear from 0.15 to 0.55 V: Kb is the cell step over 0.4 V everywhere inside
+    b, kb, ratio = model.kb_profile(synthetic_fit())
+    inside = (b > 0.2) & (b < 0.5)
+    assert np.allclose(kb[inside], KSTEP / 0.4, rtol=0.02)
+    assert ratio == pytest.approx(1.0, abs=0.05)
+    assert np.diff(b) == pytest.approx(np.full(b.size - 1, 0.01))
+
+    # A square-root branch is steep at one end, whichever end that is
+    ratios = []
+    for shape in (lambda x: 1 - np.sqrt(np.clip((x - 0.15) / 0.4, 0, 1)),
+                  lambda x: np.sqrt(np.clip((0.55 - x) / 0.4, 0, 1))):
+        cells = synthetic_cells()
+        cells.share = shape(cells.share_b)
+        ratios.append(model.kb_profile(synthetic_fit(cells=cells))[2])
+    report("Kb largest over mean, steep low and steep high", ratios)
+    assert ratios[0] > 1.5 and ratios[0] == pytest.approx(ratios[1], rel=0.05)
+
+
+def test_kb_profile_rejects_a_flat_branch():
+    flat = synthetic_cells()
+    flat.share = np.full(flat.share_b.size, 0.5)
+    with pytest.raises(model.FitError):
+        model.kb_profile(synthetic_fit(cells=flat))
+
+
 def test_dead_zone_takes_the_wider_side_either_way():
     dt = np.linspace(-200e-12, 200e-12, 81)
 

@@ -216,3 +216,45 @@ def test_bad_tables_raise(tmp_path, text):
     path.write_text(text)
     with pytest.raises(ring.MeasurementError):
         ring.read_table(path)
+
+
+# hold room
+
+def test_hold_room_known_answer():
+    # Bands 100 MHz apart at mid-code, 10 MHz a cell: the target settles 5 cells either side
+    table = {(band, code): (3.9e9 + band * 100e6 + (code - 16) * 10e6) for band in range(3) for code in range(33)}
+    low, high, room = ring.hold_room(table, 1, supply_hz=20e6, temp_hz=10e6, spread_hz=20e6)
+    assert (low, high) == (pytest.approx(11.0), pytest.approx(21.0))
+    # Down: from code 11 to code 3 is 80 MHz, less 50 MHz; up: from 21 to 30 is 90 MHz, less 30 MHz
+    assert room == pytest.approx(30e6)
+
+
+def test_hold_room_takes_the_smaller_side_either_way():
+    table = {(band, code): (3.9e9 + band * 100e6 + (code - 16) * 10e6) for band in range(3) for code in range(33)}
+    # The spread narrows only the room down, which then binds
+    _, _, down_bound = ring.hold_room(table, 1, supply_hz=20e6, temp_hz=10e6, spread_hz=50e6)
+    assert down_bound == pytest.approx(0.0)
+    # With no spread and a[28] as the upper test, the room up (70 - 30 MHz) binds
+    _, _, up_bound = ring.hold_room(table, 1, supply_hz=20e6, temp_hz=10e6, spread_hz=0.0, high=28)
+    assert up_bound == pytest.approx(40e6)
+
+
+def test_hold_room_rejects_garbled_input():
+    table = {(band, code): (3.9e9 + band * 100e6 + (code - 16) * 10e6) for band in range(3) for code in range(33)}
+    with pytest.raises(ring.MeasurementError):
+        ring.hold_room(table, 1, supply_hz=-1.0, temp_hz=0.0)
+    with pytest.raises(ring.MeasurementError):
+        ring.hold_room({k: v for k, v in table.items() if k != (1, 7)}, 1, 0.0, 0.0)
+    with pytest.raises(ring.MeasurementError):
+        ring.hold_room({k: v for k, v in table.items() if k[0] == 1}, 1, 0.0, 0.0)
+    flat = dict(table)
+    flat[1, 9] = flat[1, 8]
+    with pytest.raises(ring.MeasurementError):
+        ring.hold_room(flat, 1, 0.0, 0.0)
+
+
+def test_temp_change_takes_the_steeper_side_either_way():
+    assert ring.temp_change_hz({-40.0: 4.065e9, 25.0: 4.0e9, 125.0: 3.9e9}) == pytest.approx(50e6)
+    assert ring.temp_change_hz({-40.0: 4.13e9, 25.0: 4.0e9, 125.0: 3.95e9}) == pytest.approx(100e6)
+    with pytest.raises(ring.MeasurementError):
+        ring.temp_change_hz({-40.0: 4.1e9, 125.0: 3.9e9})

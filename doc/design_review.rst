@@ -91,12 +91,12 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The vband and vcell replicas hold their drain at their gate while the real sources see VDD minus the rail, so a 35 mV supply step moved the ring 105 to 121 MHz, and the band search can leave the code where only about 60 MHz remain to a[3].
      - Breaks lock inside the supply range
      - A source bias whose replica holds its drain at the rail, and a band plan whose worst settled code keeps room for 35 mV, 50 C and the spread depth. Not in the ring yet, so the case stays open under ``supply-drift`` and ``spread-midway-room``.
-     - The ring bench prints ``drift_supply_mhz`` at every corner. The temperature span, the worst settled code and ``hold_room_mhz`` come with the rail-referenced bias.
+     - The ring bench prints ``drift_supply_mhz``, ``temp_span_mhz``, the worst settled codes (``settled_code_low``, ``settled_code_high``) and ``hold_room_mhz`` at every corner (hold room -81, -163 and -166 MHz at tt, ss and ff in the CI check of commit 8c6abfe, pending under ``supply-drift``).
    * - R3-3
      - The cell threshold trips at 0.35 V while the branch is half on at 0.45 V, and the branch is steep, so Kb ran 4x to 24x of the plan within 0.1 V of b and Ki reached 4.4x nominal at tt.
      - Misses peaking
      - A replica threshold at the branch's half-current point and a linearised branch (largest Kb over 10 % to 90 % of its current at most twice the mean). Not in the ring yet; the widened cp2 trim (down to 0.125x) holds peaking in the meantime, at the cost of the steady-lock offset at ff (37.4 ps against 40).
-     - The model bench takes Ki at the worst settled position of the active cell, with both cells moving during hand-over, and prints ``peaking_db`` (1.20, 1.26 and 1.27 dB at tt, ss and ff in the model runs recorded in ``doc/records``, commit a3716e9). Kb over b in 10 mV steps comes with the linearised branch.
+     - The model bench takes Ki at the worst settled position of the active cell, with both cells moving during hand-over, and prints ``peaking_db`` (1.20, 1.26 and 1.27 dB at tt, ss and ff in the model runs recorded in ``doc/records``, commit a3716e9). The model bench logs Kb in 10 mV steps of b over the whole travel and prints ``kb_max_over_mean`` (1.98, 1.91 and 2.00 at tt, ss and ff in the CI check of commit 8c6abfe); Kb is taken there from the branch's DC sweep and the ring's cell step, in the model bench rather than the ring bench, which has no branch sweep.
    * - R3-4
      - run in divext rose while co3 was high when ext fell into a modulus with p[2] = 1 (23 after 15 counted 15), and the divider was never run at the ring's top frequency.
      - Breaks moduli 8 to 31

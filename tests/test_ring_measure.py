@@ -258,3 +258,20 @@ def test_temp_change_takes_the_steeper_side_either_way():
     assert ring.temp_change_hz({-40.0: 4.13e9, 25.0: 4.0e9, 125.0: 3.95e9}) == pytest.approx(100e6)
     with pytest.raises(ring.MeasurementError):
         ring.temp_change_hz({-40.0: 4.1e9, 125.0: 3.9e9})
+
+
+# tuning-curve plot
+
+def test_plot_tuning_reads_corner_tables_and_rejects_garbled_ones(tmp_path):
+    plot_spec = importlib.util.spec_from_file_location("plot_tuning", ROOT / "benches" / "plot_tuning.py")
+    plot_tuning = importlib.util.module_from_spec(plot_spec)
+    plot_spec.loader.exec_module(plot_tuning)
+    path = tmp_path / "ring_table.csv"
+    ring.write_table(path, linear_table([(3.0, 3.4), (3.3, 3.8)]))
+    (corner, table), = plot_tuning.panels([f"tt={path}"])
+    assert corner == "tt" and table[1, 32] == pytest.approx(3.8 * GHZ)
+    with pytest.raises(SystemExit):
+        plot_tuning.panels([str(path)])
+    (tmp_path / "bad.csv").write_text("band,code\n1,2\n")
+    with pytest.raises(plot_tuning.ring.MeasurementError):
+        plot_tuning.panels([f"tt={tmp_path / 'bad.csv'}"])

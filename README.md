@@ -41,32 +41,36 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit e6bed10 on a fresh clone with an empty HOME (8 cores). The CPU column gives each bench's CPU time a run at tt, ss and ff.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 8c6abfe on a fresh clone with an empty HOME (8 cores); the check of commit e6bed10 gave the same figures for every row it printed. The CPU column gives each bench's CPU time a run at tt, ss and ff.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 13.7, 13.2, 15.1 min |
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 13.1, 12.2, 14.0 min |
 | band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench | same run |
 | band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench | same run |
 | cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench | same run |
 | Kprop at the locked band (not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench | same run |
 | supply drift, 35 mV at a fixed band and code (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench | same run |
+| temperature span, -40 to 125 C at the same band and code (not a limit) | | 21 MHz | 206 MHz | 185 MHz | ring bench | same run |
+| worst settled codes, target half-way to either neighbour band (not a limit) | | 7.5 to 24.4 | 9.2 to 22.6 | 5.1 to 26.6 | ring bench | same run |
+| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (the issue's) | -81 MHz | -163 MHz | -166 MHz | ring bench | same run |
 | static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 22.0 | 24.5 | 19.1 | pump bench | 0.9 to 1.5 min a temperature |
 | pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.56 mV/us | +0.89 mV/us | +0.82 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 7.7, 7.6, 11.5 min |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 6.2, 6.4, 9.7 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 2.8, 2.5, 2.5 min |
+| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 2.3, 2.2, 2.5 min |
 | trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 11) | 1, 0 (band 1) | model bench | same run |
 | least bandwidth after trim | at least 2 MHz | 2.79 | 2.71 | 2.64 | model bench | same run |
 | largest bandwidth after trim | at most 4 MHz | 3.37 | 3.30 | 3.23 | model bench | same run |
 | largest peaking after trim | at most 1.5 dB | 1.20 | 1.26 | 1.27 | model bench | same run |
+| largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 1.98 | 1.91 | 2.00 | model bench | same run |
 | jitter, 1 to 100 MHz, spread off | at most 5 ps (stretch 4) | not built | not built | not built | | |
 | spread depth | 0.45 to 0.55 % | 0.487 | 0.493 | 0.487 | model bench | same run |
 | spread profile error | at most 5 % | 1.74 | 1.05 | 1.81 | model bench | same run |
 | largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.6 | 21.6 | 37.4 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
 | analog area, an estimate (not binding) | | 5034 um2 | 5034 um2 | 5034 um2 | model bench, from the netlist | same run |
-| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 27.5, 22.6, 29.2 min for the whole loop bench |
+| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 29.1, 23.8, 30.8 min for the whole loop bench |
 | fb-to-ref offset in lock (not a limit) | | 9.1 ps | 17.0 ps | 6.2 ps | loop settling run | same run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
 | reference spur of the settling run (not a limit) | | -64.3 dBc | -69.9 dBc | -58.0 dBc | loop settling run | same run |
@@ -79,6 +83,10 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
 The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. The figures of the range crossings are in the section Range crossings.
+
+The hold room is negative at every corner: the supply moves the ring by 105 to 120 MHz for 35 mV, and at the slow and fast corners the temperature by about 60 MHz for 50 C, while the worst settled codes leave only 31 to 64 MHz to a[3] or a[30] (54 and 64 MHz at tt, 53 and 58 MHz at ss, 31 and 48 MHz at ff). The rail-referenced bias and band plan of R3-2 are not built, so `signoff/pending` keeps this under `supply-drift`. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
+
+Two plots show the schematic's behaviour: `doc/plots/tuning-curves.png`, every band's frequency over the array code at the three corners, drawn by `benches/plot_tuning.py` from the ring bench's tables of the CI check of commit 8c6abfe, and `doc/plots/lock-transient.png`, the model's lock from half a cell below with a 100 ps lead, at the nominal trims for 400 reference cycles and at the table's after that, drawn by `benches/plot_lock.py` from the model fits of the same check. Both are generated files. No phase-noise plot exists yet, since the jitter estimate is not built.
 
 Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 ps in that check to 17.1 ps in the check of commit 7c246c4 (17.0 ps in that of e6bed10), mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
 
@@ -120,12 +128,12 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 |---|---|
 | `circuits/` | one subcircuit a block, the parents `storage_array`, `divider` and `sdpll`, and `wire_scale.sp` |
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
-| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, and the behavioural loop |
+| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`) |
 | `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
 | `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the trim table, MASH reference and the behavioural ring and divider |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | design review table and design failure notes |
+| `doc/` | design review table, design failure notes (`doc/failures/`), records of runs outside CI (`doc/records/`) and generated plots (`doc/plots/`) |
 
 ## Transistor loop
 
@@ -342,15 +350,15 @@ The divider's top-frequency run used the corner's own top frequency (1.2 times t
 
 ## CPU time
 
-Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit e6bed10 on 8 cores of this machine, against the budgets of the architecture.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 8c6abfe on 8 cores of this machine, against the budgets of the architecture.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 20 min | 823, 789, 905 s | one a corner, two workers |
-| pump | 2 min | 57 to 92 s | one a corner and temperature (nine) |
-| divider | 6 min | 460, 454, 691 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
-| model | 10 min | 166, 149, 150 s | one a corner, and one a corner for the planted fault (119 to 128 s) |
-| loop | 50 min | 1652, 1358, 1751 s | one a corner: block fits, then the settling and transistor runs side by side |
-| logic | 5 min | 8 s | one, and one for the planted fault |
+| ring | 20 min | 785, 733, 840 s | one a corner, two workers |
+| pump | 2 min | 53 to 89 s | one a corner and temperature (nine) |
+| divider | 6 min | 371, 385, 584 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
+| model | 10 min | 136, 130, 152 s | one a corner, and one a corner for the planted fault (135 to 141 s) |
+| loop | 50 min | 1744, 1428, 1846 s | one a corner: block fits, then the settling and transistor runs side by side |
+| logic | 5 min | 10 s | one, and one for the planted fault |
 
-The whole CI check took 33.5 minutes (SIGNOFF OPEN), against the aim of 60 and the limit of 120: about 2.5 minutes for the Python packages and the unit tests, 26.5 for the spec rows and 4.6 for the planted faults. The loop runs started 10.5 to 12 minutes in, behind the ring, pump, divider and model runs, and ended 22 to 27 minutes in. The earlier check of commit 7c246c4 had taken 87 minutes on this machine, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain the difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.
+The whole CI check took 33.2 minutes (SIGNOFF OPEN), against the aim of 60 and the limit of 120: about 2.5 minutes for the Python packages and the unit tests, 26 for the spec rows and 4.9 for the planted faults. The loop runs started 9 to 10.5 minutes in, behind the ring, pump, divider and model runs, and ended 24 to 28.5 minutes in. The check of commit e6bed10 took 33.5 minutes, with CPU times within 25 % of these. The earlier check of commit 7c246c4 had taken 87 minutes on this machine, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain the difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.

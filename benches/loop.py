@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sdpll import behavioural, fitting, measure, model, spice  # noqa: E402
+from sdpll.trim_table import TRIM_TABLE  # noqa: E402
 
 CELLS = 32
 RATIO = 16
@@ -22,6 +23,8 @@ TARGET_HZ = 4.0e9
 LEAD = 100e-12
 START_OFFSET_CELLS = -0.5
 SETTLE_CYCLES = 320
+# Both pumps at their nominal codes unless --table-trims asks for the trim table's (set once in main)
+TABLE_TRIMS = False
 CHECK_CYCLES = 10
 PASS_TIME = 24e-9
 START_UP = 2e-9
@@ -66,12 +69,18 @@ def a_nets():
 
 # Stimulus
 
+def pump_trims(band, table_trims=False):
+    """cp1 and cp2 codes of a run: nominal, as while the loop acquires, or the table's of LOCKED."""
+    return tuple(TRIM_TABLE[band]) if table_trims else (model.CP1_NOMINAL, model.CP2_NOMINAL)
+
+
 def logic_sources(corner, band, enable_at=None):
     """Logic-driven inputs from sources through a source impedance; en stays low without enable_at."""
     levels = {"preset": 0, "p0": 0, "p1": 0, "p2": 0, "p3": 0, "ext": 0}
     levels.update({f"band{k}": v for k, v in enumerate(bits(band, 4))})
-    levels.update({f"trim1_{k}": v for k, v in enumerate(bits(model.CP1_NOMINAL, 4))})
-    levels.update({f"trim2_{k}": v for k, v in enumerate(bits(model.CP2_NOMINAL, 4))})
+    trim1, trim2 = pump_trims(band, TABLE_TRIMS)
+    levels.update({f"trim1_{k}": v for k, v in enumerate(bits(trim1, 4))})
+    levels.update({f"trim2_{k}": v for k, v in enumerate(bits(trim2, 4))})
     lines = []
     for net, level in levels.items():
         lines.append(f"Vsrc_{net} src_{net} 0 {corner.vdd if level else 0.0}")
@@ -139,7 +148,7 @@ def model_error(corner, fit, settled):
     if transistor.size < COMPARE_CYCLES:
         raise spice.SimulationError(f"the settling run paired only {transistor.size} edges")
     sequence = model.phase_errors(fit, settled["b_start"], corner.vdd / 2, float(transistor[0]),
-                                  COMPARE_CYCLES, band=fit.ring.band)
+                                  COMPARE_CYCLES, *pump_trims(fit.ring.band, TABLE_TRIMS), band=fit.ring.band)
     log("model against settling run, ps: " + ", ".join(
         f"{t * 1e12:.1f}/{m * 1e12:.1f}" for t, m in zip(transistor[::8], sequence[::8])))
     return measure.model_error_pct(transistor, sequence)
@@ -455,11 +464,18 @@ def main():
     parser = argparse.ArgumentParser(prog="loop")
     parser.add_argument("--full-array", action="store_true",
                         help="every cell of the array on transistors, not only the window")
-    full = parser.parse_known_args()[0].full_array
+    parser.add_argument("--table-trims", action="store_true",
+                        help="both pumps at the trim table's codes of LOCKED, not at the nominal codes")
+    options = parser.parse_known_args()[0]
+    full = options.full_array
+    global TABLE_TRIMS
+    TABLE_TRIMS = options.table_trims
     log("every array cell on transistors" if full else
         f"array cells within {HELD_MARGIN} of the active one on transistors, the others held")
 
     fit, band, table, shape_b, shape_on, kprop = fit_blocks(corner)
+    log(f"pump trims {pump_trims(band, TABLE_TRIMS)}: "
+        + ("the trim table's codes of LOCKED" if TABLE_TRIMS else "nominal, as while the loop acquires"))
 
     # Run the settling and transistor runs side by side, since neither needs the other
     with ThreadPoolExecutor(max_workers=2) as pool:

@@ -102,3 +102,13 @@ def test_window_edges_must_end_at_their_rails():
         bench.check_window(both, (5, 12), VDD)
     # A window at the array's ends has no held cell beyond it
     bench.check_window(np.array([0.3] + [VDD] * 31), (1, 5), VDD)
+
+
+def test_pump_trims_nominal_or_from_the_table():
+    from sdpll import model
+    from sdpll.trim_table import TRIM_TABLE
+    assert bench.pump_trims(5) == (model.CP1_NOMINAL, model.CP2_NOMINAL) == (4, 14)
+    for band in (1, 5, 11):
+        assert bench.pump_trims(band, table_trims=True) == tuple(TRIM_TABLE[band])
+    with pytest.raises(KeyError):
+        bench.pump_trims(16, table_trims=True)

@@ -82,7 +82,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.1 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. The figures of the range crossings are in the section Range crossings.
+The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at 2.88x, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
 
 The hold room is negative at every corner: the supply moves the ring by 105 to 120 MHz for 35 mV, and at the slow and fast corners the temperature by about 60 MHz for 50 C, while the worst settled codes leave only 31 to 64 MHz to a[3] or a[30] (54 and 64 MHz at tt, 53 and 58 MHz at ss, 31 and 48 MHz at ff). The rail-referenced bias and band plan of R3-2 are not built, so `signoff/pending` keeps this under `supply-drift`. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
 

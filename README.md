@@ -361,4 +361,4 @@ Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check
 | loop | 50 min | 1744, 1428, 1846 s | one a corner: block fits, then the settling and transistor runs side by side |
 | logic | 5 min | 10 s | one, and one for the planted fault |
 
-The whole CI check took 33.2 minutes (SIGNOFF OPEN), against the aim of 60 and the limit of 120: about 2.5 minutes for the Python packages and the unit tests, 26 for the spec rows and 4.9 for the planted faults. The loop runs started 9 to 10.5 minutes in, behind the ring, pump, divider and model runs, and ended 24 to 28.5 minutes in. The check of commit e6bed10 took 33.5 minutes, with CPU times within 25 % of these. The earlier check of commit 7c246c4 had taken 87 minutes on this machine, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain the difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.
+The whole CI check took 33.2 minutes (SIGNOFF OPEN), against the aim of 60 and the limit of 120: about 2.5 minutes for the Python packages and the unit tests, 26 for the spec rows and 4.9 for the planted faults. The loop runs started 9 to 10.5 minutes in, behind the ring, pump, divider and model runs, and ended 24 to 28.5 minutes in. The check of commit e6bed10 took 33.5 minutes, with CPU times within 25 % of these. The check of commit 987cff8, the code that lands with this README, took 30.0 minutes (SIGNOFF OPEN, exit 0) and gave the same figures. The earlier check of commit 7c246c4 had taken 87 minutes on this machine, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain the difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.

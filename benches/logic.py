@@ -30,6 +30,9 @@ CASES = [
     "auto_restart",
     "registers",
     "overrides",
+    "dead_pumps_reference_slow",
+    "dead_pumps_reference_fast",
+    "dead_pumps_reference_far",
 ]
 RESET_CASE = "reset"
 

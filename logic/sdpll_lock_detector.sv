@@ -36,6 +36,7 @@ module sdpll_lock_detector #(
     logic signed [3:0]      difference_next;
     logic [RUN_WIDTH-1:0]   run;
 
+    logic                   slipped;
     logic                   qualified;
     logic                   event_window;
     logic                   event_array;
@@ -49,6 +50,7 @@ module sdpll_lock_detector #(
     // Follow the running difference of div_clk and ref_clk edges
     assign step            = div_count - previous_count;
     assign difference_next = (step > COUNT_WIDTH'(3)) ? 4'sd7 : difference + $signed({1'b0, step[2:0]}) - 4'sd1;
+    assign slipped         = difference_next > 4'sd1 || difference_next < -4'sd1;
 
     assign qualified    = hits == 3'(WINDOWS) && run == RUN_WIDTH'(RUN);
     assign event_window = window_end && window_miss && missed_last;
@@ -91,7 +93,7 @@ module sdpll_lock_detector #(
             end
 
             // Restart the run whenever the difference leaves +-1
-            if (difference_next > 4'sd1 || difference_next < -4'sd1) begin
+            if (slipped) begin
                 difference <= '0;
                 run        <= '0;
             end else begin
@@ -100,15 +102,19 @@ module sdpll_lock_detector #(
                     run <= run + 1'b1;
             end
 
-            // Qualify lock, and drop it on any loss event
-            if (lock && (event_window || event_array || ref_lost)) begin
+            // Qualify lock, and drop it on any loss event. The difference restarts from
+            // the sample that grants lock, because a run that began while the loop was
+            // still pulling in can carry an offset of one, which jitter around the edge
+            // would later take to 2.
+            if (lock && (event_window || slipped || event_array || ref_lost)) begin
                 lock         <= 1'b0;
                 loss         <= 1'b1;
                 hits         <= '0;
                 run          <= '0;
                 difference   <= '0;
             end else if (!lock && qualified && !event_array && !ref_lost) begin
-                lock <= 1'b1;
+                lock       <= 1'b1;
+                difference <= '0;
             end
         end
     end

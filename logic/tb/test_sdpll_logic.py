@@ -628,3 +628,53 @@ async def case_overrides(dut):
     status = await bench.status()
     assert status["band"] == band, f"band {status['band']}, CTRL asked for {band}"
     assert (status["cp1"], status["cp2"]) == (3, 12), f"trims {status['cp1']}, {status['cp2']}, CTRL asked for 3, 12"
+
+
+# Loop opened while the reference drifts (R4-1)
+
+DEAD_PUMPS_LIMIT = 1024
+DEAD_PUMPS_HOLD = 2048
+
+
+async def dead_pumps(dut, reference_ps):
+    geometry = Geometry.corner("typical")
+    loop = Loop(geometry)
+    bench = await start(dut, loop)
+    await configure(bench, ENABLE, span_counts(geometry))
+    await cold_lock(bench)
+    await bench.run(256)
+
+    # Kill both pumps, so the ring holds its frequency, and move the reference
+    loop.free_running_hz = loop.frequency()
+    bench.reference_ps = reference_ps
+    dropped = None
+    for cycle in range(4, DEAD_PUMPS_LIMIT + 4, 4):
+        await bench.run(4)
+        if int(dut.lock.value) == 0:
+            dropped = cycle
+            break
+    assert dropped is not None, (
+        f"lock held for {DEAD_PUMPS_LIMIT} cycles with the pumps dead and a {reference_ps} ps reference")
+    for _ in range(DEAD_PUMPS_HOLD // 16):
+        await bench.run(16)
+        assert int(dut.lock.value) == 0, "lock returned with the pumps dead"
+    status = await bench.status()
+    assert status["lost"] == 1 and status["state"] == LOCKED, f"status {status}"
+    log(f"lock cleared {dropped} cycles after the pumps died with a {reference_ps} ps reference")
+    return {"drop_cycles": dropped}
+
+
+@case
+async def case_dead_pumps_reference_slow(dut):
+    return await dead_pumps(dut, 4012)
+
+
+@case
+async def case_dead_pumps_reference_fast(dut):
+    return await dead_pumps(dut, 3988)
+
+
+@case
+async def case_dead_pumps_reference_far(dut):
+    return await dead_pumps(dut, 4048)
+

@@ -33,6 +33,8 @@ CASES = [
     "dead_pumps_reference_slow",
     "dead_pumps_reference_fast",
     "dead_pumps_reference_far",
+    "spread_through_reenable",
+    "spread_through_auto_restart",
 ]
 RESET_CASE = "reset"
 

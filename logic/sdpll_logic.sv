@@ -79,7 +79,9 @@ module sdpll_logic #(
     logic                   ref_lost;
 
     logic                   spread_request;
+    logic                   spread_halt;
     logic                   spread_div;
+    logic                   halt_div;
     logic [23:0]            frac_min_div;
     logic [23:0]            frac_step_div;
     logic [23:0]            frac;
@@ -261,19 +263,24 @@ module sdpll_logic #(
     // Clear lock at once from the watchdog, which runs without ref_clk
     assign lock = locked && !ref_lost_div;
 
-    // Request spread only in lock
+    // Request spread only in lock, and halt it outside LOCKED. A request that falls
+    // lets the triangle finish its period, but leaving LOCKED stops the MASH at once,
+    // because a spreading divider would bias the band search and the lock windows.
     always_ff @(posedge ref_clk or negedge ref_rst_n) begin
-        if (!ref_rst_n)
+        if (!ref_rst_n) begin
             spread_request <= 1'b0;
-        else
+            spread_halt    <= 1'b1;
+        end else begin
             spread_request <= spread_en && state == LOCKED && locked;
+            spread_halt    <= state != LOCKED;
+        end
     end
 
-    sdpll_sync spread_crossing (
+    sdpll_sync #(.WIDTH(2), .RESET_VALUE(2'b01)) spread_crossing (
         .clk   (div_clk),
         .rst_n (div_rst_n),
-        .d     (spread_request),
-        .q     (spread_div)
+        .d     ({spread_request, spread_halt}),
+        .q     ({spread_div, halt_div})
     );
 
     sdpll_bus_sync #(.WIDTH(48), .RESET_VALUE({FRAC_MIN_RESET, FRAC_STEP_RESET})) fraction_crossing (
@@ -288,6 +295,7 @@ module sdpll_logic #(
         .clk       (div_clk),
         .rst_n     (div_rst_n),
         .enable    (spread_div),
+        .halt      (halt_div),
         .frac_min  (frac_min_div),
         .frac_step (frac_step_div),
         .frac      (frac),
@@ -297,7 +305,7 @@ module sdpll_logic #(
     sdpll_mash mash (
         .clk    (div_clk),
         .rst_n  (div_rst_n),
-        .enable (running),
+        .enable (running && !halt_div),
         .frac   (frac),
         .p      (p),
         .ext    (ext)

@@ -6,6 +6,7 @@ module sdpll_triangle (
     input  wire logic        clk,
     input  wire logic        rst_n,
     input  wire logic        enable,
+    input  wire logic        halt,
     input  wire logic [23:0] frac_min,
     input  wire logic [23:0] frac_step,
     output logic      [23:0] frac,
@@ -38,7 +39,7 @@ module sdpll_triangle (
     end
 
     // New settings are taken only at the top, so a period never changes shape
-    // part way and always ends back at the top.
+    // part way and always ends back at the top. A halt skips the rest of the period.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             frac    <= TOP;
@@ -46,12 +47,12 @@ module sdpll_triangle (
             bottom  <= '0;
             step    <= '0;
             running <= 1'b0;
-        end else if (!running) begin
+        end else if (!running || halt) begin
             frac    <= TOP;
             count   <= '0;
             bottom  <= frac_min;
             step    <= frac_step;
-            running <= enable;
+            running <= enable && !halt;
         end else begin
             frac <= next;
 

@@ -18,7 +18,7 @@ SOURCES = [
     ROOT / "logic" / "sdpll_triangle.sv",
     ROOT / "logic" / "tb" / "tb_mash_triangle.sv",
 ]
-CHECKS = 19
+CHECKS = 21
 DUMP_CYCLES = 2000
 DUMP_FRAC = 0.96
 SUMMARY = re.compile(r"(\d+) passed, (\d+) failed")

@@ -27,10 +27,12 @@ module tb_mash_triangle;
     logic        mash_ext;
 
     logic        triangle_enable;
+    logic        triangle_halt;
     logic [23:0] triangle_frac;
     logic        triangle_running;
 
     logic        chain_enable;
+    logic        chain_halt;
     logic [23:0] chain_frac;
     logic        chain_running;
     logic [3:0]  chain_p;
@@ -59,17 +61,19 @@ module tb_mash_triangle;
         .clk       (clk),
         .rst_n     (rst_n),
         .enable    (triangle_enable),
+        .halt      (triangle_halt),
         .frac_min  (frac_min),
         .frac_step (frac_step),
         .frac      (triangle_frac),
         .running   (triangle_running)
     );
 
-    // Triangle into MASH, bypass on running as at the top level
+    // Triangle into MASH, bypass on running or halt as at the top level
     sdpll_triangle chain_triangle (
         .clk       (clk),
         .rst_n     (rst_n),
         .enable    (chain_enable),
+        .halt      (chain_halt),
         .frac_min  (frac_min),
         .frac_step (frac_step),
         .frac      (chain_frac),
@@ -79,7 +83,7 @@ module tb_mash_triangle;
     sdpll_mash chain_mash (
         .clk    (clk),
         .rst_n  (rst_n),
-        .enable (chain_running),
+        .enable (chain_running && !chain_halt),
         .frac   (chain_frac),
         .p      (chain_p),
         .ext    (chain_ext)
@@ -334,6 +338,45 @@ module tb_mash_triangle;
               $sformatf("mean modulus %.6f against %.6f over the period", total / PERIOD, target / PERIOD));
     endtask
 
+    task automatic run_halt();
+        int off_top = 0;
+        int off_sixteen = 0;
+        int restart_cycles = 0;
+
+        // Halt both triangles part way down their ramp, with enable still set
+        triangle_enable = 1'b1;
+        chain_enable    = 1'b1;
+        for (int n = 0; n < 3000; n++)
+            tick();
+        triangle_halt = 1'b1;
+        chain_halt    = 1'b1;
+        tick();
+        for (int n = 0; n < 64; n++) begin
+            tick();
+            if (triangle_running !== 1'b0 || triangle_frac !== TOP)
+                off_top++;
+            if (chain_running !== 1'b0 || modulus_of(chain_p, chain_ext) != 16)
+                off_sixteen++;
+        end
+
+        // Release the halt, so the triangle starts again from the top
+        triangle_halt = 1'b0;
+        chain_halt    = 1'b0;
+        while (triangle_running !== 1'b1 && restart_cycles < 4) begin
+            tick();
+            restart_cycles++;
+        end
+        check("triangle halt", off_top == 0 && triangle_running === 1'b1 && triangle_frac === TOP,
+              $sformatf("%0d cycles off the top while halted, running %b at frac %0d after the release",
+                        off_top, triangle_running, triangle_frac));
+        check("chain halt", off_sixteen == 0,
+              $sformatf("%0d halted cycles away from 16 after the first", off_sixteen));
+        triangle_enable = 1'b0;
+        chain_enable    = 1'b0;
+        for (int n = 0; n < 2 * PERIOD; n++)
+            tick();
+    endtask
+
     task automatic run_reset_midway();
         bit known;
         bit idle;
@@ -376,7 +419,9 @@ module tb_mash_triangle;
         mash_enable     = 1'b0;
         mash_frac       = FRAC_096;
         triangle_enable = 1'b0;
+        triangle_halt   = 1'b0;
         chain_enable    = 1'b0;
+        chain_halt      = 1'b0;
 
         // Assert reset ahead of the first clock edge
         #1;
@@ -398,6 +443,7 @@ module tb_mash_triangle;
         run_mash("mash top", TOP, 1'b0);
         run_triangle();
         run_chain();
+        run_halt();
         run_reset_midway();
 
         check("no unknown output", unknown_cycles == 0,

@@ -678,3 +678,72 @@ async def case_dead_pumps_reference_fast(dut):
 async def case_dead_pumps_reference_far(dut):
     return await dead_pumps(dut, 4048)
 
+
+# Spread stopped outside LOCKED (R4-2)
+
+# The halt reaches the MASH through a register, a two-stage synchroniser and the MASH's
+# own output register, so a few divider cycles after LOCKED may still spread.
+SPREAD_STOP_CYCLES = 6
+
+
+async def spread_through_recalibration(dut, auto_restart):
+    geometry = Geometry.corner("typical")
+    loop = Loop(geometry)
+    bench = await start(dut, loop)
+    control = ENABLE | SPREAD | (AUTO_RESTART if auto_restart else 0)
+    await configure(bench, control, span_counts(geometry))
+    await cold_lock(bench)
+
+    # Record the modulus and the state of every divider cycle
+    samples = []
+    bench.div_hook = lambda modulus: samples.append((modulus, int(dut.state.value)))
+    await bench.run(3000)
+    assert any(modulus != RATIO for modulus, _ in samples[-256:]), "spread not running in LOCKED"
+
+    # Leave LOCKED while the triangle is near its bottom
+    if auto_restart:
+        geometry.offset_hz += 250e6
+    else:
+        assert await bench.write(CTRL, control & ~ENABLE) == 0
+        await bench.run(2)
+        assert await bench.write(CTRL, control) == 0
+    left = len(samples)
+    seen = set()
+
+    async def relocked():
+        seen.add(int(dut.state.value))
+        return PRESET in seen and int(dut.state.value) == LOCKED and int(dut.lock.value) == 1
+    cycles = await wait_for(bench, relocked, COLD_LOCK_CYCLES + 2000, step=4)
+    assert cycles is not None, f"no lock again, states seen {sorted(seen)}"
+    await bench.run(1024)
+    bench.div_hook = None
+
+    # Every divider cycle of the new calibration holds 16
+    away = next((k for k in range(left - 8, len(samples)) if samples[k][1] != LOCKED), None)
+    assert away is not None, "no divider cycle outside LOCKED"
+    back = next((k for k in range(away, len(samples)) if samples[k][1] == LOCKED), None)
+    assert back is not None, "no divider cycle in the new LOCKED"
+    states = {state for _, state in samples[away:back]}
+    assert {PRESET, SEARCH, ACQUIRE, TRIM} <= states, f"states seen {sorted(states)}"
+    late = [k - away for k in range(away, back) if samples[k][0] != RATIO]
+    stop_cycles = max(late, default=-1) + 1
+    assert stop_cycles <= SPREAD_STOP_CYCLES, (
+        f"{len(late)} divider cycles off 16 outside LOCKED, the last {stop_cycles - 1} cycles after it left")
+
+    # Spread resumes in the new LOCKED
+    status = await bench.status()
+    assert status["spreading"] == 1, "spread did not resume after the new lock"
+    assert any(modulus != RATIO for modulus, _ in samples[back:]), "no modulus off 16 after the new lock"
+    log(f"spread stopped {stop_cycles} divider cycles after LOCKED, {back - away} cycles of calibration at 16")
+    return {"stop_cycles": stop_cycles, "calibration_cycles": back - away}
+
+
+@case
+async def case_spread_through_reenable(dut):
+    return await spread_through_recalibration(dut, auto_restart=False)
+
+
+@case
+async def case_spread_through_auto_restart(dut):
+    return await spread_through_recalibration(dut, auto_restart=True)
+

@@ -35,6 +35,10 @@ CASES = [
     "dead_pumps_reference_far",
     "spread_through_reenable",
     "spread_through_auto_restart",
+    "array_glitch_locked",
+    "array_held_locked",
+    "acquire_glitch",
+    "acquire_array_held",
 ]
 RESET_CASE = "reset"
 

@@ -56,6 +56,10 @@ module sdpll_logic #(
     logic [127:0]           trim_table;
 
     logic [32:1]            a_sync;
+    logic                   array_empty;
+    logic                   array_full;
+    logic                   array_low;
+    logic                   array_high;
     logic [5:0]             position;
     logic [COUNT_WIDTH-1:0] div_count;
 
@@ -151,6 +155,15 @@ module sdpll_logic #(
 
     assign position = ones(a_sync);
 
+    // Take an array event only when it holds for four reference cycles, because a
+    // cell resting near its threshold can toggle its comparator for a sample.
+    sdpll_event_filter #(.WIDTH(4), .CYCLES(4)) array_events (
+        .clk   (ref_clk),
+        .rst_n (ref_rst_n),
+        .d     ({!a_sync[1], a_sync[32], !a_sync[3], a_sync[30]}),
+        .q     ({array_empty, array_full, array_low, array_high})
+    );
+
     sdpll_count_sync #(.WIDTH(COUNT_WIDTH)) count_crossing (
         .div_clk   (div_clk),
         .div_rst_n (div_rst_n),
@@ -200,8 +213,8 @@ module sdpll_logic #(
         .search_band   (search_band),
         .lock          (locked),
         .loss          (loss),
-        .array_empty   (!a_sync[1]),
-        .array_full    (a_sync[32]),
+        .array_empty   (array_empty),
+        .array_full    (array_full),
         .trim_done     (trim_done),
         .trim_cp1      (trim_cp1),
         .trim_cp2      (trim_cp2),
@@ -234,8 +247,8 @@ module sdpll_logic #(
         .rst_n      (ref_rst_n),
         .enable     (lock_active),
         .div_count  (div_count),
-        .array_low  (!a_sync[3]),
-        .array_high (a_sync[30]),
+        .array_low  (array_low),
+        .array_high (array_high),
         .ref_lost   (ref_lost),
         .lock       (locked),
         .loss       (loss)

@@ -29,10 +29,11 @@ def write_records(path, records):
 def test_tally_counts_listed_misses():
     records = bench.read_results(CASES / "logic_results_misses.jsonl")
     failures, cases, reset_unknown, misses = bench.tally(records)
-    assert cases == len(bench.CASES) == 17
+    assert cases == len(bench.CASES) == 21
     assert reset_unknown == 2
-    assert [name for name, _ in misses] == ["midway", "reference_stopped", "overrides", "reset"]
-    assert failures == 4
+    assert [name for name, _ in misses] == ["midway", "reference_stopped", "overrides",
+                                             "array_glitch_locked", "reset"]
+    assert failures == 5
     assert "52 of 64" in dict(misses)["reference_stopped"]
 
 
@@ -40,7 +41,7 @@ def test_tally_all_passed(tmp_path):
     records = [{"case": name, "passed": True} for name in bench.CASES]
     records.append({"case": "reset", "passed": True, "unknown": 0})
     path = write_records(tmp_path / "results.jsonl", records)
-    assert bench.tally(bench.read_results(path)) == (0, 17, 0, [])
+    assert bench.tally(bench.read_results(path)) == (0, 21, 0, [])
 
 
 def test_tally_without_reset_count(tmp_path):

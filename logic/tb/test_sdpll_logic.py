@@ -129,6 +129,8 @@ class Bench:
         self.loop.phase = 0.0
         self.boundary = self.now
         self.thermometer = None
+        self.forced_low = 0
+        self.forced_high = 0
         self.div_edges = 0
         self.div_hook = None
         self.schedule_div()
@@ -148,7 +150,7 @@ class Bench:
                           int(dut.cp1_trim.value), int(dut.cp2_trim.value))
 
     def write_thermometer(self):
-        code = thermometer(self.loop.position)
+        code = (thermometer(self.loop.position) & ~self.forced_low) | self.forced_high
         if code != self.thermometer:
             self.dut.a.value = code
             self.thermometer = code
@@ -747,3 +749,109 @@ async def case_spread_through_reenable(dut):
 async def case_spread_through_auto_restart(dut):
     return await spread_through_recalibration(dut, auto_restart=True)
 
+
+# Short thermometer pulses (R4-3)
+
+A1 = 1 << 0
+A3 = 1 << 2
+A30 = 1 << 29
+A32 = 1 << 31
+
+# Two synchroniser stages, four samples in a row and the registered event
+ARRAY_EVENT_CYCLES = 7
+
+
+async def pulse_thermometer(bench, cycles, low=0, high=0):
+    """Force a bits low or high over exactly `cycles` rising edges of ref_clk."""
+    bench.forced_low, bench.forced_high = low, high
+    bench.write_thermometer()
+    await bench.run(cycles)
+    bench.forced_low = bench.forced_high = 0
+    bench.write_thermometer()
+
+
+async def locked_bench(dut):
+    geometry = Geometry.corner("typical")
+    bench = await start(dut, Loop(geometry))
+    await configure(bench, ENABLE, span_counts(geometry))
+    await cold_lock(bench)
+    await bench.run(256)
+    return bench
+
+
+async def acquiring_bench(dut):
+    geometry = Geometry.corner("typical")
+    bench = await start(dut, Loop(geometry))
+    await configure(bench, ENABLE, span_counts(geometry))
+
+    async def acquiring():
+        return int(dut.state.value) == ACQUIRE
+    cycles = await wait_for(bench, acquiring, 3000, step=1)
+    assert cycles is not None, f"no ACQUIRE, state {STATE_NAMES[int(dut.state.value)]}"
+    await bench.run(32)
+    return bench
+
+
+async def cycles_until(bench, condition, limit):
+    for cycle in range(1, limit + 1):
+        await bench.run(1)
+        if condition():
+            return cycle
+    return None
+
+
+@case
+async def case_array_glitch_locked(dut):
+    bench = await locked_bench(dut)
+    for name, low, high, cycles in (("a[3] low", A3, 0, 1), ("a[30] high", 0, A30, 1),
+                                    ("a[3] low", A3, 0, 3), ("a[30] high", 0, A30, 3)):
+        log(f"{name} for {cycles} reference cycles in LOCKED")
+        await pulse_thermometer(bench, cycles, low, high)
+        await check_lock_holds(bench, 256)
+    status = await bench.status()
+    assert status["lost"] == 0 and status["state"] == LOCKED, f"status {status}"
+
+
+@case
+async def case_array_held_locked(dut):
+    bench = await locked_bench(dut)
+    figures = {}
+    for name, low, high in (("a3", A3, 0), ("a30", 0, A30)):
+        assert int(bench.dut.lock.value) == 1, f"no lock before the {name} pulse"
+        await pulse_thermometer(bench, 4, low, high)
+        dropped = await cycles_until(bench, lambda: int(bench.dut.lock.value) == 0, ARRAY_EVENT_CYCLES - 4)
+        assert dropped is not None, f"lock held after {name} was at its end for 4 reference cycles"
+        figures[f"{name}_drop_cycles"] = dropped + 4
+        status = await bench.status()
+        assert status["lost"] == 1 and status["state"] == LOCKED, f"status {status}"
+
+        async def relocked():
+            return int(bench.dut.lock.value) == 1
+        assert await wait_for(bench, relocked, 4096) is not None, f"no lock again after the {name} pulse"
+    return figures
+
+
+@case
+async def case_acquire_glitch(dut):
+    bench = await acquiring_bench(dut)
+    for name, low, high, cycles in (("a[1] low", A1, 0, 1), ("a[32] high", 0, A32, 1),
+                                    ("a[1] low", A1, 0, 3)):
+        log(f"{name} for {cycles} reference cycles in ACQUIRE")
+        await pulse_thermometer(bench, cycles, low, high)
+        await bench.run(16)
+        state = int(bench.dut.state.value)
+        assert state in (ACQUIRE, TRIM, LOCKED), f"state {STATE_NAMES[state]} after {name} for {cycles} cycles"
+    await cold_lock(bench)
+    status = await bench.status()
+    assert status["cal_fail"] == 0, f"status {status}"
+
+
+@case
+async def case_acquire_array_held(dut):
+    bench = await acquiring_bench(dut)
+    await pulse_thermometer(bench, 4, low=A1)
+    failed = await cycles_until(bench, lambda: int(bench.dut.cal_fail.value) == 1, ARRAY_EVENT_CYCLES - 4)
+    assert failed is not None, "no cal_fail after a[1] was low for 4 reference cycles in ACQUIRE"
+    status = await bench.status()
+    assert status["state"] == FAIL and status["cal_fail"] == 1, f"status {status}"
+    return {"fail_cycles": failed + 4}

@@ -51,6 +51,15 @@ def segment_starts(count, settle, window):
     return [START + index * (settle + window) for index in range(count + 1)]
 
 
+def cell_level(code, cell, vdd):
+    """b of a cell in a segment given by a whole code or by the levels of all 32 cells."""
+    if np.ndim(code) == 0:
+        return 0.0 if cell <= code else vdd
+    if len(code) != CELLS:
+        raise spice.SimulationError(f"a segment needs {CELLS} b levels, got {len(code)}")
+    return float(code[cell - 1])
+
+
 def ring_bench(corner, ports, band, codes, props, starts):
     """Bias and ring with their loads; one code and one prop level a segment, prop through 4 kOhm."""
     vdd = corner.vdd
@@ -75,11 +84,11 @@ def ring_bench(corner, ports, band, codes, props, starts):
                   f"Rband{bit} bandsrc{bit} band{bit} 1k",
                   f"Cw_band{bit} band{bit} 0 {{1f*wire_scale}}"]
 
-    # Turn cells 1..code on in each segment
+    # Turn cells 1..code on in each segment, or set every b where a segment gives 32 levels
     # Every cell starts off, as in the ring bench's first segment, because the operating
     # point with half the cells on failed to converge at the fast corner.
     for cell in range(1, CELLS + 1):
-        levels = [vdd] + [0.0 if cell <= code else vdd for code in codes]
+        levels = [vdd] + [cell_level(code, cell, vdd) for code in codes]
         lines += [f"Vb{cell} bsrc{cell} 0 {pwl(levels, [0.0] + list(starts))}",
                   f"Rb{cell} bsrc{cell} b{cell} 1k",
                   f"Cw_b{cell} b{cell} 0 {{2f*wire_scale}}"]

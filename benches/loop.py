@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -44,6 +45,7 @@ WINDOW_RAIL_MARGIN = 0.05
 REPORT_CYCLES = 20
 CHECK_MAX_STEP = 4e-12
 SPUR_PERIODS_CHECK = 8
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = ([-+0-9.eE]+)", re.MULTILINE)
 
 
 def log(message):
@@ -156,13 +158,17 @@ def model_error(corner, fit, settled):
 
 # Settling run: transistor PFD, pumps, array and bias with the fitted ring and divider
 
-def transistor_window(b_start, vdd, full=False):
+def transistor_window(b_start, vdd, full=False, margin=0.0):
     """Cells on transistors in both runs: the active cell and HELD_MARGIN cells each side, with one
-    more above, since the settling run moves the array up by half a cell; every cell when full."""
+    more above, since the settling run moves the array up by half a cell; every cell when full.
+
+    A cell within margin of a rail counts as at that rail, so that a simulated state, whose
+    resting cells sit a few millivolts off their rails, still finds its active cell.
+    """
     if full:
         return 1, CELLS
-    between = np.flatnonzero((b_start > 0.0) & (b_start < vdd))
-    active = int(between[0]) + 1 if between.size else int(np.count_nonzero(b_start <= 0.0)) + 1
+    between = np.flatnonzero((b_start > margin) & (b_start < vdd - margin))
+    active = int(between[0]) + 1 if between.size else int(np.count_nonzero(b_start <= margin)) + 1
     return max(1, active - HELD_MARGIN), min(CELLS, active + HELD_MARGIN + 1)
 
 
@@ -221,7 +227,8 @@ Cw_icp2 icp2 0 {{1f*wire_scale}}
         "wrdata settle.txt v(ref) v(fb) v(prop) v(phase)",
         "let last = length(time) - 1",
         *[f"let b{k}_end = v(b{k})[last]" for k in range(1, CELLS + 1)],
-        "print " + " ".join(f"b{k}_end" for k in range(1, CELLS + 1)))
+        "print " + " ".join(f"b{k}_end" for k in range(1, CELLS + 1)),
+        "rusage time accept")
     return spice.deck(corner, "* loop settling run", body), tstop, (first, last)
 
 
@@ -249,8 +256,10 @@ def settle(corner, band, table, shape_b, shape_on, kprop, full=False):
     text, tstop, window = settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full)
     log(f"settling run: cells {window[0]} to {window[1]} on transistors, the others held at their rails")
     workdir = Path(corner.workdir) / "settle"
+    began = time.time()
     log_text = spice.run(text, "settle", workdir, expect=["settle.txt"],
                          report=cycle_reporter("settling run", T_REF, SETTLE_CYCLES))
+    log_pass_time("settling run", log_text, began)
     settled = settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_start)
     settled["b_start"] = b_start
     check_window(settled["b_end"], window, corner.vdd)
@@ -307,9 +316,17 @@ def settled_figures(corner, workdir, log_text, tstop, shape_b, shape_on, code_st
     }
 
 
-# Transistor run: every block on transistors (the array's far cells held), started in lock
+# Transistor runs: every block on transistors (the array's far cells held)
 
-def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_at=None, full=False):
+def log_pass_time(label, log_text, began):
+    """Log the wall time of one ngspice pass and the analysis time that its log gives."""
+    found = ANALYSIS_TIME.findall(log_text)
+    analysis = f"{float(found[-1]):.0f} s of analysis" if found else "no analysis time in its log"
+    log(f"{label}: {time.time() - began:.0f} s wall, {analysis}")
+
+
+def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_at=None, full=False,
+                    window=None):
     """The whole transistor loop; with no reference edge given, en stays low and ref_in rests after the probe."""
     trim1 = " ".join(f"trim1_{k}" for k in range(4))
     trim2 = " ".join(f"trim2_{k}" for k in range(4))
@@ -324,7 +341,7 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
-    first, last = transistor_window(b_state, corner.vdd, full)
+    first, last = window or transistor_window(b_state, corner.vdd, full)
     body = f"""{windowed_array(corner, first, last, name="storage_array")}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
@@ -337,25 +354,28 @@ Cphy clk_out 0 20f
 .options method=trap chgtol=1e-18 klu
 """ + spice.control(
         f"tran 1p {tstop:.6e} 0 {CHECK_MAX_STEP:.3e} uic",
-        "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)")
+        "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)",
+        "rusage time accept")
     return spice.deck(corner, "* loop transistor run", body, parents=["divider", "sdpll"])
 
 
 def run_transistors(corner, stem, text, tstop):
     names = ["ref", "fb", "out", "idd", "prop"]
     workdir = Path(corner.workdir) / stem
-    spice.run(text, stem, workdir, expect=["check.txt"],
-              report=cycle_reporter(f"transistor run, {stem}", 0.0, int(round(tstop / T_REF))))
+    began = time.time()
+    log_text = spice.run(text, stem, workdir, expect=["check.txt"],
+                         report=cycle_reporter(f"transistor run, {stem}", 0.0, int(round(tstop / T_REF))))
+    log_pass_time(f"transistor run, {stem}", log_text, began)
     wave = spice.read_wrdata(workdir / "check.txt", names)
     spice.check_end(wave, tstop, CHECK_MAX_STEP)
     return wave
 
 
-def enable_low_pass(corner, band, b_state, prop, full=False):
+def enable_low_pass(corner, band, b_state, prop, full=False, stem="enable_low", window=None):
     """fb edges of the transistor deck with en held low and no reference edge."""
-    log(f"transistor deck with en low for {PASS_TIME * 1e9:.0f} ns")
-    wave = run_transistors(corner, "enable_low", transistor_deck(corner, band, b_state, prop, PASS_TIME, full=full),
-                           PASS_TIME)
+    log(f"{stem}: transistor deck with en low for {PASS_TIME * 1e9:.0f} ns")
+    text = transistor_deck(corner, band, b_state, prop, PASS_TIME, full=full, window=window)
+    wave = run_transistors(corner, stem, text, PASS_TIME)
     half = corner.vdd / 2
 
     # Time the reference path from the probe's pad edge to the PFD input
@@ -363,14 +383,14 @@ def enable_low_pass(corner, band, b_state, prop, full=False):
     if probe.size != 1:
         raise spice.SimulationError(f"ref rose {probe.size} times for one probe pulse")
     delay = float(probe[0]) - PROBE_AT
-    log(f"en low: reference path {delay * 1e12:.1f} ps from the pad edge's start")
+    log(f"{stem}: reference path {delay * 1e12:.1f} ps from the pad edge's start")
 
     fb = measure.crossings(wave["time"], wave["fb"], half, "rise")
     fb = fb[fb > START_UP]
     if fb.size < 3:
         raise spice.SimulationError(f"fb rose {fb.size} times after start-up with en low")
     periods = np.diff(fb)
-    log(f"en low: fb periods {', '.join(f'{period * 1e9:.4f}' for period in periods)} ns")
+    log(f"{stem}: fb periods {', '.join(f'{period * 1e9:.4f}' for period in periods)} ns")
 
     # Lead the second-to-last edge, so that the pass also holds the period that follows it
     for period in periods[-2:]:
@@ -384,12 +404,12 @@ def enable_low_pass(corner, band, b_state, prop, full=False):
 def locked_state(corner, table, shape_b, shape_on):
     """b voltages that put the fitted ring at 4.0 GHz, the state that the settling run heads for."""
     b_lock, code = behavioural.settled_state(table / 1e9, TARGET_HZ / 1e9, shape_b, shape_on, corner.vdd)
-    log(f"transistor run from {code:.2f} cells on, the fitted ring's code for 4.0 GHz")
+    log(f"lead segment from {code:.2f} cells on, the fitted ring's code for 4.0 GHz")
     return b_lock
 
 
 def transistor_run(corner, band, b_state, prop, full=False):
-    """Ten reference cycles on transistors, started in lock with the reference leading."""
+    """The lead segment: ten reference cycles on transistors, started in lock with the reference leading."""
     fb_low, delay = enable_low_pass(corner, band, b_state, prop, full)
     led = fb_low[-2]
 
@@ -397,22 +417,21 @@ def transistor_run(corner, band, b_state, prop, full=False):
     ref_first = led - LEAD - delay
     enable_at = ref_first - T_REF / 2
     tstop = ref_first + (CHECK_CYCLES + 0.5) * T_REF
-    log(f"reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
+    log(f"lead segment: reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
     wave = run_transistors(corner, "check",
                            transistor_deck(corner, band, b_state, prop, tstop, ref_first, enable_at, full),
                            tstop)
     return check_figures(wave, fb_low, enable_at, corner.vdd)
 
 
-def check_figures(wave, fb_low, enable_at, vdd):
-    """Count, sign, spur and power of the transistor run against its en-low pass."""
+def released_edges(wave, fb_low, enable_at, vdd):
+    """Reference edges after en rose, fb and ring edges, once the fb edges before en rose match the en-low pass."""
     half = vdd / 2
-    period_low = fb_low[-1] - fb_low[-2]
-
-    # Check that both runs match up to the release of the PFD
     ref_edges = measure.crossings(wave["time"], wave["ref"], half, "rise")
     fb_edges = measure.crossings(wave["time"], wave["fb"], half, "rise")
     out_edges = measure.crossings(wave["time"], wave["out"], half, "rise")
+
+    # Check that both runs match up to the release of the PFD
     before = fb_edges[(fb_edges > START_UP) & (fb_edges < enable_at)]
     common = fb_low[fb_low < enable_at]
     if before.size != common.size or before.size == 0:
@@ -422,9 +441,21 @@ def check_figures(wave, fb_low, enable_at, vdd):
         raise spice.SimulationError(f"fb edges before en rose differ by {skew * 1e12:.2f} ps "
                                     f"from the pass with en low")
 
-    # Measure the lead at the first reference edge
     ref_edges = ref_edges[ref_edges > enable_at]
+    if ref_edges.size == 0:
+        raise spice.SimulationError("no reference edge after en rose")
+    return ref_edges, fb_edges, out_edges, skew
+
+
+def check_figures(wave, fb_low, enable_at, vdd):
+    """Count, sign, spur and power of the lead segment against its en-low pass."""
+    period_low = fb_low[-1] - fb_low[-2]
+    ref_edges, fb_edges, out_edges, skew = released_edges(wave, fb_low, enable_at, vdd)
+
+    # Measure the lead at the first reference edge
     first_fb = fb_edges[fb_edges > ref_edges[0]]
+    if first_fb.size < 2:
+        raise spice.SimulationError(f"{first_fb.size} fb edges after the first reference edge")
     lead = float(first_fb[0] - ref_edges[0])
     if abs(lead - LEAD) > LEAD_TOLERANCE:
         raise spice.SimulationError(f"lead {lead * 1e12:.1f} ps at the first reference edge, "
@@ -444,12 +475,100 @@ def check_figures(wave, fb_low, enable_at, vdd):
     t_start = t_stop - SPUR_PERIODS_CHECK * T_REF
     spur = measure.edge_spur(out_edges, F_REF, t_start, t_stop)
     power = measure.power_mw(wave["time"], wave["idd"], vdd, t_start, t_stop)
+    offsets = measure.offsets(ref_edges, fb_edges[(fb_edges > t_start - T_REF / 2) & (fb_edges < t_stop + T_REF / 2)])
+    log("lead segment: offsets over the spur window, ps: "
+        + ", ".join(f"{offset * 1e12:.1f}" for offset in offsets[-(SPUR_PERIODS_CHECK + 1):]))
     return {
         "div_count": worst,
         "div_counts": counts,
         "lead_ps": lead * 1e12,
         "skew_ps": skew * 1e12,
         "fb_period_shortening_ps": shortening * 1e12,
+        "ref_spur_dbc": spur["spur_dbc"],
+        "power_mw": power,
+    }
+
+
+# Locked segment: the whole transistor deck from the settling run's end, for the spur and power
+
+def segment_start(settled, vdd):
+    """b voltages, prop and fb-to-ref offset at the settling run's end, each checked."""
+    b_end = np.asarray(settled["b_end"], dtype=float)
+    if b_end.shape != (CELLS,) or not np.all(np.isfinite(b_end)):
+        raise ValueError(f"the settling run's end holds {b_end.size} b voltages, {CELLS} finite ones needed")
+    outside = np.flatnonzero((b_end < -WINDOW_RAIL_MARGIN) | (b_end > vdd + WINDOW_RAIL_MARGIN))
+    if outside.size:
+        raise ValueError(f"b{outside[0] + 1} ends at {b_end[outside[0]]:.3f} V, outside the rails")
+    prop = float(settled["prop_end"])
+    if not 0.0 < prop < vdd:
+        raise ValueError(f"prop ends at {prop} V, outside the rails")
+    offsets = np.asarray(settled["offsets"], dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.isfinite(offsets[-1]):
+        raise ValueError("the settling run gives no final fb-to-ref offset")
+    offset = float(offsets[-1])
+    if abs(offset) >= T_REF / 2:
+        raise ValueError(f"final offset {offset * 1e12:.1f} ps is beyond half a reference period")
+    return {"b": b_end, "prop": prop, "offset": offset}
+
+
+def segment_window(start, vdd, full=False):
+    return transistor_window(start["b"], vdd, full, margin=WINDOW_RAIL_MARGIN)
+
+
+def locked_segment_deck(corner, band, start, led, delay, full=False):
+    """The whole transistor deck from the settling run's end state, with the reference placed so that
+    the led fb edge follows it at the PFD by the settling run's final offset.
+
+    Returns the deck, the reference's first pad edge, en's rise and the stop time.
+    """
+    ref_first = led - start["offset"] - delay
+    enable_at = ref_first - T_REF / 2
+    tstop = ref_first + (SPUR_PERIODS_CHECK + 0.5) * T_REF
+    text = transistor_deck(corner, band, start["b"], start["prop"], tstop, ref_first, enable_at, full,
+                           window=segment_window(start, corner.vdd, full))
+    return text, ref_first, enable_at, tstop
+
+
+def locked_segment(corner, band, settled, full=False):
+    """Eight reference periods of the whole transistor deck from the settling run's end state."""
+    start = segment_start(settled, corner.vdd)
+    window = segment_window(start, corner.vdd, full)
+    log(f"locked segment from the settling run's end: prop {start['prop']:.4f} V, offset "
+        f"{start['offset'] * 1e12:.1f} ps, cells {window[0]} to {window[1]} on transistors")
+    fb_low, delay = enable_low_pass(corner, band, start["b"], start["prop"], full,
+                                    stem="locked_enable_low", window=window)
+    text, ref_first, enable_at, tstop = locked_segment_deck(corner, band, start, fb_low[-2], delay, full)
+    log(f"locked segment: reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
+    wave = run_transistors(corner, "locked", text, tstop)
+    return locked_figures(wave, fb_low, enable_at, corner.vdd, start["offset"])
+
+
+def locked_figures(wave, fb_low, enable_at, vdd, offset):
+    """Offsets, spur and power of the locked segment over its first eight reference periods."""
+    ref_edges, fb_edges, out_edges, skew = released_edges(wave, fb_low, enable_at, vdd)
+    if ref_edges.size < SPUR_PERIODS_CHECK + 1:
+        raise spice.SimulationError(f"{ref_edges.size} reference edges after en rose, "
+                                    f"{SPUR_PERIODS_CHECK + 1} needed")
+    ref_edges = ref_edges[:SPUR_PERIODS_CHECK + 1]
+
+    # Check that fb starts at the settling run's offset
+    drift = measure.offset_drift(ref_edges, fb_edges)
+    if abs(drift["start"] - offset) > LEAD_TOLERANCE:
+        raise spice.SimulationError(
+            f"offset {drift['start'] * 1e12:.1f} ps at the first reference edge, "
+            f"{offset * 1e12:.1f} ps wanted from the settling run's end")
+    log("locked segment: offsets, ps: " + ", ".join(f"{value * 1e12:.1f}" for value in drift["offsets"]))
+
+    # Take the spur and the power from the first reference edge on
+    t_start = float(ref_edges[0])
+    t_stop = t_start + SPUR_PERIODS_CHECK * T_REF
+    spur = measure.edge_spur(out_edges, F_REF, t_start, t_stop)
+    power = measure.power_mw(wave["time"], wave["idd"], vdd, t_start, t_stop)
+    return {
+        "skew_ps": skew * 1e12,
+        "offset_start_ps": drift["start"] * 1e12,
+        "offset_end_ps": drift["end"] * 1e12,
+        "offset_drift_ps": drift["drift"] * 1e12,
         "ref_spur_dbc": spur["spur_dbc"],
         "power_mw": power,
     }
@@ -477,18 +596,25 @@ def main():
     log(f"pump trims {pump_trims(band, TABLE_TRIMS)}: "
         + ("the trim table's codes of LOCKED" if TABLE_TRIMS else "nominal, as while the loop acquires"))
 
-    # Run the settling and transistor runs side by side, since neither needs the other
+    # Run the settling run and the lead segment side by side, since neither needs the other
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settle, corner, band, table, shape_b, shape_on, kprop, full)
         check_job = pool.submit(transistor_run, corner, band,
                                 locked_state(corner, table, shape_b, shape_on), corner.vdd / 2, full)
         settled = settle_job.result()
+
+        # Start the locked segment on the worker that the settling run frees
+        locked_job = pool.submit(locked_segment, corner, band, settled, full)
         check = check_job.result()
+        segment = locked_job.result()
     model_error_pct = model_error(corner, fit, settled)
     log(f"settling run: locked {settled['locked']}, offset {settled['offset_mean_ps']:.1f} ps, "
         f"array moved {settled['array_cells_moved']:+.2f} cells, {settled['details']}")
-    log(f"transistor run: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps, "
+    log(f"lead segment: counts {check['div_counts'].tolist()}, lead {check['lead_ps']:.1f} ps, "
         f"fb edges within {check['skew_ps']:.2f} ps of the en-low pass before en rose")
+    log(f"locked segment: offset {segment['offset_start_ps']:.1f} ps at its first reference edge and "
+        f"{segment['offset_end_ps']:.1f} ps at its last, fb edges within {segment['skew_ps']:.2f} ps "
+        f"of the en-low pass before en rose")
 
     held = "" if full else f" (array cells more than {HELD_MARGIN} from the active one held at their rails)"
     log("figures from the settling run (behavioural ring and divider fitted to ring and branch runs "
@@ -497,9 +623,12 @@ def main():
     log(f"model_error_pct compares the model fitted at this corner with the settling run's first "
         f"{COMPARE_CYCLES} phase errors, from the same start and the same ring and branch fits "
         f"(the settling run takes Kprop at prop's rest, the model its table over prop)")
-    log(f"figures from the transistor run (every block on transistors{held}, ten reference cycles "
+    log(f"figures from the lead segment (every block on transistors{held}, ten reference cycles "
         "started from the fitted ring's code for 4.0 GHz with the reference leading): div_count, "
-        "fb_period_shortening_ps, ref_spur_dbc, power_mw")
+        "fb_period_shortening_ps, lead_ref_spur_dbc, lead_power_mw")
+    log(f"figures from the locked segment (every block on transistors{held}, {SPUR_PERIODS_CHECK} reference "
+        "periods started from the settling run's b voltages, prop and final offset): ref_spur_dbc, "
+        "power_mw, locked_offset_start_ps, locked_offset_end_ps, locked_offset_drift_ps")
     print(f"band = {band}")
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
     print(f"locked = {settled['locked']}")
@@ -508,8 +637,13 @@ def main():
     print(f"settle_ref_spur_dbc = {settled['ref_spur_dbc']:.2f}")
     print(f"div_count = {check['div_count']}")
     print(f"fb_period_shortening_ps = {check['fb_period_shortening_ps']:.2f}")
-    print(f"ref_spur_dbc = {check['ref_spur_dbc']:.2f}")
-    print(f"power_mw = {check['power_mw']:.3f}")
+    print(f"lead_ref_spur_dbc = {check['ref_spur_dbc']:.2f}")
+    print(f"lead_power_mw = {check['power_mw']:.3f}")
+    print(f"ref_spur_dbc = {segment['ref_spur_dbc']:.2f}")
+    print(f"power_mw = {segment['power_mw']:.3f}")
+    print(f"locked_offset_start_ps = {segment['offset_start_ps']:.2f}")
+    print(f"locked_offset_end_ps = {segment['offset_end_ps']:.2f}")
+    print(f"locked_offset_drift_ps = {segment['offset_drift_ps']:.2f}")
     print(f"model_error_pct = {model_error_pct:.2f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     log(f"wall {time.time() - wall:.0f} s")

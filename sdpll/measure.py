@@ -123,6 +123,24 @@ def offsets(ref_edges, fb_edges):
     return _pair(ref_edges, fb_edges)[1]
 
 
+def offset_drift(ref_edges, fb_edges):
+    """Offset of the fb edge paired with every reference edge, and its change from the first to the last.
+
+    fb edges more than half a period outside the reference edges are ignored; every reference
+    edge must have exactly one fb edge. Returns offsets, start, end and drift in seconds,
+    positive when fb lags.
+    """
+    ref = _edges("ref_edges", ref_edges, least=2)
+    fb = _edges("fb_edges", fb_edges, least=1)
+    half = 0.5 * np.median(np.diff(ref))
+    near = fb[(fb > ref[0] - half) & (fb < ref[-1] + half)]
+    if near.size != ref.size:
+        raise PairingError(f"{near.size} fb edges for {ref.size} reference edges")
+    found = _pair(ref, near)[1]
+    return {"offsets": found, "start": float(found[0]), "end": float(found[-1]),
+            "drift": float(found[-1] - found[0])}
+
+
 def div_counts(vco_edges, ref_edges):
     """VCO rising edges in each reference period [ref[i], ref[i+1])."""
     vco = _edges("vco_edges", vco_edges, least=2)

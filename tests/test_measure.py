@@ -127,6 +127,54 @@ def test_offsets_bad_input(ref, fb):
         measure.offsets(ref, fb)
 
 
+# offset_drift
+
+@pytest.mark.parametrize("first_ps, step_ps", [(9.0, 1.0), (30.0, -2.5), (-20.0, 1.0)])
+def test_offset_drift_known(first_ps, step_ps):
+    ref = even_edges(9, T_REF, start=17e-9)
+    expected = (first_ps + step_ps * np.arange(9)) * PS
+    found = measure.offset_drift(ref, ref + expected)
+    report("offset drift", {k: v for k, v in found.items() if k != "offsets"})
+    np.testing.assert_allclose(found["offsets"], expected, atol=1e-6 * PS)
+    assert found["start"] == pytest.approx(first_ps * PS, abs=1e-6 * PS)
+    assert found["end"] == pytest.approx((first_ps + 8 * step_ps) * PS, abs=1e-6 * PS)
+    assert found["drift"] == pytest.approx(8 * step_ps * PS, abs=1e-6 * PS)
+
+
+def test_offset_drift_ignores_edges_outside():
+    ref = even_edges(9, T_REF, start=17e-9)
+    fb = np.concatenate(([ref[0] - T_REF + 5 * PS], ref + 12 * PS, [ref[-1] + T_REF + 5 * PS]))
+    found = measure.offset_drift(ref, fb)
+    assert found["offsets"].size == 9
+    assert found["drift"] == pytest.approx(0.0, abs=1e-6 * PS)
+
+
+@pytest.mark.parametrize("drop", [0, 4, 8])
+def test_offset_drift_missing_edge_raises(drop):
+    ref = even_edges(9, T_REF, start=17e-9)
+    with pytest.raises(measure.PairingError):
+        measure.offset_drift(ref, np.delete(ref + 10 * PS, drop))
+
+
+def test_offset_drift_doubled_edge_raises():
+    ref = even_edges(9, T_REF, start=17e-9)
+    fb = np.sort(np.concatenate((ref[:-1] + 10 * PS, [ref[3] + 1e-9])))
+    with pytest.raises(measure.PairingError):
+        measure.offset_drift(ref, fb)
+
+
+@pytest.mark.parametrize("ref, fb", [
+    (even_edges(9, T_REF), []),
+    (even_edges(1, T_REF), even_edges(1, T_REF)),
+    (even_edges(9, T_REF), np.where(np.arange(9) == 3, np.nan, even_edges(9, T_REF))),
+    (even_edges(9, T_REF)[::-1], even_edges(9, T_REF)),
+    (None, even_edges(9, T_REF)),
+])
+def test_offset_drift_bad_input(ref, fb):
+    with pytest.raises(ValueError):
+        measure.offset_drift(ref, fb)
+
+
 # div_counts
 
 def vco_edges_for(ref, counts, lead=10 * PS):

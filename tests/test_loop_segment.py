@@ -1,0 +1,227 @@
+"""Start state and figures of the loop bench's locked segment"""
+
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT))
+
+from sdpll import measure, spice  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 0.7
+T_REF = bench.T_REF
+PS = 1e-12
+NS = 1e-9
+CYCLES = 20
+PROP_END = 0.35127
+# Offsets of the settling run's fb edges: the last differs from the mean of the last 16
+OFFSETS = (30.0 - 1.0 * np.arange(1, CYCLES + 1)) * PS
+LED = 16.9875 * NS
+DELAY = 22.5 * PS
+
+
+def report(name, value):
+    print(f"{name}: {value}", file=sys.stderr)
+
+
+def corner(workdir):
+    return spice.Corner("tt_test", "tt", VDD, 25.0, 1.0, 1.0, workdir / "header.spice",
+                        CASES / "held_cell.sp", workdir)
+
+
+def pulses(time, rises, width=2 * NS, edge=10 * PS):
+    """Square wave from 0 to VDD that crosses VDD/2 rising at each of rises."""
+    points = []
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                   (rise + width - edge / 2, VDD), (rise + width + edge / 2, 0.0)]
+    at, level = zip(*points)
+    return np.interp(time, at, level, left=0.0, right=0.0)
+
+
+def write_settle(workdir):
+    """A settling record of 20 reference cycles with known offsets, final prop and ring phase."""
+    time = np.arange(0.0, (CYCLES + 1) * T_REF + 0.5 * PS, 2 * PS)
+    ref_rises = T_REF * np.arange(1, CYCLES + 1) + 20 * PS
+    columns = {
+        "ref": pulses(time, ref_rises),
+        "fb": pulses(time, ref_rises + OFFSETS),
+        "prop": 0.35 + (PROP_END - 0.35) * time / time[-1],
+        "phase": time * 4.0e9 / bench.RATIO,
+    }
+    data = []
+    for name in ("ref", "fb", "prop", "phase"):
+        data += [time, columns[name]]
+    np.savetxt(workdir / "settle.txt", np.column_stack(data))
+    return time[-1]
+
+
+def settled_from_cases(workdir, log_name="settle_end.log"):
+    tstop = write_settle(workdir)
+    shape_b = np.linspace(0.0, VDD, 8)
+    shape_on = np.linspace(1.0, 0.0, 8)
+    log_text = (CASES / log_name).read_text()
+    return bench.settled_figures(corner(workdir), workdir, log_text, tstop, shape_b, shape_on, 8.0)
+
+
+def deck_ics(text):
+    line = next(line for line in text.splitlines() if line.startswith(".ic "))
+    return {net: float(value) for net, value in re.findall(r"v\(([\w.]+)\)=([-+0-9.eE]+)", line)}
+
+
+def deck_cells(text):
+    kinds = {}
+    for line in text.splitlines():
+        if line.startswith("Xcell"):
+            words = line.split()
+            kinds[int(words[0][5:])] = words[-1]
+    return kinds
+
+
+# Start state against the settling run's end
+
+def test_segment_starts_from_the_settling_end(tmp_path):
+    settled = settled_from_cases(tmp_path)
+    ends = spice.printed((CASES / "settle_end.log").read_text(), [f"b{k}_end" for k in range(1, 33)])
+    b_end = np.array([ends[f"b{k}_end"] for k in range(1, 33)])
+    report("settled offsets (ps)", settled["offsets"] / PS)
+
+    start = bench.segment_start(settled, VDD)
+    np.testing.assert_allclose(start["b"], b_end, atol=1e-9)
+    assert start["prop"] == pytest.approx(PROP_END, abs=1e-6)
+    assert start["offset"] == pytest.approx(OFFSETS[-1], abs=0.05 * PS)
+    assert abs(start["offset"] - settled["offset_mean_ps"] * PS) > 5 * PS
+
+    text, ref_first, enable_at, tstop = bench.locked_segment_deck(corner(tmp_path), 5, start, LED, DELAY)
+    report("reference and en (ns)", (ref_first / NS, enable_at / NS, tstop / NS))
+
+    # Check the initial conditions the deck writes
+    ics = deck_ics(text)
+    assert ics["xdut.prop"] == pytest.approx(PROP_END, abs=1e-6)
+    for k in range(1, 33):
+        assert ics[f"xdut.b{k}"] == pytest.approx(b_end[k - 1], abs=1e-6)
+    assert ics["xdut.xring.n1"] == 0
+
+    # Check that the reference reaches the PFD the final offset before the led fb edge
+    assert ref_first == pytest.approx(LED - OFFSETS[-1] - DELAY, abs=0.05 * PS)
+    pulse = re.search(r"^Vref ref_train 0 PULSE\(0 \S+ (\S+) ", text, re.MULTILINE)
+    assert float(pulse.group(1)) == pytest.approx(LED - OFFSETS[-1] - DELAY, abs=0.05 * PS)
+    enable = re.search(r"^Vsrc_en src_en 0 PWL\(0 0 (\S+) 0 ", text, re.MULTILINE)
+    assert float(enable.group(1)) == pytest.approx(ref_first - T_REF / 2, abs=0.05 * PS)
+    assert tstop == pytest.approx(ref_first + 8.5 * T_REF, abs=0.05 * PS)
+
+    # Check the window: cell 8 is the active one, though cells 1 to 7 sit a little off ground
+    kinds = deck_cells(text)
+    assert all(kinds[k] == "storage_cell_held_on" for k in range(1, 5))
+    assert all(kinds[k] == "storage_cell" for k in range(5, 13))
+    assert all(kinds[k] == "storage_cell_held_off" for k in range(13, 33))
+
+
+def test_segment_placement_follows_the_offset_sign(tmp_path):
+    settled = settled_from_cases(tmp_path)
+    for offset in (25 * PS, -25 * PS):
+        settled["offsets"] = np.append(settled["offsets"][:-1], offset)
+        start = bench.segment_start(settled, VDD)
+        _, ref_first, _, _ = bench.locked_segment_deck(corner(tmp_path), 5, start, LED, DELAY)
+        assert ref_first == pytest.approx(LED - offset - DELAY, abs=0.01 * PS)
+
+
+def test_garbled_settling_end_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="b17_end"):
+        settled_from_cases(tmp_path, "settle_end_garbled.log")
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "above", "prop", "no_offset", "far_offset", "missing"])
+def test_garbled_start_state_fails(tmp_path, change):
+    settled = settled_from_cases(tmp_path)
+    if change == "short":
+        settled["b_end"] = settled["b_end"][:31]
+    elif change == "nan":
+        settled["b_end"][9] = np.nan
+    elif change == "above":
+        settled["b_end"][20] = VDD + 0.2
+    elif change == "prop":
+        settled["prop_end"] = -0.01
+    elif change == "no_offset":
+        settled["offsets"] = np.array([])
+    elif change == "far_offset":
+        settled["offsets"][-1] = 0.6 * T_REF
+    else:
+        del settled["prop_end"]
+    with pytest.raises((ValueError, KeyError)):
+        bench.segment_start(settled, VDD)
+
+
+def test_window_margin_finds_the_active_cell():
+    levels = np.array([0.002] * 6 + [0.043, 0.41] + [VDD - 0.001] * 24)
+    assert bench.transistor_window(levels, VDD, margin=bench.WINDOW_RAIL_MARGIN) == (5, 12)
+    assert bench.transistor_window(levels, VDD) == (1, 5)
+    exact = np.array([0.0] * 7 + [0.41] + [VDD] * 24)
+    assert bench.transistor_window(exact, VDD, margin=bench.WINDOW_RAIL_MARGIN) == bench.transistor_window(exact, VDD)
+
+
+# Figures of the locked segment
+
+REF_PFD = LED - 10 * PS + T_REF * np.arange(9)
+SEGMENT_OFFSETS = (10.0 + 0.5 * np.arange(9)) * PS
+FB_LOW = np.array([5.0, 9.0, 13.0]) * NS + 3 * PS
+ENABLE_AT = REF_PFD[0] - DELAY - T_REF / 2
+SPUR_DELAY = 10 ** (-45 / 20) / (np.pi * 4e9)
+
+
+def segment_wave(stop=REF_PFD[-1] + 2 * NS, fb_drop=None):
+    """A locked segment with known offsets, a -45 dBc ring spur and 2.1 mW over its eight periods."""
+    time = np.arange(0.0, stop, 1 * PS)
+    fb = np.concatenate((FB_LOW, REF_PFD + SEGMENT_OFFSETS))
+    if fb_drop is not None:
+        fb = np.delete(fb, FB_LOW.size + fb_drop)
+    out = 1.9 * NS + 0.25 * NS * np.arange(int((stop - 2.5 * NS) / (0.25 * NS)))
+    out = out + SPUR_DELAY * np.sin(2 * np.pi * 250e6 * (out - REF_PFD[0]))
+    # Draw 2 mA over the first four periods, 4 mA over the next four and 10 mA outside them
+    idd = np.where(time < REF_PFD[4], -2e-3, -4e-3)
+    idd = np.where((time < REF_PFD[0]) | (time > REF_PFD[8]), -10e-3, idd)
+    return {"time": time, "ref": pulses(time, REF_PFD), "fb": pulses(time, fb),
+            "out": pulses(time, out, width=0.12 * NS), "idd": idd, "prop": np.full(time.size, 0.35)}
+
+
+def test_locked_figures_known():
+    found = bench.locked_figures(segment_wave(), np.append(FB_LOW, LED), ENABLE_AT, VDD, 10 * PS)
+    report("locked figures", found)
+    assert found["offset_start_ps"] == pytest.approx(10.0, abs=0.01)
+    assert found["offset_end_ps"] == pytest.approx(14.0, abs=0.01)
+    assert found["offset_drift_ps"] == pytest.approx(4.0, abs=0.01)
+    assert found["ref_spur_dbc"] == pytest.approx(-45.0, abs=0.3)
+    assert found["power_mw"] == pytest.approx(2.1, abs=0.005)
+    assert found["skew_ps"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_locked_figures_offset_placed_wrong():
+    with pytest.raises(spice.SimulationError, match="wanted from the settling run"):
+        bench.locked_figures(segment_wave(), np.append(FB_LOW, LED), ENABLE_AT, VDD, 40 * PS)
+
+
+def test_locked_figures_missing_fb_edge():
+    with pytest.raises(measure.PairingError):
+        bench.locked_figures(segment_wave(fb_drop=5), np.append(FB_LOW, LED), ENABLE_AT, VDD, 10 * PS)
+
+
+def test_locked_figures_run_stopped_early():
+    with pytest.raises(spice.SimulationError, match="reference edges after en rose"):
+        bench.locked_figures(segment_wave(stop=REF_PFD[6] + 1 * NS), np.append(FB_LOW, LED),
+                             ENABLE_AT, VDD, 10 * PS)
+
+
+def test_locked_figures_pass_disagrees():
+    moved = np.append(FB_LOW + np.array([0.0, 0.0, 2 * PS]), LED)
+    with pytest.raises(spice.SimulationError, match="differ by"):
+        bench.locked_figures(segment_wave(), moved, ENABLE_AT, VDD, 10 * PS)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 
+import json
 import sys
 import time
 from pathlib import Path
@@ -11,7 +12,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import logic_sim  # noqa: E402
 import model_plant  # noqa: E402
-from sdpll import fitting, model, spice  # noqa: E402
+from sdpll import fitting, jitter, model, spice  # noqa: E402
 
 TEST_MODULE = "test_cold_start"
 SEED = 20261221
@@ -129,11 +130,21 @@ def main():
     figures.update(fitting.evaluate(fit))
     figures["analog_area_um2"] = fitting.analog_area_um2(corner)
 
+    # Estimate the random jitter in lock
+    estimate, record = jitter.estimate(corner, fit, figures["lock_offset_mean_ps"] * 1e-12)
+    figures.update(estimate)
+    (Path(corner.workdir) / "phase_noise.json").write_text(json.dumps(record, indent=1))
+
     fitting.log("figures from the model fitted at this corner: cold_lock_us (the logic's RTL against "
                 "the model), bw_min_mhz, bw_max_mhz, peaking_db, spread_depth_pct, spread_profile_err_pct, "
                 "lock_offset_max_ps, midswing_clamps; analog_area_um2 is an estimate from the netlist, and "
                 "kb_max_over_mean (not a limit) is the largest Kb of the active cell over 10 % to 90 % of its "
                 "branch current against the mean there, from the branch sweep and the ring's cell step")
+    fitting.log("jitter_rms_ps, jitter_ssc_rms_ps and the jitter_GROUP_ps shares are estimates of random "
+                "jitter from 1 to 100 MHz, not simulated jitter: the ring's impulse sensitivity from charge "
+                "kicks, each device's .noise at points of the cycle or into the held rail, the pumps and "
+                "edges referred to the PFD, shaped by the model's linear loop at the table's trims; "
+                "ring_l1mhz_dbc is the free-running ring's L(1 MHz) from the same estimate")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {fitting.child_cpu_seconds() - began + time.process_time():.0f}")

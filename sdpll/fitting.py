@@ -531,5 +531,6 @@ def evaluate(fit):
         "spread_depth_pct": depth_pct,
         "spread_profile_err_pct": profile_pct,
         "lock_offset_max_ps": offset_max * 1e12,
+        "lock_offset_mean_ps": float(np.mean(lock.dt)) * 1e12,
         "midswing_clamps": len(lock.clamps),
     }

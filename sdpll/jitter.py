@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from sdpll import behavioural, decks, measure, model, phase_noise, spice
+from sdpll import behavioural, decks, fitting, mash, measure, model, phase_noise, spice
+from sdpll.trim_table import TRIM_TABLE
 
 CELLS = 32
 TARGET_HZ = 4.0e9
@@ -27,6 +28,8 @@ KICK_EDGE = 0.2e-12
 STAGE_CHARGE = 5e-15
 RAIL_CHARGE = 20e-15
 GOLDEN = (5 ** 0.5 - 1) / 2
+# Largest edge residual of a kick fit; the typical corner's run leaves about 16 fs
+RESIDUAL_LIMIT = 0.3e-12
 
 # Points of the cycle at which the stage devices' noise is taken
 CYCLE_POINTS = 60
@@ -135,9 +138,18 @@ def read_sensitivity(wave, kicks):
         shifts.append(found)
         residuals.append(residual)
         periods.append(period)
+    if max(residuals) > RESIDUAL_LIMIT:
+        raise ValueError(f"an edge train leaves {max(residuals) * 1e15:.0f} fs of residual after the fit, "
+                         f"more than {RESIDUAL_LIMIT * 1e15:.0f} fs: an edge was missed or doubled")
     shifts = np.array(shifts)
-    mean_shift = shifts.mean(axis=0)
     period = float(np.mean(periods))
+
+    # An edge lost or added at a kick moves one train by a whole period, which its own fit absorbs
+    apart = np.abs(shifts - np.median(shifts, axis=0))
+    if np.max(apart) > 0.25 * period:
+        raise ValueError(f"one edge train reads a kick {np.max(apart) * 1e12:.1f} ps away from the others: "
+                         f"an edge was missed or doubled")
+    mean_shift = shifts.mean(axis=0)
     spread = float(np.max(np.std(shifts, axis=0) / np.maximum(np.abs(mean_shift), 1e-18)))
     charges = np.array([k[2] for k in kicks])
     samples = phase_noise.sensitivity(mean_shift, charges, period)
@@ -246,7 +258,8 @@ def device_noise(corner, devices, voltages, workdir, stem="device_noise"):
         lines.append(f"Hs{number} {head} {tail} Vd{copy[2:]} 1")
     commands = ["set sqrnoise", "op"]
     commands += [f"print @{copy}[cdd] @{copy}[cgg]" for copy in copies]
-    commands += [f"noise v(out) Vin {NOISE_SWEEP} 1", "setplot noise1"]
+    # The spectrum is the plot before the integrated noise that the sweep leaves current
+    commands += [f"noise v(out) Vin {NOISE_SWEEP} 1", "setplot previous"]
     files = []
     for first in range(0, len(copies), VECTORS_A_FILE):
         files.append(f"noise{len(files)}.txt")
@@ -276,3 +289,310 @@ def split_density(density):
     white = density[..., -1]
     flicker = np.clip(density[..., :OFFSETS.size] - white[..., None], 0.0, None)
     return white, flicker
+
+
+# Stationary sources into the rail, prop and the active cell
+
+# Groups of the elements that feed the rail, by instance and name
+GROUPS = (("stages", r"xring\.nstage"), ("bias", r"xbias\."), ("branches", r"xring\.n(switch|source)"),
+          ("prop", r"xring\.nprop|xcp1\."), ("cell", r"xcell\.|xcp2\."), ("restoring", r"xring\."))
+# Inductance that holds the active cell's b at its level for the operating point and lets it float above 10 kHz
+HOLD_HENRY = 1e3
+
+
+def noisy_elements(netlist, instances):
+    """Noise vector stems of every transistor and resistor of the given instances, by subcircuit."""
+    stems = []
+    for instance, subckt in instances.items():
+        text = re.sub(r"\n\+", " ", behavioural.subckt_text(netlist, subckt))
+        for line in text.splitlines()[1:-1]:
+            words = line.split()
+            if words and words[0][0].lower() in "nr":
+                stems.append(f"{words[0][0].lower()}.{instance}.{words[0].lower()}")
+    return stems
+
+
+def group_of(stem):
+    name = stem.split(".", 1)[1]
+    for group, pattern in GROUPS:
+        if re.match(pattern, name):
+            return group
+    raise spice.SimulationError(f"no source group for {stem}")
+
+
+def trim_lines(prefix, code, vdd):
+    return [f"Vtrim_{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit in range(4)]
+
+
+def rail_noise(corner, fit, levels, rail_volts, trims, workdir):
+    """Current noise into the rail, held at its running voltage, of every element that feeds it.
+
+    The ring's cell branches see the settled code. The active cell is a storage cell with cp2,
+    its b held only at DC, and prop is cp1's, so their noise reaches the rail through Kb and
+    Kprop. Returns the densities (A^2/Hz) over SWEEP_FREQ by noise vector stem, and the rail's
+    current step for one cell branch (A).
+    """
+    ports = decks.netlist_ports(corner)
+    vdd = corner.vdd
+    active = int(np.flatnonzero((levels > 0) & (levels < vdd))[0]) + 1
+    ring_nets = {f"b{k}": f"b{k}" for k in range(1, CELLS + 1)}
+    ring_nets.update(prop="prop", iband="iband", vcell="vcell", out="out", vdd="vdd", vss="0")
+    cp1_nets = {"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd", "ibias": "icp1", "prop": "prop",
+                "vdd": "vdd", "vss": "0"}
+    cp1_nets.update({f"trim{k}": f"trim1_{k}" for k in range(4)})
+    cp2_nets, cell_nets = fitting.integral_path_nets()
+    cp2_nets.update({"up": "0", "upb": "vdd", "dn": "0", "dnb": "vdd"})
+    cell_nets["b"] = f"b{active}"
+    lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
+             *fitting.bias_lines(ports, fit.ring.band),
+             decks.instance("Xring", "ring", ring_nets, ports),
+             decks.instance("Xcp1", "cp1", cp1_nets, ports),
+             decks.instance("Xcp2", "cp2", cp2_nets, ports),
+             decks.instance("Xcell", "storage_cell", cell_nets, ports),
+             *trim_lines("trim1_", trims[0], vdd), *trim_lines("trim2_", trims[1], vdd),
+             f"Vrail iband 0 {rail_volts:.5f}", "Hsense out_noise 0 Vrail 1",
+             f"Lhold b{active} bset {HOLD_HENRY:g}", f"Vbset bset 0 {levels[active - 1]:.5f}",
+             "Cw_out out 0 {1f*wire_scale}", "Cw_prop prop 0 {1f*wire_scale}",
+             f"Cw_b{active} b{active} 0 {{2f*wire_scale}}",
+             *[f"Cw_{net} {net} 0 {{8f*wire_scale}}" for net in ("upc", "dncb", "vbp2", "vbn2")],
+             "Cw_a a 0 {1f*wire_scale}", "Cw_icp1 icp1 0 {1f*wire_scale}", "Cw_icp2 icp2 0 {1f*wire_scale}",
+             fitting.bias_nodeset(corner, fit.ring.band, rail_volts)]
+    lines += [f"Vb{k} b{k} 0 {levels[k - 1]:.5f}" for k in range(1, CELLS + 1) if k != active]
+    stems = noisy_elements(Path(corner.netlist).read_text(),
+                           {"xbias": "bias", "xring": "ring", "xcp1": "cp1", "xcp2": "cp2", "xcell": "storage_cell"})
+    commands = ["set sqrnoise", "op", "let rail_now = i(Vrail)", "print rail_now",
+                "alter Vbset dc=0", "op", "let rail_on = i(Vrail)", "print rail_on",
+                f"alter Vbset dc={vdd}", "op", "let rail_off = i(Vrail)", "print rail_off",
+                f"alter Vbset dc={levels[active - 1]:.5f}",
+                f"noise v(out_noise) Vin {NOISE_SWEEP} 1", "setplot previous"]
+    files = []
+    for first in range(0, len(stems), VECTORS_A_FILE):
+        files.append(f"rail{len(files)}.txt")
+        commands.append(f"wrdata {files[-1]} " + " ".join(f"onoise_{stem}" for stem in stems[first:first + VECTORS_A_FILE]))
+    body = "\n".join(lines) + "\n" + spice.control(*commands)
+    text = spice.run(spice.deck(corner, "* rail feeders' noise", body), "rail_noise", workdir, expect=files)
+    density = {}
+    for number, name in enumerate(files):
+        chunk = stems[number * VECTORS_A_FILE:(number + 1) * VECTORS_A_FILE]
+        data = spice.read_wrdata(Path(workdir) / name, chunk)
+        if data["time"].size != SWEEP_FREQ.size or not np.allclose(data["time"], SWEEP_FREQ, rtol=1e-6):
+            raise spice.SimulationError(f"{name}: the noise sweep is not {NOISE_SWEEP}")
+        density.update({stem: data[stem] for stem in chunk})
+    currents = spice.printed(text, ["rail_now", "rail_on", "rail_off"])
+    branch = abs(currents["rail_on"] - currents["rail_off"])
+    log(f"rail held at {rail_volts:.4f} V: {abs(currents['rail_now']) * 1e3:.3f} mA, one cell branch "
+        f"{branch * 1e6:.2f} uA (cell {active})")
+    return density, branch
+
+
+def pump_noise(corner, fit, trims, b_level, workdir):
+    """Current noise of cp1 with up and dn on into prop at rest, and of cp2 with up on into a cell's b."""
+    ports = decks.netlist_ports(corner)
+    vdd = corner.vdd
+    results = {}
+    cp1_nets = {"up": "vdd", "upb": "0", "dn": "vdd", "dnb": "0", "ibias": "icp1", "prop": "prop",
+                "vdd": "vdd", "vss": "0"}
+    cp1_nets.update({f"trim{k}": f"trim1_{k}" for k in range(4)})
+    cp2_nets, cell_nets = fitting.integral_path_nets()
+    cp2_nets.update({"up": "vdd", "upb": "0", "dn": "0", "dnb": "vdd"})
+    common = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", "Vin in 0 dc 0 ac 1", "Rin in 0 1k",
+              *fitting.bias_lines(ports, 8), f"Vrail iband 0 {vdd / 2:.4f}",
+              "Cw_icp1 icp1 0 {1f*wire_scale}", "Cw_icp2 icp2 0 {1f*wire_scale}",
+              fitting.bias_nodeset(corner, 8, vdd / 2)]
+    decks_by_pump = {
+        "cp1": [decks.instance("Xcp1", "cp1", cp1_nets, ports), *trim_lines("trim1_", trims[0], vdd),
+                "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
+                f"Vhold prop 0 {fit.pump1.rest:.5f}"],
+        "cp2": [decks.instance("Xcp2", "cp2", cp2_nets, ports), decks.instance("Xcell", "storage_cell", cell_nets, ports),
+                *trim_lines("trim2_", trims[1], vdd), "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
+                *[f"Cw_{net} {net} 0 {{8f*wire_scale}}" for net in ("upc", "dncb", "vbp2", "vbn2")],
+                "Cw_a a 0 {1f*wire_scale}", f"Vhold b 0 {b_level:.5f}"],
+    }
+    for pump, lines in decks_by_pump.items():
+        body = "\n".join(common + lines + ["Hsense out_noise 0 Vhold 1"]) + "\n" + spice.control(
+            "set sqrnoise", f"noise v(out_noise) Vin {NOISE_SWEEP}", "setplot previous",
+            "wrdata pump.txt onoise_spectrum")
+        folder = Path(workdir) / pump
+        spice.run(spice.deck(corner, f"* {pump} noise while on", body), pump, folder, expect=["pump.txt"])
+        data = spice.read_wrdata(folder / "pump.txt", ["density"])
+        if data["time"].size != SWEEP_FREQ.size:
+            raise spice.SimulationError(f"{pump}: the noise sweep is not {NOISE_SWEEP}")
+        results[pump] = data["density"]
+    return results
+
+
+# The estimate
+
+# The reference's own phase noise is taken as a flat floor at 250 MHz, a good crystal
+# oscillator's buffer; it is the one source not simulated here
+REFERENCE_DBC = -150.0
+SPREAD_CYCLES = 65536
+SPREAD_FRAC_MIN = 0.92
+SPREAD_HALF = 4000
+VCO_GROUPS = ("stages", "bias", "branches", "prop", "cell", "restoring")
+INPUT_GROUPS = ("pumps", "edges", "reference")
+
+
+def explicit_capacitance(netlist, subckt, node, cscale, wire_scale=1.0):
+    """Sum of the capacitors from node to vss in a subcircuit, with their scale parameters.
+
+    A capacitor to another signal node (the restoring stage's coupling capacitor) is left out.
+    """
+    total = 0.0
+    units = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    for line in behavioural.subckt_text(netlist, subckt).splitlines():
+        words = line.partition("$")[0].split()
+        if len(words) < 4 or words[0][0].lower() != "c" or node not in (words[1].lower(), words[2].lower()):
+            continue
+        if "vss" not in (words[1].lower(), words[2].lower()):
+            continue
+        found = re.fullmatch(r"\{?([0-9.]+)([fpn])\*(cscale|wire_scale)\}?", words[3].lower())
+        if not found:
+            raise spice.SimulationError(f"{subckt}: cannot read the capacitor {line!r}")
+        scale = cscale if found.group(3) == "cscale" else wire_scale
+        total += float(found.group(1)) * units[found.group(2)] * scale
+    return total
+
+
+def band_jitter(offsets, density):
+    """Integrated jitter of one source's spectrum, zero where it has none."""
+    density = np.asarray(density, dtype=float)
+    if np.all(density <= 0):
+        return 0.0
+    return phase_noise.integrated_jitter(offsets, np.maximum(density, 1e-300), TARGET_HZ)
+
+
+def spread_phase(fit, offsets):
+    """Quantisation phase of the MASH 1-1 on the triangle at the divider, in VCO rad^2/Hz."""
+    low = mash.frac_word(SPREAD_FRAC_MIN)
+    step = (mash.FRAC_ONE - 1 - low) // SPREAD_HALF
+    words = model.triangle_words(SPREAD_CYCLES, low, step, half=SPREAD_HALF)
+    moduli = 15 + mash.mash11(words)
+    ideal = 15 + words / mash.FRAC_ONE
+    return phase_noise.mash_phase(moduli, ideal, fit.f_ref, offsets)
+
+
+def estimate(corner, fit, lock_offset, edge_timing=None):
+    """Random jitter of the locked loop at the corner, by source group.
+
+    lock_offset is the model's fb-to-ref offset in steady lock, which sets the pump pulse
+    widths. edge_timing, where given, maps a path to its timing density (s^2/Hz) at OFFSETS.
+    Returns the printed figures and a record of every spectrum.
+    """
+    workdir = Path(corner.workdir) / "jitter"
+    band = fit.ring.band
+    trims = TRIM_TABLE[band]
+    levels = model.settled_levels(fit, TARGET_HZ)
+    active = int(np.flatnonzero((levels > 0) & (levels < corner.vdd))[0])
+    code = float(np.interp(TARGET_HZ, fit.ring.freq, fit.ring.codes))
+    offsets = OFFSETS
+    netlist = Path(corner.netlist).read_text()
+
+    # Impulse sensitivity of the ring
+    sens = sensitivity(corner, fit, levels, workdir / "kicks")
+    log(f"kicks: period {sens.period * 1e12:.2f} ps, edge residual {sens.residual * 1e15:.1f} fs, "
+        f"rail {sens.rail_volts:.4f} V")
+    h = {node.split(".")[-1]: profile for node, profile in sens.nodes.items()}
+    h["vdd"] = h["vss"] = np.zeros(CYCLE_POINTS)
+
+    # Stage devices over the cycle
+    stage = subckt_devices(netlist, "ring", r"stage")
+    voltages = {node.split(".")[-1]: volts for node, volts in sens.voltages.items()}
+    voltages["vdd"] = np.full(CYCLE_POINTS, corner.vdd)
+    voltages["vss"] = np.zeros(CYCLE_POINTS)
+    density, cdd, cgg = device_noise(corner, stage, voltages, workdir / "stages", "stage_noise")
+    white, flicker = split_density(density)
+    devices = {}
+    for index, device in enumerate(stage):
+        effective = h[device.drain] - h[device.source]
+        coefficient = (phase_noise.white_cyclostationary(effective, white[index])
+                       + phase_noise.flicker_cyclostationary(effective, flicker[index]))
+        devices[f"xring.{device.name}"] = ("stages", phase_noise.phase_from_coefficient(offsets, coefficient))
+
+    # Gamma of a stage node, with q_max from its charge swing
+    node = "n1"
+    driving = [i for i, d in enumerate(stage) if d.drain == node]
+    loading = [i for i, d in enumerate(stage) if d.gate == node]
+    capacitance = (np.mean(cdd[driving].sum(axis=0) + cgg[loading].sum(axis=0))
+                   + explicit_capacitance(netlist, "ring", node, corner.cscale))
+    q_max = capacitance * float(np.ptp(voltages[node]))
+
+    # Stationary sources into the rail
+    rail_density, branch = rail_noise(corner, fit, levels, sens.rail_volts, trims, workdir / "rail")
+    power = phase_noise.fourier_power(h["iband"], HARMONICS)
+    harmonics = TARGET_HZ * np.arange(1, HARMONICS + 1)
+    for stem, values in rail_density.items():
+        group = group_of(stem)
+        if group == "stages":
+            continue
+        at_harmonics = np.exp(np.interp(np.log(harmonics), np.log(SWEEP_FREQ), np.log(np.maximum(values, 1e-300))))
+        coefficient = phase_noise.stationary(power, values[:offsets.size], at_harmonics)
+        devices[stem.split(".", 1)[1]] = (group, phase_noise.phase_from_coefficient(offsets, coefficient))
+    dfdi = fit.ring.kstep(code) / branch
+    rail_check = float(np.mean(h["iband"]) / (2 * np.pi * dfdi))
+
+    # Pumps while on, referred to the PFD
+    widths = fit.pulses.widths(lock_offset)
+    pumps = pump_noise(corner, fit, trims, levels[active], workdir / "pumps")
+    i_up, i_down = fit.pump1.currents(fit.pump1.rest, trims[0])
+    cp1_white, cp1_flicker = split_density(pumps["cp1"])
+    timing = {"cp1": phase_noise.pump_timing(cp1_white, cp1_flicker, max(widths[0], widths[1]),
+                                             0.5 * (i_up + i_down), fit.f_ref)}
+    for path, values in (edge_timing or {}).items():
+        timing[path] = np.asarray(values, dtype=float)
+
+    # cp2 moves only the active cell, so its noise while on is a charge on b, seen through Kb
+    duty = (widths[2] + widths[3]) * fit.f_ref
+    cp2_white, cp2_flicker = split_density(pumps["cp2"])
+    kb = fit.ring.kstep(code) * fit.cells.slope(levels[active])
+    on_b = (cp2_white * duty + cp2_flicker * duty ** 2) / (2 * np.pi * offsets * fit.cells.capacitance) ** 2
+    devices["cp2"] = ("cell", phase_noise.phase_from_frequency(offsets, kb ** 2 * on_b))
+
+    # Shape every source by the loop at the table's trims
+    gains = model.loop_gains(fit, *trims, levels[active], 1, code)
+    closed = model.closed_loop(gains, offsets)
+    vco = phase_noise.vco_shaping(closed)
+    into = phase_noise.input_shaping(closed, fit.ratio)
+    free = {group: np.zeros(offsets.size) for group in VCO_GROUPS}
+    shaped = {group: np.zeros(offsets.size) for group in VCO_GROUPS + INPUT_GROUPS}
+    shares = {}
+    for name, (group, spectrum) in devices.items():
+        free[group] += spectrum
+        shaped[group] += vco * spectrum
+        shares[name] = band_jitter(offsets, vco * spectrum)
+    for path, values in timing.items():
+        group = "pumps" if path == "cp1" else "edges"
+        spectrum = into * phase_noise.phase_from_timing(values, fit.f_ref)
+        shaped[group] += spectrum
+        shares[path] = band_jitter(offsets, spectrum)
+    reference = np.full(offsets.size, 2 * 10 ** (REFERENCE_DBC / 10))
+    shaped["reference"] = into * reference
+    total = sum(shaped.values())
+    spread = np.abs(closed) ** 2 * spread_phase(fit, offsets)
+    ring_free = sum(free.values())
+
+    figures = {"jitter_rms_ps": band_jitter(offsets, total) * 1e12,
+               "jitter_ssc_rms_ps": band_jitter(offsets, total + spread) * 1e12}
+    for group in VCO_GROUPS + INPUT_GROUPS:
+        figures[f"jitter_{group}_ps"] = band_jitter(offsets, shaped[group]) * 1e12
+    figures["ring_l1mhz_dbc"] = float(phase_noise.single_sideband_dbc(ring_free[:1])[0])
+    figures["gamma_rms_stage"] = float(np.sqrt(np.mean(h[node] ** 2))) * q_max
+    figures["gamma_dc_stage"] = float(np.mean(h[node])) * q_max
+    figures["rail_dc_check"] = rail_check
+
+    # Log the largest contributors
+    log(f"stage node {node}: {capacitance * 1e15:.1f} fF, swing {np.ptp(voltages[node]):.3f} V, "
+        f"h rms {np.sqrt(np.mean(h[node] ** 2)):.3g} and dc {np.mean(h[node]):.3g} rad/C; rail h dc "
+        f"{np.mean(h['iband']):.3g} rad/C against 2 pi df/dI {2 * np.pi * dfdi:.3g} from the cell step")
+    log(f"loop at trims {trims}: bandwidth {model.bandwidth_peaking(gains)[0] / 1e6:.2f} MHz; "
+        f"pulses at {lock_offset * 1e12:.1f} ps: up {widths[0] * 1e12:.1f}, dn {widths[1] * 1e12:.1f}, "
+        f"net {(widths[2] + widths[3]) * 1e12:.1f} ps")
+    ranked = sorted(shares.items(), key=lambda item: -item[1])
+    log("largest sources after the loop, ps: " + ", ".join(f"{name} {value * 1e12:.3f}"
+                                                             for name, value in ranked[:12]))
+    record = {"corner": corner.name, "band": band, "trims": list(trims), "offsets_hz": offsets.tolist(),
+              "ring_free": ring_free.tolist(), "free": {g: v.tolist() for g, v in free.items()},
+              "shaped": {g: v.tolist() for g, v in shaped.items()}, "spread": spread.tolist(),
+              "total": total.tolist(), "shares_ps": {n: v * 1e12 for n, v in ranked},
+              "figures": figures}
+    return figures, record

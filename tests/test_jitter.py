@@ -1,0 +1,131 @@
+"""Jitter estimate decks and readers: known answers"""
+
+import numpy as np
+import pytest
+
+from sdpll import jitter, spice
+
+PERIOD = 250e-12
+
+
+def stage_isf(phase):
+    return 2e12 + 3e12 * np.cos(2 * np.pi * phase)
+
+
+RAIL_ISF = 5e12
+
+
+def synthetic_kicks(step=0.5e-12, ramp_cycles=0.4):
+    """Node waveforms of a ring whose every kick shifts it by a known impulse sensitivity."""
+    kicks = jitter.kick_schedule(jitter.LEVELS_AT + jitter.KICKS_FROM, PERIOD)
+    delays = {node: 0.6 * index for index, node in enumerate(jitter.STAGE_NODES)}
+    shift, steps = 0.0, []
+    for when, node, charge in kicks:
+        middle = when + jitter.KICK_WIDTH / 2
+        own = delays.get(node, 0.0)
+        phase = ((middle - shift) / PERIOD - own) % 1.0
+        h = RAIL_ISF if node == jitter.RAIL_NODE else stage_isf(phase)
+        shift += -h * charge * PERIOD / (2 * np.pi)
+        steps.append((when + jitter.KICK_WIDTH, shift))
+    time = np.arange(0.0, kicks[-1][0] + 5 * PERIOD, step)
+    moved = np.zeros(time.size)
+    before = 0.0
+    for at, total in steps:
+        # Move the phase over part of a cycle, as a ring does, so that no crossing doubles
+        ramp = np.clip((time - at) / (ramp_cycles * PERIOD), 0.0, 1.0)
+        moved += (total - before) * ramp
+        before = total
+    wave = {"time": time}
+    for node, delay in delays.items():
+        wave[f"v({node})"] = 0.19 + 0.19 * np.sin(2 * np.pi * ((time - moved) / PERIOD - delay))
+    wave[f"v({jitter.RAIL_NODE})"] = np.full(time.size, 0.367)
+    return wave, kicks
+
+
+def test_read_sensitivity_recovers_a_known_isf():
+    wave, kicks = synthetic_kicks()
+    sens = jitter.read_sensitivity(wave, kicks)
+    assert sens.period == pytest.approx(PERIOD, rel=1e-5)
+    assert sens.stage_samples == pytest.approx(stage_isf(sens.stage_phases), rel=0.02, abs=0.02e12)
+    assert sens.rail_samples == pytest.approx(np.full(sens.rail_samples.size, RAIL_ISF), rel=0.01)
+
+    # Each node's profile is the pooled one moved to its own rising edge
+    profile = sens.nodes["xring.n3"]
+    assert profile == pytest.approx(stage_isf(sens.grid - 0.2), rel=0.05, abs=0.1e12)
+    assert np.mean(sens.nodes["xring.n1"]) == pytest.approx(2e12, rel=0.02)
+
+
+def test_read_sensitivity_sees_a_swapped_sign():
+    wave, kicks = synthetic_kicks()
+    flipped = [(when, node, -charge) for when, node, charge in kicks]
+    sens = jitter.read_sensitivity(wave, flipped)
+    assert np.mean(sens.rail_samples) == pytest.approx(-RAIL_ISF, rel=0.01)
+
+
+def test_read_sensitivity_refuses_a_doubled_edge():
+    # A phase step within a step of the waveform makes the sine cross its middle twice
+    wave, kicks = synthetic_kicks(ramp_cycles=1e-4)
+    with pytest.raises(ValueError, match="missed or doubled"):
+        jitter.read_sensitivity(wave, kicks)
+
+
+def test_read_sensitivity_refuses_a_dead_node():
+    wave, kicks = synthetic_kicks(step=1e-12)
+    wave["v(xring.n2)"] = np.full(wave["time"].size, 0.2)
+    with pytest.raises(ValueError, match="swings only"):
+        jitter.read_sensitivity(wave, kicks)
+
+
+def test_kick_schedule_alternates_and_spreads():
+    kicks = jitter.kick_schedule(0.0, PERIOD)
+    rail = [k for k in kicks if k[1] == jitter.RAIL_NODE]
+    assert len(rail) == jitter.KICKS_PER_NODE
+    assert [np.sign(k[2]) for k in rail[:4]] == [1, -1, 1, -1]
+    phases = np.sort([(k[0] / PERIOD) % 1.0 for k in rail])
+    assert np.max(np.diff(phases)) < 2.5 / jitter.KICKS_PER_NODE
+
+
+NETLIST = """* test
+.subckt ring n1 n2 iband vdd vss
+Nstage1p n2 n1 iband vdd pmos_slvt l=40n nfin=800 $ note
+Nstage1n n2 n1 vss vss nmos_slvt l=40n nfin=800
+Cst1 n1 vss {250f*cscale}
+Cw_n1 n1 vss {0.15f*wire_scale}
+Ccpl n1 rin {10f*cscale}
+Nprop iband prop vdd vdd pmos_slvt l=40n nfin=36
+.ends ring
+"""
+
+
+def test_subckt_devices_and_capacitance():
+    devices = jitter.subckt_devices(NETLIST, "ring", r"stage")
+    assert [(d.name, d.drain, d.gate, d.source, d.bulk) for d in devices] == [
+        ("nstage1p", "n2", "n1", "iband", "vdd"), ("nstage1n", "n2", "n1", "vss", "vss")]
+    assert devices[0].params == "l=40n nfin=800"
+    assert jitter.explicit_capacitance(NETLIST, "ring", "n1", 1.1) == pytest.approx(275.15e-15)
+    with pytest.raises(spice.SimulationError):
+        jitter.subckt_devices(NETLIST, "ring", r"nothing")
+    with pytest.raises(spice.SimulationError):
+        jitter.explicit_capacitance(NETLIST.replace("{250f*cscale}", "{250f*other}"), "ring", "n1", 1.0)
+
+
+def test_groups_of_the_rail_feeders():
+    assert jitter.group_of("n.xbias.nref3p") == "bias"
+    assert jitter.group_of("r.xbias.rref") == "bias"
+    assert jitter.group_of("n.xring.nsource12") == "branches"
+    assert jitter.group_of("n.xring.nprop") == "prop"
+    assert jitter.group_of("r.xcp1.r1") == "prop"
+    assert jitter.group_of("n.xcell.nbleedn1") == "cell"
+    assert jitter.group_of("n.xring.nstage3n") == "stages"
+    assert jitter.group_of("n.xring.nrestore1p") == "restoring"
+    with pytest.raises(spice.SimulationError):
+        jitter.group_of("n.xpfd.nup_pmos")
+
+
+def test_split_density():
+    flat = np.full((2, 3, jitter.SWEEP_FREQ.size), 1e-22)
+    flat[0, 0] += 1e-16 / jitter.SWEEP_FREQ
+    white, flicker = jitter.split_density(flat)
+    assert white[0, 0] == pytest.approx(1e-22 + 1e-27)
+    assert flicker[0, 0, 0] == pytest.approx(1e-22, rel=1e-4)
+    assert np.all(flicker[1] == 0)

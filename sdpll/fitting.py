@@ -332,16 +332,12 @@ def clock_pwl(rises, falls, vdd):
     return "PWL(" + " ".join(points) + ")"
 
 
-def pulse_widths(corner):
-    """Gate widths of cp1 and cp2 against the PFD error, from one transient of the PFD, cp1 and cp2."""
-    ports = decks.netlist_ports(corner)
+def pulse_bench(corner, ports, drive):
+    """Bias, PFD, cp1, cp2 and a storage cell at the nominal trims, with en rising at 1 ns.
+
+    drive holds the lines that drive ref and fb.
+    """
     vdd = corner.vdd
-    offsets = np.array(PULSE_OFFSETS_PS) * 1e-12
-    first = 2e-9
-    refs = first + PULSE_PERIOD * np.arange(offsets.size)
-    fbs = refs + offsets
-    falls = refs + PULSE_PERIOD / 2
-    stop = refs[-1] + PULSE_PERIOD
     pfd_nets = {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
                 "vdd": "vdd", "vss": "0"}
     cp1_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "icp1", "prop": "prop",
@@ -355,8 +351,7 @@ def pulse_widths(corner):
              decks.instance("Xcp2", "cp2", cp2_nets, ports),
              decks.instance("Xcell", "storage_cell", cell_nets, ports),
              *trim_sources("trim1_", model.CP1_NOMINAL, vdd), *trim_sources("trim2_", model.CP2_NOMINAL, vdd),
-             f"Vref ref_src 0 {clock_pwl(refs, falls, vdd)}", f"Rref ref_src ref {SOURCE_OHMS}",
-             f"Vfb fb_src 0 {clock_pwl(fbs, falls, vdd)}", f"Rfb fb_src fb {SOURCE_OHMS}",
+             *drive,
              f"Ven en_src 0 PWL(0 0 1e-9 0 {1e-9 + decks.EDGE:.4e} {vdd})", f"Ren en_src en {SOURCE_OHMS}",
              f"Vb b 0 {vdd / 2:.4f}",
              f"Cload_upc upc 0 {OTHER_CELLS * behavioural.GATE_FF_PER_FIN * 2:.3f}f",
@@ -368,6 +363,22 @@ def pulse_widths(corner):
              # Shunt every node by 1 TOhm, since a cell slip at ff left the operating point unsolved
              ".option method=trap chgtol=1e-18 rshunt=1e12",
              bias_nodeset(corner, 8, vdd / 2)]
+    return lines
+
+
+def pulse_widths(corner):
+    """Gate widths of cp1 and cp2 against the PFD error, from one transient of the PFD, cp1 and cp2."""
+    ports = decks.netlist_ports(corner)
+    vdd = corner.vdd
+    offsets = np.array(PULSE_OFFSETS_PS) * 1e-12
+    first = 2e-9
+    refs = first + PULSE_PERIOD * np.arange(offsets.size)
+    fbs = refs + offsets
+    falls = refs + PULSE_PERIOD / 2
+    stop = refs[-1] + PULSE_PERIOD
+    drive = [f"Vref ref_src 0 {clock_pwl(refs, falls, vdd)}", f"Rref ref_src ref {SOURCE_OHMS}",
+             f"Vfb fb_src 0 {clock_pwl(fbs, falls, vdd)}", f"Rfb fb_src fb {SOURCE_OHMS}"]
+    lines = pulse_bench(corner, ports, drive)
     names = ["v(up)", "v(dnb)", "v(upc)", "v(dncb)"]
     body = "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:.6e} 0 {PULSE_MAX_STEP:.3g}",
                                                    "wrdata pulses.txt " + " ".join(names))

@@ -75,13 +75,13 @@ def kick_schedule(start, period):
     return kicks
 
 
-def kick_source(name, node, kicks):
-    """A PWL current of rectangular pulses into node, one a kick."""
+def kick_source(name, node, kicks, width=KICK_WIDTH, edge=KICK_EDGE):
+    """A PWL current of rectangular pulses into node, one a kick starting at its time."""
     points = ["0 0"]
     for when, _, charge in kicks:
-        amplitude = charge / KICK_WIDTH
-        points += [f"{when:.7e} 0", f"{when + KICK_EDGE:.7e} {amplitude:.6e}",
-                   f"{when + KICK_WIDTH:.7e} {amplitude:.6e}", f"{when + KICK_WIDTH + KICK_EDGE:.7e} 0"]
+        amplitude = charge / width
+        points += [f"{when:.7e} 0", f"{when + edge:.7e} {amplitude:.6e}",
+                   f"{when + width:.7e} {amplitude:.6e}", f"{when + width + edge:.7e} 0"]
     return f"Ikick_{name} 0 {node} PWL({' '.join(points)})"
 
 

@@ -198,6 +198,56 @@ def pump_timing(white, flicker, width, current, f_ref):
     return white * width / (current ** 2 * f_ref) + np.asarray(flicker, dtype=float) * (width / current) ** 2
 
 
+def edge_white_variance(tau, sensitivity, white):
+    """Timing variance (s^2) that white current noise adds to one driven edge.
+
+    sensitivity (s/C) is the edge's shift per charge put into the node at each tau, and white
+    (A^2/Hz, one-sided) the density of the current into it there. A white current of one-sided
+    density W has the autocorrelation W / 2 delta(t), so the variance is the integral of
+    sensitivity^2 W / 2 over tau.
+    """
+    tau = _rising("tau", tau, least=2)
+    sensitivity = _vector("sensitivity", sensitivity, least=2)
+    white = _vector("white density", white, least=2)
+    if sensitivity.size != tau.size or white.size != tau.size:
+        raise ValueError(f"{tau.size} points of tau need as many sensitivities and densities, "
+                         f"got {sensitivity.size} and {white.size}")
+    if np.any(white < 0):
+        raise ValueError("the white density cannot be negative")
+    return float(np.trapezoid(sensitivity ** 2 * white / 2.0, tau))
+
+
+def edge_flicker_density(tau, sensitivity, flicker):
+    """Timing density (s^2/Hz) at each offset of a slow current noise into one node of a driven edge.
+
+    flicker has one row a point of tau and one column an offset. A noise slow against the edge
+    shifts every edge alike, by its amplitude weighted with the signed sensitivity.
+    """
+    tau = _rising("tau", tau, least=2)
+    sensitivity = _vector("sensitivity", sensitivity, least=2)
+    if sensitivity.size != tau.size:
+        raise ValueError(f"{tau.size} points of tau for {sensitivity.size} sensitivities")
+    if flicker is None:
+        raise ValueError("the flicker density is missing")
+    flicker = np.asarray(flicker, dtype=float)
+    if flicker.ndim != 2 or flicker.shape[0] != tau.size or not np.all(np.isfinite(flicker)):
+        raise ValueError(f"the flicker density needs shape ({tau.size}, offsets), got {flicker.shape}")
+    if np.any(flicker < 0):
+        raise ValueError("the flicker density cannot be negative")
+    return np.trapezoid(sensitivity[:, None] * np.sqrt(flicker), tau, axis=0) ** 2
+
+
+def sampled_white(variance, f_sample):
+    """One-sided density (s^2/Hz) of independent edge errors of variance (s^2), sampled at f_sample."""
+    try:
+        variance = float(variance)
+    except (TypeError, ValueError):
+        raise ValueError(f"variance is not a number: {variance!r}") from None
+    if not math.isfinite(variance) or variance < 0:
+        raise ValueError(f"variance must be finite and non-negative, not {variance}")
+    return 2.0 * variance / _positive("f_sample", f_sample)
+
+
 def single_sideband_dbc(phase_density):
     """L(f) in dBc/Hz from a one-sided phase spectrum."""
     return 10.0 * np.log10(np.asarray(phase_density, dtype=float) / 2.0)

@@ -206,3 +206,84 @@ def test_mash_phase_of_a_first_difference():
     density = pn.mash_phase(moduli, np.full(moduli.size, 16.0), f_ref, offsets)
     closed = (2 * np.pi) ** 2 * 2 / (12 * f_ref) * (2 * np.sin(np.pi * offsets / f_ref)) ** 2
     assert density == pytest.approx(closed, rel=0.15)
+
+
+# Driven edges: the reference buffer and the PFD
+
+F_REF = 250e6
+TAU = np.linspace(0.0, 40e-12, 161)
+
+
+def edge_sensitivity():
+    """A sensitivity of both signs (s/C) that is zero at both ends of the edge."""
+    bump = np.exp(-((TAU - 25e-12) / 5e-12) ** 2)
+    dip = np.exp(-((TAU - 12e-12) / 4e-12) ** 2)
+    return 2e4 * bump - 0.8e4 * dip
+
+
+def test_edge_white_variance_against_a_sampled_edge_train():
+    """White current into a node of known sensitivity, one edge a period, gives the predicted spectrum."""
+    rng = np.random.default_rng(13)
+    h = edge_sensitivity()
+    white = 1e-23 * (1.0 + 3.0 * TAU / TAU[-1])
+    step = TAU[1] - TAU[0]
+    edges = 2 ** 15
+    shifts = np.empty(edges)
+    for start in range(0, edges, 4096):
+        current = rng.normal(0.0, 1.0, size=(4096, TAU.size)) * np.sqrt(white / (2 * step))
+        shifts[start:start + 4096] = current @ h * step
+    variance = pn.edge_white_variance(TAU, h, white)
+    assert np.var(shifts) == pytest.approx(variance, rel=0.04)
+    offsets = np.array([2e6, 20e6, 100e6])
+    measured = pn.sampled_spectrum(shifts, F_REF, offsets, segment=2048)
+    assert measured == pytest.approx(np.full(3, pn.sampled_white(variance, F_REF)), rel=0.15)
+    assert pn.sampled_white(variance, F_REF) == pytest.approx(2 * variance / F_REF)
+
+
+def test_edge_flicker_density_against_a_slow_noise():
+    """A slow noise scaled over the edge by its bias shifts every edge by its signed weight."""
+    rng = np.random.default_rng(17)
+    h = edge_sensitivity()
+    shape = np.clip(TAU / 20e-12, 0.0, 1.0)
+    step = TAU[1] - TAU[0]
+    pole, spread = 0.95, 1e-6
+    drive = rng.normal(0.0, spread, size=2 ** 16)
+    slow = np.empty(drive.size)
+    slow[0] = drive[0]
+    for index in range(1, drive.size):
+        slow[index] = pole * slow[index - 1] + drive[index]
+    shifts = slow * float(np.sum(h * shape) * step)
+    offsets = np.array([1e6, 5e6, 30e6])
+    slow_density = 2 * spread ** 2 / F_REF / np.abs(1 - pole * np.exp(-2j * np.pi * offsets / F_REF)) ** 2
+    flicker = shape[:, None] ** 2 * slow_density[None, :]
+    predicted = pn.edge_flicker_density(TAU, h, flicker)
+    measured = pn.sampled_spectrum(shifts, F_REF, offsets, segment=4096)
+    assert measured == pytest.approx(predicted, rel=0.15)
+    unsigned = np.trapezoid(np.abs(h) * shape, TAU) ** 2 * slow_density
+    assert np.all(predicted < 0.7 * unsigned)
+
+
+def test_edge_flicker_density_cancels_opposite_halves_and_scales_by_offset():
+    h = 1e4 * np.sign(20e-12 - TAU)
+    even = np.ones((TAU.size, 2)) * np.array([1e-22, 4e-22])
+    assert pn.edge_flicker_density(TAU, h, even) == pytest.approx([0.0, 0.0], abs=1e-40)
+    one_sided = np.where(TAU[:, None] < 20e-12, even, 0.0)
+    expected = (1e4 * 20e-12 * np.sqrt(np.array([1e-22, 4e-22]))) ** 2
+    assert pn.edge_flicker_density(TAU, h, one_sided) == pytest.approx(expected, rel=0.02)
+
+
+def test_edge_noise_refuses_missing_and_garbled_inputs():
+    h = edge_sensitivity()
+    white = np.full(TAU.size, 1e-23)
+    flicker = np.full((TAU.size, 3), 1e-22)
+    for arguments in ((None, h, white), (TAU, None, white), (TAU, h, None), (TAU[::-1], h, white),
+                      (TAU, h[:-1], white), (TAU, h, -white), (TAU, np.where(TAU > 1e-11, np.nan, h), white)):
+        with pytest.raises(ValueError):
+            pn.edge_white_variance(*arguments)
+    for arguments in ((TAU, h, None), (TAU, h, flicker[:-1]), (TAU, h, flicker[:, 0]), (TAU, h, -flicker),
+                      (TAU, h, np.full_like(flicker, np.nan)), (TAU, "garbled", flicker)):
+        with pytest.raises(ValueError):
+            pn.edge_flicker_density(*arguments)
+    for variance, f_sample in ((None, F_REF), (-1e-26, F_REF), (1e-26, 0.0), (float("nan"), F_REF)):
+        with pytest.raises(ValueError):
+            pn.sampled_white(variance, f_sample)

@@ -37,6 +37,8 @@ Every run is at tt_0v70_25c unless stated.
 | as above at ss_0v665_125c | 104 | 313.1 fs | 266.4 fs | 49.5 s |
 | as above at ff_0v735_m40c | 104 | 112.3 fs | 101.8 fs | 54.4 s |
 
+The CPU of one run varies by about 15 % on this shared host. The recorded runs of the committed code gave the same figures and took 55.0, 55.8 and 61.7 s of ngspice CPU at tt, ss and ff, and 58 to 65 s for the whole script.
+
 The run with no reference samples shows that the reference kicks do not move dnb. A separate run kicked six (node, time) pairs at plus and minus a half, one and two times the working charge: the sensitivity changed by up to 8 % with the sign (at arm_ref) and by up to 9 % between half and twice the charge (at up).
 
 ## Not covered

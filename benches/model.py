@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import logic_sim  # noqa: E402
 import model_plant  # noqa: E402
-from sdpll import fitting, jitter, model, spice  # noqa: E402
+from sdpll import edge_noise, fitting, jitter, model, spice  # noqa: E402
 
 TEST_MODULE = "test_cold_start"
 SEED = 20261221
@@ -131,7 +131,13 @@ def main():
     figures["analog_area_um2"] = fitting.analog_area_um2(corner)
 
     # Estimate the random jitter in lock
-    estimate, record = jitter.estimate(corner, fit, figures["lock_offset_mean_ps"] * 1e-12)
+    edges = edge_noise.input_timing_noise(corner)
+    for path in (edges.reference, edges.feedback):
+        fitting.log(f"{path.name} path: {path.sigma * 1e15:.1f} fs a edge (white), largest "
+                    + ", ".join(device.name for device in path.largest(3)))
+    timing = {f"{edges.reference.name} path": edges.reference.density,
+              f"{edges.feedback.name} path": edges.feedback.density}
+    estimate, record = jitter.estimate(corner, fit, figures["lock_offset_mean_ps"] * 1e-12, timing)
     figures.update(estimate)
     (Path(corner.workdir) / "phase_noise.json").write_text(json.dumps(record, indent=1))
 

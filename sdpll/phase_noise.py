@@ -4,40 +4,15 @@ import math
 
 import numpy as np
 
-BOLTZMANN = 1.380649e-23
+from sdpll.measure import _edges as _rising
+from sdpll.measure import _scalar, _vector
+
 # Band of bins averaged at each offset of a sampled spectrum
 SMOOTHING = 1.1
 
 
-def _vector(name, data, least=1):
-    if data is None:
-        raise ValueError(f"{name} is missing")
-    try:
-        array = np.asarray(data, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise ValueError(f"{name} is not numeric: {error}") from None
-    if array.ndim != 1 or array.size < least:
-        raise ValueError(f"{name} needs at least {least} values in one dimension, got shape {array.shape}")
-    if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds NaN or infinite values")
-    return array
-
-
-def _rising(name, data, least=1):
-    array = _vector(name, data, least)
-    if np.any(np.diff(array) <= 0):
-        raise ValueError(f"{name} must rise strictly")
-    return array
-
-
 def _positive(name, value):
-    try:
-        value = float(value)
-    except (TypeError, ValueError):
-        raise ValueError(f"{name} is not a number: {value!r}") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{name} must be positive and finite, not {value}")
-    return value
+    return _scalar(name, value, positive=True)
 
 
 # Impulse sensitivity from charge kicks

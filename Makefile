@@ -34,6 +34,13 @@ divider-full:
 	$(PYTHON) benches/divider.py --corner $(CORNER) --mash-cycles 1000 \
 	    --workdir build/full/divider/$(CORNER) --record $(RECORDS)/divider-full-$(CORNER).txt
 
+# Check the white jitter estimate against seeded device noise in transient and record it;
+# FIT may name the model_fit.json of an earlier model run at the corner
+.PHONY: jitter-check
+jitter-check:
+	$(PYTHON) benches/jitter_crosscheck.py --corner $(CORNER) $(if $(FIT),--fit $(FIT)) \
+	    --workdir build/full/jitter/$(CORNER) --record $(RECORDS)/jitter-crosscheck-$(CORNER).txt
+
 # Rerun the binding benches with every wire load doubled
 doubled:
 	mkdir -p $(RECORDS)

@@ -85,23 +85,40 @@ def kick_source(name, node, kicks):
     return f"Ikick_{name} 0 {node} PWL({' '.join(points)})"
 
 
+def settled_ring(corner, fit, levels, tstop):
+    """Bias and ring at the fit's band, with the cells stepped to levels at LEVELS_AT."""
+    ports = decks.netlist_ports(corner)
+    return decks.ring_bench(corner, ports, fit.ring.band, [levels], [fit.pump1.rest], [LEVELS_AT, tstop])
+
+
+def ring_transient(corner, title, lines, tstop, names, stem, workdir, commands=(), report=None):
+    """Run a ring deck to tstop at STEPS_PER_CYCLE steps a cycle and read the named vectors.
+
+    Only the named vectors are saved, which keeps a long run's memory small. commands go
+    ahead of the transient.
+    """
+    max_step = 1.0 / TARGET_HZ / STEPS_PER_CYCLE
+    output = f"{stem}.txt"
+    body = "\n".join(lines) + "\n" + spice.control(*commands, "save " + " ".join(names),
+                                                   f"tran 0.1p {tstop:.7e} 0 {max_step:.4e}",
+                                                   f"wrdata {output} " + " ".join(names))
+    spice.run(spice.deck(corner, title, body), stem, workdir, expect=[output], report=report)
+    wave = spice.read_wrdata(Path(workdir) / output, names)
+    spice.check_end(wave, tstop, max_step)
+    return wave
+
+
 def sensitivity(corner, fit, levels, workdir):
     """Kick the settled ring at every stage node and its rail, and read each lasting phase shift."""
     period = 1.0 / TARGET_HZ
     kicks = kick_schedule(LEVELS_AT + KICKS_FROM, period)
     tstop = kicks[-1][0] + (KICK_SLOT + 2) * period
-    max_step = period / STEPS_PER_CYCLE
-    ports = decks.netlist_ports(corner)
-    lines = decks.ring_bench(corner, ports, fit.ring.band, [levels], [fit.pump1.rest], [LEVELS_AT, tstop])
+    lines = settled_ring(corner, fit, levels, tstop)
     for node in list(STAGE_NODES) + [RAIL_NODE]:
         lines.append(kick_source(node.replace(".", "_"), node, [k for k in kicks if k[1] == node]))
     names = [f"v({node})" for node in STAGE_NODES] + [f"v({RAIL_NODE})"]
-    body = "\n".join(lines) + "\n" + spice.control(f"tran 0.1p {tstop:.7e} 0 {max_step:.4e}",
-                                                   "wrdata kicks.txt " + " ".join(names))
     log(f"kick transient: {len(kicks)} kicks over {tstop * 1e9:.0f} ns at {STEPS_PER_CYCLE} steps a cycle")
-    spice.run(spice.deck(corner, "* ring impulse sensitivity", body), "kicks", workdir, expect=["kicks.txt"])
-    wave = spice.read_wrdata(Path(workdir) / "kicks.txt", names)
-    spice.check_end(wave, tstop, max_step)
+    wave = ring_transient(corner, "* ring impulse sensitivity", lines, tstop, names, "kicks", workdir)
     return read_sensitivity(wave, kicks)
 
 
@@ -276,3 +293,125 @@ def split_density(density):
     white = density[..., -1]
     flicker = np.clip(density[..., :OFFSETS.size] - white[..., None], 0.0, None)
     return white, flicker
+
+
+# Seeded noise sources across ring devices, for the cross-check in transient
+
+# Each source holds one gaussian sample for one time step of the ring transient
+HOLD = 1.0 / TARGET_HZ / STEPS_PER_CYCLE
+SUPPLIES = ("0", "vdd")
+
+
+def ring_nets(lines, ports):
+    """Deck net of each port of the ring instance in a ring deck."""
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == "xring":
+            if len(words) != len(ports["ring"]) + 2 or words[-1].lower() != "ring":
+                raise spice.SimulationError(f"cannot read the ring instance {line!r}")
+            return dict(zip(ports["ring"], (word.lower() for word in words[1:-1])))
+    raise spice.SimulationError("the deck holds no ring instance Xring")
+
+
+def deck_node(node, nets):
+    return nets.get(node, f"xring.{node}")
+
+
+def device_sensitivity(sens, device, nets):
+    """h_d - h_s of a ring device over the cycle grid (rad/C); a supply node has none."""
+    def node_sensitivity(node):
+        name = deck_node(node, nets)
+        if name in sens.nodes:
+            return np.asarray(sens.nodes[name], dtype=float)
+        if name in SUPPLIES:
+            return np.zeros(sens.grid.size)
+        raise ValueError(f"{device.name}: no sensitivity measured at {name}")
+    return node_sensitivity(device.drain) - node_sensitivity(device.source)
+
+
+def device_voltages(sens, devices, nets, vdd):
+    """Voltage at each point of the cycle grid of every terminal node of the devices, for device_noise."""
+    voltages = {}
+    for device in devices:
+        for node in (device.drain, device.gate, device.source, device.bulk):
+            name = deck_node(node, nets)
+            if name in sens.voltages:
+                voltages[node] = np.asarray(sens.voltages[name], dtype=float)
+            elif name in SUPPLIES:
+                voltages[node] = np.full(sens.grid.size, vdd if name == "vdd" else 0.0)
+            else:
+                raise ValueError(f"{device.name}: no voltage recorded at {name}")
+    return voltages
+
+
+def noise_sources(devices, nets, amplitudes, start, period, on=0.0):
+    """Deck lines of a held gaussian current across each device, scaled over the cycle.
+
+    amplitudes holds each device's RMS current (A) at the points of a uniform grid of one
+    cycle, whose phase is (t - start) / period wrapped to one cycle. Each device has a
+    trrandom voltage of unit deviation held for HOLD from the time on and zero before it,
+    which a B-source scales into a current from drain to source.
+    """
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    if amplitudes.ndim != 2 or amplitudes.shape[0] != len(devices) or amplitudes.shape[1] < 2:
+        raise ValueError(f"{len(devices)} devices need one row of amplitudes each, got {amplitudes.shape}")
+    if not np.all(np.isfinite(amplitudes)) or np.any(amplitudes < 0):
+        raise ValueError("the amplitudes must be finite and non-negative")
+    grid = phase_noise.uniform_phases(amplitudes.shape[1])
+    cycles = f"(time-{start:.12e})/{period:.12e}"
+    lines = []
+    for index, device in enumerate(devices):
+        points = list(zip(grid, amplitudes[index])) + [(1.0, amplitudes[index][0])]
+        table = ", ".join(f"{phase:.6f}, {value:.6e}" for phase, value in points)
+        # Every source starts at on, so all share one grid of breakpoints
+        lines.append(f"Vnoise_{device.name} noise_{device.name} 0 dc 0 trrandom(2 {HOLD:.6e} {on:.12e} 1 0)")
+        lines.append(f"Bnoise_{device.name} {deck_node(device.drain, nets)} {deck_node(device.source, nets)} "
+                     f"I = v(noise_{device.name}) * pwl({cycles} - floor({cycles}), {table})")
+    return lines
+
+
+def held_values(time, values, hold, first, last):
+    """Value of a sequence held for hold seconds at the middle of each hold from first to last."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.size != values.size or time.size < 2 or np.any(np.diff(time) < 0):
+        raise ValueError("time must be one rising column as long as the values")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the held values hold NaN or infinite values")
+    middles = (np.arange(np.ceil(first / hold - 1e-6), np.floor(last / hold + 1e-6)) + 0.5) * hold
+    if middles.size < 2 or middles[0] < time[0] or middles[-1] > time[-1]:
+        raise ValueError(f"{first:g} to {last:g} s holds too few samples inside the waveform")
+    return values[np.searchsorted(time, middles)]
+
+
+# DC check of the impulse sensitivity: mean h / (2 pi) of a node is its df/dI
+
+DC_SETTLE = 20
+DC_WINDOW = 40
+
+
+def dc_gains(corner, fit, levels, currents, workdir):
+    """df/dI (Hz/A) of a small DC current into each node, from the ring's frequency in one transient.
+
+    currents maps a deck node to the current (A) that is driven into it, then out of it, in
+    segments of DC_SETTLE + DC_WINDOW cycles after a first segment with none. Returns the
+    gains by node and the frequency of the first segment.
+    """
+    period = 1.0 / TARGET_HZ
+    segment = (DC_SETTLE + DC_WINDOW) * period
+    nodes = list(currents)
+    starts = [LEVELS_AT + KICKS_FROM + index * segment for index in range(2 * len(nodes) + 1)]
+    tstop = starts[-1] + segment
+    lines = settled_ring(corner, fit, levels, tstop)
+    for index, node in enumerate(nodes):
+        steps = [0.0] * (2 * len(nodes) + 2)
+        steps[2 * index + 2], steps[2 * index + 3] = currents[node], -currents[node]
+        lines.append(f"Idc_{node.replace('.', '_')} 0 {node} {decks.pwl(steps, [0.0] + starts)}")
+    log(f"DC transient: {', '.join(f'{node} +-{amps * 1e6:g} uA' for node, amps in currents.items())}")
+    wave = ring_transient(corner, "* ring frequency against DC currents", lines, tstop, ["v(out)"],
+                          "dc_gain", workdir)
+    hertz = [measure.ring_frequency(wave["time"], wave["v(out)"], start + DC_SETTLE * period,
+                                    start + segment, 0.0, corner.vdd) for start in starts]
+    gains = {node: (hertz[2 * index + 1] - hertz[2 * index + 2]) / (2.0 * currents[node])
+             for index, node in enumerate(nodes)}
+    return gains, hertz[0]

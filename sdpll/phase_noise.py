@@ -285,3 +285,75 @@ def mash_phase(moduli, ideal, f_ref, offsets, segment=4096):
     cycles = accumulated_phase(moduli, ideal)
     cycles = cycles - np.polyval(np.polyfit(np.arange(cycles.size), cycles, 1), np.arange(cycles.size))
     return (2.0 * np.pi) ** 2 * sampled_spectrum(cycles, f_ref, offsets, segment)
+
+
+# Accumulated jitter of a free-running edge train
+
+def accumulated_variance(edges, lags):
+    """var(t[n + N] - t[n]) over every n, for each lag N in cycles, of a train of one edge a cycle (s^2).
+
+    The variance removes the mean difference, N times the mean period.
+    """
+    edges = _rising("edges", edges, least=4)
+    lags = _vector("lags", lags)
+    if np.any(lags != np.round(lags)) or np.any(lags < 1):
+        raise ValueError("every lag must be a whole number of cycles, at least 1")
+    if lags.max() > edges.size // 4:
+        raise ValueError(f"a lag of {lags.max():.0f} cycles needs at least {4 * lags.max():.0f} edges, "
+                         f"got {edges.size}")
+    return np.array([np.var(edges[lag:] - edges[:-lag]) for lag in lags.astype(int)])
+
+
+def diffusion_slope(lags, variances):
+    """Slope (s^2 a cycle) and intercept (s^2) of the fit variance = intercept + slope * N.
+
+    Each point is weighted by 1 / N^3. For a random walk the estimate at lag N from a record
+    of M cycles scatters with a variance near (slope N)^2 N / M, so the short lags hold most
+    of what the record knows about the slope, and an unweighted fit would be ruled by the
+    scatter of the longest lags.
+    """
+    lags = _vector("lags", lags, least=3)
+    variances = _vector("variances", variances, least=3)
+    if lags.size != variances.size:
+        raise ValueError(f"{lags.size} lags for {variances.size} variances")
+    if np.any(lags < 1) or np.unique(lags).size != lags.size:
+        raise ValueError("the lags must be distinct and at least 1")
+    if np.any(variances < 0):
+        raise ValueError("a variance cannot be negative")
+    weight = np.sqrt(lags ** -3.0)
+    matrix = np.column_stack([np.ones_like(lags), lags]) * weight[:, None]
+    (intercept, slope), *_ = np.linalg.lstsq(matrix, variances * weight, rcond=None)
+    return float(slope), float(intercept)
+
+
+def held_sample_sigma(density, hold):
+    """RMS (A) of a sample-and-hold sequence, held for hold seconds a sample, of one-sided
+    density (A^2/Hz) well below 1 / hold: the density is 2 s^2 hold."""
+    density = np.asarray(density, dtype=float)
+    if not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise ValueError("the density must be finite and non-negative")
+    return np.sqrt(density / (2.0 * _positive("hold", hold)))
+
+
+def cycle_variance(coefficient, period):
+    """Timing variance (s^2) that white noise of coefficient c adds each cycle.
+
+    The phase variance grows as c t / 2, so the edge time's grows as c t / (2 (2 pi f0)^2).
+    """
+    coefficient = float(coefficient)
+    if not math.isfinite(coefficient) or coefficient < 0:
+        raise ValueError(f"the coefficient must be finite and non-negative, not {coefficient}")
+    period = _positive("period", period)
+    return coefficient * period / (2.0 * (2.0 * np.pi / period) ** 2)
+
+
+def density_at_offset(white, offset):
+    """A density on a uniform grid of one cycle, read offset cycles later: white(theta + offset).
+
+    The square root is interpolated, as a current source scaled by it would be.
+    """
+    white = _vector("white density", white, least=2)
+    if np.any(white < 0):
+        raise ValueError("a density cannot be negative")
+    grid = uniform_phases(white.size)
+    return periodic_profile(grid, np.sqrt(white), grid + float(offset)) ** 2

@@ -206,3 +206,101 @@ def test_mash_phase_of_a_first_difference():
     density = pn.mash_phase(moduli, np.full(moduli.size, 16.0), f_ref, offsets)
     closed = (2 * np.pi) ** 2 * 2 / (12 * f_ref) * (2 * np.sin(np.pi * offsets / f_ref)) ** 2
     assert density == pytest.approx(closed, rel=0.15)
+
+
+# Accumulated jitter of an edge train
+
+LAGS = np.arange(1, 101)
+
+
+def walk_edges(rng, cycles, step_rms, edge_rms, period=PERIOD):
+    """Edges of a ring whose timing walks by step_rms a cycle, read with white error edge_rms."""
+    walk = np.cumsum(rng.normal(0.0, step_rms, cycles + 1))
+    return 1e-9 + np.arange(cycles + 1) * period + walk + rng.normal(0.0, edge_rms, cycles + 1)
+
+
+def test_accumulated_variance_of_a_random_walk_gives_its_diffusion():
+    rng = np.random.default_rng(21)
+    edges = walk_edges(rng, 20000, 40e-15, 30e-15)
+    variance = pn.accumulated_variance(edges, LAGS)
+    assert variance[0] == pytest.approx(40e-15 ** 2 + 2 * 30e-15 ** 2, rel=0.05)
+    slope, intercept = pn.diffusion_slope(LAGS, variance)
+    assert slope == pytest.approx(40e-15 ** 2, rel=0.15)
+    assert intercept == pytest.approx(2 * 30e-15 ** 2, rel=0.2)
+
+
+def test_diffusion_slope_follows_unequal_walks_in_either_order():
+    rng = np.random.default_rng(22)
+    quiet = walk_edges(rng, 10000, 20e-15, 0.0)
+    loud = walk_edges(rng, 10000, 40e-15, 0.0)
+    quiet_slope = pn.diffusion_slope(LAGS, pn.accumulated_variance(quiet, LAGS))[0]
+    loud_slope = pn.diffusion_slope(LAGS, pn.accumulated_variance(loud, LAGS))[0]
+    assert loud_slope / quiet_slope == pytest.approx(4.0, rel=0.25)
+
+    # Join the two walks end to end both ways: the slope is their mean
+    for first, second in ((quiet, loud), (loud, quiet)):
+        joined = np.concatenate([first, first[-1] + np.cumsum(np.diff(second))])
+        slope = pn.diffusion_slope(LAGS, pn.accumulated_variance(joined, LAGS))[0]
+        assert slope == pytest.approx(0.5 * (20e-15 ** 2 + 40e-15 ** 2), rel=0.15)
+
+
+def test_accumulated_variance_refuses_garbled_input():
+    edges = walk_edges(np.random.default_rng(23), 1000, 40e-15, 0.0)
+    bad = edges.copy()
+    bad[10] = np.nan
+    for wrong, lags in ((bad, LAGS), (edges[::-1], LAGS), (edges, [0, 1, 2]), (edges, [1.5, 2]),
+                        (edges, [1, 300]), (edges[:3], [1]), (None, LAGS)):
+        with pytest.raises(ValueError):
+            pn.accumulated_variance(wrong, lags)
+    variance = pn.accumulated_variance(edges, LAGS)
+    for lags, values in ((LAGS[:-1], variance), (LAGS, -variance), (np.ones(100), variance),
+                         (LAGS[:2], variance[:2]), (LAGS, np.where(LAGS == 5, np.inf, variance))):
+        with pytest.raises(ValueError):
+            pn.diffusion_slope(lags, values)
+
+
+def test_held_samples_give_the_low_frequency_density():
+    assert pn.held_sample_sigma(2e-22, 1e-12) == pytest.approx(1e-5)
+    hold, density, points = 1.25e-12, 3e-22, 8
+    rng = np.random.default_rng(24)
+    samples = rng.normal(0.0, pn.held_sample_sigma(density, hold), 2 ** 16)
+    current = np.repeat(samples, points)
+    offsets = np.array([20e9, 50e9, 100e9])
+    measured = pn.sampled_spectrum(current, points / hold, offsets, segment=8192)
+    # Holding shapes the density by sinc^2(f hold), 5 % at the top offset
+    assert measured == pytest.approx(density * np.sinc(offsets * hold) ** 2, rel=0.1)
+    with pytest.raises(ValueError):
+        pn.held_sample_sigma(-1e-22, hold)
+    with pytest.raises(ValueError):
+        pn.held_sample_sigma(1e-22, 0.0)
+
+
+def test_cycle_variance_against_edges_of_a_simulated_ring():
+    """White cyclostationary current through an ISF moves the edges as cycle_variance predicts."""
+    rng = np.random.default_rng(25)
+    steps, cycles = 40, 20000
+    dt = PERIOD / steps
+    grid = pn.uniform_phases(steps)
+    h = 4e12 * (0.3 + np.sin(2 * np.pi * grid))
+    white = 3e-22 * (1.0 + np.cos(2 * np.pi * grid + 0.5)) ** 2
+    current = rng.normal(0.0, 1.0, (cycles, steps)) * np.sqrt(white / (2 * dt))
+    phase = np.concatenate([[0.0], np.cumsum(np.sum(current * h * dt, axis=1))])
+    # A phase advance brings the edge earlier
+    edges = 1e-9 + np.arange(cycles + 1) * PERIOD - phase / (2 * np.pi / PERIOD)
+    slope, _ = pn.diffusion_slope(LAGS, pn.accumulated_variance(edges, LAGS))
+    coefficient = pn.white_cyclostationary(h, white)
+    assert slope == pytest.approx(pn.cycle_variance(coefficient, PERIOD), rel=0.12)
+    assert pn.cycle_variance(9200.0, PERIOD) == pytest.approx(9200.0 * PERIOD ** 3 / (8 * np.pi ** 2))
+    with pytest.raises(ValueError):
+        pn.cycle_variance(-1.0, PERIOD)
+
+
+def test_density_at_offset_reads_later_phases():
+    white = np.array([1.0, 4.0, 9.0, 16.0])
+    assert pn.density_at_offset(white, 0.0) == pytest.approx(white)
+    assert pn.density_at_offset(white, 0.25) == pytest.approx(np.roll(white, -1))
+    assert pn.density_at_offset(white, -0.25) == pytest.approx(np.roll(white, 1))
+    assert pn.density_at_offset(white, 1.0) == pytest.approx(white)
+    assert pn.density_at_offset(white, 0.125)[0] == pytest.approx(((1.0 + 2.0) / 2) ** 2)
+    with pytest.raises(ValueError):
+        pn.density_at_offset(-white, 0.1)

@@ -187,7 +187,7 @@ def main():
     dc_figures = {}
     for node, gain in gains.items():
         from_h = float(np.mean(sens.nodes[node])) / (2.0 * np.pi)
-        log(f"DC check at {node}: mean h / 2 pi {from_h / 1e6:.4g} MHz/A, measured df/dI {gain / 1e6:.4g} MHz/A")
+        log(f"DC check at {node}: mean h / 2 pi {from_h * 1e-9:.1f} MHz/mA, measured df/dI {gain * 1e-9:.1f} MHz/mA")
         dc_figures[f"dc_{node.replace('xring.', '')}_mhz_per_ma_from_h_measured"] = (
             f"{from_h * 1e-9:.4f} {gain * 1e-9:.4f}")
     ports = decks.netlist_ports(corner)

@@ -128,9 +128,9 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 |---|---|
 | `circuits/` | one subcircuit a block, the parents `storage_array`, `divider` and `sdpll`, and `wire_scale.sp` |
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
-| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`) |
+| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise and jitter cross-check runs (`edge_noise.py`, `jitter_crosscheck.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
 | `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
-| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the trim table, MASH reference and the behavioural ring and divider |
+| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the trim table, MASH reference and the behavioural ring and divider |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table, design failure notes (`doc/failures/`), records of runs outside CI (`doc/records/`) and generated plots (`doc/plots/`) |
@@ -143,7 +143,9 @@ The loop bench first makes the model's block fits at its corner (the same runs a
 
 `model_error_pct` compares the model with the settling run. The model, with the same ring and branch fits (its Kprop from the table over prop, where the settling run takes the slope at rest), starts from the settling run's storage voltages and prop, and from its first measured fb-to-ref offset, and runs 64 reference cycles. The figure is the RMS difference of the two phase-error sequences as a share of the settling run's RMS.
 
-The transistor run has every block on transistors, with the array's far cells held as above. It starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead), `fb_period_shortening_ps` (that first period against the same period with en low), `ref_spur_dbc` and `power_mw` come from this run. The spur and the power are taken over its last eight reference periods, and the spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level.
+Two transistor segments have every block on transistors, with the array's far cells held as above. The lead segment starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead) and `fb_period_shortening_ps` (that first period against the same period with en low) come from this segment. It also prints `lead_ref_spur_dbc` and `lead_power_mw` over its last eight reference periods, where fb still leads by 84 to 28 ps at typical, so that spur is a pull-in figure.
+
+The locked segment follows the settling run. It starts from that run's final storage voltages, prop and last fb-to-ref offset, with its window of transistor cells taken from those voltages (a cell within 50 mV of a rail counts as at the rail). An en-low pass of its own deck from the same state places the reference so that the second-to-last fb edge of the pass follows it at the PFD by the settled offset, and the segment then runs eight reference periods. `ref_spur_dbc` and `power_mw` are taken over them. The spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level. The bench stops unless the fb edges before en rose match the pass within 0.5 ps, the offset at the first reference edge lies within 20 ps of the settled offset, and every reference edge has one fb edge. It prints the offset at the first and last edges and their difference (`locked_offset_start_ps`, `locked_offset_end_ps`, `locked_offset_drift_ps`) without gating on them. The transistor ring runs about 1 to 3.5 MHz faster than the fitted one, so the offset walks during the eight periods; where it passes through zero, the proportional kick changes sign inside the window and the fitted tone partly cancels, so the spur then reads optimistic (note "Locked spur segment drifts through zero offset"). The correction of R4-11 (the active cell's b set from the pass's period error, and a 5 ps gate on the drift) is not built, and `signoff/pending` keeps the case as `locked-spur-drift`.
 
 ## Logic
 
@@ -162,9 +164,9 @@ Clearing enable returns every state except FAIL to PRESET.
 
 The band search finds band[3:0] by successive approximation, MSB first. Each trial settles for 64 reference cycles and then counts div_clk edges over 256, and the bit is kept when the count is at most 256. The search then measures whichever of the two bands around 256 has no count yet and keeps the one nearer to 256. It fails only when that count misses 256 by more than 3/8 of SPAN_COUNTS plus 2 counts.
 
-Lock is set after four 64-cycle windows in a row whose div_clk count is within 1 of 64, together with a running difference of div_clk and ref_clk counts that has stayed within 1 for 1024 cycles. Lock is lost when two windows in a row miss by 2 or more, when the synchronised a[3] is 0 or a[30] is 1, or when the reference watchdog fires. The watchdog runs on div_clk and fires after 8 div_clk cycles without a toggle of ref_clk. Its event is held in the div_clk domain and clears the lock output at once, because a stopped reference also stops the ref_clk domain. The event is released once ref_clk runs again and has seen it.
+Lock is set after four 64-cycle windows in a row whose div_clk count is within 1 of 64, together with a running difference of div_clk and ref_clk counts that has stayed within 1 for 1024 cycles. Lock is lost when two windows in a row miss by 2 or more, when the running difference, followed on from the sample that granted lock, moves by 2 or more, when the synchronised a[3] is 0 or a[30] is 1 for four reference cycles in a row, or when the reference watchdog fires. ACQUIRE's a[1] and a[32] tests take the same four-cycle filter (`sdpll_event_filter`), because the a bits are comparator outputs that can toggle on a cell resting near its threshold. The watchdog runs on div_clk and fires after 8 div_clk cycles without a toggle of ref_clk. Its event is held in the div_clk domain and clears the lock output at once, because a stopped reference also stops the ref_clk domain. The event is released once ref_clk runs again and has seen it.
 
-Spread runs only in LOCKED with spread_en set. The triangle starts with the fraction at its top and, once spread_en is cleared, runs on until it has returned there, so neither change steps the frequency. The MASH is bypassed whenever the triangle is not running, and the divider then holds 16.
+Spread runs only in LOCKED with spread_en set. The triangle starts with the fraction at its top and, once spread_en is cleared in LOCKED, runs on until it has returned there, so neither change steps the frequency. Leaving LOCKED (a clear of enable, or a loss with auto-restart) halts the triangle at once through a synchronised halt, so a new calibration never counts a spreading divider. The MASH is bypassed whenever the triangle is not running, and the divider then holds 16.
 
 ### Registers
 
@@ -204,8 +206,12 @@ It builds `sdpll_logic` in Icarus and runs cocotb (2.1, through its runner) with
 | auto_restart | a ring step beyond the array clears lock, and the sequencer runs PRESET, SEARCH, ACQUIRE and TRIM again to a new lock |
 | registers | reset values, write and read back, pslverr |
 | overrides | the band and trim overrides skip the search and set band and trims |
+| dead_pumps_reference_slow, dead_pumps_reference_fast, dead_pumps_reference_far | after lock both pumps die and the reference moves to 4012, 3988 or 4048 ps; lock clears within 1024 cycles and stays clear for 2048 |
+| spread_through_reenable, spread_through_auto_restart | spread running in LOCKED, then a four-cycle clear of enable or a loss with auto-restart; the modulus is 16 through PRESET, SEARCH, ACQUIRE and TRIM from 6 divider cycles after LOCKED is left, and spread resumes after the new lock |
+| array_glitch_locked, array_held_locked | one- and three-cycle pulses of a[3] = 0 or a[30] = 1 in LOCKED keep lock; four-cycle pulses clear it 6 cycles after they start |
+| acquire_glitch, acquire_array_held | one- and three-cycle a[1] = 0 or a[32] = 1 pulses in ACQUIRE do not fail calibration; a four-cycle a[1] = 0 sets cal_fail 6 cycles after it starts |
 
-The `signoff sim` run above gave `failures = 0`, `cases = 12` and `reset_unknown = 0` in 16 to 19 CPU seconds. The cold starts locked in 10.85, 9.57 and 10.85 us (typical, slow, fast) in bands 6, 13 and 1. The planted fault `tests/faults/watchdog_not_latched.patch` leaves the watchdog event unlatched. signoff's faults check with it read `failures = 1` (the reference_stopped case), so the row failed as it must.
+`python3 benches/logic.py` at commit 508706b gave `failures = 0`, `cases = 21` and `reset_unknown = 0` in 16.4 CPU seconds. The dead-pump cases cleared lock after 672, 340 and 172 cycles. The cold starts locked in 10.85, 9.57 and 10.85 us (typical, slow, fast) in bands 6, 13 and 1. The planted fault `tests/faults/watchdog_not_latched.patch` leaves the watchdog event unlatched. signoff's faults check with it read `failures = 1` (the reference_stopped case), so the row failed as it must.
 
 `tests/test_logic_synth.py` synthesises the logic in Yosys with `read_slang` and fails on a latch, a logic loop or an unexplained warning.
 

@@ -139,6 +139,8 @@ def main():
               f"{edges.feedback.name} path": edges.feedback.density}
     estimate, record = jitter.estimate(corner, fit, figures["lock_offset_mean_ps"] * 1e-12, timing)
     figures.update(estimate)
+    record["generated_by"] = ("benches/model.py at " + corner.name + ": the jitter estimate, from the "
+                              "schematic's impulse sensitivity and .noise shaped by the model's loop")
     (Path(corner.workdir) / "phase_noise.json").write_text(json.dumps(record, indent=1))
 
     fitting.log("figures from the model fitted at this corner: cold_lock_us (the logic's RTL against "

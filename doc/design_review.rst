@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added five cases (R2-1 to R2-5), and a review of the first transistor loop added six more (R3-1 to R3-6). Each accepted fault is listed here with the test or run that covers it. A run that is not built yet names the part that will carry it, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added five cases (R2-1 to R2-5), a review of the first transistor loop added six more (R3-1 to R3-6), and a review of the logic, model and corners added eleven (R4-1 to R4-11). Each accepted fault is listed here with the test or run that covers it. A run that is not built yet names the part that will carry it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,59 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - Misses the CI limit
      - Per-bench budgets, KLU in every transient deck, the en-low pass cut to the cycles it needs, and CI aimed at 60 minutes. A 200 ps settling step stopped the settling run and is not used (``doc/failures/loop-settling-step.md``). After a CI run past 120 minutes, both loop runs keep only eight array cells around the active one on transistors and hold the rest at their rails, and the divider bench runs its sequence in parts side by side (``doc/failures/ci-over-time-limit.md``).
      - Every bench prints ``cpu_s``, and the README's CPU table gives each bench's CPU time and the CI wall time (33.5 minutes in the CI check of commit e6bed10, where the loop, ring, pump, model and logic benches met their budgets). The divider bench, over its budget, stands in ``signoff/pending`` (``divider-cpu``).
+   * - R4-1
+     - After lock only two missed windows, a[3]/a[30] or the watchdog cleared lock, so with both pumps dead and the reference 0.3 % or 1.2 % off, lock stayed set for 8192 cycles.
+     - Breaks the lock output
+     - The running difference of the div_clk and ref_clk counts is followed after lock, from the sample that grants lock, and a move of 2 or more is a loss event.
+     - The logic bench's cases ``dead_pumps_reference_slow``, ``dead_pumps_reference_fast`` and ``dead_pumps_reference_far`` (reference at 4012, 3988 and 4048 ps after lock with the pumps dead; lock cleared after 672, 340 and 172 cycles against 1024 in the run of commit 508706b).
+   * - R4-2
+     - Spread ran on through PRESET, SEARCH, ACQUIRE and TRIM after a clear of enable or a loss with auto-restart, so the band search counted a spreading divider.
+     - Biases calibration
+     - A halt, set whenever the state is not LOCKED and synchronised into div_clk, returns the triangle to its top and holds the MASH at 16 at once. The smooth stop is kept for a clear of spread_en while LOCKED (``doc/failures/logic-spread-outside-locked.md``).
+     - The logic bench's cases ``spread_through_reenable`` and ``spread_through_auto_restart`` (modulus 16 through the whole new calibration) and the checks "triangle halt" and "chain halt" of ``tests/test_logic_mash.py``.
+   * - R4-3
+     - One sample of a[3] = 0 in LOCKED dropped lock, and one sample of a[1] = 0 in ACQUIRE set cal_fail, while the a bits are comparator outputs that can toggle on a cell near its threshold.
+     - Breaks lock and calibration
+     - Each of the four array events must hold for four synchronised reference cycles in a row (``logic/sdpll_event_filter.sv``).
+     - The logic bench's cases ``array_glitch_locked``, ``array_held_locked``, ``acquire_glitch`` and ``acquire_array_held`` (one- and three-cycle pulses are ignored, four-cycle pulses act after 6 cycles).
+   * - R4-4
+     - The spur and power were taken over the transistor run's last eight periods, while fb still led by 75 to 13 ps, so the printed spur was a pull-in figure.
+     - Mislabels ref_spur and power
+     - ``ref_spur_dbc`` and ``power_mw`` come from a locked segment of the whole transistor deck that starts from the settling run's final b voltages, prop and offset, placed by an en-low pass of its own deck, over eight reference periods. The lead segment keeps ``div_count`` and ``fb_period_shortening_ps`` and prints ``lead_ref_spur_dbc``.
+     - ``tests/test_loop_segment.py`` (start state and reference placement from a settling record, garbled records and states fail, known-answer locked figures) and the ``offset_drift`` tests of ``tests/test_measure.py``. The loop bench prints both segments' spur and the locked segment's offset drift at every corner (in the CI check of commit c6330c0: locked spur -73.7, -66.9 and -62.0 dBc at tt, ss and ff, lead segment -49.0, -59.0 and -42.4 dBc). The segment's offset still drifts by up to 29.8 ps (ss) in that check, which R4-11 repairs; it stands in ``signoff/pending`` under ``locked-spur-drift``.
+   * - R4-5
+     - The repairs R3-1 to R3-3 were carried by the widened trims, not by the ring and bias, which are still the first cut.
+     - Margins
+     - The ring's and bias's own repairs, with their device lengths chosen from the jitter estimate's device shares. Not built yet; they are the next parts of the work and stand in ``signoff/pending`` under ``kprop-spread``, ``supply-drift``, ``spread-midway-room``, ``crossings`` and ``loop-at-table-trims``.
+     - To come: project rows for hold room, Kprop against its design value, Ki spread and lock-offset margin, the crossings rerun and the transistor loop at the table's trims.
+   * - R4-6
+     - The band current carries the bias core's and replicas' current noise into the rail, amplified about 260 times and unfiltered, so the bias sets the loop's jitter.
+     - Misses jitter
+     - The core's output m low-pass filtered by a large resistor and 10 to 20 pF, bypassed in PRESET, and the replicas run at a mirror ratio to the rail of at most about 16. Not built yet (``sdpll:spec:jitter`` in ``signoff/pending``).
+     - The model bench's jitter estimate prints ``jitter_bias_ps`` at every corner and logs every device's share (in the CI check of commit c6330c0, 17.29 of 17.30 ps at tt, 14.81 of 14.82 at ss and 16.91 of 16.93 at ff, more than 99 % of the noise power).
+   * - R4-7
+     - A filter on vcell or a rail-referenced vband would bias each trial of the band search by up to 3.4 counts.
+     - Biases calibration
+     - No filter on a line whose target moves with the band. Not built yet.
+     - To come with the bias rebuild: a ring and bias transient that steps the band in the search's order and timing at +15 % resistors and +10 % capacitors.
+   * - R4-8
+     - A small resistor and large capacitor on the bias line leaves the resistor's own noise as the floor (2.7 to 3.0 ps at 30 pF).
+     - Misses jitter
+     - A large resistor with 10 to 20 pF on m. Not built yet.
+     - To come: the jitter estimate prints the filter resistor as its own line; every resistor of the bias is already its own line in the model bench's log of device shares.
+   * - R4-9
+     - With the supply correction behind a filter, a 35 mV supply step moves the ring by the uncorrected amount until the filter settles, past a[3] or a[30] from the worst settled code.
+     - Breaks lock inside the supply range
+     - The supply correction never passes through a filter, and every capacitor on a PMOS gate line returns to VDD. Not built yet (``supply-drift``).
+     - To come: supply steps of +35 and -35 mV with 100 ns edges in LOCKED on the ring and bias transistors and in the model.
+   * - R4-10
+     - An NMOS prop pair in weak inversion keeps gm/I's 1/T, so the fast models at -40 C and at 125 C in the same band differ 1.7 times in Kprop.
+     - Misses bandwidth and peaking at a crossing
+     - Kprop referenced over temperature at a fixed band. Not built yet (``kprop-spread``, ``crossings``).
+     - To come: Kprop at every corner and crossing that lock in one band, and their ratio.
+   * - R4-11
+     - The transistor ring runs 1.5 to 3.5 MHz away from the fitted ring, so the locked segment's offset walks during its eight periods.
+     - Makes the locked spur read optimistic
+     - An en-low pass from the same state, the active cell's b corrected by the measured period error, and the segment counted only if its offset moves less than 5 ps. The en-low pass and the printed drift are built; the correction and the gate are not (``locked-spur-drift``).
+     - The loop bench prints ``locked_offset_drift_ps`` at every corner. To come: a known-answer test with a planted 2 MHz mismatch that must be rejected.
+

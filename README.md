@@ -41,11 +41,11 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 8c6abfe on a fresh clone with an empty HOME (8 cores); the check of commit e6bed10 gave the same figures for every row it printed. The CPU column gives each bench's CPU time a run at tt, ss and ff.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit c6330c0 on a fresh clone with an empty HOME (8 cores). The ring, pump, divider and model rows are the same as in the checks of commits 8c6abfe and e6bed10. The CPU column gives each bench's CPU time a run at tt, ss and ff.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 13.1, 12.2, 14.0 min |
+| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 13.5, 12.9, 14.7 min |
 | band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench | same run |
 | band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench | same run |
 | cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench | same run |
@@ -56,37 +56,40 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (the issue's) | -81 MHz | -163 MHz | -166 MHz | ring bench | same run |
 | static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 22.0 | 24.5 | 19.1 | pump bench | 0.9 to 1.5 min a temperature |
 | pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.56 mV/us | +0.89 mV/us | +0.82 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 6.2, 6.4, 9.7 min |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 6.9, 6.7, 9.9 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 2.3, 2.2, 2.5 min |
+| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 5.9, 5.7, 6.1 min (the jitter estimate included) |
 | trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 11) | 1, 0 (band 1) | model bench | same run |
 | least bandwidth after trim | at least 2 MHz | 2.79 | 2.71 | 2.64 | model bench | same run |
 | largest bandwidth after trim | at most 4 MHz | 3.37 | 3.30 | 3.23 | model bench | same run |
 | largest peaking after trim | at most 1.5 dB | 1.20 | 1.26 | 1.27 | model bench | same run |
 | largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 1.98 | 1.91 | 2.00 | model bench | same run |
-| jitter, 1 to 100 MHz, spread off | at most 5 ps (stretch 4) | not built | not built | not built | | |
+| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 17.30 (missed) | 14.82 (missed) | 16.93 (missed) | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
+| jitter with spread on, an estimate (not a limit) | | 17.63 | 15.14 | 17.27 | model bench, same estimate with the MASH's quantisation noise | same run |
 | spread depth | 0.45 to 0.55 % | 0.487 | 0.493 | 0.487 | model bench | same run |
 | spread profile error | at most 5 % | 1.74 | 1.05 | 1.81 | model bench | same run |
 | largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.6 | 21.6 | 37.4 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
 | analog area, an estimate (not binding) | | 5034 um2 | 5034 um2 | 5034 um2 | model bench, from the netlist | same run |
-| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 29.1, 23.8, 30.8 min for the whole loop bench |
+| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 36.2, 29.3, 39.0 min for the whole loop bench |
 | fb-to-ref offset in lock (not a limit) | | 9.1 ps | 17.0 ps | 6.2 ps | loop settling run | same run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
 | reference spur of the settling run (not a limit) | | -64.3 dBc | -69.9 dBc | -58.0 dBc | loop settling run | same run |
 | model against settling run, first 64 cycles | at most 20 % | 5.2 | 1.8 | 17.5 | loop settling run and model | same run |
-| reference spur | at most -33 dBc | -49.0 | -59.0 | -42.4 | loop transistor run | same run |
-| ring edges between fb edges | 16 | 16 | 16 | 16 | loop transistor run | same run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 5.81 | 2.89 | 12.36 | loop transistor run | same run |
-| power | at most 14 mW at typical | 2.28 | 2.59 (not a limit) | 2.16 (not a limit) | loop transistor run | same run |
-| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 12, 0 | | | logic bench (no corner) | 0.1 min |
+| reference spur in lock | at most -33 dBc | -73.7 | -66.9 | -62.0 | loop locked segment | same run |
+| offset drift over the locked segment's eight periods (not a limit) | | -14.6 ps | -29.8 ps | -2.3 ps | loop locked segment | same run |
+| reference spur of the lead segment, while fb still leads (not a limit) | | -49.0 dBc | -59.0 dBc | -42.4 dBc | loop lead segment | same run |
+| ring edges between fb edges | 16 | 16 | 16 | 16 | loop lead segment | same run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 5.81 | 2.89 | 12.36 | loop lead segment | same run |
+| power in lock | at most 14 mW at typical | 2.27 | 2.59 (not a limit) | 2.15 (not a limit) | loop locked segment | same run |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
 The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at 2.88x, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
 
 The hold room is negative at every corner: the supply moves the ring by 105 to 120 MHz for 35 mV, and at the slow and fast corners the temperature by about 60 MHz for 50 C, while the worst settled codes leave only 31 to 64 MHz to a[3] or a[30] (54 and 64 MHz at tt, 53 and 58 MHz at ss, 31 and 48 MHz at ff). The rail-referenced bias and band plan of R3-2 are not built, so `signoff/pending` keeps this under `supply-drift`. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
 
-Two plots show the schematic's behaviour: `doc/plots/tuning-curves.png`, every band's frequency over the array code at the three corners, drawn by `benches/plot_tuning.py` from the ring bench's tables of the CI check of commit 8c6abfe, and `doc/plots/lock-transient.png`, the model's lock from half a cell below with a 100 ps lead, at the nominal trims for 400 reference cycles and at the table's after that, drawn by `benches/plot_lock.py` from the model fits of the same check. Both are generated files. No phase-noise plot exists yet, since the jitter estimate is not built.
+Two plots show the schematic's behaviour: `doc/plots/tuning-curves.png`, every band's frequency over the array code at the three corners, drawn by `benches/plot_tuning.py` from the ring bench's tables of the CI check of commit 8c6abfe, and `doc/plots/lock-transient.png`, the model's lock from half a cell below with a 100 ps lead, at the nominal trims for 400 reference cycles and at the table's after that, drawn by `benches/plot_lock.py` from the model fits of the same check. `doc/plots/phase-noise.png` shows the jitter estimate's phase noise at tt_0v70_25c, the worst corner: the ring's free-running phase noise, each source group after the loop and the total, drawn by `benches/plot_phase_noise.py` from `doc/records/phase-noise-tt_0v70_25c.json`, the model bench's figures of the CI check of commit c6330c0. All three are generated files.
 
 Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 ps in that check to 17.1 ps in the check of commit 7c246c4 (17.0 ps in that of e6bed10), mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
 
@@ -100,7 +103,10 @@ Open items, each also in `signoff/pending`:
 - The divider bench is over its CPU budget (see CPU time).
 - The divider bench checks 12 of the 1000 MASH cycles in CI.
 - At the range crossing of the fast models at 125 C and 0.665 V the model misses the least bandwidth, the peaking and the lock offset (see Range crossings).
-- The jitter estimate, the logic's flow and the doubled-wire-load run are not built or not run yet.
+- The jitter estimate is 14.8 to 17.3 ps against 5, more than 99 % of its power from the bias's current noise (see Jitter estimate); the bias rebuild of R4-6 to R4-9 is the next part of the work.
+- The divider's and output buffer's own edge noise are not in the jitter estimate.
+- The locked segment's offset drifts by up to 29.8 ps over its eight periods, so its spur is not yet a settled-lock figure (R4-11).
+- The logic's flow and the doubled-wire-load run are not built or not run yet.
 
 ## Getting started
 
@@ -315,7 +321,7 @@ The cost is in the integral path. At the fast corner only cp2 at its lowest code
 
 A planted fault, `tests/faults/bleed_wrong_rail.patch`, swaps the current-source nodes of the two bleed switches in the storage cell, and must fail `clean_handover`. In the CI check of commit e6bed10 signoff's fault run gave 16, 16 and 10 mid-swing clamps at typical, slow and fast over the 50 us run (largest offsets 64.0, 17.4 and 127.0 ps), against none clean. In the check of commit 9d152dc the fast run had stopped because the pulse-width deck found no operating point (see the note "Planted bleed fault stopped the model bench at the fast corner"); every node of that deck is now shunted by 1 TOhm. Earlier runs of the patched copy are recorded in `doc/records/model-fault-bleed-CORNER.txt`.
 
-The jitter estimate is not printed yet. It needs the ring's impulse sensitivity and `.noise`.
+The model bench also prints the jitter estimate (see Jitter estimate).
 
 ### Cold start
 
@@ -330,6 +336,46 @@ At tt_0v70_25c (`python3 benches/model.py --corner tt_0v70_25c`, outside signoff
 | ff_0v735_m40c | 8, 4, 2, 1 | 1 | 10.584 us | 10.850 us | 24 s |
 
 The times fall on whole reference cycles of the logic's own schedule. Each search trial takes 320 cycles and the lock output waits for the 1024-cycle count test after the loop has pulled in, so two corners that trial the same number of bands lock at the same time, and the fast corner's fifth trial (the neighbour band) adds 1.28 us.
+
+## Jitter estimate
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of sdpll is an estimate from simulated sensitivities and device noise, never a measurement of a noiseless run. The model bench makes it at every corner, at the locked band and the settled code for 4.0 GHz, in four steps.
+
+1. Impulse sensitivity. One transient of the ring and bias (trap, 200 steps a cycle) kicks each of the five stage nodes and the rail with 20 charges of 5 fC (20 fC on the rail), alternating in sign, each 2 ps long and three cycles apart at golden-ratio phases. The lasting shift of every kick is read by one least-squares fit of each node's rising and falling edge trains (a slow polynomial plus one step a kick, with the cycle after each kick left out), and the ten trains are averaged. The stage kicks are pooled by their phase after their own node's rising edge, since the five stages are alike, which gives each stage node's sensitivity h(t) in rad/C at 60 points of the cycle.
+2. Device noise. `.noise` (default solver) runs on copies of the ten stage transistors, each held by ideal sources at the node voltages of one of the 60 points, and returns each device's drain current noise from 1 MHz to 100 GHz. The white part is the density at 100 GHz, and the flicker part the excess over it at each offset. Every other element that feeds the ring's rail is run in a second `.noise` deck with the rail held at its running voltage through an ammeter: the bias, the cell branches, the prop device with cp1 and its divider (so prop's noise reaches the rail through Kprop), and the active storage cell with cp2, whose b is held only at DC by an inductor (so b's noise reaches the rail through Kb). cp1 with up and dn both on and cp2 with up on run in two small decks of their own.
+3. Phase noise. A stage device between nodes d and s adds S_phi(f) = <(h_d - h_s)^2 W(t)> / (2 pi f)^2 for its white density W(t) and (<(h_d - h_s) sqrt(F(t, f))>)^2 / (2 pi f)^2 for its flicker density F(t, f), the cyclostationary form of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), Section IV, with flicker entering through the mean of h (Gamma_dc). S_phi is one-sided (twice L(f)), from the phase's diffusion. A stationary source into the rail adds |H_0|^2 S(f) plus the noise at the first four harmonics of the ring folded down by |H_n|^2, H_n being the Fourier coefficients of the rail's h. cp1's noise while on is referred to the PFD as a timing noise of density W w / (I^2 f_ref) for its white part, w being its pulse at the model's steady-lock offset. cp2 moves only the active cell, so its noise while on is a charge on b, seen through Kb. The reference is taken to have a flat floor of -150 dBc/Hz at 250 MHz; it is the one source that is not simulated.
+4. Loop. Each source at the ring is shaped by |1 - H|^2 and each at the PFD by N^2 |H|^2, with H the model's linear loop at the table's trims and the settled position. The spectrum is integrated from 1 to 100 MHz over both sidebands, and `jitter_rms_ps` is its RMS in time at 4.0 GHz. `jitter_ssc_rms_ps` adds the MASH 1-1's quantisation noise on the triangle through |H|^2, from 65536 divider cycles of `sdpll/mash.py` against the exact fraction, so that the triangle's intended frequency is left out.
+
+The reference buffer and the PFD are referred to the PFD in the same way (`sdpll/edge_noise.py`). One transient of refbuf, the PFD and both pumps kicks every node of the reference path (to the rise of up) and of the feedback path (to the fall of dnb) at five times along the edge, which gives each node's timing sensitivity in s/C. An empty kick at each time is subtracted, because ngspice's step cut at a kick's corners alone moved an edge by up to 64 fs (note "Edge noise kicks on refbuf and the PFD"). `.noise` on copies held every 2 ps along a quiet edge gives the devices' densities. A path's white variance per edge is the integral of (h_d - h_s)^2 W / 2, sampled once a reference period, and its flicker the square of the integral of (h_d - h_s) sqrt(F).
+
+Every run checks the rail's mean sensitivity over 2 pi against the ring's df/dI, which the rail deck measures as the cell step over one branch's current (`rail_dc_check` is their ratio), and the model bench logs every device's share of the jitter, the largest first, so that the next changes to the bias and the ring can be judged device by device. The divider's and the output buffer's own edge noise are not in the estimate yet (`jitter-divider` in `signoff/pending`).
+
+### Figures
+
+The figures below are an estimate, from the model bench's runs in the `signoff run` of the CI check of commit c6330c0: the ring's impulse sensitivity and every device's `.noise` on the schematic, shaped by the model's linear loop fitted at the same corner. Each group is the RMS jitter from 1 to 100 MHz that its sources alone give after the loop; the groups add in power to the total.
+
+| figure, ps unless stated | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
+|---|---|---|---|
+| jitter, spread off (`jitter_rms_ps`, limit at most 5) | 17.30 | 14.82 | 16.93 |
+| jitter, spread on (`jitter_ssc_rms_ps`) | 17.63 | 15.14 | 17.27 |
+| bias: core, replicas and mirrors into the rail (`jitter_bias_ps`) | 17.29 | 14.81 | 16.91 |
+| ring stages (`jitter_stages_ps`) | 0.443 | 0.472 | 0.487 |
+| prop device, cp1's divider and cp1 off (`jitter_prop_ps`) | 0.352 | 0.161 | 0.633 |
+| active storage cell and cp2 off (`jitter_cell_ps`) | 0.118 | 0.032 | 0.208 |
+| cell branches (`jitter_branches_ps`) | 0.096 | 0.071 | 0.178 |
+| cp1 and cp2 while on (`jitter_pumps_ps`) | 0.109 | 0.065 | 0.164 |
+| refbuf and PFD edges (`jitter_edges_ps`) | 0.041 | 0.066 | 0.025 |
+| reference, -150 dBc/Hz taken (`jitter_reference_ps`) | 0.053 | 0.051 | 0.052 |
+| free-running ring at 1 MHz (`ring_l1mhz_dbc`), dBc/Hz | -67.2 | -68.5 | -67.6 |
+| stage Gamma_rms, Gamma_dc | 0.577, 0.344 | 0.497, 0.267 | 0.649, 0.398 |
+| rail's mean sensitivity against its df/dI (`rail_dc_check`) | 0.944 | 0.932 | 0.984 |
+| model bench CPU time, estimate included | 352 s | 342 s | 365 s |
+
+The seven largest single sources are the same at every corner, all in the bias: at tt, Nref3p 9.63 ps, Nref6 7.69, Nref5p 7.44, Rref 5.74, Nvbsink 5.20, Nvbdiode 3.90 and Nvbswitch 2.74. They are the core's and the replicas' current noise, mirrored about 260 times into the rail with no filter (R4-6). Without the bias group the estimate would be 0.60, 0.51 and 0.86 ps, the ring's stages 0.44 to 0.49 ps of it. The jitter row stands in `signoff/pending` until the bias is rebuilt. Spread on adds the MASH's quantisation noise, 3.4, 3.1 and 3.4 ps on its own after the loop (the difference in power of the two totals).
+
+### Cross-check
+
+The white part of the estimate is checked outside CI by `make jitter-check CORNER=...` (`benches/jitter_crosscheck.py`, recorded in `doc/records/jitter-crosscheck-CORNER.txt`). The bench runs the ring and bias at the settled code (trap, 200 steps a cycle) with a seeded trrandom current across each of the ten stage devices. Each current is held for 1.25 ps a sample and scaled over the cycle to its device's own white density from `.noise`. The slope of var(t[n+N] - t[n]) over N = 2 to 100 cycles is compared with the prediction c T / (2 (2 pi f0)^2), and the two must agree within 1.5 times. At tt_0v70_25c, over 4000 cycles with seed 4027 (commit 1712175), the run measured 1967 fs^2 a cycle against 2028 fs^2 predicted, a ratio of 0.97 with about 10 % statistical scatter. The same deck with silent sources gave a numerical floor of 26 fs^2 a cycle. The run took 97 CPU minutes. The estimate is sensitive to the phase of h against the device densities, since a shift of 0.01 cycle moves c by about 20 %, so the bench measures that offset at every edge and predicts at it (note "Jitter cross-check noise envelope out of phase with the ring"). As a DC check, mean h / 2 pi reads 5 % (rail) and 12 % (n1) below the df/dI measured with a small DC current. The check does not test the `.noise` densities themselves, nor the flicker part.
 
 ## Range crossings
 
@@ -356,15 +402,15 @@ The divider's top-frequency run used the corner's own top frequency (1.2 times t
 
 ## CPU time
 
-Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 8c6abfe on 8 cores of this machine, against the budgets of the architecture.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit c6330c0 on 8 cores of this machine, against the budgets of the architecture.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 20 min | 785, 733, 840 s | one a corner, two workers |
-| pump | 2 min | 53 to 89 s | one a corner and temperature (nine) |
-| divider | 6 min | 371, 385, 584 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
-| model | 10 min | 136, 130, 152 s | one a corner, and one a corner for the planted fault (135 to 141 s) |
-| loop | 50 min | 1744, 1428, 1846 s | one a corner: block fits, then the settling and transistor runs side by side |
-| logic | 5 min | 10 s | one, and one for the planted fault |
+| ring | 20 min | 809, 776, 880 s | one a corner, two workers |
+| pump | 2 min | 61 to 98 s | one a corner and temperature (nine) |
+| divider | 6 min | 415, 400, 591 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
+| model | 10 min | 352, 342, 365 s, the jitter estimate included | one a corner, and one a corner for the planted fault |
+| loop | 50 min | 2170, 1760, 2338 s | one a corner: block fits, then the settling run and the two transistor segments side by side |
+| logic | 5 min | 17.5 s | one, and one for the planted fault |
 
-The whole CI check took 33.2 minutes (SIGNOFF OPEN), against the aim of 60 and the limit of 120: about 2.5 minutes for the Python packages and the unit tests, 26 for the spec rows and 4.9 for the planted faults. The loop runs started 9 to 10.5 minutes in, behind the ring, pump, divider and model runs, and ended 24 to 28.5 minutes in. The check of commit e6bed10 took 33.5 minutes, with CPU times within 25 % of these. The check of commit 987cff8, the code that lands with this README, took 30.0 minutes (SIGNOFF OPEN, exit 0) and gave the same figures. The earlier check of commit 7c246c4 had taken 87 minutes on this machine, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain the difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.
+The landing CI of commit c6330c0 passed in 2729 s (45.5 minutes), against the aim of 60 and the limit of 120. In the CI check of the same commit on this machine the unit tests (433) took 2.1 minutes and the spec rows 36.8 minutes (SIGNOFF's spec item OPEN, 25 of 31 items, every miss a row in `signoff/pending`); that check's planted faults were cut short when the session ended and are not counted here. The loop bench grew from 1744, 1428 and 1846 s in the check of commit 8c6abfe with the locked segment, and the model bench from 136 to 152 s with the jitter estimate. The check of commit 8c6abfe had taken 33.2 minutes, and that of commit 7c246c4 87 minutes, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain that difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.

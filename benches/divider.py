@@ -4,7 +4,6 @@
 import argparse
 import re
 import resource
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sdpll import mash, measure, spice  # noqa: E402
+from sdpll import mash, measure, records, spice  # noqa: E402
 
 VCO_HZ = 4.0e9
 EDGE = 20e-12
@@ -220,34 +219,11 @@ def top_frequency(corner):
     return TOP_MARGIN * RING_TOP_GHZ[corner.process] * 1e9
 
 
-def bench_version():
-    """Commit of the bench file, marked when the work tree differs from it."""
-    path = Path(__file__).resolve()
-    root = path.parent.parent
-    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)],
-                            cwd=root, capture_output=True, text=True)
-    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(path)], cwd=root)
-    if commit.returncode != 0 or not commit.stdout.strip():
-        return "unknown (git gave no commit)"
-    text = f"benches/divider.py at commit {commit.stdout.strip()}"
-    return text + (" with uncommitted changes" if changed.returncode else "")
-
-
 def write_record(path, corner, figures, cpu_minutes, wall_minutes):
-    lines = [f"command = python3 {' '.join(sys.argv)}",
-             f"corner = {corner.name}",
-             f"bench = {bench_version()}",
-             f"run = schematic (transistor) divider, {len(FIXED_SEQUENCE)}-period fixed sequence "
-             f"in {FIXED_PARTS} runs, the last followed by {figures['mash_cycles']} MASH cycles at frac "
-             f"{MASH_FRACTION} at "
-             f"{VCO_HZ / 1e9:g} GHz, and {len(TOP_SEQUENCE)} periods at {figures['top_ghz']} GHz",
-             *(f"{name} = {value}" for name, value in figures.items()),
-             f"cpu_minutes = {cpu_minutes:.1f}",
-             f"wall_minutes = {wall_minutes:.1f}"]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    log(f"record written to {path}")
+    run = (f"schematic (transistor) divider, {len(FIXED_SEQUENCE)}-period fixed sequence "
+           f"in {FIXED_PARTS} runs, the last followed by {figures['mash_cycles']} MASH cycles at frac "
+           f"{MASH_FRACTION} at {VCO_HZ / 1e9:g} GHz, and {len(TOP_SEQUENCE)} periods at {figures['top_ghz']} GHz")
+    records.write(path, corner, records.version(__file__), run, figures, cpu_minutes, wall_minutes, log)
 
 
 def options(argv=None):

@@ -3,7 +3,6 @@
 
 import argparse
 import resource
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sdpll import decks, fitting, jitter, measure, model, spice  # noqa: E402
+from sdpll import decks, fitting, jitter, measure, model, records, spice  # noqa: E402
 from sdpll import phase_noise as pn  # noqa: E402
 
 PERIOD = 1.0 / jitter.TARGET_HZ
@@ -117,30 +116,9 @@ def shown(variance, style):
     return ", ".join(f"{LAGS[pick]}: " + style.format(variance[pick] * 1e30) for pick in picks)
 
 
-def bench_version():
-    path = Path(__file__).resolve()
-    root = path.parent.parent
-    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", str(path)],
-                            cwd=root, capture_output=True, text=True)
-    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", str(path), str(root / "sdpll")], cwd=root)
-    if commit.returncode != 0 or not commit.stdout.strip():
-        return "unknown (git gave no commit)"
-    text = f"benches/jitter_crosscheck.py at commit {commit.stdout.strip()}"
-    return text + (" with uncommitted changes" if changed.returncode else "")
-
-
 def write_record(path, corner, run, figures, cpu_minutes, wall_minutes):
-    lines = [f"command = python3 {' '.join(sys.argv)}",
-             f"corner = {corner.name}",
-             f"bench = {bench_version()}",
-             f"run = {run}",
-             *(f"{name} = {value}" for name, value in figures.items()),
-             f"cpu_minutes = {cpu_minutes:.1f}",
-             f"wall_minutes = {wall_minutes:.1f}"]
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    log(f"record written to {path}")
+    bench = records.version(__file__, also=[records.ROOT / "sdpll"])
+    records.write(path, corner, bench, run, figures, cpu_minutes, wall_minutes, log)
 
 
 def options(argv=None):

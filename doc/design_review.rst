@@ -135,7 +135,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R4-5
      - The repairs R3-1 to R3-3 were carried by the widened trims, not by the ring and bias, which are still the first cut.
      - Margins
-     - The ring's and bias's own repairs, with their device lengths chosen from the jitter estimate's device shares. Not built yet; they are the next parts of the work and stand in ``signoff/pending`` under ``kprop-spread``, ``supply-drift``, ``spread-midway-room``, ``crossings`` and ``loop-at-table-trims``.
+     - The ring's and bias's own repairs, with their device lengths chosen from the jitter estimate's device shares. Not built yet; they are the next two issues, the bias referenced to the supply and made quiet (R3-2, R4-6 to R4-9) and then Kprop and the integral gain referenced over the range (R3-1, R3-3, R4-10, R4-11), and they stand in ``signoff/pending`` under ``kprop-spread``, ``supply-drift``, ``spread-midway-room``, ``crossings`` and ``loop-at-table-trims``.
      - To come: project rows for hold room, Kprop against its design value, Ki spread and lock-offset margin, the crossings rerun and the transistor loop at the table's trims.
    * - R4-6
      - The band current carries the bias core's and replicas' current noise into the rail, amplified about 260 times and unfiltered, so the bias sets the loop's jitter.

@@ -295,6 +295,18 @@ async def cold_lock(bench, limit=COLD_LOCK_CYCLES):
     return cycles
 
 
+async def relock(bench):
+    """Reference cycles until the logic has passed PRESET and is LOCKED with lock set (None if it
+    does not within a cold lock and 2000 cycles), and the states it passed through."""
+    seen = set()
+
+    async def relocked():
+        state = int(bench.dut.state.value)
+        seen.add(state)
+        return PRESET in seen and state == LOCKED and int(bench.dut.lock.value) == 1
+    return await wait_for(bench, relocked, COLD_LOCK_CYCLES + 2000, step=4), seen
+
+
 def nearest_band(geometry, target=TARGET_HZ):
     return min(range(16), key=lambda band: abs(geometry.centre_hz(band) - target))
 
@@ -575,12 +587,7 @@ async def case_auto_restart(dut):
 
     # Step the ring by more than the array can hold
     geometry.offset_hz += 250e6
-    seen = set()
-
-    async def restarted():
-        seen.add(int(dut.state.value))
-        return PRESET in seen and int(dut.state.value) == LOCKED and int(dut.lock.value) == 1
-    cycles = await wait_for(bench, restarted, COLD_LOCK_CYCLES + 2000, step=4)
+    cycles, seen = await relock(bench)
     assert cycles is not None, f"no relock, states seen {sorted(seen)}"
     assert {PRESET, SEARCH, ACQUIRE, TRIM} <= seen, f"states seen {sorted(seen)}"
     status = await bench.status()
@@ -710,12 +717,7 @@ async def spread_through_recalibration(dut, auto_restart):
         await bench.run(2)
         assert await bench.write(CTRL, control) == 0
     left = len(samples)
-    seen = set()
-
-    async def relocked():
-        seen.add(int(dut.state.value))
-        return PRESET in seen and int(dut.state.value) == LOCKED and int(dut.lock.value) == 1
-    cycles = await wait_for(bench, relocked, COLD_LOCK_CYCLES + 2000, step=4)
+    cycles, seen = await relock(bench)
     assert cycles is not None, f"no lock again, states seen {sorted(seen)}"
     await bench.run(1024)
     bench.div_hook = None

@@ -136,7 +136,7 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
 | `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise and jitter cross-check runs (`edge_noise.py`, `jitter_crosscheck.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
 | `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
-| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the trim table, MASH reference and the behavioural ring and divider |
+| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table, design failure notes (`doc/failures/`), records of runs outside CI (`doc/records/`) and generated plots (`doc/plots/`) |

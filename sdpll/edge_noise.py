@@ -1,6 +1,5 @@
 """Timing noise of the reference buffer and the PFD"""
 
-import os
 import sys
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -72,11 +71,6 @@ PATHS = (REFERENCE, FEEDBACK)
 
 def log(message):
     print(f"edge noise: {message}", file=sys.stderr, flush=True)
-
-
-def child_cpu_seconds():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 @dataclass
@@ -433,15 +427,13 @@ def top_level(device, instance, nets):
                    source=name(device.source), bulk=name(device.bulk))
 
 
-PFD_NETS = {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-            "vdd": "vdd", "vss": "0"}
 REFBUF_NETS = {"in": "ref_in", "out": "ref", "vdd": "vdd", "vss": "0"}
 
 
 def path_devices(netlist, nodes):
     """Devices of refbuf and the PFD whose drain or source is one of nodes."""
     devices = [top_level(d, "xrefbuf", REFBUF_NETS) for d in jitter.subckt_devices(netlist, "refbuf", "")]
-    devices += [top_level(d, "xpfd", PFD_NETS) for d in jitter.subckt_devices(netlist, "pfd", "")]
+    devices += [top_level(d, "xpfd", fitting.PFD_NETS) for d in jitter.subckt_devices(netlist, "pfd", "")]
     return [d for d in devices if d.drain in nodes or d.source in nodes]
 
 
@@ -484,7 +476,7 @@ def input_timing_noise(corner, schedule=None):
     and .noise on copies of the devices held at points along an unkicked edge gives their drain
     noise. schedule, each path's (node, tau) samples, replaces the default kicks when given.
     """
-    began = child_cpu_seconds()
+    began = fitting.child_cpu_seconds()
     vdd = corner.vdd
     netlist = Path(corner.netlist).read_text()
     bench = fitting.pulse_bench(corner, decks.netlist_ports(corner), [])
@@ -542,7 +534,7 @@ def input_timing_noise(corner, schedule=None):
             f"an edge, {white_sum + flicker_sum[0]:.3e} s^2/Hz at 1 MHz, "
             f"{flicker_sum[0] / (white_sum + flicker_sum[0]) * 100:.1f} % of it flicker")
 
-    cpu = child_cpu_seconds() - began
+    cpu = fitting.child_cpu_seconds() - began
     log(f"took {cpu:.1f} s of ngspice CPU")
     return EdgeNoise(paths[REFERENCE.name], paths[FEEDBACK.name], lag, skew, cpu,
                      details={"timing": timing, "plan": plan, "edges": count})

@@ -332,21 +332,24 @@ def clock_pwl(rises, falls, vdd):
     return "PWL(" + " ".join(points) + ")"
 
 
+# The PFD's ports on the nets of the pulse bench, named as its own
+PFD_NETS = {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+            "vdd": "vdd", "vss": "0"}
+
+
 def pulse_bench(corner, ports, drive):
     """Bias, PFD, cp1, cp2 and a storage cell at the nominal trims, with en rising at 1 ns.
 
     drive holds the lines that drive ref and fb.
     """
     vdd = corner.vdd
-    pfd_nets = {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-                "vdd": "vdd", "vss": "0"}
     cp1_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "icp1", "prop": "prop",
                 "vdd": "vdd", "vss": "0"}
     cp1_nets.update({f"trim{k}": f"trim1_{k}" for k in range(4)})
     cp2_nets, cell_nets = integral_path_nets()
     lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, 8),
              f"Vrail iband 0 {vdd / 2:.4f}",
-             decks.instance("Xpfd", "pfd", pfd_nets, ports),
+             decks.instance("Xpfd", "pfd", PFD_NETS, ports),
              decks.instance("Xcp1", "cp1", cp1_nets, ports),
              decks.instance("Xcp2", "cp2", cp2_nets, ports),
              decks.instance("Xcell", "storage_cell", cell_nets, ports),

@@ -209,6 +209,14 @@ SWEEP_FREQ = np.logspace(6, 11, 51)
 VECTORS_A_FILE = 80
 
 
+def read_sweep(path, names):
+    """Densities of a .noise sweep written by wrdata, by name; a sweep other than NOISE_SWEEP fails."""
+    data = spice.read_wrdata(Path(path), names)
+    if data["time"].size != SWEEP_FREQ.size or not np.allclose(data["time"], SWEEP_FREQ, rtol=1e-6):
+        raise spice.SimulationError(f"{Path(path).name}: the noise sweep is not {NOISE_SWEEP}")
+    return data
+
+
 @dataclass
 class Device:
     name: str
@@ -286,9 +294,7 @@ def device_noise(corner, devices, voltages, workdir, stem="device_noise"):
     density = []
     for number, name in enumerate(files):
         chunk = copies[number * VECTORS_A_FILE:(number + 1) * VECTORS_A_FILE]
-        data = spice.read_wrdata(Path(workdir) / name, chunk)
-        if data["time"].size != SWEEP_FREQ.size or not np.allclose(data["time"], SWEEP_FREQ, rtol=1e-6):
-            raise spice.SimulationError(f"{name}: the noise sweep is not {NOISE_SWEEP}")
+        data = read_sweep(Path(workdir) / name, chunk)
         density += [data[copy] for copy in chunk]
     values = spice.printed(text, [f"@{copy}[cdd]" for copy in copies] + [f"@{copy}[cgg]" for copy in copies])
     shape = (points, len(devices))
@@ -336,10 +342,6 @@ def group_of(stem):
     raise spice.SimulationError(f"no source group for {stem}")
 
 
-def trim_lines(prefix, code, vdd):
-    return [f"Vtrim_{prefix}{bit} {prefix}{bit} 0 {vdd if (code >> bit) & 1 else 0.0}" for bit in range(4)]
-
-
 def rail_noise(corner, fit, levels, rail_volts, trims, workdir):
     """Current noise into the rail, held at its running voltage, of every element that feeds it.
 
@@ -365,7 +367,7 @@ def rail_noise(corner, fit, levels, rail_volts, trims, workdir):
              decks.instance("Xcp1", "cp1", cp1_nets, ports),
              decks.instance("Xcp2", "cp2", cp2_nets, ports),
              decks.instance("Xcell", "storage_cell", cell_nets, ports),
-             *trim_lines("trim1_", trims[0], vdd), *trim_lines("trim2_", trims[1], vdd),
+             *fitting.trim_sources("trim1_", trims[0], vdd), *fitting.trim_sources("trim2_", trims[1], vdd),
              f"Vrail iband 0 {rail_volts:.5f}", "Hsense out_noise 0 Vrail 1",
              f"Lhold b{active} bset {HOLD_HENRY:g}", f"Vbset bset 0 {levels[active - 1]:.5f}",
              "Cw_out out 0 {1f*wire_scale}", "Cw_prop prop 0 {1f*wire_scale}",
@@ -390,9 +392,7 @@ def rail_noise(corner, fit, levels, rail_volts, trims, workdir):
     density = {}
     for number, name in enumerate(files):
         chunk = stems[number * VECTORS_A_FILE:(number + 1) * VECTORS_A_FILE]
-        data = spice.read_wrdata(Path(workdir) / name, chunk)
-        if data["time"].size != SWEEP_FREQ.size or not np.allclose(data["time"], SWEEP_FREQ, rtol=1e-6):
-            raise spice.SimulationError(f"{name}: the noise sweep is not {NOISE_SWEEP}")
+        data = read_sweep(Path(workdir) / name, chunk)
         density.update({stem: data[stem] for stem in chunk})
     currents = spice.printed(text, ["rail_now", "rail_on", "rail_off"])
     branch = abs(currents["rail_on"] - currents["rail_off"])
@@ -416,11 +416,11 @@ def pump_noise(corner, fit, trims, b_level, workdir):
               "Cw_icp1 icp1 0 {1f*wire_scale}", "Cw_icp2 icp2 0 {1f*wire_scale}",
               fitting.bias_nodeset(corner, 8, vdd / 2)]
     decks_by_pump = {
-        "cp1": [decks.instance("Xcp1", "cp1", cp1_nets, ports), *trim_lines("trim1_", trims[0], vdd),
+        "cp1": [decks.instance("Xcp1", "cp1", cp1_nets, ports), *fitting.trim_sources("trim1_", trims[0], vdd),
                 "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
                 f"Vhold prop 0 {fit.pump1.rest:.5f}"],
         "cp2": [decks.instance("Xcp2", "cp2", cp2_nets, ports), decks.instance("Xcell", "storage_cell", cell_nets, ports),
-                *trim_lines("trim2_", trims[1], vdd), "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
+                *fitting.trim_sources("trim2_", trims[1], vdd), "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
                 *[f"Cw_{net} {net} 0 {{8f*wire_scale}}" for net in ("upc", "dncb", "vbp2", "vbn2")],
                 "Cw_a a 0 {1f*wire_scale}", f"Vhold b 0 {b_level:.5f}"],
     }
@@ -430,10 +430,7 @@ def pump_noise(corner, fit, trims, b_level, workdir):
             "wrdata pump.txt onoise_spectrum")
         folder = Path(workdir) / pump
         spice.run(spice.deck(corner, f"* {pump} noise while on", body), pump, folder, expect=["pump.txt"])
-        data = spice.read_wrdata(folder / "pump.txt", ["density"])
-        if data["time"].size != SWEEP_FREQ.size:
-            raise spice.SimulationError(f"{pump}: the noise sweep is not {NOISE_SWEEP}")
-        results[pump] = data["density"]
+        results[pump] = read_sweep(folder / "pump.txt", ["density"])["density"]
     return results
 
 

@@ -214,12 +214,9 @@ def edge_flicker_density(tau, sensitivity, flicker):
 
 def sampled_white(variance, f_sample):
     """One-sided density (s^2/Hz) of independent edge errors of variance (s^2), sampled at f_sample."""
-    try:
-        variance = float(variance)
-    except (TypeError, ValueError):
-        raise ValueError(f"variance is not a number: {variance!r}") from None
-    if not math.isfinite(variance) or variance < 0:
-        raise ValueError(f"variance must be finite and non-negative, not {variance}")
+    variance = _scalar("variance", variance)
+    if variance < 0:
+        raise ValueError(f"variance must be non-negative, not {variance}")
     return 2.0 * variance / _positive("f_sample", f_sample)
 
 

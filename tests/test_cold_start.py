@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
+import bench_loader  # noqa: E402
 import logic_sim  # noqa: E402
 from model_plant import FittedLoop, PlantError, UnmeasuredBand, load_bands, save_bands  # noqa: E402
 from sdpll import model  # noqa: E402
@@ -256,11 +257,7 @@ def test_missing_or_garbled_file_fails(tmp_path):
 # Search stages of the model bench
 
 def model_bench():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_loader.load("model")
 
 
 class Corner:

@@ -1,6 +1,5 @@
 """Divider period counter and bench sequences"""
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,10 +11,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from sdpll import measure, spice  # noqa: E402
+import bench_loader  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("divider_bench", ROOT / "benches" / "divider.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = bench_loader.load("divider")
 
 PERIOD = 250e-12
 DELAY = 40e-12

@@ -230,3 +230,33 @@ def test_noise_sources_in_ngspice(tmp_path):
     assert np.var(first) == pytest.approx(1.0, abs=0.16)
     assert abs(np.corrcoef(first, second)[0, 1]) < 0.12
     assert abs(np.corrcoef(first[1:], first[:-1])[0, 1]) < 0.12
+
+
+def write_sweep(path, freq, density):
+    np.savetxt(path, np.column_stack([freq, density]))
+    return path
+
+
+def test_sweep_holds_the_offsets_first():
+    """The estimate takes the first points of one sweep as its offsets."""
+    assert jitter.SWEEP_FREQ[:jitter.OFFSETS.size] == pytest.approx(jitter.OFFSETS, rel=1e-9)
+
+
+def test_read_sweep_takes_the_project_sweep(tmp_path):
+    density = np.linspace(1e-22, 2e-22, jitter.SWEEP_FREQ.size)
+    data = jitter.read_sweep(write_sweep(tmp_path / "good.txt", jitter.SWEEP_FREQ, density), ["density"])
+    assert data["density"] == pytest.approx(density)
+
+
+@pytest.mark.parametrize("freq", [np.logspace(6, 11, 41), np.logspace(6, 10, 51)])
+def test_read_sweep_refuses_another_sweep(tmp_path, freq):
+    path = write_sweep(tmp_path / "other.txt", freq, np.ones(freq.size))
+    with pytest.raises(spice.SimulationError, match="noise sweep"):
+        jitter.read_sweep(path, ["density"])
+
+
+def test_read_sweep_refuses_a_garbled_file(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("1e6 oops\n")
+    with pytest.raises(ValueError):
+        jitter.read_sweep(path, ["density"])

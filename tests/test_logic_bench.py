@@ -1,6 +1,5 @@
 """Logic bench tally and loop plant"""
 
-import importlib.util
 import json
 import sys
 from pathlib import Path
@@ -11,12 +10,11 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
+import bench_loader  # noqa: E402
 import loop_plant  # noqa: E402
 from loop_plant import Geometry, Loop, cp1_factor, cp2_factor, modulus_of, thermometer  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = bench_loader.load("logic")
 
 
 def write_records(path, records):

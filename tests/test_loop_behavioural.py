@@ -1,6 +1,5 @@
 """Behavioural loop tests"""
 
-import importlib.util
 import math
 import re
 import subprocess
@@ -10,6 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
+
+import bench_loader
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "loop_behavioural.py"
@@ -22,10 +23,7 @@ def report(name, value):
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("loop_behavioural", BENCH)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return bench_loader.load("loop_behavioural", "loop_behavioural")
 
 
 bench = load_bench()

@@ -1,6 +1,5 @@
 """Start state and figures of the loop bench's locked segment"""
 
-import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -13,10 +12,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from sdpll import measure, spice  # noqa: E402
+import bench_loader  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = bench_loader.load("loop")
 
 VDD = 0.7
 T_REF = bench.T_REF

@@ -1,6 +1,5 @@
 """Held cells of the loop bench's array and the window of cells on transistors"""
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,10 +11,9 @@ CASES = Path(__file__).resolve().parent / "cases"
 sys.path.insert(0, str(ROOT))
 
 from sdpll import behavioural, spice  # noqa: E402
+import bench_loader  # noqa: E402
 
-spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "benches" / "loop.py")
-bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bench)
+bench = bench_loader.load("loop")
 
 ARRAY = (ROOT / "circuits" / "storage_array.sp").read_text()
 VDD = 0.7

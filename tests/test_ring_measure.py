@@ -1,19 +1,16 @@
 """Ring bench measurement code"""
 
-import importlib.util
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+import bench_loader
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 
-spec = importlib.util.spec_from_file_location("ring_bench", ROOT / "benches" / "ring.py")
-ring = importlib.util.module_from_spec(spec)
-sys.modules["ring_bench"] = ring
-spec.loader.exec_module(ring)
+ring = bench_loader.load("ring")
 
 GHZ = 1e9
 
@@ -263,9 +260,7 @@ def test_temp_change_takes_the_steeper_side_either_way():
 # tuning-curve plot
 
 def test_plot_tuning_reads_corner_tables_and_rejects_garbled_ones(tmp_path):
-    plot_spec = importlib.util.spec_from_file_location("plot_tuning", ROOT / "benches" / "plot_tuning.py")
-    plot_tuning = importlib.util.module_from_spec(plot_spec)
-    plot_spec.loader.exec_module(plot_tuning)
+    plot_tuning = bench_loader.load("plot_tuning", "plot_tuning")
     path = tmp_path / "ring_table.csv"
     ring.write_table(path, linear_table([(3.0, 3.4), (3.3, 3.8)]))
     (corner, table), = plot_tuning.panels([f"tt={path}"])

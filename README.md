@@ -413,4 +413,4 @@ Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check
 | loop | 50 min | 2170, 1760, 2338 s | one a corner: block fits, then the settling run and the two transistor segments side by side |
 | logic | 5 min | 17.5 s | one, and one for the planted fault |
 
-The CI check of commit a76dd07, the jitter estimate's code as it lands, took 48.2 minutes (2890 s) on a fresh clone with an empty HOME and 8 cores, against the aim of 60 and the limit of 120, and ended SIGNOFF OPEN with exit 0: 25 of 31 spec items in 2071 s, every miss a row in `signoff/pending`, and the three planted faults caught in 700 s. The landing CI of commit c6330c0 passed in 2729 s (45.5 minutes). In the CI check of the same commit on this machine the unit tests (433) took 2.1 minutes and the spec rows 36.8 minutes (SIGNOFF's spec item OPEN, 25 of 31 items, every miss a row in `signoff/pending`); that check's planted faults were cut short when the session ended and are not counted here. The loop bench grew from 1744, 1428 and 1846 s in the check of commit 8c6abfe with the locked segment, and the model bench from 136 to 152 s with the jitter estimate. The check of commit 8c6abfe had taken 33.2 minutes, and that of commit 7c246c4 87 minutes, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain that difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.
+The CI check of commit 8b78615, the code of this landing, took 56.7 minutes (3401 s) and ended SIGNOFF OPEN with exit 0 and the same figures, its benches 5 to 10 % slower in CPU time than below. The CI check of commit a76dd07, before the last clean-up of the estimate's readers, took 48.2 minutes (2890 s) on a fresh clone with an empty HOME and 8 cores, against the aim of 60 and the limit of 120, and ended SIGNOFF OPEN with exit 0: 25 of 31 spec items in 2071 s, every miss a row in `signoff/pending`, and the three planted faults caught in 700 s. The landing CI of commit c6330c0 passed in 2729 s (45.5 minutes). In the CI check of the same commit on this machine the unit tests (433) took 2.1 minutes and the spec rows 36.8 minutes (SIGNOFF's spec item OPEN, 25 of 31 items, every miss a row in `signoff/pending`); that check's planted faults were cut short when the session ended and are not counted here. The loop bench grew from 1744, 1428 and 1846 s in the check of commit 8c6abfe with the locked segment, and the model bench from 136 to 152 s with the jitter estimate. The check of commit 8c6abfe had taken 33.2 minutes, and that of commit 7c246c4 87 minutes, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain that difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.

@@ -206,7 +206,7 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp1 up upb dn dnb {trim1} icp1 prop vdd 0 cp1
 xcp2 up upb dn dnb {trim2} icp2 upc dncb vbp2 vbn2 vdd 0 cp2
 xarray {b_nets()} {a_nets()} upc dncb vbp2 vbn2 preset vdd 0 storage_array_settle
-xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias
+xbias band0 band1 band2 band3 0 iband vcell icp1 icp2 vdd 0 bias
 Rband_load iband 0 {{{corner.vdd / 2:.4f}/1.5m}}
 xfit {b_nets()} prop fb_fit phase fvco vdd 0 ring_divider_fit
 xfbbuf fb_fit fb vdd 0 refbuf

@@ -388,7 +388,7 @@ def operating_point(corner, seed, folder, netlist, pfd_nodes, guess=None):
     trims = " ".join("vdd" if (model.CP2_NOMINAL >> bit) & 1 else "vss" for bit in range(4))
     lines = [
         "Vdd vdd 0 {vdd}", "Vss vss 0 0",
-        f"Xbias {bands} iband vcell icp1 icp2_bias vdd vss bias_0",
+        f"Xbias {bands} vss iband vcell icp1 icp2_bias vdd vss bias_0",
         f"Vrail iband 0 {RAIL_VOLTS}",
         "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4 $ cp1 reference diode",
         "Vicp2 icp2 icp2_bias 0"]

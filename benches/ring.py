@@ -268,7 +268,7 @@ def testbench(band, codes, supplies, props, starts, partial=None):
     ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
     high = supplies[0]
     lines = [f"Vdd vdd 0 {pwl(supplies, starts, 100e-12)}",
-             "Xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd 0 bias",
+             "Xbias band0 band1 band2 band3 0 iband vcell icp1 icp2 vdd 0 bias",
              f"Xring {ports} prop iband vcell out vdd 0 ring",
              "Cw_iband iband 0 {1f*wire_scale}",
              "Cw_vcell vcell 0 {1f*wire_scale}"]

@@ -1,5 +1,5 @@
 * ring and pump bias
-.subckt bias band0 band1 band2 band3 iband vcell icp1 icp2 vdd vss
+.subckt bias band0 band1 band2 band3 preset iband vcell icp1 icp2 vdd vss
 
 * gate-source referenced core, 10 uA
 * Nref1 runs at 2.5 uA a fin, where its VGS barely moves with temperature, so the current
@@ -22,31 +22,53 @@ Nstart2 p kick a vss nmos_rvt l=40n nfin=1 $ rvt, so it is off with kick near gr
 Nref5p m p vdd vdd pmos_slvt l=80n nfin=8 $ matched to Nref3p
 Nref6 m m vss vss nmos_slvt l=80n nfin=4 $ diode for the NMOS outputs
 
+* m filter
+* m moves with neither the band nor the supply correction, and every rail current is a copy
+* of it at about 14 mA/V a mA, so the core's noise is cut here. The resistor's own noise on
+* mf falls as 4kT / (R (2 pi f C)^2) above the corner, so R is large and C modest.
+* The bypass is closed in PRESET, which lasts until mf has settled.
+Rfilt m mf {4meg*rscale} $ corner near 2.5 kHz with Cfilt, its noise about 0.2 ps after the loop
+Cfilt mf vss {16p*cscale} $ NMOS gate line, so it returns to vss
+Nbypass m preset mf vss nmos_lvt l=20n nfin=4 $ a few kOhm when preset is high, settles mf in about 1 us
+
 * pump references
-Nicp1 icp1 m vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
-Nicp2 icp2 m vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
+Nicp1 icp1 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
+Nicp2 icp2 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 
-* band bias, a replica of one branch at 2.5 uA a fin
-Nvbsink vband m vss vss nmos_slvt l=80n nfin=8 $ 20 uA
-Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=8 $ on-state copy of the branch switch
-Nvbdiode vband vband vbmid vdd pmos_slvt l=40n nfin=8 $ same device and density as the sources
-Cvband vband vss {200f*cscale} $ holds vband against the band edges
+* band replica held at the rail
+* The replica is the band branch's stack, switch and source, and an amplifier moves vband
+* until its drain sits at the rail, so every band source carries 96 fins' worth of the
+* replica's current a 96 fins whatever the supply and the rail do.
+Nvbsink vbrep mf vss vss nmos_slvt l=80n nfin=96 $ 240 uA, mirror ratio to the rail 16 at band 11
+Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=96 $ on-state copy of the branch switch
+Nvbsource vbrep vband vbmid vdd pmos_slvt l=40n nfin=96 $ same device and density as the sources
+Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=4 $ 10 uA
+Nvbin1 vbd vbrep vbtail vss nmos_slvt l=40n nfin=4 $ input pair, vbrep above the rail raises vband
+Nvbin2 vband iband vbtail vss nmos_slvt l=40n nfin=4 $ input pair, senses the rail
+Nvbld vbd vbd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load
+Nvblo vband vbd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load, output
+Cvband vband vdd {1p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
 
-* cell bias, 8 % more cell current a band step
+* cell replica held at the rail, 8 % more cell current a band step
 * The cell current grows with the band, so the step reaches about 11 MHz at 4 GHz while
 * band 0, where a fixed current gives the largest step in percent, keeps its 10 uA.
-Nvcsink vcell m vss vss nmos_slvt l=80n nfin=12 $ 30 uA at band 0
-Nvcbit0 vcell m vcs0 vss nmos_slvt l=80n nfin=1 $ 2.5 uA, one band step
+Nvcsink vcrep mf vss vss nmos_slvt l=80n nfin=12 $ 30 uA at band 0
+Nvcbit0 vcrep mf vcs0 vss nmos_slvt l=80n nfin=1 $ 2.5 uA, one band step
 Nvcsw0 vcs0 band0 vss vss nmos_lvt l=40n nfin=2 $ switch, far into triode when on
-Nvcbit1 vcell m vcs1 vss nmos_slvt l=80n nfin=2
+Nvcbit1 vcrep mf vcs1 vss nmos_slvt l=80n nfin=2
 Nvcsw1 vcs1 band1 vss vss nmos_lvt l=40n nfin=4
-Nvcbit2 vcell m vcs2 vss nmos_slvt l=80n nfin=4
+Nvcbit2 vcrep mf vcs2 vss nmos_slvt l=80n nfin=4
 Nvcsw2 vcs2 band2 vss vss nmos_lvt l=40n nfin=8
-Nvcbit3 vcell m vcs3 vss nmos_slvt l=80n nfin=8
+Nvcbit3 vcrep mf vcs3 vss nmos_slvt l=80n nfin=8
 Nvcsw3 vcs3 band3 vss vss nmos_lvt l=40n nfin=16
 Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=72 $ on-state copy of the cell switch
-Nvcdiode vcell vcell vcmid vdd pmos_slvt l=40n nfin=12 $ 10 uA in the 4-fin cell source at band 0
-Cvcell vcell vss {200f*cscale} $ holds vcell against the b-line edges
+Nvcsource vcrep vcell vcmid vdd pmos_slvt l=40n nfin=12 $ 10 uA in the 4-fin cell source at band 0
+Nvctail vctail mf vss vss nmos_slvt l=80n nfin=4 $ 10 uA
+Nvcin1 vcd vcrep vctail vss nmos_slvt l=40n nfin=4 $ input pair, vcrep above the rail raises vcell
+Nvcin2 vcell iband vctail vss nmos_slvt l=40n nfin=4 $ input pair, senses the rail
+Nvcld vcd vcd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load
+Nvclo vcell vcd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load, output
+Cvcell vcell vdd {0.5p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
 
 * band code inverters
 Nbandinv0p bandb0 band0 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size
@@ -79,6 +101,13 @@ Cw_p p vss {0.15f*wire_scale}
 Cw_m m vss {0.15f*wire_scale}
 Cw_kick kick vss {0.15f*wire_scale}
 Cw_vcmid vcmid vss {0.15f*wire_scale}
+Cw_mf mf vss {0.15f*wire_scale}
+Cw_vbrep vbrep vss {0.15f*wire_scale}
+Cw_vbtail vbtail vss {0.15f*wire_scale}
+Cw_vbd vbd vss {0.15f*wire_scale}
+Cw_vcrep vcrep vss {0.15f*wire_scale}
+Cw_vctail vctail vss {0.15f*wire_scale}
+Cw_vcd vcd vss {0.15f*wire_scale}
 Cw_vband vband vss {0.15f*wire_scale}
 Cw_vbmid vbmid vss {0.15f*wire_scale}
 Cw_vcs0 vcs0 vss {0.15f*wire_scale}

@@ -14,7 +14,7 @@ xcp2 up upb dn dnb trim2_0 trim2_1 trim2_2 trim2_3 icp2 upc dncb vbp2 vbn2 vdd v
 xarray b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 a11 a12 a13 a14 a15 a16 a17 a18 a19 a20 a21 a22 a23 a24 a25 a26 a27 a28 a29 a30 a31 a32 upc dncb vbp2 vbn2 preset vdd vss storage_array
 
 * oscillator and bias
-xbias band0 band1 band2 band3 iband vcell icp1 icp2 vdd vss bias
+xbias band0 band1 band2 band3 preset iband vcell icp1 icp2 vdd vss bias
 xring b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 b11 b12 b13 b14 b15 b16 b17 b18 b19 b20 b21 b22 b23 b24 b25 b26 b27 b28 b29 b30 b31 b32 prop iband vcell out vdd vss ring
 
 * feedback and output

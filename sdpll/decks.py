@@ -66,7 +66,7 @@ def ring_bench(corner, ports, band, codes, props, starts):
     ring_nets = {f"b{k}": f"b{k}" for k in range(1, CELLS + 1)}
     ring_nets.update(prop="prop", iband="iband", vcell="vcell", out="out", vdd="vdd", vss="0")
     bias_nets = {f"band{k}": f"band{k}" for k in range(4)}
-    bias_nets.update(iband="iband", vcell="vcell", icp1="icp1", icp2="icp2", vdd="vdd", vss="0")
+    bias_nets.update(preset="0", iband="iband", vcell="vcell", icp1="icp1", icp2="icp2", vdd="vdd", vss="0")
     lines = [f"Vdd vdd 0 {vdd}",
              instance("Xbias", "bias", bias_nets, ports),
              instance("Xring", "ring", ring_nets, ports),

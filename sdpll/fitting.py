@@ -128,7 +128,7 @@ def sweep_file(workdir, name, columns):
 
 def bias_lines(ports, band, band_prefix="band"):
     nets = {f"band{k}": f"{band_prefix}{k}" for k in range(4)}
-    nets.update(iband="iband", vcell="vcell", icp1="icp1", icp2="icp2", vdd="vdd", vss="0")
+    nets.update(preset="0", iband="iband", vcell="vcell", icp1="icp1", icp2="icp2", vdd="vdd", vss="0")
     lines = [decks.instance("Xbias", "bias", nets, ports)]
     lines += [f"Vband{k} {band_prefix}{k} 0 {{{'vdd' if level else 0}}}"
               for k, level in enumerate(bits(band))]

@@ -5,7 +5,8 @@
 module sdpll_sequencer #(
     parameter logic [3:0] CP1_NOMINAL = 4'd4,
     parameter logic [3:0] CP2_NOMINAL = 4'd14,
-    parameter int PRESET_CYCLES  = 16,
+    // 2.56 us, so the bias's filtered core line settles from power-up with the bypass closed
+    parameter int PRESET_CYCLES  = 640,
     parameter int ACQUIRE_CYCLES = 4096
 ) (
     input  wire logic       clk,

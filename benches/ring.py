@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sdpll import spice  # noqa: E402
+from sdpll import fitting, spice  # noqa: E402
 
 BANDS = tuple(range(16))
 CODES = tuple(range(33))
@@ -33,6 +33,7 @@ SUPPLY_SETTLE = 8e-9
 EDGE = 15e-12
 MAX_STEP = 4e-12
 MIN_EDGES = 4
+RAIL_GUESS = 0.40
 
 
 class MeasurementError(RuntimeError):
@@ -326,6 +327,7 @@ def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
     starts = step_times(count, settle, window)
     names = ["v(out)", "i(vdd)", "v(vdd)"]
     body = "\n".join(testbench(band, codes, supplies, props, starts, partial))
+    body += "\n" + fitting.bias_nodeset(corner, band, RAIL_GUESS, Path(workdir) / "bias_point")
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
                                  "wrdata wave.txt " + " ".join(names))
     text = spice.deck(corner, f"* ring bench, {stem}", body)

@@ -135,11 +135,13 @@ def bias_lines(ports, band, band_prefix="band"):
     return lines
 
 
-# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution
-BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m")
+# Nodes of the bias core, its mirror and the replica amplifiers; the core's self-biased loop has a
+# second, dead solution, and the ring with the amplifiers can fail its operating point without a guess
+BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf", "xbias.vband", "xbias.vbrep",
+                   "xbias.vcrep", "vcell")
 
 
-def bias_nodeset(corner, band, rail):
+def bias_nodeset(corner, band, rail, workdir=None):
     """A .nodeset line with the bias core's own operating point at band and rail voltage.
 
     The bias solved alone converges where a deck that holds it with more blocks may not: with
@@ -154,7 +156,8 @@ def bias_nodeset(corner, band, rail):
     commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_CORE_NODES)]
     commands += [f"print {name}" for name in names]
     body = "\n".join(lines) + "\n" + spice.control(*commands)
-    text = spice.run(spice.deck(corner, "* bias operating point", body), "bias", Path(corner.workdir) / "bias_point")
+    text = spice.run(spice.deck(corner, "* bias operating point", body), "bias",
+                     Path(workdir or Path(corner.workdir) / "bias_point"))
     values = spice.printed(text, names)
     return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, BIAS_CORE_NODES))
 

@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -183,6 +184,24 @@ def windowed_array(corner, first, last, name="storage_array_settle"):
     return behavioural.held_array(array_text, cell_text, first, last, name=name)
 
 
+BIAS_POINTS = {}
+BIAS_POINTS_LOCK = threading.Lock()
+
+
+def bias_start(corner, band, prefix):
+    """Starting voltages of the bias's nodes under the instance path prefix, from the bias solved alone.
+
+    The runs start with uic, and the core's filtered line mf would take the filter's 64 us to
+    charge from ground. The settling and transistor runs build their decks side by side, so the
+    bias is solved once a band under a lock.
+    """
+    with BIAS_POINTS_LOCK:
+        if band not in BIAS_POINTS:
+            BIAS_POINTS[band] = fitting.bias_point(corner, band, fitting.RAIL_GUESS,
+                                                   Path(corner.workdir) / f"bias_point_band{band:02d}")
+    return [(prefix + node, value) for node, value in BIAS_POINTS[band].items()]
+
+
 def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=False):
     twin = behavioural.oscillator_divider(table / 1e9, shape_b, shape_on, kprop / 1e9, corner.vdd / 2)
     first, last = transistor_window(b_start, corner.vdd, full)
@@ -195,6 +214,7 @@ def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=F
     phase0 = -((first_ref + LEAD) * start_hz / RATIO) % 1.0
     ics = [("prop", corner.vdd / 2), ("phase", phase0)]
     ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
+    ics += bias_start(corner, band, "")
     body = f"""{twin}
 {windowed_array(corner, first, last)}
 Vdd vdd 0 {corner.vdd}
@@ -207,7 +227,7 @@ xcp1 up upb dn dnb {trim1} icp1 prop vdd 0 cp1
 xcp2 up upb dn dnb {trim2} icp2 upc dncb vbp2 vbn2 vdd 0 cp2
 xarray {b_nets()} {a_nets()} upc dncb vbp2 vbn2 preset vdd 0 storage_array_settle
 xbias band0 band1 band2 band3 0 iband vcell icp1 icp2 vdd 0 bias
-Rband_load iband 0 {{{corner.vdd / 2:.4f}/1.5m}}
+Vrail_hold iband 0 {fitting.RAIL_GUESS}
 xfit {b_nets()} prop fb_fit phase fvco vdd 0 ring_divider_fit
 xfbbuf fb_fit fb vdd 0 refbuf
 
@@ -341,6 +361,7 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
+    ics += bias_start(corner, band, "xdut.")
     first, last = window or transistor_window(b_state, corner.vdd, full)
     body = f"""{windowed_array(corner, first, last, name="storage_array")}
 Vdd vdd 0 {corner.vdd}

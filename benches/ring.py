@@ -33,7 +33,6 @@ SUPPLY_SETTLE = 8e-9
 EDGE = 15e-12
 MAX_STEP = 4e-12
 MIN_EDGES = 4
-RAIL_GUESS = 0.40
 
 
 class MeasurementError(RuntimeError):
@@ -313,7 +312,6 @@ def testbench(band, codes, supplies, props, starts, partial=None):
               "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
               "Cload1 load1 0 {2f*cscale}",
               "Cload2 load2 0 {2f*cscale}",
-              ".nodeset v(xring.n1)=0",
               ".option method=trap"]
     return lines
 
@@ -327,7 +325,7 @@ def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
     starts = step_times(count, settle, window)
     names = ["v(out)", "i(vdd)", "v(vdd)"]
     body = "\n".join(testbench(band, codes, supplies, props, starts, partial))
-    body += "\n" + fitting.bias_nodeset(corner, band, RAIL_GUESS, Path(workdir) / "bias_point")
+    body += "\n" + fitting.ring_nodeset(corner, band, Path(workdir) / "bias_point")
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
                                  "wrdata wave.txt " + " ".join(names))
     text = spice.deck(corner, f"* ring bench, {stem}", body)
@@ -494,6 +492,7 @@ def main():
     print(f"settled_code_low = {code_low:.2f}")
     print(f"settled_code_high = {code_high:.2f}")
     print(f"hold_room_mhz = {room / 1e6:.2f}")
+    print(f"spread_room_cells = {midway_code - 3:.2f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     for name, value in (("drift_temp_mhz", drift_temp / 1e6), ("ring_power_mw", power_mw),
                         ("kb_mhz_per_v", kb / 1e6)):

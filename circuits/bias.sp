@@ -2,11 +2,12 @@
 .subckt bias band0 band1 band2 band3 preset iband vcell icp1 icp2 vdd vss
 
 * gate-source referenced core, 10 uA
-* Nref1 runs at 2.5 uA a fin, where its VGS barely moves with temperature, so the current
-* VGS/Rref is flat from -40 to 125 C. A constant-gm core was dropped because its current
-* rose by 38 % from 25 to 125 C while the ring at fixed current holds within 0.5 %.
-Nref1 b a vss vss nmos_slvt l=80n nfin=4 $ near the zero-temperature-coefficient density
-Rref a vss {30k*rscale} $ 10 uA at tt, and Icp times R does not follow the resistor spread
+* Nref1 runs above its zero-temperature-coefficient density, so VGS/Rref rises by about 4 %
+* from -40 to 125 C. The ring at a fixed current slows by about 4 % over that range at the
+* slow models and speeds up by about 4 % at the fast ones, so this halves the slow corner's
+* drift, where the array's room is smallest, and leaves the fast corner's within its room.
+Nref1 b a vss vss nmos_slvt l=80n nfin=3 $ 3.3 uA a fin
+Rref a vss {32k*rscale} $ 10 uA at tt, and Icp times R does not follow the resistor spread
 Nref2 p b a vss nmos_slvt l=80n nfin=64 $ wide follower keeps b low, so Nref4p has headroom at 0.665 V
 Nref3p p p vdd vdd pmos_slvt l=80n nfin=8 $ mirror diode
 Nref4p b p vdd vdd pmos_slvt l=80n nfin=8 $ matched to Nref3p
@@ -36,33 +37,35 @@ Nicp1 icp1 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 Nicp2 icp2 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 
 * band replica held at the rail
-* The replica is the band branch's stack, switch and source, and an amplifier moves vband
-* until its drain sits at the rail, so every band source carries 96 fins' worth of the
-* replica's current a 96 fins whatever the supply and the rail do.
-Nvbsink vbrep mf vss vss nmos_slvt l=80n nfin=96 $ 240 uA, mirror ratio to the rail 16 at band 11
-Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=96 $ on-state copy of the branch switch
-Nvbsource vbrep vband vbmid vdd pmos_slvt l=40n nfin=96 $ same device and density as the sources
-Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=4 $ 10 uA
-Nvbin1 vbd vbrep vbtail vss nmos_slvt l=40n nfin=4 $ input pair, vbrep above the rail raises vband
-Nvbin2 vband iband vbtail vss nmos_slvt l=40n nfin=4 $ input pair, senses the rail
-Nvbld vbd vbd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load
-Nvblo vband vbd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load, output
-Cvband vband vdd {1p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
+* The replica is a band branch's stack, switch and source, and an amplifier moves vband until
+* the replica's drain sits at the rail, so every source fin carries the replica's current a
+* fin whatever the supply and the rail do. The replica's current noise reaches the rail times
+* the mirror ratio, so it runs at a quarter of the band current at band 11.
+Nvbsink vbrep mf vss vss nmos_slvt l=80n nfin=384 $ 960 uA, mirror ratio to the rail 4 at band 11
+Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=384 $ on-state copy of the branch switch
+Nvbsource vbrep vband vbmid vdd pmos_slvt l=40n nfin=384 $ same device and density as the sources
+Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=16 $ 40 uA
+Nvbin1 vbd vbrep vbtail vss nmos_slvt l=40n nfin=16 $ input pair, vbrep above the rail raises vband
+Nvbin2 vband iband vbtail vss nmos_slvt l=40n nfin=16 $ input pair, senses the rail
+Nvbld vbd vbd vdd vdd pmos_slvt l=40n nfin=16 $ mirror load
+Nvblo vband vbd vdd vdd pmos_slvt l=40n nfin=16 $ mirror load, output
+Cvband vband vdd {4p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
 
-* cell replica held at the rail, 8 % more cell current a band step
-* The cell current grows with the band, so the step reaches about 11 MHz at 4 GHz while
-* band 0, where a fixed current gives the largest step in percent, keeps its 10 uA.
-Nvcsink vcrep mf vss vss nmos_slvt l=80n nfin=12 $ 30 uA at band 0
-Nvcbit0 vcrep mf vcs0 vss nmos_slvt l=80n nfin=1 $ 2.5 uA, one band step
-Nvcsw0 vcs0 band0 vss vss nmos_lvt l=40n nfin=2 $ switch, far into triode when on
-Nvcbit1 vcrep mf vcs1 vss nmos_slvt l=80n nfin=2
-Nvcsw1 vcs1 band1 vss vss nmos_lvt l=40n nfin=4
-Nvcbit2 vcrep mf vcs2 vss nmos_slvt l=80n nfin=4
-Nvcsw2 vcs2 band2 vss vss nmos_lvt l=40n nfin=8
-Nvcbit3 vcrep mf vcs3 vss nmos_slvt l=80n nfin=8
-Nvcsw3 vcs3 band3 vss vss nmos_lvt l=40n nfin=16
-Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=72 $ on-state copy of the cell switch
-Nvcsource vcrep vcell vcmid vdd pmos_slvt l=40n nfin=12 $ 10 uA in the 4-fin cell source at band 0
+* cell replica held at the rail, 5 uA more replica current a band step
+* The cell current grows by half its band-0 value every three bands, so the step stays near
+* 16 MHz at 4 GHz at the corners' locked bands, while band 0, where a fixed current gives the
+* largest step in percent, keeps its 10 uA.
+Nvcsink vcrep mf vss vss nmos_slvt l=80n nfin=24 $ 60 uA at band 0
+Nvcbit0 vcrep mf vcs0 vss nmos_slvt l=80n nfin=3 $ 7.5 uA, one band step
+Nvcsw0 vcs0 band0 vss vss nmos_lvt l=40n nfin=6 $ switch, far into triode when on
+Nvcbit1 vcrep mf vcs1 vss nmos_slvt l=80n nfin=6
+Nvcsw1 vcs1 band1 vss vss nmos_lvt l=40n nfin=12
+Nvcbit2 vcrep mf vcs2 vss nmos_slvt l=80n nfin=12
+Nvcsw2 vcs2 band2 vss vss nmos_lvt l=40n nfin=24
+Nvcbit3 vcrep mf vcs3 vss nmos_slvt l=80n nfin=24
+Nvcsw3 vcs3 band3 vss vss nmos_lvt l=40n nfin=48
+Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=144 $ on-state copy of six cell switches
+Nvcsource vcrep vcell vcmid vdd pmos_slvt l=40n nfin=48 $ six cell sources, 60 uA at band 0
 Nvctail vctail mf vss vss nmos_slvt l=80n nfin=4 $ 10 uA
 Nvcin1 vcd vcrep vctail vss nmos_slvt l=40n nfin=4 $ input pair, vcrep above the rail raises vcell
 Nvcin2 vcell iband vctail vss nmos_slvt l=40n nfin=4 $ input pair, senses the rail
@@ -81,18 +84,18 @@ Nbandinv3p bandb3 band3 vdd vdd pmos_rvt l=20n nfin=1
 Nbandinv3n bandb3 band3 vss vss nmos_rvt l=20n nfin=1
 
 * base branch, band 0 at code 0
-Nbaseswitch bmid0 vss vdd vdd pmos_lvt l=40n nfin=596 $ on-state switch, as in the replica
-Nbasesource iband vband bmid0 vdd pmos_slvt l=40n nfin=596 $ 1.49 mA with the prop current makes band 0 start near 2.8 GHz
+Nbaseswitch bmid0 vss vdd vdd pmos_lvt l=40n nfin=650 $ on-state switch, as in the replica
+Nbasesource iband vband bmid0 vdd pmos_slvt l=40n nfin=650 $ 1.6 mA with the prop and cell currents makes band 0 start near 3.45 GHz at ff
 
 * binary band branches, 22 cell currents a step
-Nbandswitch0 bmid1 bandb0 vdd vdd pmos_lvt l=40n nfin=88 $ same fin count as its source
-Nbandsource0 iband vband bmid1 vdd pmos_slvt l=40n nfin=88 $ 220 uA, bands overlap by a third of a span
-Nbandswitch1 bmid2 bandb1 vdd vdd pmos_lvt l=40n nfin=176
-Nbandsource1 iband vband bmid2 vdd pmos_slvt l=40n nfin=176 $ 440 uA
-Nbandswitch2 bmid3 bandb2 vdd vdd pmos_lvt l=40n nfin=352
-Nbandsource2 iband vband bmid3 vdd pmos_slvt l=40n nfin=352 $ 880 uA
-Nbandswitch3 bmid4 bandb3 vdd vdd pmos_lvt l=40n nfin=704
-Nbandsource3 iband vband bmid4 vdd pmos_slvt l=40n nfin=704 $ 1.76 mA
+Nbandswitch0 bmid1 bandb0 vdd vdd pmos_lvt l=40n nfin=64 $ same fin count as its source
+Nbandsource0 iband vband bmid1 vdd pmos_slvt l=40n nfin=64 $ 160 uA, the least step that still reaches 4.4 GHz at ss
+Nbandswitch1 bmid2 bandb1 vdd vdd pmos_lvt l=40n nfin=128
+Nbandsource1 iband vband bmid2 vdd pmos_slvt l=40n nfin=128 $ 320 uA
+Nbandswitch2 bmid3 bandb2 vdd vdd pmos_lvt l=40n nfin=256
+Nbandsource2 iband vband bmid3 vdd pmos_slvt l=40n nfin=256 $ 640 uA
+Nbandswitch3 bmid4 bandb3 vdd vdd pmos_lvt l=40n nfin=512
+Nbandsource3 iband vband bmid4 vdd pmos_slvt l=40n nfin=512 $ 1.28 mA
 
 * wire loads
 Cw_a a vss {0.15f*wire_scale}

@@ -28,69 +28,69 @@ Nprop iband prop vdd vdd pmos_slvt l=40n nfin=36 $ about 1.7 mS at prop = VDD/2 
 
 * cell branches
 Nswitch1 cm1 b1 vdd vdd pmos_lvt l=40n nfin=24 $ lvt is off above b = 0.55 V, and 24 fins keep its drop from starving the source below 0.15 V
-Nsource1 iband vcell cm1 vdd pmos_slvt l=40n nfin=4 $ 10 uA in band 0, about 11 MHz a step at 4 GHz
+Nsource1 iband vcell cm1 vdd pmos_slvt l=40n nfin=8 $ 10 uA in band 0; 8 fins keep vcell above 0.3 V at the top band, where the branch carries 35 uA
 Nswitch2 cm2 b2 vdd vdd pmos_lvt l=40n nfin=24
-Nsource2 iband vcell cm2 vdd pmos_slvt l=40n nfin=4
+Nsource2 iband vcell cm2 vdd pmos_slvt l=40n nfin=8
 Nswitch3 cm3 b3 vdd vdd pmos_lvt l=40n nfin=24
-Nsource3 iband vcell cm3 vdd pmos_slvt l=40n nfin=4
+Nsource3 iband vcell cm3 vdd pmos_slvt l=40n nfin=8
 Nswitch4 cm4 b4 vdd vdd pmos_lvt l=40n nfin=24
-Nsource4 iband vcell cm4 vdd pmos_slvt l=40n nfin=4
+Nsource4 iband vcell cm4 vdd pmos_slvt l=40n nfin=8
 Nswitch5 cm5 b5 vdd vdd pmos_lvt l=40n nfin=24
-Nsource5 iband vcell cm5 vdd pmos_slvt l=40n nfin=4
+Nsource5 iband vcell cm5 vdd pmos_slvt l=40n nfin=8
 Nswitch6 cm6 b6 vdd vdd pmos_lvt l=40n nfin=24
-Nsource6 iband vcell cm6 vdd pmos_slvt l=40n nfin=4
+Nsource6 iband vcell cm6 vdd pmos_slvt l=40n nfin=8
 Nswitch7 cm7 b7 vdd vdd pmos_lvt l=40n nfin=24
-Nsource7 iband vcell cm7 vdd pmos_slvt l=40n nfin=4
+Nsource7 iband vcell cm7 vdd pmos_slvt l=40n nfin=8
 Nswitch8 cm8 b8 vdd vdd pmos_lvt l=40n nfin=24
-Nsource8 iband vcell cm8 vdd pmos_slvt l=40n nfin=4
+Nsource8 iband vcell cm8 vdd pmos_slvt l=40n nfin=8
 Nswitch9 cm9 b9 vdd vdd pmos_lvt l=40n nfin=24
-Nsource9 iband vcell cm9 vdd pmos_slvt l=40n nfin=4
+Nsource9 iband vcell cm9 vdd pmos_slvt l=40n nfin=8
 Nswitch10 cm10 b10 vdd vdd pmos_lvt l=40n nfin=24
-Nsource10 iband vcell cm10 vdd pmos_slvt l=40n nfin=4
+Nsource10 iband vcell cm10 vdd pmos_slvt l=40n nfin=8
 Nswitch11 cm11 b11 vdd vdd pmos_lvt l=40n nfin=24
-Nsource11 iband vcell cm11 vdd pmos_slvt l=40n nfin=4
+Nsource11 iband vcell cm11 vdd pmos_slvt l=40n nfin=8
 Nswitch12 cm12 b12 vdd vdd pmos_lvt l=40n nfin=24
-Nsource12 iband vcell cm12 vdd pmos_slvt l=40n nfin=4
+Nsource12 iband vcell cm12 vdd pmos_slvt l=40n nfin=8
 Nswitch13 cm13 b13 vdd vdd pmos_lvt l=40n nfin=24
-Nsource13 iband vcell cm13 vdd pmos_slvt l=40n nfin=4
+Nsource13 iband vcell cm13 vdd pmos_slvt l=40n nfin=8
 Nswitch14 cm14 b14 vdd vdd pmos_lvt l=40n nfin=24
-Nsource14 iband vcell cm14 vdd pmos_slvt l=40n nfin=4
+Nsource14 iband vcell cm14 vdd pmos_slvt l=40n nfin=8
 Nswitch15 cm15 b15 vdd vdd pmos_lvt l=40n nfin=24
-Nsource15 iband vcell cm15 vdd pmos_slvt l=40n nfin=4
+Nsource15 iband vcell cm15 vdd pmos_slvt l=40n nfin=8
 Nswitch16 cm16 b16 vdd vdd pmos_lvt l=40n nfin=24
-Nsource16 iband vcell cm16 vdd pmos_slvt l=40n nfin=4
+Nsource16 iband vcell cm16 vdd pmos_slvt l=40n nfin=8
 Nswitch17 cm17 b17 vdd vdd pmos_lvt l=40n nfin=24
-Nsource17 iband vcell cm17 vdd pmos_slvt l=40n nfin=4
+Nsource17 iband vcell cm17 vdd pmos_slvt l=40n nfin=8
 Nswitch18 cm18 b18 vdd vdd pmos_lvt l=40n nfin=24
-Nsource18 iband vcell cm18 vdd pmos_slvt l=40n nfin=4
+Nsource18 iband vcell cm18 vdd pmos_slvt l=40n nfin=8
 Nswitch19 cm19 b19 vdd vdd pmos_lvt l=40n nfin=24
-Nsource19 iband vcell cm19 vdd pmos_slvt l=40n nfin=4
+Nsource19 iband vcell cm19 vdd pmos_slvt l=40n nfin=8
 Nswitch20 cm20 b20 vdd vdd pmos_lvt l=40n nfin=24
-Nsource20 iband vcell cm20 vdd pmos_slvt l=40n nfin=4
+Nsource20 iband vcell cm20 vdd pmos_slvt l=40n nfin=8
 Nswitch21 cm21 b21 vdd vdd pmos_lvt l=40n nfin=24
-Nsource21 iband vcell cm21 vdd pmos_slvt l=40n nfin=4
+Nsource21 iband vcell cm21 vdd pmos_slvt l=40n nfin=8
 Nswitch22 cm22 b22 vdd vdd pmos_lvt l=40n nfin=24
-Nsource22 iband vcell cm22 vdd pmos_slvt l=40n nfin=4
+Nsource22 iband vcell cm22 vdd pmos_slvt l=40n nfin=8
 Nswitch23 cm23 b23 vdd vdd pmos_lvt l=40n nfin=24
-Nsource23 iband vcell cm23 vdd pmos_slvt l=40n nfin=4
+Nsource23 iband vcell cm23 vdd pmos_slvt l=40n nfin=8
 Nswitch24 cm24 b24 vdd vdd pmos_lvt l=40n nfin=24
-Nsource24 iband vcell cm24 vdd pmos_slvt l=40n nfin=4
+Nsource24 iband vcell cm24 vdd pmos_slvt l=40n nfin=8
 Nswitch25 cm25 b25 vdd vdd pmos_lvt l=40n nfin=24
-Nsource25 iband vcell cm25 vdd pmos_slvt l=40n nfin=4
+Nsource25 iband vcell cm25 vdd pmos_slvt l=40n nfin=8
 Nswitch26 cm26 b26 vdd vdd pmos_lvt l=40n nfin=24
-Nsource26 iband vcell cm26 vdd pmos_slvt l=40n nfin=4
+Nsource26 iband vcell cm26 vdd pmos_slvt l=40n nfin=8
 Nswitch27 cm27 b27 vdd vdd pmos_lvt l=40n nfin=24
-Nsource27 iband vcell cm27 vdd pmos_slvt l=40n nfin=4
+Nsource27 iband vcell cm27 vdd pmos_slvt l=40n nfin=8
 Nswitch28 cm28 b28 vdd vdd pmos_lvt l=40n nfin=24
-Nsource28 iband vcell cm28 vdd pmos_slvt l=40n nfin=4
+Nsource28 iband vcell cm28 vdd pmos_slvt l=40n nfin=8
 Nswitch29 cm29 b29 vdd vdd pmos_lvt l=40n nfin=24
-Nsource29 iband vcell cm29 vdd pmos_slvt l=40n nfin=4
+Nsource29 iband vcell cm29 vdd pmos_slvt l=40n nfin=8
 Nswitch30 cm30 b30 vdd vdd pmos_lvt l=40n nfin=24
-Nsource30 iband vcell cm30 vdd pmos_slvt l=40n nfin=4
+Nsource30 iband vcell cm30 vdd pmos_slvt l=40n nfin=8
 Nswitch31 cm31 b31 vdd vdd pmos_lvt l=40n nfin=24
-Nsource31 iband vcell cm31 vdd pmos_slvt l=40n nfin=4
+Nsource31 iband vcell cm31 vdd pmos_slvt l=40n nfin=8
 Nswitch32 cm32 b32 vdd vdd pmos_lvt l=40n nfin=24
-Nsource32 iband vcell cm32 vdd pmos_slvt l=40n nfin=4
+Nsource32 iband vcell cm32 vdd pmos_slvt l=40n nfin=8
 
 * restoring stage
 * The first inverter is ac-coupled and held at its own trip point by Rfb, so it restores

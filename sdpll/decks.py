@@ -1,6 +1,7 @@
 """Block decks for the model fit"""
 
 import re
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +63,8 @@ def cell_level(code, cell, vdd):
 
 def ring_bench(corner, ports, band, codes, props, starts):
     """Bias and ring with their loads; one code and one prop level a segment, prop through 4 kOhm."""
+    from sdpll import fitting  # imported here, since fitting builds on this module
+
     vdd = corner.vdd
     ring_nets = {f"b{k}": f"b{k}" for k in range(1, CELLS + 1)}
     ring_nets.update(prop="prop", iband="iband", vcell="vcell", out="out", vdd="vdd", vss="0")
@@ -106,8 +109,11 @@ def ring_bench(corner, ports, band, codes, props, starts):
               "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
               "Cload1 load1 0 {2f*cscale}",
               "Cload2 load2 0 {2f*cscale}",
-              ".nodeset v(xring.n1)=0",
               ".option method=trap"]
+
+    # Guess the operating point from the bias solved alone in a folder of its own
+    folder = tempfile.mkdtemp(prefix=f"bias_point_band{band:02d}_", dir=corner.workdir)
+    lines.append(fitting.ring_nodeset(corner, band, folder))
     return lines
 
 
@@ -117,10 +123,10 @@ def ring_segments(corner, stem, band, codes, props, settle, window):
     count = len(codes)
     starts = segment_starts(count, settle, window)
     names = ["v(out)", "v(iband)"]
+    workdir = Path(corner.workdir) / stem
     body = "\n".join(ring_bench(corner, ports, band, codes, props, starts))
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
                                  "wrdata wave.txt " + " ".join(names))
-    workdir = Path(corner.workdir) / stem
     spice.run(spice.deck(corner, f"* model ring fit, {stem}", body), stem, workdir, expect=["wave.txt"])
     wave = spice.read_wrdata(workdir / "wave.txt", names)
     spice.check_end(wave, starts[-1], MAX_STEP)

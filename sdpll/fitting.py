@@ -141,17 +141,19 @@ BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf", "xbia
                    "xbias.vcrep", "vcell")
 
 
-def bias_nodeset(corner, band, rail, workdir=None):
-    """A .nodeset line with the bias core's own operating point at band and rail voltage.
+def bias_point(corner, band, rail, workdir=None):
+    """The bias solved alone at band, with the rail held at rail: the voltage of each BIAS_CORE_NODES.
 
     The bias solved alone converges where a deck that holds it with more blocks may not: with
     cp2 at code 14, the storage cell's and the pulse decks at ff stopped on "trouble with node
-    xbias.b" or a failed transient operating point.
+    xbias.b" or a failed transient operating point. The bias alone needs a guess of its core at
+    the fast corner once Nref1 runs above 2.5 uA a fin.
     """
     ports = decks.netlist_ports(corner)
     lines = [f".param vdd={corner.vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
              f"Vrail iband 0 {rail:.4f}",
-             "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4"]
+             "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
+             f".nodeset v(xbias.a)=0.33 v(xbias.b)=0.49 v(xbias.p)={corner.vdd - 0.29:.3f} v(xbias.m)=0.29 v(xbias.mf)=0.29"]
     names = [f"v_{node.split('.')[-1]}" for node in BIAS_CORE_NODES]
     commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_CORE_NODES)]
     commands += [f"print {name}" for name in names]
@@ -159,7 +161,27 @@ def bias_nodeset(corner, band, rail, workdir=None):
     text = spice.run(spice.deck(corner, "* bias operating point", body), "bias",
                      Path(workdir or Path(corner.workdir) / "bias_point"))
     values = spice.printed(text, names)
-    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, BIAS_CORE_NODES))
+    return {node: values[name] for name, node in zip(names, BIAS_CORE_NODES)}
+
+
+def bias_nodeset(corner, band, rail, workdir=None):
+    """A .nodeset line with the bias's own operating point at band and rail voltage."""
+    point = bias_point(corner, band, rail, workdir)
+    return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in point.items())
+
+
+RING_STAGES = ("xring.n1", "xring.n2", "xring.n3", "xring.n4", "xring.n5")
+RAIL_GUESS = 0.40
+
+
+def ring_nodeset(corner, band, workdir):
+    """A .nodeset line for a deck of the ring and bias: the bias solved alone, the rail and the stages.
+
+    The stages are guessed at half the rail, where the ring's operating point sits; a guess of
+    one stage at ground with the amplifiers in the bias failed the fast corner's operating point.
+    """
+    stages = " ".join(f"v({node})={RAIL_GUESS / 2:.3f}" for node in RING_STAGES)
+    return bias_nodeset(corner, band, RAIL_GUESS, workdir) + f" v(iband)={RAIL_GUESS} {stages}"
 
 
 def trim_sources(prefix, code, vdd):

@@ -12,7 +12,7 @@ from sdpll.trim_table import TRIM_TABLE
 
 CELLS = 32
 TARGET_HZ = 4.0e9
-STAGE_NODES = ("xring.n1", "xring.n2", "xring.n3", "xring.n4", "xring.n5")
+STAGE_NODES = fitting.RING_STAGES
 RAIL_NODE = "iband"
 
 # Kick transient: trap at 200 steps a cycle, cells stepped to the settled code at LEVELS_AT,
@@ -443,6 +443,7 @@ SPREAD_CYCLES = 65536
 SPREAD_FRAC_MIN = 0.92
 SPREAD_HALF = 4000
 VCO_GROUPS = ("stages", "bias", "branches", "prop", "cell", "restoring")
+FILTER_RESISTOR = "xbias.rfilt"
 INPUT_GROUPS = ("pumps", "edges", "reference")
 
 
@@ -588,6 +589,9 @@ def estimate(corner, fit, lock_offset, edge_timing=None):
                "jitter_ssc_rms_ps": band_jitter(offsets, total + spread) * 1e12}
     for group in VCO_GROUPS + INPUT_GROUPS:
         figures[f"jitter_{group}_ps"] = band_jitter(offsets, shaped[group]) * 1e12
+    if FILTER_RESISTOR not in shares:
+        raise spice.SimulationError(f"no noise of the core filter's resistor {FILTER_RESISTOR} in the rail deck")
+    figures["jitter_filter_ps"] = shares[FILTER_RESISTOR] * 1e12
     figures["ring_l1mhz_dbc"] = float(phase_noise.single_sideband_dbc(ring_free[:1])[0])
     figures["gamma_rms_stage"] = float(np.sqrt(np.mean(h[node] ** 2))) * q_max
     figures["gamma_dc_stage"] = float(np.mean(h[node])) * q_max
@@ -600,6 +604,8 @@ def estimate(corner, fit, lock_offset, edge_timing=None):
     log(f"loop at trims {trims}: bandwidth {model.bandwidth_peaking(gains)[0] / 1e6:.2f} MHz; "
         f"pulses at {lock_offset * 1e12:.1f} ps: up {widths[0] * 1e12:.1f}, dn {widths[1] * 1e12:.1f}, "
         f"net {(widths[2] + widths[3]) * 1e12:.1f} ps")
+    log(f"bias group {figures['jitter_bias_ps']:.3f} ps of {figures['jitter_rms_ps']:.3f} ps; the core filter's "
+        f"resistor {FILTER_RESISTOR} alone {figures['jitter_filter_ps']:.3f} ps")
     ranked = sorted(shares.items(), key=lambda item: -item[1])
     log("largest sources after the loop, ps: " + ", ".join(f"{name} {value * 1e12:.3f}"
                                                              for name, value in ranked[:12]))

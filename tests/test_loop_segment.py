@@ -32,6 +32,11 @@ def report(name, value):
     print(f"{name}: {value}", file=sys.stderr)
 
 
+def held_bias(corner, band, prefix):
+    """The bias's starting voltages without a bias solve, which the test's corner has no netlist for."""
+    return [(prefix + "xbias.mf", 0.29)]
+
+
 def corner(workdir):
     return spice.Corner("tt_test", "tt", VDD, 25.0, 1.0, 1.0, workdir / "header.spice",
                         CASES / "held_cell.sp", workdir)
@@ -88,7 +93,8 @@ def deck_cells(text):
 
 # Start state against the settling run's end
 
-def test_segment_starts_from_the_settling_end(tmp_path):
+def test_segment_starts_from_the_settling_end(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "bias_start", held_bias)
     settled = settled_from_cases(tmp_path)
     ends = spice.printed((CASES / "settle_end.log").read_text(), [f"b{k}_end" for k in range(1, 33)])
     b_end = np.array([ends[f"b{k}_end"] for k in range(1, 33)])
@@ -109,6 +115,7 @@ def test_segment_starts_from_the_settling_end(tmp_path):
     for k in range(1, 33):
         assert ics[f"xdut.b{k}"] == pytest.approx(b_end[k - 1], abs=1e-6)
     assert ics["xdut.xring.n1"] == 0
+    assert ics["xdut.xbias.mf"] == pytest.approx(0.29)
 
     # Check that the reference reaches the PFD the final offset before the led fb edge
     assert ref_first == pytest.approx(LED - OFFSETS[-1] - DELAY, abs=0.05 * PS)
@@ -125,7 +132,8 @@ def test_segment_starts_from_the_settling_end(tmp_path):
     assert all(kinds[k] == "storage_cell_held_off" for k in range(13, 33))
 
 
-def test_segment_placement_follows_the_offset_sign(tmp_path):
+def test_segment_placement_follows_the_offset_sign(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "bias_start", held_bias)
     settled = settled_from_cases(tmp_path)
     for offset in (25 * PS, -25 * PS):
         settled["offsets"] = np.append(settled["offsets"][:-1], offset)

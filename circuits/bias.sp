@@ -2,10 +2,10 @@
 .subckt bias band0 band1 band2 band3 preset iband vcell icp1 icp2 vdd vss
 
 * gate-source referenced core, 10 uA
-* Nref1 runs above its zero-temperature-coefficient density, so VGS/Rref rises by about 4 %
-* from -40 to 125 C. The ring at a fixed current slows by about 4 % over that range at the
-* slow models and speeds up by about 4 % at the fast ones, so this halves the slow corner's
-* drift, where the array's room is smallest, and leaves the fast corner's within its room.
+* Nref1 runs at the density where the rail current holds within 1.5 % from -40 to 125 C.
+* The ring at a fixed current slows by about 4 % over that range at the slow models and
+* speeds up by about 4 % at the fast ones, so a current that rose or fell with temperature
+* would help one corner's hold room at the other's cost.
 Nref1 b a vss vss nmos_slvt l=80n nfin=3 $ 3.3 uA a fin
 Rref a vss {32k*rscale} $ 10 uA at tt, and Icp times R does not follow the resistor spread
 Nref2 p b a vss nmos_slvt l=80n nfin=64 $ wide follower keeps b low, so Nref4p has headroom at 0.665 V

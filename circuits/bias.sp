@@ -37,6 +37,10 @@ Nicp1 icp1 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 Nicp2 icp2 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 
 * band replica held at the rail
+* Headroom at ss_0v665_125c, band 12, rail 0.42 V: each band switch drops 36 mV and each
+* source keeps 0.21 V from its drain at the rail; the replica's drain vbrep sits 7 mV below
+* the rail; the amplifier's tail node is at 0.21 V, so its input pair has 0.21 V of VGS and
+* its output side 0.14 V of VDS with vband at 0.35 V (0.13 V with vcell at 0.34 V at band 15).
 * The replica is a band branch's stack, switch and source, and an amplifier moves vband until
 * the replica's drain sits at the rail, so every source fin carries the replica's current a
 * fin whatever the supply and the rail do. The replica's current noise reaches the rail times

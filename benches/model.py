@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Loop model bench"""
 
+import argparse
 import json
+import os
 import sys
 import time
 from pathlib import Path
@@ -12,7 +14,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import logic_sim  # noqa: E402
 import model_plant  # noqa: E402
-from sdpll import edge_noise, fitting, jitter, model, spice  # noqa: E402
+from sdpll import edge_noise, fitting, jitter, model, spice, supply  # noqa: E402
 
 TEST_MODULE = "test_cold_start"
 SEED = 20261221
@@ -110,6 +112,13 @@ class ColdStart:
 
 
 def main():
+    parser = argparse.ArgumentParser(prog="model")
+    parser.add_argument("--workers", type=int, default=2, help="parallel ngspice runs of the supply steps, 1 or 2")
+    parser.add_argument("--whole-response", action="store_true",
+                        help="run the supply steps over the whole measured bias response, outside signoff")
+    options = parser.parse_known_args()[0]
+    if options.whole_response and "SIGNOFF_HEADER" in os.environ:
+        raise SystemExit("model: --whole-response only outside signoff")
     corner = spice.corner_from_environment("model")
     began = fitting.child_cpu_seconds()
     wall = time.time()
@@ -129,6 +138,11 @@ def main():
     fitting.log(f"cold start took {cold_start.cpu:.1f} s of CPU")
     figures.update(fitting.evaluate(fit))
     figures["analog_area_um2"] = fitting.analog_area_um2(corner)
+
+    # Step the supply in lock from the worst settled codes
+    step_began = cpu_seconds()
+    figures.update(supply.step_figures(corner, fit, options.workers, options.whole_response))
+    fitting.log(f"supply steps took {cpu_seconds() - step_began:.0f} s of CPU")
 
     # Estimate the random jitter in lock
     edges = edge_noise.input_timing_noise(corner)
@@ -153,6 +167,11 @@ def main():
                 "kicks, each device's .noise at points of the cycle or into the held rail, the pumps and "
                 "edges referred to the PFD, shaped by the model's linear loop at the table's trims; "
                 "ring_l1mhz_dbc is the free-running ring's L(1 MHz) from the same estimate")
+    fitting.log("supply_step_events counts the array events (a[3] low or a[30] high for four reference cycles "
+                "in a row) and losses of lock in the model at the table's trims through +35 mV and -35 mV supply "
+                "steps with 100 ns edges from either worst settled code, the ring moved by the fast and settled "
+                "drifts and the bias's slow response measured on transistors; supply_step_offset_ps is the largest "
+                "fb-to-ref offset of those runs")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
     print(f"cpu_s = {fitting.child_cpu_seconds() - began + time.process_time():.0f}")

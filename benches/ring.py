@@ -405,6 +405,37 @@ def operating_runs(corner, band, code, workers=2):
         return dict(pool.map(one, kinds))
 
 
+def supply_settled_runs(corner, band, code, workers=2):
+    """Frequency at band and code at each end of the supply range, each run from its own operating point.
+
+    The runs take the segmented supply run's first segment at the nominal supply as their
+    reference, which starts from its own operating point with the same settling time.
+    """
+    def one(volts):
+        stem = f"supply_settled_{volts * 1000:.0f}mv"
+        results = run_segments(corner, stem, Path(corner.workdir) / stem, band, [code], supplies=[volts],
+                               settle=SUPPLY_SETTLE)
+        return volts, results[0][0]
+
+    with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+        return dict(pool.map(one, SUPPLY_ENDS))
+
+
+def supply_drifts(nominal, fast, settled):
+    """Largest fast and settled change from nominal over the supply ends, and the larger of the two, in Hz.
+
+    fast and settled map each supply end to the ring's frequency there.
+    """
+    values = [nominal, *fast.values(), *settled.values()]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError(f"supply runs {values!r} are not all frequencies")
+    if sorted(fast) != sorted(SUPPLY_ENDS) or sorted(settled) != sorted(SUPPLY_ENDS):
+        raise MeasurementError(f"supply runs at {sorted(fast)} and {sorted(settled)}, not at {list(SUPPLY_ENDS)}")
+    fast_hz = max(abs(value - nominal) for value in fast.values())
+    settled_hz = max(abs(value - nominal) for value in settled.values())
+    return fast_hz, settled_hz, max(fast_hz, settled_hz)
+
+
 def child_cpu_seconds():
     usage = os.times()
     return usage.children_user + usage.children_system
@@ -435,7 +466,8 @@ def main():
     (low, _), (high, _) = runs["kprop"]
     kprop = -(high - low) / (2 * PROP_SWING)
     nominal, *ends = [hertz for hertz, _ in runs["supply"]]
-    drift_supply = max(abs(value - nominal) for value in ends)
+    settled = supply_settled_runs(corner, band, code, workers)
+    drift_fast, drift_settled, drift_supply = supply_drifts(nominal, dict(zip(SUPPLY_ENDS, ends)), settled)
     by_temp = {corner.temp: nominal}
     by_temp.update({float(kind.split("_")[1]): result[0][0]
                     for kind, result in runs.items() if kind.startswith("temp_")})
@@ -462,8 +494,10 @@ def main():
     spacing = max(abs(table[b, middle] - table[band, middle]) for b in neighbours)
     midway_code = middle - (spacing / 2 + SPREAD * TARGET_HZ) / kstep
     power_mw = power[band, code, None] * 1e3
-    progress("supply drift " + ", ".join(f"{v:g} V {(f - nominal) / 1e6:+.1f} MHz"
-                                         for v, f in zip(SUPPLY_ENDS, ends)))
+    progress("supply drift 8 ns after the step " + ", ".join(f"{v:g} V {(f - nominal) / 1e6:+.1f} MHz"
+                                                              for v, f in zip(SUPPLY_ENDS, ends)))
+    progress("supply drift settled " + ", ".join(f"{v:g} V {(f - nominal) / 1e6:+.1f} MHz"
+                                                 for v, f in sorted(settled.items())))
     progress("temperature drift " + ", ".join(f"{t:g} C {(f - by_temp[25.0]) / 1e6:+.1f} MHz"
                                               for t, f in sorted(by_temp.items())))
     progress(f"room from code {code}: {(table[band, code] - table[band, 3]) / 1e6:.1f} MHz "
@@ -488,6 +522,8 @@ def main():
     print(f"kprop_ghz_per_v = {kprop / 1e9:.4f}")
     print(f"kstep_mhz = {kstep / 1e6:.3f}")
     print(f"drift_supply_mhz = {drift_supply / 1e6:.2f}")
+    print(f"drift_supply_fast_mhz = {drift_fast / 1e6:.2f}")
+    print(f"drift_supply_dc_mhz = {drift_settled / 1e6:.2f}")
     print(f"temp_span_mhz = {(max(by_temp.values()) - min(by_temp.values())) / 1e6:.2f}")
     print(f"settled_code_low = {code_low:.2f}")
     print(f"settled_code_high = {code_high:.2f}")

@@ -312,7 +312,7 @@ class State:
 
 @dataclass
 class Record:
-    """One run: per reference cycle the PFD error, fb edge, modulus and cells on."""
+    """One run: per reference cycle the PFD error, fb edge, modulus, cells on and thermometer a[1:32]."""
     dt: np.ndarray
     fb: np.ndarray
     moduli: np.ndarray
@@ -320,6 +320,37 @@ class Record:
     prop: np.ndarray
     clamps: list
     b_end: np.ndarray
+    a: np.ndarray = None
+
+
+@dataclass
+class FrequencyOffset:
+    """Ring frequency offset (Hz) against time (s), linear between points and held beyond either end."""
+    time: np.ndarray
+    hertz: np.ndarray
+
+    def __post_init__(self):
+        self.time = _axis("offset times", self.time)
+        self.hertz = _table("offset frequencies", self.hertz, size=self.time.size)
+        steps = np.diff(self.time)
+        self._slope = np.diff(self.hertz) / steps
+        self._area = np.concatenate(([0.0], np.cumsum(0.5 * steps * (self.hertz[1:] + self.hertz[:-1]))))
+
+    def at(self, when):
+        return float(np.interp(when, self.time, self.hertz))
+
+    def _integral(self, when):
+        """Ring cycles that the offset adds from the first point to when."""
+        if when <= self.time[0]:
+            return self.hertz[0] * (when - self.time[0])
+        if when >= self.time[-1]:
+            return self._area[-1] + self.hertz[-1] * (when - self.time[-1])
+        k = int(np.searchsorted(self.time, when, side="right")) - 1
+        span = when - self.time[k]
+        return self._area[k] + span * (self.hertz[k] + 0.5 * self._slope[k] * span)
+
+    def cycles(self, start, stop):
+        return float(self._integral(stop) - self._integral(start))
 
 
 def thermometer(b, threshold):
@@ -341,13 +372,14 @@ def cell_modes(a):
 class Loop:
     """The closed loop at one corner, stepped from one fb edge to the next."""
 
-    def __init__(self, fit, trim1=CP1_NOMINAL, trim2=CP2_NOMINAL):
+    def __init__(self, fit, trim1=CP1_NOMINAL, trim2=CP2_NOMINAL, offset=None):
         if not (0 <= trim1 < TRIM_CODES and 0 <= trim2 < TRIM_CODES):
             raise FitError(f"trim codes {trim1}, {trim2} outside 0..{TRIM_CODES - 1}")
         self.fit = fit
         self.trim1 = int(trim1)
         self.trim2 = int(trim2)
         self.cp2_scale = fit.cells.trim[self.trim2] / fit.cells.trim[CP2_NOMINAL]
+        self.offset = offset
 
     # Ring
 
@@ -358,22 +390,26 @@ class Loop:
         ring = self.fit.ring
         return ring.code_frequency(self.cells_on(b)) + float(ring.prop_offset(prop - self.fit.pump1.rest))
 
-    def _segment_cycles(self, duration, u0, u_inf, f_code):
-        """Ring cycles over one segment in which prop relaxes from u0 toward u_inf."""
+    def _segment_cycles(self, duration, u0, u_inf, f_code, start=0.0):
+        """Ring cycles over one segment from start in which prop relaxes from u0 toward u_inf."""
         if duration <= 0:
             return 0.0, u0
         tau = self.fit.pump1.tau
         times = 0.5 * duration * (_NODES + 1)
         u = u_inf + (u0 - u_inf) * np.exp(-times / tau)
         extra = 0.5 * duration * float(np.dot(_WEIGHTS, self.fit.ring.prop_offset(u)))
+        if self.offset is not None:
+            extra += self.offset.cycles(start, start + duration)
         return f_code * duration + extra, u_inf + (u0 - u_inf) * math.exp(-duration / tau)
 
-    def _time_to(self, need, u0, u_inf, f_code):
-        """Duration of a segment that holds exactly `need` ring cycles."""
+    def _time_to(self, need, u0, u_inf, f_code, start=0.0):
+        """Duration of a segment from start that holds exactly `need` ring cycles."""
         duration = need / f_code
         for _ in range(20):
-            cycles, u_end = self._segment_cycles(duration, u0, u_inf, f_code)
+            cycles, u_end = self._segment_cycles(duration, u0, u_inf, f_code, start)
             rate = f_code + float(self.fit.ring.prop_offset(np.array([u_end]))[0])
+            if self.offset is not None:
+                rate += self.offset.at(start + duration)
             step = (cycles - need) / rate
             duration -= step
             if abs(step) < 1e-16:
@@ -436,7 +472,10 @@ class Loop:
         return state
 
     def run(self, state, cycles, moduli=None, ref_offsets=None):
-        """Step `cycles` reference cycles; moduli[k] is launched at fb edge k and counts one cycle later."""
+        """Step `cycles` reference cycles; moduli[k] is launched at fb edge k and counts one cycle later.
+
+        The thermometer a[1:32] of each cycle is taken once its pulses and hand-over are done.
+        """
         fit = self.fit
         t_ref = fit.t_ref
         pump1 = fit.pump1
@@ -448,6 +487,7 @@ class Loop:
         moduli_used = np.empty(cycles, dtype=int)
         cells_all = np.empty(cycles)
         prop_all = np.empty(cycles)
+        a_all = np.empty((cycles, CELLS), dtype=np.int8)
         for i in range(cycles):
             t_r = state.ref_time + (0.0 if ref_offsets is None else float(ref_offsets[i]))
             state.ref_time += t_ref
@@ -456,15 +496,15 @@ class Loop:
             i_up, i_down = pump1.currents(state.prop, self.trim1)
 
             # Find the fb edge, with up on from the reference edge if it comes first
-            free = state.time + self._time_to(state.cycles_left, u, 0.0, f_code)
+            free = state.time + self._time_to(state.cycles_left, u, 0.0, f_code, state.time)
             if free <= t_r:
                 fb = free
-                _, u = self._segment_cycles(fb - state.time, u, 0.0, f_code)
+                _, u = self._segment_cycles(fb - state.time, u, 0.0, f_code, state.time)
             else:
-                counted, u = self._segment_cycles(t_r - state.time, u, 0.0, f_code)
-                span = self._time_to(state.cycles_left - counted, u, -i_up * r, f_code)
+                counted, u = self._segment_cycles(t_r - state.time, u, 0.0, f_code, state.time)
+                span = self._time_to(state.cycles_left - counted, u, -i_up * r, f_code, t_r)
                 fb = t_r + span
-                _, u = self._segment_cycles(span, u, -i_up * r, f_code)
+                _, u = self._segment_cycles(span, u, -i_up * r, f_code, t_r)
             dt = fb - t_r
 
             # Place the pump segments after the fb edge
@@ -485,7 +525,7 @@ class Loop:
             state.modulus_next = int(moduli[i]) if moduli is not None else fit.ratio
             counted = 0.0
             for duration, current in segments:
-                gained, u = self._segment_cycles(duration, u, current * r, f_code)
+                gained, u = self._segment_cycles(duration, u, current * r, f_code, now)
                 counted += gained
                 now += duration
 
@@ -504,7 +544,8 @@ class Loop:
             moduli_used[i] = modulus
             cells_all[i] = self.cells_on(state.b)
             prop_all[i] = state.prop
-        return Record(dt_all, fb_all, moduli_used, cells_all, prop_all, list(state.clamps), state.b.copy())
+            a_all[i] = thermometer(state.b, fit.cells.threshold)
+        return Record(dt_all, fb_all, moduli_used, cells_all, prop_all, list(state.clamps), state.b.copy(), a_all)
 
 
 def phase_errors(fit, b, prop, lead, cycles, trim1=CP1_NOMINAL, trim2=CP2_NOMINAL, band=None):

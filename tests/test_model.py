@@ -445,3 +445,62 @@ def test_step_response_matches_transfer():
     doubled = model.Gains(gains.kprop, gains.icp1_r, gains.tau, 2 * gains.ki, gains.ratio, gains.t_ref)
     wrong = linear_error_step(doubled, T_REF * (np.arange(cycles - settle) + 0.5))
     assert float(np.sqrt(np.mean((measured - wrong) ** 2))) > 2 * rms
+
+
+# Ring frequency offset against time
+
+def test_frequency_offset_integral_known_answer():
+    offset = model.FrequencyOffset([0.0, 1e-6], [0.0, 10e6])
+    assert offset.cycles(0.0, 1e-6) == pytest.approx(5.0)
+    assert offset.cycles(0.5e-6, 2e-6) == pytest.approx(3.75 + 10.0)
+    assert offset.cycles(-1e-6, 0.0) == 0.0
+    assert offset.cycles(1e-6, 0.5e-6) == pytest.approx(-3.75)
+    assert offset.at(0.25e-6) == pytest.approx(2.5e6)
+    assert offset.at(3e-6) == pytest.approx(10e6)
+
+
+def test_frequency_offset_rejects_garbled_points():
+    for times, hertz in (([0.0, 0.0], [0.0, 1e6]), ([1e-6, 0.0], [0.0, 1e6]), ([0.0, 1e-6], [0.0]),
+                         ([0.0, 1e-6], [0.0, float("nan")]), ([0.0], [0.0])):
+        with pytest.raises(model.FitError):
+            model.FrequencyOffset(times, hertz)
+
+
+@pytest.mark.parametrize("shift", [40e6, -40e6])
+def test_offset_moves_the_first_fb_edge(shift):
+    # With fb leading, the first edge comes before any pump acts, after exactly its cycles
+    fit = proportional_fit()
+    levels = model.settled_levels(fit, 4.0e9)
+    lead = -100 * PS
+    plain = model.Loop(fit).run(model.Loop(fit).start(levels, fit.pump1.rest, lead), 1).dt[0]
+    loop = model.Loop(fit, offset=model.FrequencyOffset([0.0, 1e-6], [shift, shift]))
+    moved = loop.run(loop.start(levels, fit.pump1.rest, lead), 1).dt[0]
+    expected = (0.5 * T_REF + lead) * 4.0e9 / (4.0e9 + shift) - 0.5 * T_REF
+    report("first offset without and with the shift (ps)", (plain / PS, moved / PS, expected / PS))
+    assert plain == pytest.approx(lead, abs=0.01 * PS)
+    assert moved == pytest.approx(expected, abs=0.01 * PS)
+    assert abs(moved - plain) > 0.5 * abs(expected - lead)
+
+
+def test_offset_acts_from_its_own_time():
+    fit = proportional_fit()
+    levels = model.settled_levels(fit, 4.0e9)
+    later = model.Loop(fit, offset=model.FrequencyOffset([20e-9, 20.1e-9], [0.0, 40e6]))
+    plain = model.Loop(fit)
+    first = later.run(later.start(levels, fit.pump1.rest, 20 * PS), 12).dt
+    second = plain.run(plain.start(levels, fit.pump1.rest, 20 * PS), 12).dt
+    assert np.array_equal(first[:4], second[:4])
+    assert np.all(first[6:] < second[6:] - 1 * PS)
+
+
+@pytest.mark.parametrize("shift", [25e6, -25e6])
+def test_loop_takes_a_frequency_step_into_the_array(shift):
+    fit = synthetic_fit()
+    loop = model.Loop(fit, offset=model.FrequencyOffset([1e-6, 1.1e-6], [0.0, shift]))
+    state = loop.start(model.settled_levels(fit, 4.0e9), fit.pump1.rest, 0.0)
+    record = loop.run(state, 3000)
+    report("code before the step and at the end", (record.cells_on[200], record.cells_on[-1]))
+    assert record.cells_on[200] == pytest.approx(16.0, abs=0.05)
+    assert record.cells_on[-1] == pytest.approx(16.0 - shift / KSTEP, abs=0.05)
+    assert abs(record.dt[-1]) < 1 * PS
+    assert np.array_equal(record.a[-1], model.thermometer(record.b_end, fit.cells.threshold))

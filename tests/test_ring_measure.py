@@ -270,3 +270,29 @@ def test_plot_tuning_reads_corner_tables_and_rejects_garbled_ones(tmp_path):
     (tmp_path / "bad.csv").write_text("band,code\n1,2\n")
     with pytest.raises(plot_tuning.ring.MeasurementError):
         plot_tuning.panels([f"tt={tmp_path / 'bad.csv'}"])
+
+
+# supply drift
+
+def test_supply_drifts_take_the_larger_of_fast_and_settled_either_way():
+    fast = {0.665: 3.970e9, 0.735: 4.032e9}
+    settled = {0.665: 3.940e9, 0.735: 4.058e9}
+    assert ring.supply_drifts(4.0e9, fast, settled) == (pytest.approx(32e6), pytest.approx(60e6), pytest.approx(60e6))
+    assert ring.supply_drifts(4.0e9, settled, fast) == (pytest.approx(60e6), pytest.approx(32e6), pytest.approx(60e6))
+
+
+def test_supply_drifts_take_the_larger_end_either_way():
+    fast = {0.665: 3.990e9, 0.735: 4.032e9}
+    assert ring.supply_drifts(4.0e9, fast, fast)[0] == pytest.approx(32e6)
+    fast = {0.665: 3.968e9, 0.735: 4.010e9}
+    assert ring.supply_drifts(4.0e9, fast, fast)[0] == pytest.approx(32e6)
+
+
+def test_supply_drifts_reject_missing_or_garbled_runs():
+    fast = {0.665: 3.970e9, 0.735: 4.032e9}
+    with pytest.raises(ring.MeasurementError):
+        ring.supply_drifts(4.0e9, fast, {0.735: 4.058e9})
+    with pytest.raises(ring.MeasurementError):
+        ring.supply_drifts(4.0e9, fast, {0.665: float("nan"), 0.735: 4.058e9})
+    with pytest.raises(ring.MeasurementError):
+        ring.supply_drifts(-1.0, fast, fast)

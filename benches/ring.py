@@ -417,8 +417,11 @@ def supply_settled_runs(corner, band, code, workers=2):
                                settle=SUPPLY_SETTLE)
         return volts, results[0][0]
 
+    began = child_cpu_seconds()
     with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
-        return dict(pool.map(one, SUPPLY_ENDS))
+        settled = dict(pool.map(one, SUPPLY_ENDS))
+    progress(f"settled supply runs took {child_cpu_seconds() - began:.0f} s of ngspice CPU")
+    return settled
 
 
 def supply_drifts(nominal, fast, settled):

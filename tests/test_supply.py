@@ -254,12 +254,13 @@ def test_lock_check_known_answers():
 
 # Loop runs
 
-def synthetic_steps(fit, settled_low_up):
-    """Worst codes 6 and 26 of the synthetic ring, with one settled drift chosen and a fast response."""
+def synthetic_steps(fit, settled_low_up, settled_high_down=-30 * MHZ):
+    """Worst codes 6 and 26 of the synthetic ring, with two settled drifts chosen and a fast response."""
     targets = {"low": fit.ring.code_frequency(6.0), "high": fit.ring.code_frequency(26.0)}
     drifts = {name: supply.Drift(targets[name], 0.37, {1: 20 * MHZ, -1: -20 * MHZ}, {1: 30 * MHZ, -1: -30 * MHZ})
               for name in targets}
     drifts["low"].settled_hz[1] = settled_low_up
+    drifts["high"].settled_hz[-1] = settled_high_down
     response = exponential_response(tau=1 * US)
     responses = {(name, sign): response for name in targets for sign in (1, -1)}
     return supply.Steps(targets, {"low": 6.0, "high": 26.0}, drifts, responses)
@@ -285,3 +286,17 @@ def test_run_steps_counts_an_event_only_past_a3(monkeypatch):
     assert large["supply_step_lock_losses"] == 0
     assert small["supply_step_settled_low_up_mhz"] == pytest.approx(35.0)
     assert small["supply_step_fast_high_down_mhz"] == pytest.approx(-20.0)
+
+
+def test_run_steps_take_the_least_room_from_either_code(monkeypatch):
+    monkeypatch.setattr(supply, "FOLLOW", 3 * US)
+    monkeypatch.setattr(supply, "HOLD", 1 * US)
+    monkeypatch.setattr(supply, "CHUNK_CYCLES", 250)
+    monkeypatch.setattr(supply, "PRE_CYCLES", 200)
+    fit = synthetic_fit()
+
+    # a[30] rises at code 29.5, 3.5 cells above code 26, so -35 MHz leaves 0.7 cells there
+    figures = supply.run_steps(fit, synthetic_steps(fit, 20 * MHZ, -35 * MHZ))
+    report("events and room (cells)", (figures["supply_step_events"], figures["supply_step_room_cells"]))
+    assert figures["supply_step_events"] == 0
+    assert figures["supply_step_room_cells"] == pytest.approx(3.5 - 35 * MHZ / KSTEP, abs=0.1)

@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sdpll import spice  # noqa: E402
+from sdpll import fitting, spice  # noqa: E402
 
 BANDS = tuple(range(16))
 CODES = tuple(range(33))
@@ -260,10 +260,11 @@ def pwl(levels, starts, edge=EDGE):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def testbench(band, codes, supplies, props, starts, partial=None):
+def testbench(band, codes, supplies, props, starts, partial=None, nodeset=None):
     """Bias and ring with their loads, one code, supply and prop value a segment.
 
-    partial (cell, levels) sets one b line to its own level in each segment.
+    partial (cell, levels) sets one b line to its own level in each segment, and nodeset is
+    a .nodeset line for the bias.
     """
     ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
     high = supplies[0]
@@ -314,6 +315,8 @@ def testbench(band, codes, supplies, props, starts, partial=None):
               "Cload2 load2 0 {2f*cscale}",
               ".nodeset v(xring.n1)=0",
               ".option method=trap"]
+    if nodeset:
+        lines.append(nodeset)
     return lines
 
 
@@ -325,7 +328,10 @@ def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
     props = props or [None] * count
     starts = step_times(count, settle, window)
     names = ["v(out)", "i(vdd)", "v(vdd)"]
-    body = "\n".join(testbench(band, codes, supplies, props, starts, partial))
+
+    # Hint the bias's operating point, since band 15 at ff_0v735_m40c found none without it
+    hint = fitting.bias_nodeset(corner, band, corner.vdd / 2, Path(workdir) / "bias_point")
+    body = "\n".join(testbench(band, codes, supplies, props, starts, partial, hint))
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
                                  "wrdata wave.txt " + " ".join(names))
     text = spice.deck(corner, f"* ring bench, {stem}", body)

@@ -135,28 +135,32 @@ def bias_lines(ports, band, band_prefix="band"):
     return lines
 
 
-# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution
-BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m")
+# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution, and
+# of the filtered line and the two replica amplifiers, whose loops the solver can miss at ff
+BIAS_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf", "xbias.vband", "xbias.vbd", "xbias.vbrep",
+              "xbias.vbtail", "xbias.vcd", "xbias.vcrep", "xbias.vctail", "vcell")
 
 
-def bias_nodeset(corner, band, rail):
+def bias_nodeset(corner, band, rail, workdir=None):
     """A .nodeset line with the bias core's own operating point at band and rail voltage.
 
     The bias solved alone converges where a deck that holds it with more blocks may not: with
     cp2 at code 14, the storage cell's and the pulse decks at ff stopped on "trouble with node
-    xbias.b" or a failed transient operating point.
+    xbias.b" or a failed transient operating point. With the replica amplifiers, cp1's trim steps
+    and the pulse deck at ff failed again until the line held the amplifiers' nodes too.
     """
     ports = decks.netlist_ports(corner)
     lines = [f".param vdd={corner.vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
              f"Vrail iband 0 {rail:.4f}",
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4"]
-    names = [f"v_{node.split('.')[-1]}" for node in BIAS_CORE_NODES]
-    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_CORE_NODES)]
+    names = [f"v_{node.split('.')[-1]}" for node in BIAS_NODES]
+    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_NODES)]
     commands += [f"print {name}" for name in names]
     body = "\n".join(lines) + "\n" + spice.control(*commands)
-    text = spice.run(spice.deck(corner, "* bias operating point", body), "bias", Path(corner.workdir) / "bias_point")
+    text = spice.run(spice.deck(corner, "* bias operating point", body), "bias",
+                     workdir or Path(corner.workdir) / "bias_point")
     values = spice.printed(text, names)
-    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, BIAS_CORE_NODES))
+    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, BIAS_NODES))
 
 
 def trim_sources(prefix, code, vdd):
@@ -281,7 +285,8 @@ def cp1_sweeps(corner):
              decks.instance("Xcp1", "cp1", nets, ports),
              *trim_sources("trim1_", model.CP1_NOMINAL, vdd),
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-             f"Vprop prop 0 dc {vdd / 2:.4f} ac 1", "Cw_prop prop 0 {1f*wire_scale}"]
+             f"Vprop prop 0 dc {vdd / 2:.4f} ac 1", "Cw_prop prop 0 {1f*wire_scale}",
+             bias_nodeset(corner, 8, vdd / 2)]
     up_on = [f"alter Vup dc={vdd}", "alter Vupb dc=0"]
     up_off = ["alter Vup dc=0", f"alter Vupb dc={vdd}"]
     dn_on = [f"alter Vdn dc={vdd}", "alter Vdnb dc=0"]

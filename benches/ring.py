@@ -329,8 +329,9 @@ def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
     starts = step_times(count, settle, window)
     names = ["v(out)", "i(vdd)", "v(vdd)"]
 
-    # Hint the bias's operating point, since band 15 at ff_0v735_m40c found none without it
-    hint = fitting.bias_nodeset(corner, band, corner.vdd / 2, Path(workdir) / "bias_point")
+    # Hint the bias core's operating point, since band 15 at ff_0v735_m40c found none without it
+    hint = fitting.bias_nodeset(corner, band, corner.vdd / 2, Path(workdir) / "bias_point",
+                                fitting.BIAS_CORE_NODES)
     body = "\n".join(testbench(band, codes, supplies, props, starts, partial, hint))
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
                                  "wrdata wave.txt " + " ".join(names))

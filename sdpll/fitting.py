@@ -135,14 +135,17 @@ def bias_lines(ports, band, band_prefix="band"):
     return lines
 
 
-# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution, and
-# of the filtered line and the two replica amplifiers, whose loops the solver can miss at ff
-BIAS_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf", "xbias.vband", "xbias.vbd", "xbias.vbrep",
-              "xbias.vbtail", "xbias.vcd", "xbias.vcrep", "xbias.vctail", "vcell")
+# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution, with
+# the filtered line, and of the two replica amplifiers, whose loops the solver can miss at ff. The
+# amplifiers' nodes follow the rail, so only a deck that holds the rail at the hint's voltage
+# takes them: at ff a hint solved at VDD/2 stopped band 8 of the ring bench, whose rail sat at 0.48 V.
+BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf")
+BIAS_NODES = BIAS_CORE_NODES + ("xbias.vband", "xbias.vbd", "xbias.vbrep", "xbias.vbtail", "xbias.vcd",
+                                "xbias.vcrep", "xbias.vctail", "vcell")
 
 
-def bias_nodeset(corner, band, rail, workdir=None):
-    """A .nodeset line with the bias core's own operating point at band and rail voltage.
+def bias_nodeset(corner, band, rail, workdir=None, nodes=BIAS_NODES):
+    """A .nodeset line that holds the given nodes of the bias at its own operating point at band and rail voltage.
 
     The bias solved alone converges where a deck that holds it with more blocks may not: with
     cp2 at code 14, the storage cell's and the pulse decks at ff stopped on "trouble with node
@@ -153,14 +156,14 @@ def bias_nodeset(corner, band, rail, workdir=None):
     lines = [f".param vdd={corner.vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
              f"Vrail iband 0 {rail:.4f}",
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4"]
-    names = [f"v_{node.split('.')[-1]}" for node in BIAS_NODES]
-    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_NODES)]
+    names = [f"v_{node.split('.')[-1]}" for node in nodes]
+    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
     commands += [f"print {name}" for name in names]
     body = "\n".join(lines) + "\n" + spice.control(*commands)
     text = spice.run(spice.deck(corner, "* bias operating point", body), "bias",
                      workdir or Path(corner.workdir) / "bias_point")
     values = spice.printed(text, names)
-    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, BIAS_NODES))
+    return ".nodeset " + " ".join(f"v({node})={values[name]:.4f}" for name, node in zip(names, nodes))
 
 
 def trim_sources(prefix, code, vdd):

@@ -1,0 +1,21 @@
+# Edge noise kicks on the reference path not small at the fast corner
+
+## What was seen
+
+With the rebuilt bias, `python3 benches/model.py --corner ff_0v735_m40c --workers 1` stopped in the edge-noise estimate, after the block fits, the cold start, the model's figures and the supply steps had run. The kick run of refbuf, the PFD and both pumps read half the charge on xpfd.latch_ref_b at 19.4 ps as moving up by 0.430 of the whole kick's shift (-240.3 fs), against 0.5 within the bench's tolerance of 0.05. On the same path the empty kicks moved up by up to 49.3 fs and the quiet edges scattered by 7.59 fs, against 12.7 fs and 0.74 fs on the feedback path, whose half kick read 0.496. The bench printed no figures at that corner.
+
+## Cause
+
+Not traced. The reference path's own scatter is ten times the feedback path's, so the step control of that deck at -40 C, rather than the kick's size, may set the reading. The pumps' references now come from the filtered line mf.
+
+## Fix
+
+None in this change. The linearity gate stays as it is.
+
+## Runs
+
+`python3 benches/model.py --corner ff_0v735_m40c --workers 1`, with the circuits of commit 6f22955 (the bias rebuilt in commit 129e39a).
+
+## Not covered
+
+The edge-noise deck was not rerun alone, with a smaller step or with other kick charges, and tt and ss passed the same gate in the same bench.

@@ -168,7 +168,7 @@ def main():
                 "edges referred to the PFD, shaped by the model's linear loop at the table's trims; "
                 "ring_l1mhz_dbc is the free-running ring's L(1 MHz) from the same estimate")
     fitting.log("supply_step_events counts the array events (a[3] low or a[30] high for four reference cycles "
-                "in a row) and losses of lock in the model at the table's trims through +35 mV and -35 mV supply "
+                "in a row), losses of lock and runs whose array did not come to rest in the model at the table's trims through +35 mV and -35 mV supply "
                 "steps with 100 ns edges from either worst settled code, the ring moved by the fast and settled "
                 "drifts and the bias's slow response measured on transistors; supply_step_offset_ps is the largest "
                 "fb-to-ref offset of those runs")

@@ -45,7 +45,7 @@ SLOPE_SPAN = 2e-6
 HOLD = 4e-6
 CHUNK_CYCLES = 1000
 CREEP_CELLS = 0.002
-MAX_CYCLES = 200000
+MAX_CYCLES = 50000
 EVENT_CYCLES = 4
 LOW_CELL = 3
 HIGH_CELL = 30
@@ -447,6 +447,7 @@ class StepRun:
     code_most: float
     code_after: float
     cycles: int
+    resting: bool
 
 
 def step_run(fit, trims, state, offset, until):
@@ -454,7 +455,7 @@ def step_run(fit, trims, state, offset, until):
 
     Near either end of a branch's travel the array creeps for tens of microseconds once the
     offset has settled, so the run goes on in chunks of CHUNK_CYCLES until the code moves by
-    less than CREEP_CELLS in one.
+    less than CREEP_CELLS in one, or until MAX_CYCLES, when it ends with resting false.
     """
     loop = model.Loop(fit, *trims, offset=offset)
     cycles = int(math.ceil((until + HOLD - state.ref_time) / fit.t_ref))
@@ -463,11 +464,16 @@ def step_run(fit, trims, state, offset, until):
     first_ref = state.ref_time
     code_before = loop.cells_on(state.b)
     records = [loop.run(state, cycles)]
-    while abs(records[-1].cells_on[-1] - records[-1].cells_on[-min(CHUNK_CYCLES, cycles)]) >= CREEP_CELLS:
+
+    def rests():
+        code = records[-1].cells_on
+        return abs(code[-1] - code[-min(CHUNK_CYCLES, code.size)]) < CREEP_CELLS
+
+    resting = rests()
+    while not resting and cycles + CHUNK_CYCLES <= MAX_CYCLES:
         cycles += CHUNK_CYCLES
-        if cycles > MAX_CYCLES:
-            raise SupplyError(f"the array still moves after {MAX_CYCLES} reference cycles of a supply step run")
         records.append(loop.run(state, CHUNK_CYCLES))
+        resting = rests()
     dt = np.concatenate([record.dt for record in records])
     fb = np.concatenate([record.fb for record in records])
     cells_on = np.concatenate([record.cells_on for record in records])
@@ -476,7 +482,8 @@ def step_run(fit, trims, state, offset, until):
     return StepRun(events=array_events(np.concatenate([record.a for record in records])),
                    peak_offset=float(np.max(np.abs(dt))), lock_offset=float(dt[0]), window_miss=miss,
                    slipped=slipped, code_before=code_before, code_least=float(np.min(cells_on)),
-                   code_most=float(np.max(cells_on)), code_after=float(cells_on[-1]), cycles=cycles)
+                   code_most=float(np.max(cells_on)), code_after=float(cells_on[-1]), cycles=cycles,
+                   resting=resting)
 
 
 def event_codes(cells, low=LOW_CELL, high=HIGH_CELL):
@@ -535,6 +542,7 @@ def run_steps(fit, steps, whole=False):
     figures = {"supply_step_code_low": steps.codes["low"], "supply_step_code_high": steps.codes["high"]}
     events = 0
     losses = 0
+    restless = 0
     peak = 0.0
     room = math.inf
     for name in ("low", "high"):
@@ -560,8 +568,12 @@ def run_steps(fit, steps, whole=False):
                 f"{result.window_miss} of {LOCK_WINDOW}" + (", cycle slip" if result.slipped else ""))
             if lost:
                 log(f"lock lost through the {step} step from code {steps.codes[name]:.2f}, counted as an event")
+            if not result.resting:
+                log(f"the array still moved after {result.cycles} cycles of the {step} step from code "
+                    f"{steps.codes[name]:.2f}, counted as an event")
             losses += int(lost)
-            events += result.events + int(lost)
+            restless += int(not result.resting)
+            events += result.events + int(lost) + int(not result.resting)
             peak = max(peak, result.peak_offset)
             figures[f"supply_step_fast_{name}_{step}_mhz"] = drift.fast_hz[sign] / 1e6
             figures[f"supply_step_settled_{name}_{step}_mhz"] = drift.settled_hz[sign] / 1e6
@@ -571,6 +583,7 @@ def run_steps(fit, steps, whole=False):
     figures["supply_step_room_cells"] = room
     figures["supply_step_offset_ps"] = peak * 1e12
     figures["supply_step_lock_losses"] = losses
+    figures["supply_step_restless"] = restless
     figures["supply_step_events"] = int(events)
     return figures
 

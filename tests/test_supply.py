@@ -300,3 +300,16 @@ def test_run_steps_take_the_least_room_from_either_code(monkeypatch):
     report("events and room (cells)", (figures["supply_step_events"], figures["supply_step_room_cells"]))
     assert figures["supply_step_events"] == 0
     assert figures["supply_step_room_cells"] == pytest.approx(3.5 - 35 * MHZ / KSTEP, abs=0.1)
+
+
+def test_run_steps_count_an_array_that_never_rests(monkeypatch):
+    monkeypatch.setattr(supply, "FOLLOW", 3 * US)
+    monkeypatch.setattr(supply, "HOLD", 1 * US)
+    monkeypatch.setattr(supply, "CHUNK_CYCLES", 250)
+    monkeypatch.setattr(supply, "PRE_CYCLES", 200)
+    monkeypatch.setattr(supply, "CREEP_CELLS", 0.0)
+    monkeypatch.setattr(supply, "MAX_CYCLES", 2000)
+    fit = synthetic_fit()
+    figures = supply.run_steps(fit, synthetic_steps(fit, 20 * MHZ))
+    assert figures["supply_step_restless"] == 4
+    assert figures["supply_step_events"] == 4

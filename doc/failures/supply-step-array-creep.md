@@ -10,7 +10,7 @@ After the step the array hands the ring's frequency over to cell 3 and rests it 
 
 ## Fix
 
-The run goes on in chunks of 1000 reference cycles after its hold until the code moves by less than 0.002 cells in one chunk, and it fails if that takes more than 200000 cycles. At tt the run from code 7.46 through +35 mV then took 25721 cycles and ended at code 2.95, 0.083 cells above a[3] against 0.082 over the whole response, with the same events (none) and the same peak offset (486.2 ps).
+The run goes on in chunks of 1000 reference cycles after its hold until the code moves by less than 0.002 cells in one chunk. A run whose array still moves at 50000 cycles (200 us, against about 29000 at ss) counts as an event, because a bench that stopped there would leave the planted bleed fault's model run without figures: with `tests/faults/bleed_wrong_rail.patch` applied to the cell fit at tt, one of the four runs never came to rest, and the runs counted 21 events. At tt the run from code 7.46 through +35 mV then took 25721 cycles and ended at code 2.95, 0.083 cells above a[3] against 0.082 over the whole response, with the same events (none) and the same peak offset (486.2 ps).
 
 ## Runs
 

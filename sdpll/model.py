@@ -370,7 +370,11 @@ def cell_modes(a):
 
 
 class Loop:
-    """The closed loop at one corner, stepped from one fb edge to the next."""
+    """The closed loop at one corner, stepped from one fb edge to the next.
+
+    offset, a FrequencyOffset, adds to the ring's frequency against the run's time. start()
+    places the first fb edge without it, so it must be zero there.
+    """
 
     def __init__(self, fit, trim1=CP1_NOMINAL, trim2=CP2_NOMINAL, offset=None):
         if not (0 <= trim1 < TRIM_CODES and 0 <= trim2 < TRIM_CODES):

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -135,38 +136,43 @@ def bias_lines(ports, band, band_prefix="band"):
     return lines
 
 
-# Nodes of the bias core, its mirror and the replica amplifiers; the core's self-biased loop has a
-# second, dead solution, and the ring with the amplifiers can fail its operating point without a guess
-BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf", "xbias.vband", "xbias.vbrep",
-                   "xbias.vcrep", "vcell")
+# Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution, with
+# the filtered line, and of the two replica amplifiers, whose loops the solver can miss at ff
+BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf")
+BIAS_NODES = BIAS_CORE_NODES + ("xbias.vband", "xbias.vbd", "xbias.vbrep", "xbias.vbtail", "xbias.vcd",
+                                "xbias.vcrep", "xbias.vctail", "vcell")
 
 
-def bias_point(corner, band, rail, workdir=None):
-    """The bias solved alone at band, with the rail held at rail: the voltage of each BIAS_CORE_NODES.
+def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
+    """The bias solved alone at band, with the rail held at rail: the voltage of each of the nodes.
+
+    vdd, when given, replaces the corner's supply.
 
     The bias solved alone converges where a deck that holds it with more blocks may not: with
     cp2 at code 14, the storage cell's and the pulse decks at ff stopped on "trouble with node
-    xbias.b" or a failed transient operating point. The bias alone needs a guess of its core at
-    the fast corner once Nref1 runs above 2.5 uA a fin.
+    xbias.b" or a failed transient operating point. With the replica amplifiers, cp1's trim steps
+    and the pulse deck at ff failed again until the hint held the amplifiers' nodes too, and the
+    bias alone needs a guess of its core at the fast corner.
     """
     ports = decks.netlist_ports(corner)
-    lines = [f".param vdd={corner.vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
+    vdd = corner.vdd if vdd is None else vdd
+    lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
              f"Vrail iband 0 {rail:.4f}",
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
-             f".nodeset v(xbias.a)=0.33 v(xbias.b)=0.49 v(xbias.p)={corner.vdd - 0.29:.3f} v(xbias.m)=0.29 v(xbias.mf)=0.29"]
-    names = [f"v_{node.split('.')[-1]}" for node in BIAS_CORE_NODES]
-    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, BIAS_CORE_NODES)]
+             f".nodeset v(xbias.a)=0.33 v(xbias.b)=0.49 v(xbias.p)={vdd - 0.29:.3f} v(xbias.m)=0.29 v(xbias.mf)=0.29"]
+    names = [f"v_{node.split('.')[-1]}" for node in nodes]
+    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
     commands += [f"print {name}" for name in names]
     body = "\n".join(lines) + "\n" + spice.control(*commands)
     text = spice.run(spice.deck(corner, "* bias operating point", body), "bias",
-                     Path(workdir or Path(corner.workdir) / "bias_point"))
+                     Path(workdir or tempfile.mkdtemp(prefix="bias_point_", dir=corner.workdir)))
     values = spice.printed(text, names)
-    return {node: values[name] for name, node in zip(names, BIAS_CORE_NODES)}
+    return {node: values[name] for name, node in zip(names, nodes)}
 
 
-def bias_nodeset(corner, band, rail, workdir=None):
-    """A .nodeset line with the bias's own operating point at band and rail voltage."""
-    point = bias_point(corner, band, rail, workdir)
+def bias_nodeset(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
+    """A .nodeset line that holds the given nodes of the bias at its own operating point."""
+    point = bias_point(corner, band, rail, workdir, nodes, vdd)
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in point.items())
 
 
@@ -174,14 +180,14 @@ RING_STAGES = ("xring.n1", "xring.n2", "xring.n3", "xring.n4", "xring.n5")
 RAIL_GUESS = 0.40
 
 
-def ring_nodeset(corner, band, workdir):
+def ring_nodeset(corner, band, workdir, vdd=None):
     """A .nodeset line for a deck of the ring and bias: the bias solved alone, the rail and the stages.
 
     The stages are guessed at half the rail, where the ring's operating point sits; a guess of
     one stage at ground with the amplifiers in the bias failed the fast corner's operating point.
     """
     stages = " ".join(f"v({node})={RAIL_GUESS / 2:.3f}" for node in RING_STAGES)
-    return bias_nodeset(corner, band, RAIL_GUESS, workdir) + f" v(iband)={RAIL_GUESS} {stages}"
+    return bias_nodeset(corner, band, RAIL_GUESS, workdir, vdd=vdd) + f" v(iband)={RAIL_GUESS} {stages}"
 
 
 def trim_sources(prefix, code, vdd):
@@ -306,7 +312,8 @@ def cp1_sweeps(corner):
              decks.instance("Xcp1", "cp1", nets, ports),
              *trim_sources("trim1_", model.CP1_NOMINAL, vdd),
              "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
-             f"Vprop prop 0 dc {vdd / 2:.4f} ac 1", "Cw_prop prop 0 {1f*wire_scale}"]
+             f"Vprop prop 0 dc {vdd / 2:.4f} ac 1", "Cw_prop prop 0 {1f*wire_scale}",
+             bias_nodeset(corner, 8, vdd / 2)]
     up_on = [f"alter Vup dc={vdd}", "alter Vupb dc=0"]
     up_off = ["alter Vup dc=0", f"alter Vupb dc={vdd}"]
     dn_on = [f"alter Vdn dc={vdd}", "alter Vdnb dc=0"]

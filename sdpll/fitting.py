@@ -137,10 +137,12 @@ def bias_lines(ports, band, band_prefix="band"):
 
 
 # Nodes of the bias core and its mirror, whose self-biased loop has a second, dead solution, with
-# the filtered line, and of the two replica amplifiers, whose loops the solver can miss at ff
+# the filtered line, and of the two replica amplifiers, whose loops the solver can miss at ff. A hint
+# of the amplifiers' inner nodes as well helped cp1's and the pulse decks at ff with the first
+# rebuilt bias and stopped the rail's noise deck with the second, so decks take the outputs alone.
 BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf")
-BIAS_NODES = BIAS_CORE_NODES + ("xbias.vband", "xbias.vbd", "xbias.vbrep", "xbias.vbtail", "xbias.vcd",
-                                "xbias.vcrep", "xbias.vctail", "vcell")
+BIAS_HINT = BIAS_CORE_NODES + ("xbias.vband", "xbias.vbrep", "xbias.vcrep", "vcell")
+BIAS_NODES = BIAS_HINT + ("xbias.vbd", "xbias.vbtail", "xbias.vcd", "xbias.vctail")
 
 
 def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
@@ -151,15 +153,17 @@ def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
     The bias solved alone converges where a deck that holds it with more blocks may not: with
     cp2 at code 14, the storage cell's and the pulse decks at ff stopped on "trouble with node
     xbias.b" or a failed transient operating point. With the replica amplifiers, cp1's trim steps
-    and the pulse deck at ff failed again until the hint held the amplifiers' nodes too, and the
-    bias alone needs a guess of its core at the fast corner.
+    and the pulse deck at ff failed again until the hint held the amplifiers' nodes too. The bias
+    alone takes a guess of its core and a 1 TOhm shunt on every node, without which its own
+    operating point failed at some bands of the fast corner; the shunt moves mf by about 1 uV.
     """
     ports = decks.netlist_ports(corner)
     vdd = corner.vdd if vdd is None else vdd
     lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
              f"Vrail iband 0 {rail:.4f}",
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
-             f".nodeset v(xbias.a)=0.33 v(xbias.b)=0.49 v(xbias.p)={vdd - 0.29:.3f} v(xbias.m)=0.29 v(xbias.mf)=0.29"]
+             f".nodeset v(xbias.a)=0.33 v(xbias.b)=0.49 v(xbias.p)={vdd - 0.29:.3f} v(xbias.m)=0.29 v(xbias.mf)=0.29",
+             ".option rshunt=1e12"]
     names = [f"v_{node.split('.')[-1]}" for node in nodes]
     commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
     commands += [f"print {name}" for name in names]
@@ -170,7 +174,7 @@ def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
     return {node: values[name] for name, node in zip(names, nodes)}
 
 
-def bias_nodeset(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
+def bias_nodeset(corner, band, rail, workdir=None, nodes=BIAS_HINT, vdd=None):
     """A .nodeset line that holds the given nodes of the bias at its own operating point."""
     point = bias_point(corner, band, rail, workdir, nodes, vdd)
     return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in point.items())
@@ -187,7 +191,7 @@ def ring_nodeset(corner, band, workdir, vdd=None):
     one stage at ground with the amplifiers in the bias failed the fast corner's operating point.
     """
     stages = " ".join(f"v({node})={RAIL_GUESS / 2:.3f}" for node in RING_STAGES)
-    return bias_nodeset(corner, band, RAIL_GUESS, workdir, vdd=vdd) + f" v(iband)={RAIL_GUESS} {stages}"
+    return bias_nodeset(corner, band, RAIL_GUESS, workdir, BIAS_NODES, vdd) + f" v(iband)={RAIL_GUESS} {stages}"
 
 
 def trim_sources(prefix, code, vdd):

@@ -41,6 +41,13 @@ jitter-check:
 	$(PYTHON) benches/jitter_crosscheck.py --corner $(CORNER) $(if $(FIT),--fit $(FIT)) \
 	    --workdir build/full/jitter/$(CORNER) --record $(RECORDS)/jitter-crosscheck-$(CORNER).txt
 
+# Step the bias and ring through the band search's trials with resistors at +15 % and
+# capacitors at +10 %, and record each trial's count against its band alone
+.PHONY: bandstep
+bandstep:
+	$(PYTHON) benches/bandstep.py --corner $(CORNER) --rscale 1.15 --cscale 1.10 \
+	    --workdir build/full/bandstep/$(CORNER) --record $(RECORDS)/bandstep-$(CORNER).txt
+
 # Rerun the binding benches with every wire load doubled
 doubled:
 	mkdir -p $(RECORDS)

@@ -270,3 +270,77 @@ def test_plot_tuning_reads_corner_tables_and_rejects_garbled_ones(tmp_path):
     (tmp_path / "bad.csv").write_text("band,code\n1,2\n")
     with pytest.raises(plot_tuning.ring.MeasurementError):
         plot_tuning.panels([f"tt={tmp_path / 'bad.csv'}"])
+
+
+# power-up run
+
+def test_settle_pct_known_answer():
+    print("rail current settling as an exponential toward 2 mA")
+    time_s = np.linspace(0.0, 3e-6, 3001)
+    current = -2e-3 * (1 - 0.5 * np.exp(-time_s / 0.4e-6))
+    expected = 0.5 * np.exp(-2.66e-6 / 0.4e-6) * 100
+    assert ring.settle_pct(time_s, current, 2.66e-6, -2e-3) == pytest.approx(expected, rel=1e-3)
+
+    # Half the final current reads as 100 % off, less twice the remaining step
+    assert ring.settle_pct(time_s, current, 2.66e-6, -1e-3) == pytest.approx(100 - 2 * expected, rel=1e-6)
+
+
+def test_settle_pct_is_a_magnitude_either_side():
+    time_s = np.array([0.0, 1e-6, 2e-6])
+    for level in (2.02e-3, 1.98e-3):
+        assert ring.settle_pct(time_s, np.full(3, level), 1.5e-6, 2e-3) == pytest.approx(1.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("time_s, current, at, final", [
+    ([0.0, 1e-6], [1e-3, 1e-3], 2e-6, 1e-3),
+    ([0.0, 1e-6], [1e-3, float("nan")], 0.5e-6, 1e-3),
+    ([0.0, 1e-6, 2e-6], [1e-3, 1e-3], 0.5e-6, 1e-3),
+    ([0.0, 1e-6], [1e-3, 1e-3], 0.5e-6, 0.0),
+    ([1e-6, 0.0], [1e-3, 1e-3], 0.5e-6, 1e-3),
+    ([], [], 0.0, 1e-3),
+])
+def test_settle_pct_rejects_garbled_input(time_s, current, at, final):
+    with pytest.raises(ring.MeasurementError):
+        ring.settle_pct(time_s, current, at, final)
+
+
+def test_branch_subckt_takes_every_cell_branch():
+    netlist = (ROOT / "circuits" / "ring.sp").read_text()
+    lines = ring.branch_subckt(netlist)
+    assert lines[0].split()[:2] == [".subckt", "ring_branches"]
+    assert sum(line.startswith("Nswitch") for line in lines) == 32
+    assert sum(line.startswith("Nsource") for line in lines) == 32
+    assert not any(line.startswith(("Nstage", "Nprop", "Cst")) for line in lines)
+
+
+def test_branch_subckt_rejects_a_missing_branch():
+    netlist = (ROOT / "circuits" / "ring.sp").read_text()
+    with pytest.raises(ring.MeasurementError, match="Nsource"):
+        ring.branch_subckt(netlist.replace("Nsource17 ", "Xsource17 "))
+    with pytest.raises(ring.MeasurementError):
+        ring.branch_subckt(netlist.replace(".subckt ring ", ".subckt other "))
+
+
+def test_scaled_header_multiplies_the_corner_values(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.temp 125\n.param vdd=0.665\n.param rscale=1.15\n.param cscale=1.1\n")
+    corner = ring.spice.Corner("ss", "ss", 0.665, 125.0, 1.15, 1.1, header, tmp_path / "cells.spice", tmp_path)
+    scaled = ring.scaled_header(corner, 1.15, 1.10)
+    text = scaled.header.read_text()
+    assert ".param rscale=1.3225\n" in text and ".param cscale=1.21\n" in text
+    assert scaled.rscale == pytest.approx(1.3225) and scaled.cscale == pytest.approx(1.21)
+    assert header.read_text().count("rscale=1.15") == 1
+
+
+def test_scaled_header_rejects_a_header_without_scales(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.temp 25\n.param vdd=0.7\n.param rscale=1.0\n")
+    corner = ring.spice.Corner("tt", "tt", 0.7, 25.0, 1.0, 1.0, header, tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(ring.MeasurementError, match="cscale"):
+        ring.scaled_header(corner, 1.15, 1.10)
+
+
+def test_preset_end_follows_the_sequencer():
+    cycles, end = ring.preset_end()
+    assert cycles == 640
+    assert end == pytest.approx(100e-9 + 2.56e-6)

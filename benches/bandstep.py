@@ -87,8 +87,11 @@ def plan(known, settled_count, target):
 def transient(corner, stem, bands, starts, stop, progress=None):
     """Ring and bias at code 16 with preset high, one band a segment: the waveform and its CPU."""
     count = len(bands)
+
+    # Hold n1 for the operating point, because with preset high the released nodeset did not
+    # converge at some bands at the fast corner
     lines = ring.testbench(bands, [CODE] * count, [corner.vdd] * count, [None] * count,
-                           list(starts) + [stop], preset=True)
+                           list(starts) + [stop], preset=True, held_start=True)
     body = "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:.6g} 0 {ring.MAX_STEP:.3g}", WRITE_DIGITS,
                                                    "wrdata wave.txt " + " ".join(NAMES))
     workdir = Path(corner.workdir) / stem
@@ -273,7 +276,7 @@ def main(argv=None):
            f"the search's order, each trial simulated through its settle and {simulated * 1e9:.0f} ns of its "
            f"window and carried on at its last frequency, the drift over the last {DRIFT_SPAN * 1e9:.0f} ns "
            f"carried on linearly held under {DRIFT_LIMIT} count; each band alone for "
-           f"{SETTLED_RUN * 1e9:.0f} ns from its operating point")
+           f"{SETTLED_RUN * 1e9:.0f} ns; every run from its operating point with the ring's n1 held at 0 V")
 
     def record(figures):
         if args.record:

@@ -268,11 +268,12 @@ def pwl(levels, starts, edge=EDGE):
     return "PWL(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def testbench(band, codes, supplies, props, starts, partial=None, preset=False):
+def testbench(band, codes, supplies, props, starts, partial=None, preset=False, held_start=False):
     """Bias and ring with their loads, one code, supply and prop value a segment.
 
     band is one band for every segment or a list of one band a segment. partial (cell, levels)
     sets one b line to its own level in each segment. preset holds the bias's preset input high.
+    held_start solves the operating point with n1 held at 0 V (.ic) instead of starting from it.
     """
     ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
     high = supplies[0]
@@ -327,7 +328,7 @@ def testbench(band, codes, supplies, props, starts, partial=None, preset=False):
               "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
               "Cload1 load1 0 {2f*cscale}",
               "Cload2 load2 0 {2f*cscale}",
-              ".nodeset v(xring.n1)=0",
+              f".{'ic' if held_start else 'nodeset'} v(xring.n1)=0",
               ".option method=trap"]
     return lines
 

@@ -344,3 +344,19 @@ def test_preset_end_follows_the_sequencer():
     cycles, end = ring.preset_end()
     assert cycles == 640
     assert end == pytest.approx(100e-9 + 2.56e-6)
+
+
+def test_testbench_holds_the_start_or_the_preset_when_asked():
+    starts = [0.0, 1e-9, 2e-9, 3e-9]
+    plain = ring.testbench(5, [16] * 3, [0.7] * 3, [None] * 3, starts)
+    assert ".nodeset v(xring.n1)=0" in plain and not any(line.startswith(".ic") for line in plain)
+    assert any(line.startswith("Xbias band0 band1 band2 band3 0 ") for line in plain)
+    held = ring.testbench([8, 4, 6], [16] * 3, [0.7] * 3, [None] * 3, starts, preset=True, held_start=True)
+    assert ".ic v(xring.n1)=0" in held and not any(line.startswith(".nodeset") for line in held)
+    assert any(line.startswith("Xbias band0 band1 band2 band3 preset ") for line in held)
+
+    # Band 8, 4, 6 is 1000, 0100, 0110: bit 3 falls at the first change, bit 2 rises there
+    bit3 = next(line for line in held if line.startswith("Vband3 "))
+    bit2 = next(line for line in held if line.startswith("Vband2 "))
+    assert "PWL(0 0.7 1e-09 0.7 1.015e-09 0)" in bit3
+    assert "PWL(0 0 1e-09 0 1.015e-09 0.7)" in bit2

@@ -92,6 +92,10 @@ def transient(corner, stem, bands, starts, stop, progress=None):
     # converge at some bands at the fast corner
     lines = ring.testbench(bands, [CODE] * count, [corner.vdd] * count, [None] * count,
                            list(starts) + [stop], preset=True, held_start=True)
+
+    # Solve with KLU, because with n1 held the default solver still missed three bands at the
+    # fast corner once vcell carried a filter, and KLU found every band with and without it
+    lines.append(".option klu")
     body = "\n".join(lines) + "\n" + spice.control(f"tran 1p {stop:.6g} 0 {ring.MAX_STEP:.3g}", WRITE_DIGITS,
                                                    "wrdata wave.txt " + " ".join(NAMES))
     workdir = Path(corner.workdir) / stem

@@ -166,11 +166,13 @@ def settling_time(edges, start, final, tolerance, block):
         raise CountError(f"tolerance {tolerance!r}, block {block!r}, start {start!r} and final {final!r} "
                          f"must be usable")
     origin = max(start, edges[0])
-    ends = np.arange(origin + block, edges[-1] + 1e-6 * block, block)
-    if origin - start > block or ends.size < 2:
+    blocks = int((edges[-1] - origin) / block * (1 + 1e-9))
+    if origin - start > block or blocks < 2:
         raise CountError("the edges do not cover two blocks after start")
     settled = 0.0
-    for end in ends:
-        if abs(cycles(edges, end - block, end) / block - final) > tolerance:
-            settled = end - start
+    for index in range(blocks):
+        opens = origin + index * block
+        closes = min(opens + block, edges[-1])
+        if abs(cycles(edges, opens, closes) / (closes - opens) - final) > tolerance:
+            settled = closes - start
     return settled

@@ -290,6 +290,12 @@ def test_settling_time_of_a_step_and_of_a_settled_ring():
     assert search.settling_time(edges[edges > 40e-9], 40e-9, 4.001e9, 0.5e6, 5e-9) > 150e-9
 
 
+def test_settling_time_from_the_first_edge():
+    edges = 3.648355e-12 + np.arange(0.0, 400e-9, 1 / 4.0e9)
+    assert search.settling_time(edges, edges[0], 4.0e9, 0.5e6, 5e-9) == 0.0
+    assert search.settling_time(edges, 0.0, 4.0e9, 0.5e6, 5e-9) == 0.0
+
+
 def test_settling_time_refuses_garbled_input():
     edges = step_edges(3.9e9, 4.0e9, 30e-9, 200e-9)
     with pytest.raises(search.CountError):

@@ -12,9 +12,11 @@ The testbench starts the ring with `.nodeset v(xring.n1)=0`. Once the nodeset is
 
 The band-step runs solve the operating point with n1 held at 0 V (`.ic v(xring.n1)=0`, ring bench testbench option `held_start`) and release it at t = 0. That is a DC problem with one stable solution, and it solved at every band at tt_0v70_25c, ss_0v665_125c and ff_0v735_m40c at code 16. The ring is running within a few ns, and each run's first 244 ns are its settle, so the start does not reach a count window. The ring bench keeps its nodeset start, which solved in every sweep it has run.
 
+The held start alone was not enough once the bias changed. In a copy with a 530 kOhm and 1 pF filter on vcell (the failing case of R4-7, run to check that the bench sees it), the default solver missed bands 8, 9 and 13 at ff even with n1 held. With `.option klu` as well every band solved, in the design at all three corners and in the copy at ff, so the band-step decks take both.
+
 ## Runs
 
-`make bandstep CORNER=ff_0v735_m40c` at commit ecb1bd8 failed as above after 502 CPU s. The scans were 16 operating points a corner, outside the bench.
+`make bandstep CORNER=ff_0v735_m40c` at commit ecb1bd8 failed as above after 502 CPU s. With the held start and the default solver it then passed at ff (commit 886baa6, worst difference 0.001 count, 2082 CPU s). The scans were 16 operating points a corner, outside the bench.
 
 ## Not covered
 

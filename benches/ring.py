@@ -466,7 +466,10 @@ def running_rail(corner, band, code=CELLS // 2):
     """Mean rail voltage of the running ring at band and code, with preset high."""
     starts = step_times(1, SETTLE, WINDOW)
     names = ["v(out)", "v(iband)"]
-    body = "\n".join(testbench(band, [code], [corner.vdd], [None], starts, preset=True))
+
+    # Start as the band-step runs do, since with preset high the nodeset start did not solve at every band
+    lines = testbench(band, [code], [corner.vdd], [None], starts, preset=True, held_start=True)
+    body = "\n".join(lines + [".option klu"])
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}", "wrdata wave.txt " + " ".join(names))
     workdir = Path(corner.workdir) / "power_up"
     spice.run(spice.deck(corner, "* ring bench, running rail", body), "rail", workdir, expect=["wave.txt"])

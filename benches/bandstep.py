@@ -27,7 +27,7 @@ REPORT_EVERY = 100e-9
 MAX_PLANS = 6
 LINES_SPAN = 20e-9
 SETTLING_BLOCK = 5e-9
-SETTLED_BAND = 0.05
+SETTLING_TOLERANCE = 0.05
 
 # The bias sees a new band one reference cycle after the search sets it, through the
 # sequencer's band register, and the search reads div_clk two cycles late through the Gray
@@ -167,7 +167,7 @@ def trial_counts(corner, wave, bands, trials, ratio, target):
         # Average the bias lines over the trial's last few ns, since the rail carries the ring's ripple
         last = (wave["time"] >= trial["stop"] - LINES_SPAN) & (wave["time"] <= trial["stop"])
         found["lines"] = {name: float(np.mean(wave[name][last])) for name in NAMES[1:]}
-        tolerance = SETTLED_BAND * ratio / (trial["closes"] - trial["opens"])
+        tolerance = SETTLING_TOLERANCE * ratio / (trial["closes"] - trial["opens"])
         final = band_search.end_frequency(edges, DRIFT_SPAN)[0]
         found["settling"] = band_search.settling_time(edges, trial["change"], final, tolerance, SETTLING_BLOCK)
         counts.append(found)
@@ -236,7 +236,7 @@ def step_bands(corner, simulated):
 
     for number, (band, found) in enumerate(zip(bands, counts), start=1):
         lines = found["lines"]
-        log(f"trial {number}: band {band}, within {SETTLED_BAND} count of its last frequency "
+        log(f"trial {number}: band {band}, within {SETTLING_TOLERANCE} count of its last frequency "
             f"{found['settling'] * 1e9:.0f} ns after the band change; {found['carried'] * 1e9:.0f} ns of the "
             f"window carried at {found['frequency'] / 1e9:.5f} GHz, drift {found['drift']:+.4f} count; over its "
             f"last {LINES_SPAN * 1e9:.0f} ns rail {lines['v(iband)']:.4f} V, vband {lines['v(xbias.vband)']:.4f} V, "

@@ -90,8 +90,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R3-2
      - The vband and vcell replicas hold their drain at their gate while the real sources see VDD minus the rail, so a 35 mV supply step moved the ring 105 to 121 MHz, and the band search can leave the code where only about 60 MHz remain to a[3].
      - Breaks lock inside the supply range
-     - A source bias whose replica holds its drain at the rail, and a band plan whose worst settled code keeps room for 35 mV, 50 C and the spread depth. Not in the ring yet, so the case stays open under ``supply-drift`` and ``spread-midway-room``.
-     - The ring bench prints ``drift_supply_mhz``, ``temp_span_mhz``, the worst settled codes (``settled_code_low``, ``settled_code_high``) and ``hold_room_mhz`` at every corner (hold room -81, -163 and -166 MHz at tt, ss and ff in the CI check of commit 8c6abfe, pending under ``supply-drift``).
+     - Each replica (a band branch's switch and source; three, later six, cell switches and sources) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so the sources' current no longer follows their drain voltage (commit 129e39a). The band plan was rebuilt for the room (``doc/failures/hold-room-band-plan.md``): a band step of 160 uA on a base of 650 fins, a cell current of 10 uA plus 1.25 uA a band step, cell sources of 8 fins and the core's reference device where the rail current holds over temperature (commit 85bd6f7). The proportional path still rests at VDD/2 and moves the ring through Kprop, and the core's output still moves about 1 % for 35 mV (``doc/failures/bias-core-supply.md``), so the fast corner's room stays negative under ``sdpll:spec:hold_room``.
+     - The ring bench prints ``drift_supply_fast_mhz`` (8 ns after the step, the filtered line held), ``drift_supply_dc_mhz`` (each supply from its own operating point), the larger as ``drift_supply_mhz``, ``temp_span_mhz``, the worst settled codes and ``hold_room_mhz`` at every corner, held by the project row ``hold_room`` (at least 0), and ``spread_room_cells`` for the row ``array_room_spread`` (at least one cell above a[3] with spread on and 4.0 GHz midway between bands).
    * - R3-3
      - The cell threshold trips at 0.35 V while the branch is half on at 0.45 V, and the branch is steep, so Kb ran 4x to 24x of the plan within 0.1 V of b and Ki reached 4.4x nominal at tt.
      - Misses peaking
@@ -135,28 +135,28 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R4-5
      - The repairs R3-1 to R3-3 were carried by the widened trims, not by the ring and bias, which are still the first cut.
      - Margins
-     - The ring's and bias's own repairs, with their device lengths chosen from the jitter estimate's device shares. Not built yet; they are the next two issues, the bias referenced to the supply and made quiet (R3-2, R4-6 to R4-9) and then Kprop and the integral gain referenced over the range (R3-1, R3-3, R4-10, R4-11), and they stand in ``signoff/pending`` under ``kprop-spread``, ``supply-drift``, ``spread-midway-room``, ``crossings`` and ``loop-at-table-trims``.
+     - The ring's and bias's own repairs. The bias is rebuilt (R3-2, R4-6 to R4-9). The bias's mirrors already run at two to four times the minimum length, and the jitter estimate showed the replicas' noise to be thermal (flat from 1 to 10 MHz), so no device was lengthened further. Kprop and the integral gain referenced over the range (R3-1, R3-3, R4-10, R4-11) come next, and stand in ``signoff/pending`` under ``kprop-spread``, ``crossings`` and ``loop-at-table-trims``.
      - To come: project rows for hold room, Kprop against its design value, Ki spread and lock-offset margin, the crossings rerun and the transistor loop at the table's trims.
    * - R4-6
      - The band current carries the bias core's and replicas' current noise into the rail, amplified about 260 times and unfiltered, so the bias sets the loop's jitter.
      - Misses jitter
-     - The core's output m low-pass filtered by a large resistor and 10 to 20 pF, bypassed in PRESET, and the replicas run at a mirror ratio to the rail of at most about 16. Not built yet (``sdpll:spec:jitter`` in ``signoff/pending``).
-     - The model bench's jitter estimate prints ``jitter_bias_ps`` at every corner and logs every device's share (in the CI check of commit c6330c0, 17.29 of 17.30 ps at tt, 14.81 of 14.82 at ss and 16.91 of 16.93 at ff, more than 99 % of the noise power).
+     - The core's output m is filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), with Nbypass closed while preset is high; PRESET lasts 640 reference cycles (2.56 us), which cold_lock_us counts. The pump references and every replica sink take mf. The band replica runs at 960 uA, a mirror ratio of 4 to the rail at band 11, and the cell replica at a ratio of about 5 (``doc/failures/bias-replica-noise.md``). The bias group is 1.2 to 1.4 ps against the 1 ps of the project row ``bias_jitter``, which stays in ``signoff/pending``.
+     - The model bench prints ``jitter_bias_ps`` and logs every device's share at every corner (project row ``bias_jitter``, at most 1 ps). The ring bench's power-up run prints ``preset_settle_pct``, the rail current's distance from its final value at the end of PRESET with the capacitors at +10 % and the resistors at +15 % (project row ``preset_settle``, at most 0.5 %). The cold start row counts PRESET.
    * - R4-7
      - A filter on vcell or a rail-referenced vband would bias each trial of the band search by up to 3.4 counts.
      - Biases calibration
-     - No filter on a line whose target moves with the band. Not built yet.
-     - To come with the bias rebuild: a ring and bias transient that steps the band in the search's order and timing at +15 % resistors and +10 % capacitors.
+     - vband and vcell are the replica amplifiers' outputs with only their compensation capacitors (to VDD), and only m, whose target moves with neither the band nor the supply, is filtered; its bypass is closed through SEARCH.
+     - ``make bandstep CORNER=C`` (benches/bandstep.py) steps the band in the search's order and timing on the ring and bias transistors with the resistors at +15 % and the capacitors at +10 %, and compares each trial's count with that band's settled count (within 0.5 count); the records are ``doc/records/bandstep-C.txt``.
    * - R4-8
      - A small resistor and large capacitor on the bias line leaves the resistor's own noise as the floor (2.7 to 3.0 ps at 30 pF).
      - Misses jitter
-     - A large resistor with 10 to 20 pF on m. Not built yet.
-     - To come: the jitter estimate prints the filter resistor as its own line; every resistor of the bias is already its own line in the model bench's log of device shares.
+     - Rfilt is 4 MOhm and Cfilt 16 pF, values set from the arithmetic of R4-8 and written beside the devices: a corner near 2.5 kHz, and the resistor's own noise after the loop 0.16 to 0.39 ps over the corners.
+     - The jitter estimate prints the filter resistor's own share as ``jitter_filter_ps`` and logs it beside the bias group at every corner.
    * - R4-9
      - With the supply correction behind a filter, a 35 mV supply step moves the ring by the uncorrected amount until the filter settles, past a[3] or a[30] from the worst settled code.
      - Breaks lock inside the supply range
-     - The supply correction never passes through a filter, and every capacitor on a PMOS gate line returns to VDD. Not built yet (``supply-drift``).
-     - To come: supply steps of +35 and -35 mV with 100 ns edges in LOCKED on the ring and bias transistors and in the model.
+     - The replica amplifiers correct the supply within nanoseconds and nothing filters their outputs; Cvband and Cvcell return to VDD and Cfilt, on the NMOS gate line mf, to vss. Only the core's own supply drift reaches the rail through the filter, with its time constant of 49 to 81 us.
+     - The model bench (``sdpll/supply.py``) measures on the ring and bias transistors the fast and settled drift at both worst settled codes and the rail current's response after a 100 ns supply edge, then runs the model in lock through +35 mV and -35 mV steps with 100 ns edges from each code, and prints ``supply_step_events`` (array events, losses of lock and runs whose array does not come to rest, counted over the steps that stay within 0.665 to 0.735 V; project row ``supply_step_events``, 0) and ``supply_step_offset_ps``. A step that leaves the supply range is run and its events printed apart as ``supply_step_events_outside_range``.
    * - R4-10
      - An NMOS prop pair in weak inversion keeps gm/I's 1/T, so the fast models at -40 C and at 125 C in the same band differ 1.7 times in Kprop.
      - Misses bandwidth and peaking at a crossing

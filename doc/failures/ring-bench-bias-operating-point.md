@@ -1,17 +1,31 @@
-# Ring bench's operating point failed at the fast corner's upper bands
+# Operating points with the replica amplifiers in the bias
 
 ## What was seen
 
-After the replica amplifiers were added to the bias, the ring bench at ff_0v735_m40c stopped at band 15, and in a second run at band 12, on "Transient op failed, timestep too small" with "trouble with node xbias.b" and every node at NaN. The bias alone solved at the same corner, and the other corners' sweeps ran.
+After the replica amplifiers and the filtered core line were added to the bias, decks that had solved before stopped at ff_0v735_m40c on "Transient op failed, timestep too small", mostly with "trouble with node xbias.b" and every node at NaN:
+
+- the ring bench at band 15 and, in a second run, at band 12;
+- the model bench in cp1's sweeps (up on at trim code 0) and then in the pulse deck;
+- the bias solved alone, as the hint for the others, at band 1 once Nref1 ran at 2 fins, and at band 10 in the final design;
+- the rail noise deck of the jitter estimate, once its hint held every node of both amplifiers.
+
+The bias alone and the other corners solved.
 
 ## Cause
 
-The deck's operating point starts from the ring's trip point with every bias node unguessed. The bias core has a second, dead solution, and with the two amplifiers the Newton steps from that start diverged at the fast corner's large band currents.
+The core has a second, dead solution, and from the decks' starting guess the Newton steps through the two amplifiers' loops diverged at the fast corner's large currents. The solver's path depends on the hint: a hint of the amplifiers' inner nodes (vbd, vbtail, vcd, vctail) helped cp1's and the pulse decks with the first rebuilt bias and stopped the rail noise deck with the final one. The cause inside the solver was not traced.
 
 ## Fix
 
-The ring bench's decks and the model's ring fits now take a .nodeset from the bias solved alone at the band, with the rail held at 0.40 V, and add the rail itself at 0.40 V. The first of these without the rail guess still failed at band 12; with it the same deck solved, and the fast corner's whole sweep ran.
+- The bias solved alone takes a guess of its core (a 0.33 V, b 0.49 V, p VDD - 0.29 V, m and mf 0.29 V) and a 1 TOhm shunt on every node (`.option rshunt`), which moves mf by about 1 uV through Rfilt. It runs in a folder of its own for every call, since the benches' decks are built side by side.
+- Block decks take the core, mf and the amplifiers' outputs (vband, vbrep, vcrep, vcell) from it (fitting.BIAS_HINT), cp1's deck included.
+- Ring decks take every bias node (fitting.BIAS_NODES) with the rail guessed at 0.40 V and the stages at 0.20 V, and no longer guess n1 at ground. The band-step and power-up runs hold n1 at ground through `.ic` and solve with KLU instead.
+- The loop's decks start with uic, so they take every bias node from the bias solved alone as `.ic`; mf would otherwise take the filter's 64 us to charge.
+
+## Runs
+
+The failing decks rerun as operating points with each hint, outside signoff; then the ring bench at ff (all 16 bands, commit 730b278's hints) and the model bench at all three corners.
 
 ## Not covered
 
-The guess is a single rail voltage for every band and corner. A deck that still fails its operating point fails the bench.
+The hints were not tried at the range crossings, and the pump bench builds its own decks. A deck whose operating point still fails stops its bench.

@@ -562,7 +562,6 @@ def run_steps(fit, steps, whole=False):
             result = step_run(shifted, trims, state, offset, until)
             step = "up" if sign > 0 else "down"
             lost = result.window_miss > 1 or result.slipped
-            room = min(room, result.code_least - low_code, high_code - result.code_most)
             log(f"code {steps.codes[name]:.2f}, {sign * STEP * 1e3:+.0f} mV: {result.cycles} cycles, code "
                 f"{result.code_before:.2f} to {result.code_after:.2f} (least {result.code_least:.2f}, most "
                 f"{result.code_most:.2f}), {result.events} array events, offset {result.lock_offset * 1e12:+.1f} ps "
@@ -579,6 +578,7 @@ def run_steps(fit, steps, whole=False):
                     f"outside the supply range, so its {missed} events are printed apart and not counted")
                 outside += missed
                 continue
+            room = min(room, result.code_least - low_code, high_code - result.code_most)
             losses += int(lost)
             restless += int(not result.resting)
             events += missed

@@ -126,7 +126,7 @@ Run the typical transistor loop and print its figures with:
 make loop CORNER=tt_0v70_25c
 ```
 
-The other benches run the same way (`make ring`, `make pump`, `make divider`, each with `CORNER=`). `make doubled` reruns the binding benches with every wire load doubled, and `make divider-full CORNER=...` runs the divider over all 1000 MASH cycles and records the result in `doc/records/`.
+The other benches run the same way (`make ring`, `make pump`, `make divider`, each with `CORNER=`). `make doubled` reruns the binding benches with every wire load doubled, `make divider-full CORNER=...` runs the divider over all 1000 MASH cycles, and `make bandstep CORNER=...` runs the bias's band-step check; both record their results in `doc/records/`.
 
 ## Layout of the repository
 
@@ -134,9 +134,9 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 |---|---|
 | `circuits/` | one subcircuit a block, the parents `storage_array`, `divider` and `sdpll`, and `wire_scale.sp` |
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
-| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise and jitter cross-check runs (`edge_noise.py`, `jitter_crosscheck.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
+| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise, jitter cross-check and band-step runs (`edge_noise.py`, `jitter_crosscheck.py`, `bandstep.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
 | `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
-| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
+| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the supply-step run (`supply.py`), the band search's reference model and the RTL parameter reader (`band_search.py`, `rtl.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table, design failure notes (`doc/failures/`), records of runs outside CI (`doc/records/`) and generated plots (`doc/plots/`) |
@@ -153,13 +153,21 @@ Two transistor segments have every block on transistors, with the array's far ce
 
 The locked segment follows the settling run. It starts from that run's final storage voltages, prop and last fb-to-ref offset, with its window of transistor cells taken from those voltages (a cell within 50 mV of a rail counts as at the rail). An en-low pass of its own deck from the same state places the reference so that the second-to-last fb edge of the pass follows it at the PFD by the settled offset, and the segment then runs eight reference periods. `ref_spur_dbc` and `power_mw` are taken over them. The spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level. The bench stops unless the fb edges before en rose match the pass within 0.5 ps, the offset at the first reference edge lies within 20 ps of the settled offset, and every reference edge has one fb edge. It prints the offset at the first and last edges and their difference (`locked_offset_start_ps`, `locked_offset_end_ps`, `locked_offset_drift_ps`) without gating on them. The transistor ring runs about 1 to 3.5 MHz faster than the fitted one, so the offset walks during the eight periods; where it passes through zero, the proportional kick changes sign inside the window and the fitted tone partly cancels, so the spur then reads optimistic (note "Locked spur segment drifts through zero offset"). The correction of R4-11 (the active cell's b set from the pass's period error, and a 5 ps gate on the drift) is not built, and `signoff/pending` keeps the case as `locked-spur-drift`.
 
+## Bias
+
+The bias block feeds the ring's rail with the band current (vband on binary-weighted PMOS sources) and biases the 32 cell branches (vcell) and both pumps (icp1, icp2). Its core is a gate-source referenced loop of 10 uA (VGS of Nref1 over Rref), with Nref1 at 3.3 uA a fin, where the rail current holds within 1.5 % from -40 to 125 C. The core's output m is low-pass filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), a corner near 2.5 kHz, so that neither the core's current noise nor the filter resistor's own noise reaches the rail in the loop's band. A switch across Rfilt is closed while preset is high, which lasts through PRESET (640 reference cycles, 2.56 us) and SEARCH, so mf settles from power-up and the search sees no filter. Every current of the block is a copy of mf.
+
+The band and cell currents are referenced to the supply by replicas of the ring's own source stacks. Each replica (one band branch's switch and source at 960 uA; six cell switches and sources at 60 uA plus 7.5 uA a band step) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so a source's current no longer follows the voltage across it. The amplifiers settle within nanoseconds and nothing filters their outputs, because their targets move with every band step and every supply step (R4-7, R4-9); their compensation capacitors return to VDD. The band step is 160 uA on a base of 650 fins, and the cell current is 10 uA plus 1.25 uA a band step, so a cell moves the ring by 14 to 16 MHz at 4 GHz at every corner's locked band. The netlist gives the amplifiers' headroom at ss_0v665_125c beside the devices.
+
+Three runs check the bias's dynamics. The ring bench's power-up run ramps the supply from 0 V in 100 ns with preset high and the corner's resistors 15 % and capacitors 10 % higher, holds the rail at its running voltage through an ammeter, and prints `preset_settle_pct`, the rail current's distance from its settled value at the end of PRESET (project row `preset_settle`, at most 0.5 %). `make bandstep CORNER=...` steps the band in the search's order and timing on the ring and bias transistors with the same resistor and capacitor spread and compares each trial's count with that band's own settled count (within 0.5 count, R4-7); the records are `doc/records/bandstep-CORNER.txt`. The model bench measures the ring's fast and settled supply drift and the rail current's slow response on transistors at both worst settled codes and runs the model in lock through +35 mV and -35 mV steps with 100 ns edges (`supply_step_events`, R4-9); a step that would leave the 0.665 to 0.735 V range is run and printed apart, and not counted.
+
 ## Logic
 
 The control logic is synthesisable SystemVerilog under `logic/`, one module a file, with `sdpll_logic` as its top. The sequencer, the band search, the lock detector, the bandwidth trim and the register block run on ref_clk. The triangle generator and the MASH run on div_clk, the divider output, so the modulus changes once a divider cycle. Configuration bits reach div_clk through two-stage synchronisers, and the two fraction words through a bus synchroniser that passes a word only after it has held for two edges. div_clk edges are counted in a Gray-coded counter that ref_clk reads behind a two-stage synchroniser, and the thermometer a[32:1] is synchronised before it is read. Each domain has its own reset synchroniser on the one rst_n.
 
 | state | code | outputs | leaves when |
 |---|---|---|---|
-| PRESET | 0 | band 8, trims 4 and 14 (nominal currents), preset high, en low | 16 reference cycles after enable, to SEARCH (or to ACQUIRE with the band override set) |
+| PRESET | 0 | band 8, trims 4 and 14 (nominal currents), preset high, en low | 640 reference cycles (2.56 us, for the bias's filtered line to settle) after enable, to SEARCH (or to ACQUIRE with the band override set) |
 | SEARCH | 1 | trial band, preset high, en low | the search is done, to ACQUIRE, or to FAIL on a miss |
 | ACQUIRE | 2 | preset low, en high | lock, to TRIM; FAIL after 4096 cycles or when a[1] is 0 or a[32] is 1 |
 | TRIM | 3 | preset low, en high, trims still 4 and 14 | 64 cycles, to LOCKED |

@@ -163,7 +163,59 @@ def run(deck_text, stem, workdir, expect=(), report=None):
     """Run one deck; a log error, a missing output or an abort fails.
 
     With report given, the transient's time is passed to it as the run goes on (see watch).
+    A deck whose operating point fails is run again with the bias hint cut back, first to the
+    bias core and then to nothing (see hint_variants); a solved operating point is the same
+    circuit's, whatever the guess.
     """
+    variants = [deck_text] + hint_variants(deck_text)
+    for number, text in enumerate(variants):
+        try:
+            return run_once(text, stem, workdir, expect, report)
+        except OperatingPointError:
+            if number == len(variants) - 1:
+                raise
+            log_path = Path(workdir) / f"{stem}.log"
+            log_path.rename(log_path.with_name(f"{stem}.op{number}.log"))
+
+
+class OperatingPointError(SimulationError):
+    pass
+
+
+# Lines of an ngspice log that show a failed operating point
+OPERATING_POINT_FAILURE = re.compile(
+    r"(operating point could not be simulated|Transient op failed|DC solution failed|trouble with node)",
+    re.IGNORECASE)
+
+# Nodes of the bias core, which a cut-back hint keeps
+HINT_CORE = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf")
+
+
+def hint_variants(deck_text):
+    """The deck with its bias hint cut back to the core, and without it; none if it has no bias hint.
+
+    The hint is a .nodeset line whose first node is inside the bias. Which of its nodes help the
+    solver changes from deck to deck at the fast corner (note on the bias's operating points).
+    """
+    lines = deck_text.splitlines()
+    hinted = [index for index, line in enumerate(lines)
+              if line.lower().startswith(".nodeset v(xbias.") or line.lower().startswith(".nodeset v(xdut.xbias.")]
+    if not hinted:
+        return []
+    variants = []
+    for keep in (HINT_CORE, ()):
+        cut = list(lines)
+        for index in hinted:
+            pairs = re.findall(r"v\(([^)]+)\)=(\S+)", lines[index])
+            kept = [f"v({node})={value}" for node, value in pairs if node.split(".", 1)[-1] in
+                    {name.split(".", 1)[-1] for name in keep} and node.startswith(("xbias.", "xdut.xbias."))]
+            cut[index] = ".nodeset " + " ".join(kept) if kept else "* bias hint left out"
+        variants.append("\n".join(cut) + "\n")
+    return variants
+
+
+def run_once(deck_text, stem, workdir, expect=(), report=None):
+    """One ngspice run of a deck; an operating point that fails raises OperatingPointError."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     deck_path = workdir / f"{stem}.sp"
@@ -184,7 +236,8 @@ def run(deck_text, stem, workdir, expect=(), report=None):
     bad = LOG_FAILURES.search(log)
     if bad:
         start = max(0, bad.start() - 300)
-        raise SimulationError(f"{deck_path}: {bad.group(0)!r} in log\n{log[start:bad.end() + 300]}")
+        kind = OperatingPointError if OPERATING_POINT_FAILURE.search(log) else SimulationError
+        raise kind(f"{deck_path}: {bad.group(0)!r} in log\n{log[start:bad.end() + 300]}")
     for name in expect:
         if not (workdir / name).exists() or (workdir / name).stat().st_size == 0:
             raise SimulationError(f"{deck_path}: no output {name}\n{log[-2000:]}")

@@ -114,3 +114,16 @@ def test_crossing_rejects_an_unknown_corner_or_value(tmp_path, monkeypatch, argv
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SystemExit):
         spice.corner_from_environment("ring", argv + ["--workdir", str(tmp_path)])
+
+
+def test_hint_variants_cut_the_bias_hint_back_to_the_core_then_leave_it_out():
+    deck = ("* deck\n.nodeset v(xbias.b)=0.49 v(xbias.vband)=0.41 v(iband)=0.4 v(xring.n1)=0.2\n"
+            "R1 a 0 1k\n.end\n")
+    core, bare = spice.hint_variants(deck)
+    assert ".nodeset v(xbias.b)=0.49\n" in core and "vband" not in core and "iband" not in core
+    assert "* bias hint left out" in bare and ".nodeset" not in bare
+    assert "R1 a 0 1k" in core and "R1 a 0 1k" in bare
+
+
+def test_hint_variants_leave_a_deck_without_a_bias_hint_alone():
+    assert spice.hint_variants("* deck\n.nodeset v(xring.n1)=0\nR1 a 0 1k\n.end\n") == []

@@ -29,3 +29,7 @@ The failing decks rerun as operating points with each hint, outside signoff; the
 ## Not covered
 
 The hints were not tried at the range crossings, and the pump bench builds its own decks. A deck whose operating point still fails stops its bench.
+
+## Retry with a smaller hint
+
+The final design's rail noise deck at ff failed with the hint of the core and the amplifiers' outputs, and solved with the core alone; the same hint had solved it one change earlier. `spice.run` therefore runs a deck whose operating point fails once more with its bias hint cut back to the core's nodes, and once more without it, and keeps the failed runs' logs beside the deck (`STEM.op0.log`, `STEM.op1.log`). A deck that fails all three stops its bench.

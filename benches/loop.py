@@ -192,14 +192,18 @@ def bias_start(corner, band, prefix):
     """Starting voltages of the bias's nodes under the instance path prefix, from the bias solved alone.
 
     The runs start with uic, and the core's filtered line mf would take the filter's 64 us to
-    charge from ground. The settling and transistor runs build their decks side by side, so the
-    bias is solved once a band under a lock.
+    charge from ground. The rail starts at its guess too: from ground, the replica amplifiers'
+    input pair sat cut off and held the band sources off. The supply starts at its level as well,
+    since uic would otherwise start it at ground and kick vband and vcell, whose capacitors return
+    to VDD, 0.7 V above it. The settling and transistor runs build
+    their decks side by side, so the bias is solved once a band under a lock.
     """
     with BIAS_POINTS_LOCK:
         if band not in BIAS_POINTS:
             BIAS_POINTS[band] = fitting.bias_point(corner, band, fitting.RAIL_GUESS,
                                                    Path(corner.workdir) / f"bias_point_band{band:02d}")
-    return [(prefix + node, value) for node, value in BIAS_POINTS[band].items()]
+    point = [(prefix + node, value) for node, value in BIAS_POINTS[band].items()]
+    return point + [(prefix + "iband", fitting.RAIL_GUESS), ("vdd", corner.vdd)]
 
 
 def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=False):
@@ -392,8 +396,11 @@ def run_transistors(corner, stem, text, tstop):
     return wave
 
 
-def enable_low_pass(corner, band, b_state, prop, full=False, stem="enable_low", window=None):
-    """fb edges of the transistor deck with en held low and no reference edge."""
+def enable_low_pass(corner, band, b_state, prop, full=False, stem="enable_low", window=None, check=True):
+    """fb edges of the transistor deck with en held low and no reference edge.
+
+    With check set, the last two fb periods must lie within PERIOD_TOLERANCE of the reference period.
+    """
     log(f"{stem}: transistor deck with en low for {PASS_TIME * 1e9:.0f} ns")
     text = transistor_deck(corner, band, b_state, prop, PASS_TIME, full=full, window=window)
     wave = run_transistors(corner, stem, text, PASS_TIME)
@@ -414,7 +421,7 @@ def enable_low_pass(corner, band, b_state, prop, full=False, stem="enable_low", 
     log(f"{stem}: fb periods {', '.join(f'{period * 1e9:.4f}' for period in periods)} ns")
 
     # Lead the second-to-last edge, so that the pass also holds the period that follows it
-    for period in periods[-2:]:
+    for period in periods[-2:] if check else ():
         if abs(period - T_REF) > PERIOD_TOLERANCE:
             raise spice.SimulationError(
                 f"fb period {period * 1e9:.4f} ns with en low is more than "
@@ -429,9 +436,40 @@ def locked_state(corner, table, shape_b, shape_on):
     return b_lock
 
 
-def transistor_run(corner, band, b_state, prop, full=False):
+def corrected_state(fb_low, levels, table, shape_b, shape_on, vdd):
+    """Storage voltages that move the fitted ring by the transistor ring's measured error, and the factor.
+
+    The transistor ring runs a little off the fitted one from the same storage voltages, so the
+    fitted ring is asked for 4.0 GHz scaled by the last two fb periods of an en-low pass against
+    the reference period. Cells below the active one are on and the rest off, as settled_state
+    sets them.
+    """
+    periods = np.diff(fb_low)[-2:]
+    if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
+        raise spice.SimulationError(f"fb periods {periods!r} of the en-low pass cannot set a correction")
+    factor = float(np.mean(periods)) / T_REF
+    target = fitted_frequency(table, levels, shape_b, shape_on) * factor
+    corrected, code = behavioural.settled_state(table / 1e9, target / 1e9, shape_b, shape_on, vdd)
+    return corrected, code, factor
+
+
+def corrected_pass(corner, band, levels, prop, table, shape_b, shape_on, full=False, stem="enable_low",
+                   window_of=None):
+    """An en-low pass without the period check, the storage voltages corrected by it, and the checked pass."""
+    window = window_of(levels) if window_of else None
+    first, _ = enable_low_pass(corner, band, levels, prop, full, stem=f"{stem}_trial", window=window, check=False)
+    corrected, code, factor = corrected_state(first, levels, table, shape_b, shape_on, corner.vdd)
+    log(f"{stem}: the transistor ring ran {(1 / factor - 1) * 1e6:+.0f} ppm off the fitted one, so the fitted "
+        f"ring is set to {TARGET_HZ * factor / 1e9:.5f} GHz ({code:.2f} cells on)")
+    window = window_of(corrected) if window_of else None
+    fb_low, delay = enable_low_pass(corner, band, corrected, prop, full, stem=stem, window=window)
+    return corrected, fb_low, delay
+
+
+def transistor_run(corner, band, table, shape_b, shape_on, prop, full=False):
     """The lead segment: ten reference cycles on transistors, started in lock with the reference leading."""
-    fb_low, delay = enable_low_pass(corner, band, b_state, prop, full)
+    b_state, fb_low, delay = corrected_pass(corner, band, locked_state(corner, table, shape_b, shape_on), prop,
+                                            table, shape_b, shape_on, full)
     led = fb_low[-2]
 
     # Place the reference so that it reaches the PFD the lead before the led fb edge
@@ -550,14 +588,18 @@ def locked_segment_deck(corner, band, start, led, delay, full=False):
     return text, ref_first, enable_at, tstop
 
 
-def locked_segment(corner, band, settled, full=False):
+def locked_segment(corner, band, settled, table, shape_b, shape_on, full=False):
     """Eight reference periods of the whole transistor deck from the settling run's end state."""
     start = segment_start(settled, corner.vdd)
     window = segment_window(start, corner.vdd, full)
     log(f"locked segment from the settling run's end: prop {start['prop']:.4f} V, offset "
         f"{start['offset'] * 1e12:.1f} ps, cells {window[0]} to {window[1]} on transistors")
-    fb_low, delay = enable_low_pass(corner, band, start["b"], start["prop"], full,
-                                    stem="locked_enable_low", window=window)
+
+    def window_of(levels):
+        return segment_window(dict(start, b=levels), corner.vdd, full)
+
+    start["b"], fb_low, delay = corrected_pass(corner, band, start["b"], start["prop"], table, shape_b, shape_on,
+                                               full, stem="locked_enable_low", window_of=window_of)
     text, ref_first, enable_at, tstop = locked_segment_deck(corner, band, start, fb_low[-2], delay, full)
     log(f"locked segment: reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
     wave = run_transistors(corner, "locked", text, tstop)
@@ -620,12 +662,11 @@ def main():
     # Run the settling run and the lead segment side by side, since neither needs the other
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settle, corner, band, table, shape_b, shape_on, kprop, full)
-        check_job = pool.submit(transistor_run, corner, band,
-                                locked_state(corner, table, shape_b, shape_on), corner.vdd / 2, full)
+        check_job = pool.submit(transistor_run, corner, band, table, shape_b, shape_on, corner.vdd / 2, full)
         settled = settle_job.result()
 
         # Start the locked segment on the worker that the settling run frees
-        locked_job = pool.submit(locked_segment, corner, band, settled, full)
+        locked_job = pool.submit(locked_segment, corner, band, settled, table, shape_b, shape_on, full)
         check = check_job.result()
         segment = locked_job.result()
     model_error_pct = model_error(corner, fit, settled)

@@ -231,3 +231,33 @@ def test_locked_figures_pass_disagrees():
     moved = np.append(FB_LOW + np.array([0.0, 0.0, 2 * PS]), LED)
     with pytest.raises(spice.SimulationError, match="differ by"):
         bench.locked_figures(segment_wave(), moved, ENABLE_AT, VDD, 10 * PS)
+
+
+# Correction of the start state by the en-low pass
+
+TABLE = np.linspace(3.80e9, 4.20e9, 33)
+SHAPE_B = np.array([0.0, 0.2, 0.5, 0.7])
+SHAPE_ON = np.array([1.0, 0.8, 0.2, 0.0])
+
+
+def fb_edges(period):
+    return 2 * NS + period * np.arange(6)
+
+
+def test_correction_asks_the_fitted_ring_for_less_when_the_transistor_ring_runs_fast():
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.0, SHAPE_B, SHAPE_ON, VDD)
+    for period, slower in ((3.9886 * NS, True), (4.0114 * NS, False)):
+        corrected, code, factor = bench.corrected_state(fb_edges(period), levels, TABLE, SHAPE_B, SHAPE_ON, VDD)
+        report("period, factor, code", (period / NS, factor, code))
+        assert factor == pytest.approx(period / T_REF, rel=1e-9)
+        hertz = bench.fitted_frequency(TABLE, corrected, SHAPE_B, SHAPE_ON)
+        assert hertz == pytest.approx(4.0e9 * period / T_REF, rel=1e-6)
+        assert (hertz < 4.0e9) == slower
+
+
+def test_correction_needs_two_fb_periods():
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.0, SHAPE_B, SHAPE_ON, VDD)
+    with pytest.raises(spice.SimulationError):
+        bench.corrected_state(fb_edges(4 * NS)[:2], levels, TABLE, SHAPE_B, SHAPE_ON, VDD)
+    with pytest.raises(spice.SimulationError):
+        bench.corrected_state(np.array([2 * NS, 6 * NS, np.nan]), levels, TABLE, SHAPE_B, SHAPE_ON, VDD)

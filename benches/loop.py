@@ -192,18 +192,25 @@ def bias_start(corner, band, prefix):
     """Starting voltages of the bias's nodes under the instance path prefix, from the bias solved alone.
 
     The runs start with uic, and the core's filtered line mf would take the filter's 64 us to
-    charge from ground. The rail starts at its guess too: from ground, the replica amplifiers'
-    input pair sat cut off and held the band sources off. The supply starts at its level as well,
-    since uic would otherwise start it at ground and kick vband and vcell, whose capacitors return
-    to VDD, 0.7 V above it. The settling and transistor runs build
+    charge from ground. The settling and transistor runs build
     their decks side by side, so the bias is solved once a band under a lock.
     """
     with BIAS_POINTS_LOCK:
         if band not in BIAS_POINTS:
             BIAS_POINTS[band] = fitting.bias_point(corner, band, fitting.RAIL_GUESS,
                                                    Path(corner.workdir) / f"bias_point_band{band:02d}")
-    point = [(prefix + node, value) for node, value in BIAS_POINTS[band].items()]
-    return point + [(prefix + "iband", fitting.RAIL_GUESS), ("vdd", corner.vdd)]
+    return [(prefix + node, value) for node, value in BIAS_POINTS[band].items()]
+
+
+def supply_start(corner, prefix):
+    """Starting voltages of the rail and the supply for a deck whose ring is on transistors.
+
+    From ground, the replica amplifiers' input pair sat cut off and held the band sources off,
+    and uic would start the supply at ground and kick vband and vcell, whose capacitors return
+    to VDD, 0.7 V above it. The settling deck holds its rail with a source and takes neither:
+    with them its transient stopped at ff on a timestep too small 2.1 ns in.
+    """
+    return [(prefix + "iband", fitting.RAIL_GUESS), ("vdd", corner.vdd)]
 
 
 def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=False):
@@ -365,7 +372,7 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
     reference = (f"{probe}\n{train}\nRref ref_pad ref_in {SOURCE_OHMS}\n"
                  "Cw_ref_in ref_in 0 {1f*wire_scale}")
     ics = [("xdut.prop", prop)] + [(f"xdut.b{k}", b_state[k - 1]) for k in range(1, CELLS + 1)]
-    ics += bias_start(corner, band, "xdut.")
+    ics += bias_start(corner, band, "xdut.") + supply_start(corner, "xdut.")
     first, last = window or transistor_window(b_state, corner.vdd, full)
     body = f"""{windowed_array(corner, first, last, name="storage_array")}
 Vdd vdd 0 {corner.vdd}

@@ -184,7 +184,7 @@ class OperatingPointError(SimulationError):
 
 # Lines of an ngspice log that show a failed operating point
 OPERATING_POINT_FAILURE = re.compile(
-    r"(operating point could not be simulated|Transient op failed|DC solution failed|trouble with node)",
+    r"(operating point could not be simulated|Transient op failed|DC solution failed|OP:  Timestep too small)",
     re.IGNORECASE)
 
 # Nodes of the bias core, which a cut-back hint keeps

@@ -45,32 +45,37 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.795 | 2.327 | 3.440 | ring bench | 13.5, 12.9, 14.7 min |
-| band cover, high end | at least 4.4 GHz | 5.965 | 4.569 | 7.572 | ring bench | same run |
-| band overlap | at least 0.25 | 0.311 | 0.316 | 0.310 | ring bench | same run |
-| cell step, every cell of every band | at most 0.5 % | 0.403 | 0.376 | 0.432 | ring bench | same run |
-| Kprop at the locked band (not a limit) | | 1.45 GHz/V | 0.50 GHz/V | 3.20 GHz/V | ring bench | same run |
-| supply drift, 35 mV at a fixed band and code (not a limit) | | 105 MHz | 120 MHz | 118 MHz | ring bench | same run |
-| temperature span, -40 to 125 C at the same band and code (not a limit) | | 21 MHz | 206 MHz | 185 MHz | ring bench | same run |
-| worst settled codes, target half-way to either neighbour band (not a limit) | | 7.5 to 24.4 | 9.2 to 22.6 | 5.1 to 26.6 | ring bench | same run |
-| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (the issue's) | -81 MHz | -163 MHz | -166 MHz | ring bench | same run |
-| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 22.0 | 24.5 | 19.1 | pump bench | 0.9 to 1.5 min a temperature |
-| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +0.56 mV/us | +0.89 mV/us | +0.82 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 6.9, 6.7, 9.9 min |
+| band cover, low end | at most 3.6 GHz | 2.875 | 2.403 | 3.501 | ring bench | 14.0, 13.5, 15.0 min |
+| band cover, high end | at least 4.4 GHz | 5.708 | 4.538 | 7.055 | ring bench | same run |
+| band overlap | at least 0.25 | 0.493 | 0.490 | 0.492 | ring bench | same run |
+| cell step, every cell of every band | at most 0.5 % | 0.427 | 0.378 | 0.449 | ring bench | same run |
+| Kprop at the locked band (not a limit) | | 1.57 GHz/V | 0.55 GHz/V | 3.34 GHz/V | ring bench | same run |
+| supply drift, 35 mV at a fixed band and code, settled (8 ns after the step) (not a limit) | | 64.1 (33.2) MHz | 61.5 (24.9) MHz | 81.3 (59.8) MHz | ring bench | same run |
+| temperature span, -40 to 125 C at the same band and code (not a limit) | | 11 MHz | 165 MHz | 125 MHz | ring bench | same run |
+| worst settled codes, target half-way to either neighbour band (not a limit) | | 10.3 to 21.7 | 12.2 to 19.8 | 7.9 to 24.0 | ring bench | same run |
+| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (project row) | +18.5 MHz | -5.7 MHz (missed) | -71.3 MHz (missed) | ring bench | same run |
+| cells above a[3] with spread on and 4.0 GHz midway between bands | at least 1 (project row) | 5.81 | 7.69 | 3.41 | ring bench | same run |
+| rail current at the end of PRESET from power-up, resistors +15 % and capacitors +10 % | at most 0.5 % (project row) | 0.093 | 0.126 | 0.051 | ring bench, power-up run | same run |
+| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 19.6 | 23.0 | 17.4 | pump bench | 0.8 to 1.3 min a temperature |
+| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +3.2 mV/us | +2.3 mV/us | +1.5 mV/us | pump bench | same runs |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 5.7, 5.8, 9.1 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model | at most 20 us | 9.30 | 9.30 | 10.58 | model bench | 5.9, 5.7, 6.1 min (the jitter estimate included) |
-| trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 11) | 1, 0 (band 1) | model bench | same run |
-| least bandwidth after trim | at least 2 MHz | 2.79 | 2.71 | 2.64 | model bench | same run |
-| largest bandwidth after trim | at most 4 MHz | 3.37 | 3.30 | 3.23 | model bench | same run |
-| largest peaking after trim | at most 1.5 dB | 1.20 | 1.26 | 1.27 | model bench | same run |
+| cold start to lock, logic against the model, PRESET of 2.56 us included | at most 20 us | 13.08 | 13.08 | 13.08 | model bench | 7.3, 7.3, 8.4 min (the jitter estimate and supply steps included) |
+| trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 12) | 1, 0 (band 1) | model bench | same run |
+| least bandwidth after trim | at least 2 MHz | 2.94 | 3.18 | 2.69 | model bench | same run |
+| largest bandwidth after trim | at most 4 MHz | 3.51 | 3.92 | 3.22 | model bench | same run |
+| largest peaking after trim | at most 1.5 dB | 1.14 | 1.35 | 1.14 | model bench | same run |
 | largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 1.98 | 1.91 | 2.00 | model bench | same run |
-| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 17.30 (missed) | 14.82 (missed) | 16.93 (missed) | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
-| jitter with spread on, an estimate (not a limit) | | 17.63 | 15.14 | 17.27 | model bench, same estimate with the MASH's quantisation noise | same run |
-| spread depth | 0.45 to 0.55 % | 0.487 | 0.493 | 0.487 | model bench | same run |
-| spread profile error | at most 5 % | 1.74 | 1.05 | 1.81 | model bench | same run |
-| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.6 | 21.6 | 37.4 | model bench | same run |
+| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 1.47 | 1.30 | 1.64 | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
+| the bias group's share of that estimate, the filter resistor's own share in brackets | at most 1 ps (project row) | 1.33 (0.27) (missed) | 1.21 (0.16) (missed) | 1.38 (0.39) (missed) | model bench, same estimate | same run |
+| jitter with spread on, an estimate (not a limit) | | 3.86 | 3.79 | 3.83 | model bench, same estimate with the MASH's quantisation noise | same run |
+| spread depth | 0.45 to 0.55 % | 0.487 | 0.492 | 0.487 | model bench | same run |
+| spread profile error | at most 5 % | 1.76 | 1.10 | 1.82 | model bench | same run |
+| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.8 | 6.6 | 36.6 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
-| analog area, an estimate (not binding) | | 5034 um2 | 5034 um2 | 5034 um2 | model bench, from the netlist | same run |
+| array events and losses of lock through +35 and -35 mV supply steps with 100 ns edges from the worst settled codes, steps within the supply range | 0 (project row) | 0 | 0 | 0 (1 more from the step to 0.770 V) | model bench, drifts and response measured on the ring and bias transistors | same run |
+| largest fb-to-ref offset through those steps, and the least room left to a[3] or a[30] (not a limit) | | 541 ps, 3.17 cells | 445 ps, 4.20 cells | 893 ps, 0.35 cells | model bench | same run |
+| analog area, an estimate (not binding) | | 15170 um2 | 15170 um2 | 15170 um2 | model bench, from the netlist | same run |
 | loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 36.2, 29.3, 39.0 min for the whole loop bench |
 | fb-to-ref offset in lock (not a limit) | | 9.1 ps | 17.0 ps | 6.2 ps | loop settling run | same run |
 | array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
@@ -87,7 +92,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 
 The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at 2.88x, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
 
-The hold room is negative at every corner: the supply moves the ring by 105 to 120 MHz for 35 mV, and at the slow and fast corners the temperature by about 60 MHz for 50 C, while the worst settled codes leave only 31 to 64 MHz to a[3] or a[30] (54 and 64 MHz at tt, 53 and 58 MHz at ss, 31 and 48 MHz at ff). The rail-referenced bias and band plan of R3-2 are not built, so `signoff/pending` keeps this under `supply-drift`. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
+The hold room is met at tt (+18.5 MHz) and missed at ss (-5.7 MHz) and ff (-71.3 MHz). The replica amplifiers remove the sources' own supply drift within nanoseconds, but two drifts are left: prop rests at VDD/2 on cp1's divider and moves the ring through Kprop (about 60 MHz for 35 mV at ff), and the bias core moves its output by about 1 % of the rail current for 35 mV, which reaches the rail through the filter over about 64 us. The slow corner's temperature drift (49 MHz for 50 C) is the ring's own at a fixed current. `signoff/pending` keeps the row with its three attempts (note "Hold room from the worst settled code"), and the rebuilt proportional path removes the first drift. The same two drifts set the supply-step runs in lock, which leave 3.2, 4.2 and 0.35 cells of room within the supply range. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
 
 Two plots show the schematic's behaviour: `doc/plots/tuning-curves.png`, every band's frequency over the array code at the three corners, drawn by `benches/plot_tuning.py` from the ring bench's tables of the CI check of commit 8c6abfe, and `doc/plots/lock-transient.png`, the model's lock from half a cell below with a 100 ps lead, at the nominal trims for 400 reference cycles and at the table's after that, drawn by `benches/plot_lock.py` from the model fits of the same check. `doc/plots/phase-noise.png` shows the jitter estimate's phase noise at tt_0v70_25c, the worst corner: the ring's free-running phase noise, each source group after the loop and the total, drawn by `benches/plot_phase_noise.py` from `doc/records/phase-noise-tt_0v70_25c.json`, the model bench's figures of the CI check of commit c6330c0. All three are generated files.
 
@@ -97,15 +102,14 @@ In the transistor run the measured lead at the PFD input was 100 ps within 1 ps 
 
 Open items, each also in `signoff/pending`:
 
-- Kprop spreads from 0.54 to 3.24 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone, and at the fast corner the steady-lock offset (cp2 at its lowest code) is close to its limit.
-- The model and the settling run differ by 17.5 % over the first 64 cycles at the fast corner with the held cells, and by 20.2 % with the whole array, against 20 %.
-- The ring moves 105 to 120 MHz for a 35 mV supply step at a fixed band and code, close to the array's room, and with spread on and 4.0 GHz midway between bands the fast corner comes within a cell of a[3].
-- The divider bench is over its CPU budget (see CPU time).
-- The divider bench checks 12 of the 1000 MASH cycles in CI.
-- At the range crossing of the fast models at 125 C and 0.665 V the model misses the least bandwidth, the peaking and the lock offset (see Range crossings).
-- The jitter estimate is 14.8 to 17.3 ps against 5, more than 99 % of its power from the bias's current noise (see Jitter estimate); the bias rebuild of R4-6 to R4-9 is the next part of the work.
+- Kprop spreads from 0.55 to 3.34 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone. At the fast corner the steady-lock offset (cp2 at its lowest code) is close to its limit, and at the slow corner the largest bandwidth (3.92 MHz) is close to its limit since the cell step grew.
+- The hold room is short at the slow and fast corners (prop at VDD/2 and the bias core's supply drift), and the bias group of the jitter estimate is 1.21 to 1.38 ps against the project row's 1 ps.
+- With the rail below about 0.2 V the replica amplifiers' input pair is cut off. No run of the ring and bias together from 0 V has been made.
+- The model and the settling run differ by 17.5 % over the first 64 cycles at the fast corner with the held cells in the CI check of commit c6330c0, and by 20.2 % with the whole array, against 20 %.
+- The divider bench is over its CPU budget at the fast corner (see CPU time), and checks 12 of the 1000 MASH cycles in CI.
+- At the range crossing of the fast models at 125 C and 0.665 V the model missed the least bandwidth, the peaking and the lock offset (see Range crossings); every crossing run predates the bias rebuild.
 - The divider's and output buffer's own edge noise are not in the jitter estimate.
-- The locked segment's offset drifts by up to 29.8 ps over its eight periods, so its spur is not yet a settled-lock figure (R4-11).
+- The locked segment's offset may still drift over its eight periods, and its 5 ps gate (R4-11) is not built.
 - The logic's flow and the doubled-wire-load run are not built or not run yet.
 
 ## Getting started
@@ -360,26 +364,27 @@ Every run checks the rail's mean sensitivity over 2 pi against the ring's df/dI,
 
 ### Figures
 
-The figures below are an estimate, from the model bench's runs in the `signoff run` of the CI check of commit c6330c0: the ring's impulse sensitivity and every device's `.noise` on the schematic, shaped by the model's linear loop fitted at the same corner. Each group is the RMS jitter from 1 to 100 MHz that its sources alone give after the loop; the groups add in power to the total.
+The figures below are an estimate, from the model bench's runs in the `signoff run` of the CI check of commit 73f600b: the ring's impulse sensitivity and every device's `.noise` on the schematic, shaped by the model's linear loop fitted at the same corner. Each group is the RMS jitter from 1 to 100 MHz that its sources alone give after the loop; the groups add in power to the total.
 
 | figure, ps unless stated | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| jitter, spread off (`jitter_rms_ps`, limit at most 5) | 17.30 | 14.82 | 16.93 |
-| jitter, spread on (`jitter_ssc_rms_ps`) | 17.63 | 15.14 | 17.27 |
-| bias: core, replicas and mirrors into the rail (`jitter_bias_ps`) | 17.29 | 14.81 | 16.91 |
-| ring stages (`jitter_stages_ps`) | 0.443 | 0.472 | 0.487 |
-| prop device, cp1's divider and cp1 off (`jitter_prop_ps`) | 0.352 | 0.161 | 0.633 |
-| active storage cell and cp2 off (`jitter_cell_ps`) | 0.118 | 0.032 | 0.208 |
-| cell branches (`jitter_branches_ps`) | 0.096 | 0.071 | 0.178 |
-| cp1 and cp2 while on (`jitter_pumps_ps`) | 0.109 | 0.065 | 0.164 |
-| refbuf and PFD edges (`jitter_edges_ps`) | 0.041 | 0.066 | 0.025 |
-| reference, -150 dBc/Hz taken (`jitter_reference_ps`) | 0.053 | 0.051 | 0.052 |
-| free-running ring at 1 MHz (`ring_l1mhz_dbc`), dBc/Hz | -67.2 | -68.5 | -67.6 |
-| stage Gamma_rms, Gamma_dc | 0.577, 0.344 | 0.497, 0.267 | 0.649, 0.398 |
-| rail's mean sensitivity against its df/dI (`rail_dc_check`) | 0.944 | 0.932 | 0.984 |
-| model bench CPU time, estimate included | 352 s | 342 s | 365 s |
+| jitter, spread off (`jitter_rms_ps`, limit at most 5) | 1.47 | 1.30 | 1.64 |
+| jitter, spread on (`jitter_ssc_rms_ps`) | 3.86 | 3.79 | 3.83 |
+| bias: core, filter, replicas, amplifiers and band sources into the rail (`jitter_bias_ps`, project row at most 1) | 1.33 | 1.21 | 1.38 |
+| of it the core filter's resistor Rfilt (`jitter_filter_ps`) | 0.274 | 0.161 | 0.390 |
+| ring stages (`jitter_stages_ps`) | 0.438 | 0.434 | 0.459 |
+| prop device, cp1's divider and cp1 off (`jitter_prop_ps`) | 0.377 | 0.164 | 0.670 |
+| active storage cell and cp2 off (`jitter_cell_ps`) | 0.126 | 0.003 | 0.213 |
+| cell branches (`jitter_branches_ps`) | 0.181 | 0.104 | 0.216 |
+| cp1 and cp2 while on (`jitter_pumps_ps`) | 0.113 | 0.060 | 0.166 |
+| refbuf and PFD edges (`jitter_edges_ps`) | 0.043 | 0.071 | 0.025 |
+| reference, -150 dBc/Hz taken (`jitter_reference_ps`) | 0.055 | 0.055 | 0.052 |
+| free-running ring at 1 MHz (`ring_l1mhz_dbc`), dBc/Hz | -87.7 | -88.7 | -86.6 |
+| stage Gamma_rms, Gamma_dc | 0.614, 0.384 | 0.502, 0.270 | 0.691, 0.451 |
+| rail's mean sensitivity against its df/dI (`rail_dc_check`) | 0.976 | 0.896 | 1.005 |
+| model bench CPU time, estimate and supply steps included | 438 s | 440 s | 502 s |
 
-The seven largest single sources are the same at every corner, all in the bias: at tt, Nref3p 9.63 ps, Nref6 7.69, Nref5p 7.44, Rref 5.74, Nvbsink 5.20, Nvbdiode 3.90 and Nvbswitch 2.74. They are the core's and the replicas' current noise, mirrored about 260 times into the rail with no filter (R4-6). Without the bias group the estimate would be 0.60, 0.51 and 0.86 ps, the ring's stages 0.44 to 0.49 ps of it. The jitter row stands in `signoff/pending` until the bias is rebuilt. Spread on adds the MASH's quantisation noise, 3.4, 3.1 and 3.4 ps on its own after the loop (the difference in power of the two totals).
+The largest single sources are the band replica's sink, source and switch (at tt Nvbsink 0.79 ps, Nvbsource 0.59 and Nvbswitch 0.42), then the cell replica, the base band source, Rfilt and cp1's divider resistors. The replica's noise is thermal and reaches the rail times its mirror ratio of about 4, so the bias group stays above the project row's 1 ps (note "Band replica's noise kept the bias group above 1 ps"). Before the bias was rebuilt, the same estimate gave 17.30, 14.82 and 16.93 ps, more than 99 % of it the unfiltered core's and replicas' noise. Spread on adds the MASH's quantisation noise, about 3.6 ps on its own after the loop.
 
 ### Cross-check
 

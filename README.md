@@ -41,7 +41,7 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 73f600b on a fresh clone with an empty HOME (8 cores), which ran beside three band-step runs, so its CPU times are a little high. In that check the loop bench stopped at ff_0v735_m40c (see below), so that corner's loop figures come from a rerun outside signoff. The CPU column gives each bench's CPU time a run at tt, ss and ff.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 73f600b on a fresh clone with an empty HOME (8 cores), which ran beside three band-step runs, so its CPU times are a little high. In that check the loop bench stopped at ff_0v735_m40c: its settling run hit a timestep too small 2.1 ns in, caused by a uic start of the rail and supply that only the transistor decks need (commit 202f9cd removes it from the settling deck). A rerun of the ff loop bench at commit ba75a17 outside signoff ran the settling run to its end and the lead segment with fb periods within 0.5 ps of 4 ns, and was still in its locked segment at the end of this stop, so the ff loop cells read "see below" until a check gives them. The CPU column gives each bench's CPU time a run at tt, ss and ff.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
@@ -76,17 +76,17 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | array events and losses of lock through +35 and -35 mV supply steps with 100 ns edges from the worst settled codes, steps within the supply range | 0 (project row) | 0 | 0 | 0 (1 more from the step to 0.770 V) | model bench, drifts and response measured on the ring and bias transistors | same run |
 | largest fb-to-ref offset through those steps, and the least room left to a[3] or a[30] (not a limit) | | 541 ps, 3.17 cells | 445 ps, 4.20 cells | 893 ps, 0.35 cells | model bench | same run |
 | analog area, an estimate (not binding) | | 15170 um2 | 15170 um2 | 15170 um2 | model bench, from the netlist | same run |
-| loop locked, pumps at their nominal trims | 1 | 1 | 1 | FFNOTE | loop settling run | 43.2, 35.4 min for the whole loop bench |
-| fb-to-ref offset in lock (not a limit) | | 8.7 ps | -0.9 ps | FFNOTE | loop settling run | same run |
-| array movement from half a cell below the settled code | at least 0.25 cells | +0.47 | +0.52 | FFNOTE | loop settling run | same run |
-| reference spur of the settling run (not a limit) | | -64.1 dBc | -77.2 dBc | FFNOTE | loop settling run | same run |
-| model against settling run, first 64 cycles | at most 20 % | 7.9 | 6.4 | FFNOTE | loop settling run and model | same run |
-| reference spur in lock | at most -33 dBc | -65.8 | -83.2 | FFNOTE | loop locked segment | same run |
-| offset drift over the locked segment's eight periods (not a limit) | | -4.8 ps | -3.5 ps | FFNOTE | loop locked segment | same run |
-| reference spur of the lead segment, while fb still leads (not a limit) | | -46.2 dBc | -55.1 dBc | FFNOTE | loop lead segment | same run |
-| ring edges between fb edges | 16 | 16 | 16 | FFNOTE | loop lead segment | same run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 6.47 | 3.08 | FFNOTE | loop lead segment | same run |
-| power in lock | at most 14 mW at typical | 3.01 | 3.23 (not a limit) | FFNOTE | loop locked segment | same run |
+| loop locked, pumps at their nominal trims | 1 | 1 | 1 | see below | loop settling run | 43.2, 35.4 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | 8.7 ps | -0.9 ps | see below | loop settling run | same run |
+| array movement from half a cell below the settled code | at least 0.25 cells | +0.47 | +0.52 | see below | loop settling run | same run |
+| reference spur of the settling run (not a limit) | | -64.1 dBc | -77.2 dBc | see below | loop settling run | same run |
+| model against settling run, first 64 cycles | at most 20 % | 7.9 | 6.4 | see below | loop settling run and model | same run |
+| reference spur in lock | at most -33 dBc | -65.8 | -83.2 | see below | loop locked segment | same run |
+| offset drift over the locked segment's eight periods (not a limit) | | -4.8 ps | -3.5 ps | see below | loop locked segment | same run |
+| reference spur of the lead segment, while fb still leads (not a limit) | | -46.2 dBc | -55.1 dBc | see below | loop lead segment | same run |
+| ring edges between fb edges | 16 | 16 | 16 | see below | loop lead segment | same run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 6.47 | 3.08 | see below | loop lead segment | same run |
+| power in lock | at most 14 mW at typical | 3.01 | 3.23 (not a limit) | see below | loop locked segment | same run |
 | logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 

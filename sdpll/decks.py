@@ -14,6 +14,16 @@ EDGE = 15e-12
 MAX_STEP = 4e-12
 
 
+# The divider's first cell and outbuf as inverter loads on the ring's output
+OUT_LOADS = ("Cw_out out 0 {1f*wire_scale}",
+             "Nloadp1 load1 out vdd vdd pmos_lvt l=20n nfin=8",
+             "Nloadn1 load1 out 0 0 nmos_lvt l=20n nfin=8",
+             "Nloadp2 load2 out vdd vdd pmos_lvt l=20n nfin=4",
+             "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
+             "Cload1 load1 0 {2f*cscale}",
+             "Cload2 load2 0 {2f*cscale}")
+
+
 def subckt_ports(text):
     """Port names of every subcircuit in a netlist, by lower-case name."""
     joined = re.sub(r"\n\+", " ", text)
@@ -102,13 +112,7 @@ def ring_bench(corner, ports, band, codes, props, starts):
               "Cw_prop prop 0 {1f*wire_scale}"]
 
     # Load out with the divider's first cell and outbuf
-    lines += ["Cw_out out 0 {1f*wire_scale}",
-              "Nloadp1 load1 out vdd vdd pmos_lvt l=20n nfin=8",
-              "Nloadn1 load1 out 0 0 nmos_lvt l=20n nfin=8",
-              "Nloadp2 load2 out vdd vdd pmos_lvt l=20n nfin=4",
-              "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
-              "Cload1 load1 0 {2f*cscale}",
-              "Cload2 load2 0 {2f*cscale}",
+    lines += [*OUT_LOADS,
               ".option method=trap"]
 
     # Guess the operating point from the bias solved alone in a folder of its own

@@ -157,13 +157,7 @@ def drift_bench(corner, ports, band, segments, starts):
               "Cw_prop prop 0 {1f*wire_scale}"]
 
     # Load out with the divider's first cell and outbuf
-    lines += ["Cw_out out 0 {1f*wire_scale}",
-              "Nloadp1 load1 out vdd vdd pmos_lvt l=20n nfin=8",
-              "Nloadn1 load1 out 0 0 nmos_lvt l=20n nfin=8",
-              "Nloadp2 load2 out vdd vdd pmos_lvt l=20n nfin=4",
-              "Nloadn2 load2 out 0 0 nmos_lvt l=20n nfin=4",
-              "Cload1 load1 0 {2f*cscale}",
-              "Cload2 load2 0 {2f*cscale}",
+    lines += [*decks.OUT_LOADS,
               ".nodeset v(xring.n1)=0",
               ".option method=trap"]
     return lines

@@ -7,7 +7,7 @@ import re
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, Future, ThreadPoolExecutor, wait
 from pathlib import Path
 
 import numpy as np
@@ -443,40 +443,61 @@ def locked_state(corner, table, shape_b, shape_on):
     return b_lock
 
 
-def corrected_state(fb_low, levels, table, shape_b, shape_on, vdd):
-    """Storage voltages that move the fitted ring by the transistor ring's measured error, and the factor.
+def fitted_ratio(fb_low, levels, table, shape_b, shape_on):
+    """The fitted ring's frequency over the transistor ring's from the same storage voltages.
 
-    The transistor ring runs a little off the fitted one from the same storage voltages, so the
-    fitted ring is asked for 4.0 GHz scaled by the last two fb periods of an en-low pass against
-    the reference period. Cells below the active one are on and the rest off, as settled_state
-    sets them.
+    The transistor ring's frequency comes from the last two fb periods of an en-low pass.
     """
     periods = np.diff(fb_low)[-2:]
     if periods.size < 2 or not np.all(np.isfinite(periods)) or np.any(periods <= 0):
         raise spice.SimulationError(f"fb periods {periods!r} of the en-low pass cannot set a correction")
     factor = float(np.mean(periods)) / T_REF
-    target = fitted_frequency(table, levels, shape_b, shape_on) * factor
-    corrected, code = behavioural.settled_state(table / 1e9, target / 1e9, shape_b, shape_on, vdd)
-    return corrected, code, factor
+    return fitted_frequency(table, levels, shape_b, shape_on) * factor / TARGET_HZ
+
+
+def corrected_state(fb_low, levels, table, shape_b, shape_on, vdd, ratio=None):
+    """Storage voltages that put the transistor ring at 4.0 GHz, their code and the ring ratio.
+
+    The transistor ring runs a little off the fitted one from the same storage voltages, so the
+    fitted ring is asked for 4.0 GHz times their ratio, measured by an en-low pass from levels
+    unless given. Cells below the active one are on and the rest off, as settled_state sets them.
+    """
+    if ratio is None:
+        ratio = fitted_ratio(fb_low, levels, table, shape_b, shape_on)
+    if not (np.isfinite(ratio) and 0.5 < ratio < 2.0):
+        raise spice.SimulationError(f"ring ratio {ratio!r} cannot set a correction")
+    corrected, code = behavioural.settled_state(table / 1e9, TARGET_HZ * ratio / 1e9, shape_b, shape_on, vdd)
+    return corrected, code, ratio
 
 
 def corrected_pass(corner, band, levels, prop, table, shape_b, shape_on, full=False, stem="enable_low",
-                   window_of=None):
-    """An en-low pass without the period check, the storage voltages corrected by it, and the checked pass."""
-    window = window_of(levels) if window_of else None
-    first, _ = enable_low_pass(corner, band, levels, prop, full, stem=f"{stem}_trial", window=window, check=False)
-    corrected, code, factor = corrected_state(first, levels, table, shape_b, shape_on, corner.vdd)
-    log(f"{stem}: the transistor ring ran {(1 / factor - 1) * 1e6:+.0f} ppm off the fitted one, so the fitted "
-        f"ring is set to {TARGET_HZ * factor / 1e9:.5f} GHz ({code:.2f} cells on)")
+                   window_of=None, ratio=None, on_ratio=None):
+    """The storage voltages corrected by the ring ratio, and the checked en-low pass from them.
+
+    Without a ratio given, an en-low pass from levels measures it first, and on_ratio gets it.
+    """
+    if ratio is None:
+        window = window_of(levels) if window_of else None
+        first, _ = enable_low_pass(corner, band, levels, prop, full, stem=f"{stem}_trial", window=window,
+                                   check=False)
+        ratio = fitted_ratio(first, levels, table, shape_b, shape_on)
+        if on_ratio:
+            on_ratio(ratio)
+        source = "measured"
+    else:
+        source = "taken from the lead segment's trial pass"
+    corrected, code, ratio = corrected_state(None, levels, table, shape_b, shape_on, corner.vdd, ratio)
+    log(f"{stem}: the transistor ring runs {(1 / ratio - 1) * 1e6:+.0f} ppm off the fitted one ({source}), "
+        f"so the fitted ring is set to {TARGET_HZ * ratio / 1e9:.5f} GHz ({code:.2f} cells on)")
     window = window_of(corrected) if window_of else None
     fb_low, delay = enable_low_pass(corner, band, corrected, prop, full, stem=stem, window=window)
     return corrected, fb_low, delay
 
 
-def transistor_run(corner, band, table, shape_b, shape_on, prop, full=False):
+def transistor_run(corner, band, table, shape_b, shape_on, prop, full=False, on_ratio=None):
     """The lead segment: ten reference cycles on transistors, started in lock with the reference leading."""
     b_state, fb_low, delay = corrected_pass(corner, band, locked_state(corner, table, shape_b, shape_on), prop,
-                                            table, shape_b, shape_on, full)
+                                            table, shape_b, shape_on, full, on_ratio=on_ratio)
     led = fb_low[-2]
 
     # Place the reference so that it reaches the PFD the lead before the led fb edge
@@ -595,8 +616,12 @@ def locked_segment_deck(corner, band, start, led, delay, full=False):
     return text, ref_first, enable_at, tstop
 
 
-def locked_segment(corner, band, settled, table, shape_b, shape_on, full=False):
-    """Eight reference periods of the whole transistor deck from the settling run's end state."""
+def locked_segment(corner, band, settled, table, shape_b, shape_on, full=False, ratio=None):
+    """Eight reference periods of the whole transistor deck from the settling run's end state.
+
+    ratio, where given, is the ring ratio of the lead segment's trial pass, which saves a trial
+    pass here: both start near the same code and prop.
+    """
     start = segment_start(settled, corner.vdd)
     window = segment_window(start, corner.vdd, full)
     log(f"locked segment from the settling run's end: prop {start['prop']:.4f} V, offset "
@@ -606,7 +631,7 @@ def locked_segment(corner, band, settled, table, shape_b, shape_on, full=False):
         return segment_window(dict(start, b=levels), corner.vdd, full)
 
     start["b"], fb_low, delay = corrected_pass(corner, band, start["b"], start["prop"], table, shape_b, shape_on,
-                                               full, stem="locked_enable_low", window_of=window_of)
+                                               full, stem="locked_enable_low", window_of=window_of, ratio=ratio)
     text, ref_first, enable_at, tstop = locked_segment_deck(corner, band, start, fb_low[-2], delay, full)
     log(f"locked segment: reference from {ref_first * 1e9:.4f} ns, en from {enable_at * 1e9:.4f} ns")
     wave = run_transistors(corner, "locked", text, tstop)
@@ -667,13 +692,19 @@ def main():
         + ("the trim table's codes of LOCKED" if TABLE_TRIMS else "nominal, as while the loop acquires"))
 
     # Run the settling run and the lead segment side by side, since neither needs the other
+    ratio = Future()
     with ThreadPoolExecutor(max_workers=2) as pool:
         settle_job = pool.submit(settle, corner, band, table, shape_b, shape_on, kprop, full)
-        check_job = pool.submit(transistor_run, corner, band, table, shape_b, shape_on, corner.vdd / 2, full)
+        check_job = pool.submit(transistor_run, corner, band, table, shape_b, shape_on, corner.vdd / 2, full,
+                                ratio.set_result)
         settled = settle_job.result()
 
-        # Start the locked segment on the worker that the settling run frees
-        locked_job = pool.submit(locked_segment, corner, band, settled, table, shape_b, shape_on, full)
+        # Start the locked segment on the worker that the settling run frees, with the lead's ring ratio
+        wait([ratio, check_job], return_when=FIRST_COMPLETED)
+        if not ratio.done():
+            check_job.result()
+        locked_job = pool.submit(locked_segment, corner, band, settled, table, shape_b, shape_on, full,
+                                 ratio.result())
         check = check_job.result()
         segment = locked_job.result()
     model_error_pct = model_error(corner, fit, settled)

@@ -6,6 +6,7 @@ import json
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -18,10 +19,6 @@ from sdpll import edge_noise, fitting, jitter, model, spice, supply  # noqa: E40
 
 TEST_MODULE = "test_cold_start"
 SEED = 20261221
-
-
-def cpu_seconds():
-    return fitting.child_cpu_seconds() + time.process_time()
 
 
 class ColdStart:
@@ -39,10 +36,10 @@ class ColdStart:
         self.band = None
         self.miss = None
         self.broken = None
-        self.cpu = 0.0
+        self.wall = 0.0
 
     def _stage(self, stage, environment):
-        began = cpu_seconds()
+        began = time.time()
         try:
             if self.runner is None:
                 self.workdir.mkdir(parents=True, exist_ok=True)
@@ -54,7 +51,7 @@ class ColdStart:
                           test_dir=self.workdir / stage)
             return logic_sim.read_cold_start(results, stage)
         finally:
-            self.cpu += cpu_seconds() - began
+            self.wall += time.time() - began
 
     def search(self, mid_code):
         """Band for the ring table: the logic's, or search_band's when the logic gives none.
@@ -128,30 +125,34 @@ def main():
     fit = fitting.measure_blocks(corner, search=cold_start.search)
     fit_path = Path(corner.workdir) / "model_fit.json"
     model.save_fit(fit, fit_path)
-    fitting.log(f"block fits took {fitting.child_cpu_seconds() - began - cold_start.cpu:.0f} s of ngspice CPU")
+    fitting.log(f"block fits and the search stage took {time.time() - wall:.0f} s of wall time")
     lock_us = cold_start.lock_us(fit_path, fit.ring.band)
     figures = {}
     if lock_us is not None:
         figures["cold_lock_us"] = lock_us
     else:
         fitting.log(f"no cold_lock_us: {cold_start.miss or cold_start.broken}")
-    fitting.log(f"cold start took {cold_start.cpu:.1f} s of CPU")
+    fitting.log(f"cold start stages took {cold_start.wall:.1f} s of wall time")
     figures.update(fitting.evaluate(fit))
     figures["analog_area_um2"] = fitting.analog_area_um2(corner)
 
-    # Step the supply in lock from the worst settled codes
-    step_began = cpu_seconds()
-    figures.update(supply.step_figures(corner, fit, options.workers, options.whole_response))
-    fitting.log(f"supply steps took {cpu_seconds() - step_began:.0f} s of CPU")
+    # Step the supply, time the edges and estimate the jitter side by side
+    parts_began = time.time()
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        steps_job = pool.submit(supply.step_figures, corner, fit, options.workers, options.whole_response)
+        edges_job = pool.submit(edge_noise.input_timing_noise, corner)
 
-    # Estimate the random jitter in lock
-    edges = edge_noise.input_timing_noise(corner)
-    for path in (edges.reference, edges.feedback):
-        fitting.log(f"{path.name} path: {path.sigma * 1e15:.1f} fs a edge (white), largest "
-                    + ", ".join(device.name for device in path.largest(3)))
-    timing = {f"{edges.reference.name} path": edges.reference.density,
-              f"{edges.feedback.name} path": edges.feedback.density}
-    estimate, record = jitter.estimate(corner, fit, figures["lock_offset_mean_ps"] * 1e-12, timing)
+        def edge_timing():
+            edges = edges_job.result()
+            for path in (edges.reference, edges.feedback):
+                fitting.log(f"{path.name} path: {path.sigma * 1e15:.1f} fs a edge (white), largest "
+                            + ", ".join(device.name for device in path.largest(3)))
+            return {f"{edges.reference.name} path": edges.reference.density,
+                    f"{edges.feedback.name} path": edges.feedback.density}
+
+        estimate, record = jitter.estimate(corner, fit, figures["lock_offset_mean_ps"] * 1e-12, edge_timing)
+        figures.update(steps_job.result())
+    fitting.log(f"supply steps, edge noise and jitter estimate took {time.time() - parts_began:.0f} s of wall time")
     figures.update(estimate)
     record["generated_by"] = ("benches/model.py at " + corner.name + ": the jitter estimate, from the "
                               "schematic's impulse sensitivity and .noise shaped by the model's loop")

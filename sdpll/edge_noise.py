@@ -1,6 +1,7 @@
 """Timing noise of the reference buffer and the PFD"""
 
 import sys
+import time
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -477,6 +478,7 @@ def input_timing_noise(corner, schedule=None):
     noise. schedule, each path's (node, tau) samples, replaces the default kicks when given.
     """
     began = fitting.child_cpu_seconds()
+    wall = time.time()
     vdd = corner.vdd
     netlist = Path(corner.netlist).read_text()
     bench = fitting.pulse_bench(corner, decks.netlist_ports(corner), [])
@@ -535,6 +537,6 @@ def input_timing_noise(corner, schedule=None):
             f"{flicker_sum[0] / (white_sum + flicker_sum[0]) * 100:.1f} % of it flicker")
 
     cpu = fitting.child_cpu_seconds() - began
-    log(f"took {cpu:.1f} s of ngspice CPU")
+    log(f"took {time.time() - wall:.0f} s of wall time")
     return EdgeNoise(paths[REFERENCE.name], paths[FEEDBACK.name], lag, skew, cpu,
                      details={"timing": timing, "plan": plan, "edges": count})

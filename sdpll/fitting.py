@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -519,16 +520,21 @@ def measure_blocks(corner, search=search_band):
     at which the ring table is fitted. Every band that it measured stays in the fit.
     """
     pump1 = cp1_sweeps(corner)
-    b, i_up, i_down, i_static, threshold, c_cell, trim2 = cell_sweeps(corner)
-    pulses = pulse_widths(corner)
-    mid_code, band_mid = mid_code_meter(corner, pump1.rest)
-    band = int(search(mid_code))
-    if not 0 <= band < BANDS:
-        raise spice.SimulationError(f"band {band} chosen for the ring table")
-    ring, lock_code, rail = fit_ring(corner, band, pump1.rest)
-    log(f"band {band} at mid-code: {ring.code_frequency(CELLS // 2) / 1e9:.4f} GHz in the code table, "
-        f"{mid_code(band) / 1e9:.4f} GHz in its search transient")
-    share_b, share, c_gate = branch_share(corner, band, lock_code, rail, pump1.rest)
+
+    # Sweep the cell and time the pulses on a second worker while the ring is fitted
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        cell_job = pool.submit(cell_sweeps, corner)
+        pulses_job = pool.submit(pulse_widths, corner)
+        mid_code, band_mid = mid_code_meter(corner, pump1.rest)
+        band = int(search(mid_code))
+        if not 0 <= band < BANDS:
+            raise spice.SimulationError(f"band {band} chosen for the ring table")
+        ring, lock_code, rail = fit_ring(corner, band, pump1.rest)
+        log(f"band {band} at mid-code: {ring.code_frequency(CELLS // 2) / 1e9:.4f} GHz in the code table, "
+            f"{mid_code(band) / 1e9:.4f} GHz in its search transient")
+        share_b, share, c_gate = branch_share(corner, band, lock_code, rail, pump1.rest)
+        b, i_up, i_down, i_static, threshold, c_cell, trim2 = cell_job.result()
+        pulses = pulses_job.result()
     cells = model.Cells(b=b, up=i_up, down=i_down, static=i_static, capacitance=c_cell + c_gate,
                         threshold=threshold, share_b=share_b, share=share, trim=trim2)
     fit = model.Fit(ring=ring, pump1=pump1, cells=cells, pulses=pulses, vdd=corner.vdd,

@@ -490,7 +490,8 @@ def estimate(corner, fit, lock_offset, edge_timing=None):
     """Random jitter of the locked loop at the corner, by source group.
 
     lock_offset is the model's fb-to-ref offset in steady lock, which sets the pump pulse
-    widths. edge_timing, where given, maps a path to its timing density (s^2/Hz) at OFFSETS.
+    widths. edge_timing, where given, maps a path to its timing density (s^2/Hz) at OFFSETS, or is a
+    function that returns that map.
     Returns the printed figures and a record of every spectrum.
     """
     workdir = Path(corner.workdir) / "jitter"
@@ -552,6 +553,9 @@ def estimate(corner, fit, lock_offset, edge_timing=None):
     cp1_white, cp1_flicker = split_density(pumps["cp1"])
     timing = {"cp1": phase_noise.pump_timing(cp1_white, cp1_flicker, max(widths[0], widths[1]),
                                              0.5 * (i_up + i_down), fit.f_ref)}
+    # The edge paths may still be running on another worker
+    if callable(edge_timing):
+        edge_timing = edge_timing()
     for path, values in (edge_timing or {}).items():
         timing[path] = np.asarray(values, dtype=float)
 

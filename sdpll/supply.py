@@ -501,7 +501,7 @@ class Steps:
 def measure_steps(corner, fit, workers=2):
     """The worst settled codes of the fit's band, with the fast and settled drifts and the bias's response."""
     band = fit.ring.band
-    began = fitting.child_cpu_seconds()
+    began = time.time()
 
     # Find the worst settled codes
     mids = neighbour_mid_codes(corner, fit)
@@ -521,7 +521,7 @@ def measure_steps(corner, fit, workers=2):
     for (name, sign), response in responses.items():
         log(f"rail current at code {codes[name]:.2f}, {sign * STEP * 1e3:+.0f} mV: "
             f"{response.fast_share * 100:.1f} % fast, slow time constant {response.tau * 1e6:.1f} us")
-    log(f"ring and bias runs took {fitting.child_cpu_seconds() - began:.0f} s of ngspice CPU")
+    log(f"ring and bias runs took {time.time() - began:.0f} s of wall time")
     return Steps(targets, codes, drifts, responses)
 
 
@@ -532,7 +532,7 @@ def run_steps(fit, steps, whole=False):
     into its straight line at FOLLOW.
     """
     trims = TRIM_TABLE[fit.ring.band]
-    began = time.process_time()
+    began = time.time()
     low_code, high_code = event_codes(fit.cells)
     figures = {"supply_step_code_low": steps.codes["low"], "supply_step_code_high": steps.codes["high"]}
     events = 0
@@ -580,7 +580,7 @@ def run_steps(fit, steps, whole=False):
             figures[f"supply_step_fast_{name}_{step}_mhz"] = drift.fast_hz[sign] / 1e6
             figures[f"supply_step_settled_{name}_{step}_mhz"] = drift.settled_hz[sign] / 1e6
     log(f"a[{LOW_CELL}] falls below code {low_code:.2f} and a[{HIGH_CELL}] rises above code {high_code:.2f}; "
-        f"the runs kept {room:.2f} cells from either; the loop runs took {time.process_time() - began:.0f} s of CPU")
+        f"the runs kept {room:.2f} cells from either; the loop runs took {time.time() - began:.0f} s of wall time")
     figures["supply_step_tau_us"] = float(np.mean([response.tau for response in steps.responses.values()])) * 1e6
     figures["supply_step_room_cells"] = room
     figures["supply_step_offset_ps"] = peak * 1e12

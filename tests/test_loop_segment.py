@@ -261,3 +261,27 @@ def test_correction_needs_two_fb_periods():
         bench.corrected_state(fb_edges(4 * NS)[:2], levels, TABLE, SHAPE_B, SHAPE_ON, VDD)
     with pytest.raises(spice.SimulationError):
         bench.corrected_state(np.array([2 * NS, 6 * NS, np.nan]), levels, TABLE, SHAPE_B, SHAPE_ON, VDD)
+
+
+def test_correction_from_a_given_ratio_needs_no_pass():
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.0, SHAPE_B, SHAPE_ON, VDD)
+    for ratio, slower in ((0.9972, True), (1.0028, False)):
+        corrected, code, kept = bench.corrected_state(None, levels, TABLE, SHAPE_B, SHAPE_ON, VDD, ratio)
+        hertz = bench.fitted_frequency(TABLE, corrected, SHAPE_B, SHAPE_ON)
+        report("ratio, code, fitted GHz", (ratio, code, hertz / 1e9))
+        assert kept == ratio
+        assert hertz == pytest.approx(4.0e9 * ratio, rel=1e-6)
+        assert (hertz < 4.0e9) == slower
+
+
+def test_correction_refuses_a_garbled_ratio():
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.0, SHAPE_B, SHAPE_ON, VDD)
+    for ratio in (float("nan"), 0.0, -1.0, 16.0):
+        with pytest.raises(spice.SimulationError):
+            bench.corrected_state(None, levels, TABLE, SHAPE_B, SHAPE_ON, VDD, ratio)
+
+
+def test_ratio_of_the_same_pass_matches_the_measured_correction():
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.02, SHAPE_B, SHAPE_ON, VDD)
+    ratio = bench.fitted_ratio(fb_edges(4.0114 * NS), levels, TABLE, SHAPE_B, SHAPE_ON)
+    assert ratio == pytest.approx(4.02 / 4.0 * 4.0114 / 4.0, rel=1e-6)

@@ -41,7 +41,7 @@ COMPARE_CYCLES = 64
 SPUR_PERIODS = 16
 SETTLE_MAX_STEP = 40e-12
 # Cells each side of the active one that both loop runs keep on transistors
-HELD_MARGIN = 3
+HELD_MARGIN = 2
 WINDOW_RAIL_MARGIN = 0.05
 REPORT_CYCLES = 20
 CHECK_MAX_STEP = 4e-12
@@ -157,7 +157,7 @@ def model_error(corner, fit, settled):
     return measure.model_error_pct(transistor, sequence)
 
 
-# Settling run: transistor PFD, pumps, array and bias with the fitted ring and divider
+# Settling run: transistor PFD, pumps, array and bias core with the fitted ring and divider
 
 def transistor_window(b_start, vdd, full=False, margin=0.0):
     """Cells on transistors in both runs: the active cell and HELD_MARGIN cells each side, with one
@@ -182,6 +182,11 @@ def windowed_array(corner, first, last, name="storage_array_settle"):
     array_text = (spice.CIRCUITS / "storage_array.sp").read_text()
     cell_text = behavioural.subckt_text(Path(corner.netlist).read_text(), "storage_cell")
     return behavioural.held_array(array_text, cell_text, first, last, name=name)
+
+
+def pump_bias(corner):
+    """The bias without its rail feeders, which the fitted oscillator of the settling run replaces."""
+    return behavioural.pump_bias(behavioural.subckt_text(Path(corner.netlist).read_text(), "bias"))
 
 
 BIAS_POINTS = {}
@@ -225,9 +230,10 @@ def settling_deck(corner, band, table, shape_b, shape_on, kprop, b_start, full=F
     phase0 = -((first_ref + LEAD) * start_hz / RATIO) % 1.0
     ics = [("prop", corner.vdd / 2), ("phase", phase0)]
     ics += [(f"b{k}", b_start[k - 1]) for k in range(1, CELLS + 1)]
-    ics += bias_start(corner, band, "")
+    ics += [(node, value) for node, value in bias_start(corner, band, "") if node in spice.HINT_CORE]
     body = f"""{twin}
 {windowed_array(corner, first, last)}
+{pump_bias(corner)}
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, first_ref - T_REF / 2)}
 {reference_source(corner, first_ref, SETTLE_CYCLES)}
@@ -237,7 +243,7 @@ xpfd ref fb en up upb dn dnb vdd 0 pfd
 xcp1 up upb dn dnb {trim1} icp1 prop vdd 0 cp1
 xcp2 up upb dn dnb {trim2} icp2 upc dncb vbp2 vbn2 vdd 0 cp2
 xarray {b_nets()} {a_nets()} upc dncb vbp2 vbn2 preset vdd 0 storage_array_settle
-xbias band0 band1 band2 band3 0 iband vcell icp1 icp2 vdd 0 bias
+xbias band0 band1 band2 band3 0 iband vcell icp1 icp2 vdd 0 bias_pumps
 Vrail_hold iband 0 {fitting.RAIL_GUESS}
 xfit {b_nets()} prop fb_fit phase fvco vdd 0 ring_divider_fit
 xfbbuf fb_fit fb vdd 0 refbuf
@@ -718,7 +724,8 @@ def main():
 
     held = "" if full else f" (array cells more than {HELD_MARGIN} from the active one held at their rails)"
     log("figures from the settling run (behavioural ring and divider fitted to ring and branch runs "
-        f"at this corner; PFD, pumps, array, bias and buffers on transistors{held}): locked, "
+        f"at this corner, which stand in for the ring and its rail's feeders in the bias; PFD, pumps, array, "
+        f"the bias's core and pump references, and buffers on transistors{held}): locked, "
         "offset_mean_ps, array_cells_moved, settle_ref_spur_dbc")
     log(f"model_error_pct compares the model fitted at this corner with the settling run's first "
         f"{COMPARE_CYCLES} phase errors, from the same start and the same ring and branch fits "

@@ -179,3 +179,50 @@ def held_array(array_text, cell_text, first, last, name="storage_array_settle"):
     if found != set(range(1, CELLS + 1)):
         raise ValueError(f"the array holds cells {sorted(found)}, not 1..{CELLS}")
     return "\n".join([held_cell("on", loads, rails), held_cell("off", loads, rails), *out])
+
+
+# Nets of the bias that feed only the ring's rail
+RAIL_FEEDER_NETS = {"iband", "vcell", "vband", "vbrep", "vbmid", "vbtail", "vbd", "vcrep", "vcmid",
+                    "vctail", "vcd", "vcs0", "vcs1", "vcs2", "vcs3", "bandb0", "bandb1", "bandb2", "bandb3",
+                    "bmid0", "bmid1", "bmid2", "bmid3", "bmid4"}
+# Element letters and how many of their first fields after the name are nets
+ELEMENT_NETS = {"n": 4, "r": 2, "c": 2}
+
+
+def pump_bias(bias_text, name="bias_pumps"):
+    """The bias with only its core, filter and pump references, for a deck whose rail is held.
+
+    Every element on a net of RAIL_FEEDER_NETS goes: the band sources and switches, the replicas,
+    their amplifiers and the band inverters, which feed only the ring's rail. The fitted
+    oscillator of the settling run stands in for the ring with that rail, so they would only
+    load its solver. The pump reference sinks and the core are kept exactly.
+    """
+    out = []
+    kept = set()
+    for line in re.sub(r"\n\+", " ", bias_text).splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            if words[1].lower() != "bias":
+                raise ValueError(f"expected the bias subcircuit, found {words[1]}")
+            out.append(" ".join([words[0], name] + words[2:]))
+            continue
+        if head == ".ends":
+            out.append(f".ends {name}")
+            continue
+        count = ELEMENT_NETS.get(head[:1])
+        if count is None:
+            raise ValueError(f"cannot read the bias line {line!r}")
+        nets = words[1:1 + count]
+        model_ok = head[:1] != "n" or (len(words) > 5 and re.fullmatch(r"[np]mos_\w+", words[5].lower()))
+        if len(words) < count + 2 or any("=" in net for net in nets) or not model_ok:
+            raise ValueError(f"cannot read the bias line {line!r}")
+        if RAIL_FEEDER_NETS.isdisjoint(net.lower() for net in nets):
+            out.append(line)
+            kept.update(net.lower() for net in nets)
+    for net in ("icp1", "icp2", "mf", "preset"):
+        if net not in kept:
+            raise ValueError(f"no element of the bias is left on {net}")
+    return "\n".join(out)

@@ -127,9 +127,9 @@ def test_segment_starts_from_the_settling_end(tmp_path, monkeypatch):
 
     # Check the window: cell 8 is the active one, though cells 1 to 7 sit a little off ground
     kinds = deck_cells(text)
-    assert all(kinds[k] == "storage_cell_held_on" for k in range(1, 5))
-    assert all(kinds[k] == "storage_cell" for k in range(5, 13))
-    assert all(kinds[k] == "storage_cell_held_off" for k in range(13, 33))
+    assert all(kinds[k] == "storage_cell_held_on" for k in range(1, 6))
+    assert all(kinds[k] == "storage_cell" for k in range(6, 12))
+    assert all(kinds[k] == "storage_cell_held_off" for k in range(12, 33))
 
 
 def test_segment_placement_follows_the_offset_sign(tmp_path, monkeypatch):
@@ -170,8 +170,8 @@ def test_garbled_start_state_fails(tmp_path, change):
 
 def test_window_margin_finds_the_active_cell():
     levels = np.array([0.002] * 6 + [0.043, 0.41] + [VDD - 0.001] * 24)
-    assert bench.transistor_window(levels, VDD, margin=bench.WINDOW_RAIL_MARGIN) == (5, 12)
-    assert bench.transistor_window(levels, VDD) == (1, 5)
+    assert bench.transistor_window(levels, VDD, margin=bench.WINDOW_RAIL_MARGIN) == (6, 11)
+    assert bench.transistor_window(levels, VDD) == (1, 4)
     exact = np.array([0.0] * 7 + [0.41] + [VDD] * 24)
     assert bench.transistor_window(exact, VDD, margin=bench.WINDOW_RAIL_MARGIN) == bench.transistor_window(exact, VDD)
 

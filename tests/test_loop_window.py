@@ -76,11 +76,11 @@ def test_held_array_refuses_a_bad_window_or_array():
 
 def test_window_follows_the_active_cell():
     levels = np.array([0.0] * 7 + [0.4] + [VDD] * 24)
-    assert bench.transistor_window(levels, VDD) == (5, 12)
+    assert bench.transistor_window(levels, VDD) == (6, 11)
     levels = np.array([0.0] * 2 + [0.3] + [VDD] * 29)
-    assert bench.transistor_window(levels, VDD) == (1, 7)
+    assert bench.transistor_window(levels, VDD) == (1, 6)
     levels = np.array([0.0] * 30 + [0.2] + [VDD])
-    assert bench.transistor_window(levels, VDD) == (28, 32)
+    assert bench.transistor_window(levels, VDD) == (29, 32)
 
 
 def test_window_edges_must_end_at_their_rails():
@@ -110,3 +110,34 @@ def test_pump_trims_nominal_or_from_the_table():
         assert bench.pump_trims(band, table_trims=True) == tuple(TRIM_TABLE[band])
     with pytest.raises(KeyError):
         bench.pump_trims(16, table_trims=True)
+
+
+# Bias of the settling run
+
+BIAS = (ROOT / "circuits" / "bias.sp").read_text()
+
+
+def names(text):
+    return {line.split()[0].lower() for line in text.splitlines()[1:-1]}
+
+
+def test_pump_bias_keeps_the_core_and_the_pump_references():
+    kept = names(behavioural.pump_bias(behavioural.subckt_text(BIAS, "bias")))
+    print("kept:", sorted(kept))
+    for device in ("nref1", "nref6", "rref", "rfilt", "cfilt", "nbypass", "nicp1", "nicp2", "nstart2"):
+        assert device in kept
+    for device in ("nvbsink", "nvbsource", "nvcsink", "nbasesource", "nbandsource3", "cvband", "nbandinv0p"):
+        assert device not in kept
+    assert behavioural.pump_bias(behavioural.subckt_text(BIAS, "bias")).splitlines()[0].split()[1] == "bias_pumps"
+
+
+def test_pump_bias_refuses_another_block_or_a_garbled_line():
+    with pytest.raises(ValueError, match="bias subcircuit"):
+        behavioural.pump_bias(".subckt ring a b\nR1 a b 1k\n.ends ring")
+    garbled = behavioural.subckt_text(BIAS, "bias").replace("Nicp1 icp1 mf vss vss", "Nicp1 icp1")
+    with pytest.raises(ValueError):
+        behavioural.pump_bias(garbled)
+    missing = "\n".join(line for line in behavioural.subckt_text(BIAS, "bias").splitlines()
+                        if not line.startswith("Nicp2"))
+    with pytest.raises(ValueError, match="icp2"):
+        behavioural.pump_bias(missing)

@@ -149,13 +149,13 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 
 A full transistor loop takes far more than 30 minutes a corner here (about 25 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form.
 
-The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). In both of its runs only eight cells of the storage array are on transistors: the active cell, three below it and four above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. It took the loop bench from 100, 79 and 104 to 73, 57 and 76 CPU minutes at tt, ss and ff while the settling run grew from 240 to 320 cycles, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias and the reference buffer on transistors, and a behavioural ring and divider built from those fits: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
+The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). In both of its runs only six cells of the storage array are on transistors: the active cell, two below it and three above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. A window of eight cells took the loop bench from 100, 79 and 104 to 73, 57 and 76 CPU minutes at tt, ss and ff while the settling run grew from 240 to 320 cycles, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); six cells moved the settling run's offsets by under 0.1 ps more over 40 cycles at typical (note "Loop bench too long for the CI aim"). `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias's core, filter and pump references, and the reference buffer on transistors, and a behavioural ring and divider built from those fits. The bias's band sources, replicas and amplifiers feed only the ring's rail, which the fitted ring stands in for with the rail held, so the settling deck leaves them out: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
 
 `model_error_pct` compares the model with the settling run. The model, with the same ring and branch fits (its Kprop from the table over prop, where the settling run takes the slope at rest), starts from the settling run's storage voltages and prop, and from its first measured fb-to-ref offset, and runs 64 reference cycles. The figure is the RMS difference of the two phase-error sequences as a share of the settling run's RMS.
 
-Two transistor segments have every block on transistors, with the array's far cells held as above. The lead segment starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A first pass of the deck holds en low for 24 ns with the reference pad at rest. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead) and `fb_period_shortening_ps` (that first period against the same period with en low) come from this segment. It also prints `lead_ref_spur_dbc` and `lead_power_mw` over its last eight reference periods, where fb still leads by 84 to 28 ps at typical, so that spur is a pull-in figure.
+Two transistor segments have every block on transistors, with the array's far cells held as above. The lead segment starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A trial pass of the deck holds en low for 24 ns with the reference pad at rest, and its last two fb periods give the ratio of the fitted ring's frequency to the transistor ring's from the same storage voltages (about 2800 ppm at typical). The storage voltages are then set for 4.0 GHz times that ratio, and a first pass from them holds en low for 24 ns. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead) and `fb_period_shortening_ps` (that first period against the same period with en low) come from this segment. It also prints `lead_ref_spur_dbc` and `lead_power_mw` over its last eight reference periods, where fb still leads by 84 to 28 ps at typical, so that spur is a pull-in figure.
 
-The locked segment follows the settling run. It starts from that run's final storage voltages, prop and last fb-to-ref offset, with its window of transistor cells taken from those voltages (a cell within 50 mV of a rail counts as at the rail). An en-low pass of its own deck from the same state places the reference so that the second-to-last fb edge of the pass follows it at the PFD by the settled offset, and the segment then runs eight reference periods. `ref_spur_dbc` and `power_mw` are taken over them. The spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level. The bench stops unless the fb edges before en rose match the pass within 0.5 ps, the offset at the first reference edge lies within 20 ps of the settled offset, and every reference edge has one fb edge. It prints the offset at the first and last edges and their difference (`locked_offset_start_ps`, `locked_offset_end_ps`, `locked_offset_drift_ps`) without gating on them. The transistor ring runs about 1 to 3.5 MHz faster than the fitted one, so the offset walks during the eight periods; where it passes through zero, the proportional kick changes sign inside the window and the fitted tone partly cancels, so the spur then reads optimistic (note "Locked spur segment drifts through zero offset"). The correction of R4-11 (the active cell's b set from the pass's period error, and a 5 ps gate on the drift) is not built, and `signoff/pending` keeps the case as `locked-spur-drift`.
+The locked segment follows the settling run. It starts from that run's final storage voltages, prop and last fb-to-ref offset, with its window of transistor cells taken from those voltages (a cell within 50 mV of a rail counts as at the rail). The transistor ring runs a little off the fitted one, so the storage voltages are first set for 4.0 GHz times the ratio of the two rings that the lead segment's first en-low pass measured near the same code. An en-low pass of its own deck from that state places the reference so that the second-to-last fb edge of the pass follows it at the PFD by the settled offset, and the segment then runs eight reference periods. `ref_spur_dbc` and `power_mw` are taken over them. The spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level. The bench stops unless the fb edges before en rose match the pass within 0.5 ps, the offset at the first reference edge lies within 20 ps of the settled offset, and every reference edge has one fb edge. It prints the offset at the first and last edges and their difference (`locked_offset_start_ps`, `locked_offset_end_ps`, `locked_offset_drift_ps`) without gating on them. The transistor ring runs about 1 to 3.5 MHz faster than the fitted one, so the offset walks during the eight periods; where it passes through zero, the proportional kick changes sign inside the window and the fitted tone partly cancels, so the spur then reads optimistic (note "Locked spur segment drifts through zero offset"). The storage voltages are corrected by the rings' ratio as R4-11 asks, but its 5 ps gate on the drift is not built, and `signoff/pending` keeps the case as `locked-spur-drift`.
 
 ## Bias
 

@@ -44,38 +44,39 @@ Nicp2 icp2 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 * The replica is a band branch's stack, switch and source, and an amplifier moves vband until
 * the replica's drain sits at the rail, so every source fin carries the replica's current a
 * fin whatever the supply and the rail do. The replica's current noise reaches the rail times
-* the mirror ratio, so it runs at a quarter of the band current at band 11.
-Nvbsink vbrep mf vss vss nmos_slvt l=80n nfin=384 $ 960 uA, mirror ratio to the rail 4 at band 11
-Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=384 $ on-state copy of the branch switch
-Nvbsource vbrep vband vbmid vdd pmos_slvt l=40n nfin=384 $ same device and density as the sources
-Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=16 $ 40 uA
-Nvbin1 vbd vbrep vbtail vss nmos_slvt l=40n nfin=16 $ input pair, vbrep above the rail raises vband
-Nvbin2 vband iband vbtail vss nmos_slvt l=40n nfin=16 $ input pair, senses the rail
-Nvbld vbd vbd vdd vdd pmos_slvt l=40n nfin=16 $ mirror load
-Nvblo vband vbd vdd vdd pmos_slvt l=40n nfin=16 $ mirror load, output
-Cvband vband vdd {4p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
+* the mirror ratio, so it runs at three quarters of the band current at band 11, which
+* keeps the bias group of the jitter estimate under 1 ps at every corner.
+Nvbsink vbrep mf vss vss nmos_slvt l=80n nfin=1152 $ 2.88 mA, mirror ratio to the rail 1.33 at band 11
+Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=1152 $ on-state copy of the branch switch
+Nvbsource vbrep vband vbmid vdd pmos_slvt l=40n nfin=1152 $ same device and density as the sources
+Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=48 $ 120 uA, three times the tail of a 960 uA replica, with Cvband
+Nvbin1 vbd vbrep vbtail vss nmos_slvt l=40n nfin=48 $ input pair, vbrep above the rail raises vband
+Nvbin2 vband iband vbtail vss nmos_slvt l=40n nfin=48 $ input pair, senses the rail
+Nvbld vbd vbd vdd vdd pmos_slvt l=40n nfin=48 $ mirror load
+Nvblo vband vbd vdd vdd pmos_slvt l=40n nfin=48 $ mirror load, output
+Cvband vband vdd {12p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
 
-* cell replica held at the rail, 5 uA more replica current a band step
+* cell replica held at the rail, 22.5 uA more replica current a band step
 * The cell current grows by half its band-0 value every three bands, so the step stays near
 * 16 MHz at 4 GHz at the corners' locked bands, while band 0, where a fixed current gives the
 * largest step in percent, keeps its 10 uA.
-Nvcsink vcrep mf vss vss nmos_slvt l=80n nfin=24 $ 60 uA at band 0
-Nvcbit0 vcrep mf vcs0 vss nmos_slvt l=80n nfin=3 $ 7.5 uA, one band step
-Nvcsw0 vcs0 band0 vss vss nmos_lvt l=40n nfin=6 $ switch, far into triode when on
-Nvcbit1 vcrep mf vcs1 vss nmos_slvt l=80n nfin=6
-Nvcsw1 vcs1 band1 vss vss nmos_lvt l=40n nfin=12
-Nvcbit2 vcrep mf vcs2 vss nmos_slvt l=80n nfin=12
-Nvcsw2 vcs2 band2 vss vss nmos_lvt l=40n nfin=24
-Nvcbit3 vcrep mf vcs3 vss nmos_slvt l=80n nfin=24
-Nvcsw3 vcs3 band3 vss vss nmos_lvt l=40n nfin=48
-Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=144 $ on-state copy of six cell switches
-Nvcsource vcrep vcell vcmid vdd pmos_slvt l=40n nfin=48 $ six cell sources, 60 uA at band 0
-Nvctail vctail mf vss vss nmos_slvt l=80n nfin=4 $ 10 uA
-Nvcin1 vcd vcrep vctail vss nmos_slvt l=40n nfin=4 $ input pair, vcrep above the rail raises vcell
-Nvcin2 vcell iband vctail vss nmos_slvt l=40n nfin=4 $ input pair, senses the rail
-Nvcld vcd vcd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load
-Nvclo vcell vcd vdd vdd pmos_slvt l=40n nfin=4 $ mirror load, output
-Cvcell vcell vdd {0.5p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
+Nvcsink vcrep mf vss vss nmos_slvt l=80n nfin=72 $ 180 uA at band 0, eighteen cell currents, for its noise
+Nvcbit0 vcrep mf vcs0 vss nmos_slvt l=80n nfin=9 $ 22.5 uA, one band step
+Nvcsw0 vcs0 band0 vss vss nmos_lvt l=40n nfin=18 $ switch, far into triode when on
+Nvcbit1 vcrep mf vcs1 vss nmos_slvt l=80n nfin=18
+Nvcsw1 vcs1 band1 vss vss nmos_lvt l=40n nfin=36
+Nvcbit2 vcrep mf vcs2 vss nmos_slvt l=80n nfin=36
+Nvcsw2 vcs2 band2 vss vss nmos_lvt l=40n nfin=72
+Nvcbit3 vcrep mf vcs3 vss nmos_slvt l=80n nfin=72
+Nvcsw3 vcs3 band3 vss vss nmos_lvt l=40n nfin=144
+Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=432 $ on-state copy of eighteen cell switches
+Nvcsource vcrep vcell vcmid vdd pmos_slvt l=40n nfin=144 $ eighteen cell sources, 180 uA at band 0
+Nvctail vctail mf vss vss nmos_slvt l=80n nfin=12 $ 30 uA
+Nvcin1 vcd vcrep vctail vss nmos_slvt l=40n nfin=12 $ input pair, vcrep above the rail raises vcell
+Nvcin2 vcell iband vctail vss nmos_slvt l=40n nfin=12 $ input pair, senses the rail
+Nvcld vcd vcd vdd vdd pmos_slvt l=40n nfin=12 $ mirror load
+Nvclo vcell vcd vdd vdd pmos_slvt l=40n nfin=12 $ mirror load, output
+Cvcell vcell vdd {1.5p*cscale} $ PMOS gate line, so it returns to VDD; sets the amplifier's dominant pole
 
 * band code inverters
 Nbandinv0p bandb0 band0 vdd vdd pmos_rvt l=20n nfin=1 $ static, minimum size

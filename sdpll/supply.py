@@ -158,7 +158,7 @@ def drift_bench(corner, ports, band, segments, starts):
 
     # Load out with the divider's first cell and outbuf
     lines += [*decks.OUT_LOADS,
-              ".nodeset v(xring.n1)=0",
+              fitting.ring_nodeset(corner, band, None),
               ".option method=trap"]
     return lines
 

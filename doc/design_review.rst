@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added five cases (R2-1 to R2-5), a review of the first transistor loop added six more (R3-1 to R3-6), and a review of the logic, model and corners added eleven (R4-1 to R4-11). Each accepted fault is listed here with the test or run that covers it. A run that is not built yet names the part that will carry it, and the part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was designed, by working concrete cases through it at the worst corner. A second reading of the plan and the specification added five cases (R2-1 to R2-5), a review of the first transistor loop added six more (R3-1 to R3-6), a review of the logic, model and corners added eleven (R4-1 to R4-11), and a review of the rebuilt bias added five (R5-1 to R5-5). Each accepted fault is listed here with the test or run that covers it. A run that is not built yet names the part that will carry it, and the part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -140,8 +140,8 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R4-6
      - The band current carries the bias core's and replicas' current noise into the rail, amplified about 260 times and unfiltered, so the bias sets the loop's jitter.
      - Misses jitter
-     - The core's output m is filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), with Nbypass closed while preset is high; PRESET lasts 640 reference cycles (2.56 us), which cold_lock_us counts. The pump references and every replica sink take mf. The band replica runs at 960 uA, a mirror ratio of 4 to the rail at band 11, and the cell replica at a ratio of about 5 (``doc/failures/bias-replica-noise.md``). The bias group is 1.2 to 1.4 ps against the 1 ps of the project row ``bias_jitter``, which stays in ``signoff/pending``.
-     - The model bench prints ``jitter_bias_ps`` and logs every device's share at every corner (project row ``bias_jitter``, at most 1 ps; 1.33, 1.21 and 1.38 ps in the CI check of commit 73f600b, with the whole estimate at 1.47, 1.30 and 1.64 ps against the 5 ps of ``jitter``). The ring bench's power-up run prints ``preset_settle_pct``, the rail current's distance from its final value at the end of PRESET with the capacitors at +10 % and the resistors at +15 % (project row ``preset_settle``, at most 0.5 %; 0.093, 0.126 and 0.051 % in the same check). The cold start row counts PRESET (13.08 us at every corner).
+     - The core's output m is filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), with Nbypass closed while preset is high; PRESET lasts 640 reference cycles (2.56 us), which cold_lock_us counts. The pump references and every replica sink take mf. The band replica runs at 2.88 mA, a mirror ratio of 1.33 to the rail at band 11, and the cell replica at 180 uA plus 22.5 uA a band step, so that their thermal noise, which reaches the rail times the mirror ratio, keeps the bias group under 1 ps (four attempts in ``doc/failures/bias-replica-noise.md``; the replicas cost about 1.4 mW).
+     - The model bench prints ``jitter_bias_ps`` and logs every device's share at every corner (project row ``bias_jitter``, at most 1 ps; 0.875, 0.806 and 0.954 ps at tt, ss and ff in model bench runs of commit 28f0bf7 outside signoff, with the whole estimate at 1.07, 0.96 and 1.28 ps against the 5 ps of ``jitter``). The ring bench's power-up run prints ``preset_settle_pct``, the rail current's distance from its final value at the end of PRESET with the capacitors at +10 % and the resistors at +15 % (project row ``preset_settle``, at most 0.5 %; 0.264, 0.452 and 0.136 % in ring bench runs of commit 28f0bf7 outside signoff). The cold start row counts PRESET (13.08 us at every corner).
    * - R4-7
      - A filter on vcell or a rail-referenced vband would bias each trial of the band search by up to 3.4 counts.
      - Biases calibration
@@ -167,4 +167,28 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - Makes the locked spur read optimistic
      - An en-low pass from the same state, the active cell's b corrected by the measured period error, and the segment counted only if its offset moves less than 5 ps. The en-low pass, the correction (for the lead segment too: the storage voltages are set again from the fitted ring at 4.0 GHz times the measured period ratio, ``tests/test_loop_segment.py``) and the printed drift are built; the 5 ps gate is not.
      - The loop bench prints ``locked_offset_drift_ps`` at every corner (-4.8 and -3.5 ps at tt and ss in the CI check of commit 73f600b, with the transistor ring 2700 ppm off the fitted one before the correction). To come: the 5 ps gate and a known-answer test with a planted 2 MHz mismatch that must be rejected.
-
+   * - R5-1
+     - Every current of the ring's rail and the pumps is copied through single instances, so one sigma of the specification's 12 mV a device moves the rail current by 12 to 19 % and Icp1 by 19 %, and at ss the top of the cover fell below 4.4 GHz on four of six seeds.
+     - Band cover and bandwidth under mismatch
+     - Matched devices built from repeated unit instances at the lowest gm/I the headroom allows, for at most about 3 % per sigma, with the remainder as margin at the cover's ends. Not built yet (``mismatch-cover``).
+     - To come: the ring bench's band ends over eight or more seeds with 12 mV on every transistor of the bias and the ring (rows ``cover_low_mismatch`` and ``cover_high_mismatch``), and the model's bandwidth and peaking from the same seeds' currents (``bandwidth_mismatch``, ``peaking_mismatch``).
+   * - R5-2
+     - Band 0 with no cell on runs above 3.6 GHz at the fast models, 0.735 V and 125 C, a point inside the specification's ranges that the crossings did not include.
+     - Band cover
+     - Less base current in band 0, with the top of the cover at ss kept. Not built yet (``cover-fast-hot``).
+     - To come: the ring bench's cover rows at that crossing, recorded with the other crossings.
+   * - R5-3
+     - The cell replica amplifier has little phase margin at ff_0v735_m40c and band 0 (about 28 degrees by hand).
+     - Minor
+     - Not built yet. The threefold replicas of R4-6 scale each amplifier's devices and capacitor together, which keeps its poles where they were (``replica-phase-margin``).
+     - To come: a loop-gain run of both replica amplifiers at ff_0v735_m40c and ss_0v665_125c at the top and bottom bands, at least 45 degrees.
+   * - R5-4
+     - The bias starts from a dead supply only through the prop device, and mf charges through the bypass from the core's one 10 uA copy, so the slow corners settle with little margin in PRESET.
+     - Minor
+     - Not built yet (``bias-start-up``). The threefold replicas of R4-6 raised the power-up row at ss to 0.452 % of its 0.5 %.
+     - The ring bench's power-up run (rail held) prints ``preset_settle_pct`` at every corner. To come: the run from VDD = 0 with the rail free at every corner and the slow cold crossing, at the lowest and highest bands.
+   * - R5-5
+     - A fresh clone of commit bf1d29e took 95 minutes of CI on 8 cores, the loop bench its critical path at 55 to 72 CPU minutes a corner.
+     - CI aim
+     - The locked segment takes the lead segment's ring ratio in place of its own trial pass, the model bench runs its supply steps, edge noise and jitter estimate side by side, both benches fit the cell and pulses beside the ring, and the settling deck leaves out the bias's rail feeders and keeps six transistor cells in place of eight (``doc/failures/loop-bench-ci-aim.md``).
+     - The README records CI's wall time on 8 cores. To come: one check under ``taskset -c 0,1`` (``ci-two-cores``).

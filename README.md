@@ -161,7 +161,7 @@ The locked segment follows the settling run. It starts from that run's final sto
 
 The bias block feeds the ring's rail with the band current (vband on binary-weighted PMOS sources) and biases the 32 cell branches (vcell) and both pumps (icp1, icp2). Its core is a gate-source referenced loop of 10 uA (VGS of Nref1 over Rref), with Nref1 at 3.3 uA a fin, where the rail current holds within 1.5 % from -40 to 125 C. The core's output m is low-pass filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), a corner near 2.5 kHz, so that neither the core's current noise nor the filter resistor's own noise reaches the rail in the loop's band. A switch across Rfilt is closed while preset is high, which lasts through PRESET (640 reference cycles, 2.56 us) and SEARCH, so mf settles from power-up and the search sees no filter. Every current of the block is a copy of mf.
 
-The band and cell currents are referenced to the supply by replicas of the ring's own source stacks. Each replica (one band branch's switch and source at 960 uA; six cell switches and sources at 60 uA plus 7.5 uA a band step) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so a source's current no longer follows the voltage across it. The amplifiers settle within nanoseconds and nothing filters their outputs, because their targets move with every band step and every supply step (R4-7, R4-9); their compensation capacitors return to VDD. The band step is 160 uA on a base of 650 fins, and the cell current is 10 uA plus 1.25 uA a band step, so a cell moves the ring by 14 to 16 MHz at 4 GHz at every corner's locked band. The netlist gives the amplifiers' headroom at ss_0v665_125c beside the devices.
+The band and cell currents are referenced to the supply by replicas of the ring's own source stacks. Each replica (one band branch's switch and source at 2.88 mA; eighteen cell switches and sources at 180 uA plus 22.5 uA a band step) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so a source's current no longer follows the voltage across it. The amplifiers settle within nanoseconds and nothing filters their outputs, because their targets move with every band step and every supply step (R4-7, R4-9); their compensation capacitors return to VDD. The replicas' thermal noise reaches the rail times their mirror ratio, so the band replica runs at a mirror ratio of 1.33 to the rail at band 11 and the cell replica carries eighteen cell currents, which costs about 1.4 mW (note "Band replica's noise kept the bias group above 1 ps"). The band step is 160 uA on a base of 650 fins, and the cell current is 10 uA plus 1.25 uA a band step, so a cell moves the ring by 14 to 16 MHz at 4 GHz at every corner's locked band. The netlist gives the amplifiers' headroom at ss_0v665_125c beside the devices.
 
 Three runs check the bias's dynamics. The ring bench's power-up run ramps the supply from 0 V in 100 ns with preset high and the corner's resistors 15 % and capacitors 10 % higher, holds the rail at its running voltage through an ammeter, and prints `preset_settle_pct`, the rail current's distance from its settled value at the end of PRESET (project row `preset_settle`, at most 0.5 %). `make bandstep CORNER=...` steps the band in the search's order and timing on the ring and bias transistors with the same resistor and capacitor spread and compares each trial's count with that band's own settled count (within 0.5 count, R4-7); the records are `doc/records/bandstep-CORNER.txt`. The model bench measures the ring's fast and settled supply drift and the rail current's slow response on transistors at both worst settled codes and runs the model in lock through +35 mV and -35 mV steps with 100 ns edges (`supply_step_events`, R4-9); a step that would leave the 0.665 to 0.735 V range is run and printed apart, and not counted.
 
@@ -384,7 +384,7 @@ The figures below are an estimate, from the model bench's runs in the `signoff r
 | rail's mean sensitivity against its df/dI (`rail_dc_check`) | 0.976 | 0.896 | 1.005 |
 | model bench CPU time, estimate and supply steps included | 438 s | 440 s | 502 s |
 
-The largest single sources are the band replica's sink, source and switch (at tt Nvbsink 0.79 ps, Nvbsource 0.59 and Nvbswitch 0.42), then the cell replica, the base band source, Rfilt and cp1's divider resistors. The replica's noise is thermal and reaches the rail times its mirror ratio of about 4, so the bias group stays above the project row's 1 ps (note "Band replica's noise kept the bias group above 1 ps"). Before the bias was rebuilt, the same estimate gave 17.30, 14.82 and 16.93 ps, more than 99 % of it the unfiltered core's and replicas' noise. Spread on adds the MASH's quantisation noise, about 3.6 ps on its own after the loop.
+The largest single sources at tt in a model bench run of commit 28f0bf7 outside signoff are the band replica's sink and source (Nvbsink 0.45 ps, Nvbsource 0.34), the base band source (0.30), Rfilt (0.27) and cp1's divider resistors (0.25 each). The replicas' noise is thermal and reaches the rail times their mirror ratio, which was 4 before the replicas were made three times larger to bring the bias group under the project row's 1 ps (note "Band replica's noise kept the bias group above 1 ps"). Before the bias was rebuilt, the same estimate gave 17.30, 14.82 and 16.93 ps, more than 99 % of it the unfiltered core's and replicas' noise. Spread on adds the MASH's quantisation noise, about 3.6 ps on its own after the loop.
 
 ### Cross-check
 

@@ -85,7 +85,10 @@ def test_ring_drifts_map_each_segment_to_its_code_and_step(monkeypatch, order):
     assert drifts["high"].base_hz == pytest.approx(4.17e9)
 
 
-def test_drift_bench_sets_levels_supplies_and_prop_divider():
+def test_drift_bench_sets_levels_supplies_and_prop_divider(monkeypatch):
+    hints = []
+    monkeypatch.setattr(supply.fitting, "ring_nodeset",
+                        lambda corner, band, workdir: hints.append(band) or ".nodeset v(xbias.mf)=0.29")
     ports = {"bias": ["band0", "band1", "band2", "band3", "preset", "iband", "vcell", "icp1", "icp2", "vdd", "vss"],
              "ring": [f"b{k}" for k in range(1, 33)] + ["prop", "iband", "vcell", "out", "vdd", "vss"]}
     corner = SimpleNamespace(vdd=0.7)
@@ -99,6 +102,7 @@ def test_drift_bench_sets_levels_supplies_and_prop_divider():
     assert "Vb9 bsrc9 0 PWL(0 0.7)" in text
     assert "Vband0 bandsrc0 0 0.7" in text and "Vband1 bandsrc1 0 0.0" in text
     assert "R1 vdd prop" in text and "R2 prop 0" in text
+    assert ".nodeset v(xbias.mf)=0.29" in text and hints == [5]
 
 
 # Bias response

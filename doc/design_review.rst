@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - A filter on vcell or a rail-referenced vband would bias each trial of the band search by up to 3.4 counts.
      - Biases calibration
      - vband and vcell are the replica amplifiers' outputs with only their compensation capacitors (to VDD), and only m, whose target moves with neither the band nor the supply, is filtered; its bypass is closed through SEARCH.
-     - ``make bandstep CORNER=C`` (benches/bandstep.py) steps the band in the search's order and timing on the ring and bias transistors with the resistors at +15 % and the capacitors at +10 %, and compares each trial's count with that band's settled count (within 0.5 count); the records are ``doc/records/bandstep-C.txt`` (worst trials 0.002, 0.004 and 0.001 count at tt, ss and ff).
+     - ``make bandstep CORNER=C`` (benches/bandstep.py) steps the band in the search's order and timing on the ring and bias transistors with the resistors at +15 % and the capacitors at +10 %, and compares each trial's count with that band's settled count (within 0.5 count); the records are ``doc/records/bandstep-C.txt``. With the threefold replicas of commit 28f0bf7 the worst trials were 0.009 and 0.012 count at tt and ss, and the fast corner's run stopped on a timestep too small at its step from band 12 to band 10 (``doc/failures/bandstep-fast-timestep.md``), so R4-7 is open there for the final bias; with the replicas of commit bf1d29e it had passed at 0.001 count.
    * - R4-8
      - A small resistor and large capacitor on the bias line leaves the resistor's own noise as the floor (2.7 to 3.0 ps at 30 pF).
      - Misses jitter

@@ -41,75 +41,78 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 73f600b on a fresh clone with an empty HOME (8 cores), which ran beside three band-step runs, so its CPU times are a little high. In that check the loop bench stopped at ff_0v735_m40c: its settling run hit a timestep too small 2.1 ns in, caused by a uic start of the rail and supply that only the transistor decks need (commit 202f9cd removes it from the settling deck). A rerun of the ff loop bench at commit ba75a17 outside signoff ran the settling run to its end and the lead segment with fb periods within 0.5 ps of 4 ns, and was still in its locked segment at the end of this stop, so the ff loop cells read "see below" until a check gives them. The CPU column gives each bench's CPU time a run at tt, ss and ff.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit d7c6e9b on a fresh clone with an empty HOME (8 cores, nothing else running), which ended SIGNOFF OPEN with exit 0 in 58.4 minutes. The CPU column gives each bench's CPU time a run at tt, ss and ff in that check.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.875 | 2.403 | 3.501 | ring bench | 14.0, 13.5, 15.0 min |
-| band cover, high end | at least 4.4 GHz | 5.708 | 4.538 | 7.055 | ring bench | same run |
-| band overlap | at least 0.25 | 0.493 | 0.490 | 0.492 | ring bench | same run |
-| cell step, every cell of every band | at most 0.5 % | 0.427 | 0.378 | 0.449 | ring bench | same run |
-| Kprop at the locked band (not a limit) | | 1.57 GHz/V | 0.55 GHz/V | 3.34 GHz/V | ring bench | same run |
-| supply drift, 35 mV at a fixed band and code, settled (8 ns after the step) (not a limit) | | 64.1 (33.2) MHz | 61.5 (24.9) MHz | 81.3 (59.8) MHz | ring bench | same run |
-| temperature span, -40 to 125 C at the same band and code (not a limit) | | 11 MHz | 165 MHz | 125 MHz | ring bench | same run |
-| worst settled codes, target half-way to either neighbour band (not a limit) | | 10.3 to 21.7 | 12.2 to 19.8 | 7.9 to 24.0 | ring bench | same run |
-| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (project row) | +18.5 MHz | -5.7 MHz (missed) | -71.3 MHz (missed) | ring bench | same run |
-| cells above a[3] with spread on and 4.0 GHz midway between bands | at least 1 (project row) | 5.81 | 7.69 | 3.41 | ring bench | same run |
-| rail current at the end of PRESET from power-up, resistors +15 % and capacitors +10 % | at most 0.5 % (project row) | 0.093 | 0.126 | 0.051 | ring bench, power-up run | same run |
-| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 19.6 | 23.0 | 17.4 | pump bench | 0.8 to 1.3 min a temperature |
+| band cover, low end | at most 3.6 GHz | 2.871 | 2.397 | 3.495 | ring bench | 17.9, 17.5, 19.4 min |
+| band cover, high end | at least 4.4 GHz | 5.702 | 4.531 | 7.048 | ring bench | same run |
+| band overlap | at least 0.25 | 0.493 | 0.490 | 0.493 | ring bench | same run |
+| cell step, every cell of every band | at most 0.5 % | 0.419 | 0.377 | 0.453 | ring bench | same run |
+| Kprop at the locked band (not a limit) | | 1.58 GHz/V | 0.56 GHz/V | 3.35 GHz/V | ring bench | same run |
+| supply drift, 35 mV at a fixed band and code, settled (8 ns after the step) (not a limit) | | 63.3 (33.3) MHz | 61.5 (25.0) MHz | 80.2 (60.0) MHz | ring bench | same run |
+| temperature span, -40 to 125 C at the same band and code (not a limit) | | 14 MHz | 171 MHz | 124 MHz | ring bench | same run |
+| worst settled codes, target half-way to either neighbour band (not a limit) | | 10.3 to 21.7 | 12.2 to 19.8 | 7.9 to 23.9 | ring bench | same run |
+| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (project row) | +19.0 MHz | -7.3 MHz (missed) | -68.7 MHz (missed) | ring bench | same run |
+| cells above a[3] with spread on and 4.0 GHz midway between bands | at least 1 (project row) | 5.75 | 7.67 | 3.43 | ring bench | same run |
+| rail current at the end of PRESET from power-up, resistors +15 % and capacitors +10 % | at most 0.5 % (project row) | 0.264 | 0.452 | 0.136 | ring bench, power-up run | same run |
+| ring and bias supply power at the locked band (not a limit) | | 4.46 mW | 4.52 mW | 4.70 mW | ring bench | same run |
+| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 20.1 | 22.9 | 17.3 | pump bench | 1.0 to 1.6 min a temperature |
 | pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +3.2 mV/us | +2.3 mV/us | +1.5 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 5.7, 5.8, 9.1 min |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 7.4, 7.7, 11.9 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model, PRESET of 2.56 us included | at most 20 us | 13.08 | 13.08 | 13.08 | model bench | 7.3, 7.3, 8.4 min (the jitter estimate and supply steps included) |
+| cold start to lock, logic against the model, PRESET of 2.56 us included | at most 20 us | 13.08 | 11.80 | 13.08 | model bench | 9.6, 9.4, 10.9 min (the jitter estimate and supply steps included) |
 | trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 12) | 1, 0 (band 1) | model bench | same run |
-| least bandwidth after trim | at least 2 MHz | 2.94 | 3.18 | 2.69 | model bench | same run |
-| largest bandwidth after trim | at most 4 MHz | 3.51 | 3.92 | 3.22 | model bench | same run |
-| largest peaking after trim | at most 1.5 dB | 1.14 | 1.35 | 1.14 | model bench | same run |
-| largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 1.98 | 1.91 | 2.00 | model bench | same run |
-| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 1.47 | 1.30 | 1.64 | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
-| the bias group's share of that estimate, the filter resistor's own share in brackets | at most 1 ps (project row) | 1.33 (0.27) (missed) | 1.21 (0.16) (missed) | 1.38 (0.39) (missed) | model bench, same estimate | same run |
-| jitter with spread on, an estimate (not a limit) | | 3.86 | 3.79 | 3.83 | model bench, same estimate with the MASH's quantisation noise | same run |
-| spread depth | 0.45 to 0.55 % | 0.487 | 0.492 | 0.487 | model bench | same run |
-| spread profile error | at most 5 % | 1.76 | 1.10 | 1.82 | model bench | same run |
-| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.8 | 6.6 | 36.6 | model bench | same run |
+| least bandwidth after trim | at least 2 MHz | 2.95 | 3.15 | 2.68 | model bench | same run |
+| largest bandwidth after trim | at most 4 MHz | 3.51 | 3.88 | 3.22 | model bench | same run |
+| largest peaking after trim | at most 1.5 dB | 1.13 | 1.36 | 1.17 | model bench | same run |
+| largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 2.03 | 1.94 | 2.03 | model bench | same run |
+| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 1.07 | 0.96 | 1.28 | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
+| the bias group's share of that estimate, the filter resistor's own share in brackets | at most 1 ps (project row) | 0.875 (0.27) | 0.806 (0.17) | 0.954 (0.38) | model bench, same estimate | same run |
+| jitter with spread on, an estimate (not a limit) | | 3.72 | 3.69 | 3.66 | model bench, same estimate with the MASH's quantisation noise | same run |
+| spread depth | 0.45 to 0.55 % | 0.489 | 0.488 | 0.495 | model bench | same run |
+| spread profile error | at most 5 % | 1.48 | 1.59 | 1.90 | model bench | same run |
+| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 32.7 | 21.6 | 37.2 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
 | array events and losses of lock through +35 and -35 mV supply steps with 100 ns edges from the worst settled codes, steps within the supply range | 0 (project row) | 0 | 0 | 0 (1 more from the step to 0.770 V) | model bench, drifts and response measured on the ring and bias transistors | same run |
-| largest fb-to-ref offset through those steps, and the least room left to a[3] or a[30] (not a limit) | | 541 ps, 3.17 cells | 445 ps, 4.20 cells | 893 ps, 0.35 cells | model bench | same run |
-| analog area, an estimate (not binding) | | 15170 um2 | 15170 um2 | 15170 um2 | model bench, from the netlist | same run |
-| loop locked, pumps at their nominal trims | 1 | 1 | 1 | see below | loop settling run | 43.2, 35.4 min for the whole loop bench |
-| fb-to-ref offset in lock (not a limit) | | 8.7 ps | -0.9 ps | see below | loop settling run | same run |
-| array movement from half a cell below the settled code | at least 0.25 cells | +0.47 | +0.52 | see below | loop settling run | same run |
-| reference spur of the settling run (not a limit) | | -64.1 dBc | -77.2 dBc | see below | loop settling run | same run |
-| model against settling run, first 64 cycles | at most 20 % | 7.9 | 6.4 | see below | loop settling run and model | same run |
-| reference spur in lock | at most -33 dBc | -65.8 | -83.2 | see below | loop locked segment | same run |
-| offset drift over the locked segment's eight periods (not a limit) | | -4.8 ps | -3.5 ps | see below | loop locked segment | same run |
-| reference spur of the lead segment, while fb still leads (not a limit) | | -46.2 dBc | -55.1 dBc | see below | loop lead segment | same run |
-| ring edges between fb edges | 16 | 16 | 16 | see below | loop lead segment | same run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 6.47 | 3.08 | see below | loop lead segment | same run |
-| power in lock | at most 14 mW at typical | 3.01 | 3.23 (not a limit) | see below | loop locked segment | same run |
-| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.3 min |
+| largest fb-to-ref offset through those steps, and the least room left to a[3] or a[30] (not a limit) | | 533 ps, 3.17 cells | 442 ps, 4.20 cells | 884 ps, 0.39 cells | model bench | same run |
+| analog area, an estimate (not binding) | | 19690 um2 | 19690 um2 | 19690 um2 | model bench, from the netlist | same run |
+| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 44.9, 37.8, 49.0 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | 8.8 ps | 12.0 ps | 6.2 ps | loop settling run | same run |
+| array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
+| reference spur of the settling run (not a limit) | | -64.0 dBc | -66.9 dBc | -57.9 dBc | loop settling run | same run |
+| model against settling run, first 64 cycles | at most 20 % | 8.3 | 2.4 | 13.7 | loop settling run and model | same run |
+| reference spur in lock | at most -33 dBc | -68.6 | -77.1 | -59.9 | loop locked segment | same run |
+| offset drift over the locked segment's eight periods (not a limit) | | -3.0 ps | -12.6 ps | -0.9 ps | loop locked segment | same run |
+| reference spur of the lead segment, while fb still leads (not a limit) | | -45.7 dBc | -54.7 dBc | -41.0 dBc | loop lead segment | same run |
+| ring edges between fb edges | 16 | 16 | 16 | 16 | loop lead segment | same run |
+| fb period shortening after a 100 ps lead | at least 1 ps | 6.40 | 2.96 | 13.39 | loop lead segment | same run |
+| power in lock | at most 14 mW at typical | 4.57 | 4.61 (not a limit) | 4.86 (not a limit) | loop locked segment | same run |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.4 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
 The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at 2.88x, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
 
-The hold room is met at tt (+18.5 MHz) and missed at ss (-5.7 MHz) and ff (-71.3 MHz). The replica amplifiers remove the sources' own supply drift within nanoseconds, but two drifts are left: prop rests at VDD/2 on cp1's divider and moves the ring through Kprop (about 60 MHz for 35 mV at ff), and the bias core moves its output by about 1 % of the rail current for 35 mV, which reaches the rail through the filter over about 64 us. The slow corner's temperature drift (49 MHz for 50 C) is the ring's own at a fixed current. `signoff/pending` keeps the row with its three attempts (note "Hold room from the worst settled code"), and the rebuilt proportional path removes the first drift. The same two drifts set the supply-step runs in lock, which leave 3.2, 4.2 and 0.35 cells of room within the supply range. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
+The hold room is met at tt (+19.0 MHz) and missed at ss (-7.3 MHz) and ff (-68.7 MHz). The replica amplifiers remove the sources' own supply drift within nanoseconds, but two drifts are left: prop rests at VDD/2 on cp1's divider and moves the ring through Kprop (about 60 MHz for 35 mV at ff), and the bias core moves its output by about 1 % of the rail current for 35 mV, which reaches the rail through the filter over about 64 us. The slow corner's temperature drift (53 MHz for 50 C) is mostly the ring's own at a fixed current. `signoff/pending` keeps the row with its three attempts (note "Hold room from the worst settled code"), and the rebuilt proportional path removes the first drift. The same two drifts set the supply-step runs in lock, which leave 3.2, 4.2 and 0.39 cells of room within the supply range. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
 
 Two plots show the schematic's behaviour: `doc/plots/tuning-curves.png`, every band's frequency over the array code at the three corners, drawn by `benches/plot_tuning.py` from the ring bench's tables of the CI check of commit 8c6abfe, and `doc/plots/lock-transient.png`, the model's lock from half a cell below with a 100 ps lead, at the nominal trims for 400 reference cycles and at the table's after that, drawn by `benches/plot_lock.py` from the model fits of the same check. `doc/plots/phase-noise.png` shows the jitter estimate's phase noise at tt_0v70_25c, the worst corner: the ring's free-running phase noise, each source group after the loop and the total, drawn by `benches/plot_phase_noise.py` from `doc/records/phase-noise-tt_0v70_25c.json`, the model bench's figures of the CI check of commit c6330c0. All three are generated files.
 
-Both loop runs hold the array's cells more than three from the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 ps in that check to 17.1 ps in the check of commit 7c246c4 (17.0 ps in that of e6bed10), mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
+Both loop runs hold the array's cells more than two below and three above the active one at their rails (see Transistor loop). With the whole array on transistors, in the CI check of commit 9d152dc (240 settling cycles), the loop figures were: offset in lock 14.9 ps (still settling, typical), 3.3 ps (slow) and 6.1 ps (fast), model against settling run 4.68, 1.73 and 20.23 %, reference spur -48.8, -57.8 and -42.4 dBc, shortening 6.02, 2.95 and 13.03 ps, and the same counts and power. The model row thus passes at the fast corner only with the held cells, which `signoff/pending` keeps as a project row. The slow corner's offset in lock went from 3.3 ps in that check to 17.1 ps in the check of commit 7c246c4 (17.0 ps in that of e6bed10), mostly because the settling run grew from 240 to 320 cycles. At that corner the offset falls to -3.7 ps near cycle 170 and then creeps up to its static value, and the held-cell run reads 5.7 ps at cycle 240 and 17.1 ps over its last 16 cycles. A rerun of the check's slow settling deck with the whole array on transistors (outside signoff, 3865 CPU seconds) tracked the held-cell run within 2.4 ps over all 320 cycles and read 16.6 ps over its last 16 cycles, against 17.1 ps.
 
 In the transistor run the measured lead at the PFD input was 100 ps within 1 ps at every corner, and the fb edges before en rose matched the en-low pass. The full divider run over 1000 MASH cycles gave 0 miscounts in 1044 cycles at typical (`doc/records/divider-full-tt_0v70_25c.txt`), but that run used the divext from before the run latch and has not been repeated since.
 
 Open items, each also in `signoff/pending`:
 
-- Kprop spreads from 0.55 to 3.34 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone. At the fast corner the steady-lock offset (cp2 at its lowest code) is close to its limit, and at the slow corner the largest bandwidth (3.92 MHz) is close to its limit since the cell step grew.
-- The hold room is short at the slow and fast corners (prop at VDD/2 and the bias core's supply drift), and the bias group of the jitter estimate is 1.21 to 1.38 ps against the project row's 1 ps.
+- Kprop spreads from 0.56 to 3.35 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone. At the fast corner the steady-lock offset (37.2 ps, cp2 at its lowest code) is close to its limit, and at the slow corner the largest bandwidth (3.88 MHz) is close to its limit since the cell step grew.
+- The hold room is short at the slow and fast corners (prop at VDD/2 and the bias core's supply drift).
 - With the rail below about 0.2 V the replica amplifiers' input pair is cut off. No run of the ring and bias together from 0 V has been made.
-- The model and the settling run differ by 17.5 % over the first 64 cycles at the fast corner with the held cells in the CI check of commit c6330c0, and by 20.2 % with the whole array, against 20 %.
+- The model and the settling run differ by 13.7 % over the first 64 cycles at the fast corner with the held cells in the CI check of commit d7c6e9b, and differed by 20.2 % with the whole array in that of commit 9d152dc, against 20 %.
 - The divider bench is over its CPU budget at the fast corner (see CPU time), and checks 12 of the 1000 MASH cycles in CI.
 - At the range crossing of the fast models at 125 C and 0.665 V the model missed the least bandwidth, the peaking and the lock offset (see Range crossings); every crossing run predates the bias rebuild.
 - The divider's and output buffer's own edge noise are not in the jitter estimate.
-- The locked segment's offset may still drift over its eight periods, and its 5 ps gate (R4-11) is not built.
+- The locked segment's offset still drifts over its eight periods (-12.6 ps at ss, where the transistor ring is still speeding up at the end of its en-low pass), and its 5 ps gate (R4-11) is not built.
+- The transistor segments start with mf about 0.9 mV high at ff, kicked by the uic start (note "Transistor segments start with mf kicked by about 1 mV"), and the band-step run stopped at ff with the final bias (note "Band-step run stopped at the fast corner with the threefold replicas").
+- The matching of the bias's mirrors (R5-1), band 0 at fast, 0.735 V and 125 C (R5-2), the replica amplifiers' phase margin (R5-3) and the bias's start from 0 V (R5-4) are not built.
 - The logic's flow and the doubled-wire-load run are not built or not run yet.
 
 ## Getting started
@@ -364,27 +367,27 @@ Every run checks the rail's mean sensitivity over 2 pi against the ring's df/dI,
 
 ### Figures
 
-The figures below are an estimate, from the model bench's runs in the `signoff run` of the CI check of commit 73f600b: the ring's impulse sensitivity and every device's `.noise` on the schematic, shaped by the model's linear loop fitted at the same corner. Each group is the RMS jitter from 1 to 100 MHz that its sources alone give after the loop; the groups add in power to the total.
+The figures below are an estimate, from the model bench's runs in the `signoff run` of the CI check of commit d7c6e9b: the ring's impulse sensitivity and every device's `.noise` on the schematic, shaped by the model's linear loop fitted at the same corner. Each group is the RMS jitter from 1 to 100 MHz that its sources alone give after the loop; the groups add in power to the total.
 
 | figure, ps unless stated | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c |
 |---|---|---|---|
-| jitter, spread off (`jitter_rms_ps`, limit at most 5) | 1.47 | 1.30 | 1.64 |
-| jitter, spread on (`jitter_ssc_rms_ps`) | 3.86 | 3.79 | 3.83 |
-| bias: core, filter, replicas, amplifiers and band sources into the rail (`jitter_bias_ps`, project row at most 1) | 1.33 | 1.21 | 1.38 |
-| of it the core filter's resistor Rfilt (`jitter_filter_ps`) | 0.274 | 0.161 | 0.390 |
-| ring stages (`jitter_stages_ps`) | 0.438 | 0.434 | 0.459 |
-| prop device, cp1's divider and cp1 off (`jitter_prop_ps`) | 0.377 | 0.164 | 0.670 |
-| active storage cell and cp2 off (`jitter_cell_ps`) | 0.126 | 0.003 | 0.213 |
-| cell branches (`jitter_branches_ps`) | 0.181 | 0.104 | 0.216 |
-| cp1 and cp2 while on (`jitter_pumps_ps`) | 0.113 | 0.060 | 0.166 |
-| refbuf and PFD edges (`jitter_edges_ps`) | 0.043 | 0.071 | 0.025 |
-| reference, -150 dBc/Hz taken (`jitter_reference_ps`) | 0.055 | 0.055 | 0.052 |
-| free-running ring at 1 MHz (`ring_l1mhz_dbc`), dBc/Hz | -87.7 | -88.7 | -86.6 |
-| stage Gamma_rms, Gamma_dc | 0.614, 0.384 | 0.502, 0.270 | 0.691, 0.451 |
-| rail's mean sensitivity against its df/dI (`rail_dc_check`) | 0.976 | 0.896 | 1.005 |
-| model bench CPU time, estimate and supply steps included | 438 s | 440 s | 502 s |
+| jitter, spread off (`jitter_rms_ps`, limit at most 5) | 1.07 | 0.96 | 1.28 |
+| jitter, spread on (`jitter_ssc_rms_ps`) | 3.72 | 3.69 | 3.66 |
+| bias: core, filter, replicas, amplifiers and band sources into the rail (`jitter_bias_ps`, project row at most 1) | 0.875 | 0.806 | 0.954 |
+| of it the core filter's resistor Rfilt (`jitter_filter_ps`) | 0.269 | 0.171 | 0.379 |
+| ring stages (`jitter_stages_ps`) | 0.433 | 0.457 | 0.452 |
+| prop device, cp1's divider and cp1 off (`jitter_prop_ps`) | 0.373 | 0.171 | 0.661 |
+| active storage cell and cp2 off (`jitter_cell_ps`) | 0.084 | 0.072 | 0.095 |
+| cell branches (`jitter_branches_ps`) | 0.180 | 0.111 | 0.214 |
+| cp1 and cp2 while on (`jitter_pumps_ps`) | 0.112 | 0.069 | 0.162 |
+| refbuf and PFD edges (`jitter_edges_ps`) | 0.042 | 0.074 | 0.025 |
+| reference, -150 dBc/Hz taken (`jitter_reference_ps`) | 0.054 | 0.057 | 0.051 |
+| free-running ring at 1 MHz (`ring_l1mhz_dbc`), dBc/Hz | -89.9 | -91.4 | -88.3 |
+| stage Gamma_rms, Gamma_dc | 0.610, 0.387 | 0.512, 0.279 | 0.692, 0.452 |
+| rail's mean sensitivity against its df/dI (`rail_dc_check`) | 0.982 | 0.896 | 0.983 |
+| model bench CPU time, estimate and supply steps included | 575 s | 561 s | 652 s |
 
-The largest single sources at tt in a model bench run of commit 28f0bf7 outside signoff are the band replica's sink and source (Nvbsink 0.45 ps, Nvbsource 0.34), the base band source (0.30), Rfilt (0.27) and cp1's divider resistors (0.25 each). The replicas' noise is thermal and reaches the rail times their mirror ratio, which was 4 before the replicas were made three times larger to bring the bias group under the project row's 1 ps (note "Band replica's noise kept the bias group above 1 ps"). Before the bias was rebuilt, the same estimate gave 17.30, 14.82 and 16.93 ps, more than 99 % of it the unfiltered core's and replicas' noise. Spread on adds the MASH's quantisation noise, about 3.6 ps on its own after the loop.
+The largest single sources at tt in the same check are the band replica's sink and source (Nvbsink 0.45 ps, Nvbsource 0.34), the base band source (0.30), Rfilt (0.27) and cp1's divider resistors (0.25 each). The replicas' noise is thermal and reaches the rail times their mirror ratio, which was 4 before the replicas were made three times larger to bring the bias group under the project row's 1 ps (note "Band replica's noise kept the bias group above 1 ps"). Before the bias was rebuilt, the same estimate gave 17.30, 14.82 and 16.93 ps, more than 99 % of it the unfiltered core's and replicas' noise. Spread on adds the MASH's quantisation noise, about 3.6 ps on its own after the loop.
 
 ### Cross-check
 
@@ -415,15 +418,15 @@ The divider's top-frequency run used the corner's own top frequency (1.2 times t
 
 ## CPU time
 
-Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit c6330c0 on 8 cores of this machine, against the budgets of the architecture.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit d7c6e9b on a fresh clone with an empty HOME and 8 cores of this machine, with nothing else running, against the budgets of the architecture.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 20 min | 809, 776, 880 s | one a corner, two workers |
-| pump | 2 min | 61 to 98 s | one a corner and temperature (nine) |
-| divider | 6 min | 415, 400, 591 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
-| model | 10 min | 352, 342, 365 s, the jitter estimate included | one a corner, and one a corner for the planted fault |
-| loop | 50 min | 2170, 1760, 2338 s | one a corner: block fits, then the settling run and the two transistor segments side by side |
-| logic | 5 min | 17.5 s | one, and one for the planted fault |
+| ring | 20 min | 1071, 1049, 1165 s | one a corner, two workers |
+| pump | 2 min | 57 to 98 s | one a corner and temperature (nine) |
+| divider | 6 min | 442, 460, 712 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
+| model | 10 min | 575, 561, 652 s, the jitter estimate included | one a corner with up to four ngspice runs side by side, and one a corner for the planted fault |
+| loop | 50 min | 2696, 2268, 2938 s (wall 1684, 1439, 1760 s) | one a corner: block fits, then the settling run and the lead segment side by side, then the locked segment |
+| logic | 5 min | 25.6 s | one, and one for the planted fault |
 
-The CI check of commit 8b78615, the code of this landing, took 56.7 minutes (3401 s) and ended SIGNOFF OPEN with exit 0 and the same figures, its benches 5 to 10 % slower in CPU time than below. The CI check of commit a76dd07, before the last clean-up of the estimate's readers, took 48.2 minutes (2890 s) on a fresh clone with an empty HOME and 8 cores, against the aim of 60 and the limit of 120, and ended SIGNOFF OPEN with exit 0: 25 of 31 spec items in 2071 s, every miss a row in `signoff/pending`, and the three planted faults caught in 700 s. The landing CI of commit c6330c0 passed in 2729 s (45.5 minutes). In the CI check of the same commit on this machine the unit tests (433) took 2.1 minutes and the spec rows 36.8 minutes (SIGNOFF's spec item OPEN, 25 of 31 items, every miss a row in `signoff/pending`); that check's planted faults were cut short when the session ended and are not counted here. The loop bench grew from 1744, 1428 and 1846 s in the check of commit 8c6abfe with the locked segment, and the model bench from 136 to 152 s with the jitter estimate. The check of commit 8c6abfe had taken 33.2 minutes, and that of commit 7c246c4 87 minutes, with ring, divider and loop runs 2 to 2.6 times slower in CPU time for decks of about the same size. This document does not explain that difference: CPU times depend on the host and its load, and the CI host was at least 15 % slower than this machine in the landing after commit 9d152dc (see the note "Landing CI did not finish within its 7200 s"), so the budgets met here may not be met there.
+That check took 58.4 minutes and ended SIGNOFF OPEN with exit 0: 2.9 minutes of unit tests (533), 44.1 minutes of spec rows (30 of 36 items, every miss a row in `signoff/pending`) and 11.1 minutes for the three planted faults. `signoff run` starts its runs in the order of the rows, eight at a time, so the three loop benches started 12 to 14 minutes into the spec stage, behind the ring, pump, divider and model runs, and ran 24 to 29 minutes each. A fresh clone of commit bf1d29e had taken 95 minutes on 8 cores, with the loop bench at 55 to 72 CPU minutes a corner; the changes that cut it are in the note "Loop bench too long for the CI aim". CPU times rise with the host's load: the model bench took 445 s of CPU and 289 s of wall time at tt alone on this machine, and 575 s and 642 s in the check. The model bench at ff (10.9 minutes) and the divider bench at every corner are over their budgets there, and the divider is already pending as `divider-cpu`. CI under `taskset -c 0,1` has not been measured (`ci-two-cores` in `signoff/pending`).

@@ -91,7 +91,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The vband and vcell replicas hold their drain at their gate while the real sources see VDD minus the rail, so a 35 mV supply step moved the ring 105 to 121 MHz, and the band search can leave the code where only about 60 MHz remain to a[3].
      - Breaks lock inside the supply range
      - Each replica (a band branch's switch and source; three, later six, cell switches and sources) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so the sources' current no longer follows their drain voltage (commit 129e39a). The band plan was rebuilt for the room (``doc/failures/hold-room-band-plan.md``): a band step of 160 uA on a base of 650 fins, a cell current of 10 uA plus 1.25 uA a band step, cell sources of 8 fins and the core's reference device where the rail current holds over temperature (commit 85bd6f7). The proportional path still rests at VDD/2 and moves the ring through Kprop, and the core's output still moves about 1 % for 35 mV (``doc/failures/bias-core-supply.md``), so the fast corner's room stays negative under ``sdpll:spec:hold_room``.
-     - The ring bench prints ``drift_supply_fast_mhz`` (8 ns after the step, the filtered line held), ``drift_supply_dc_mhz`` (each supply from its own operating point), the larger as ``drift_supply_mhz``, ``temp_span_mhz``, the worst settled codes and ``hold_room_mhz`` at every corner, held by the project row ``hold_room`` (at least 0; +18.5, -5.7 and -71.3 MHz at tt, ss and ff in the CI check of commit 73f600b, pending), and ``spread_room_cells`` for the row ``array_room_spread`` (at least one cell above a[3] with spread on and 4.0 GHz midway between bands; 5.81, 7.69 and 3.41 cells).
+     - The ring bench prints ``drift_supply_fast_mhz`` (8 ns after the step, the filtered line held), ``drift_supply_dc_mhz`` (each supply from its own operating point), the larger as ``drift_supply_mhz``, ``temp_span_mhz``, the worst settled codes and ``hold_room_mhz`` at every corner, held by the project row ``hold_room`` (at least 0; +18.95, -7.34 and -68.69 MHz at tt, ss and ff in the CI check of commit d7c6e9b, pending), and ``spread_room_cells`` for the row ``array_room_spread`` (at least one cell above a[3] with spread on and 4.0 GHz midway between bands; 5.75, 7.67 and 3.43 cells).
    * - R3-3
      - The cell threshold trips at 0.35 V while the branch is half on at 0.45 V, and the branch is steep, so Kb ran 4x to 24x of the plan within 0.1 V of b and Ki reached 4.4x nominal at tt.
      - Misses peaking
@@ -141,7 +141,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The band current carries the bias core's and replicas' current noise into the rail, amplified about 260 times and unfiltered, so the bias sets the loop's jitter.
      - Misses jitter
      - The core's output m is filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), with Nbypass closed while preset is high; PRESET lasts 640 reference cycles (2.56 us), which cold_lock_us counts. The pump references and every replica sink take mf. The band replica runs at 2.88 mA, a mirror ratio of 1.33 to the rail at band 11, and the cell replica at 180 uA plus 22.5 uA a band step, so that their thermal noise, which reaches the rail times the mirror ratio, keeps the bias group under 1 ps (four attempts in ``doc/failures/bias-replica-noise.md``; the replicas cost about 1.4 mW).
-     - The model bench prints ``jitter_bias_ps`` and logs every device's share at every corner (project row ``bias_jitter``, at most 1 ps; 0.875, 0.806 and 0.954 ps at tt, ss and ff in model bench runs of commit 28f0bf7 outside signoff, with the whole estimate at 1.07, 0.96 and 1.28 ps against the 5 ps of ``jitter``). The ring bench's power-up run prints ``preset_settle_pct``, the rail current's distance from its final value at the end of PRESET with the capacitors at +10 % and the resistors at +15 % (project row ``preset_settle``, at most 0.5 %; 0.264, 0.452 and 0.136 % in ring bench runs of commit 28f0bf7 outside signoff). The cold start row counts PRESET (13.08 us at every corner).
+     - The model bench prints ``jitter_bias_ps`` and logs every device's share at every corner (project row ``bias_jitter``, at most 1 ps; 0.875, 0.806 and 0.954 ps at tt, ss and ff in the CI check of commit d7c6e9b, with the whole estimate at 1.07, 0.96 and 1.28 ps against the 5 ps of ``jitter``). The ring bench's power-up run prints ``preset_settle_pct``, the rail current's distance from its final value at the end of PRESET with the capacitors at +10 % and the resistors at +15 % (project row ``preset_settle``, at most 0.5 %; 0.264, 0.452 and 0.136 % in the same check). The cold start row counts PRESET (13.08 us at every corner).
    * - R4-7
      - A filter on vcell or a rail-referenced vband would bias each trial of the band search by up to 3.4 counts.
      - Biases calibration
@@ -156,7 +156,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - With the supply correction behind a filter, a 35 mV supply step moves the ring by the uncorrected amount until the filter settles, past a[3] or a[30] from the worst settled code.
      - Breaks lock inside the supply range
      - The replica amplifiers correct the supply within nanoseconds and nothing filters their outputs; Cvband and Cvcell return to VDD and Cfilt, on the NMOS gate line mf, to vss. Only the core's own supply drift reaches the rail through the filter, with its time constant of 49 to 81 us.
-     - The model bench (``sdpll/supply.py``) measures on the ring and bias transistors the fast and settled drift at both worst settled codes and the rail current's response after a 100 ns supply edge, then runs the model in lock through +35 mV and -35 mV steps with 100 ns edges from each code, and prints ``supply_step_events`` (array events, losses of lock and runs whose array does not come to rest, counted over the steps that stay within 0.665 to 0.735 V; project row ``supply_step_events``, 0) and ``supply_step_offset_ps``. In the CI check of commit 73f600b: 0 events at every corner, peak offsets 541, 445 and 893 ps, and 3.17, 4.20 and 0.35 cells of room left at tt, ss and ff. A step that leaves the supply range is run and its events printed apart as ``supply_step_events_outside_range``.
+     - The model bench (``sdpll/supply.py``) measures on the ring and bias transistors the fast and settled drift at both worst settled codes and the rail current's response after a 100 ns supply edge, then runs the model in lock through +35 mV and -35 mV steps with 100 ns edges from each code, and prints ``supply_step_events`` (array events, losses of lock and runs whose array does not come to rest, counted over the steps that stay within 0.665 to 0.735 V; project row ``supply_step_events``, 0) and ``supply_step_offset_ps``. In the CI check of commit d7c6e9b: 0 events at every corner, peak offsets 533, 442 and 884 ps, and 3.17, 4.20 and 0.39 cells of room left at tt, ss and ff. A step that leaves the supply range is run and its events printed apart as ``supply_step_events_outside_range``.
    * - R4-10
      - An NMOS prop pair in weak inversion keeps gm/I's 1/T, so the fast models at -40 C and at 125 C in the same band differ 1.7 times in Kprop.
      - Misses bandwidth and peaking at a crossing
@@ -166,7 +166,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The transistor ring runs 1.5 to 3.5 MHz away from the fitted ring, so the locked segment's offset walks during its eight periods.
      - Makes the locked spur read optimistic
      - An en-low pass from the same state, the active cell's b corrected by the measured period error, and the segment counted only if its offset moves less than 5 ps. The en-low pass, the correction (for the lead segment too: the storage voltages are set again from the fitted ring at 4.0 GHz times the measured period ratio, ``tests/test_loop_segment.py``) and the printed drift are built; the 5 ps gate is not.
-     - The loop bench prints ``locked_offset_drift_ps`` at every corner (-4.8 and -3.5 ps at tt and ss in the CI check of commit 73f600b, with the transistor ring 2700 ppm off the fitted one before the correction). To come: the 5 ps gate and a known-answer test with a planted 2 MHz mismatch that must be rejected.
+     - The loop bench prints ``locked_offset_drift_ps`` at every corner (-3.0, -12.6 and -0.9 ps at tt, ss and ff in the CI check of commit d7c6e9b, with the transistor ring 8300, 5400 and 12600 ppm off the fitted one before the correction; the locked segment takes the lead segment's ratio). To come: the 5 ps gate and a known-answer test with a planted 2 MHz mismatch that must be rejected.
    * - R5-1
      - Every current of the ring's rail and the pumps is copied through single instances, so one sigma of the specification's 12 mV a device moves the rail current by 12 to 19 % and Icp1 by 19 %, and at ss the top of the cover fell below 4.4 GHz on four of six seeds.
      - Band cover and bandwidth under mismatch

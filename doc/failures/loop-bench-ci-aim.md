@@ -30,6 +30,8 @@ Forty settling cycles at tt_0v70_25c from the same fits and start, outside signo
 
 The offsets were near 87 ps at the end of those cycles. The 0.4 ps was not traced. The likely cause is the pump currents: the left-out sinks' gate leakage no longer flows through Rfilt, which moved mf by about 60 uV in a DC operating point of the bias at typical.
 
+The CI check of commit d7c6e9b (fresh clone, empty HOME, 8 cores) then took 58.4 minutes, with the loop benches at 24 to 29 minutes of wall time and 38 to 49 CPU minutes each, and the planted faults at 11 minutes. The loop benches started 12 to 14 minutes into the spec stage, since `signoff run` starts runs in the order of the rows.
+
 ## Not covered
 
-The slow and fast corners were not run with the smaller window or the trimmed bias before the CI check. The CI wall time of the change is given in the README's CPU time section.
+The settling deck's smaller window and trimmed bias were compared with the whole ones at tt only. Reusing the lead segment's ratio puts the locked segment's en-low pass at the same storage voltages as the lead's (for example 12.94 cells on at ss), and the locked segment's offset moved by -12.6 ps over its eight periods at ss in the CI check, against -3.5 ps in that of commit 73f600b with the smaller replicas and a trial pass of its own; its en-low pass was still speeding up at its end (fb periods 4.0190 to 3.9993 ns), which the earlier check's pass was not seen to do, so the share of the ratio's reuse in that drift is not known. A machine of two cores was not measured.

@@ -34,4 +34,4 @@ The CI check of commit d7c6e9b (fresh clone, empty HOME, 8 cores) then took 58.4
 
 ## Not covered
 
-The settling deck's smaller window and trimmed bias were compared with the whole ones at tt only. Reusing the lead segment's ratio puts the locked segment's en-low pass at the same storage voltages as the lead's (for example 12.94 cells on at ss), and the locked segment's offset moved by -12.6 ps over its eight periods at ss in the CI check, against -3.5 ps in that of commit 73f600b with the smaller replicas and a trial pass of its own; its en-low pass was still speeding up at its end (fb periods 4.0190 to 3.9993 ns), which the earlier check's pass was not seen to do, so the share of the ratio's reuse in that drift is not known. A machine of two cores was not measured.
+The settling deck's smaller window and trimmed bias were compared with the whole ones at tt only. Reusing the lead segment's ratio puts the locked segment's en-low pass at the same storage voltages as the lead's (for example 12.94 cells on at ss), and the locked segment's offset moved by -12.6 ps over its eight periods at ss in the CI check, against -3.5 ps in that of commit 73f600b with the smaller replicas and a trial pass of its own; its en-low pass was still speeding up at its end (fb periods 4.0190 to 3.9993 ns). The earlier check's en-low passes were not read here, so the share of the ratio's reuse in that drift is not known. A machine of two cores was not measured.

@@ -49,7 +49,7 @@ Nicp2 icp2 mf vss vss nmos_slvt l=80n nfin=4 $ one to one with Nref6
 Nvbsink vbrep mf vss vss nmos_slvt l=80n nfin=1152 $ 2.88 mA, mirror ratio to the rail 1.33 at band 11
 Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=1152 $ on-state copy of the branch switch
 Nvbsource vbrep vband vbmid vdd pmos_slvt l=40n nfin=1152 $ same device and density as the sources
-Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=48 $ 120 uA, three times the tail of a 960 uA replica, with Cvband
+Nvbtail vbtail mf vss vss nmos_slvt l=80n nfin=48 $ 120 uA, scaled with the replica and Cvband, so the loop keeps its poles
 Nvbin1 vbd vbrep vbtail vss nmos_slvt l=40n nfin=48 $ input pair, vbrep above the rail raises vband
 Nvbin2 vband iband vbtail vss nmos_slvt l=40n nfin=48 $ input pair, senses the rail
 Nvbld vbd vbd vdd vdd pmos_slvt l=40n nfin=48 $ mirror load

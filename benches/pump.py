@@ -15,11 +15,11 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sdpll import measure, model, spice  # noqa: E402
+from sdpll.mismatch import SIGMA_VT, offset_copy, subcircuits  # noqa: E402,F401
 
 T_REF = 4e-9
 EDGE = 15e-12
 SOURCE_OHMS = 1000
-SIGMA_VT = 0.012
 SEEDS = tuple(range(1, 31))
 WORKERS = 1
 BAND_MID = 8
@@ -124,45 +124,6 @@ def cycle_changes(wave, nets, edges, period, lead):
 
 
 # Netlist with threshold offsets
-
-def subcircuits(text):
-    """Subcircuit bodies of a netlist, by name, with continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:]
-        else:
-            lines.append(raw)
-    found, name, body = {}, None, []
-    for line in lines:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            name, body = words[1], [line]
-        elif words and words[0].lower() == ".ends" and name:
-            found[name] = body + [line]
-            name = None
-        elif name:
-            body.append(line)
-    return found
-
-
-def offset_copy(body, new_name, rng):
-    """A renamed subcircuit copy with a threshold offset on every transistor."""
-    out, devices = [], 0
-    for line in body:
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            words[1] = new_name
-            out.append(" ".join(words))
-        elif words and words[0][0] in "Nn":
-            code = line.partition("$")[0].rstrip()
-            shift = rng.normal(0.0, SIGMA_VT) if rng is not None else 0.0
-            out.append(f"{code} delvtrand={shift:.6g}")
-            devices += 1
-        else:
-            out.append(line)
-    return "\n".join(out), devices
-
 
 def netlist_copy(source, path, seed):
     """The bench's own instances, each a subcircuit copy with offsets drawn for the seed."""

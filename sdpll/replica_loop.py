@@ -140,7 +140,9 @@ def injected_bias(text, sense):
     lines = block.splitlines()
     moved = 0
     for index, line in enumerate(lines):
-        words = line.split()
+        words = line.split("$")[0].split()
+        if words and words[0][0].lower() == "x" and sense in (word.lower() for word in words[1:]):
+            raise spice.SimulationError(f"the bias's instance {words[0]} is on {sense}, and its gates cannot be found")
         if len(words) >= 5 and words[0][0].lower() in "nm" and words[2].lower() == sense:
             words[2] = gate_side
             lines[index] = " ".join(words)
@@ -179,17 +181,57 @@ def resized(text, node, value):
     return text[:start] + "\n".join(kept) + text[end:]
 
 
+def element_nodes(words):
+    """Nodes of a transistor, resistor or capacitor line; None for any other element."""
+    kind = words[0][0].lower()
+    if kind in "nm" and len(words) >= 6:
+        return [word.lower() for word in words[1:5]]
+    if kind in "rc" and len(words) >= 4:
+        return [word.lower() for word in words[1:3]]
+    return None
+
+
 def ring_branches(text):
-    """The ring's cell branches (switch, source and their wire loads) as a subcircuit of their own."""
+    """The ring's cell branches as a subcircuit of their own, with the ring's ports.
+
+    A branch is every transistor gated by vcell with whatever hangs on its inner nodes (the
+    switch and the wire loads), found by node so that split or renamed devices still load vcell.
+    A resistor or capacitor on vcell itself is kept too.
+    """
     start, end = subckt_span(text, "ring")
-    lines = [line for line in re.sub(r"\n\+", " ", text[start:end]).splitlines()
-             if re.match(r"(Nswitch|Nsource|Cw_cm)\d+\s", line)]
-    for prefix in ("Nswitch", "Nsource", "Cw_cm"):
-        cells = sorted(int(re.match(rf"{prefix}(\d+)", line).group(1)) for line in lines if line.startswith(prefix))
-        if cells != list(range(1, CELLS + 1)):
-            raise spice.SimulationError(f"the ring has {prefix} lines for cells {cells}, not 1 to {CELLS}")
-    ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
-    return [f".subckt ring_branches {ports} iband vcell vdd vss", *lines, ".ends ring_branches"]
+    lines = re.sub(r"\n\+", " ", text[start:end]).splitlines()
+    header, body = lines[0].split(), [line.split("$")[0] for line in lines[1:-1]]
+    ports = {word.lower() for word in header[2:] if "=" not in word}
+    if not {"iband", "vcell", "vdd", "vss"} <= ports:
+        raise spice.SimulationError("the ring has no iband, vcell, vdd or vss port")
+
+    # Sources on vcell and their inner nodes
+    inner = set()
+    for line in body:
+        words = line.split()
+        if not words or words[0][0] in "*.":
+            continue
+        nodes = element_nodes(words)
+        if nodes is None and "vcell" in (word.lower() for word in words[1:]):
+            raise spice.SimulationError(f"the ring's line {words[0]} touches vcell and is no transistor")
+        if nodes and words[0][0].lower() in "nm" and nodes[1] == "vcell":
+            inner |= set(nodes) - ports
+    if not inner:
+        raise spice.SimulationError("no transistor in the ring has its gate on vcell")
+
+    # Every element on vcell or those nodes, which must reach nothing but the ring's ports
+    kept, used = [], set()
+    for line in body:
+        words = line.split()
+        nodes = element_nodes(words) if words and words[0][0] not in "*." else None
+        if not (nodes and set(nodes) & (inner | {"vcell"})):
+            continue
+        if not set(nodes) <= inner | ports:
+            raise spice.SimulationError(f"the ring's line {words[0]} joins a cell branch to another inner node")
+        kept.append(" ".join(words))
+        used |= set(nodes) & ports
+    order = [word.lower() for word in header[2:] if word.lower() in used]
+    return [f".subckt ring_branches {' '.join(order)}", *kept, ".ends ring_branches"], order
 
 
 # AC runs of one loop
@@ -198,10 +240,14 @@ def loop_deck(corner, band, rail, nodeset):
     """Bias alone with the rail held at rail and the cell branches at mid-code on vcell."""
     vdd = corner.vdd
     ports = decks.netlist_ports(corner)
-    lines = ring_branches(Path(corner.netlist).read_text())
+    lines, branch_ports = ring_branches(Path(corner.netlist).read_text())
+    driven = {f"b{cell}" for cell in range(1, CELLS + 1)} | {"iband", "vcell", "vdd", "vss"}
+    if not set(branch_ports) <= driven:
+        raise spice.SimulationError(f"the cell branches use ring ports {sorted(set(branch_ports) - driven)}, "
+                                    f"which the deck does not drive")
     lines += [f".param vdd={vdd}", "Vdd vdd 0 {vdd}",
               *fitting.bias_lines(ports, band),
-              "Xbranches " + " ".join(f"b{cell}" for cell in range(1, CELLS + 1)) + " iband vcell vdd 0 ring_branches",
+              "Xbranches " + " ".join("0" if port == "vss" else port for port in branch_ports) + " ring_branches",
               f"Vrail iband 0 {rail:.5f}",
               "Cw_vcell vcell 0 {1f*wire_scale}",
               "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",

@@ -179,3 +179,33 @@ def test_resized_capacitor_replaces_every_one_on_the_node():
     assert "Cother vcrep vdd 1f" in sized
     with pytest.raises(spice.SimulationError):
         replica_loop.resized(text, "vband", "12p")
+
+
+def test_injection_refuses_an_instance_on_the_sensed_node():
+    text = (CASES / "replica_bias_split.sp").read_text()
+    text = text.replace("Nvcin2 vcell", "Xvcin3 vcd vcrep vctail vss unit_pair\nNvcin2 vcell")
+    with pytest.raises(spice.SimulationError, match="Xvcin3"):
+        replica_loop.injected_bias(text, "vcrep")
+
+
+# Cell branches on vcell
+
+def test_cell_branches_found_by_node():
+    lines, ports = replica_loop.ring_branches((CASES / "replica_ring_branches.sp").read_text())
+    names = sorted(line.split()[0] for line in lines[1:-1])
+    report("branch lines", names)
+    assert names == ["Cvcell_ring", "Cw_cm1", "Cw_cm2", "Nhead2", "Nsource1", "Nsource2_1", "Nsource2_2", "Nswitch1"]
+    assert ports == ["b1", "b2", "iband", "vcell", "vdd", "vss"]
+    assert lines[0] == ".subckt ring_branches b1 b2 iband vcell vdd vss"
+    assert "Nsource2_1 iband vcell cm2 vdd pmos_slvt l=40n nfin=4" in lines
+    assert lines[-1] == ".ends ring_branches"
+
+
+def test_cell_branches_that_reach_the_stages_fail():
+    text = (CASES / "replica_ring_branches.sp").read_text()
+    with pytest.raises(spice.SimulationError, match="Cx"):
+        replica_loop.ring_branches(text.replace("Crail", "Cx cm1 n1 1f\nCrail"))
+    with pytest.raises(spice.SimulationError, match="gate on vcell"):
+        replica_loop.ring_branches(text.replace(" vcell cm", " vcellx cm"))
+    with pytest.raises(spice.SimulationError, match="no subcircuit ring"):
+        replica_loop.ring_branches(text.replace(".subckt ring ", ".subckt rings "))

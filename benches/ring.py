@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sdpll import fitting, rtl, spice  # noqa: E402
+from sdpll import fitting, mismatch, replica_loop, rtl, spice  # noqa: E402
 
 BANDS = tuple(range(16))
 CODES = tuple(range(33))
@@ -35,6 +35,9 @@ SUPPLY_SETTLE = 8e-9
 EDGE = 15e-12
 MAX_STEP = 4e-12
 MIN_EDGES = 4
+
+MISMATCH_SEEDS = tuple(range(1, 9))
+MISMATCH_BLOCKS = ("bias", "ring")
 
 POWER_RAMP = 100e-9
 POWER_TAIL = 100e-9
@@ -337,14 +340,17 @@ def testbench(band, codes, supplies, props, starts, partial=None, nodeset=None, 
 
 
 def run_segments(corner, stem, workdir, band, codes, supplies=None, props=None,
-                 settle=SETTLE, window=WINDOW, partial=None):
-    """One transient over the segments; returns (frequency, supply power) of each."""
+                 settle=SETTLE, window=WINDOW, partial=None, hint=None):
+    """One transient over the segments; returns (frequency, supply power) of each.
+
+    hint is a .nodeset line for the deck; without it the bias is solved alone for one.
+    """
     count = len(codes)
     supplies = supplies or [corner.vdd] * count
     props = props or [None] * count
     starts = step_times(count, settle, window)
     names = ["v(out)", "i(vdd)", "v(vdd)"]
-    hint = fitting.ring_nodeset(corner, band, Path(workdir) / "bias_point", supplies[0])
+    hint = hint or fitting.ring_nodeset(corner, band, Path(workdir) / "bias_point", supplies[0])
     body = "\n".join(testbench(band, codes, supplies, props, starts, partial, hint))
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}",
                                  "wrdata wave.txt " + " ".join(names))
@@ -395,6 +401,79 @@ def measure(corner, bands=BANDS, codes=CODES, prop_values=(None,), workers=2):
     prop None is the resistor divider at VDD/2, and a number drives prop through 4 kOhm.
     """
     return sweep(corner, bands, codes, prop_values, workers)[0]
+
+
+# Band ends under mismatch
+
+def seeded_corner(corner, seed):
+    """The corner with a netlist whose bias and ring carry the seed's threshold offsets."""
+    workdir = Path(corner.workdir) / "mismatch" / f"seed_{seed}"
+    workdir.mkdir(parents=True, exist_ok=True)
+    text, counts = mismatch.seeded_netlist(Path(corner.netlist).read_text(), MISMATCH_BLOCKS, seed)
+    netlist = workdir / "cells.spice"
+    netlist.write_text(text)
+    return dataclasses.replace(corner, netlist=netlist, workdir=workdir), counts
+
+
+def seed_end(corner, seed, band, code, nominal_hint):
+    """Frequency of one band end for one seed, from the nominal hint or else from its own."""
+    here, _ = seeded_corner(corner, seed)
+    stem = f"band{band:02d}_code{code:02d}"
+    try:
+        return run_segments(here, stem, here.workdir / stem, band, [code], hint=nominal_hint)[0][0]
+    except spice.OperatingPointError:
+        progress(f"mismatch: seed {seed}, band {band}: no operating point from the nominal hint, "
+                 f"solving again from the seed's own bias")
+        return run_segments(here, stem, here.workdir / f"{stem}_own", band, [code])[0][0]
+
+
+def worst_ends(lows, highs):
+    """Highest band-0 and lowest band-15 frequency over the seeds, with the seed of each."""
+    if not lows or not highs or set(lows) != set(highs):
+        raise MeasurementError("every seed needs both band ends")
+    values = list(lows.values()) + list(highs.values())
+    if not all(math.isfinite(value) and value > 0 for value in values):
+        raise MeasurementError("a seed's band end is not a finite frequency")
+    low_seed = max(lows, key=lows.get)
+    high_seed = min(highs, key=highs.get)
+    return (lows[low_seed], low_seed), (highs[high_seed], high_seed)
+
+
+def mismatch_ends(corner, seeds=MISMATCH_SEEDS, workers=2):
+    """Band 0 with no cell on and band 15 with every cell on, over the fixed seeds.
+
+    Returns the worst of each end, or None for both when a seed failed twice, so that the
+    rows print no figure and fail.
+    """
+    ends = ((0, 0), (BANDS[-1], CELLS))
+    hints = {band: fitting.ring_nodeset(corner, band, Path(corner.workdir) / "mismatch" / f"hint_band{band}")
+             for band, _ in ends}
+    _, counts = seeded_corner(corner, seeds[0])
+    progress(f"mismatch: delvtrand of {mismatch.SIGMA_VT * 1e3:g} mV sigma on every transistor of "
+             + " and ".join(f"{name} ({count})" for name, count in counts.items())
+             + f", seeds {seeds[0]} to {seeds[-1]}")
+
+    def one(job):
+        seed, band, code = job
+        try:
+            return job, seed_end(corner, seed, band, code, hints[band])
+        except (spice.SimulationError, MeasurementError) as failure:
+            progress(f"mismatch: seed {seed}, band {band} failed: {failure}")
+            return job, None
+
+    jobs = [(seed, band, code) for seed in seeds for band, code in ends]
+    with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
+        results = dict(pool.map(one, jobs))
+    lows = {seed: results[seed, 0, 0] for seed in seeds}
+    highs = {seed: results[seed, BANDS[-1], CELLS] for seed in seeds}
+    for seed in seeds:
+        shown = [f"{value / 1e9:.4f} GHz" if value else "failed" for value in (lows[seed], highs[seed])]
+        progress(f"mismatch: seed {seed}: band 0 code 0 {shown[0]}, band {BANDS[-1]} code {CELLS} {shown[1]}")
+    failed = [seed for seed in seeds if lows[seed] is None or highs[seed] is None]
+    if failed:
+        progress(f"mismatch: seeds {failed} failed, so the mismatch rows print no figure")
+        return None
+    return worst_ends(lows, highs)
 
 
 def operating_runs(corner, band, code, workers=2):
@@ -643,6 +722,14 @@ def main():
 
     # rail current at the end of PRESET from power-up
     preset_settle = power_up(corner, band)
+
+    # replica amplifiers' loop gain at the band ends
+    rails = {end: running_rail(corner, end) for end in (0, BANDS[-1])}
+    margin, _ = replica_loop.phase_margins(corner, rails, bands=(0, BANDS[-1]), workers=workers,
+                                           progress=progress)
+
+    # band ends under mismatch
+    ends = mismatch_ends(corner, workers=workers)
     (low, _), (high, _) = runs["kprop"]
     kprop = -(high - low) / (2 * PROP_SWING)
     nominal, *ends = [hertz for hertz, _ in runs["supply"]]
@@ -710,6 +797,13 @@ def main():
     print(f"hold_room_mhz = {room / 1e6:.2f}")
     print(f"spread_room_cells = {midway_code - 3:.2f}")
     print(f"preset_settle_pct = {preset_settle:.4f}")
+    print(f"phase_margin_deg = {margin.margin_deg:.2f}")
+    if ends:
+        (low, low_seed), (high, high_seed) = ends
+        progress(f"mismatch: worst band 0 end {low / 1e9:.4f} GHz (seed {low_seed}), worst band "
+                 f"{BANDS[-1]} end {high / 1e9:.4f} GHz (seed {high_seed})")
+        print(f"cover_low_mismatch_ghz = {low / 1e9:.4f}")
+        print(f"cover_high_mismatch_ghz = {high / 1e9:.4f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     for name, value in (("drift_temp_mhz", drift_temp / 1e6), ("ring_power_mw", power_mw),
                         ("kb_mhz_per_v", kb / 1e6)):

@@ -185,6 +185,14 @@ def held_array(array_text, cell_text, first, last, name="storage_array_settle"):
 RAIL_FEEDER_NETS = {"iband", "vcell", "vband", "vbrep", "vbmid", "vbtail", "vbd", "vcrep", "vcmid",
                     "vctail", "vcd", "vcs0", "vcs1", "vcs2", "vcs3", "bandb0", "bandb1", "bandb2", "bandb3",
                     "bmid0", "bmid1", "bmid2", "bmid3", "bmid4"}
+# Source nodes of the replicas' degenerated sinks and tails, one a unit
+RAIL_FEEDER_PREFIXES = ("svbsink", "svcsink", "svbtail", "svctail", "vcr")
+
+
+def rail_feeder(net):
+    net = net.lower()
+    return net in RAIL_FEEDER_NETS or net.startswith(RAIL_FEEDER_PREFIXES)
+
 # Element letters and how many of their first fields after the name are nets
 ELEMENT_NETS = {"n": 4, "r": 2, "c": 2}
 
@@ -219,7 +227,7 @@ def pump_bias(bias_text, name="bias_pumps"):
         model_ok = head[:1] != "n" or (len(words) > 5 and re.fullmatch(r"[np]mos_\w+", words[5].lower()))
         if len(words) < count + 2 or any("=" in net for net in nets) or not model_ok:
             raise ValueError(f"cannot read the bias line {line!r}")
-        if RAIL_FEEDER_NETS.isdisjoint(net.lower() for net in nets):
+        if not any(rail_feeder(net) for net in nets):
             out.append(line)
             kept.update(net.lower() for net in nets)
     for net in ("icp1", "icp2", "mf", "preset"):

@@ -141,7 +141,7 @@ def bias_lines(ports, band, band_prefix="band"):
 # the filtered line, and of the two replica amplifiers, whose loops the solver can miss at ff. A hint
 # of the amplifiers' inner nodes as well helped cp1's and the pulse decks at ff with the first
 # rebuilt bias and stopped the rail's noise deck with the second, so decks take the outputs alone.
-BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf")
+BIAS_CORE_NODES = ("xbias.b", "xbias.a", "xbias.g", "xbias.m", "xbias.mf")
 BIAS_HINT = BIAS_CORE_NODES + ("xbias.vband", "xbias.vbrep", "xbias.vcrep", "vcell")
 BIAS_NODES = BIAS_HINT + ("xbias.vbd", "xbias.vbtail", "xbias.vcd", "xbias.vctail")
 
@@ -163,7 +163,7 @@ def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
     lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
              f"Vrail iband 0 {rail:.4f}",
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
-             f".nodeset v(xbias.a)=0.33 v(xbias.b)=0.49 v(xbias.p)={vdd - 0.29:.3f} v(xbias.m)=0.29 v(xbias.mf)=0.29",
+             f".nodeset v(xbias.a)=0.35 v(xbias.b)=0.26 v(xbias.g)={vdd - 0.43:.3f} v(xbias.m)=0.39 v(xbias.mf)=0.39",
              ".option rshunt=1e12"]
     names = [f"v_{node.split('.')[-1]}" for node in nodes]
     commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]

@@ -188,7 +188,7 @@ OPERATING_POINT_FAILURE = re.compile(
     re.IGNORECASE)
 
 # Nodes of the bias core, which a cut-back hint keeps
-HINT_CORE = ("xbias.b", "xbias.a", "xbias.p", "xbias.m", "xbias.mf")
+HINT_CORE = ("xbias.b", "xbias.a", "xbias.g", "xbias.m", "xbias.mf")
 
 
 def hint_variants(deck_text):

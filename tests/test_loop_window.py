@@ -124,9 +124,11 @@ def names(text):
 def test_pump_bias_keeps_the_core_and_the_pump_references():
     kept = names(behavioural.pump_bias(behavioural.subckt_text(BIAS, "bias")))
     print("kept:", sorted(kept))
-    for device in ("nref1", "nref6", "rref", "rfilt", "cfilt", "nbypass", "nicp1", "nicp2", "nstart2"):
+    for device in ("nref1_1", "nref6_1", "rref6_1", "npass1", "nmsrc1", "rref", "rfilt", "cfilt", "nbypass",
+                   "nicp1_1", "ricp1_1", "nicp2_4", "nstart2", "ngate", "ninv"):
         assert device in kept
-    for device in ("nvbsink", "nvbsource", "nvcsink", "nbasesource", "nbandsource3", "cvband", "nbandinv0p"):
+    for device in ("nvbsink1", "rvbsink1", "nvbsource1", "nvcsink1", "rvcsink1", "rvcbit2", "nbasesource1",
+                   "nbandsource3_8", "cvband", "nbandinv0p", "rvbtail", "rvctail"):
         assert device not in kept
     assert behavioural.pump_bias(behavioural.subckt_text(BIAS, "bias")).splitlines()[0].split()[1] == "bias_pumps"
 
@@ -134,10 +136,10 @@ def test_pump_bias_keeps_the_core_and_the_pump_references():
 def test_pump_bias_refuses_another_block_or_a_garbled_line():
     with pytest.raises(ValueError, match="bias subcircuit"):
         behavioural.pump_bias(".subckt ring a b\nR1 a b 1k\n.ends ring")
-    garbled = behavioural.subckt_text(BIAS, "bias").replace("Nicp1 icp1 mf vss vss", "Nicp1 icp1")
+    garbled = behavioural.subckt_text(BIAS, "bias").replace("Nicp1_1 icp1 mf sicp1_1 vss", "Nicp1_1 icp1")
     with pytest.raises(ValueError):
         behavioural.pump_bias(garbled)
     missing = "\n".join(line for line in behavioural.subckt_text(BIAS, "bias").splitlines()
-                        if not line.startswith("Nicp2"))
+                        if not line.startswith("Nicp2_"))
     with pytest.raises(ValueError, match="icp2"):
         behavioural.pump_bias(missing)

@@ -1,21 +1,20 @@
 * ring and pump bias
 .subckt bias band0 band1 band2 band3 preset iband vcell icp1 icp2 vdd vss
 
-* gate-source referenced core, 20 uA
-* Nref1 runs at the density where the rail current holds within 1.5 % from -40 to 125 C.
-* The ring at a fixed current slows by about 4 % over that range at the slow models and
-* speeds up by about 4 % at the fast ones, so a current that rose or fell with temperature
-* would help one corner's hold room at the other's cost.
-Nref1_1 b a vss vss nmos_slvt l=80n nfin=1 $ 4 units at 5 uA a fin
+* gate-source referenced core, 19.4 uA
+* Nref1 runs near 5 uA a fin, where the rail current holds within 0.3 % from -40 to 125 C
+* at tt and 0.7 % at ff. At ss it rises by 4.7 % from cold to hot, which offsets part of
+* the ring's own slowing there.
+Nref1_1 b a vss vss nmos_slvt l=80n nfin=1 $ four units, a = 0.35 V, so 12 mV on one moves the current 1.7 %
 Nref1_2 b a vss vss nmos_slvt l=80n nfin=1
 Nref1_3 b a vss vss nmos_slvt l=80n nfin=1
 Nref1_4 b a vss vss nmos_slvt l=80n nfin=1
-Rref a vss {18k*rscale} $ 20 uA at tt, and Icp times R does not follow the resistor spread
+Rref a vss {18k*rscale} $ Icp times R does not follow the resistor spread
 
-* pass devices into Rref, on the gate line g
-* Every PMOS on g sits on its own 0.15 V source resistor. A pass device that is not a diode
-* leaves that headroom at ss_0v665_125c, and the resistor cuts a threshold offset's effect
-* on the current from 18 % to about 5 % a unit.
+* pass units into Rref, on the gate line g
+* Every PMOS on g sits on its own 0.15 V source resistor, so 12 mV on one unit moves its
+* current by about 5 % instead of 18 %. A pass device that is not a diode leaves that
+* headroom at ss_0v665_125c: it keeps 0.16 V between a and its source resistor.
 Rpass1 vdd spass1 {60k*rscale}
 Rpass2 vdd spass2 {60k*rscale}
 Rpass3 vdd spass3 {60k*rscale}
@@ -24,7 +23,7 @@ Rpass5 vdd spass5 {60k*rscale}
 Rpass6 vdd spass6 {60k*rscale}
 Rpass7 vdd spass7 {60k*rscale}
 Rpass8 vdd spass8 {60k*rscale}
-Npass1 a g spass1 vdd pmos_slvt l=80n nfin=2 $ 8 units at 1.25 uA a fin
+Npass1 a g spass1 vdd pmos_slvt l=80n nfin=2 $ eight units at 1.25 uA a fin
 Npass2 a g spass2 vdd pmos_slvt l=80n nfin=2
 Npass3 a g spass3 vdd pmos_slvt l=80n nfin=2
 Npass4 a g spass4 vdd pmos_slvt l=80n nfin=2
@@ -36,7 +35,7 @@ Rcomp1 vdd scomp1 {30k*rscale}
 Rcomp2 vdd scomp2 {30k*rscale}
 Rcomp3 vdd scomp3 {30k*rscale}
 Rcomp4 vdd scomp4 {30k*rscale}
-Ncomp1 b g scomp1 vdd pmos_slvt l=80n nfin=4 $ copy into Nref1, inside the loop, so its offset is divided by about 4
+Ncomp1 b g scomp1 vdd pmos_slvt l=80n nfin=4 $ copy into Nref1 inside the loop, where an offset counts about a quarter
 Ncomp2 b g scomp2 vdd pmos_slvt l=80n nfin=4
 Ncomp3 b g scomp3 vdd pmos_slvt l=80n nfin=4
 Ncomp4 b g scomp4 vdd pmos_slvt l=80n nfin=4
@@ -52,8 +51,9 @@ Rstart vdd kick {1Meg*rscale} $ under 1 uA while the core runs
 Nstart1 kick a vss vss nmos_slvt l=40n nfin=2 $ pulls kick low once a is up
 Nstart2 g kick vss vss nmos_rvt l=40n nfin=1 $ rvt, so it is off with kick near ground
 
-* m line, 40 uA
-* Nref6 and every NMOS copy of mf sit on 0.1 V source resistors, at 2.5 uA a fin.
+* m line, 39 uA
+* Nref6 and every NMOS copy of mf sit on 0.1 V source resistors at 2.5 uA a fin, which cuts
+* the effect of 12 mV from 18 % to about 7 % a unit and leaves each sink 0.2 V or more.
 Rmsrc1 vdd smsrc1 {30k*rscale}
 Rmsrc2 vdd smsrc2 {30k*rscale}
 Rmsrc3 vdd smsrc3 {30k*rscale}
@@ -62,7 +62,7 @@ Rmsrc5 vdd smsrc5 {30k*rscale}
 Rmsrc6 vdd smsrc6 {30k*rscale}
 Rmsrc7 vdd smsrc7 {30k*rscale}
 Rmsrc8 vdd smsrc8 {30k*rscale}
-Nmsrc1 m g smsrc1 vdd pmos_slvt l=80n nfin=4 $ twice the core current charges Cfilt in PRESET
+Nmsrc1 m g smsrc1 vdd pmos_slvt l=80n nfin=4 $ twice the core current in eight units, which also charges Cfilt in PRESET
 Nmsrc2 m g smsrc2 vdd pmos_slvt l=80n nfin=4
 Nmsrc3 m g smsrc3 vdd pmos_slvt l=80n nfin=4
 Nmsrc4 m g smsrc4 vdd pmos_slvt l=80n nfin=4
@@ -78,7 +78,7 @@ Rref6_5 sref6_5 vss {20k*rscale}
 Rref6_6 sref6_6 vss {20k*rscale}
 Rref6_7 sref6_7 vss {20k*rscale}
 Rref6_8 sref6_8 vss {20k*rscale}
-Nref6_1 m m sref6_1 vss nmos_slvt l=80n nfin=2 $ diode units for the NMOS outputs
+Nref6_1 m m sref6_1 vss nmos_slvt l=80n nfin=2 $ eight diode units for the NMOS outputs
 Nref6_2 m m sref6_2 vss nmos_slvt l=80n nfin=2
 Nref6_3 m m sref6_3 vss nmos_slvt l=80n nfin=2
 Nref6_4 m m sref6_4 vss nmos_slvt l=80n nfin=2
@@ -118,7 +118,7 @@ Nicp2_4 icp2 mf sicp2_4 vss nmos_slvt l=80n nfin=1
 * The replica is a band branch's stack, switch and source, and an amplifier moves vband until
 * the replica's drain sits at the rail, so every source unit carries the replica's current a
 * unit whatever the supply and the rail do. The replica's current noise reaches the rail times
-* the mirror ratio, so it runs at three quarters of the band current at band 11.
+* the mirror ratio, so it runs near four fifths of the band current at band 11.
 Rvbsink1 svbsink1 vss {555.6*rscale}
 Rvbsink2 svbsink2 vss {555.6*rscale}
 Rvbsink3 svbsink3 vss {555.6*rscale}
@@ -135,7 +135,7 @@ Rvbsink13 svbsink13 vss {555.6*rscale}
 Rvbsink14 svbsink14 vss {555.6*rscale}
 Rvbsink15 svbsink15 vss {555.6*rscale}
 Rvbsink16 svbsink16 vss {555.6*rscale}
-Nvbsink1 vbrep mf svbsink1 vss nmos_slvt l=80n nfin=72 $ 2.88 mA in 16 units, mirror ratio to the rail 1.33 at band 11
+Nvbsink1 vbrep mf svbsink1 vss nmos_slvt l=80n nfin=72 $ 2.88 mA in 16 units, mirror ratio to the rail 1.29 at band 11
 Nvbsink2 vbrep mf svbsink2 vss nmos_slvt l=80n nfin=72
 Nvbsink3 vbrep mf svbsink3 vss nmos_slvt l=80n nfin=72
 Nvbsink4 vbrep mf svbsink4 vss nmos_slvt l=80n nfin=72
@@ -152,7 +152,7 @@ Nvbsink14 vbrep mf svbsink14 vss nmos_slvt l=80n nfin=72
 Nvbsink15 vbrep mf svbsink15 vss nmos_slvt l=80n nfin=72
 Nvbsink16 vbrep mf svbsink16 vss nmos_slvt l=80n nfin=72
 Nvbswitch vbmid vss vdd vdd pmos_lvt l=40n nfin=1120 $ on-state copy of the branch switches
-Nvbsource1 vbrep vband vbmid vdd pmos_slvt l=40n nfin=80 $ 14 source units
+Nvbsource1 vbrep vband vbmid vdd pmos_slvt l=40n nfin=80 $ 14 units of the 80-fin source unit
 Nvbsource2 vbrep vband vbmid vdd pmos_slvt l=40n nfin=80
 Nvbsource3 vbrep vband vbmid vdd pmos_slvt l=40n nfin=80
 Nvbsource4 vbrep vband vbmid vdd pmos_slvt l=40n nfin=80
@@ -198,7 +198,7 @@ Nvcbit3 vcrep mf vcs3 vss nmos_slvt l=80n nfin=72
 Rvcbit3 vcs3 vcr3 {555.6*rscale}
 Nvcsw3 vcr3 band3 vss vss nmos_lvt l=40n nfin=144
 Nvcswitch vcmid vss vdd vdd pmos_lvt l=40n nfin=432 $ on-state copy of eighteen cell switches
-Nvcsource1 vcrep vcell vcmid vdd pmos_slvt l=40n nfin=36 $ eighteen cell sources
+Nvcsource1 vcrep vcell vcmid vdd pmos_slvt l=40n nfin=36 $ eighteen cell sources in four units
 Nvcsource2 vcrep vcell vcmid vdd pmos_slvt l=40n nfin=36
 Nvcsource3 vcrep vcell vcmid vdd pmos_slvt l=40n nfin=36
 Nvcsource4 vcrep vcell vcmid vdd pmos_slvt l=40n nfin=36
@@ -222,7 +222,7 @@ Nbandinv3n bandb3 band3 vss vss nmos_rvt l=20n nfin=1
 
 * base branch, band 0 at code 0
 Nbaseswitch bmid0 vss vdd vdd pmos_lvt l=40n nfin=560 $ on-state switch, as in the replica
-Nbasesource1 iband vband bmid0 vdd pmos_slvt l=40n nfin=80 $ sets band 0
+Nbasesource1 iband vband bmid0 vdd pmos_slvt l=40n nfin=80 $ seven units put band 0 at 3.33 GHz at ff, 0.735 V and 125 C, 7 % under 3.6 GHz for the mismatch spread
 Nbasesource2 iband vband bmid0 vdd pmos_slvt l=40n nfin=80
 Nbasesource3 iband vband bmid0 vdd pmos_slvt l=40n nfin=80
 Nbasesource4 iband vband bmid0 vdd pmos_slvt l=40n nfin=80
@@ -231,7 +231,7 @@ Nbasesource6 iband vband bmid0 vdd pmos_slvt l=40n nfin=80
 Nbasesource7 iband vband bmid0 vdd pmos_slvt l=40n nfin=80
 
 * binary band branches
-Nbandswitch0 bmid1 bandb0 vdd vdd pmos_lvt l=40n nfin=80 $ same fin count as its sources
+Nbandswitch0 bmid1 bandb0 vdd vdd pmos_lvt l=40n nfin=80 $ one unit a step puts band 15 at 4.75 GHz at ss, 8 % over 4.4 GHz
 Nbandsource0_1 iband vband bmid1 vdd pmos_slvt l=40n nfin=80
 Nbandswitch1 bmid2 bandb1 vdd vdd pmos_lvt l=40n nfin=160
 Nbandsource1_1 iband vband bmid2 vdd pmos_slvt l=40n nfin=80

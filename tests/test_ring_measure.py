@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 import bench_loader
+from sdpll import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -386,3 +387,43 @@ def test_testbench_holds_the_start_or_the_preset_when_asked():
     bit2 = next(line for line in held if line.startswith("Vband2 "))
     assert "PWL(0 0.7 1e-09 0.7 1.015e-09 0)" in bit3
     assert "PWL(0 0 1e-09 0 1.015e-09 0.7)" in bit2
+
+
+# Band ends under mismatch
+
+def test_worst_ends_picks_the_highest_low_end_and_the_lowest_high_end():
+    lows = {1: 3.40e9, 2: 3.52e9, 3: 3.31e9}
+    highs = {1: 4.71e9, 2: 4.62e9, 3: 4.80e9}
+    assert ring.worst_ends(lows, highs) == ((3.52e9, 2), (4.62e9, 2))
+    reordered = (dict(reversed(list(lows.items()))), dict(reversed(list(highs.items()))))
+    assert ring.worst_ends(*reordered) == ((3.52e9, 2), (4.62e9, 2))
+
+
+def test_worst_ends_keeps_the_seeds_apart():
+    assert ring.worst_ends({4: 3.1e9, 5: 3.0e9}, {4: 4.5e9, 5: 4.9e9}) == ((3.1e9, 4), (4.5e9, 4))
+    assert ring.worst_ends({4: 3.0e9, 5: 3.1e9}, {4: 4.9e9, 5: 4.5e9}) == ((3.1e9, 5), (4.5e9, 5))
+
+
+def test_worst_ends_refuses_a_missing_seed_or_a_bad_value():
+    with pytest.raises(ring.MeasurementError):
+        ring.worst_ends({1: 3.4e9, 2: 3.5e9}, {1: 4.7e9})
+    with pytest.raises(ring.MeasurementError):
+        ring.worst_ends({}, {})
+    with pytest.raises(ring.MeasurementError):
+        ring.worst_ends({1: float("nan")}, {1: 4.7e9})
+    with pytest.raises(ring.MeasurementError):
+        ring.worst_ends({1: 3.4e9}, {1: 0.0})
+
+
+def test_seeded_corner_offsets_the_bias_and_the_ring_only(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bias a vss\nN1 a a vss vss nmos_slvt l=80n nfin=1\n.ends bias\n"
+                       ".subckt ring a vss\nN2 a a vss vss nmos_slvt l=40n nfin=2\n.ends ring\n"
+                       ".subckt cp1 a vss\nN3 a a vss vss nmos_slvt l=40n nfin=2\n.ends cp1\n")
+    corner = spice.Corner("tt_0v70_25c", "tt", 0.7, 25.0, 1.0, 1.0, tmp_path / "header.spice", netlist, tmp_path)
+    here, counts = ring.seeded_corner(corner, 3)
+    assert counts == {"bias": 1, "ring": 1}
+    text = here.netlist.read_text()
+    assert text.count("delvtrand=") == 2
+    assert "N3 a a vss vss nmos_slvt l=40n nfin=2\n" in text
+    assert here.workdir == tmp_path / "mismatch" / "seed_3"

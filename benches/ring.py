@@ -729,7 +729,7 @@ def main():
                                            progress=progress)
 
     # band ends under mismatch
-    ends = mismatch_ends(corner, workers=workers)
+    worst_seeds = mismatch_ends(corner, workers=workers)
     (low, _), (high, _) = runs["kprop"]
     kprop = -(high - low) / (2 * PROP_SWING)
     nominal, *ends = [hertz for hertz, _ in runs["supply"]]
@@ -798,8 +798,8 @@ def main():
     print(f"spread_room_cells = {midway_code - 3:.2f}")
     print(f"preset_settle_pct = {preset_settle:.4f}")
     print(f"phase_margin_deg = {margin.margin_deg:.2f}")
-    if ends:
-        (low, low_seed), (high, high_seed) = ends
+    if worst_seeds:
+        (low, low_seed), (high, high_seed) = worst_seeds
         progress(f"mismatch: worst band 0 end {low / 1e9:.4f} GHz (seed {low_seed}), worst band "
                  f"{BANDS[-1]} end {high / 1e9:.4f} GHz (seed {high_seed})")
         print(f"cover_low_mismatch_ghz = {low / 1e9:.4f}")

@@ -2,6 +2,7 @@
 
 PYTHON ?= python3
 CORNER ?= tt_0v70_25c
+BAND ?= 0
 CORNERS = tt_0v70_25c ss_0v665_125c ff_0v735_m40c
 RECORDS = doc/records
 
@@ -47,6 +48,13 @@ jitter-check:
 bandstep:
 	$(PYTHON) benches/bandstep.py --corner $(CORNER) --rscale 1.15 --cscale 1.10 \
 	    --workdir build/full/bandstep/$(CORNER) --record $(RECORDS)/bandstep-$(CORNER).txt
+
+# Run the whole transistor ring and bias over the power-up at one band and record it
+# with the fitted-load run's figure at the same corner and band
+.PHONY: powerup-check
+powerup-check:
+	$(PYTHON) benches/powerup.py --corner $(CORNER) --band $(BAND) --whole-ring \
+	    --workdir build/full/powerup/$(CORNER)-band$(BAND) --record $(RECORDS)/powerup-$(CORNER)-band$(BAND).txt
 
 # Rerun the binding benches with every wire load doubled
 doubled:

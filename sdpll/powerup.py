@@ -27,13 +27,13 @@ FIT_CODES = (0, 8, 16, 24, 32)
 FIT_TOLERANCE = 0.01
 FIT_START = 10e-9
 FIT_SETTLE = 1e-9
-FIT_WINDOW = 2e-9
+FIT_WINDOW = 3e-9
 CODE_EDGE = 15e-12
 
 RING_STEP = 4e-12
 LOAD_STEP = 0.1e-9
 MIN_PERIODS = 4
-AVERAGE_SPAN = 2e-9
+AVERAGE_SPAN = 3e-9
 SETTLED_START = 10e-9
 REPORT_EVERY = 100e-9
 
@@ -388,15 +388,16 @@ def fit_load(corner, band, codes=FIT_CODES):
 # Power-up with the fitted load
 
 def load_operating_point(corner, band, law, preset):
-    """Rail current and voltage of the fitted-load deck's operating point, with preset high or low."""
+    """Rail current, rail voltage and the drop from m to mf at the fitted-load deck's operating point."""
     hint = fitting.bias_nodeset(corner, band, law.v0, Path(corner.workdir) / f"hint_band{band:02d}")
     lines = deck_lines(corner, band, law, preset=preset) + [f"{hint} v(iband)={law.v0:.4f}"]
     body = "\n".join(lines) + "\n" + spice.control(
-        "op", f"let rail_current = i({LOAD_METER})", "let rail_volts = v(iband)", "print rail_current rail_volts")
+        "op", f"let rail_current = i({LOAD_METER})", "let rail_volts = v(iband)",
+        "let filter_drop = v(xbias.m) - v(xbias.mf)", "print rail_current rail_volts filter_drop")
     stem = f"settled_band{band:02d}_preset_{'high' if preset else 'low'}"
     text = spice.run(spice.deck(corner, "* power-up, fitted load settled", body), stem, Path(corner.workdir) / stem)
-    values = spice.printed(text, ["rail_current", "rail_volts"])
-    return values["rail_current"], values["rail_volts"]
+    values = spice.printed(text, ["rail_current", "rail_volts", "filter_drop"])
+    return values["rail_current"], values["rail_volts"], values["filter_drop"]
 
 
 def fitted_power_up(corner, band, law=None):
@@ -426,11 +427,13 @@ def fitted_power_up(corner, band, law=None):
     high_pct = (settled[True][0] - final) / abs(final) * 100
     entries = ", ".join(f"within {tolerance:g} % " + ("never" if at is None else f"at {at * 1e6:.3f} us")
                         for tolerance, at in times.items())
-    log(f"band {band}: settled rail current {final * 1e3:.4f} mA at {settled[False][1]:.4f} V with preset low, "
-        f"{settled[True][0] * 1e3:.4f} mA ({high_pct:+.3f} %) at {settled[True][1]:.4f} V with preset high")
+    log(f"band {band}: settled rail current {final * 1e3:.4f} mA at {settled[False][1]:.4f} V with preset low "
+        f"(mf {settled[False][2] * 1e3:.3f} mV below m), {settled[True][0] * 1e3:.4f} mA ({high_pct:+.3f} %) at "
+        f"{settled[True][1]:.4f} V with preset high (mf {settled[True][2] * 1e3:.3f} mV below m)")
     log(f"band {band}: after the {RAMP * 1e9:.0f} ns ramp, PRESET of {cycles} cycles ends at {end * 1e6:.3f} us, "
         f"where the current is {distance_pct(wave['time'], current, end, final, signed=True):+.4f} % from settled "
-        f"(mf {np.interp(end, wave['time'], wave['v(xbias.mf)']):.4f} V); {entries}")
+        f"with preset low and {distance_pct(wave['time'], current, end, settled[True][0], signed=True):+.4f} % "
+        f"from settled with preset high (mf {np.interp(end, wave['time'], wave['v(xbias.mf)']):.4f} V); {entries}")
     return pct, times, settled
 
 

@@ -36,6 +36,7 @@ MIN_PERIODS = 4
 AVERAGE_SPAN = 3e-9
 SETTLED_START = 10e-9
 REPORT_EVERY = 100e-9
+MARKS = (1.0e-6, 1.25e-6, 1.5e-6, 1.75e-6, 2.0e-6, 2.25e-6)
 
 # Two names in the decks: the ammeter on the rail load, and the load's side of it
 LOAD_METER = "Vload"
@@ -178,6 +179,23 @@ def entry_time(time_s, current, final, tolerance_pct):
         return None
     fraction = error[last] / (error[last] - error[last + 1])
     return float(time_s[last] + fraction * (time_s[last + 1] - time_s[last]))
+
+
+def track_pct(time_s, current, final, marks, span, edge_wave=None, threshold=None):
+    """Signed distance from final, in percent, of current averaged over span before each mark.
+
+    With edge_wave the average is taken over its whole periods in that span.
+    """
+    if not (math.isfinite(final) and final != 0):
+        raise MeasurementError(f"settled current {final!r} is not a usable reference")
+    values = []
+    for mark in marks:
+        if edge_wave is None:
+            mean = interval_mean(time_s, current, mark - span, mark)
+        else:
+            mean = period_means(time_s, edge_wave, threshold, mark - span, mark, {"i": current})[0]["i"]
+        values.append((mean - final) / abs(final) * 100)
+    return values
 
 
 def worst_band(figures):
@@ -403,8 +421,9 @@ def load_operating_point(corner, band, law, preset):
 def fitted_power_up(corner, band, law=None):
     """Distance of the fitted load's current from its settled value at the end of PRESET, in percent.
 
-    corner carries the passives' spread already. Returns the figure, the times at which the
-    current came within each of TOLERANCES_PCT, and the settled currents with preset low and high.
+    corner carries the passives' spread already. Returns the figure (pct), the times at which the
+    current came within each of TOLERANCES_PCT (times), the settled current, rail voltage and filter
+    drop with preset low and high (settled) and the waveform (wave).
     """
     cycles, end = preset_end()
     law = law or fit_load(corner, band)
@@ -434,7 +453,7 @@ def fitted_power_up(corner, band, law=None):
         f"where the current is {distance_pct(wave['time'], current, end, final, signed=True):+.4f} % from settled "
         f"with preset low and {distance_pct(wave['time'], current, end, settled[True][0], signed=True):+.4f} % "
         f"from settled with preset high (mf {np.interp(end, wave['time'], wave['v(xbias.mf)']):.4f} V); {entries}")
-    return pct, times, settled
+    return {"pct": pct, "times": times, "settled": settled, "wave": wave}
 
 
 def preset_settle(corner, bands=BANDS, workers=2):
@@ -448,7 +467,7 @@ def preset_settle(corner, bands=BANDS, workers=2):
         f"x{RSCALE} and capacitors x{CSCALE} (rscale {here.rscale:.4g}, cscale {here.cscale:.4g})")
 
     def one(band):
-        return band, fitted_power_up(here, band)[0]
+        return band, fitted_power_up(here, band)["pct"]
 
     with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
         figures = dict(pool.map(one, bands))
@@ -486,7 +505,9 @@ def ring_settled(corner, band, preset):
 def ring_power_up(corner, band):
     """Whole ring's rail current over whole periods at the end of PRESET against its settled value, in percent.
 
-    corner carries the passives' spread already. Returns the figure and the settled values.
+    corner carries the passives' spread already. Returns the figure (pct) and its sign (signed), the
+    settled current, rail voltage and frequency with preset low and high (settled), the same at the
+    end of PRESET (end) and the waveform (wave).
     """
     cycles, end = preset_end()
     settled = {preset: ring_settled(corner, band, preset) for preset in (False, True)}
@@ -513,4 +534,5 @@ def ring_power_up(corner, band):
     log(f"band {band}: whole ring at the end of PRESET ({end * 1e6:.3f} us): {means['i'] * 1e3:.4f} mA at "
         f"{means['v']:.4f} V, {frequency / 1e9:.4f} GHz, {signed:+.4f} % from settled "
         f"(mf {np.interp(end, wave['time'], wave['v(xbias.mf)']):.4f} V)")
-    return abs(signed), signed, settled, means, frequency
+    return {"pct": abs(signed), "signed": signed, "settled": settled,
+            "end": (means["i"], means["v"], frequency), "wave": wave}

@@ -221,3 +221,18 @@ def test_garbled_rings_raise():
         powerup.feeder_ring(no_prop)
     with pytest.raises(powerup.MeasurementError, match="no ring"):
         powerup.feeder_ring(RING.replace(".subckt ring ", ".subckt rung "))
+
+
+def test_track_against_settled_over_spans_and_whole_periods():
+    print("2 % short with ripple, read over 3 ns spans with and without whole periods")
+    time_s, ripple_wave = ripple(0.0, 0.2 * MA, 2.5e9)
+    current = 1.96 * MA + ripple_wave
+    _, edge_wave = ripple(0.35, 0.35, 2.5e9, phase=0.7)
+    plain = powerup.track_pct(time_s, np.full_like(time_s, 1.96 * MA), 2 * MA, (5e-9, 15e-9), 3e-9)
+    periods = powerup.track_pct(time_s, current, 2 * MA, (5e-9, 15e-9), 3e-9, edge_wave, 0.35)
+    assert plain == pytest.approx([-2.0, -2.0], rel=1e-9)
+    assert periods == pytest.approx([-2.0, -2.0], rel=1e-3)
+    with pytest.raises(powerup.MeasurementError):
+        powerup.track_pct(time_s, current, 2 * MA, (2e-9,), 3e-9)
+    with pytest.raises(powerup.MeasurementError):
+        powerup.track_pct(time_s, current, math.nan, (5e-9,), 3e-9)

@@ -6,7 +6,6 @@ import csv
 import dataclasses
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -14,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from sdpll import fitting, mismatch, replica_loop, rtl, spice  # noqa: E402
+from sdpll import fitting, mismatch, powerup, replica_loop, spice  # noqa: E402
 
 BANDS = tuple(range(16))
 CODES = tuple(range(33))
@@ -39,11 +38,6 @@ MIN_EDGES = 4
 MISMATCH_SEEDS = tuple(range(1, 9))
 MISMATCH_BLOCKS = ("bias", "ring")
 
-POWER_RAMP = 100e-9
-POWER_TAIL = 100e-9
-POWER_MAX_STEP = 0.1e-9
-POWER_RSCALE = 1.15
-POWER_CSCALE = 1.10
 
 
 class MeasurementError(RuntimeError):
@@ -538,46 +532,7 @@ def supply_drifts(nominal, fast, settled):
     return fast_hz, settled_hz, max(fast_hz, settled_hz)
 
 
-# Power-up with the m filter bypassed
-
-def scaled_header(corner, rscale, cscale, tag="passives"):
-    """The corner with its resistors and capacitors scaled by rscale and cscale, in a header of its own."""
-    text = corner.header.read_text()
-    values = {}
-    for name, factor in (("rscale", rscale), ("cscale", cscale)):
-        found = re.findall(rf"^\.param {name}=([-+0-9.eE]+)\s*$", text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise MeasurementError(f"{corner.header}: {len(found)} lines set {name}")
-        values[name] = float(found[0]) * factor
-        text = re.sub(rf"^\.param {name}=.*$", f".param {name}={values[name]:.6g}", text, flags=re.MULTILINE)
-    header = corner.workdir / f"header_{tag}.spice"
-    header.write_text(text)
-    return dataclasses.replace(corner, header=header, **values)
-
-
-def branch_subckt(netlist):
-    """The ring's cell branches (switch, source and their wire loads) as a subcircuit of their own."""
-    found = re.search(r"^\.subckt ring .*?^\.ends", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not found:
-        raise MeasurementError("no ring subcircuit in the netlist")
-    lines = [line for line in found.group(0).splitlines()
-             if re.match(r"(Nswitch|Nsource|Cw_cm)\d+\s", line)]
-    for prefix in ("Nswitch", "Nsource", "Cw_cm"):
-        cells = sorted(int(re.match(rf"{prefix}(\d+)", line).group(1)) for line in lines if line.startswith(prefix))
-        if cells != list(range(1, CELLS + 1)):
-            raise MeasurementError(f"the ring has {prefix} lines for cells {cells}, not 1 to {CELLS}")
-    ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
-    return [f".subckt ring_branches {ports} iband vcell vdd vss", *lines, ".ends ring_branches"]
-
-
-def preset_end():
-    """End of PRESET after the supply ramp, in s, from the sequencer's PRESET_CYCLES."""
-    try:
-        cycles = rtl.parameter(rtl.SEQUENCER, "PRESET_CYCLES")
-    except rtl.ParameterError as failure:
-        raise MeasurementError(str(failure)) from None
-    return cycles, POWER_RAMP + cycles * fitting.T_REF
-
+# Rail of the running ring
 
 def running_rail(corner, band, code=CELLS // 2):
     """Mean rail voltage of the running ring at band and code, with preset high."""
@@ -588,7 +543,7 @@ def running_rail(corner, band, code=CELLS // 2):
     lines = testbench(band, [code], [corner.vdd], [None], starts, preset=True, held_start=True)
     body = "\n".join(lines + [".option klu"])
     body += "\n" + spice.control(f"tran 1p {starts[-1]:.6g} 0 {MAX_STEP:.3g}", "wrdata wave.txt " + " ".join(names))
-    workdir = Path(corner.workdir) / "power_up"
+    workdir = Path(corner.workdir) / f"rail_band{band:02d}"
     spice.run(spice.deck(corner, "* ring bench, running rail", body), "rail", workdir, expect=["wave.txt"])
     wave = spice.read_wrdata(workdir / "wave.txt", names)
     spice.check_end(wave, starts[-1], MAX_STEP)
@@ -596,100 +551,6 @@ def running_rail(corner, band, code=CELLS // 2):
     frequency(wave["time"], wave["v(out)"], begin, end, 0.0, corner.vdd)
     inside = (wave["time"] >= begin) & (wave["time"] <= end)
     return float(np.mean(wave["v(iband)"][inside]))
-
-
-def power_up_deck(corner, band, rail, ramp=None, preset=True):
-    """Bias alone with the rail held at rail through Vrail and the cell branches at mid-code on vcell.
-
-    ramp gives the supply's rise time from 0 V; without it every source is at its DC level.
-    """
-    vdd = corner.vdd
-    supply = f"PWL(0 0 {ramp:.6g} {vdd})" if ramp else f"{vdd}"
-    ports = " ".join(f"b{cell}" for cell in range(1, CELLS + 1))
-    lines = branch_subckt(Path(corner.netlist).read_text())
-    lines += [f"Vdd vdd 0 {supply}",
-              "Xbias band0 band1 band2 band3 preset iband vcell icp1 icp2 vdd 0 bias",
-              f"Xbranches {ports} iband vcell vdd 0 ring_branches",
-              f"Vrail iband 0 {rail:.5f}",
-              "Cw_vcell vcell 0 {1f*wire_scale}",
-              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4",
-              "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
-              "Cw_icp1 icp1 0 {1f*wire_scale}",
-              "Cw_icp2 icp2 0 {1f*wire_scale}",
-              f"Vpreset presetsrc 0 {supply if preset else 0}",
-              "Rpreset presetsrc preset 1k",
-              "Cw_preset preset 0 {8f*wire_scale}"]
-
-    # Hold band and cells as preset does, each high input rising with the supply
-    for bit in range(4):
-        lines += [f"Vband{bit} bandsrc{bit} 0 {supply if (band >> bit) & 1 else 0}",
-                  f"Rband{bit} bandsrc{bit} band{bit} 1k",
-                  f"Cw_band{bit} band{bit} 0 {{1f*wire_scale}}"]
-    for cell in range(1, CELLS + 1):
-        lines += [f"Vb{cell} bsrc{cell} 0 {0 if cell <= CELLS // 2 else supply}",
-                  f"Rb{cell} bsrc{cell} b{cell} 1k",
-                  f"Cw_b{cell} b{cell} 0 {{2f*wire_scale}}"]
-    return lines
-
-
-def settle_pct(time_s, current, at, final, signed=False):
-    """Distance of current at time `at` from final, in percent of final (a magnitude unless signed)."""
-    time_s = np.asarray(time_s, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time_s.ndim != 1 or time_s.shape != current.shape or time_s.size < 2:
-        raise MeasurementError("time and current must be equal, non-trivial arrays")
-    if not (np.all(np.isfinite(time_s)) and np.all(np.isfinite(current))) or np.any(np.diff(time_s) < 0):
-        raise MeasurementError("current record holds a non-finite sample or runs backwards")
-    if not (math.isfinite(final) and final != 0):
-        raise MeasurementError(f"final current {final!r} is not a usable reference")
-    if not time_s[0] <= at <= time_s[-1]:
-        raise MeasurementError(f"{at:.4g} s lies outside the record, {time_s[0]:.4g} to {time_s[-1]:.4g} s")
-    deviation = (float(np.interp(at, time_s, current)) - final) / abs(final) * 100
-    return deviation if signed else abs(deviation)
-
-
-def power_up(corner, band):
-    """Rail current at the end of PRESET after a supply ramp, against its settled value with preset low."""
-    cycles, end = preset_end()
-    here = scaled_header(corner, POWER_RSCALE, POWER_CSCALE)
-    rail = running_rail(corner, band)
-    progress(f"power-up: bias alone at band {band}, cells at mid-code on vcell, rail held at {rail:.4f} V "
-             f"(the ring's at code {CELLS // 2}), resistors x{POWER_RSCALE} and capacitors x{POWER_CSCALE} "
-             f"of the corner's (rscale {here.rscale:.4g}, cscale {here.cscale:.4g})")
-    workdir = Path(corner.workdir) / "power_up"
-
-    # Settled rail current with preset low, and with it high
-    nodeset = fitting.bias_nodeset(here, band, rail)
-    settled = {}
-    for preset in (False, True):
-        lines = power_up_deck(here, band, rail, preset=preset) + [nodeset]
-        body = "\n".join(lines) + "\n" + spice.control("op", "let rail_settled = i(Vrail)", "print rail_settled")
-        stem = f"settled_preset_{'high' if preset else 'low'}"
-        text = spice.run(spice.deck(here, "* ring bench, bias settled", body), stem, workdir)
-        settled[preset] = spice.printed(text, ["rail_settled"])["rail_settled"]
-    final = settled[False]
-    bypass_pct = (settled[True] - final) / abs(final) * 100
-
-    # Ramp the supply with preset high through PRESET
-    stop = end + POWER_TAIL
-    lines = power_up_deck(here, band, rail, ramp=POWER_RAMP)
-    body = "\n".join(lines) + "\n" + spice.control(
-        f"tran 0.01n {stop:.6g} 0 {POWER_MAX_STEP:.3g}", "wrdata wave.txt i(Vrail) v(xbias.mf)")
-    spice.run(spice.deck(here, "* ring bench, power-up", body), "power_up", workdir, expect=["wave.txt"])
-    wave = spice.read_wrdata(workdir / "wave.txt", ["i(Vrail)", "v(xbias.mf)"])
-    spice.check_end(wave, stop, POWER_MAX_STEP)
-    current = wave["i(Vrail)"]
-    pct = settle_pct(wave["time"], current, end, final)
-    marks = ", ".join(f"{at * 1e6:.2f} us {settle_pct(wave['time'], current, at, final, signed=True):+.3f} %"
-                      for at in (POWER_RAMP + 0.5e-6, POWER_RAMP + 1e-6, POWER_RAMP + 2e-6,
-                                 cycles * fitting.T_REF, end, stop))
-    progress(f"power-up: VDD from 0 to {corner.vdd} V in {POWER_RAMP * 1e9:.0f} ns with preset high; rail "
-             f"current {abs(final) * 1e3:.4f} mA settled with preset low, {bypass_pct:+.3f} % from it settled "
-             f"with preset high; the run's current against the first at {marks}")
-    progress(f"power-up: PRESET of {cycles} reference cycles ends {end * 1e6:.2f} us after the ramp starts, "
-             f"where the rail current is {pct:.3f} % off its settled value with preset low and "
-             f"{settle_pct(wave['time'], current, end, settled[True]):.3f} % off that with preset high")
-    return pct
 
 
 def child_cpu_seconds():
@@ -720,8 +581,8 @@ def main():
     # Kprop, supply and temperature at the lock point
     runs = operating_runs(corner, band, code, workers)
 
-    # rail current at the end of PRESET from power-up
-    preset_settle = power_up(corner, band)
+    # rail current at the end of PRESET from power-up, rail free
+    preset_settle, settle_band = powerup.preset_settle(corner, workers=workers)
 
     # replica amplifiers' loop gain at the band ends
     rails = {end: running_rail(corner, end) for end in (0, BANDS[-1])}
@@ -796,6 +657,7 @@ def main():
     print(f"settled_code_high = {code_high:.2f}")
     print(f"hold_room_mhz = {room / 1e6:.2f}")
     print(f"spread_room_cells = {midway_code - 3:.2f}")
+    progress(f"power-up: worst rail-current error at the end of PRESET at band {settle_band}")
     print(f"preset_settle_pct = {preset_settle:.4f}")
     print(f"phase_margin_deg = {margin.margin_deg:.2f}")
     if worst_seeds:

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "logic" / "tb"))
 
 import logic_sim  # noqa: E402
 import model_plant  # noqa: E402
-from sdpll import edge_noise, fitting, jitter, model, spice, supply  # noqa: E402
+from sdpll import edge_noise, fitting, jitter, model, model_mismatch, spice, supply  # noqa: E402
 
 TEST_MODULE = "test_cold_start"
 SEED = 20261221
@@ -136,6 +136,21 @@ def main():
     figures.update(fitting.evaluate(fit))
     figures["analog_area_um2"] = fitting.analog_area_um2(corner)
 
+    # Scale Icp1, Icp2 and Kprop by the seeds' operating points, before the parallel runs below
+    seeds_wall, seeds_cpu = time.time(), fitting.child_cpu_seconds()
+    mismatch_lines, mismatch_failure = [], None
+    try:
+        seeds = model_mismatch.run(corner, fit, fitting.log)
+        extremes = model_mismatch.worst(seeds)
+        mismatch_lines = model_mismatch.summary_lines(extremes)
+        fitting.log("mismatch worst: bandwidth {1:.3f} MHz at seed {0}, ".format(*extremes["bw_low"])
+                    + "{1:.3f} MHz at seed {0}, ".format(*extremes["bw_high"])
+                    + "peaking {1:.3f} dB at seed {0}".format(*extremes["peaking"]))
+    except (spice.SimulationError, model_mismatch.SeedError, model.FitError) as failure:
+        mismatch_failure = f"{type(failure).__name__}: {failure}"
+    fitting.log(f"mismatch seeds took {time.time() - seeds_wall:.1f} s of wall time and "
+                f"{fitting.child_cpu_seconds() - seeds_cpu:.1f} s of ngspice CPU")
+
     # Step the supply, time the edges and estimate the jitter side by side
     parts_began = time.time()
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -173,16 +188,27 @@ def main():
                 "steps with 100 ns edges from either worst settled code, the ring moved by the fast and settled "
                 "drifts and the bias's slow response measured on transistors; supply_step_offset_ps is the largest "
                 "fb-to-ref offset of those runs")
+    fitting.log("bandwidth_mismatch_mhz (lowest, then highest) and peaking_mismatch_db are the worst over "
+                "the seeds of the model at the table's trims, with cp1's and the cell's currents and Kprop "
+                "scaled by each seed's DC operating point against the nominal")
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
+    for line in mismatch_lines:
+        print(line)
     print(f"cpu_s = {fitting.child_cpu_seconds() - began + time.process_time():.0f}")
     fitting.log(f"wall {time.time() - wall:.0f} s")
 
     # A cold start that could not run is a failed simulation; one that ran and missed is a figure
+    failed = False
     if cold_start.broken:
         fitting.log(f"failed: the cold start did not run ({cold_start.broken})")
-        return 1
-    return 0
+        failed = True
+
+    # A seed that could not be solved fails the run, since the worst over the rest could hide it
+    if mismatch_failure:
+        fitting.log(f"failed: no mismatch figures ({mismatch_failure})")
+        failed = True
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":

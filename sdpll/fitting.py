@@ -118,7 +118,7 @@ def fit_ring(corner, band, rest):
     prop_freq = np.array([hertz for hertz, _ in prop_results])
     rail = float(np.interp(lock_code, codes, rails))
     ring = model.Ring(band=band, codes=np.array(codes, dtype=float), freq=freq, prop=np.array(props),
-                      prop_freq=prop_freq, prop_rest=rest)
+                      prop_freq=prop_freq, prop_rest=rest, rail=rail)
     return ring, lock_code, rail
 
 

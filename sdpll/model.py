@@ -64,13 +64,17 @@ def _positive(name, value):
 
 @dataclass
 class Ring:
-    """Ring frequency over the cells on (prop at rest) and over prop at the locked code."""
+    """Ring frequency over the cells on (prop at rest) and over prop at the locked code.
+
+    rail, where known, is the mean rail voltage at the locked code with prop at rest.
+    """
     band: int
     codes: np.ndarray
     freq: np.ndarray
     prop: np.ndarray
     prop_freq: np.ndarray
     prop_rest: float
+    rail: float = None
 
     def __post_init__(self):
         self.codes = _axis("ring codes", self.codes)
@@ -86,6 +90,8 @@ class Ring:
         if np.any(np.diff(self.prop_freq) >= 0):
             raise FitError("the ring must slow down as prop rises (Kprop = -df/dVprop > 0)")
         self._prop_zero = float(np.interp(self.prop_rest, self.prop, self.prop_freq))
+        if self.rail is not None:
+            self.rail = _positive("running rail voltage", self.rail)
 
     def code_frequency(self, cells_on):
         return float(np.interp(cells_on, self.codes, self.freq))

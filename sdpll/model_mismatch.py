@@ -20,7 +20,12 @@ BLOCKS = ("bias", "cp1", "ring", "cp2", "storage_cell")
 
 RATIOS = ("icp1_up", "icp1_down", "icp2_up", "icp2_down", "kprop")
 FIGURES = ("ref1", "ref2", "icp1_up", "icp1_down", "icp2_up", "icp2_down", "gprop")
-PRINTED = ("gprop", "ref1", "ref2", "prop_off", "prop_up", "prop_down", "store_off", "store_up", "store_down")
+# Switch states of both pumps, each solved in a deck of its own, and the values each deck prints
+STATES = {"off": (0, 0), "up": (1, 0), "down": (0, 1)}
+STATE_PRINTED = {"off": ("gprop", "ref1_off", "ref2_off", "prop_off", "store_off"),
+                 "up": ("ref1_up", "ref2_up", "prop_up", "store_up"),
+                 "down": ("ref1_down", "ref2_down", "prop_down", "store_down")}
+PRINTED = tuple(name for names in STATE_PRINTED.values() for name in names)
 RESULTS = ("bw_min_mhz", "bw_max_mhz", "peaking_db")
 
 # A bias output under this has solved on the core's dead branch
@@ -46,33 +51,38 @@ def _number(name, value):
 def operating_figures(values):
     """Bias outputs and pump currents in amps, and the prop device's conductance in siemens.
 
-    values holds the deck's printed currents: i(Vprop) for cp1 and i(Vstore) for the cell with
-    both switches off, up on and dn on, i(Vref1) and i(Vref2) into the bias's outputs, and gprop.
+    values holds the printed currents of the three decks: i(Vprop) for cp1 and i(Vstore) for the
+    cell with both switches off, up on and dn on, i(Vref1) and i(Vref2) into the bias's outputs
+    in each, and gprop.
     """
     missing = [name for name in PRINTED if name not in values]
     if missing:
         raise SeedError(f"no operating-point value of {', '.join(missing)}")
     v = {name: _number(name, values[name]) for name in PRINTED}
-    figures = {"ref1": v["ref1"], "ref2": v["ref2"],
+    dead = [name for name in PRINTED if name.startswith("ref") and v[name] < LEAST_REFERENCE]
+    if dead:
+        raise SeedError("the bias has not started: " + ", ".join(f"{name} {v[name]:.3g} A" for name in dead))
+    figures = {"ref1": v["ref1_off"], "ref2": v["ref2_off"],
                "icp1_up": v["prop_off"] - v["prop_up"], "icp1_down": v["prop_down"] - v["prop_off"],
                "icp2_up": v["store_off"] - v["store_up"], "icp2_down": v["store_down"] - v["store_off"],
                "gprop": v["gprop"]}
-    for name in ("ref1", "ref2"):
-        if figures[name] < LEAST_REFERENCE:
-            raise SeedError(f"the bias gives {figures[name]:.3g} A at {name}, so it has not started")
     wrong = [name for name, value in figures.items() if value <= 0]
     if wrong:
         raise SeedError("not positive: " + ", ".join(f"{name} {figures[name]:.3g}" for name in wrong))
     return figures
 
 
-def log_figures(text):
-    """operating_figures of the values that an operating-point deck printed to its log."""
+def log_values(text, names=PRINTED):
+    """The named values that operating-point decks printed to their logs."""
     try:
-        values = spice.printed(text, PRINTED)
+        return spice.printed(text, names)
     except spice.SimulationError as failure:
         raise SeedError(str(failure)) from None
-    return operating_figures(values)
+
+
+def log_figures(text):
+    """operating_figures of the values printed in text, the three decks' logs joined."""
+    return operating_figures(log_values(text))
 
 
 def ratios(nominal, seed):
@@ -151,12 +161,16 @@ def printed_nodes(text):
 
 # Operating points
 
-def point_body(corner, fit, trims, hint, listing=False):
-    """Bias, cp1, cp2 with one active cell, and the ring with its rail held, at the table's trims."""
+def point_body(corner, fit, trims, hint, state):
+    """Bias, cp1, cp2 with one active cell, and the ring with its rail held, at the table's trims.
+
+    state names the pump switches that are on (see STATES).
+    """
     ports = decks.netlist_ports(corner)
     vdd = corner.vdd
     ring = fit.ring
     rest = fit.pump1.rest
+    up, down = STATES[state]
     lock_code = int(round(float(np.interp(fitting.TARGET_HZ, ring.freq, ring.codes))))
     cp1_nets = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "ibias": "ibias1", "prop": "prop",
                 "vdd": "vdd", "vss": "0"}
@@ -173,23 +187,20 @@ def point_body(corner, fit, trims, hint, listing=False):
              decks.instance("Xcell", "storage_cell", cell_nets, ports),
              decks.instance("Xring", "ring", ring_nets, ports),
              *fitting.trim_sources("trim1_", trims[0], vdd), *fitting.trim_sources("trim2_", trims[1], vdd),
-             "Vup up 0 0", "Vupb upb 0 {vdd}", "Vdn dn 0 0", "Vdnb dnb 0 {vdd}",
+             f"Vup up 0 {vdd * up}", f"Vupb upb 0 {vdd * (1 - up)}",
+             f"Vdn dn 0 {vdd * down}", f"Vdnb dnb 0 {vdd * (1 - down)}",
              f"Vprop prop 0 {rest:.4f}", f"Vstore b 0 {vdd / 2:.4f}",
              f"Vpropring propring 0 dc {rest:.4f} ac 1"]
     lines += [f"Vb{cell} b{cell} 0 {0.0 if cell <= lock_code else vdd}" for cell in range(1, fitting.CELLS + 1)]
     lines += hint
 
-    # Read the prop device's conductance, then each pump off, on up and on dn
-    # A let lives in the plot of its own analysis, so each value is printed before the next op.
-    def read(*pairs):
-        return [f"let {name} = {vector}" for name, vector in pairs] + [f"print {name}" for name, _ in pairs]
-
-    commands = ["ac lin 1 1k 1k", *read(("gprop", "-real(i(Vrail))")), "op", *(["print all"] if listing else [])]
-    commands += read(("ref1", "i(Vref1)"), ("ref2", "i(Vref2)"), ("prop_off", "i(Vprop)"), ("store_off", "i(Vstore)"))
-    commands += [f"alter Vup dc={vdd}", "alter Vupb dc=0", "op"]
-    commands += read(("prop_up", "i(Vprop)"), ("store_up", "i(Vstore)"))
-    commands += ["alter Vup dc=0", f"alter Vupb dc={vdd}", f"alter Vdn dc={vdd}", "alter Vdnb dc=0", "op"]
-    commands += read(("prop_down", "i(Vprop)"), ("store_down", "i(Vstore)"))
+    # Read the prop device's conductance with the pumps off, then the operating point
+    # A let lives in the plot of its own analysis, so each value is printed before the next one.
+    commands = ["ac lin 1 1k 1k", "let gprop = -real(i(Vrail))", "print gprop"] if state == "off" else []
+    commands += ["op", "print all"]
+    vectors = {"ref1": "i(Vref1)", "ref2": "i(Vref2)", "prop": "i(Vprop)", "store": "i(Vstore)"}
+    for name, vector in vectors.items():
+        commands += [f"let {name}_{state} = {vector}", f"print {name}_{state}"]
     return "\n".join(lines) + "\n" + spice.control(*commands)
 
 
@@ -206,12 +217,13 @@ def own_hint(corner, fit, netlist, folder):
     return [fitting.bias_nodeset(seeded, fit.ring.band, rail, folder / "bias", fitting.BIAS_NODES) + " " + stages]
 
 
-def solve(corner, fit, trims, netlist, hint, folder, stem, listing=False):
-    """One operating-point deck: its figures, and the log text."""
+def solve(corner, fit, netlist, hint, folder, state, stem):
+    """One state's deck: its log text, in which every value of the state must be printed."""
     text = spice.deck(corner, f"* model mismatch operating point, {stem}",
-                      point_body(corner, fit, trims, hint, listing), netlist=netlist)
+                      point_body(corner, fit, TRIM_TABLE[fit.ring.band], hint, state), netlist=netlist)
     log_text = spice.run_once(text, stem, folder)
-    return log_figures(log_text), log_text
+    log_values(log_text, STATE_PRINTED[state])
+    return log_text
 
 
 def seeded_copy(corner, seed, folder):
@@ -222,26 +234,40 @@ def seeded_copy(corner, seed, folder):
     return netlist, counts
 
 
-def nominal_point(corner, fit, trims, folder):
-    """Figures of seed 0 and a .nodeset of every node it solved, for the seeds."""
+def nominal_point(corner, fit, folder):
+    """Figures of seed 0, and for each state a .nodeset of every node it solved, for the seeds.
+
+    A seed's deck with a switch on failed at ff_0v735_m40c when it was solved after the
+    off state in the same run, from the off state's hint, so every state has a deck and hint of its own.
+    """
     netlist, counts = seeded_copy(corner, 0, folder)
-    figures, log_text = solve(corner, fit, trims, netlist, own_hint(corner, fit, netlist, folder), folder,
-                              "op", listing=True)
-    nodes = printed_nodes(log_text)
-    nodes = {node: volts for node, volts in nodes.items() if node not in PRINTED}
-    if not any(node.startswith("xbias.") for node in nodes):
-        raise SeedError("the nominal operating point listed no node of the bias")
-    return figures, nodeset_lines(nodes), counts
+    hint = own_hint(corner, fit, netlist, folder)
+    texts, hints = [], {}
+    for state in STATES:
+        texts.append(solve(corner, fit, netlist, hint, folder, state, f"op_{state}"))
+        nodes = {node: volts for node, volts in printed_nodes(texts[-1]).items() if node not in PRINTED}
+        if not any(node.startswith("xbias.") for node in nodes):
+            raise SeedError(f"the nominal operating point, {state}, listed no node of the bias")
+        hints[state] = nodeset_lines(nodes)
+    return log_figures("\n".join(texts)), hints, counts
 
 
-def seed_point(corner, fit, trims, seed, hint, folder):
-    """Figures of one seed from the nominal hint, or once more from its own bias's hint."""
+def seed_point(corner, fit, seed, hints, folder):
+    """Figures of one seed, each state solved from the nominal's hint or once more from its own bias's.
+
+    Returns the figures and the states that needed the second run, with the first run's failure.
+    """
     netlist, _ = seeded_copy(corner, seed, folder)
-    try:
-        return solve(corner, fit, trims, netlist, hint, folder, "op")[0], None
-    except (spice.SimulationError, SeedError) as failure:
-        first = str(failure).splitlines()[0]
-    return solve(corner, fit, trims, netlist, own_hint(corner, fit, netlist, folder), folder, "op_own")[0], first
+    texts, retried, own = [], {}, None
+    for state in STATES:
+        try:
+            texts.append(solve(corner, fit, netlist, hints[state], folder, state, f"op_{state}"))
+            continue
+        except (spice.SimulationError, SeedError) as failure:
+            retried[state] = str(failure).splitlines()[0]
+        own = own or own_hint(corner, fit, netlist, folder)
+        texts.append(solve(corner, fit, netlist, own, folder, state, f"op_{state}_own"))
+    return log_figures("\n".join(texts)), retried
 
 
 def run(corner, fit, log, seeds=SEEDS, workers=WORKERS):
@@ -250,7 +276,7 @@ def run(corner, fit, log, seeds=SEEDS, workers=WORKERS):
         raise SeedError("the fit holds no running rail voltage")
     trims = TRIM_TABLE[fit.ring.band]
     folder = Path(corner.workdir) / "mismatch"
-    nominal, hint, counts = nominal_point(corner, fit, trims, folder / "seed_0")
+    nominal, hints, counts = nominal_point(corner, fit, folder / "seed_0")
     log(f"mismatch: delvtrand of {mismatch.SIGMA_VT * 1e3:g} mV sigma on every transistor of "
         + ", ".join(f"{name} ({count})" for name, count in counts.items())
         + f", seeds {seeds[0]} to {seeds[-1]}, DC operating points at band {fit.ring.band}, trims {trims}")
@@ -260,7 +286,7 @@ def run(corner, fit, log, seeds=SEEDS, workers=WORKERS):
         f"prop device {nominal['gprop'] * 1e3:.3f} mS")
     results = {}
     with ThreadPoolExecutor(max_workers=max(1, min(2, workers))) as pool:
-        jobs = {seed: pool.submit(seed_point, corner, fit, trims, seed, hint, folder / f"seed_{seed}")
+        jobs = {seed: pool.submit(seed_point, corner, fit, seed, hints, folder / f"seed_{seed}")
                 for seed in seeds}
         for seed, job in jobs.items():
             try:
@@ -271,8 +297,8 @@ def run(corner, fit, log, seeds=SEEDS, workers=WORKERS):
                 results[seed] = f"{type(failure).__name__}: {str(failure).splitlines()[0]}"
                 log(f"mismatch seed {seed}: failed, {results[seed]}")
                 continue
-            if retried:
-                log(f"mismatch seed {seed}: solved from its own bias's hint after {retried}")
+            for state, reason in retried.items():
+                log(f"mismatch seed {seed}: {state} solved from its own bias's hint after {reason}")
             found = results[seed]
             log(f"mismatch seed {seed}: Icp1 x{ratio['icp1_up']:.3f} up, x{ratio['icp1_down']:.3f} down; "
                 f"Icp2 x{ratio['icp2_up']:.3f} up, x{ratio['icp2_down']:.3f} down; Kprop x{ratio['kprop']:.3f}; "

@@ -34,15 +34,16 @@ def report(name, value):
 
 # Operating-point figures
 
-def test_log_figures_of_a_solved_deck():
+def test_log_figures_of_solved_decks():
     found = model_mismatch.log_figures((CASES / "model_mismatch_op.txt").read_text())
     report("figures of the case", found)
-    assert found["icp1_up"] == pytest.approx(4.31274e-05 + 2.648903e-11)
-    assert found["icp1_down"] == pytest.approx(4.272203e-05 - 2.648903e-11)
-    assert found["icp2_up"] == pytest.approx(3.56205e-06 + 8.377981e-09)
-    assert found["icp2_down"] == pytest.approx(3.557017e-06 - 8.377981e-09)
-    assert found["gprop"] == pytest.approx(1.739487e-03)
-    assert found["ref1"] == pytest.approx(1.010403e-05)
+    assert found["icp1_up"] == pytest.approx(4.31280e-05 + 2.585730e-11)
+    assert found["icp1_down"] == pytest.approx(4.272138e-05 - 2.585730e-11)
+    assert found["icp2_up"] == pytest.approx(9.54546e-07 + 4.238245e-10)
+    assert found["icp2_down"] == pytest.approx(9.823125e-07 - 4.238245e-10)
+    assert found["gprop"] == pytest.approx(1.743192e-03)
+    assert found["ref1"] == pytest.approx(1.010383e-05)
+    assert found["ref2"] == pytest.approx(9.953780e-06)
 
 
 def test_garbled_log_fails():
@@ -52,26 +53,29 @@ def test_garbled_log_fails():
         model_mismatch.log_figures("")
 
 
+VALUES = {"gprop": 1.7e-3, "prop_off": 0.0, "prop_up": -43e-6, "prop_down": 42e-6,
+          "store_off": 0.0, "store_up": -3.6e-6, "store_down": 3.5e-6,
+          **{f"ref{k}_{state}": 1e-5 for k in (1, 2) for state in model_mismatch.STATES}}
+
+
 def test_swapped_pump_sign_fails():
-    values = {"gprop": 1.7e-3, "ref1": 1e-5, "ref2": 1e-5, "prop_off": 0.0, "prop_up": -43e-6,
-              "prop_down": 42e-6, "store_off": 0.0, "store_up": -3.6e-6, "store_down": 3.5e-6}
-    assert model_mismatch.operating_figures(values)["icp1_up"] == pytest.approx(43e-6)
+    assert model_mismatch.operating_figures(VALUES)["icp1_up"] == pytest.approx(43e-6)
+    assert model_mismatch.operating_figures(VALUES)["icp2_down"] == pytest.approx(3.5e-6)
     for name in ("prop_up", "store_down"):
         with pytest.raises(model_mismatch.SeedError):
-            model_mismatch.operating_figures({**values, name: -values[name]})
+            model_mismatch.operating_figures({**VALUES, name: -VALUES[name]})
 
 
-def test_dead_bias_fails():
-    values = {"gprop": 1.7e-3, "ref1": 2e-9, "ref2": 1e-5, "prop_off": 0.0, "prop_up": -1e-9,
-              "prop_down": 1e-9, "store_off": 0.0, "store_up": -3.6e-6, "store_down": 3.5e-6}
-    with pytest.raises(model_mismatch.SeedError):
-        model_mismatch.operating_figures(values)
+def test_dead_bias_in_any_state_fails():
+    for name in ("ref1_off", "ref2_up", "ref1_down"):
+        with pytest.raises(model_mismatch.SeedError):
+            model_mismatch.operating_figures({**VALUES, name: 2e-9})
 
 
 def test_listed_nodes_leave_out_inner_nodes():
     nodes = model_mismatch.printed_nodes((CASES / "model_mismatch_op.txt").read_text())
-    assert nodes["xbias.mf"] == pytest.approx(0.2921311)
-    assert nodes["iband"] == pytest.approx(0.37)
+    assert nodes["icp1"] == pytest.approx(0.3930137)
+    assert nodes["iband"] == pytest.approx(0.3672)
     assert not any("#" in node for node in nodes)
     line = model_mismatch.nodeset_lines({"a": 0.1, "b": 0.25})
     assert line == [".nodeset v(a)=0.1 v(b)=0.25"]
@@ -196,10 +200,10 @@ def test_run_counts_a_seed_that_fails_twice(tmp_path, monkeypatch):
     class Corner:
         workdir = tmp_path
 
-    def seed_point(corner, fit, trims, seed, hint, folder):
+    def seed_point(corner, fit, seed, hints, folder):
         if seed == 3:
             raise model_mismatch.spice.OperatingPointError("seed 3 found no operating point")
-        return figures(icp1_up=1 + 0.05 * seed), None
+        return figures(icp1_up=1 + 0.05 * seed), {}
 
     monkeypatch.setattr(model_mismatch, "nominal_point", lambda *args: (NOMINAL, [], {"bias": 1}))
     monkeypatch.setattr(model_mismatch, "seed_point", seed_point)
@@ -219,3 +223,36 @@ def test_run_needs_the_running_rail(tmp_path):
 
     with pytest.raises(model_mismatch.SeedError):
         model_mismatch.run(Corner(), synthetic_fit(), print)
+
+
+def scripted_seed(tmp_path, monkeypatch, failing):
+    """seed_point with each deck's run scripted: the (state, hint) pairs in failing raise."""
+    case = (CASES / "model_mismatch_op.txt").read_text()
+    runs = []
+
+    def solve(corner, fit, netlist, hint, folder, state, stem):
+        runs.append((state, hint[0]))
+        if (state, hint[0]) in failing:
+            raise model_mismatch.spice.OperatingPointError(f"{stem}: no operating point")
+        return case
+
+    monkeypatch.setattr(model_mismatch, "seeded_copy", lambda corner, seed, folder: (folder / "copy.sp", {}))
+    monkeypatch.setattr(model_mismatch, "own_hint", lambda *args: ["own"])
+    monkeypatch.setattr(model_mismatch, "solve", solve)
+    hints = {state: ["nominal"] for state in model_mismatch.STATES}
+    return runs, lambda: model_mismatch.seed_point(None, None, 1, hints, tmp_path)
+
+
+def test_a_state_that_fails_is_rerun_once_from_its_own_hint(tmp_path, monkeypatch):
+    runs, seed_point = scripted_seed(tmp_path, monkeypatch, {("up", "nominal")})
+    found, retried = seed_point()
+    assert list(retried) == ["up"]
+    assert runs == [("off", "nominal"), ("up", "nominal"), ("up", "own"), ("down", "nominal")]
+    assert found["icp1_up"] == pytest.approx(4.31280e-05 + 2.585730e-11)
+
+
+def test_a_state_that_fails_twice_fails_the_seed(tmp_path, monkeypatch):
+    runs, seed_point = scripted_seed(tmp_path, monkeypatch, {("down", "nominal"), ("down", "own")})
+    with pytest.raises(model_mismatch.spice.SimulationError):
+        seed_point()
+    assert runs[-2:] == [("down", "nominal"), ("down", "own")]

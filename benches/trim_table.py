@@ -7,7 +7,8 @@ Each fit is the model_fit.json that the model bench leaves in its run folder, th
 fits from runs at tt, ss and ff and the crossing fits from runs moved to a range crossing
 (--temp, --vdd, --rscale, --cscale). For each band that a corner fit locked in,
 sdpll.model.margin_trims keeps the corner's 15 % margin and meets the limits at the crossing
-fits that locked in the same band, or comes as near to them as it can. A band that only crossing fits
+fits that locked in the same band where a pair can; a crossing that no pair meets leaves the
+corner's own choice in place and is printed with its miss. A band that only crossing fits
 locked in keeps 5 % at its first crossing fit, with the most cp2 current, judged with the
 others as crossings.
 Bands between two fitted bands take both codes interpolated linearly in band and rounded,
@@ -86,7 +87,7 @@ def render(rows, table):
              "# sdpll.model.margin_trims chose the codes at each fitted band: of the pairs that keep "
              f"{model.TRIM_MARGIN:.0%}",
              "# to 2 MHz, 4 MHz and 1.5 dB over the settled positions and the hand-over at the corner's fit,",
-             "# those that meet the limits at the band's crossing fits, or come nearest, then the most cp2",
+             "# those that meet the limits at the band's crossing fits where any does, then the most cp2",
              "# current, then the bandwidth centred nearest 3 MHz. A band with crossing fits only keeps",
              f"# {CROSSING_MARGIN:.0%} there, since less cp2 buys margin at the cost of static offset in lock.",
              "# Other bands are interpolated in band.",

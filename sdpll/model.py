@@ -739,10 +739,13 @@ def margin_trims(fit, margin=TRIM_MARGIN, target_hz=3e6, crossings=()):
 
     Every pair is judged over the settled positions and the hand-over. Of the pairs that keep
     `margin` to every limit at fit, those are kept that meet every limit at the fits in crossings
-    (the same band at range crossings), or come nearest to it; of those, the ones with
-    the most cp2 current (the fastest integral path); and of those, the pair whose bandwidth span
-    at fit is centred nearest target_hz. Where no pair keeps the margin at fit, the pair with
-    the largest least margin there is returned.
+    (the same band at range crossings), where any pair does; of those, the ones with the most
+    cp2 current (the fastest integral path); and of those, the pair whose bandwidth span at fit
+    is centred nearest target_hz. Where no pair keeps the margin at fit, the pair with the
+    largest least margin there is returned.
+
+    A crossing that no kept pair meets is not chased further: coming nearest to it drove cp2 to
+    its lowest code, and with it the corner's lock offset past its limit.
     """
     scored = []
     for trim1 in range(TRIM_CODES):
@@ -755,10 +758,8 @@ def margin_trims(fit, margin=TRIM_MARGIN, target_hz=3e6, crossings=()):
         best = max(scored, key=lambda entry: entry[0])
         return best[1], best[2], best[3]
 
-    def crossing_margin(entry):
-        if not crossings:
-            return 0.0
-        return min(0.0, min(trim_margin(loop_figures(other, entry[1], entry[2])) for other in crossings))
+    def meets_crossings(entry):
+        return all(trim_margin(loop_figures(other, entry[1], entry[2])) >= 0 for other in crossings)
 
-    best = max(kept, key=lambda entry: (crossing_margin(entry), fit.cells.trim[entry[2]], entry[4]))
+    best = max(kept, key=lambda entry: (meets_crossings(entry), fit.cells.trim[entry[2]], entry[4]))
     return best[1], best[2], best[3]

@@ -6,7 +6,7 @@
 # The band that the search settles on tracks the ring's speed, so the table is indexed by band.
 # sdpll.model.margin_trims chose the codes at each fitted band: of the pairs that keep 15%
 # to 2 MHz, 4 MHz and 1.5 dB over the settled positions and the hand-over at the corner's fit,
-# those that meet the limits at the band's crossing fits, or come nearest, then the most cp2
+# those that meet the limits at the band's crossing fits where any does, then the most cp2
 # current, then the bandwidth centred nearest 3 MHz. A band with crossing fits only keeps
 # 5% there, since less cp2 buys margin at the cost of static offset in lock.
 # Other bands are interpolated in band.
@@ -18,12 +18,12 @@
 # | tt_r085 | crossing | 4 | 1.41 | (4, 2) | 2.60 | 3.26 | 1.42 | 0.053 |
 # | tt | corner | 6 | 1.57 | (4, 2) | 2.77 | 3.36 | 1.23 | 0.160 |
 # | tt_r115 | crossing | 7 | 1.75 | (4, 4) | 3.01 | 3.76 | 1.41 | 0.060 |
-# | ss | corner | 10 | 0.60 | (10, 0) | 2.35 | 2.53 | 0.51 | 0.177 |
-# | ss_m40 | crossing | 10 | 1.06 | (10, 0) | 3.92 | 4.15 | 0.40 | -0.038 |
+# | ss | corner | 10 | 0.60 | (12, 6) | 2.77 | 3.35 | 1.23 | 0.163 |
+# | ss_m40 | crossing | 10 | 1.06 | (12, 6) | 4.69 | 5.44 | 0.97 | -0.361 |
 
 TRIM_TABLE = {
     0: (1, 0), 1: (1, 0), 2: (1, 0), 3: (2, 1),
     4: (4, 2), 5: (4, 2), 6: (4, 2), 7: (4, 4),
-    8: (6, 3), 9: (8, 1), 10: (10, 0), 11: (10, 0),
-    12: (10, 0), 13: (10, 0), 14: (10, 0), 15: (10, 0),
+    8: (7, 5), 9: (9, 5), 10: (12, 6), 11: (12, 6),
+    12: (12, 6), 13: (12, 6), 14: (12, 6), 15: (12, 6),
 }

@@ -324,10 +324,11 @@ def test_margin_trims_meet_a_crossing_without_giving_up_the_corner():
     assert model.trim_margin(figures) >= model.TRIM_MARGIN
     assert model.trim_margin(model.loop_figures(crossing, trim1, trim2)) >= 0
 
-    # A crossing that no pair can meet leaves the corner's margin in place
+    # A crossing that no pair can meet leaves the corner's own choice in place, cp2 included
     far = synthetic_fit(ring=synthetic_ring(kprop=KPROP * 4))
     trim1, trim2, figures = model.margin_trims(fit, crossings=[far])
     assert model.trim_margin(figures) >= model.TRIM_MARGIN
+    assert (trim1, trim2) == alone[:2]
 
 
 def test_trim_margin_takes_the_worst_limit_either_way():

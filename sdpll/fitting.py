@@ -375,7 +375,7 @@ PFD_NETS = {"ref": "ref", "fb": "fb", "en": "en", "up": "up", "upb": "upb", "dn"
 
 
 def pulse_bench(corner, ports, drive):
-    """Bias, PFD, cp1, cp2 and a storage cell at the nominal trims, with en rising at 1 ns.
+    """Bias core and pump references, PFD, cp1, cp2 and a storage cell at the nominal trims, with en rising at 1 ns.
 
     drive holds the lines that drive ref and fb.
     """
@@ -384,7 +384,11 @@ def pulse_bench(corner, ports, drive):
                 "vdd": "vdd", "vss": "0"}
     cp1_nets.update({f"trim{k}": f"trim1_{k}" for k in range(4)})
     cp2_nets, cell_nets = integral_path_nets()
-    lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, 8),
+    # Keep only the bias's core and pump references, since the rail feeders feed nothing here
+    pumps = behavioural.pump_bias(behavioural.subckt_text(Path(corner.netlist).read_text(), "bias"))
+    band = [line for line in bias_lines(ports, 8) if not line.startswith("Xbias ")]
+    lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", pumps,
+             "Xbias band0 band1 band2 band3 0 iband vcell icp1 icp2 vdd 0 bias_pumps", *band,
              f"Vrail iband 0 {vdd / 2:.4f}",
              decks.instance("Xpfd", "pfd", PFD_NETS, ports),
              decks.instance("Xcp1", "cp1", cp1_nets, ports),
@@ -402,7 +406,7 @@ def pulse_bench(corner, ports, drive):
              "Cw_a a 0 {1f*wire_scale}",
              # Shunt every node by 1 TOhm, since a cell slip at ff left the operating point unsolved
              ".option method=trap chgtol=1e-18 rshunt=1e12",
-             bias_nodeset(corner, 8, vdd / 2)]
+             bias_nodeset(corner, 8, vdd / 2, nodes=BIAS_CORE_NODES)]
     return lines
 
 

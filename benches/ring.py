@@ -421,23 +421,28 @@ def seed_end(corner, seed, band, code, nominal_hint):
         return run_segments(here, stem, here.workdir / f"{stem}_own", band, [code])[0][0]
 
 
+def worst_end(values, pick):
+    """The worst of one band end over the seeds (pick max for band 0, min for band 15), with its seed."""
+    if not values:
+        raise MeasurementError("no seed gave this band end")
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values.values()):
+        raise MeasurementError("a seed's band end is not a finite frequency")
+    seed = pick(values, key=values.get)
+    return values[seed], seed
+
+
 def worst_ends(lows, highs):
     """Highest band-0 and lowest band-15 frequency over the seeds, with the seed of each."""
     if not lows or not highs or set(lows) != set(highs):
         raise MeasurementError("every seed needs both band ends")
-    values = list(lows.values()) + list(highs.values())
-    if not all(math.isfinite(value) and value > 0 for value in values):
-        raise MeasurementError("a seed's band end is not a finite frequency")
-    low_seed = max(lows, key=lows.get)
-    high_seed = min(highs, key=highs.get)
-    return (lows[low_seed], low_seed), (highs[high_seed], high_seed)
+    return worst_end(lows, max), worst_end(highs, min)
 
 
 def mismatch_ends(corner, seeds=MISMATCH_SEEDS, workers=2):
     """Band 0 with no cell on and band 15 with every cell on, over the fixed seeds.
 
-    Returns the worst of each end, or None for both when a seed failed twice, so that the
-    rows print no figure and fail.
+    Returns the worst of each end with its seed, or None for an end at which a seed failed
+    twice, so that its row prints no figure and fails.
     """
     ends = ((0, 0), (BANDS[-1], CELLS))
     hints = {band: fitting.ring_nodeset(corner, band, Path(corner.workdir) / "mismatch" / f"hint_band{band}")
@@ -463,11 +468,15 @@ def mismatch_ends(corner, seeds=MISMATCH_SEEDS, workers=2):
     for seed in seeds:
         shown = [f"{value / 1e9:.4f} GHz" if value else "failed" for value in (lows[seed], highs[seed])]
         progress(f"mismatch: seed {seed}: band 0 code 0 {shown[0]}, band {BANDS[-1]} code {CELLS} {shown[1]}")
-    failed = [seed for seed in seeds if lows[seed] is None or highs[seed] is None]
-    if failed:
-        progress(f"mismatch: seeds {failed} failed, so the mismatch rows print no figure")
-        return None
-    return worst_ends(lows, highs)
+    worst = {}
+    for name, values in (("low", lows), ("high", highs)):
+        failed = [seed for seed in seeds if values[seed] is None]
+        if failed:
+            progress(f"mismatch: seeds {failed} failed at the {name} end, so its row prints no figure")
+            worst[name] = None
+        else:
+            worst[name] = worst_end(values, pick=max if name == "low" else min)
+    return worst["low"], worst["high"]
 
 
 def operating_runs(corner, band, code, workers=2):
@@ -660,12 +669,10 @@ def main():
     progress(f"power-up: worst rail-current error at the end of PRESET at band {settle_band}")
     print(f"preset_settle_pct = {preset_settle:.4f}")
     print(f"phase_margin_deg = {margin.margin_deg:.2f}")
-    if worst_seeds:
-        (low, low_seed), (high, high_seed) = worst_seeds
-        progress(f"mismatch: worst band 0 end {low / 1e9:.4f} GHz (seed {low_seed}), worst band "
-                 f"{BANDS[-1]} end {high / 1e9:.4f} GHz (seed {high_seed})")
-        print(f"cover_low_mismatch_ghz = {low / 1e9:.4f}")
-        print(f"cover_high_mismatch_ghz = {high / 1e9:.4f}")
+    for name, worst in zip(("low", "high"), worst_seeds):
+        if worst:
+            progress(f"mismatch: worst {name} end {worst[0] / 1e9:.4f} GHz (seed {worst[1]})")
+            print(f"cover_{name}_mismatch_ghz = {worst[0] / 1e9:.4f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
     for name, value in (("drift_temp_mhz", drift_temp / 1e6), ("ring_power_mw", power_mw),
                         ("kb_mhz_per_v", kb / 1e6)):

@@ -355,3 +355,12 @@ def test_seeded_corner_offsets_the_bias_and_the_ring_only(tmp_path):
     assert text.count("delvtrand=") == 2
     assert "N3 a a vss vss nmos_slvt l=40n nfin=2\n" in text
     assert here.workdir == tmp_path / "mismatch" / "seed_3"
+
+
+def test_worst_end_picks_either_way_and_refuses_a_failed_seed():
+    assert ring.worst_end({1: 3.0e9, 2: 3.2e9}, max) == (3.2e9, 2)
+    assert ring.worst_end({2: 3.2e9, 1: 3.0e9}, min) == (3.0e9, 1)
+    with pytest.raises(ring.MeasurementError):
+        ring.worst_end({1: 3.0e9, 2: None}, max)
+    with pytest.raises(ring.MeasurementError):
+        ring.worst_end({}, min)

@@ -162,11 +162,18 @@ The locked segment follows the settling run. It starts from that run's final sto
 
 ## Bias
 
-The bias block feeds the ring's rail with the band current (vband on binary-weighted PMOS sources) and biases the 32 cell branches (vcell) and both pumps (icp1, icp2). Its core is a gate-source referenced loop of 10 uA (VGS of Nref1 over Rref), with Nref1 at 3.3 uA a fin, where the rail current holds within 1.5 % from -40 to 125 C. The core's output m is low-pass filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), a corner near 2.5 kHz, so that neither the core's current noise nor the filter resistor's own noise reaches the rail in the loop's band. A switch across Rfilt is closed while preset is high, which lasts through PRESET (640 reference cycles, 2.56 us) and SEARCH, so mf settles from power-up and the search sees no filter. Every current of the block is a copy of mf.
+The bias block feeds the ring's rail with the band current (vband on binary-weighted PMOS sources) and biases the 32 cell branches (vcell) and both pumps (icp1, icp2). Its core is a gate-source referenced loop of 19.4 uA: VGS of Nref1 (a, near 0.35 V) across Rref, with Nref1 at about 5 uA a fin, where the rail current holds within 0.3 % from -40 to 125 C at tt and 0.7 % at ff, and rises by 4.7 % from cold to hot at ss, where it offsets part of the ring's own slowing. PMOS pass units on a gate line g drive Rref, and an inverter from Nref1's drain closes the loop, so g is not a diode and every PMOS on it has room for a 0.15 V source resistor at ss_0v665_125c. The m line (39 uA) is copied from g into eight NMOS diode units, each on a 0.1 V source resistor, and is low-pass filtered into mf by Rfilt (4 MOhm) and Cfilt (16 pF to vss), a corner near 2.5 kHz, so that neither the core's current noise nor the filter resistor's own noise reaches the rail in the loop's band. A switch across Rfilt is closed while preset is high, which lasts through PRESET (640 reference cycles, 2.56 us) and SEARCH, so mf settles from power-up and the search sees no filter. Every current of the block is a copy of mf.
 
-The band and cell currents are referenced to the supply by replicas of the ring's own source stacks. Each replica (one band branch's switch and source at 2.88 mA; eighteen cell switches and sources at 180 uA plus 22.5 uA a band step) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so a source's current no longer follows the voltage across it. The amplifiers settle within nanoseconds and nothing filters their outputs, because their targets move with every band step and every supply step (R4-7, R4-9); their compensation capacitors return to VDD. The replicas' thermal noise reaches the rail times their mirror ratio, so the band replica runs at a mirror ratio of 1.33 to the rail at band 11 and the cell replica carries eighteen cell currents, which costs about 1.4 mW (note "Band replica's noise kept the bias group above 1 ps"). The band step is 160 uA on a base of 650 fins, and the cell current is 10 uA plus 1.25 uA a band step, so a cell moves the ring by 14 to 16 MHz at 4 GHz at every corner's locked band. The netlist gives the amplifiers' headroom at ss_0v665_125c beside the devices.
+Every device that sets a current copied into the rail or a pump is a set of repeated unit instances, because the specification's mismatch is 12 mV a device whatever its size: eight pass units, eight m-line sources, eight Nref6 units, four units each for Nicp1 and Nicp2, 16 band replica sinks, and an 80-fin source unit for the band replica (14), the base branch (7) and the band bits (1, 2, 4 and 8). The source resistors cut the effect of 12 mV on a unit from 16 to 23 % of its current to about 5 % (PMOS) and 7 % (NMOS). Summed over every device of the bias, one sigma moves the rail current by 6.1 % and Icp1 by 5.6 % at tt (4.9 % and 4.7 % at ss, 7.3 % and 6.2 % at ff), against the plan's 3 %, and the rest is kept as margin at the cover's ends (note "Single-device mirrors moved the rail and pump currents by 12 to 19 % per sigma"). See Mismatch for the seeded runs.
 
-Three runs check the bias's dynamics. The ring bench's power-up run ramps the supply from 0 V in 100 ns with preset high and the corner's resistors 15 % and capacitors 10 % higher, holds the rail at its running voltage through an ammeter, and prints `preset_settle_pct`, the rail current's distance from its settled value at the end of PRESET (project row `preset_settle`, at most 0.5 %). `make bandstep CORNER=...` steps the band in the search's order and timing on the ring and bias transistors with the same resistor and capacitor spread and compares each trial's count with that band's own settled count (within 0.5 count, R4-7); the records are `doc/records/bandstep-CORNER.txt`. The model bench measures the ring's fast and settled supply drift and the rail current's slow response on transistors at both worst settled codes and runs the model in lock through +35 mV and -35 mV steps with 100 ns edges (`supply_step_events`, R4-9); a step that would leave the 0.665 to 0.735 V range is run and printed apart, and not counted.
+The band and cell currents are referenced to the supply by replicas of the ring's own source stacks. Each replica (the band switch and 14 source units at 2.88 mA; eighteen cell switches and sources at 180 uA plus 22.5 uA a band step) has its drain held at the ring's rail by a five-transistor amplifier that drives vband or vcell, so a source's current no longer follows the voltage across it. The amplifiers settle within nanoseconds and nothing filters their outputs, because their targets move with every band step and every supply step (R4-7, R4-9); their compensation capacitors (12 pF and 2 pF) return to VDD. The replicas' thermal noise reaches the rail times their mirror ratio, so the band replica runs at a mirror ratio of 1.29 to the rail at band 11 and the cell replica carries eighteen cell currents (note "Band replica's noise kept the bias group above 1 ps"). The band step is one 80-fin unit (about 205 uA) on a base of seven units, and the cell current is 10 uA plus 1.25 uA a band step. The netlist gives the headroom at ss_0v665_125c beside the devices.
+
+Four runs check the bias's dynamics and stability:
+
+- The ring bench's power-up run ramps the supply from 0 V in 100 ns with preset high, the band lines and cell gates rising with it, and the corner's resistors 15 % and capacitors 10 % higher. The rail is free: the ring's five stages are replaced by a power law I = I0 (V/V0)^alpha fitted within 1 % to the whole transistor ring at codes 0, 8, 16, 24 and 32 of the same band, while the prop device, the cell branches and the rail's capacitance stay transistors. It prints `preset_settle_pct`, the worst of bands 0 and 15 of the rail current's distance from its settled value with preset low at the end of PRESET (project row `preset_settle`, at most 0.5 %). `make powerup-check CORNER=... BAND=...` runs the whole transistor ring through the same power-up outside CI and records it with the fitted load's figure in `doc/records/powerup-CORNER-bandBAND.txt`.
+- The ring bench breaks each replica amplifier's loop at its sensing gates with a series voltage and a shunt current injection (the two combined give the loop gain exactly), with the rail held at the ring's running voltage at bands 0 and 15, and prints the least phase margin as `phase_margin_deg` (project row `replica_phase_margin`, at least 45 degrees). `python3 -m sdpll.replica_loop --corner C --rail 0:V --rail 15:V` runs it alone.
+- `make bandstep CORNER=...` steps the band in the search's order and timing on the ring and bias transistors with the same resistor and capacitor spread and compares each trial's count with that band's own settled count (within 0.5 count, R4-7); the records are `doc/records/bandstep-CORNER.txt`.
+- The model bench measures the ring's fast and settled supply drift and the rail current's slow response on transistors at both worst settled codes and runs the model in lock through +35 mV and -35 mV steps with 100 ns edges (`supply_step_events`, R4-9); a step that would leave the 0.665 to 0.735 V range is run and printed apart, and not counted.
 
 ## Logic
 

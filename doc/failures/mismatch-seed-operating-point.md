@@ -19,7 +19,7 @@ Tried without success, all at ff band 0 on seeds 5, 6 and 7:
 
 ## Runs
 
-`python3 benches/ring.py --corner ff_0v735_m40c` at commit bd21efa, and scratch runs of `seed_end` with the hints above.
+`python3 benches/ring.py --corner ff_0v735_m40c` at commit d252afe, and scratch runs of `seed_end` with the hints above.
 
 ## Not covered
 

@@ -170,23 +170,23 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R5-1
      - Every current of the ring's rail and the pumps is copied through single instances, so one sigma of the specification's 12 mV a device moves the rail current by 12 to 19 % and Icp1 by 19 %, and at ss the top of the cover fell below 4.4 GHz on four of six seeds.
      - Band cover and bandwidth under mismatch
-     - Matched devices built from repeated unit instances at the lowest gm/I the headroom allows, for at most about 3 % per sigma, with the remainder as margin at the cover's ends. Not built yet (``mismatch-cover``).
-     - To come: the ring bench's band ends over eight or more seeds with 12 mV on every transistor of the bias and the ring (rows ``cover_low_mismatch`` and ``cover_high_mismatch``), and the model's bandwidth and peaking from the same seeds' currents (``bandwidth_mismatch``, ``peaking_mismatch``).
+     - Built in part. The core drives Rref through PMOS pass units on a gate line that is not a diode, so every PMOS copy and every NMOS copy of mf sits on a source resistor (0.15 V and 0.1 V), and every current-setting device of the bias is a set of repeated unit instances (note "Single-device mirrors moved the rail and pump currents by 12 to 19 % per sigma"). Summed over the bias's devices one sigma now moves the rail current by 4.9 to 7.3 % and Icp1 by 4.7 to 6.2 % over the corners, against the plan's 3 %, so the band plan keeps the rest as margin at the cover's ends (``mismatch-three-percent``). cp1's and cp2's own mirrors are still single devices and now set the pumps' spread.
+     - The ring bench's band ends over eight fixed seeds with 12 mV on every transistor of the bias and the ring, rows ``cover_low_mismatch`` and ``cover_high_mismatch`` (three seeds at ff's band 0 find no operating point, ``sdpll:spec:cover_low_mismatch``). The model bench's bandwidth and peaking after trim with Icp1, Icp2 and Kprop from the same seeds' DC operating points of the bias, cp1, cp2, the storage cell and the ring, rows ``bandwidth_mismatch`` and ``peaking_mismatch`` (missed through cp1's and cp2's mirrors, in ``signoff/pending``). Figures in the README, Mismatch.
    * - R5-2
      - Band 0 with no cell on runs above 3.6 GHz at the fast models, 0.735 V and 125 C, a point inside the specification's ranges that the crossings did not include.
      - Band cover
-     - Less base current in band 0, with the top of the cover at ss kept. Not built yet (``cover-fast-hot``).
-     - To come: the ring bench's cover rows at that crossing, recorded with the other crossings.
+     - An 80-fin source unit with seven base units and one unit a step: band 0 at that point runs at 3.334 GHz, and band 15 with every cell on at 4.752 GHz at ss (note "Band 0 above the cover at the fast models, 0.735 V and 125 C").
+     - The ring bench's run at that crossing, recorded with the other crossings (README, Range crossings).
    * - R5-3
      - The cell replica amplifier has little phase margin at ff_0v735_m40c and band 0 (about 28 degrees by hand).
      - Minor
-     - Not built yet. The threefold replicas of R4-6 scale each amplifier's devices and capacitor together, which keeps its poles where they were (``replica-phase-margin``).
-     - To come: a loop-gain run of both replica amplifiers at ff_0v735_m40c and ss_0v665_125c at the top and bottom bands, at least 45 degrees.
+     - The hand estimate did not hold: the run gave 63 degrees with the threefold replica. The unit rebuild cut it to 53 degrees, and Cvcell went from 1.5 to 2 pF.
+     - The ring bench breaks each amplifier's loop at its sensing gates with Tian's two injections, at bands 0 and 15 with the rail at the ring's running voltage, and prints ``phase_margin_deg`` (row ``replica_phase_margin``, at least 45 degrees; ``tests/test_replica_loop.py`` for the arithmetic).
    * - R5-4
      - The bias starts from a dead supply only through the prop device, and mf charges through the bypass from the core's one 10 uA copy, so the slow corners settle with little margin in PRESET.
      - Minor
-     - Not built yet (``bias-start-up``). The threefold replicas of R4-6 raised the power-up row at ss to 0.452 % of its 0.5 %.
-     - The ring bench's power-up run (rail held) prints ``preset_settle_pct`` at every corner. To come: the run from VDD = 0 with the rail free at every corner and the slow cold crossing, at the lowest and highest bands.
+     - The m line now carries 39 uA, four times the old copy, and charges Cfilt through the bypass in PRESET.
+     - The ring bench's power-up run with the rail free on a load fitted to the whole ring, at bands 0 and 15 with the passives' spread, prints ``preset_settle_pct`` (row ``preset_settle``). ``make powerup-check`` compared it with the whole transistor ring at tt and ss, band 0, before the unit rebuild (``doc/records/powerup-*.txt``: 0.221 against 0.261 % and 0.514 against 0.522 %).
    * - R5-5
      - A fresh clone of commit bf1d29e took 95 minutes of CI on 8 cores, the loop bench its critical path at 55 to 72 CPU minutes a corner.
      - CI aim

@@ -48,9 +48,11 @@ class TimingPath:
 
 
 # Kick on each node, sized for a step of about 10 mV on its load
+# latch_ref_b takes twice that: at 10 aC its half-charge check at ff moved between 0.42 and 0.59
+# of the whole when the fb kicks moved by 0.1 fs, and at 20 aC it read 0.501 each time.
 CHARGES = {
     "xrefbuf.mid": 8e-18, "ref": 15e-18, "up": 30e-18, "dnb": 30e-18,
-    "xpfd.set_ref_stack": 4e-18, "xpfd.reset_foot_ref": 6e-18, "xpfd.latch_ref_b": 10e-18,
+    "xpfd.set_ref_stack": 4e-18, "xpfd.reset_foot_ref": 6e-18, "xpfd.latch_ref_b": 20e-18,
     "xpfd.latch_ref": 8e-18, "xpfd.hold_ref": 4e-18, "xpfd.arm_ref": 6e-18, "xpfd.arm_ref_b": 4e-18,
     "xpfd.set_fb_stack": 4e-18, "xpfd.reset_foot_fb": 6e-18, "xpfd.latch_fb_b": 10e-18,
     "xpfd.latch_fb": 8e-18, "xpfd.hold_fb": 4e-18, "xpfd.arm_fb": 6e-18, "xpfd.arm_fb_b": 4e-18,

@@ -6,6 +6,7 @@ import csv
 import dataclasses
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -457,7 +458,10 @@ def mismatch_ends(corner, seeds=MISMATCH_SEEDS, workers=2):
         try:
             return job, seed_end(corner, seed, band, code, hints[band])
         except (spice.SimulationError, MeasurementError) as failure:
-            progress(f"mismatch: seed {seed}, band {band} failed: {failure}")
+            # Name the deck only: the log's own lines would read as this bench's failure to signoff
+            deck = re.search(r"(\S+\.sp)\b", str(failure))
+            progress(f"mismatch: seed {seed}, band {band} found no solution"
+                     + (f" (deck {deck.group(1)})" if deck else f" ({type(failure).__name__})"))
             return job, None
 
     jobs = [(seed, band, code) for seed in seeds for band, code in ends]

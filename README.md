@@ -41,54 +41,59 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 
 ## Results
 
-Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit d7c6e9b on a fresh clone with an empty HOME (8 cores, nothing else running), which ended SIGNOFF OPEN with exit 0 in 58.4 minutes. The CPU column gives each bench's CPU time a run at tt, ss and ff in that check.
+Every figure below is from a schematic run (transistors, estimated wire loads, no layout) or from the model fitted to schematic runs at the same corner, as the run column says. Unless a row says otherwise, the figures come from the `signoff run` of the CI check of commit 744c5de on a fresh clone with an empty HOME (8 cores), whose spec stage (2945 s) failed only the fast corner's ring rows: the bench printed the ngspice log lines of three mismatch seeds that found no operating point, and signoff read them as the bench's own failure (fixed in commit 4892a8f, which names only the deck). The figures of that run are as the bench printed them. The check was stopped in its faults stage, after the spec stage, to start the check of the fix. Five ring bench runs at the range crossings ran beside it at the lowest priority (see CPU time). The CPU column gives each bench's CPU time a run at tt, ss and ff in that check.
 
 | row | limit | tt_0v70_25c | ss_0v665_125c | ff_0v735_m40c | run | CPU a run (tt, ss, ff) |
 |---|---|---|---|---|---|---|
-| band cover, low end | at most 3.6 GHz | 2.871 | 2.397 | 3.495 | ring bench | 17.9, 17.5, 19.4 min |
-| band cover, high end | at least 4.4 GHz | 5.702 | 4.531 | 7.048 | ring bench | same run |
-| band overlap | at least 0.25 | 0.493 | 0.490 | 0.493 | ring bench | same run |
-| cell step, every cell of every band | at most 0.5 % | 0.419 | 0.377 | 0.453 | ring bench | same run |
-| Kprop at the locked band (not a limit) | | 1.58 GHz/V | 0.56 GHz/V | 3.35 GHz/V | ring bench | same run |
-| supply drift, 35 mV at a fixed band and code, settled (8 ns after the step) (not a limit) | | 63.3 (33.3) MHz | 61.5 (25.0) MHz | 80.2 (60.0) MHz | ring bench | same run |
-| temperature span, -40 to 125 C at the same band and code (not a limit) | | 14 MHz | 171 MHz | 124 MHz | ring bench | same run |
-| worst settled codes, target half-way to either neighbour band (not a limit) | | 10.3 to 21.7 | 12.2 to 19.8 | 7.9 to 23.9 | ring bench | same run |
-| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (project row) | +19.0 MHz | -7.3 MHz (missed) | -68.7 MHz (missed) | ring bench | same run |
-| cells above a[3] with spread on and 4.0 GHz midway between bands | at least 1 (project row) | 5.75 | 7.67 | 3.43 | ring bench | same run |
-| rail current at the end of PRESET from power-up, resistors +15 % and capacitors +10 % | at most 0.5 % (project row) | 0.264 | 0.452 | 0.136 | ring bench, power-up run | same run |
-| ring and bias supply power at the locked band (not a limit) | | 4.46 mW | 4.52 mW | 4.70 mW | ring bench | same run |
-| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 20.1 | 22.9 | 17.3 | pump bench | 1.0 to 1.6 min a temperature |
-| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +3.2 mV/us | +2.3 mV/us | +1.5 mV/us | pump bench | same runs |
-| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times the ring's top frequency | 0 | 0 | 0 | 0 | divider bench | 7.4, 7.7, 11.9 min |
+| band cover, low end | at most 3.6 GHz | 2.594 | 2.252 | 3.111 | ring bench | 29.4, 28.0, 33.3 min |
+| band cover, high end | at least 4.4 GHz | 5.878 | 4.795 | 7.174 | ring bench | same run |
+| band cover's low end, worst of eight mismatch seeds | at most 3.6 GHz (project row) | 2.741 | 2.428 | none (three seeds unsolved, pending) | ring bench, seeds 1 to 8 | same run |
+| band cover's high end, worst of eight mismatch seeds | at least 4.4 GHz (project row) | 5.755 | 4.707 | 6.971 | ring bench, seeds 1 to 8 | same run |
+| band overlap | at least 0.25 | 0.350 | 0.346 | 0.349 | ring bench | same run |
+| cell step, every cell of every band | at most 0.5 % | 0.433 | 0.409 | 0.443 | ring bench | same run |
+| Kprop at the locked band (not a limit) | | 1.58 GHz/V | 0.56 GHz/V | 3.34 GHz/V | ring bench | same run |
+| supply drift, 35 mV at a fixed band and code, settled (8 ns after the step) (not a limit) | | 41.3 (33.2) MHz | 17.0 (23.1) MHz | 61.8 (58.3) MHz | ring bench | same run |
+| temperature span, -40 to 125 C at the same band and code (not a limit) | | 17 MHz | 86 MHz | 140 MHz | ring bench | same run |
+| worst settled codes, target half-way to either neighbour band (not a limit) | | 9.4 to 22.5 | 10.8 to 21.1 | 6.8 to 25.0 | ring bench | same run |
+| hold room to a[3] and a[30] after 35 mV, 50 C and 20 MHz of spread | at least 0 (project row) | +23.1 MHz | +33.0 MHz | -76.2 MHz (missed) | ring bench | same run |
+| cells above a[3] with spread on and 4.0 GHz midway between bands | at least 1 (project row) | 5.05 | 6.18 | 2.32 | ring bench | same run |
+| rail current at the end of PRESET after a 100 ns ramp from 0 V, rail free, bands 0 and 15, resistors +15 % and capacitors +10 % | at most 0.5 % (project row) | 0.126 | 0.299 | 0.058 | ring bench, power-up run on the fitted ring load | same run |
+| least phase margin of the two replica amplifiers at bands 0 and 15 | at least 45 degrees (project row) | 72.6 | 81.1 | 60.7 | ring bench, loop gain with Tian's injections | same run |
+| ring and bias supply power at the locked band (not a limit) | | 4.40 mW | 4.57 mW | 4.57 mW | ring bench | same run |
+| static phase error, worst of -40, 25 and 125 C over the nominal run and 30 seeds, pumps at their nominal trims | at most 40 ps | 16.5 | 21.3 | 13.3 | pump bench | 0.8 to 1.3 min a temperature |
+| pair drift toward the resting cell's rail, least of the seeds and temperatures (not a limit) | | +7.8 mV/us | +7.7 mV/us | +3.0 mV/us | pump bench | same runs |
+| divider miscounts: every modulus 8 to 31 across the ext boundary, 12 MASH cycles, 9 periods at 1.2 times a fixed ring top | 0 | 0 | 0 | 0 | divider bench | 6.6, 6.2, 9.0 min |
 | MASH cycles checked | at least 1000 | 12 | 12 | 12 | divider bench | same run |
-| cold start to lock, logic against the model, PRESET of 2.56 us included | at most 20 us | 13.08 | 11.80 | 13.08 | model bench | 9.6, 9.4, 10.9 min (the jitter estimate and supply steps included) |
-| trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 5) | 14, 9 (band 12) | 1, 0 (band 1) | model bench | same run |
-| least bandwidth after trim | at least 2 MHz | 2.95 | 3.15 | 2.68 | model bench | same run |
-| largest bandwidth after trim | at most 4 MHz | 3.51 | 3.88 | 3.22 | model bench | same run |
-| largest peaking after trim | at most 1.5 dB | 1.13 | 1.36 | 1.17 | model bench | same run |
-| largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 2.03 | 1.94 | 2.03 | model bench | same run |
-| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 1.07 | 0.96 | 1.28 | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
-| the bias group's share of that estimate, the filter resistor's own share in brackets | at most 1 ps (project row) | 0.875 (0.27) | 0.806 (0.17) | 0.954 (0.38) | model bench, same estimate | same run |
-| jitter with spread on, an estimate (not a limit) | | 3.72 | 3.69 | 3.66 | model bench, same estimate with the MASH's quantisation noise | same run |
-| spread depth | 0.45 to 0.55 % | 0.489 | 0.488 | 0.495 | model bench | same run |
-| spread profile error | at most 5 % | 1.48 | 1.59 | 1.90 | model bench | same run |
-| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 32.7 | 21.6 | 37.2 | model bench | same run |
+| cold start to lock, logic against the model, PRESET of 2.56 us included | at most 20 us | 13.08 | 11.80 | 11.80 | model bench | 11.5, 11.3, 12.1 min (the seeds, jitter estimate and supply steps included) |
+| trim codes from TRIM_TABLE at the locked band (not a limit) | | 4, 2 (band 6) | 12, 6 (band 10) | 1, 0 (band 2) | model bench | same run |
+| least bandwidth after trim | at least 2 MHz | 2.77 | 2.77 | 2.47 | model bench | same run |
+| largest bandwidth after trim | at most 4 MHz | 3.36 | 3.35 | 3.03 | model bench | same run |
+| largest peaking after trim | at most 1.5 dB | 1.23 | 1.23 | 1.28 | model bench | same run |
+| least and largest bandwidth after trim over eight mismatch seeds | 2 to 4 MHz (project row) | 1.54, 5.01 (missed) | 2.51, 3.94 | 1.07, 4.72 (missed) | model bench, seeds' operating points | same run |
+| largest peaking after trim over the same seeds | at most 1.5 dB (project row) | 2.19 (missed) | 1.55 (missed) | 4.31 (missed) | model bench, seeds' operating points | same run |
+| largest Kb over 10 % to 90 % of the branch current against the mean there (not a limit) | at most 2 (the plan's) | 2.01 | 1.91 | 2.02 | model bench | same run |
+| jitter, 1 to 100 MHz, spread off, an estimate (see Jitter estimate) | at most 5 ps (stretch 4) | 1.00 | 0.92 | 1.26 | model bench: ISF and `.noise` of the schematic, shaped by the model's loop | same run |
+| the bias group's share of that estimate, the filter resistor's own share in brackets | at most 1 ps (project row) | 0.792 (0.11) | 0.759 (0.08) | 0.866 (0.15) | model bench, same estimate | same run |
+| jitter with spread on, an estimate (not a limit) | | 3.50 | 3.29 | 3.43 | model bench, same estimate with the MASH's quantisation noise | same run |
+| spread depth | 0.45 to 0.55 % | 0.496 | 0.487 | 0.487 | model bench | same run |
+| spread profile error | at most 5 % | 1.21 | 1.56 | 1.76 | model bench | same run |
+| largest fb-to-ref offset over 50 us of lock, after trim | at most 40 ps | 31.8 | 28.5 | 33.7 | model bench | same run |
 | mid-swing clamps in the same run | 0 | 0 | 0 | 0 | model bench | same run |
 | array events and losses of lock through +35 and -35 mV supply steps with 100 ns edges from the worst settled codes, steps within the supply range | 0 (project row) | 0 | 0 | 0 (1 more from the step to 0.770 V) | model bench, drifts and response measured on the ring and bias transistors | same run |
-| largest fb-to-ref offset through those steps, and the least room left to a[3] or a[30] (not a limit) | | 533 ps, 3.17 cells | 442 ps, 4.20 cells | 884 ps, 0.39 cells | model bench | same run |
-| analog area, an estimate (not binding) | | 19690 um2 | 19690 um2 | 19690 um2 | model bench, from the netlist | same run |
-| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 44.9, 37.8, 49.0 min for the whole loop bench |
-| fb-to-ref offset in lock (not a limit) | | 8.8 ps | 12.0 ps | 6.2 ps | loop settling run | same run |
-| array movement from half a cell below the settled code | at least 0.25 cells | +0.46 | +0.48 | +0.44 | loop settling run | same run |
-| reference spur of the settling run (not a limit) | | -64.0 dBc | -66.9 dBc | -57.9 dBc | loop settling run | same run |
-| model against settling run, first 64 cycles | at most 20 % | 8.3 | 2.4 | 13.7 | loop settling run and model | same run |
-| reference spur in lock | at most -33 dBc | -68.6 | -77.1 | -59.9 | loop locked segment | same run |
-| offset drift over the locked segment's eight periods (not a limit) | | -3.0 ps | -12.6 ps | -0.9 ps | loop locked segment | same run |
-| reference spur of the lead segment, while fb still leads (not a limit) | | -45.7 dBc | -54.7 dBc | -41.0 dBc | loop lead segment | same run |
+| largest fb-to-ref offset through those steps, and the least room left to a[3] or a[30] (not a limit) | | 493 ps, 3.70 cells | 440 ps, 5.23 cells | 976 ps, 0.77 cells | model bench | same run |
+| analog area, an estimate (not binding) | | 20467 um2 | 20467 um2 | 20467 um2 | model bench, from the netlist | same run |
+| loop locked, pumps at their nominal trims | 1 | 1 | 1 | 1 | loop settling run | 43.6, 36.0, 48.9 min for the whole loop bench |
+| fb-to-ref offset in lock (not a limit) | | 8.6 ps | 11.6 ps | 5.53 ps | loop settling run | same run |
+| array movement from half a cell below the settled code | at least 0.25 cells | +0.47 | +0.48 | +0.450 | loop settling run | same run |
+| reference spur of the settling run (not a limit) | | -64.6 dBc | -72.4 dBc | -59.22 dBc | loop settling run | same run |
+| model against settling run, first 64 cycles | at most 20 % | 6.46 | 2.32 | 6.00 | loop settling run and model | same run |
+| reference spur in lock | at most -33 dBc | -71.4 | -75.7 | -85.15 | loop locked segment | same run |
+| offset drift over the locked segment's eight periods (not a limit) | | -4.6 ps | -11.5 ps | -6.61 ps | loop locked segment | same run |
+| reference spur of the lead segment, while fb still leads (not a limit) | | -46.1 dBc | -54.5 dBc | -41.91 dBc | loop lead segment | same run |
 | ring edges between fb edges | 16 | 16 | 16 | 16 | loop lead segment | same run |
-| fb period shortening after a 100 ps lead | at least 1 ps | 6.40 | 2.96 | 13.39 | loop lead segment | same run |
-| power in lock | at most 14 mW at typical | 4.57 | 4.61 (not a limit) | 4.86 (not a limit) | loop locked segment | same run |
-| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.4 min |
+| fb period shortening after a 100 ps lead | at least 1 ps | 6.34 | 3.16 | 10.73 | loop lead segment | same run |
+| power in lock | at most 14 mW at typical | 4.51 | 4.66 (not a limit) | 4.732 (not a limit) | loop locked segment | same run |
+| logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
 The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at 2.88x, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
@@ -174,6 +179,44 @@ Four runs check the bias's dynamics and stability:
 - The ring bench breaks each replica amplifier's loop at its sensing gates with a series voltage and a shunt current injection (the two combined give the loop gain exactly), with the rail held at the ring's running voltage at bands 0 and 15, and prints the least phase margin as `phase_margin_deg` (project row `replica_phase_margin`, at least 45 degrees). `python3 -m sdpll.replica_loop --corner C --rail 0:V --rail 15:V` runs it alone.
 - `make bandstep CORNER=...` steps the band in the search's order and timing on the ring and bias transistors with the same resistor and capacitor spread and compares each trial's count with that band's own settled count (within 0.5 count, R4-7); the records are `doc/records/bandstep-CORNER.txt`.
 - The model bench measures the ring's fast and settled supply drift and the rail current's slow response on transistors at both worst settled codes and runs the model in lock through +35 mV and -35 mV steps with 100 ns edges (`supply_step_events`, R4-9); a step that would leave the 0.665 to 0.735 V range is run and printed apart, and not counted.
+
+## Mismatch
+
+The specification's mismatch is a threshold offset of 12 mV sigma on every device instance. ASAP7 has no mismatch models, so the benches draw their own offsets (`delvtrand`) for fixed seeds on every transistor of the blocks they name, in copies of the netlist (`sdpll/mismatch.py`). Each seed's operating point starts from the nominal bias's solution as a hint. A seed that does not solve is run once more from its own bias solved alone, and if it fails again its row prints no figure and fails. No seed is skipped.
+
+The ring bench runs band 0 with no cell on and band 15 with every cell on for seeds 1 to 8, with offsets on every transistor of the bias and the ring (138 and 79 devices), and prints the worst of each end (rows `cover_low_mismatch`, at most 3.6 GHz, and `cover_high_mismatch`, at least 4.4 GHz). These are schematic runs from the ring bench in the CI check of commit 744c5de (the same seeds and netlists as the scratch runs of commit d252afe, which gave the same figures).
+
+| seed | tt, band 0 | tt, band 15 | ss, band 0 | ss, band 15 | ff, band 0 | ff, band 15 |
+|---|---|---|---|---|---|---|
+| nominal | 2.594 | 5.878 | 2.252 | 4.795 | 3.111 | 7.174 |
+| 1 | 2.617 | 5.917 | 2.412 | 5.042 | 3.142 | 7.212 |
+| 2 | 2.694 | 5.974 | 2.279 | 4.808 | 3.283 | 7.323 |
+| 3 | 2.517 | 5.755 | 2.183 | 4.712 | 3.000 | 6.971 |
+| 4 | 2.676 | 6.033 | 2.428 | 5.034 | 3.215 | 7.362 |
+| 5 | 2.679 | 6.131 | 2.422 | 5.057 | no operating point | 7.543 |
+| 6 | 2.741 | 6.051 | 2.306 | 4.847 | no operating point | 7.430 |
+| 7 | 2.704 | 5.897 | 2.287 | 4.780 | no operating point | 7.243 |
+| 8 | 2.653 | 5.846 | 2.257 | 4.707 | 3.232 | 7.183 |
+| worst | 2.741 | 5.755 | 2.428 | 4.707 | none printed | 6.971 |
+
+All figures are in GHz. The seeds' spread is about 2.5 % of frequency (one sigma), and the seeds sit about 2 % above the nominal on average. At the fast models, 0.735 V and 125 C, where band 0 is highest, the nominal band 0 runs at 3.334 GHz and the worst of the eight seeds at 3.458 GHz (scratch runs of commit 1524c42). At ff_0v735_m40c three seeds found no operating point at band 0, so that row is pending there (note "Three seeds found no operating point at the fast corner's band 0").
+
+The model bench takes the same eight seeds with offsets on every transistor of the bias, cp1, cp2, one storage cell and the ring, solves each seed's DC operating points with the pumps off, up on and down on, and scales the fit's Icp1 (cp1's up and down currents), Icp2 (the cell's up and down currents through cp2) and Kprop (the prop device's conductance into the held rail) by the seed's ratios to the nominal, at the trims that TRIM_TABLE gives for the band, since the trim cannot see the offsets. It prints the lowest and highest bandwidth after trim over the seeds and the settled positions (`bandwidth_mismatch_mhz`, 2 to 4 MHz) and the largest peaking (`peaking_mismatch_db`, at most 1.5 dB). Both rows are missed and stand in `signoff/pending`. The figures below are model figures from schematic operating points in the CI check of commit 744c5de (ratios to the nominal as bias output to cp1, Icp1 up/down, Icp2 up/down, Kprop).
+
+| seed | tt: bias out, Icp1, Icp2, Kprop | tt: bandwidth, MHz; peaking, dB | ss: bias out, Icp1, Icp2, Kprop | ss: bandwidth; peaking | ff: bias out, Icp1, Icp2, Kprop | ff: bandwidth; peaking |
+|---|---|---|---|---|---|---|
+| 1 | 0.936, 0.987/1.053, 0.960/0.472, 1.071 | 3.033 to 3.434; 0.819 | 0.925, 0.940/1.044, 0.953/0.641, 1.040 | 2.857 to 3.322; 0.993 | 0.931, 0.787/0.858, 0.816/0.257, 1.087 | 2.187 to 2.525; 0.927 |
+| 2 | 0.957, 1.210/1.288, 1.126/1.336, 0.962 | 3.371 to 3.988; 1.087 | 0.962, 0.925/1.018, 1.071/1.184, 0.978 | 2.635 to 3.298; 1.452 | 0.951, 0.863/0.896, 1.077/1.369, 0.953 | 2.074 to 2.837; 1.940 |
+| 3 | 0.975, 0.495/0.696, 0.552/0.865, 0.949 | 1.545 to 2.200; 2.194 | 0.945, 1.015/1.040, 0.732/0.943, 0.970 | 2.756 to 3.235; 1.055 | 0.978, 0.320/0.598, 0.485/0.960, 0.938 | 1.070 to 1.824; 3.341 |
+| 4 | 0.989, 1.290/1.240, 1.230/1.991, 1.077 | 3.872 to 4.590; 1.104 | 1.106, 1.189/1.050, 1.150/1.499, 1.043 | 3.284 to 3.936; 1.189 | 0.983, 1.545/1.425, 1.009/2.168, 1.094 | 4.145 to 4.724; 0.861 |
+| 5 | 0.906, 0.890/1.061, 0.917/1.059, 1.087 | 2.945 to 3.498; 1.109 | 0.903, 1.200/1.029, 1.020/1.093, 1.049 | 3.276 to 3.809; 0.999 | 0.899, 1.068/1.442, 1.031/1.293, 1.105 | 3.486 to 3.974; 0.860 |
+| 6 | 0.949, 0.876/0.793, 1.342/1.496, 1.020 | 2.367 to 3.276; 2.040 | 0.917, 0.854/0.935, 1.075/1.162, 1.012 | 2.507 to 3.191; 1.554 | 0.951, 0.598/0.448, 1.556/1.753, 1.025 | 1.373 to 2.648; 4.306 |
+| 7 | 0.944, 1.424/1.327, 0.965/0.834, 1.004 | 3.911 to 4.320; 0.670 | 0.964, 1.040/0.990, 1.151/1.066, 1.003 | 2.830 to 3.457; 1.301 | 0.934, 1.079/0.889, 0.729/0.548, 1.005 | 2.433 to 2.799; 0.906 |
+| 8 | 0.944, 1.712/1.666, 0.546/0.568, 0.984 | 4.790 to 5.009; 0.321 | 0.907, 1.381/1.038, 0.589/0.642, 0.991 | 3.346 to 3.656; 0.610 | 0.951, 1.268/1.320, 0.277/0.254, 0.981 | 3.151 to 3.275; 0.280 |
+
+The bias's own outputs stay within x0.90 to x1.11 of the nominal. cp1's trim legs and mirrors, cp2's trim mirror and the storage cell's pump mirrors are still single devices, and they move Icp1 by x0.32 to x1.71 and Icp2 by x0.25 to x2.17, which sets the misses. Their rebuild from degenerated unit instances, as in the bias, is the next step.
+
+Summed device by device (one `alter` of +12 mV a device on the bias with the rail held at 0.40 V, band 11, a scratch run), one sigma moves the rail current by 6.1 % and Icp1 by 5.6 % at tt, 4.9 % and 4.7 % at ss, and 7.3 % and 6.2 % at ff, against 38.8 % and 36.8 % at tt with the single-device mirrors.
 
 ## Logic
 
@@ -402,26 +445,33 @@ The white part of the estimate is checked outside CI by `make jitter-check CORNE
 
 ## Range crossings
 
-Each block's shortest bench was run once outside CI at the crossings of the range: the ss models at -40 C, the ff models at 125 C and 0.665 V, and tt with the resistors at 0.85x and the capacitors at 1.10x, and the reverse. Every bench takes `--temp`, `--vdd`, `--rscale` and `--cscale` after `--corner` for such a run (they are refused under signoff), for example `python3 benches/model.py --corner ss_0v665_125c --temp -40`. The logs are in `doc/records/crossing-BENCH-CROSSING.txt`, each with its command and commit. All figures are schematic runs, and the model's figures come from the model fitted at the crossing.
+Each block's shortest bench can be run outside CI at a crossing of the range: every bench takes `--temp`, `--vdd`, `--rscale` and `--cscale` after `--corner` (they are refused under signoff), for example `python3 benches/ring.py --corner ff_0v735_m40c --temp 125`. The crossings are the ss models at -40 C, the ff models at 125 C and 0.665 V, the ff models at 125 C and 0.735 V (where band 0 runs highest, R5-2), and tt with the resistors at 0.85x and the capacitors at 1.10x, and the reverse. The logs are in `doc/records/crossing-BENCH-CROSSING.txt`, each with its command and commit. All figures are schematic runs, and the model's figures come from the model fitted at the crossing.
 
-| bench and row | limit | ss, -40 C | ff, 125 C, 0.665 V | tt, R 0.85x, C 1.10x | tt, R 1.15x, C 0.90x |
+The ring bench ran at every crossing with the bias of unit instances (commit 744c5de, at the lowest priority beside that commit's CI check):
+
+| ring bench row | limit | ss, -40 C | ff, 125 C, 0.665 V | ff, 125 C, 0.735 V | tt, R 0.85x, C 1.10x | tt, R 1.15x, C 0.90x |
+|---|---|---|---|---|---|---|
+| band cover, low and high end, GHz | at most 3.6, at least 4.4 | stopped | 3.236, 6.712 | 3.334, 6.771 | 2.790, 6.285 | 2.479, 5.613 |
+| worst of eight mismatch seeds, band 0 and band 15, GHz | at most 3.6, at least 4.4 | stopped | 3.346, 6.585 | 3.458, 6.636 | 2.927, 6.181 | 2.634, 5.475 |
+| band overlap | at least 0.25 | stopped | 0.346 | 0.347 | 0.349 | 0.350 |
+| cell step, % | at most 0.5 | stopped | 0.390 | 0.370 | 0.437 | 0.426 |
+| rail current at the end of PRESET, % | at most 0.5 | stopped | 0.162 | 0.151 | 0.125 | 0.126 |
+| replica amplifiers' phase margin, degrees | at least 45 | stopped | 76.0 | 73.9 | 75.1 | 70.3 |
+| hold room, MHz | at least 0 | stopped | -66.7 | -73.5 | -10.0 | +33.3 |
+| Kprop at the locked band, GHz/V (not a limit) | | stopped | 1.87 | 2.22 | 1.40 | 1.75 |
+
+At the ss models and -40 C the run stopped in its first band: band 0 runs near 2.05 GHz there, and the bench's 1.9 ns window held only three rising edges, one fewer than its frequency measurement needs. The window was chosen when band 0 ran above 2.16 GHz at every point; the larger band step of the rebuild took it lower. That crossing's ring rows are unmeasured (`crossings` in `signoff/pending`).
+
+The model was fitted at the four older crossings with the rebuilt bias (commit 1524c42), and `benches/trim_table.py` chose the table from those fits and the corners' (see Model figures). At the table's codes:
+
+| model row | limit | ss, -40 C | ff, 125 C, 0.665 V | tt, R 0.85x, C 1.10x | tt, R 1.15x, C 0.90x |
 |---|---|---|---|---|---|
-| ring: band cover, low and high end, GHz | at most 3.6, at least 4.4 | 2.167, 4.980 | 3.492, 6.769 | 2.934, 6.168 | 2.715, 5.833 |
-| ring: band overlap | at least 0.25 | 0.306 | 0.313 | 0.313 | 0.309 |
-| ring: cell step, % | at most 0.5 | 0.446 | 0.356 | 0.414 | 0.403 |
-| ring: Kprop at the locked band, GHz/V (not a limit) | | 0.96 | 1.74 | 1.28 | 1.63 |
-| pump: static phase error over 30 seeds, ps | at most 40 | 17.2 | 20.7 | 23.8 | 17.3 |
-| divider: miscounts | 0 | 0 | 0 | 0 | 0 |
-| model: locked band, trims | | 9, (7, 4) | 1, (1, 0) | 4, (5, 3) | 5, (4, 2) |
-| model: bandwidth after trim, least and largest, MHz | 2 to 4 | 2.81, 3.53 | **1.49**, 1.95 | 3.00, 3.71 | 3.10, 3.59 |
-| model: peaking after trim, dB | at most 1.5 | 1.42 | **1.67** | 1.35 | 0.96 |
-| model: largest offset over 50 us of lock, ps | at most 40 | 16.0 | **97.0** | 29.6 | 27.9 |
-| model: cold start to lock, us | at most 20 | 10.58 | 10.58 | 10.58 | 10.58 |
-| model: mid-swing clamps | 0 | 0 | 0 | 0 | 0 |
+| locked band, trims | | 10, (12, 6) | 2, (1, 0) | 4, (4, 2) | 7, (4, 4) |
+| Kprop, GHz/V (not a limit) | | 1.06 | 1.89 | 1.41 | 1.75 |
+| bandwidth after trim, least and largest, MHz | 2 to 4 | 4.69, **5.44** | **1.54**, 1.97 | 2.60, 3.26 | 3.01, 3.76 |
+| peaking after trim, dB | at most 1.5 | 0.97 | **1.58** | 1.42 | 1.41 |
 
-The ring, pump and divider rows are met at every crossing. The model rows are met at three of the four, with the trim table chosen from these fits as well as the corners' (see Model figures). The fast models at 125 C and 0.665 V miss the least bandwidth, the peaking and the lock offset. That crossing locks in band 1 with the fast corner at -40 C, but its Kprop is 1.74 GHz/V against 3.24, and no trim pair meets both in one band: the table, indexed by band, cannot tell them apart. At cp2's lowest code, which the cold fast corner needs for its peaking, the hot corner's bleed then needs a 97 ps offset. A trim that follows Kprop itself, or the NMOS pair on prop that the plan asks for (R3-1), is the fix, and the case stays in `signoff/pending` under `crossings`.
-
-The divider's top-frequency run used the corner's own top frequency (1.2 times the ring's top at the corner), not the crossing's: 5.48 GHz at ss and -40 C, where the crossing's ring reaches 4.98 GHz (1.2 times is 5.98 GHz), and 9.09 GHz at ff and 125 C, where 1.2 times the crossing's top is 8.12 GHz. The slow cold crossing's top frequency is therefore not checked.
+The slow cold crossing now locks in band 10 with the slow corner, whose Kprop at 125 C is 0.60 GHz/V against 1.06, and the fast crossing at 0.665 V locks in band 2 with the fast corner (1.89 against 3.31 GHz/V). No trim pair of a band-indexed table meets both fits of such a band, so the table keeps the corner's own choice and both crossings miss (`crossings` in `signoff/pending`). A trim that follows Kprop itself, or the NMOS pair on prop that the plan asks for (R3-1), is the fix. The pump and divider benches and the model's lock offset and cold start were not rerun at the crossings with the rebuilt bias; their earlier records predate it.
 
 ## CPU time
 

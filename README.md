@@ -475,15 +475,15 @@ The slow cold crossing now locks in band 10 with the slow corner, whose Kprop at
 
 ## CPU time
 
-Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit d7c6e9b on a fresh clone with an empty HOME and 8 cores of this machine, with nothing else running, against the budgets of the architecture.
+Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 744c5de on a fresh clone with an empty HOME and 8 cores of this machine, against the budgets of the architecture. Five ring bench runs at the range crossings ran beside it at nice 19 (the lowest priority), so its times are a little long.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |
 |---|---|---|---|
-| ring | 20 min | 1071, 1049, 1165 s | one a corner, two workers |
-| pump | 2 min | 57 to 98 s | one a corner and temperature (nine) |
-| divider | 6 min | 442, 460, 712 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
-| model | 10 min | 575, 561, 652 s, the jitter estimate included | one a corner with up to four ngspice runs side by side, and one a corner for the planted fault |
-| loop | 50 min | 2696, 2268, 2938 s (wall 1684, 1439, 1760 s) | one a corner: block fits, then the settling run and the lead segment side by side, then the locked segment |
-| logic | 5 min | 25.6 s | one, and one for the planted fault |
+| ring | 20 min | 1764, 1680, 1998 s | one a corner, two workers: the sweep, the supply, temperature and power-up runs, the replica loop gain and 16 mismatch runs |
+| pump | 2 min | 49 to 80 s | one a corner and temperature (nine) |
+| divider | 6 min | 394, 374, 542 s | one a corner with four ngspice runs side by side, and one a corner for the planted fault |
+| model | 10 min | 689, 680, 727 s, the mismatch seeds and the jitter estimate included | one a corner with up to four ngspice runs side by side, and one a corner for the planted fault |
+| loop | 50 min | 2616, 2160, 2935 s | one a corner: block fits, then the settling run and the lead segment side by side, then the locked segment |
+| logic | 5 min | 20.1 s | one, and one for the planted fault |
 
-That check took 58.4 minutes and ended SIGNOFF OPEN with exit 0: 2.9 minutes of unit tests (533), 44.1 minutes of spec rows (30 of 36 items, every miss a row in `signoff/pending`) and 11.1 minutes for the three planted faults. `signoff run` starts its runs in the order of the rows, eight at a time, so the three loop benches started 12 to 14 minutes into the spec stage, behind the ring, pump, divider and model runs, and ran 24 to 29 minutes each. A fresh clone of commit bf1d29e had taken 95 minutes on 8 cores, with the loop bench at 55 to 72 CPU minutes a corner; the changes that cut it are in the note "Loop bench too long for the CI aim". CPU times rise with the host's load: the model bench took 445 s of CPU and 289 s of wall time at tt alone on this machine, and 575 s and 642 s in the check. The model bench at ff (10.9 minutes) and the divider bench at every corner are over their budgets there, and the divider is already pending as `divider-cpu`. CI under `taskset -c 0,1` has not been measured (`ci-two-cores` in `signoff/pending`).
+The spec stage of that check took 49.1 minutes (2945 s), against 44.1 in the check of commit d7c6e9b, which took 58.4 minutes in all. The rise is the ring bench: the bias grew from 53 to 138 transistors, every ring deck carries them, and the 16 mismatch runs and the power-up's load fit were added, so the ring bench went from 18 to 28 to 33 CPU minutes a corner, over its 20-minute budget (`ring-cpu` in `signoff/pending`). The model bench is over its budget at every corner, the divider bench is over its budget at every corner, and the three loop benches started behind the ring, pump and divider runs, since `signoff run` starts its runs in the order of the rows, eight at a time. The check of commit b1ab127, which holds the fix of the printed log lines (commit 4892a8f) and these records, was started on its own, and its outcome is recorded in the closing note of the matching issue; the faults stage of the check of commit 744c5de was stopped for it. CI under `taskset -c 0,1` has not been measured (`ci-two-cores` in `signoff/pending`). The benches' CPU in that check's spec stage sums to 285 CPU minutes, and the planted faults rerun the model, divider and logic benches for about 60 more, so two cores would take close to three hours.

@@ -108,17 +108,16 @@ In the transistor run the measured lead at the PFD input was 100 ps within 1 ps 
 
 Open items, each also in `signoff/pending`:
 
-- Kprop spreads from 0.56 to 3.35 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone. At the fast corner the steady-lock offset (37.2 ps, cp2 at its lowest code) is close to its limit, and at the slow corner the largest bandwidth (3.88 MHz) is close to its limit since the cell step grew.
-- The hold room is short at the slow and fast corners (prop at VDD/2 and the bias core's supply drift).
-- With the rail below about 0.2 V the replica amplifiers' input pair is cut off. No run of the ring and bias together from 0 V has been made.
-- The model and the settling run differ by 13.7 % over the first 64 cycles at the fast corner with the held cells in the CI check of commit d7c6e9b, and differed by 20.2 % with the whole array in that of commit 9d152dc, against 20 %.
-- The divider bench is over its CPU budget at the fast corner (see CPU time), and checks 12 of the 1000 MASH cycles in CI.
-- At the range crossing of the fast models at 125 C and 0.665 V the model missed the least bandwidth, the peaking and the lock offset (see Range crossings); every crossing run predates the bias rebuild.
+- Kprop spreads from 0.56 to 3.34 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone, and a band-indexed table cannot serve a crossing that locks in a corner's band with twice or half its Kprop (see Range crossings).
+- The hold room is short at the fast corner (-76.2 MHz), where prop at VDD/2 moves the ring by about 60 MHz for 35 mV through Kprop. The bias of unit instances met it at tt and ss.
+- The bias's pump outputs now stay within x0.90 to x1.11 over the mismatch seeds, but cp1's, cp2's and the storage cell's own single-device mirrors move Icp1 and Icp2 by factors of up to three, so the model's bandwidth and peaking under mismatch are missed at every corner (see Mismatch). Summed over the bias, one sigma still moves the rail current by 4.9 to 7.3 %, against the plan's 3 %.
+- At ff_0v735_m40c three of the eight mismatch seeds find no operating point at band 0, so `cover_low_mismatch` prints no figure there.
+- The divider bench is over its CPU budget at every corner, its top-frequency run at ss is 14 % rather than 20 % above the ring's new top there, and it checks 12 of the 1000 MASH cycles in CI. The ring and model benches are over their CPU budgets too.
+- At the ss models and -40 C the ring bench stops at band 0, whose frequency leaves too few edges in its window; the model misses the bandwidth at two crossings (see Range crossings).
 - The divider's and output buffer's own edge noise are not in the jitter estimate.
-- The locked segment's offset still drifts over its eight periods (-12.6 ps at ss, where the transistor ring is still speeding up at the end of its en-low pass), and its 5 ps gate (R4-11) is not built.
-- The transistor segments start with mf about 0.9 mV high at ff, kicked by the uic start (note "Transistor segments start with mf kicked by about 1 mV"), and the band-step run stopped at ff with the final bias (note "Band-step run stopped at the fast corner with the threefold replicas").
-- The matching of the bias's mirrors (R5-1), band 0 at fast, 0.735 V and 125 C (R5-2), the replica amplifiers' phase margin (R5-3) and the bias's start from 0 V (R5-4) are not built.
-- The logic's flow and the doubled-wire-load run are not built or not run yet.
+- The locked segment's offset still drifts over its eight periods (-11.5 ps at ss), and its 5 ps gate (R4-11) is not built.
+- The transistor segments start with mf kicked by the uic start (note "Transistor segments start with mf kicked by about 1 mV"), and no band-step run has been made with the bias of unit instances (the fast corner's stopped with the bias before it).
+- The logic's flow, the doubled-wire-load run and a CI check under two cores are not built or not run yet.
 
 ## Getting started
 

@@ -379,7 +379,7 @@ The model rows at every corner are in the Results table, from the CI check. The 
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 
-The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the fits of the three corners and of the four range crossings (see Range crossings): `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB at the corner that locked in the band, prefers those that also meet the limits at the crossings that locked in the same band, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. A band that only crossings locked in (band 4 with the resistors at 0.85x, band 9 with the slow models at -40 C) keeps 5 % there, because less cp2 buys margin only at the cost of static offset in lock. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 15.7 %, 16.2 % and 15.2 % at tt, ss and ff.
+The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the fits of the three corners and of the four range crossings (see Range crossings): `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB at the corner that locked in the band, prefers those that also meet the limits at the crossings that locked in the same band where any pair does, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. A crossing that no kept pair meets no longer steers the choice: coming nearest to the slow cold crossing drove cp2 to its lowest code at ss, where the lock offset then reached 100 ps against 40. A band that only crossings locked in (band 4 with the resistors at 0.85x, band 7 with them at 1.15x) keeps 5 % there, because less cp2 buys margin only at the cost of static offset in lock. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 16.0 % and 16.3 % at tt and ss; at ff no pair kept 15 %, and the best kept 14.8 % (fits of commit 1524c42).
 
 The cost is in the integral path. At the fast corner only cp2 at its lowest code keeps the peaking, and the bleed and leakage of the active cell then need a larger static offset: `lock_offset_max_ps` is 37.4 ps there against the limit of 40, and 31.6 ps at typical (cp2 at 0.25x). The pump bench's static phase error is taken before trim, with cp2 at its nominal code. A linearised branch (R3-3) would let cp2 run higher and take this margin back.
 

@@ -145,9 +145,9 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 |---|---|
 | `circuits/` | one subcircuit a block, the parents `storage_array`, `divider` and `sdpll`, and `wire_scale.sp` |
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
-| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise, jitter cross-check and band-step runs (`edge_noise.py`, `jitter_crosscheck.py`, `bandstep.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
+| `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise, jitter cross-check, band-step and whole-ring power-up runs (`edge_noise.py`, `jitter_crosscheck.py`, `bandstep.py`, `powerup.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
 | `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
-| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the supply-step run (`supply.py`), the band search's reference model and the RTL parameter reader (`band_search.py`, `rtl.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
+| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the supply-step run (`supply.py`), the mismatch seeds (`mismatch.py`, `model_mismatch.py`), the replica amplifiers' loop gain (`replica_loop.py`), the power-up run on the fitted ring load (`powerup.py`), the band search's reference model and the RTL parameter reader (`band_search.py`, `rtl.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table, design failure notes (`doc/failures/`), records of runs outside CI (`doc/records/`) and generated plots (`doc/plots/`) |

@@ -176,7 +176,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - Band 0 with no cell on runs above 3.6 GHz at the fast models, 0.735 V and 125 C, a point inside the specification's ranges that the crossings did not include.
      - Band cover
      - An 80-fin source unit with seven base units and one unit a step: band 0 at that point runs at 3.334 GHz, and band 15 with every cell on at 4.752 GHz at ss (note "Band 0 above the cover at the fast models, 0.735 V and 125 C").
-     - The ring bench's run at that crossing, recorded with the other crossings (README, Range crossings).
+     - The ring bench's run at that crossing (``doc/records/crossing-ring-ff-125c-0v735.txt``, schematic, commit 744c5de): band 0 with no cell on at 3.334 GHz, and 3.237 to 3.458 GHz over the eight mismatch seeds (worst seed 6), against 3.6 GHz.
    * - R5-3
      - The cell replica amplifier has little phase margin at ff_0v735_m40c and band 0 (about 28 degrees by hand).
      - Minor

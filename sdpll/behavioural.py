@@ -197,16 +197,12 @@ def rail_feeder(net):
 ELEMENT_NETS = {"n": 4, "r": 2, "c": 2}
 
 
-def pump_bias(bias_text, name="bias_pumps"):
-    """The bias with only its core, filter and pump references, for a deck whose rail is held.
+def bias_elements(bias_text):
+    """(line, nets) of every element of the bias subcircuit, with its .subckt line's ports.
 
-    Every element on a net of RAIL_FEEDER_NETS goes: the band sources and switches, the replicas,
-    their amplifiers and the band inverters, which feed only the ring's rail. The fitted
-    oscillator of the settling run stands in for the ring with that rail, so they would only
-    load its solver. The pump reference sinks and the core are kept exactly.
+    Raises ValueError for another subcircuit or a line it cannot read.
     """
-    out = []
-    kept = set()
+    ports, elements = None, []
     for line in re.sub(r"\n\+", " ", bias_text).splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
@@ -215,22 +211,62 @@ def pump_bias(bias_text, name="bias_pumps"):
         if head == ".subckt":
             if words[1].lower() != "bias":
                 raise ValueError(f"expected the bias subcircuit, found {words[1]}")
-            out.append(" ".join([words[0], name] + words[2:]))
+            ports = words[2:]
             continue
         if head == ".ends":
-            out.append(f".ends {name}")
             continue
         count = ELEMENT_NETS.get(head[:1])
         if count is None:
             raise ValueError(f"cannot read the bias line {line!r}")
-        nets = words[1:1 + count]
+        nets = [net.lower() for net in words[1:1 + count]]
         model_ok = head[:1] != "n" or (len(words) > 5 and re.fullmatch(r"[np]mos_\w+", words[5].lower()))
         if len(words) < count + 2 or any("=" in net for net in nets) or not model_ok:
             raise ValueError(f"cannot read the bias line {line!r}")
+        elements.append((line, nets))
+    if ports is None:
+        raise ValueError("no .subckt line for the bias")
+    return ports, elements
+
+
+def pump_bias(bias_text, name="bias_pumps"):
+    """The bias with only its core, filter and pump references, for a deck whose rail is held.
+
+    Every element on a net of RAIL_FEEDER_NETS goes: the band sources and switches, the replicas,
+    their amplifiers and the band inverters, which feed only the ring's rail. The fitted
+    oscillator of the settling run stands in for the ring with that rail, so they would only
+    load its solver. The pump reference sinks and the core are kept exactly.
+    """
+    ports, elements = bias_elements(bias_text)
+    out = [" ".join([".subckt", name] + ports)]
+    kept = set()
+    for line, nets in elements:
         if not any(rail_feeder(net) for net in nets):
             out.append(line)
-            kept.update(net.lower() for net in nets)
+            kept.update(nets)
     for net in ("icp1", "icp2", "mf", "preset"):
         if net not in kept:
             raise ValueError(f"no element of the bias is left on {net}")
+    out.append(f".ends {name}")
+    return "\n".join(out)
+
+
+def rail_bias(bias_text, mf_volts, name="bias_rail"):
+    """The bias's rail feeders alone, with mf held: the band sources, replicas, amplifiers and switches.
+
+    The core, its filter and the pump references go, and mf, which the 2.5 kHz filter holds
+    still over any ring deck, is held by a source at mf_volts. The amplifiers stay, because
+    they answer a rail kick within about a nanosecond.
+    """
+    ports, elements = bias_elements(bias_text)
+    allowed = {"vdd", "vss", "mf", *(f"band{k}" for k in range(4))}
+    out = [" ".join([".subckt", name] + ports)]
+    kept = set()
+    for line, nets in elements:
+        if any(rail_feeder(net) for net in nets) and all(rail_feeder(net) or net in allowed for net in nets):
+            out.append(line)
+            kept.update(nets)
+    for net in ("iband", "vband", "vcell", "mf"):
+        if net not in kept:
+            raise ValueError(f"no element of the bias's rail feeders is left on {net}")
+    out += [f"Vheld_mf mf vss {mf_volts:.6f}", f".ends {name}"]
     return "\n".join(out)

@@ -71,8 +71,11 @@ def cell_level(code, cell, vdd):
     return float(code[cell - 1])
 
 
-def ring_bench(corner, ports, band, codes, props, starts):
-    """Bias and ring with their loads; one code and one prop level a segment, prop through 4 kOhm."""
+def ring_bench(corner, ports, band, codes, props, starts, rail_bias=None):
+    """Bias and ring with their loads; one code and one prop level a segment, prop through 4 kOhm.
+
+    rail_bias, where given, is the text of a subcircuit with the bias's ports that stands in for it.
+    """
     from sdpll import fitting  # imported here, since fitting builds on this module
 
     vdd = corner.vdd
@@ -80,8 +83,12 @@ def ring_bench(corner, ports, band, codes, props, starts):
     ring_nets.update(prop="prop", iband="iband", vcell="vcell", out="out", vdd="vdd", vss="0")
     bias_nets = {f"band{k}": f"band{k}" for k in range(4)}
     bias_nets.update(preset="0", iband="iband", vcell="vcell", icp1="icp1", icp2="icp2", vdd="vdd", vss="0")
+    if rail_bias is not None:
+        name = rail_bias.split()[1]
+        ports = {**ports, name: ports["bias"]}
     lines = [f"Vdd vdd 0 {vdd}",
-             instance("Xbias", "bias", bias_nets, ports),
+             *([] if rail_bias is None else [rail_bias]),
+             instance("Xbias", "bias" if rail_bias is None else name, bias_nets, ports),
              instance("Xring", "ring", ring_nets, ports),
              "Cw_iband iband 0 {1f*wire_scale}",
              "Cw_vcell vcell 0 {1f*wire_scale}",
@@ -116,6 +123,9 @@ def ring_bench(corner, ports, band, codes, props, starts):
               ".option method=trap"]
 
     # Guess the operating point from the bias solved alone in a folder of its own
+    if rail_bias is not None:
+        lines.append(fitting.ring_nodeset(corner, band, None, bias=False))
+        return lines
     folder = tempfile.mkdtemp(prefix=f"bias_point_band{band:02d}_", dir=corner.workdir)
     lines.append(fitting.ring_nodeset(corner, band, folder))
     return lines

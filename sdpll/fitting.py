@@ -185,14 +185,17 @@ RING_STAGES = ("xring.n1", "xring.n2", "xring.n3", "xring.n4", "xring.n5")
 RAIL_GUESS = 0.40
 
 
-def ring_nodeset(corner, band, workdir, vdd=None):
+def ring_nodeset(corner, band, workdir, vdd=None, bias=True):
     """A .nodeset line for a deck of the ring and bias: the bias solved alone, the rail and the stages.
 
     The stages are guessed at half the rail, where the ring's operating point sits; a guess of
     one stage at ground with the amplifiers in the bias failed the fast corner's operating point.
+    Without bias, the line holds the rail and the stages alone.
     """
-    stages = " ".join(f"v({node})={RAIL_GUESS / 2:.3f}" for node in RING_STAGES)
-    return bias_nodeset(corner, band, RAIL_GUESS, workdir, BIAS_NODES, vdd) + f" v(iband)={RAIL_GUESS} {stages}"
+    stages = f"v(iband)={RAIL_GUESS} " + " ".join(f"v({node})={RAIL_GUESS / 2:.3f}" for node in RING_STAGES)
+    if not bias:
+        return ".nodeset " + stages
+    return bias_nodeset(corner, band, RAIL_GUESS, workdir, BIAS_NODES, vdd) + " " + stages
 
 
 def trim_sources(prefix, code, vdd):

@@ -2,6 +2,7 @@
 
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -22,6 +23,9 @@ LEVELS_AT = 1e-9
 KICKS_FROM = 16e-9
 KICKS_PER_NODE = 20
 KICK_SLOT = 3
+KICK_DECKS = 2
+# Largest spread of the kick decks' ring periods, relative
+PERIOD_AGREEMENT = 1e-3
 KICK_SETTLE = 1.0
 KICK_WIDTH = 2e-12
 KICK_EDGE = 0.2e-12
@@ -87,10 +91,27 @@ def kick_source(name, node, kicks, width=KICK_WIDTH, edge=KICK_EDGE):
     return f"Ikick_{name} 0 {node} PWL({' '.join(points)})"
 
 
-def settled_ring(corner, fit, levels, tstop):
-    """Bias and ring at the fit's band, with the cells stepped to levels at LEVELS_AT."""
+def settled_ring(corner, fit, levels, tstop, rail_bias=None):
+    """Bias and ring at the fit's band, with the cells stepped to levels at LEVELS_AT.
+
+    rail_bias, where given, stands in for the bias (see kick_bias).
+    """
     ports = decks.netlist_ports(corner)
-    return decks.ring_bench(corner, ports, fit.ring.band, [levels], [fit.pump1.rest], [LEVELS_AT, tstop])
+    return decks.ring_bench(corner, ports, fit.ring.band, [levels], [fit.pump1.rest], [LEVELS_AT, tstop],
+                            rail_bias)
+
+
+def kick_bias(corner, fit, workdir):
+    """The bias's rail feeders with mf held where the bias alone puts it (behavioural.rail_bias).
+
+    The core and the pump references do not see the ring, and leaving them out of the kick
+    decks cut their CPU time by about a fifth at tt with the same sensitivities.
+    """
+    point = fitting.bias_point(corner, fit.ring.band, fit.ring.rail or fitting.RAIL_GUESS, workdir,
+                               nodes=("xbias.mf",))
+    log(f"kick decks' bias: the rail feeders alone, with mf held at {point['xbias.mf']:.5f} V")
+    return behavioural.rail_bias(behavioural.subckt_text(Path(corner.netlist).read_text(), "bias"),
+                                 point["xbias.mf"])
 
 
 def ring_transient(corner, title, lines, tstop, names, stem, workdir, commands=(), report=None):
@@ -110,22 +131,48 @@ def ring_transient(corner, title, lines, tstop, names, stem, workdir, commands=(
     return wave
 
 
+def kick_parts(kicks, parts=KICK_DECKS):
+    """The schedule cut into parts of whole rounds, each moved to start at the first kick's time."""
+    count = len(kicks) // parts
+    rounds = len(STAGE_NODES) + 1
+    if count * parts != len(kicks) or count % (2 * rounds):
+        raise ValueError(f"{len(kicks)} kicks do not split into {parts} parts of whole rounds of both signs")
+    first = kicks[0][0]
+    cut = []
+    for index in range(parts):
+        mine = kicks[index * count:(index + 1) * count]
+        shift = mine[0][0] - first - (mine[0][0] - first) % (1.0 / TARGET_HZ)
+        cut.append([(when - shift, node, charge) for when, node, charge in mine])
+    return cut
+
+
 def sensitivity(corner, fit, levels, workdir):
-    """Kick the settled ring at every stage node and its rail, and read each lasting phase shift."""
+    """Kick the settled ring at every stage node and its rail, and read each lasting phase shift.
+
+    The schedule runs as KICK_DECKS decks side by side, each from its own settled start.
+    """
     period = 1.0 / TARGET_HZ
-    kicks = kick_schedule(LEVELS_AT + KICKS_FROM, period)
-    tstop = kicks[-1][0] + (KICK_SLOT + 2) * period
-    lines = settled_ring(corner, fit, levels, tstop)
-    for node in list(STAGE_NODES) + [RAIL_NODE]:
-        lines.append(kick_source(node.replace(".", "_"), node, [k for k in kicks if k[1] == node]))
+    parts = kick_parts(kick_schedule(LEVELS_AT + KICKS_FROM, period))
+    bias = kick_bias(corner, fit, Path(workdir) / "bias_point")
     names = [f"v({node})" for node in STAGE_NODES] + [f"v({RAIL_NODE})"]
-    log(f"kick transient: {len(kicks)} kicks over {tstop * 1e9:.0f} ns at {STEPS_PER_CYCLE} steps a cycle")
-    wave = ring_transient(corner, "* ring impulse sensitivity", lines, tstop, names, "kicks", workdir)
-    return read_sensitivity(wave, kicks)
+
+    def run(index):
+        kicks = parts[index]
+        tstop = kicks[-1][0] + (KICK_SLOT + 2) * period
+        lines = settled_ring(corner, fit, levels, tstop, bias)
+        for node in list(STAGE_NODES) + [RAIL_NODE]:
+            lines.append(kick_source(node.replace(".", "_"), node, [k for k in kicks if k[1] == node]))
+        log(f"kick transient {index + 1} of {len(parts)}: {len(kicks)} kicks over {tstop * 1e9:.0f} ns "
+            f"at {STEPS_PER_CYCLE} steps a cycle")
+        return ring_transient(corner, "* ring impulse sensitivity", lines, tstop, names, f"kicks{index}", workdir)
+
+    with ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        waves = list(pool.map(run, range(len(parts))))
+    return read_sensitivity(list(zip(waves, parts)))
 
 
-def read_sensitivity(wave, kicks):
-    """Impulse sensitivity of each node from the kick transient's waveforms."""
+def kick_part(wave, kicks):
+    """The lasting shifts of one kick deck, as samples by phase, and its quiet cycle before the kicks."""
     time = wave["time"]
     kick_times = np.array([k[0] for k in kicks])
     first = kick_times[0]
@@ -170,7 +217,7 @@ def read_sensitivity(wave, kicks):
     charges = np.array([k[2] for k in kicks])
     samples = phase_noise.sensitivity(mean_shift, charges, period)
 
-    # Pool the stage kicks by their phase after their own node's rising edge
+    # Place the stage kicks by their phase after their own node's rising edge
     reference = rises[STAGE_NODES[0]]
     stage_phases, stage_samples = [], []
     for node in STAGE_NODES:
@@ -178,27 +225,45 @@ def read_sensitivity(wave, kicks):
         middle = kick_times[mine] + KICK_WIDTH / 2
         stage_phases.append(phase_noise.kick_phases(middle, rises[node], period))
         stage_samples.append(samples[mine])
-    stage_phases = np.concatenate(stage_phases)
-    stage_samples = np.concatenate(stage_samples)
     rail = np.array([k[1] == RAIL_NODE for k in kicks])
-    rail_phases = phase_noise.kick_phases(kick_times[rail] + KICK_WIDTH / 2, reference, period)
 
     # Take one quiet cycle after the last rising edge of n1 that leaves a whole cycle before the kicks
     start = reference[reference < first - period][-1]
     grid = phase_noise.uniform_phases(CYCLE_POINTS)
     at = start + grid * period
-    voltages = {node: np.interp(at, time, wave[f"v({node})"]) for node in STAGE_NODES}
-    voltages[RAIL_NODE] = np.interp(at, time, wave[f"v({RAIL_NODE})"])
-    nodes = {}
-    for node in STAGE_NODES:
-        delay = float(np.mod((rises[node][rises[node] >= start][0] - start) / period, 1.0))
-        nodes[node] = phase_noise.periodic_profile(stage_phases, stage_samples, grid - delay)
-    nodes[RAIL_NODE] = phase_noise.periodic_profile(rail_phases, samples[rail], grid)
+    voltages = {node: np.interp(at, time, wave[f"v({node})"]) for node in STAGE_NODES + (RAIL_NODE,)}
+    delays = {node: float(np.mod((rises[node][rises[node] >= start][0] - start) / period, 1.0))
+              for node in STAGE_NODES}
+    return {"period": period, "residual": float(max(residuals)), "spread": spread,
+            "stage_phases": np.concatenate(stage_phases), "stage_samples": np.concatenate(stage_samples),
+            "rail_phases": phase_noise.kick_phases(kick_times[rail] + KICK_WIDTH / 2, reference, period),
+            "rail_samples": samples[rail], "voltages": voltages, "delays": delays}
+
+
+def read_sensitivity(parts):
+    """Impulse sensitivity of each node from the (wave, kicks) pairs of the kick decks.
+
+    The decks' samples are pooled by phase; the first deck gives the quiet cycle's voltages.
+    """
+    if not parts:
+        raise ValueError("no kick deck to read")
+    found = [kick_part(wave, kicks) for wave, kicks in parts]
+    periods = np.array([part["period"] for part in found])
+    if np.ptp(periods) > PERIOD_AGREEMENT * np.mean(periods):
+        raise ValueError("the kick decks' periods disagree: "
+                         + ", ".join(f"{value * 1e12:.3f} ps" for value in periods))
+    period = float(np.mean(periods))
+    pooled = {key: np.concatenate([part[key] for part in found])
+              for key in ("stage_phases", "stage_samples", "rail_phases", "rail_samples")}
+    grid = phase_noise.uniform_phases(CYCLE_POINTS)
+    voltages, delays = found[0]["voltages"], found[0]["delays"]
+    nodes = {node: phase_noise.periodic_profile(pooled["stage_phases"], pooled["stage_samples"],
+                                                grid - delays[node])
+             for node in STAGE_NODES}
+    nodes[RAIL_NODE] = phase_noise.periodic_profile(pooled["rail_phases"], pooled["rail_samples"], grid)
     return Sensitivity(period=period, grid=grid, nodes=nodes, voltages=voltages,
-                       rail_volts=float(np.mean(voltages[RAIL_NODE])),
-                       stage_phases=stage_phases, stage_samples=stage_samples,
-                       rail_phases=rail_phases, rail_samples=samples[rail],
-                       residual=float(max(residuals)), spread=spread)
+                       rail_volts=float(np.mean(voltages[RAIL_NODE])), residual=max(p["residual"] for p in found),
+                       spread=max(p["spread"] for p in found), **pooled)
 
 
 # Device noise at points of a cycle

@@ -15,9 +15,11 @@ def stage_isf(phase):
 RAIL_ISF = 5e12
 
 
-def synthetic_kicks(step=0.5e-12, ramp_cycles=0.4):
+def synthetic_kicks(step=0.5e-12, ramp_cycles=0.4, kicks=None, period=PERIOD):
     """Node waveforms of a ring whose every kick shifts it by a known impulse sensitivity."""
-    kicks = jitter.kick_schedule(jitter.LEVELS_AT + jitter.KICKS_FROM, PERIOD)
+    PERIOD = period
+    if kicks is None:
+        kicks = jitter.kick_schedule(jitter.LEVELS_AT + jitter.KICKS_FROM, PERIOD)
     delays = {node: 0.6 * index for index, node in enumerate(jitter.STAGE_NODES)}
     shift, steps = 0.0, []
     for when, node, charge in kicks:
@@ -44,7 +46,7 @@ def synthetic_kicks(step=0.5e-12, ramp_cycles=0.4):
 
 def test_read_sensitivity_recovers_a_known_isf():
     wave, kicks = synthetic_kicks()
-    sens = jitter.read_sensitivity(wave, kicks)
+    sens = jitter.read_sensitivity([(wave, kicks)])
     assert sens.period == pytest.approx(PERIOD, rel=1e-5)
     assert sens.stage_samples == pytest.approx(stage_isf(sens.stage_phases), rel=0.02, abs=0.02e12)
     assert sens.rail_samples == pytest.approx(np.full(sens.rail_samples.size, RAIL_ISF), rel=0.01)
@@ -58,7 +60,7 @@ def test_read_sensitivity_recovers_a_known_isf():
 def test_read_sensitivity_sees_a_swapped_sign():
     wave, kicks = synthetic_kicks()
     flipped = [(when, node, -charge) for when, node, charge in kicks]
-    sens = jitter.read_sensitivity(wave, flipped)
+    sens = jitter.read_sensitivity([(wave, flipped)])
     assert np.mean(sens.rail_samples) == pytest.approx(-RAIL_ISF, rel=0.01)
 
 
@@ -66,14 +68,48 @@ def test_read_sensitivity_refuses_a_doubled_edge():
     # A phase step within a step of the waveform makes the sine cross its middle twice
     wave, kicks = synthetic_kicks(ramp_cycles=1e-4)
     with pytest.raises(ValueError, match="missed or doubled"):
-        jitter.read_sensitivity(wave, kicks)
+        jitter.read_sensitivity([(wave, kicks)])
 
 
 def test_read_sensitivity_refuses_a_dead_node():
     wave, kicks = synthetic_kicks(step=1e-12)
     wave["v(xring.n2)"] = np.full(wave["time"].size, 0.2)
     with pytest.raises(ValueError, match="swings only"):
-        jitter.read_sensitivity(wave, kicks)
+        jitter.read_sensitivity([(wave, kicks)])
+
+
+def test_kick_parts_keep_whole_rounds_of_both_signs():
+    kicks = jitter.kick_schedule(1e-9, PERIOD)
+    parts = jitter.kick_parts(kicks, 2)
+    assert [len(part) for part in parts] == [len(kicks) // 2] * 2
+    assert parts[0] == kicks[:len(kicks) // 2]
+    assert parts[1][0][0] == pytest.approx(kicks[0][0] + (kicks[len(kicks) // 2][0] - kicks[0][0]) % PERIOD)
+    for part in parts:
+        charges = [charge for _, node, charge in part if node == jitter.RAIL_NODE]
+        assert sum(charge > 0 for charge in charges) == sum(charge < 0 for charge in charges)
+    with pytest.raises(ValueError, match="whole rounds"):
+        jitter.kick_parts(kicks, 7)
+
+
+def test_read_sensitivity_pools_two_decks():
+    kicks = jitter.kick_schedule(jitter.LEVELS_AT + jitter.KICKS_FROM, PERIOD)
+    parts = jitter.kick_parts(kicks, 2)
+    pairs = [(synthetic_kicks(kicks=part)[0], part) for part in parts]
+    sens = jitter.read_sensitivity(pairs)
+    assert sens.stage_samples.size == sum(1 for k in kicks if k[1] != jitter.RAIL_NODE)
+    assert sens.rail_samples == pytest.approx(np.full(sens.rail_samples.size, RAIL_ISF), rel=0.01)
+    assert sens.nodes["xring.n3"] == pytest.approx(stage_isf(sens.grid - 0.2), rel=0.05, abs=0.1e12)
+
+
+def test_read_sensitivity_refuses_decks_of_other_periods_or_none():
+    kicks = jitter.kick_schedule(jitter.LEVELS_AT + jitter.KICKS_FROM, PERIOD)
+    parts = jitter.kick_parts(kicks, 2)
+    pairs = [(synthetic_kicks(kicks=parts[0])[0], parts[0]),
+             (synthetic_kicks(kicks=parts[1], period=PERIOD * 1.01)[0], parts[1])]
+    with pytest.raises(ValueError, match="disagree"):
+        jitter.read_sensitivity(pairs)
+    with pytest.raises(ValueError, match="no kick deck"):
+        jitter.read_sensitivity([])
 
 
 def test_kick_schedule_alternates_and_spreads():

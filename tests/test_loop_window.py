@@ -143,3 +143,26 @@ def test_pump_bias_refuses_another_block_or_a_garbled_line():
                         if not line.startswith("Nicp2_"))
     with pytest.raises(ValueError, match="icp2"):
         behavioural.pump_bias(missing)
+
+
+def test_rail_bias_keeps_the_rail_feeders_and_holds_mf():
+    text = behavioural.rail_bias(behavioural.subckt_text(BIAS, "bias"), 0.3125)
+    kept = names(text)
+    for device in ("nbasesource1", "nbandsource3_8", "nvbsource1", "nvbsink1", "rvbsink1", "nvcsink1", "rvcbit2",
+                   "cvband", "cvcell", "nbandinv0p", "rvbtail", "rvctail"):
+        assert device in kept
+    for device in ("nref1_1", "nref6_1", "npass1", "nmsrc1", "rref", "rfilt", "cfilt", "nbypass", "nicp1_1",
+                   "nstart2", "ngate", "ninv"):
+        assert device not in kept
+    assert "Vheld_mf mf vss 0.312500" in text.splitlines()
+    assert text.splitlines()[0].split()[1:3] == ["bias_rail", "band0"]
+
+
+def test_rail_bias_refuses_a_garbled_line_or_no_rail_source():
+    garbled = behavioural.subckt_text(BIAS, "bias").replace("Nbasesource1 iband vband bmid0 vdd", "Nbasesource1 iband")
+    with pytest.raises(ValueError):
+        behavioural.rail_bias(garbled, 0.3)
+    cut = "\n".join(line for line in behavioural.subckt_text(BIAS, "bias").splitlines()
+                    if not line.startswith(("Nbasesource", "Nbandsource", "Nvbin2", "Nvcin2")))
+    with pytest.raises(ValueError, match="iband"):
+        behavioural.rail_bias(cut, 0.3)

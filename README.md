@@ -405,7 +405,7 @@ The times fall on whole reference cycles of the logic's own schedule. Each searc
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the random jitter of sdpll is an estimate from simulated sensitivities and device noise, never a measurement of a noiseless run. The model bench makes it at every corner, at the locked band and the settled code for 4.0 GHz, in four steps.
 
-1. Impulse sensitivity. One transient of the ring and bias (trap, 200 steps a cycle) kicks each of the five stage nodes and the rail with 20 charges of 5 fC (20 fC on the rail), alternating in sign, each 2 ps long and three cycles apart at golden-ratio phases. The lasting shift of every kick is read by one least-squares fit of each node's rising and falling edge trains (a slow polynomial plus one step a kick, with the cycle after each kick left out), and the ten trains are averaged. The stage kicks are pooled by their phase after their own node's rising edge, since the five stages are alike, which gives each stage node's sensitivity h(t) in rad/C at 60 points of the cycle.
+1. Impulse sensitivity. Two transients of the ring and the bias's rail feeders (trap, 200 steps a cycle), run side by side, kick each of the five stage nodes and the rail with 20 charges of 5 fC in all (20 fC on the rail), alternating in sign, each 2 ps long and three cycles apart at golden-ratio phases. The bias's core and pump references do not see the ring, so these decks leave them out and hold mf at the bias's own operating point. Against the single deck of the whole bias in the CI check of commit b1ab127 at tt_0v70_25c, this moved the stage sensitivities by under 0.6 % and the rail's by 0.3 %, and took 123 s of wall time and 238 s of CPU against 258 s of both (scratch runs on the same model fit). The lasting shift of every kick is read by one least-squares fit of each node's rising and falling edge trains (a slow polynomial plus one step a kick, with the cycle after each kick left out), and the ten trains are averaged. The stage kicks are pooled by their phase after their own node's rising edge, since the five stages are alike, which gives each stage node's sensitivity h(t) in rad/C at 60 points of the cycle.
 2. Device noise. `.noise` (default solver) runs on copies of the ten stage transistors, each held by ideal sources at the node voltages of one of the 60 points, and returns each device's drain current noise from 1 MHz to 100 GHz. The white part is the density at 100 GHz, and the flicker part the excess over it at each offset. Every other element that feeds the ring's rail is run in a second `.noise` deck with the rail held at its running voltage through an ammeter: the bias, the cell branches, the prop device with cp1 and its divider (so prop's noise reaches the rail through Kprop), and the active storage cell with cp2, whose b is held only at DC by an inductor (so b's noise reaches the rail through Kb). cp1 with up and dn both on and cp2 with up on run in two small decks of their own.
 3. Phase noise. A stage device between nodes d and s adds S_phi(f) = <(h_d - h_s)^2 W(t)> / (2 pi f)^2 for its white density W(t) and (<(h_d - h_s) sqrt(F(t, f))>)^2 / (2 pi f)^2 for its flicker density F(t, f), the cyclostationary form of "A General Theory of Phase Noise in Electrical Oscillators" (Hajimiri and Lee), Section IV, with flicker entering through the mean of h (Gamma_dc). S_phi is one-sided (twice L(f)), from the phase's diffusion. A stationary source into the rail adds |H_0|^2 S(f) plus the noise at the first four harmonics of the ring folded down by |H_n|^2, H_n being the Fourier coefficients of the rail's h. cp1's noise while on is referred to the PFD as a timing noise of density W w / (I^2 f_ref) for its white part, w being its pulse at the model's steady-lock offset. cp2 moves only the active cell, so its noise while on is a charge on b, seen through Kb. The reference is taken to have a flat floor of -150 dBc/Hz at 250 MHz; it is the one source that is not simulated.
 4. Loop. Each source at the ring is shaped by |1 - H|^2 and each at the PFD by N^2 |H|^2, with H the model's linear loop at the table's trims and the settled position. The spectrum is integrated from 1 to 100 MHz over both sidebands, and `jitter_rms_ps` is its RMS in time at 4.0 GHz. `jitter_ssc_rms_ps` adds the MASH 1-1's quantisation noise on the triangle through |H|^2, from 65536 divider cycles of `sdpll/mash.py` against the exact fraction, so that the triangle's intended frequency is left out.

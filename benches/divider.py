@@ -27,9 +27,10 @@ LAUNCH_DELAY = 1.5
 SOURCE_OHMS = 1e3
 IDLE_MODULUS = 16
 
-# Top of band 15 at full code, the ring bench's cover_high_ghz in the first landing's CI check
-# (every pair of adjacent bands overlaps there, so the covered interval ends at that point)
-RING_TOP_GHZ = {"tt": 5.965, "ss": 4.569, "ff": 7.572}
+# Top of band 15 at full code, the highest of the ring bench's cover_high_ghz over the CI checks
+# of the first landing and of the bias of unit instances (every pair of adjacent bands overlaps
+# there, so the covered interval ends at that point)
+RING_TOP_GHZ = {"tt": 5.965, "ss": 4.795, "ff": 7.572}
 TOP_MARGIN = 1.2
 
 # Every modulus 8..31 once after one of 8..15 and once after one of 16..31, with odd and

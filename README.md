@@ -112,7 +112,7 @@ Open items, each also in `signoff/pending`:
 - The hold room is short at the fast corner (-76.2 MHz), where prop at VDD/2 moves the ring by about 60 MHz for 35 mV through Kprop. The bias of unit instances met it at tt and ss.
 - The bias's pump outputs now stay within x0.90 to x1.11 over the mismatch seeds, but cp1's, cp2's and the storage cell's own single-device mirrors move Icp1 and Icp2 by factors of up to three, so the model's bandwidth and peaking under mismatch are missed at every corner (see Mismatch). Summed over the bias, one sigma still moves the rail current by 4.9 to 7.3 %, against the plan's 3 %.
 - At ff_0v735_m40c three of the eight mismatch seeds find no operating point at band 0, so `cover_low_mismatch` prints no figure there.
-- The divider bench is over its CPU budget at every corner, its top-frequency run at ss is 14 % rather than 20 % above the ring's new top there, and it checks 12 of the 1000 MASH cycles in CI. The ring and model benches are over their CPU budgets too.
+- The divider bench is over its CPU budget at every corner, and it checks 12 of the 1000 MASH cycles in CI. The ring and model benches are over their CPU budgets too.
 - At the ss models and -40 C the ring bench stops at band 0, whose frequency leaves too few edges in its window; the model misses the bandwidth at two crossings (see Range crossings).
 - The divider's and output buffer's own edge noise are not in the jitter estimate.
 - The locked segment's offset still drifts over its eight periods (-11.5 ps at ss), and its 5 ps gate (R4-11) is not built.
@@ -318,7 +318,7 @@ These figures come from the schematic, from the `signoff run` of the CI check of
 
 The divider is four TSPC 2/3 cells and divext. With ext high the fourth cell is stopped and the chain divides by 8 to 15, and with ext low it divides by 16 to 31. A word set after one fb edge rules the period that starts at the next. divext samples ext on the rise of mo2, two input periods before fb, and a latch passes the sample to the fourth cell's clock gate only while co3 is low, so the gate never starts or cuts a co3 pulse. The stopped cell rests at the end of its cycle, and divext presets its toggle state from p3, so a modulus of 24 or more counts right straight after one below 16.
 
-The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. At 4 GHz it takes the fixed sequence in three runs and then 12 MASH cycles at frac 0.96 at the end of the third. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The fixed sequence is split at moduli of 16 or more, which leave the divider in the state of its idle start-up, where the runs (the MASH cycles included) come closest to equal length, and each later run repeats the last period of the one before, so every change in the sequence is counted. At the fast corner the 4 GHz runs take a 2.5 ps step from the start, because every run of over 100 ns there stalled at 5 ps (at 15, 92 and 101 ns in three runs) and was restarted at half the step. The top-frequency run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the ring bench's `cover_high_ghz` in the first landing's CI check, which is band 15 at full code: 5.965, 4.569 and 7.572 GHz at typical, slow and fast. Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. The four runs go side by side, one ngspice run each, and `miscounts` adds the miscounted periods of all four. (Before the split, the sequence and the MASH cycles were one run, and a miscount at 4 GHz skipped the top-frequency run; the results below are from that form.)
+The divider bench drives the divider from a pulse source through two inverters, loads fb with a PFD-sized inverter and sets each word through 1 kOhm, 1.5 input periods after the fb edge that starts the period before. At 4 GHz it takes the fixed sequence in three runs and then 12 MASH cycles at frac 0.96 at the end of the third. In the 60 periods of the fixed sequence every modulus from 8 to 31 follows one of 8 to 15 and one of 16 to 31, and odd and even runs below 16 end in 16 and in 17. The fixed sequence is split at moduli of 16 or more, which leave the divider in the state of its idle start-up, where the runs (the MASH cycles included) come closest to equal length, and each later run repeats the last period of the one before, so every change in the sequence is counted. At the fast corner the 4 GHz runs take a 2.5 ps step from the start, because every run of over 100 ns there stalled at 5 ps (at 15, 92 and 101 ns in three runs) and was restarted at half the step. The top-frequency run takes 9 periods that cross the ext boundary both ways, down to a modulus of 8, at 1.2 times the ring's top frequency at the corner. The top frequencies are the highest of the ring bench's `cover_high_ghz` (band 15 at full code) over the first landing's CI check and that of commit 744c5de with the bias of unit instances: 5.965, 4.795 and 7.572 GHz at typical, slow and fast. The slow corner's run at 5.754 GHz counted all 9 periods right (outside CI, commit b8fad08 with the new table, 332 CPU seconds for the whole bench). Each run first simulates its start-up alone up to the launch edge and checks that the idle periods count 16. The four runs go side by side, one ngspice run each, and `miscounts` adds the miscounted periods of all four. (Before the split, the sequence and the MASH cycles were one run, and a miscount at 4 GHz skipped the top-frequency run; the results below are from that form.)
 
 The results below are from the schematic, each from `python3 benches/divider.py --corner CORNER` outside CI, one run at a time on a shared machine.
 

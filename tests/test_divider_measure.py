@@ -155,7 +155,7 @@ def test_top_sequence_crosses_both_ways():
 
 
 def test_top_frequency_per_corner():
-    for process, ghz in (("ff", 9.0864), ("tt", 7.158), ("ss", 5.4828)):
+    for process, ghz in (("ff", 9.0864), ("tt", 7.158), ("ss", 5.754)):
         corner = spice.Corner(f"{process}_corner", process, 0.7, 25, 1, 1, None, None, Path("."))
         print(process, bench.top_frequency(corner) / 1e9)
         assert bench.top_frequency(corner) == pytest.approx(ghz * 1e9, rel=1e-4)

@@ -285,6 +285,37 @@ def read_wrdata(path, names):
     return out
 
 
+def read_raw(path):
+    """Vectors of an ASCII raw file that write made with filetype=ascii, by name, with real values only."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no raw file")
+    head, marker, values = path.read_text(errors="replace").partition("\nValues:\n")
+    flags = re.search(r"^Flags:\s*(.*)$", head, flags=re.MULTILINE)
+    variables = re.search(r"^No\. Variables:\s*(\d+)\s*$", head, flags=re.MULTILINE)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", head, flags=re.MULTILINE)
+    if not (marker and flags and variables and points):
+        raise SimulationError(f"{path}: not an ASCII raw file")
+    if "complex" in flags.group(1):
+        raise SimulationError(f"{path}: complex values are not read")
+    names = re.findall(r"^\t(\d+)\t(\S+)\t\S+", head.partition("\nVariables:\n")[2], flags=re.MULTILINE)
+    count, length = int(variables.group(1)), int(points.group(1))
+    if [int(index) for index, _ in names] != list(range(count)):
+        raise SimulationError(f"{path}: {len(names)} variables listed for {count}")
+
+    # Each point is its index, then one value a variable
+    words = values.split()
+    if length == 0 or len(words) != length * (count + 1):
+        raise SimulationError(f"{path}: {len(words)} numbers for {length} points of {count} variables")
+    try:
+        table = np.array(words, dtype=float).reshape(length, count + 1)
+    except ValueError:
+        raise SimulationError(f"{path}: a value is not a number") from None
+    if not np.array_equal(table[:, 0], np.arange(length)):
+        raise SimulationError(f"{path}: points are not numbered in order")
+    return {name: table[:, index + 1] for index, (_, name) in enumerate(names)}
+
+
 def printed(log, names):
     """Values of 'name = number' lines that .meas or print wrote."""
     values = {}

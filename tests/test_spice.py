@@ -1,5 +1,7 @@
 """ngspice runner tests"""
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -127,3 +129,37 @@ def test_hint_variants_cut_the_bias_hint_back_to_the_core_then_leave_it_out():
 
 def test_hint_variants_leave_a_deck_without_a_bias_hint_alone():
     assert spice.hint_variants("* deck\n.nodeset v(xring.n1)=0\nR1 a 0 1k\n.end\n") == []
+
+
+# ASCII raw files
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_read_raw_gives_every_vector_by_name():
+    print("reading a three-point raw file")
+    wave = spice.read_raw(CASES / "raw_two_nodes.txt")
+    assert list(wave) == ["time", "v(a)", "v(n.xdut.m1#di)", "i(v1)"]
+    assert wave["time"] == pytest.approx([0.0, 1e-9, 2e-9])
+    assert wave["v(a)"] == pytest.approx([0.0, 0.35, 0.70])
+    assert wave["i(v1)"][-1] == pytest.approx(-2e-6)
+
+
+def test_read_raw_refuses_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(tmp_path / "none.raw")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(CASES / "raw_two_nodes_garbled.txt")
+    text = (CASES / "raw_two_nodes.txt").read_text()
+    short = tmp_path / "short.raw"
+    short.write_text(text.rsplit("\n 2\t", 1)[0] + "\n")
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(short)
+    complex_file = tmp_path / "complex.raw"
+    complex_file.write_text(text.replace("Flags: real", "Flags: complex"))
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(complex_file)
+    unlisted = tmp_path / "unlisted.raw"
+    unlisted.write_text(text.replace("\t2\tv(n.xdut.m1#di)\tvoltage\n", ""))
+    with pytest.raises(spice.SimulationError):
+        spice.read_raw(unlisted)

@@ -39,7 +39,7 @@ MIN_EDGES = 4
 MISMATCH_SEEDS = tuple(range(1, 9))
 MISMATCH_BLOCKS = ("bias", "ring")
 POWER_UP_RAMP = 100e-9
-# Seeds 5 and 6 at ff band 0 ran within 0.05 % of their 2 us frequency from 0.75 us on, with preset held
+# Seeds 5 and 6 at ff band 0 ran within 0.04 % of their 2 us frequency from 0.75 us on, with preset held
 PRESET_RELEASE = 0.8e-6
 POWER_UP_TAIL = 50e-9
 POWER_UP_KEPT = 2e-9

@@ -2,25 +2,47 @@
 
 ## What was seen
 
-In the ring bench's mismatch run at ff_0v735_m40c, seeds 5, 6 and 7 of the eight gave no operating point at band 0 with no cell on. Gmin stepping, source stepping and the transient operating point all failed, every node ended at NaN, and the log named "trouble with node xbias.b". The same seeds solved at band 15 with every cell on, and the other five seeds solved at band 0 (3.000 to 3.283 GHz).
+In the ring bench's mismatch run at ff_0v735_m40c, seeds 5, 6 and 7 of the eight gave no operating point at band 0 with no cell on. Gmin stepping, source stepping and the transient operating point all failed, every node ended at NaN, and the log named "trouble with node xbias.b". The retry from the seed's own bias solved alone failed in the same way. The same seeds solved at band 15 with every cell on, and the other five seeds solved at band 0 (3.000 to 3.283 GHz).
 
 ## Cause
 
-Not traced. The same seed's offsets on the bias alone, or on the ring alone, solved at band 0, so it is the two together. Band 0 at the fast cold corner has the lowest rail of any band end (about 0.31 V).
+The failure is in the solver, not in the circuit. Seeds 5 and 6 were powered up from 0 V in their bench deck (supply and high inputs rising in 100 ns, preset high until 1.5 us, then low, to 2 us). Both came up in the normal state and stayed there:
+
+| node | seed 5 | seed 6 |
+|---|---|---|
+| kick | 3.9 mV | 4.1 mV |
+| b, a, g | 0.260, 0.340, 0.293 V | 0.262, 0.331, 0.302 V |
+| m and mf | 0.3874 V | 0.3836 V |
+| vband, vcell | 0.420, 0.463 V | 0.421, 0.476 V |
+| rail (iband, mean) | 0.3166 V | 0.3153 V |
+| vbrep, vcrep against the rail | +3.9, -20.6 mV | -30.9, +19.4 mV |
+| ring at 1.49 us and 2 us | 3.2204, 3.2201 GHz | 3.3341, 3.3338 GHz |
+
+No node sits at a rail, and neither the core's start-up device nor an amplifier output is stuck. A DC sweep of the supply from 0 V in 5 mV steps reached 0.735 V for seeds 5 and 7, and the point it ended on solved seed 5's bench deck when every node was given as `.nodeset` (3.2168 GHz). Seed 6's sweep stopped near 0.2 V on the same "trouble with node xbias.b" in 5 mV and in 1 mV steps, before the core starts, so the sweep is not a reliable start either. The earlier hint of every node at the nominal's values had failed, so the solver needs very nearly the seed's own solution to start from.
 
 ## Fix
 
-None yet. The bench retries a failed seed once from the seed's own bias solved alone, as before, and an end at which any seed still fails prints no figure, so its row fails. The other end is now judged on its own, so `cover_high_mismatch` is still printed at ff.
-
-Tried without success, all at ff band 0 on seeds 5, 6 and 7:
-- a hint of every node of the whole nominal deck's operating point at the same band and code;
-- a hint from the same deck with only the seed's bias offsets, which solved;
-- the operating point with n1 held at 0 V, which also failed on seed 1.
+A seed whose operating point fails from the nominal hint is now powered up from 0 V in its own bench deck (`power_up_state` in the ring bench): the supply and every high input rise in 100 ns, preset is held high until 0.8 us, and the run ends 50 ns later. Every circuit node's voltage at the end becomes the seed's own hint, held as `.ic`, and the bench deck is rerun once from it. The filtered line mf is at its settled value in that state, so the `.ic` start does not carry the error that the nominal's `.ic` would. The rerun's frequency must lie within 0.5 % of the power-up's own over its last 2 ns, or the seed counts as a failure. The first try from the nominal hint is unchanged.
 
 ## Runs
 
-`python3 benches/ring.py --corner ff_0v735_m40c` at commit d252afe, and scratch runs of `seed_end` with the hints above.
+The ring bench's mismatch part (`mismatch_ends`) at ff_0v735_m40c, outside signoff, at commit 5897ce6:
+
+| seed | band 0, code 0 (GHz) | band 15, code 32 (GHz) |
+|---|---|---|
+| 1 | 3.1424 | 7.2117 |
+| 2 | 3.2827 | 7.3232 |
+| 3 | 3.0003 | 6.9711 |
+| 4 | 3.2149 | 7.3616 |
+| 5 | 3.2198 | 7.5427 |
+| 6 | 3.3333 | 7.4301 |
+| 7 | 3.3201 | 7.2434 |
+| 8 | 3.2317 | 7.1831 |
+
+Seeds 5, 6 and 7 ran from their own hints and agreed with their power-ups within 0.02 % (3.2195, 3.3333 and 3.3195 GHz). The highest band 0 is seed 6's 3.333 GHz against the limit of 3.6 GHz. The part took 33 ngspice runs and 2194 s of CPU (1420 s of wall time on two workers). A failing seed took 684 to 712 s in runs of its own, its failed first try and its rerun included.
 
 ## Not covered
 
-Whether the deck has a solution at all for those seeds is not known. A DC sweep of the supply from a solved seed, or of the offsets from zero, is the next thing to try.
+- The seeds that solve from the nominal hint start at the ring's balanced operating point, where the rail sits near 0.425 V against 0.317 V running, and are measured 10.4 ns later. On seed 5 that start read 3.2168 GHz against 3.2198 GHz from the power-up's end, so those seeds may read about 0.1 % low.
+- The 0.8 us preset rests on seeds 5 and 6 at ff band 0 only. Their frequency was 0.6 to 0.7 % low at 0.5 us and within 0.04 % of the 2 us value from 0.75 us on.
+- At the running rail of about 0.317 V both replica amplifiers' tails are starved in the nominal as well. With the bias alone and the rail held there, the band tail carries 74 uA of its 120 uA and the cell tail 18.7 uA of its 30 uA, with about 35 mV across each tail device. The amplifiers still hold their replicas, with offsets of up to 31 mV in these seeds.

@@ -38,12 +38,6 @@ MIN_EDGES = 4
 
 MISMATCH_SEEDS = tuple(range(1, 9))
 MISMATCH_BLOCKS = ("bias", "ring")
-POWER_UP_RAMP = 100e-9
-# Seeds 5 and 6 at ff band 0 ran within 0.04 % of their 2 us frequency from 0.75 us on, with preset held
-PRESET_RELEASE = 0.8e-6
-POWER_UP_TAIL = 50e-9
-POWER_UP_KEPT = 2e-9
-POWER_UP_AGREE = 0.005
 
 
 
@@ -416,45 +410,6 @@ def seeded_corner(corner, seed):
     return dataclasses.replace(corner, netlist=netlist, workdir=workdir), counts
 
 
-def power_up_lines(band, code, vdd, ramp=POWER_UP_RAMP, release=PRESET_RELEASE):
-    """The deck of one band end with the supply and every high input rising from 0 V over ramp.
-
-    Preset is held high from the start until release, as the sequencer does, and then falls.
-    """
-    lines = testbench(band, [code], [vdd], [None], step_times(1, SETTLE, WINDOW), preset=True)
-    rise = f"PWL(0 0 {ramp:.6g} {vdd:.6g})"
-    high = {f"{vdd}", f"PWL(0 {vdd:.6g})"}
-    out, moved = [], set()
-    for line in lines:
-        words = line.split(maxsplit=3)
-        if words[0] == "Vpreset":
-            line = f"Vpreset {words[1]} 0 PWL(0 0 {ramp:.6g} {vdd:.6g} {release:.6g} {vdd:.6g} {release + EDGE:.6g} 0)"
-            moved.add("Vpreset")
-        elif len(words) == 4 and words[0].startswith("V") and words[2] == "0" and words[3] in high:
-            line = f"{words[0]} {words[1]} 0 {rise}"
-            moved.add(words[0])
-        out.append(line)
-    if not {"Vdd", "Vpreset"} <= moved:
-        raise MeasurementError("power-up deck lacks its supply or preset source")
-    return out
-
-
-def power_up_state(corner, band, code, workdir):
-    """Every node's voltage at the end of a power-up of one band end, and the ring's frequency just before it."""
-    stop = PRESET_RELEASE + POWER_UP_TAIL
-    body = "\n".join(power_up_lines(band, code, corner.vdd) + [".option klu"])
-    body += "\n" + spice.control(f"tran 1p {stop:.6g} {stop - POWER_UP_KEPT:.6g} {MAX_STEP:.3g} uic",
-                                 "set filetype=ascii", "write power_up.raw")
-    spice.run(spice.deck(corner, "* ring bench, power-up of a band end", body), "power_up", workdir,
-              expect=["power_up.raw"])
-    wave = spice.read_raw(Path(workdir) / "power_up.raw")
-    if "time" not in wave or "v(out)" not in wave:
-        raise MeasurementError(f"{workdir}: power-up holds no time or output")
-    spice.check_end(wave, stop, MAX_STEP)
-    hertz = frequency(wave["time"], wave["v(out)"], stop - POWER_UP_KEPT, stop, 0.0, corner.vdd)
-    return {name: values[-1] for name, values in wave.items()}, hertz
-
-
 def held_nodes(state, skip=("vdd", "preset")):
     """An .ic line holding every circuit node of a state at its voltage.
 
@@ -473,22 +428,11 @@ def held_nodes(state, skip=("vdd", "preset")):
     return ".ic " + " ".join(held)
 
 
-def check_agreement(hertz, settled_hz, tolerance=POWER_UP_AGREE):
-    """The rerun's frequency, if it lies within tolerance of the power-up's own."""
-    for value in (hertz, settled_hz):
-        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
-            raise MeasurementError(f"{value!r} is not a frequency")
-    if abs(hertz / settled_hz - 1) > tolerance:
-        raise MeasurementError(f"rerun gives {hertz / 1e9:.4f} GHz where its power-up ran at "
-                               f"{settled_hz / 1e9:.4f} GHz")
-    return hertz
-
-
 def seed_end(corner, seed, band, code, nominal_hint):
     """Frequency of one band end for one seed, from the nominal hint or else from its own.
 
-    The seed's own hint is the end of its power-up from 0 V, held as .ic, and the rerun must
-    run within POWER_UP_AGREE of the power-up's own frequency.
+    The seed's own hint is its bias solved alone at the nominal hint's rail guess, every node
+    of it held as .ic while the whole deck's operating point is found.
     """
     here, _ = seeded_corner(corner, seed)
     stem = f"band{band:02d}_code{code:02d}"
@@ -496,12 +440,11 @@ def seed_end(corner, seed, band, code, nominal_hint):
         return run_segments(here, stem, here.workdir / stem, band, [code], hint=nominal_hint)[0][0]
     except spice.OperatingPointError:
         progress(f"mismatch: seed {seed}, band {band}: no operating point from the nominal hint, "
-                 f"so it is powered up from 0 V for a hint of its own")
-    state, settled_hz = power_up_state(here, band, code, here.workdir / f"{stem}_power_up")
+                 f"so its own bias solved alone is held for a second try")
+    state = fitting.bias_state(here, band, fitting.RAIL_GUESS, here.workdir / f"{stem}_bias")
     hertz = run_segments(here, stem, here.workdir / f"{stem}_own", band, [code], hint=held_nodes(state))[0][0]
-    progress(f"mismatch: seed {seed}, band {band}: {hertz / 1e9:.4f} GHz from its own hint, "
-             f"{settled_hz / 1e9:.4f} GHz at the end of its power-up")
-    return check_agreement(hertz, settled_hz)
+    progress(f"mismatch: seed {seed}, band {band}: {hertz / 1e9:.4f} GHz from its own hint")
+    return hertz
 
 
 def worst_end(values, pick):

@@ -158,6 +158,17 @@ def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
     alone takes a guess of its core and a 1 TOhm shunt on every node, without which its own
     operating point failed at some bands of the fast corner; the shunt moves mf by about 1 uV.
     """
+    names = [f"v_{node.split('.')[-1]}" for node in nodes]
+    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
+    commands += [f"print {name}" for name in names]
+    text = spice.run(bias_alone_deck(corner, band, rail, commands, vdd), "bias",
+                     Path(workdir or tempfile.mkdtemp(prefix="bias_point_", dir=corner.workdir)))
+    values = spice.printed(text, names)
+    return {node: values[name] for name, node in zip(names, nodes)}
+
+
+def bias_alone_deck(corner, band, rail, commands, vdd=None):
+    """The deck of the bias alone at band with the rail held at rail, and its control commands."""
     ports = decks.netlist_ports(corner)
     vdd = corner.vdd if vdd is None else vdd
     lines = [f".param vdd={vdd}", "Vdd vdd 0 {vdd}", *bias_lines(ports, band),
@@ -165,14 +176,15 @@ def bias_point(corner, band, rail, workdir=None, nodes=BIAS_NODES, vdd=None):
              "Nicp1 icp1 icp1 vdd vdd pmos_lvt l=40n nfin=4", "Nicp2 icp2 icp2 vdd vdd pmos_lvt l=40n nfin=4",
              f".nodeset v(xbias.a)=0.35 v(xbias.b)=0.26 v(xbias.g)={vdd - 0.43:.3f} v(xbias.m)=0.39 v(xbias.mf)=0.39",
              ".option rshunt=1e12"]
-    names = [f"v_{node.split('.')[-1]}" for node in nodes]
-    commands = ["op"] + [f"let {name} = v({node})" for name, node in zip(names, nodes)]
-    commands += [f"print {name}" for name in names]
     body = "\n".join(lines) + "\n" + spice.control(*commands)
-    text = spice.run(spice.deck(corner, "* bias operating point", body), "bias",
-                     Path(workdir or tempfile.mkdtemp(prefix="bias_point_", dir=corner.workdir)))
-    values = spice.printed(text, names)
-    return {node: values[name] for name, node in zip(names, nodes)}
+    return spice.deck(corner, "* bias operating point", body)
+
+
+def bias_state(corner, band, rail, workdir):
+    """Every node's voltage of the bias solved alone at band with the rail held at rail."""
+    commands = ["op", "set filetype=ascii", "write bias_state.raw"]
+    spice.run(bias_alone_deck(corner, band, rail, commands), "bias_state", Path(workdir), expect=["bias_state.raw"])
+    return {name: float(values[0]) for name, values in spice.read_raw(Path(workdir) / "bias_state.raw").items()}
 
 
 def bias_nodeset(corner, band, rail, workdir=None, nodes=BIAS_HINT, vdd=None):

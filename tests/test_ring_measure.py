@@ -366,22 +366,7 @@ def test_worst_end_picks_either_way_and_refuses_a_failed_seed():
         ring.worst_end({}, min)
 
 
-# A seed's own hint from its power-up
-
-def test_power_up_deck_ramps_the_supply_and_high_inputs_and_releases_preset():
-    print("building the power-up deck of band 5, code 3")
-    lines = ring.power_up_lines(5, 3, 0.7, ramp=100e-9, release=0.8e-6)
-    rise = "PWL(0 0 1e-07 0.7)"
-    assert f"Vdd vdd 0 {rise}" in lines
-    assert "Vpreset presetsrc 0 PWL(0 0 1e-07 0.7 8e-07 0.7 8.00015e-07 0)" in lines
-    assert any(line.startswith("Xbias band0 band1 band2 band3 preset ") for line in lines)
-
-    # Band 5 is 0101: bits 0 and 2 rise, cells 1..3 stay low
-    assert f"Vband0 bandsrc0 0 {rise}" in lines and f"Vband2 bandsrc2 0 {rise}" in lines
-    assert "Vband1 bandsrc1 0 0.0" in lines and "Vband3 bandsrc3 0 0.0" in lines
-    assert "Vb3 bsrc3 0 PWL(0 0)" in lines and f"Vb4 bsrc4 0 {rise}" in lines
-    assert not any(line.startswith((".nodeset", ".ic")) for line in lines)
-
+# A seed's own hint
 
 def test_held_nodes_keep_circuit_nodes_only():
     state = {"time": 8.5e-7, "v(xbias.mf)": 0.3874, "v(iband)": 0.3166, "v(vdd)": 0.735,
@@ -396,17 +381,3 @@ def test_held_nodes_refuse_an_empty_or_broken_state():
         ring.held_nodes({"time": 1e-9, "v(vdd)": 0.7})
     with pytest.raises(ring.MeasurementError):
         ring.held_nodes({"v(iband)": float("nan"), "v(xbias.mf)": 0.38})
-
-
-def test_agreement_passes_a_close_rerun_and_refuses_a_far_one_either_way():
-    assert ring.check_agreement(3.2190e9, 3.2201e9) == 3.2190e9
-    assert ring.check_agreement(3.2201e9, 3.2190e9) == 3.2201e9
-    with pytest.raises(ring.MeasurementError):
-        ring.check_agreement(3.25e9, 3.22e9)
-    with pytest.raises(ring.MeasurementError):
-        ring.check_agreement(3.22e9, 3.25e9)
-    with pytest.raises(ring.MeasurementError):
-        ring.check_agreement(1.61e9, 3.22e9)
-    for bad in (float("nan"), 0.0, -3.2e9, None):
-        with pytest.raises(ring.MeasurementError):
-            ring.check_agreement(bad, 3.22e9)

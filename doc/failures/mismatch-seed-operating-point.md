@@ -22,11 +22,13 @@ No node sits at a rail, and neither the core's start-up device nor an amplifier 
 
 ## Fix
 
-A seed whose operating point fails from the nominal hint is now powered up from 0 V in its own bench deck (`power_up_state` in the ring bench): the supply and every high input rise in 100 ns, preset is held high until 0.8 us, and the run ends 50 ns later. Every circuit node's voltage at the end becomes the seed's own hint, held as `.ic`, and the bench deck is rerun once from it. The filtered line mf is at its settled value in that state, so the `.ic` start does not carry the error that the nominal's `.ic` would. The rerun's frequency must lie within 0.5 % of the power-up's own over its last 2 ns, or the seed counts as a failure. The first try from the nominal hint is unchanged.
+A seed whose operating point fails from the nominal hint now solves its own bias alone (the rail held at the nominal hint's guess of 0.40 V), and every node of that solution is held as `.ic` while the whole deck's operating point is found. Held this way the solver needs no path from a guess, and mf starts at the seed's own settled value. The first try from the nominal hint is unchanged.
+
+A power-up from 0 V in the seed's own bench deck checked this start. It raised the supply and every high input in 100 ns, held preset high until 0.8 us, ran 50 ns more, and then held every node at its end state as `.ic` for a rerun. This took 684 to 712 CPU seconds a seed against about 15 s for the bias solved alone. The power-up's own last 2 ns read 3.2195, 3.3333 and 3.3195 GHz for seeds 5, 6 and 7. From the bias solved alone, the bench read 3.2173, 3.3306 and 3.3178 GHz, and 3.2192, 3.3325 and 3.3197 GHz with the bias's rail held at 0.317 V, the band's running rail. The bench keeps the 0.40 V guess of the nominal hint, which reads about 0.06 % low, like the seeds that solve from the nominal hint (below). Scratch runs, commit b3767f7.
 
 ## Runs
 
-The ring bench's mismatch part (`mismatch_ends`) at ff_0v735_m40c, outside signoff, at commit 5897ce6:
+The ring bench's mismatch part (`mismatch_ends`) at ff_0v735_m40c, outside signoff, at commit 5897ce6, with the power-up start:
 
 | seed | band 0, code 0 (GHz) | band 15, code 32 (GHz) |
 |---|---|---|
@@ -41,8 +43,9 @@ The ring bench's mismatch part (`mismatch_ends`) at ff_0v735_m40c, outside signo
 
 Seeds 5, 6 and 7 ran from their own hints and agreed with their power-ups within 0.02 % (3.2195, 3.3333 and 3.3195 GHz). The highest band 0 is seed 6's 3.333 GHz against the limit of 3.6 GHz. The part took 33 ngspice runs and 2194 s of CPU (1420 s of wall time on two workers). A failing seed took 684 to 712 s in runs of its own, its failed first try and its rerun included.
 
+With the bias solved alone as the start (the bench as it stands), the same part read 3.2173, 3.3306 and 3.3178 GHz for seeds 5, 6 and 7 at band 0, every other end as in the table, and took 330 s of CPU (169 s of wall time on two workers). The highest band 0 is then seed 6's 3.331 GHz.
+
 ## Not covered
 
 - The seeds that solve from the nominal hint start at the ring's balanced operating point, where the rail sits near 0.425 V against 0.317 V running, and are measured 10.4 ns later. On seed 5 that start read 3.2168 GHz against 3.2198 GHz from the power-up's end, so those seeds may read about 0.1 % low.
-- The 0.8 us preset rests on seeds 5 and 6 at ff band 0 only. Their frequency was 0.6 to 0.7 % low at 0.5 us and within 0.04 % of the 2 us value from 0.75 us on.
 - At the running rail of about 0.317 V both replica amplifiers' tails are starved in the nominal as well. With the bias alone and the rail held there, the band tail carries 74 uA of its 120 uA and the cell tail 18.7 uA of its 30 uA, with about 35 mV across each tail device. The amplifiers still hold their replicas, with offsets of up to 31 mV in these seeds.

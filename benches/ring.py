@@ -40,7 +40,6 @@ MISMATCH_SEEDS = tuple(range(1, 9))
 MISMATCH_BLOCKS = ("bias", "ring")
 
 
-
 class MeasurementError(RuntimeError):
     pass
 
@@ -455,13 +454,6 @@ def worst_end(values, pick):
         raise MeasurementError("a seed's band end is not a finite frequency")
     seed = pick(values, key=values.get)
     return values[seed], seed
-
-
-def worst_ends(lows, highs):
-    """Highest band-0 and lowest band-15 frequency over the seeds, with the seed of each."""
-    if not lows or not highs or set(lows) != set(highs):
-        raise MeasurementError("every seed needs both band ends")
-    return worst_end(lows, max), worst_end(highs, min)
 
 
 def mismatch_ends(corner, seeds=MISMATCH_SEEDS, workers=2):

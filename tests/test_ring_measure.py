@@ -319,28 +319,10 @@ def test_testbench_holds_the_start_or_the_preset_when_asked():
 
 # Band ends under mismatch
 
-def test_worst_ends_picks_the_highest_low_end_and_the_lowest_high_end():
-    lows = {1: 3.40e9, 2: 3.52e9, 3: 3.31e9}
-    highs = {1: 4.71e9, 2: 4.62e9, 3: 4.80e9}
-    assert ring.worst_ends(lows, highs) == ((3.52e9, 2), (4.62e9, 2))
-    reordered = (dict(reversed(list(lows.items()))), dict(reversed(list(highs.items()))))
-    assert ring.worst_ends(*reordered) == ((3.52e9, 2), (4.62e9, 2))
-
-
-def test_worst_ends_keeps_the_seeds_apart():
-    assert ring.worst_ends({4: 3.1e9, 5: 3.0e9}, {4: 4.5e9, 5: 4.9e9}) == ((3.1e9, 4), (4.5e9, 4))
-    assert ring.worst_ends({4: 3.0e9, 5: 3.1e9}, {4: 4.9e9, 5: 4.5e9}) == ((3.1e9, 5), (4.5e9, 5))
-
-
-def test_worst_ends_refuses_a_missing_seed_or_a_bad_value():
-    with pytest.raises(ring.MeasurementError):
-        ring.worst_ends({1: 3.4e9, 2: 3.5e9}, {1: 4.7e9})
-    with pytest.raises(ring.MeasurementError):
-        ring.worst_ends({}, {})
-    with pytest.raises(ring.MeasurementError):
-        ring.worst_ends({1: float("nan")}, {1: 4.7e9})
-    with pytest.raises(ring.MeasurementError):
-        ring.worst_ends({1: 3.4e9}, {1: 0.0})
+def test_worst_end_refuses_a_value_that_is_no_frequency():
+    for bad in (float("nan"), 0.0, -3.4e9):
+        with pytest.raises(ring.MeasurementError):
+            ring.worst_end({1: 3.4e9, 2: bad}, max)
 
 
 def test_seeded_corner_offsets_the_bias_and_the_ring_only(tmp_path):

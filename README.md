@@ -181,9 +181,9 @@ Four runs check the bias's dynamics and stability:
 
 ## Mismatch
 
-The specification's mismatch is a threshold offset of 12 mV sigma on every device instance. ASAP7 has no mismatch models, so the benches draw their own offsets (`delvtrand`) for fixed seeds on every transistor of the blocks they name, in copies of the netlist (`sdpll/mismatch.py`). Each seed's operating point starts from the nominal bias's solution as a hint. A seed that does not solve is run once more from its own bias solved alone, and if it fails again its row prints no figure and fails. No seed is skipped.
+The specification's mismatch is a threshold offset of 12 mV sigma on every device instance. ASAP7 has no mismatch models, so the benches draw their own offsets (`delvtrand`) for fixed seeds on every transistor of the blocks they name, in copies of the netlist (`sdpll/mismatch.py`). Each seed's operating point starts from the nominal bias's solution as a hint. A seed that does not solve is run once more with its own bias solved alone held as `.ic` while the operating point is found, and if it fails again its row prints no figure and fails. No seed is skipped.
 
-The ring bench runs band 0 with no cell on and band 15 with every cell on for seeds 1 to 8, with offsets on every transistor of the bias and the ring (138 and 79 devices), and prints the worst of each end (rows `cover_low_mismatch`, at most 3.6 GHz, and `cover_high_mismatch`, at least 4.4 GHz). These are schematic runs from the ring bench in the CI check of commit 744c5de (the same seeds and netlists as the scratch runs of commit d252afe, which gave the same figures).
+The ring bench runs band 0 with no cell on and band 15 with every cell on for seeds 1 to 8, with offsets on every transistor of the bias and the ring (138 and 79 devices), and prints the worst of each end (rows `cover_low_mismatch`, at most 3.6 GHz, and `cover_high_mismatch`, at least 4.4 GHz). These are schematic runs from the ring bench in the CI check of commit 744c5de (the same seeds and netlists as the scratch runs of commit d252afe, which gave the same figures), except the fast corner's band 0 for seeds 5, 6 and 7, which found no operating point there and come from the ring bench's mismatch part at commit 04f7d5b outside CI, with the retry that holds the seed's own bias.
 
 | seed | tt, band 0 | tt, band 15 | ss, band 0 | ss, band 15 | ff, band 0 | ff, band 15 |
 |---|---|---|---|---|---|---|
@@ -192,13 +192,13 @@ The ring bench runs band 0 with no cell on and band 15 with every cell on for se
 | 2 | 2.694 | 5.974 | 2.279 | 4.808 | 3.283 | 7.323 |
 | 3 | 2.517 | 5.755 | 2.183 | 4.712 | 3.000 | 6.971 |
 | 4 | 2.676 | 6.033 | 2.428 | 5.034 | 3.215 | 7.362 |
-| 5 | 2.679 | 6.131 | 2.422 | 5.057 | no operating point | 7.543 |
-| 6 | 2.741 | 6.051 | 2.306 | 4.847 | no operating point | 7.430 |
-| 7 | 2.704 | 5.897 | 2.287 | 4.780 | no operating point | 7.243 |
+| 5 | 2.679 | 6.131 | 2.422 | 5.057 | 3.217 | 7.543 |
+| 6 | 2.741 | 6.051 | 2.306 | 4.847 | 3.331 | 7.430 |
+| 7 | 2.704 | 5.897 | 2.287 | 4.780 | 3.318 | 7.243 |
 | 8 | 2.653 | 5.846 | 2.257 | 4.707 | 3.232 | 7.183 |
-| worst | 2.741 | 5.755 | 2.428 | 4.707 | none printed | 6.971 |
+| worst | 2.741 | 5.755 | 2.428 | 4.707 | 3.331 | 6.971 |
 
-All figures are in GHz. The seeds' spread is about 2.5 % of frequency (one sigma), and the seeds sit about 2 % above the nominal on average. At the fast models, 0.735 V and 125 C, where band 0 is highest, the nominal band 0 runs at 3.334 GHz and the worst of the eight seeds at 3.458 GHz (scratch runs of commit 1524c42). At ff_0v735_m40c three seeds found no operating point at band 0, so that row is pending there (note "Three seeds found no operating point at the fast corner's band 0").
+All figures are in GHz. The seeds' spread is about 2.5 % of frequency (one sigma), and the seeds sit about 2 % above the nominal on average. At the fast models, 0.735 V and 125 C, where band 0 is highest, the nominal band 0 runs at 3.334 GHz and the worst of the eight seeds (seed 6) at 3.458 GHz (the ring bench at that crossing, commit 744c5de, see Range crossings). At ff_0v735_m40c seeds 5, 6 and 7 first found no operating point at band 0 from the nominal hint. The fault was the solver's, as a power-up of each seed from 0 V showed, and the retry now holds the seed's own bias (note "Three seeds found no operating point at the fast corner's band 0").
 
 The model bench takes the same eight seeds with offsets on every transistor of the bias, cp1, cp2, one storage cell and the ring, solves each seed's DC operating points with the pumps off, up on and down on, and scales the fit's Icp1 (cp1's up and down currents), Icp2 (the cell's up and down currents through cp2) and Kprop (the prop device's conductance into the held rail) by the seed's ratios to the nominal, at the trims that TRIM_TABLE gives for the band, since the trim cannot see the offsets. It prints the lowest and highest bandwidth after trim over the seeds and the settled positions (`bandwidth_mismatch_mhz`, 2 to 4 MHz) and the largest peaking (`peaking_mismatch_db`, at most 1.5 dB). Both rows are missed and stand in `signoff/pending`. The figures below are model figures from schematic operating points in the CI check of commit 744c5de (ratios to the nominal as bias output to cp1, Icp1 up/down, Icp2 up/down, Kprop).
 

@@ -110,8 +110,8 @@ Open items, each also in `signoff/pending`:
 
 - Kprop spreads from 0.56 to 3.34 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone, and a band-indexed table cannot serve a crossing that locks in a corner's band with twice or half its Kprop (see Range crossings).
 - The hold room is short at the fast corner (-76.2 MHz), where prop at VDD/2 moves the ring by about 60 MHz for 35 mV through Kprop. The bias of unit instances met it at tt and ss.
-- The bias's pump outputs now stay within x0.90 to x1.11 over the mismatch seeds, but cp1's, cp2's and the storage cell's own single-device mirrors move Icp1 and Icp2 by factors of up to three, so the model's bandwidth and peaking under mismatch are missed at every corner (see Mismatch). Summed over the bias, one sigma still moves the rail current by 4.9 to 7.3 %, against the plan's 3 %.
-- At ff_0v735_m40c three of the eight mismatch seeds find no operating point at band 0, so `cover_low_mismatch` prints no figure there.
+- The bias's pump outputs now stay within x0.90 to x1.11 over the mismatch seeds, but cp1's, cp2's and the storage cell's own single-device mirrors move Icp1 and Icp2 by factors of up to three, so the model's bandwidth and peaking under mismatch are missed at every corner (see Mismatch). Their rebuild from degenerated units is measured but not landed. Summed over the bias, one sigma still moves the rail current by 4.9 to 7.3 %, against the plan's 3 %.
+- At ff_0v735_m40c, band 0, the replica amplifiers' tails are starved at the ring's lowest running rail (about 35 mV across each tail device), though the replicas are still held (`replica-tail-headroom` in `signoff/pending`).
 - The divider bench is over its CPU budget at every corner, and it checks 12 of the 1000 MASH cycles in CI. The ring and model benches are over their CPU budgets too.
 - At the ss models and -40 C the ring bench stops at band 0, whose frequency leaves too few edges in its window; the model misses the bandwidth at two crossings (see Range crossings).
 - The divider's and output buffer's own edge noise are not in the jitter estimate.
@@ -213,7 +213,7 @@ The model bench takes the same eight seeds with offsets on every transistor of t
 | 7 | 0.944, 1.424/1.327, 0.965/0.834, 1.004 | 3.911 to 4.320; 0.670 | 0.964, 1.040/0.990, 1.151/1.066, 1.003 | 2.830 to 3.457; 1.301 | 0.934, 1.079/0.889, 0.729/0.548, 1.005 | 2.433 to 2.799; 0.906 |
 | 8 | 0.944, 1.712/1.666, 0.546/0.568, 0.984 | 4.790 to 5.009; 0.321 | 0.907, 1.381/1.038, 0.589/0.642, 0.991 | 3.346 to 3.656; 0.610 | 0.951, 1.268/1.320, 0.277/0.254, 0.981 | 3.151 to 3.275; 0.280 |
 
-The bias's own outputs stay within x0.90 to x1.11 of the nominal. cp1's trim legs and mirrors, cp2's trim mirror and the storage cell's pump mirrors are still single devices, and they move Icp1 by x0.32 to x1.71 and Icp2 by x0.25 to x2.17, which sets the misses. Their rebuild from degenerated unit instances, as in the bias, is the next step.
+The bias's own outputs stay within x0.90 to x1.11 of the nominal. cp1's trim legs and mirrors, cp2's trim mirror and the storage cell's pump mirrors are still single devices, and they move Icp1 by x0.32 to x1.71 and Icp2 by x0.25 to x2.17, which sets the misses. A rebuild of those mirrors from degenerated unit instances, in three steps outside CI, brought the bandwidth to 2.608 to 3.634, 2.771 to 3.574 and 2.294 to 3.253 MHz and the peaking to 1.463, 1.322 and 1.603 dB at tt, ss and ff, with one fast seed finding no operating point. It did not land, because the loop and model benches do not yet run with it (note "Pump mirrors rebuilt from degenerated units, not landed").
 
 Summed device by device (one `alter` of +12 mV a device on the bias with the rail held at 0.40 V, band 11, a scratch run), one sigma moves the rail current by 6.1 % and Icp1 by 5.6 % at tt, 4.9 % and 4.7 % at ss, and 7.3 % and 6.2 % at ff, against 38.8 % and 36.8 % at tt with the single-device mirrors.
 

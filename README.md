@@ -485,4 +485,4 @@ Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check
 | loop | 50 min | 2616, 2160, 2935 s | one a corner: block fits, then the settling run and the lead segment side by side, then the locked segment |
 | logic | 5 min | 20.1 s | one, and one for the planted fault |
 
-The spec stage of that check took 49.1 minutes (2945 s), against 44.1 in the check of commit d7c6e9b, which took 58.4 minutes in all. The rise is the ring bench: the bias grew from 53 to 138 transistors, every ring deck carries them, and the 16 mismatch runs and the power-up's load fit were added, so the ring bench went from 18 to 28 to 33 CPU minutes a corner, over its 20-minute budget (`ring-cpu` in `signoff/pending`). The model bench is over its budget at every corner, the divider bench is over its budget at every corner, and the three loop benches started behind the ring, pump and divider runs, since `signoff run` starts its runs in the order of the rows, eight at a time. The check of commit b1ab127, which holds the fix of the printed log lines (commit 4892a8f) and these records, was started on its own, and its outcome is recorded in the closing note of the matching issue; the faults stage of the check of commit 744c5de was stopped for it. Under `taskset -c 0,1`, CI on a fresh clone of commit b8fad08 with an empty HOME took 188.6 minutes (11319 s) and passed: 9228 s of spec stage and 1941 s of faults. signoff ran two benches at a time there, and their CPU in the spec stage summed to 301 minutes (the loop bench 135, the ring 95, the model 37, the divider 23, the pumps 9), so the two cores were busy throughout. That is over the 100 minutes that the design review's R5-5 asks (`ci-two-cores` in `signoff/pending`). The other six cores carried helper runs during it and, in its faults stage, the CI check of a later commit.
+The spec stage of that check took 49.1 minutes (2945 s), against 44.1 in the check of commit d7c6e9b, which took 58.4 minutes in all. The rise is the ring bench: the bias grew from 53 to 138 transistors, every ring deck carries them, and the 16 mismatch runs and the power-up's load fit were added, so the ring bench went from 18 to 28 to 33 CPU minutes a corner, over its 20-minute budget (`ring-cpu` in `signoff/pending`). The model bench is over its budget at every corner, the divider bench is over its budget at every corner, and the three loop benches started behind the ring, pump and divider runs, since `signoff run` starts its runs in the order of the rows, eight at a time. The check of commit b1ab127, which holds the fix of the printed log lines (commit 4892a8f) and these records, was started on its own, and its outcome is recorded in the closing note of the matching issue; the faults stage of the check of commit 744c5de was stopped for it. Under `taskset -c 0,1`, CI on a fresh clone of commit b8fad08 with an empty HOME took 188.6 minutes (11319 s) and passed: 9228 s of spec stage and 1941 s of faults. signoff ran two benches at a time there, and their CPU in the spec stage summed to 301 minutes (the loop bench 135, the ring 95, the model 37, the divider 23, the pumps 9), so the two cores were busy throughout. That is over the 100 minutes that the design review's R5-5 asks (`ci-two-cores` in `signoff/pending`). A check of commit 79ad606 (the kick decks, the mismatch retry and the divider's new top) passed in 66.7 minutes: 3142 s of spec stage and 711 s of faults. It is no eight-core figure, since it ran on six cores beside the two-core check for its first 30 minutes and on all eight after. Its ring bench took 1781, 1718 and 1981 s of CPU, its model bench 670, 669 and 689 s, and its loop bench 2381, 1961 and 2692 s at tt, ss and ff. The other six cores carried helper runs during it and, in its faults stage, the CI check of a later commit.

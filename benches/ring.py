@@ -409,15 +409,15 @@ def seeded_corner(corner, seed):
     return dataclasses.replace(corner, netlist=netlist, workdir=workdir), counts
 
 
-def held_nodes(state, skip=("vdd", "preset")):
+def held_nodes(state, skip=("vdd",)):
     """An .ic line holding every circuit node of a state at its voltage.
 
-    Device-internal nodes (with #), the sources' own nodes and the named nodes are left out.
+    Device-internal nodes (with #) and the named nodes are left out.
     """
     held = []
     for name, volts in state.items():
         found = re.fullmatch(r"v\(([^()#]+)\)", name)
-        if not found or found.group(1) in skip or re.search(r"src\d*$", found.group(1)):
+        if not found or found.group(1) in skip:
             continue
         if not math.isfinite(volts):
             raise MeasurementError(f"node {found.group(1)} ends at {volts}")

@@ -351,11 +351,10 @@ def test_worst_end_picks_either_way_and_refuses_a_failed_seed():
 # A seed's own hint
 
 def test_held_nodes_keep_circuit_nodes_only():
-    state = {"time": 8.5e-7, "v(xbias.mf)": 0.3874, "v(iband)": 0.3166, "v(vdd)": 0.735,
-             "v(preset)": 0.0, "v(presetsrc)": 0.0, "v(bsrc12)": 0.735, "v(b12)": 0.735,
-             "v(n.xbias.nref1_1#di)": 0.25, "i(vdd)": -4e-3}
+    state = {"v(xbias.mf)": 0.3874, "v(iband)": 0.4, "v(vdd)": 0.735, "v(band0)": 0.735,
+             "v(n.xbias.nref1_1#di)": 0.25, "i(vrail)": -4e-3}
     line = ring.held_nodes(state)
-    assert line == ".ic v(xbias.mf)=0.3874 v(iband)=0.3166 v(b12)=0.735"
+    assert line == ".ic v(xbias.mf)=0.3874 v(iband)=0.4 v(band0)=0.735"
 
 
 def test_held_nodes_refuse_an_empty_or_broken_state():

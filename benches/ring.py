@@ -38,6 +38,10 @@ MIN_EDGES = 4
 
 MISMATCH_SEEDS = tuple(range(1, 9))
 MISMATCH_BLOCKS = ("bias", "ring")
+POWER_UP_RAMP = 100e-9
+# Seeds 5 and 6 at ff band 0 ran within 0.04 % of their 2 us frequency from 0.75 us on, with preset held
+PRESET_RELEASE = 0.8e-6
+POWER_UP_TAIL = 50e-9
 
 
 class MeasurementError(RuntimeError):
@@ -427,23 +431,78 @@ def held_nodes(state, skip=("vdd",)):
     return ".ic " + " ".join(held)
 
 
+def power_up_lines(band, code, vdd, ramp=POWER_UP_RAMP, release=PRESET_RELEASE):
+    """The deck of one band end with the supply and every high input rising from 0 V over ramp.
+
+    Preset is held high from the start until release, as the sequencer does, and then falls.
+    """
+    lines = testbench(band, [code], [vdd], [None], step_times(1, SETTLE, WINDOW), preset=True)
+    rise = f"PWL(0 0 {ramp:.6g} {vdd:.6g})"
+    high = {f"{vdd}", f"PWL(0 {vdd:.6g})"}
+    out, moved = [], set()
+    for line in lines:
+        words = line.split(maxsplit=3)
+        if words[0] == "Vpreset":
+            line = f"Vpreset {words[1]} 0 PWL(0 0 {ramp:.6g} {vdd:.6g} {release:.6g} {vdd:.6g} {release + EDGE:.6g} 0)"
+            moved.add("Vpreset")
+        elif len(words) == 4 and words[0].startswith("V") and words[2] == "0" and words[3] in high:
+            line = f"{words[0]} {words[1]} 0 {rise}"
+            moved.add(words[0])
+        out.append(line)
+    if not {"Vdd", "Vpreset"} <= moved:
+        raise MeasurementError("power-up deck lacks its supply or preset source")
+    return out
+
+
+def power_up_frequency(corner, band, code, workdir):
+    """The ring's frequency over the last window of a power-up of one band end from 0 V.
+
+    Every node starts at 0 V with the supply (uic), so no operating point is solved.
+    """
+    stop = PRESET_RELEASE + POWER_UP_TAIL
+    body = "\n".join(power_up_lines(band, code, corner.vdd) + [".option klu"])
+    body += "\n" + spice.control(f"tran 1p {stop:.6g} {stop - WINDOW:.6g} {MAX_STEP:.3g} uic",
+                                 "wrdata wave.txt v(out)")
+    spice.run(spice.deck(corner, "* ring bench, power-up of a band end", body), "power_up", workdir,
+              expect=["wave.txt"])
+    wave = spice.read_wrdata(Path(workdir) / "wave.txt", ["v(out)"])
+    spice.check_end(wave, stop, MAX_STEP)
+    return frequency(wave["time"], wave["v(out)"], stop - WINDOW, stop, 0.0, corner.vdd)
+
+
 def seed_end(corner, seed, band, code, nominal_hint):
-    """Frequency of one band end for one seed, from the nominal hint or else from its own.
+    """Frequency of one band end for one seed: from the nominal hint, else from its own, else from 0 V.
 
     The seed's own hint is its bias solved alone at the nominal hint's rail guess, every node
-    of it held as .ic while the whole deck's operating point is found.
+    of it held as .ic while the whole deck's operating point is found. The last try powers the
+    seed's deck up from 0 V, which solves no operating point at all; it costs about 50 times
+    the others, and is met only where the solver fails twice.
     """
     here, _ = seeded_corner(corner, seed)
     stem = f"band{band:02d}_code{code:02d}"
     try:
         return run_segments(here, stem, here.workdir / stem, band, [code], hint=nominal_hint)[0][0]
-    except spice.OperatingPointError:
-        progress(f"mismatch: seed {seed}, band {band}: no operating point from the nominal hint, "
+    except (spice.SimulationError, MeasurementError) as failure:
+        progress(f"mismatch: seed {seed}, band {band}: {failed(failure)} from the nominal hint, "
                  f"so its own bias solved alone is held for a second try")
-    state = fitting.bias_state(here, band, fitting.RAIL_GUESS, here.workdir / f"{stem}_bias")
-    hertz = run_segments(here, stem, here.workdir / f"{stem}_own", band, [code], hint=held_nodes(state))[0][0]
-    progress(f"mismatch: seed {seed}, band {band}: {hertz / 1e9:.4f} GHz from its own hint")
+    try:
+        state = fitting.bias_state(here, band, fitting.RAIL_GUESS, here.workdir / f"{stem}_bias")
+        hertz = run_segments(here, stem, here.workdir / f"{stem}_own", band, [code], hint=held_nodes(state))[0][0]
+        progress(f"mismatch: seed {seed}, band {band}: {hertz / 1e9:.4f} GHz from its own hint")
+        return hertz
+    except (spice.SimulationError, MeasurementError) as failure:
+        progress(f"mismatch: seed {seed}, band {band}: {failed(failure)} from its own hint, "
+                 f"so it is powered up from 0 V")
+    hertz = power_up_frequency(here, band, code, here.workdir / f"{stem}_power_up")
+    progress(f"mismatch: seed {seed}, band {band}: {hertz / 1e9:.4f} GHz at the end of its power-up")
     return hertz
+
+
+def failed(failure):
+    """What went wrong in a try, without the log's own lines, which signoff would read as the bench's."""
+    if isinstance(failure, spice.OperatingPointError):
+        return "no operating point"
+    return f"no frequency ({type(failure).__name__})"
 
 
 def worst_end(values, pick):
@@ -466,7 +525,7 @@ def mismatch_ends(corner, seeds=MISMATCH_SEEDS, workers=2):
     ends = ((0, 0), (BANDS[-1], CELLS))
     hints = {band: fitting.ring_nodeset(corner, band, Path(corner.workdir) / "mismatch" / f"hint_band{band}")
              for band, _ in ends}
-    _, counts = seeded_corner(corner, seeds[0])
+    _, counts = mismatch.seeded_netlist(Path(corner.netlist).read_text(), MISMATCH_BLOCKS, seeds[0])
     progress(f"mismatch: delvtrand of {mismatch.SIGMA_VT * 1e3:g} mV sigma on every transistor of "
              + " and ".join(f"{name} ({count})" for name, count in counts.items())
              + f", seeds {seeds[0]} to {seeds[-1]}")

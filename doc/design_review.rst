@@ -171,7 +171,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - Every current of the ring's rail and the pumps is copied through single instances, so one sigma of the specification's 12 mV a device moves the rail current by 12 to 19 % and Icp1 by 19 %, and at ss the top of the cover fell below 4.4 GHz on four of six seeds.
      - Band cover and bandwidth under mismatch
      - Built in part. The core drives Rref through PMOS pass units on a gate line that is not a diode, so every PMOS copy and every NMOS copy of mf sits on a source resistor (0.15 V and 0.1 V), and every current-setting device of the bias is a set of repeated unit instances (note "Single-device mirrors moved the rail and pump currents by 12 to 19 % per sigma"). Summed over the bias's devices one sigma now moves the rail current by 4.9 to 7.3 % and Icp1 by 4.7 to 6.2 % over the corners, against the plan's 3 %, so the band plan keeps the rest as margin at the cover's ends (``mismatch-three-percent``). cp1's and cp2's own mirrors are still single devices and now set the pumps' spread. Their rebuild from degenerated units met the model's mismatch rows at tt and ss outside CI and missed the peaking at ff (1.603 dB), and it did not land because the loop and model benches do not run with it yet (note "Pump mirrors rebuilt from degenerated units, not landed").
-     - The ring bench's band ends over eight fixed seeds with 12 mV on every transistor of the bias and the ring, rows ``cover_low_mismatch`` and ``cover_high_mismatch`` (three seeds at ff's band 0 first found no operating point, and the retry now holds each seed's own bias solved alone, note "Three seeds found no operating point at the fast corner's band 0"). The model bench's bandwidth and peaking after trim with Icp1, Icp2 and Kprop from the same seeds' DC operating points of the bias, cp1, cp2, the storage cell and the ring, rows ``bandwidth_mismatch`` and ``peaking_mismatch`` (missed through cp1's and cp2's mirrors, in ``signoff/pending``). Figures in the README, Mismatch.
+     - The ring bench's band ends over eight fixed seeds with 12 mV on every transistor of the bias and the ring, rows ``cover_low_mismatch`` and ``cover_high_mismatch`` (three seeds at ff's band 0 first found no operating point, and the retry now holds each seed's own bias solved alone, with a power-up from 0 V where that fails too, note "Three seeds found no operating point at the fast corner's band 0"). The model bench's bandwidth and peaking after trim with Icp1, Icp2 and Kprop from the same seeds' DC operating points of the bias, cp1, cp2, the storage cell and the ring, rows ``bandwidth_mismatch`` and ``peaking_mismatch`` (missed through cp1's and cp2's mirrors, in ``signoff/pending``). Figures in the README, Mismatch.
    * - R5-2
      - Band 0 with no cell on runs above 3.6 GHz at the fast models, 0.735 V and 125 C, a point inside the specification's ranges that the crossings did not include.
      - Band cover

@@ -362,3 +362,70 @@ def test_held_nodes_refuse_an_empty_or_broken_state():
         ring.held_nodes({"time": 1e-9, "v(vdd)": 0.7})
     with pytest.raises(ring.MeasurementError):
         ring.held_nodes({"v(iband)": float("nan"), "v(xbias.mf)": 0.38})
+
+
+# A seed powered up from 0 V, the last try
+
+def test_power_up_deck_ramps_the_supply_and_high_inputs_and_releases_preset():
+    print("building the power-up deck of band 5, code 3")
+    lines = ring.power_up_lines(5, 3, 0.7, ramp=100e-9, release=0.8e-6)
+    rise = "PWL(0 0 1e-07 0.7)"
+    assert f"Vdd vdd 0 {rise}" in lines
+    assert "Vpreset presetsrc 0 PWL(0 0 1e-07 0.7 8e-07 0.7 8.00015e-07 0)" in lines
+    assert any(line.startswith("Xbias band0 band1 band2 band3 preset ") for line in lines)
+
+    # Band 5 is 0101: bits 0 and 2 rise, cells 1..3 stay low
+    assert f"Vband0 bandsrc0 0 {rise}" in lines and f"Vband2 bandsrc2 0 {rise}" in lines
+    assert "Vband1 bandsrc1 0 0.0" in lines and "Vband3 bandsrc3 0 0.0" in lines
+    assert "Vb3 bsrc3 0 PWL(0 0)" in lines and f"Vb4 bsrc4 0 {rise}" in lines
+    assert not any(line.startswith((".nodeset", ".ic")) for line in lines)
+
+
+def test_a_failed_try_is_named_without_the_log():
+    log = "Error: Transient op failed, timestep too small\n"
+    assert ring.failed(spice.OperatingPointError(f"deck.sp: {log}")) == "no operating point"
+    assert ring.failed(spice.SimulationError(f"deck.sp: {log}")) == "no frequency (SimulationError)"
+    assert ring.failed(ring.MeasurementError("2 rising edges")) == "no frequency (MeasurementError)"
+    assert "Error:" not in ring.failed(spice.SimulationError(log))
+    assert "timestep" not in ring.failed(spice.OperatingPointError(log))
+
+
+def test_a_seed_falls_back_to_its_own_hint_and_then_to_a_power_up(monkeypatch, tmp_path):
+    print("running a seed's band end through its three tries with stand-in runs")
+    tries = []
+    here = type("Here", (), {"workdir": tmp_path})()
+    monkeypatch.setattr(ring, "seeded_corner", lambda corner, seed: (here, {}))
+    monkeypatch.setattr(ring.fitting, "bias_state", lambda *args: {"v(xbias.mf)": 0.387})
+
+    def segments(outcomes):
+        def run(corner, stem, workdir, band, codes, hint=None):
+            tries.append(Path(workdir).name)
+            outcome = outcomes.pop(0)
+            if isinstance(outcome, Exception):
+                raise outcome
+            return [(outcome, 1e-3)]
+        return run
+
+    monkeypatch.setattr(ring, "power_up_frequency", lambda *args: 3.2192e9)
+    monkeypatch.setattr(ring, "run_segments", segments([3.1424e9]))
+    assert ring.seed_end(None, 1, 0, 0, ".nodeset v(xbias.b)=0.26") == 3.1424e9
+    assert tries == ["band00_code00"]
+
+    tries.clear()
+    monkeypatch.setattr(ring, "run_segments", segments([spice.OperatingPointError("op"), 3.2173e9]))
+    assert ring.seed_end(None, 5, 0, 0, ".nodeset v(xbias.b)=0.26") == 3.2173e9
+    assert tries == ["band00_code00", "band00_code00_own"]
+
+    tries.clear()
+    monkeypatch.setattr(ring, "run_segments", segments([spice.OperatingPointError("op"),
+                                                        ring.MeasurementError("2 rising edges")]))
+    assert ring.seed_end(None, 6, 0, 0, ".nodeset v(xbias.b)=0.26") == 3.2192e9
+    assert tries == ["band00_code00", "band00_code00_own"]
+
+    # A power-up that fails too fails the seed
+    def no_power_up(*args):
+        raise spice.SimulationError("run ended at 4e-07 s of 8.5e-07 s")
+    monkeypatch.setattr(ring, "power_up_frequency", no_power_up)
+    monkeypatch.setattr(ring, "run_segments", segments([spice.OperatingPointError("op"), spice.OperatingPointError("op")]))
+    with pytest.raises(spice.SimulationError):
+        ring.seed_end(None, 7, 0, 0, ".nodeset v(xbias.b)=0.26")

@@ -181,7 +181,7 @@ Four runs check the bias's dynamics and stability:
 
 ## Mismatch
 
-The specification's mismatch is a threshold offset of 12 mV sigma on every device instance. ASAP7 has no mismatch models, so the benches draw their own offsets (`delvtrand`) for fixed seeds on every transistor of the blocks they name, in copies of the netlist (`sdpll/mismatch.py`). Each seed's operating point starts from the nominal bias's solution as a hint. A seed that does not solve is run once more with its own bias solved alone held as `.ic` while the operating point is found, and if it fails again its row prints no figure and fails. No seed is skipped.
+The specification's mismatch is a threshold offset of 12 mV sigma on every device instance. ASAP7 has no mismatch models, so the benches draw their own offsets (`delvtrand`) for fixed seeds on every transistor of the blocks they name, in copies of the netlist (`sdpll/mismatch.py`). Each seed's operating point starts from the nominal bias's solution as a hint. A seed that does not solve is run once more with its own bias solved alone held as `.ic` while the operating point is found. Where that operating point fails as well, the seed's deck is powered up from 0 V with preset held, which solves no operating point, and the frequency is read over the power-up's last window. A seed that fails all three ways prints no figure, so its row fails. No seed is skipped.
 
 The ring bench runs band 0 with no cell on and band 15 with every cell on for seeds 1 to 8, with offsets on every transistor of the bias and the ring (138 and 79 devices), and prints the worst of each end (rows `cover_low_mismatch`, at most 3.6 GHz, and `cover_high_mismatch`, at least 4.4 GHz). These are schematic runs from the ring bench in the CI check of commit 744c5de (the same seeds and netlists as the scratch runs of commit d252afe, which gave the same figures), except the fast corner's band 0 for seeds 5, 6 and 7, which found no operating point there and come from the ring bench's mismatch part at commit 04f7d5b outside CI, with the retry that holds the seed's own bias.
 

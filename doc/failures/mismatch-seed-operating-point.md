@@ -26,6 +26,14 @@ A seed whose operating point fails from the nominal hint now solves its own bias
 
 A power-up from 0 V in the seed's own bench deck checked this start. It raised the supply and every high input in 100 ns, held preset high until 0.8 us, ran 50 ns more, and then held every node at its end state as `.ic` for a rerun. This took 684 to 712 CPU seconds a seed against about 15 s for the bias solved alone. The power-up's own last 2 ns read 3.2195, 3.3333 and 3.3195 GHz for seeds 5, 6 and 7. From the bias solved alone, the bench read 3.2173, 3.3306 and 3.3178 GHz, and 3.2192, 3.3325 and 3.3197 GHz with the bias's rail held at 0.317 V, the band's running rail. The bench keeps the 0.40 V guess of the nominal hint, which reads about 0.06 % low, like the seeds that solve from the nominal hint (below). Scratch runs, commit b3767f7.
 
+### The retry failed on the CI machine
+
+The landing CI of commit ea3f398 printed no cover_low_mismatch figure at ff_0v735_m40c: one seed failed both tries there. The same commit's mismatch part gave every seed a figure on this machine, both on the netlist that signoff wrote for the ring bench and on the bench's own one (3.2173, 3.3306 and 3.3178 GHz for seeds 5, 6 and 7 from their own hints). The part of the CI log on record names neither the seed nor the failing step, so the cause is not known. These seeds need very nearly their own solution to start from, and a small difference in the CI machine's arithmetic may be enough to tip one of them over.
+
+A seed whose own hint fails as well is now powered up from 0 V in its bench deck, as in the check above, and its frequency is read over the last 1.9 ns of the power-up (`power_up_frequency`). No operating point is solved there, since every node starts at 0 V with the supply (`uic`). Seed 5 read 3.2192 GHz this way in 662 s of CPU, against 3.2173 GHz from its own hint and 3.2195 GHz from the earlier power-up. Scratch run on the ring bench's signoff netlist, this commit's parent.
+
+A transient started without an operating point from a state held at the nominal deck's nodes was tried first and dropped. The cell replica's output vcell stepped from its held 0.47 V to 1.20 V in the first time step and drifted back over tens of nanoseconds, and the ring read two or three edges in its window.
+
 ## Runs
 
 The ring bench's mismatch part (`mismatch_ends`) at ff_0v735_m40c, outside signoff, at commit 5897ce6, with the power-up start:

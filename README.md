@@ -111,7 +111,7 @@ Open items, each also in `signoff/pending`:
 - Kprop spreads from 0.56 to 3.34 GHz/V over the corners and the cell branch is steep, so the widened pump trims carry the bandwidth and peaking rows alone, and a band-indexed table cannot serve a crossing that locks in a corner's band with twice or half its Kprop (see Range crossings).
 - The hold room is short at the fast corner (-76.2 MHz), where prop at VDD/2 moves the ring by about 60 MHz for 35 mV through Kprop. The bias of unit instances met it at tt and ss.
 - The bias's pump outputs now stay within x0.90 to x1.11 over the mismatch seeds, but cp1's, cp2's and the storage cell's own single-device mirrors move Icp1 and Icp2 by factors of up to three, so the model's bandwidth and peaking under mismatch are missed at every corner (see Mismatch). Their rebuild from degenerated units is measured but not landed. Summed over the bias, one sigma still moves the rail current by 4.9 to 7.3 %, against the plan's 3 %.
-- At ff_0v735_m40c, band 0, the replica amplifiers' tails are starved at the ring's lowest running rail (about 35 mV across each tail device), though the replicas are still held (`replica-tail-headroom` in `signoff/pending`).
+- At the lowest running rails (band 0 at every corner), the replica amplifiers' tails carry only 0.65 to 0.68 of their current, though the replicas are still held. Two attempts to resize them did not land (`replica-tail-headroom` in `signoff/pending`, note "Replica tails starved at the lowest rail, and a false settled point").
 - The divider bench is over its CPU budget at every corner, and it checks 12 of the 1000 MASH cycles in CI. The ring and model benches are over their CPU budgets too.
 - At the ss models and -40 C the ring bench stops at band 0, whose frequency leaves too few edges in its window; the model misses the bandwidth at two crossings (see Range crossings).
 - The divider's and output buffer's own edge noise are not in the jitter estimate.

@@ -180,7 +180,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R5-3
      - The cell replica amplifier has little phase margin at ff_0v735_m40c and band 0 (about 28 degrees by hand).
      - Minor
-     - The hand estimate did not hold: the run gave 63 degrees with the threefold replica. The unit rebuild cut it to 53 degrees, and Cvcell went from 1.5 to 2 pF.
+     - The hand estimate did not hold: the run gave 63 degrees with the threefold replica. The unit rebuild cut it to 53 degrees, and Cvcell went from 1.5 to 2 pF. At band 0 the amplifiers' tails carry only 0.65 to 0.68 of their current, and two attempts to resize them were withdrawn (``replica-tail-headroom``, note "Replica tails starved at the lowest rail, and a false settled point").
      - The ring bench breaks each amplifier's loop at its sensing gates with Tian's two injections, at bands 0 and 15 with the rail at the ring's running voltage, and prints ``phase_margin_deg`` (row ``replica_phase_margin``, at least 45 degrees; ``tests/test_replica_loop.py`` for the arithmetic).
    * - R5-4
      - The bias starts from a dead supply only through the prop device, and mf charges through the bypass from the core's one 10 uA copy, so the slow corners settle with little margin in PRESET.

@@ -31,7 +31,7 @@ The analog macro is the subcircuit `sdpll` in `circuits/sdpll.sp`. Every digital
 | `en` | input | PFD enable; while low the PFD is held in reset and neither pump moves |
 | `preset` | input | while high, pulls the b nodes of cells 1 to 16 to ground and of cells 17 to 32 to VDD (mid-code) |
 | `band0` to `band3` | input | ring band code, binary, `band3` most significant |
-| `trim1_0` to `trim1_3` | input | cp1 current trim, (4 + 3 code)/16 of nominal (0.25x to 3.06x, nominal at code 4) |
+| `trim1_0` to `trim1_3` | input | cp1 current trim, (4 + 3 code)/16 of nominal by design (0.25x to 3.06x), nominal at code 4. The top codes give less, most on the source side at 0.665 V and 125 C, where the up and down currents then differ. |
 | `trim2_0` to `trim2_3` | input | cp2 current trim, (2 + code)/16 of nominal (0.125x to 1.06x, nominal at code 14) |
 | `p0` to `p3`, `ext` | input | divider modulus from the MASH (8 + p with ext high, 16 + p with ext low), taken one fb cycle after the edge that launched it |
 | `clk_out` | output | 4.0 GHz clock into the 20 fF PHY load |
@@ -96,7 +96,7 @@ Every figure below is from a schematic run (transistors, estimated wire loads, n
 | logic bench failures, cases, outputs unknown after reset | 0, at least 6, 0 | 0, 21, 0 | | | logic bench (no corner) | 0.3 min |
 | flow setup and hold slack, routing violations, derate | | not built | | | | |
 
-The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at 2.88x, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
+The loop bench runs both pumps at their nominal trims (codes 4 and 14), the state in which the loop acquires, and not at the table's trims that LOCKED applies; `signoff/pending` keeps this as the project row `loop-at-table-trims`. `python3 benches/loop.py --corner C --table-trims` runs the table's codes instead, and was run once outside signoff (commit 5b355ed, records in `doc/records/loop-table-trims-C.txt`). At ss, trims (14, 9), the loop locked with an offset of 12.3 ps, the array moved +0.39 cells, the reference spur was -51.1 dBc (cp1 at code 14, 2.88x by design, against -59.0 at nominal), shortening 5.99 ps, power 2.61 mW and model_error 9.8 %. At tt, trims (4, 2), the settling run was still moving after 320 cycles: offset 54.1 ps (22 ppm, so it read as locked), array moved only +0.23 cells against the 0.25 of `array_moves`, spur -48.0 dBc, model_error 3.8 %, because cp2 at 0.25x slows the integral path fourfold. At ff, trims (1, 0), the settling run stopped on a timestep too small at 10.1 ns (note "Settling run at the table's trims stopped at the fast corner"). The figures of the range crossings are in the section Range crossings.
 
 The hold room is met at tt (+19.0 MHz) and missed at ss (-7.3 MHz) and ff (-68.7 MHz). The replica amplifiers remove the sources' own supply drift within nanoseconds, but two drifts are left: prop rests at VDD/2 on cp1's divider and moves the ring through Kprop (about 60 MHz for 35 mV at ff), and the bias core moves its output by about 1 % of the rail current for 35 mV, which reaches the rail through the filter over about 64 us. The slow corner's temperature drift (53 MHz for 50 C) is mostly the ring's own at a fixed current. `signoff/pending` keeps the row with its three attempts (note "Hold room from the worst settled code"), and the rebuilt proportional path removes the first drift. The same two drifts set the supply-step runs in lock, which leave 3.2, 4.2 and 0.39 cells of room within the supply range. Kb over the branch's 10 % to 90 % travel peaks at about twice its mean, the plan's bound for a linearised branch, but it falls to a small fraction of the mean near the ends of that travel, so Ki still spans 7 to 9 times over the settled positions (see Model figures).
 
@@ -232,6 +232,8 @@ The control logic is synthesisable SystemVerilog under `logic/`, one module a fi
 
 Clearing enable returns every state except FAIL to PRESET.
 
+TRIM_TABLE resets to the nominal codes 4 and 14 for every band. Write the 16 entries of `sdpll/trim_table.py` over APB, or give them as TRIM_TABLE_RESET, before setting enable, because the bandwidth and peaking figures hold only with those codes.
+
 The band search finds band[3:0] by successive approximation, MSB first. Each trial settles for 64 reference cycles and then counts div_clk edges over 256, and the bit is kept when the count is at most 256. The search then measures whichever of the two bands around 256 has no count yet and keeps the one nearer to 256. It fails only when that count misses 256 by more than 3/8 of SPAN_COUNTS plus 2 counts.
 
 Lock is set after four 64-cycle windows in a row whose div_clk count is within 1 of 64, together with a running difference of div_clk and ref_clk counts that has stayed within 1 for 1024 cycles. Lock is lost when two windows in a row miss by 2 or more, when the running difference, followed on from the sample that granted lock, moves by 2 or more, when the synchronised a[3] is 0 or a[30] is 1 for four reference cycles in a row, or when the reference watchdog fires. ACQUIRE's a[1] and a[32] tests take the same four-cycle filter (`sdpll_event_filter`), because the a bits are comparator outputs that can toggle on a cell resting near its threshold. The watchdog runs on div_clk and fires after 8 div_clk cycles without a toggle of ref_clk. Its event is held in the div_clk domain and clears the lock output at once, because a stopped reference also stops the ref_clk domain. The event is released once ref_clk runs again and has seen it.
@@ -249,7 +251,7 @@ The register block is APB-style on ref_clk with an 8-bit address. pready is alwa
 | 0x08 | FRAC_STEP | 23:0 fraction step a divider cycle | 336 |
 | 0x0C | SPAN_COUNTS | 7:0 band span in div_clk counts over 256 reference cycles | 18 |
 | 0x10 | STATUS (read only) | 2:0 state, 3 lock, 4 cal_fail, 5 spreading, 6 lost, 11:8 band, 17:12 settled position, 21:18 cp1 trim, 25:22 cp2 trim | |
-| 0x40 + 4 band | TRIM_TABLE | 3:0 cp1 code, 7:4 cp2 code | parameter TRIM_TABLE_RESET, 4 and 14 for every band |
+| 0x40 + 4 band | TRIM_TABLE | 3:0 cp1 code, 7:4 cp2 code; write the entries of `sdpll/trim_table.py` before enable (see Logic) | parameter TRIM_TABLE_RESET, 4 and 14 for every band |
 
 spreading reads 1 only while the triangle is running. lost is set by a loss of lock and cleared by a new enable. The settled position is the number of ones in the thermometer at the end of TRIM.
 
@@ -375,11 +377,11 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2 (1.0x and 0.25x of nominal), 14 and 9 (2.88x and 0.69x) and 1 and 0 (0.44x and 0.125x). The records in `doc/records/model-CORNER.txt` are runs of the bench outside signoff with the final table (schematic blocks, commit 2a5f95e); the fits that made the table came from runs of commit a3716e9, whose blocks are the same.
+The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2, 14 and 9, and 1 and 0, whose design ratios to nominal are 1.0x and 0.25x, 2.88x and 0.69x, and 0.44x and 0.125x; cp1's top codes give less (see Ports). The records in `doc/records/model-CORNER.txt` are runs of the bench outside signoff with the final table (schematic blocks, commit 2a5f95e); the fits that made the table came from runs of commit a3716e9, whose blocks are the same.
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 
-The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the fits of the three corners and of the four range crossings (see Range crossings): `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB at the corner that locked in the band, prefers those that also meet the limits at the crossings that locked in the same band where any pair does, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. A crossing that no kept pair meets no longer steers the choice: coming nearest to the slow cold crossing drove cp2 to its lowest code at ss, where the lock offset then reached 100 ps against 40. A band that only crossings locked in (band 4 with the resistors at 0.85x, band 7 with them at 1.15x) keeps 5 % there, because less cp2 buys margin only at the cost of static offset in lock. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 16.0 % and 16.3 % at tt and ss; at ff no pair kept 15 %, and the best kept 14.8 % (fits of commit 1524c42).
+The ring's prop device and cell branch are still those of the first landing, so Kprop spreads sixfold over the corners and Ki varies 7 to 9 times over the cell's travel (3.4e12 to 2.9e13 s^-2 at typical with the table's trims, from the fits of the recorded runs). The first trims (0.5x to 1.44x) left peaking missed at every corner and the bandwidth at the slow and fast corners (see the note "Bandwidth and peaking missed with trims of 0.5x to 1.44x"). The trims now span 0.25x to 3.06x for cp1 by design, in steps of 3/16, and 0.125x to 1.06x for cp2, in steps of 1/16, and the logic holds both at their nominal codes (4 and 14) until it has trimmed. `benches/trim_table.py` writes `sdpll/trim_table.py` from the fits of the three corners and of the four range crossings (see Range crossings): `model.margin_trims` judges all 256 pairs over the settled positions and the hand-over, keeps those with at least 15 % margin to 2 MHz, 4 MHz and 1.5 dB at the corner that locked in the band, prefers those that also meet the limits at the crossings that locked in the same band where any pair does, and of those takes the pair with the most cp2 current, then the bandwidth centred nearest 3 MHz. A crossing that no kept pair meets no longer steers the choice: coming nearest to the slow cold crossing drove cp2 to its lowest code at ss, where the lock offset then reached 100 ps against 40. A band that only crossings locked in (band 4 with the resistors at 0.85x, band 7 with them at 1.15x) keeps 5 % there, because less cp2 buys margin only at the cost of static offset in lock. Bands between the fitted ones are interpolated. The least margin of the chosen pairs was 16.0 % and 16.3 % at tt and ss; at ff no pair kept 15 %, and the best kept 14.8 % (fits of commit 1524c42).
 
 The cost is in the integral path. At the fast corner only cp2 at its lowest code keeps the peaking, and the bleed and leakage of the active cell then need a larger static offset: `lock_offset_max_ps` is 37.4 ps there against the limit of 40, and 31.6 ps at typical (cp2 at 0.25x). The pump bench's static phase error is taken before trim, with cp2 at its nominal code. A linearised branch (R3-3) would let cp2 run higher and take this margin back.
 

@@ -377,7 +377,7 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2, 14 and 9, and 1 and 0, whose design ratios to nominal are 1.0x and 0.25x, 2.88x and 0.69x, and 0.44x and 0.125x; cp1's top codes give less (see Ports). The records in `doc/records/model-CORNER.txt` are runs of the bench outside signoff with the final table (schematic blocks, commit 2a5f95e); the fits that made the table came from runs of commit a3716e9, whose blocks are the same.
+The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2 (design ratios 1.0x and 0.25x of nominal), 14 and 9 (2.88x and 0.69x) and 1 and 0 (0.44x and 0.125x); cp1's top codes give less (see Ports). The records in `doc/records/model-CORNER.txt` are runs of the bench outside signoff with the final table (schematic blocks, commit 2a5f95e); the fits that made the table came from runs of commit a3716e9, whose blocks are the same.
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 

@@ -753,6 +753,7 @@ def main():
     print(f"locked_offset_drift_ps = {segment['offset_drift_ps']:.2f}")
     print(f"model_error_pct = {model_error_pct:.2f}")
     print(f"cpu_s = {child_cpu_seconds() - began:.0f}")
+    log(spice.cache_summary())
     log(f"wall {time.time() - wall:.0f} s")
 
 

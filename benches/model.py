@@ -196,6 +196,7 @@ def main():
     for line in mismatch_lines:
         print(line)
     print(f"cpu_s = {fitting.child_cpu_seconds() - began + time.process_time():.0f}")
+    fitting.log(spice.cache_summary())
     fitting.log(f"wall {time.time() - wall:.0f} s")
 
     # A cold start that could not run is a failed simulation; one that ran and missed is a figure

@@ -1,9 +1,15 @@
 """ngspice runs at one corner"""
 
 import argparse
+import fcntl
+import hashlib
+import json
 import os
 import re
+import shutil
 import subprocess
+import tempfile
+import threading
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -215,9 +221,19 @@ def hint_variants(deck_text):
 
 
 def run_once(deck_text, stem, workdir, expect=(), report=None):
-    """One ngspice run of a deck; an operating point that fails raises OperatingPointError."""
+    """One ngspice run of a deck; an operating point that fails raises OperatingPointError.
+
+    A batch run is taken from the run cache where the same deck has already run (see cached_run).
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    if report is None and cache_folder() is not None:
+        return cached_run(deck_text, stem, workdir, expect)
+    return run_ngspice(deck_text, stem, workdir, expect, report)
+
+
+def run_ngspice(deck_text, stem, workdir, expect=(), report=None):
+    """One ngspice run of a deck in workdir, checked as run_once says."""
     deck_path = workdir / f"{stem}.sp"
     log_path = workdir / f"{stem}.log"
     deck_path.write_text(deck_text)
@@ -242,6 +258,126 @@ def run_once(deck_text, stem, workdir, expect=(), report=None):
         if not (workdir / name).exists() or (workdir / name).stat().st_size == 0:
             raise SimulationError(f"{deck_path}: no output {name}\n{log[-2000:]}")
     return log
+
+
+# Run cache: the model and loop benches fit the same blocks with the same decks at a corner, and
+# ngspice gives the same output for the same deck, so the second bench takes the first's files.
+CACHE_ENV = "SDPLL_SPICE_CACHE"
+INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.IGNORECASE | re.MULTILINE)
+OSDI_LINE = re.compile(r"^\s*pre_osdi\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+CACHE_COUNTS = {"reused": 0, "stored": 0}
+CACHE_COUNTS_LOCK = threading.Lock()
+_DIGESTS = {}
+
+
+def cache_folder():
+    """The run cache's folder: SDPLL_SPICE_CACHE, or build/spice_cache; none where it is 'off'."""
+    setting = os.environ.get(CACHE_ENV, "")
+    if setting.lower() == "off":
+        return None
+    return Path(setting) if setting else ROOT / "build" / "spice_cache"
+
+
+def file_digest(path, seen=()):
+    """Digest of a file and, in order, of every file that it includes; a missing file fails."""
+    path = Path(path).resolve()
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    try:
+        stat = path.stat()
+    except OSError:
+        raise SimulationError(f"included file {path} is missing") from None
+    known = _DIGESTS.get(path)
+    if known and known[0] == (stat.st_mtime_ns, stat.st_size):
+        return known[1]
+    data = path.read_bytes()
+    digest = hashlib.sha256(data)
+    if path.suffix.lower() != ".osdi":
+        for name in INCLUDE_LINE.findall(data.decode(errors="replace")):
+            digest.update(file_digest(path.parent / name, (*seen, path)).encode())
+    _DIGESTS[path] = ((stat.st_mtime_ns, stat.st_size), digest.hexdigest())
+    return _DIGESTS[path][1]
+
+
+def ngspice_identity():
+    """The ngspice program that runs: its path, size and time, so that another build misses."""
+    program = shutil.which("ngspice")
+    if program is None:
+        raise SimulationError("ngspice is not on PATH")
+    stat = Path(program).resolve().stat()
+    return f"{Path(program).resolve()} {stat.st_size} {stat.st_mtime_ns}"
+
+
+def cache_key(deck_text, workdir, expect):
+    """Key of a batch run: the deck with each included file and device library taken by its digest.
+
+    A relative include is read from workdir, where ngspice looks for it.
+    """
+    digest = hashlib.sha256(ngspice_identity().encode())
+    digest.update(json.dumps(sorted(expect)).encode())
+    for line in deck_text.splitlines():
+        found = INCLUDE_LINE.match(line) or OSDI_LINE.match(line)
+        if found:
+            digest.update(f"include {file_digest(Path(workdir) / found.group(1))}\n".encode())
+        else:
+            digest.update(line.encode() + b"\n")
+    return digest.hexdigest()
+
+
+def folder_state(workdir):
+    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
+            for entry in Path(workdir).iterdir() if entry.is_file()}
+
+
+def cached_run(deck_text, stem, workdir, expect):
+    """run_ngspice through the cache: a deck that has run with the same key gets that run's files.
+
+    One process runs a key at a time under a lock, so a second bench waits for the first rather
+    than run the deck again. Only a run that passed every check of run_ngspice is stored: its log
+    and every file of workdir that the run wrote or changed, the deck aside. A reused run writes
+    its deck and those files into workdir, and a note, STEM.cached, that names the key.
+    """
+    folder = cache_folder()
+    key = cache_key(deck_text, workdir, expect)
+    (folder / "locks").mkdir(parents=True, exist_ok=True)
+    entry = folder / key[:2] / key
+    with open(folder / "locks" / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        manifest = entry / "manifest.json"
+        if manifest.exists():
+            names = json.loads(manifest.read_text())["files"]
+            (workdir / f"{stem}.sp").write_text(deck_text)
+            for name in names:
+                shutil.copyfile(entry / name, workdir / (f"{stem}.log" if name == "ngspice.log" else name))
+            (workdir / f"{stem}.cached").write_text(f"taken from the run cache, key {key}\n")
+            with CACHE_COUNTS_LOCK:
+                CACHE_COUNTS["reused"] += 1
+            return (workdir / f"{stem}.log").read_text(errors="replace")
+        before = folder_state(workdir)
+        log = run_ngspice(deck_text, stem, workdir, expect)
+        after = folder_state(workdir)
+        written = sorted(name for name, state in after.items()
+                         if before.get(name) != state and name not in (f"{stem}.sp", f"{stem}.log"))
+        staging = Path(tempfile.mkdtemp(prefix="store_", dir=folder))
+        shutil.copyfile(workdir / f"{stem}.log", staging / "ngspice.log")
+        for name in written:
+            shutil.copyfile(workdir / name, staging / name)
+        (staging / "manifest.json").write_text(json.dumps({"files": ["ngspice.log", *written]}))
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        if entry.exists():
+            shutil.rmtree(entry)
+        staging.rename(entry)
+        with CACHE_COUNTS_LOCK:
+            CACHE_COUNTS["stored"] += 1
+        return log
+
+
+def cache_summary():
+    """One line on the run cache for a bench's log."""
+    if cache_folder() is None:
+        return f"run cache off ({CACHE_ENV}=off)"
+    return (f"run cache: {CACHE_COUNTS['reused']} batch runs taken from it, "
+            f"{CACHE_COUNTS['stored']} run and stored")
 
 
 def watch(command, workdir, log_path, report):

@@ -163,3 +163,75 @@ def test_read_raw_refuses_a_missing_or_garbled_file(tmp_path):
     unlisted.write_text(text.replace("\t2\tv(n.xdut.m1#di)\tvoltage\n", ""))
     with pytest.raises(spice.SimulationError):
         spice.read_raw(unlisted)
+
+
+CACHED_DECK = """* run cache
+.include {include}
+V1 a 0 {{level}}
+R1 a b 1k
+R2 b 0 3k
+.control
+set num_threads=1
+op
+let vb = v(b)
+print vb
+wrdata out.txt v(b)
+quit
+.endc
+.end
+"""
+
+
+def cached_deck(tmp_path, level):
+    include = tmp_path / "level.inc"
+    include.write_text(f".param level={level}\n")
+    return CACHED_DECK.format(include=include)
+
+
+def test_cache_reuses_a_run_in_another_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    deck = cached_deck(tmp_path, 2.0)
+    first = spice.run(deck, "divide", tmp_path / "first", expect=["out.txt"])
+    second = spice.run(deck, "divide", tmp_path / "second", expect=["out.txt"])
+    # 2 V across 1k over 3k gives 1.5 V, in the log and the written file of both folders
+    assert spice.printed(first, ["vb"])["vb"] == pytest.approx(1.5)
+    assert second == first
+    assert (tmp_path / "second" / "out.txt").read_text() == (tmp_path / "first" / "out.txt").read_text()
+    assert not (tmp_path / "first" / "divide.cached").exists()
+    assert (tmp_path / "second" / "divide.cached").exists()
+
+
+def test_cache_misses_when_an_included_file_changes(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    deck = cached_deck(tmp_path, 2.0)
+    spice.run(deck, "divide", tmp_path / "first")
+    # The deck's text is the same, the included level is not: 1 V gives 0.75 V
+    deck = cached_deck(tmp_path, 1.0)
+    log = spice.run(deck, "divide", tmp_path / "second")
+    assert spice.printed(log, ["vb"])["vb"] == pytest.approx(0.75)
+    assert not (tmp_path / "second" / "divide.cached").exists()
+
+
+def test_cache_keeps_no_failed_run(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    deck = cached_deck(tmp_path, 2.0).replace("R2 b 0 3k", "R2 b 0 3k\nX1 a b nosuch")
+    for folder in ("first", "second"):
+        with pytest.raises(spice.SimulationError):
+            spice.run(deck, "divide", tmp_path / folder)
+    assert not list((tmp_path / "cache").glob("*/*/manifest.json"))
+
+
+def test_cache_fails_on_a_missing_include(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    deck = CACHED_DECK.format(include=tmp_path / "absent.inc")
+    with pytest.raises(spice.SimulationError, match="missing"):
+        spice.run(deck, "divide", tmp_path / "first")
+
+
+def test_cache_off(tmp_path, monkeypatch):
+    monkeypatch.setenv(spice.CACHE_ENV, "off")
+    deck = cached_deck(tmp_path, 2.0)
+    spice.run(deck, "divide", tmp_path / "first")
+    spice.run(deck, "divide", tmp_path / "second")
+    assert not (tmp_path / "second" / "divide.cached").exists()
+    assert "off" in spice.cache_summary()

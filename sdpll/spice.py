@@ -343,9 +343,8 @@ def cached_run(deck_text, stem, workdir, expect):
     entry = folder / key[:2] / key
     with open(folder / "locks" / f"{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        manifest = entry / "manifest.json"
-        if manifest.exists():
-            names = json.loads(manifest.read_text())["files"]
+        names = stored_files(entry)
+        if names is not None:
             (workdir / f"{stem}.sp").write_text(deck_text)
             for name in names:
                 shutil.copyfile(entry / name, workdir / (f"{stem}.log" if name == "ngspice.log" else name))
@@ -370,6 +369,21 @@ def cached_run(deck_text, stem, workdir, expect):
         with CACHE_COUNTS_LOCK:
             CACHE_COUNTS["stored"] += 1
         return log
+
+
+def stored_files(entry):
+    """The files of a stored run, or None where the entry is missing or lacks any of them.
+
+    A copy of the project may hold a part of the cache (signoff's copy for a planted fault
+    takes only the small files of a large project), and such an entry counts as none.
+    """
+    try:
+        names = json.loads((entry / "manifest.json").read_text())["files"]
+    except (OSError, ValueError, KeyError, TypeError):
+        return None
+    if not isinstance(names, list) or not all(isinstance(name, str) and (entry / name).is_file() for name in names):
+        return None
+    return names
 
 
 def cache_summary():

@@ -235,3 +235,21 @@ def test_cache_off(tmp_path, monkeypatch):
     spice.run(deck, "divide", tmp_path / "second")
     assert not (tmp_path / "second" / "divide.cached").exists()
     assert "off" in spice.cache_summary()
+
+
+@pytest.mark.parametrize("damage", ["file", "manifest"])
+def test_cache_entry_with_a_file_missing_is_run_again(tmp_path, monkeypatch, damage):
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    deck = cached_deck(tmp_path, 2.0)
+    spice.run(deck, "divide", tmp_path / "first", expect=["out.txt"])
+    [manifest] = (tmp_path / "cache").glob("*/*/manifest.json")
+    if damage == "file":
+        (manifest.parent / "out.txt").unlink()
+    else:
+        manifest.write_text("{garbled")
+    log = spice.run(deck, "divide", tmp_path / "second", expect=["out.txt"])
+    assert spice.printed(log, ["vb"])["vb"] == pytest.approx(1.5)
+    assert not (tmp_path / "second" / "divide.cached").exists()
+    # The run stored again, whole, serves the next one
+    spice.run(deck, "divide", tmp_path / "third", expect=["out.txt"])
+    assert (tmp_path / "third" / "divide.cached").exists()

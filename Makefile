@@ -14,8 +14,10 @@ test: unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# One run cache for the spec runs and the planted faults' copies of the project, so that a
+# fault runs again only the ngspice runs whose circuit it changes (see sdpll/spice.py)
 signoff:
-	signoff run signoff/sdpll.toml
+	SDPLL_SPICE_CACHE=$(CURDIR)/build/spice_cache signoff run signoff/sdpll.toml
 
 pending:
 	@echo "signoff/pending:"

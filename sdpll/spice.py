@@ -267,7 +267,9 @@ INCLUDE_LINE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^'\"\s]+)", re.I
 OSDI_LINE = re.compile(r"^\s*pre_osdi\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 CACHE_COUNTS = {"reused": 0, "stored": 0}
 CACHE_COUNTS_LOCK = threading.Lock()
-_DIGESTS = {}
+SUBCKT_START = re.compile(r"^\.subckt\s+(\S+)", re.IGNORECASE)
+SUBCKT_END = re.compile(r"^\.ends\b", re.IGNORECASE)
+_PARTS = {}
 
 
 def cache_folder():
@@ -278,25 +280,103 @@ def cache_folder():
     return Path(setting) if setting else ROOT / "build" / "spice_cache"
 
 
-def file_digest(path, seen=()):
-    """Digest of a file and, in order, of every file that it includes; a missing file fails."""
+def logical_lines(text):
+    """Lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def instance_subckt(line):
+    """Lower-case name of the subcircuit that an X line instantiates, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0] not in "xX":
+        return None
+    names = [word for word in words[1:] if "=" not in word and not word.endswith(":")]
+    return names[-1].lower() if names else None
+
+
+class CacheKeyError(SimulationError):
+    """A deck whose key the cache cannot make; it runs outside the cache."""
+
+
+def netlist_parts(text):
+    """A netlist's lines outside subcircuits, and each subcircuit's lines and the subcircuits it instantiates.
+
+    A definition or an include inside a subcircuit has no key here, since the key could not follow it.
+    """
+    outside, subckts, current = [], {}, None
+    for line in logical_lines(text):
+        stripped = line.strip()
+        opened = SUBCKT_START.match(stripped)
+        if opened:
+            if current is not None:
+                raise CacheKeyError(f"subcircuit {opened.group(1)} is defined inside {current}")
+            current = opened.group(1).lower()
+            subckts.setdefault(current, ([], set()))[0].append(line)
+        elif current is not None:
+            if INCLUDE_LINE.match(stripped):
+                raise CacheKeyError(f"subcircuit {current} includes a file")
+            subckts[current][0].append(line)
+            if SUBCKT_END.match(stripped):
+                current = None
+            elif instance_subckt(stripped):
+                subckts[current][1].add(instance_subckt(stripped))
+        else:
+            outside.append(line)
+    if current is not None:
+        raise CacheKeyError(f"subcircuit {current} has no .ends")
+    return outside, subckts
+
+
+def file_parts(path, seen=()):
+    """The parts of an included file (see netlist_parts), with its own includes taken in.
+
+    Each included file's lines outside subcircuits are kept in order, and a device library
+    (OSDI) by its digest. A missing file fails.
+    """
     path = Path(path).resolve()
     if path in seen:
-        raise SimulationError(f"{path} includes itself")
+        raise CacheKeyError(f"{path} includes itself")
     try:
         stat = path.stat()
     except OSError:
-        raise SimulationError(f"included file {path} is missing") from None
-    known = _DIGESTS.get(path)
+        raise CacheKeyError(f"included file {path} is missing") from None
+    known = _PARTS.get(path)
     if known and known[0] == (stat.st_mtime_ns, stat.st_size):
         return known[1]
-    data = path.read_bytes()
-    digest = hashlib.sha256(data)
-    if path.suffix.lower() != ".osdi":
-        for name in INCLUDE_LINE.findall(data.decode(errors="replace")):
-            digest.update(file_digest(path.parent / name, (*seen, path)).encode())
-    _DIGESTS[path] = ((stat.st_mtime_ns, stat.st_size), digest.hexdigest())
-    return _DIGESTS[path][1]
+    if path.suffix.lower() == ".osdi":
+        parts = ([f"osdi {hashlib.sha256(path.read_bytes()).hexdigest()}"], {})
+    else:
+        parts = text_parts(path.read_text(errors="replace"), path.parent, (*seen, path))
+    _PARTS[path] = ((stat.st_mtime_ns, stat.st_size), parts)
+    return parts
+
+
+def text_parts(text, folder, seen=()):
+    """netlist_parts of a deck or file, where each include line stands for the parts of the file it names."""
+    outside, subckts = [], {}
+    own_outside, own_subckts = netlist_parts(text)
+    for line in own_outside:
+        found = INCLUDE_LINE.match(line) or OSDI_LINE.match(line)
+        if not found:
+            outside.append(line)
+            continue
+        included_outside, included_subckts = file_parts(Path(folder) / found.group(1), seen)
+        outside += [f"include {found.group(1).rsplit('/', 1)[-1]}"] + included_outside
+        for name, (lines, children) in included_subckts.items():
+            merged = subckts.setdefault(name, ([], set()))
+            merged[0].extend(lines)
+            merged[1].update(children)
+    for name, (lines, children) in own_subckts.items():
+        merged = subckts.setdefault(name, ([], set()))
+        merged[0].extend(lines)
+        merged[1].update(children)
+    return outside, subckts
 
 
 def ngspice_identity():
@@ -309,18 +389,29 @@ def ngspice_identity():
 
 
 def cache_key(deck_text, workdir, expect):
-    """Key of a batch run: the deck with each included file and device library taken by its digest.
+    """Key of a batch run: the deck and what it reads, with only the subcircuits that it instantiates.
 
-    A relative include is read from workdir, where ngspice looks for it.
+    Every line outside subcircuits, in the deck and in each file that it includes (a relative
+    include from workdir, where ngspice looks for it), counts in order; of the subcircuits, only
+    those that the deck instantiates, directly or through another, count, so that a run whose
+    circuit a changed cell is not part of keeps its key. The expected outputs and the ngspice
+    program count too.
     """
+    outside, subckts = text_parts(deck_text, workdir)
     digest = hashlib.sha256(ngspice_identity().encode())
     digest.update(json.dumps(sorted(expect)).encode())
-    for line in deck_text.splitlines():
-        found = INCLUDE_LINE.match(line) or OSDI_LINE.match(line)
-        if found:
-            digest.update(f"include {file_digest(Path(workdir) / found.group(1))}\n".encode())
-        else:
-            digest.update(line.encode() + b"\n")
+    for line in outside:
+        digest.update(line.encode() + b"\n")
+    used, waiting = set(), [name for name in map(instance_subckt, (l.strip() for l in outside)) if name]
+    while waiting:
+        name = waiting.pop()
+        if name in used:
+            continue
+        used.add(name)
+        waiting += sorted(subckts.get(name, ([], set()))[1])
+    for name in sorted(used):
+        lines = subckts.get(name, ([f"missing subcircuit {name}"], set()))[0]
+        digest.update(("\n".join(lines) + "\n").encode())
     return digest.hexdigest()
 
 
@@ -338,7 +429,10 @@ def cached_run(deck_text, stem, workdir, expect):
     its deck and those files into workdir, and a note, STEM.cached, that names the key.
     """
     folder = cache_folder()
-    key = cache_key(deck_text, workdir, expect)
+    try:
+        key = cache_key(deck_text, workdir, expect)
+    except CacheKeyError:
+        return run_ngspice(deck_text, stem, workdir, expect)
     (folder / "locks").mkdir(parents=True, exist_ok=True)
     entry = folder / key[:2] / key
     with open(folder / "locks" / f"{key}.lock", "w") as lock:

@@ -221,11 +221,71 @@ def test_cache_keeps_no_failed_run(tmp_path, monkeypatch):
     assert not list((tmp_path / "cache").glob("*/*/manifest.json"))
 
 
-def test_cache_fails_on_a_missing_include(tmp_path, monkeypatch):
+def test_cache_leaves_a_missing_include_to_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
     deck = CACHED_DECK.format(include=tmp_path / "absent.inc")
-    with pytest.raises(spice.SimulationError, match="missing"):
+    with pytest.raises(spice.CacheKeyError, match="missing"):
+        spice.cache_key(deck, tmp_path, ())
+    with pytest.raises(spice.SimulationError):
         spice.run(deck, "divide", tmp_path / "first")
+    assert not list((tmp_path / "cache").glob("*/*/manifest.json"))
+
+
+CELLS = """* cells
+.subckt half a b
+R1 a b 1k
+.ends
+.subckt quarter a b
+Xh1 a m half
+Xh2 m b
++ half
+.ends
+.subckt spare a b
+R1 a b {spare}
+.ends
+"""
+
+CELL_DECK = """* cells deck
+.include {cells}
+V1 a 0 1
+Xtop a 0 quarter
+R2 a 0 1k
+.control
+op
+print i(v1)
+quit
+.endc
+.end
+"""
+
+
+def cell_key(tmp_path, cells):
+    path = tmp_path / "cells.sp"
+    path.write_text(cells)
+    return spice.cache_key(CELL_DECK.format(cells=path), tmp_path, ())
+
+
+def test_cache_key_follows_only_the_subcircuits_in_use(tmp_path):
+    base = cell_key(tmp_path, CELLS)
+    # A cell that the deck never instantiates does not count
+    assert cell_key(tmp_path, CELLS.replace("{spare}", "2k")) == base
+    # One that it instantiates through another, on a continuation line, does
+    assert cell_key(tmp_path, CELLS.replace("R1 a b 1k", "R1 a b 2k")) != base
+    # So does one that it instantiates itself, and any line outside the subcircuits
+    assert cell_key(tmp_path, CELLS.replace("Xh1 a m half", "Xh1 a m half\nC1 m 0 1p")) != base
+    assert cell_key(tmp_path, CELLS + ".param spare=1k\n") != base
+    # The same files under another folder give the same key
+    other = tmp_path / "other"
+    other.mkdir()
+    assert cell_key(other, CELLS) == base
+
+
+def test_cache_key_refuses_what_it_cannot_follow(tmp_path):
+    for cells in (CELLS.replace(".ends\n.subckt quarter", ".subckt quarter", 1),
+                  CELLS.replace("R1 a b {spare}", ".include other.sp"),
+                  CELLS + ".subckt open a b\n"):
+        with pytest.raises(spice.CacheKeyError):
+            cell_key(tmp_path, cells)
 
 
 def test_cache_off(tmp_path, monkeypatch):

@@ -307,11 +307,14 @@ class CacheKeyError(SimulationError):
 def netlist_parts(text):
     """A netlist's lines outside subcircuits, and each subcircuit's lines and the subcircuits it instantiates.
 
-    A definition or an include inside a subcircuit has no key here, since the key could not follow it.
+    Comment lines and blank ones are left out: signoff heads each bench's copy of the cells with
+    the bench's name. A definition or an include inside a subcircuit has no key here, since the key could not follow it.
     """
     outside, subckts, current = [], {}, None
     for line in logical_lines(text):
         stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
         opened = SUBCKT_START.match(stripped)
         if opened:
             if current is not None:

@@ -274,10 +274,11 @@ def test_cache_key_follows_only_the_subcircuits_in_use(tmp_path):
     # So does one that it instantiates itself, and any line outside the subcircuits
     assert cell_key(tmp_path, CELLS.replace("Xh1 a m half", "Xh1 a m half\nC1 m 0 1p")) != base
     assert cell_key(tmp_path, CELLS + ".param spare=1k\n") != base
-    # The same files under another folder give the same key
+    # The same files under another folder give the same key, whatever their comments
     other = tmp_path / "other"
     other.mkdir()
     assert cell_key(other, CELLS) == base
+    assert cell_key(other, "* The cells of bench loop\n\n" + CELLS.replace("* cells", "* other")) == base
 
 
 def test_cache_key_refuses_what_it_cannot_follow(tmp_path):

@@ -28,8 +28,10 @@ SETTLE_CYCLES = 320
 # Both pumps at their nominal codes unless --table-trims asks for the trim table's (set once in main)
 TABLE_TRIMS = False
 CHECK_CYCLES = 10
-PASS_TIME = 24e-9
+PASS_TIME = 20e-9
 START_UP = 2e-9
+# Hold mf at its operating point through the start-up (see transistor_deck)
+MF_HOLD = START_UP
 PERIOD_TOLERANCE = 10e-12
 LEAD_TOLERANCE = 20e-12
 STEP_SKEW = 0.5e-12
@@ -384,6 +386,7 @@ def transistor_deck(corner, band, b_state, prop, tstop, ref_first=None, enable_a
 Vdd vdd 0 {corner.vdd}
 {logic_sources(corner, band, enable_at)}
 {reference}
+{mf_hold(dict(ics)["xdut.xbias.mf"])}
 
 xdut ref_in en preset band0 band1 band2 band3 {trim1} {trim2} p0 p1 p2 p3 ext clk_out fb
 + {a_nets()} vdd 0 sdpll
@@ -395,6 +398,23 @@ Cphy clk_out 0 20f
         "wrdata check.txt v(xdut.ref) v(fb) v(xdut.out) i(vdd) v(xdut.prop)",
         "rusage time accept")
     return spice.deck(corner, "* loop transistor run", body, parents=["divider", "sdpll"])
+
+
+def mf_hold(level):
+    """A switch that holds the bias's filtered line mf at level until MF_HOLD, then opens.
+
+    With uic, the nodes whose capacitance is the devices' own (the replica drains, the core's m)
+    leave their .ic values in the first nanosecond, and their swing kicked mf through the gate
+    capacitance of its mirror sinks by about 2 mV at tt_0v70_25c. Cfilt then kept the kick for
+    the filter's 64 us, and the transistor ring ran 7840 ppm faster than the fitted ring. Held to
+    its operating point until the start-up has passed, mf stays there, as PRESET's bypass leaves
+    it in the product, and the ring runs 415 ppm off (note "Transistor segments start with mf
+    kicked by about 1 mV"). Open, the switch leaks 1 fA a mV.
+    """
+    return (f"Vmf_hold mf_hold 0 {level:.6f}\n"
+            "Smf_hold xdut.xbias.mf mf_hold mf_hold_on 0 mf_hold_switch\n"
+            f"Vmf_hold_on mf_hold_on 0 PWL(0 1 {MF_HOLD:.6e} 1 {MF_HOLD + EDGE:.6e} 0)\n"
+            ".model mf_hold_switch sw vt=0.5 vh=0 ron=1 roff=1e15")
 
 
 def run_transistors(corner, stem, text, tstop):
@@ -434,12 +454,17 @@ def enable_low_pass(corner, band, b_state, prop, full=False, stem="enable_low", 
     log(f"{stem}: fb periods {', '.join(f'{period * 1e9:.4f}' for period in periods)} ns")
 
     # Lead the second-to-last edge, so that the pass also holds the period that follows it
-    for period in periods[-2:] if check else ():
-        if abs(period - T_REF) > PERIOD_TOLERANCE:
-            raise spice.SimulationError(
-                f"fb period {period * 1e9:.4f} ns with en low is more than "
-                f"{PERIOD_TOLERANCE * 1e12:.0f} ps from {T_REF * 1e9:.0f} ns")
+    if check and not periods_within(fb):
+        raise spice.SimulationError(
+            f"fb periods {', '.join(f'{period * 1e9:.4f}' for period in periods[-2:])} ns with en low: "
+            f"one is more than {PERIOD_TOLERANCE * 1e12:.0f} ps from {T_REF * 1e9:.0f} ns")
     return fb, delay
+
+
+def periods_within(fb):
+    """Whether the last two fb periods of an en-low pass lie within PERIOD_TOLERANCE of the reference period."""
+    periods = np.diff(np.asarray(fb, dtype=float))[-2:]
+    return periods.size == 2 and bool(np.all(np.abs(periods - T_REF) <= PERIOD_TOLERANCE))
 
 
 def locked_state(corner, table, shape_b, shape_on):
@@ -481,17 +506,25 @@ def corrected_pass(corner, band, levels, prop, table, shape_b, shape_on, full=Fa
     """The storage voltages corrected by the ring ratio, and the checked en-low pass from them.
 
     Without a ratio given, an en-low pass from levels measures it first, and on_ratio gets it.
+    Where that pass's last two fb periods already lie within PERIOD_TOLERANCE of the reference
+    period, it stands as the pass, with levels uncorrected; otherwise the corrected pass is named
+    STEM_corrected.
     """
     if ratio is None:
         window = window_of(levels) if window_of else None
-        first, _ = enable_low_pass(corner, band, levels, prop, full, stem=f"{stem}_trial", window=window,
-                                   check=False)
+        first, delay = enable_low_pass(corner, band, levels, prop, full, stem=stem, window=window, check=False)
         ratio = fitted_ratio(first, levels, table, shape_b, shape_on)
         if on_ratio:
             on_ratio(ratio)
+        if periods_within(first):
+            log(f"{stem}: the transistor ring runs {(1 / ratio - 1) * 1e6:+.0f} ppm off the fitted one "
+                f"(measured), and the pass's last two fb periods lie within {PERIOD_TOLERANCE * 1e12:.0f} ps "
+                f"of {T_REF * 1e9:.0f} ns, so it stands uncorrected")
+            return levels, first, delay
+        stem = f"{stem}_corrected"
         source = "measured"
     else:
-        source = "taken from the lead segment's trial pass"
+        source = "taken from the lead segment's first en-low pass"
     corrected, code, ratio = corrected_state(None, levels, table, shape_b, shape_on, corner.vdd, ratio)
     log(f"{stem}: the transistor ring runs {(1 / ratio - 1) * 1e6:+.0f} ppm off the fitted one ({source}), "
         f"so the fitted ring is set to {TARGET_HZ * ratio / 1e9:.5f} GHz ({code:.2f} cells on)")
@@ -625,8 +658,8 @@ def locked_segment_deck(corner, band, start, led, delay, full=False):
 def locked_segment(corner, band, settled, table, shape_b, shape_on, full=False, ratio=None):
     """Eight reference periods of the whole transistor deck from the settling run's end state.
 
-    ratio, where given, is the ring ratio of the lead segment's trial pass, which saves a trial
-    pass here: both start near the same code and prop.
+    ratio, where given, is the ring ratio of the lead segment's first en-low pass, which saves a
+    pass here to measure it: both start near the same code and prop.
     """
     start = segment_start(settled, corner.vdd)
     window = segment_window(start, corner.vdd, full)

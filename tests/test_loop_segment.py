@@ -117,6 +117,14 @@ def test_segment_starts_from_the_settling_end(tmp_path, monkeypatch):
     assert ics["xdut.xring.n1"] == 0
     assert ics["xdut.xbias.mf"] == pytest.approx(0.29)
 
+    # Check that mf is held at its starting voltage until the start-up has passed, then let go
+    hold = re.search(r"^Vmf_hold mf_hold 0 (\S+)$", text, re.MULTILINE)
+    assert float(hold.group(1)) == pytest.approx(0.29)
+    assert re.search(r"^Smf_hold xdut\.xbias\.mf mf_hold mf_hold_on 0 mf_hold_switch$", text, re.MULTILINE)
+    release = re.search(r"^Vmf_hold_on mf_hold_on 0 PWL\(0 1 (\S+) 1 (\S+) 0\)$", text, re.MULTILINE)
+    assert float(release.group(1)) == pytest.approx(bench.START_UP, abs=0.05 * PS)
+    assert float(release.group(2)) > float(release.group(1))
+
     # Check that the reference reaches the PFD the final offset before the led fb edge
     assert ref_first == pytest.approx(LED - OFFSETS[-1] - DELAY, abs=0.05 * PS)
     pulse = re.search(r"^Vref ref_train 0 PULSE\(0 \S+ (\S+) ", text, re.MULTILINE)
@@ -285,3 +293,64 @@ def test_ratio_of_the_same_pass_matches_the_measured_correction():
     levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.02, SHAPE_B, SHAPE_ON, VDD)
     ratio = bench.fitted_ratio(fb_edges(4.0114 * NS), levels, TABLE, SHAPE_B, SHAPE_ON)
     assert ratio == pytest.approx(4.02 / 4.0 * 4.0114 / 4.0, rel=1e-6)
+
+
+def test_periods_within_the_tolerance():
+    assert bench.periods_within(fb_edges(T_REF + 9 * PS))
+    assert not bench.periods_within(fb_edges(T_REF - 11 * PS))
+    # One period out, in either place of the last two
+    edges = fb_edges(T_REF)
+    for late in (edges.size - 1, edges.size - 2):
+        moved = edges.copy()
+        moved[late:] += 12 * PS
+        assert not bench.periods_within(moved)
+    # An earlier period out does not count
+    moved = edges.copy()
+    moved[1:] += 30 * PS
+    assert bench.periods_within(moved)
+
+
+def test_periods_within_needs_two_finite_periods():
+    assert not bench.periods_within(fb_edges(T_REF)[:2])
+    assert not bench.periods_within(np.array([2 * NS, 6 * NS, np.nan]))
+
+
+def first_pass_only(monkeypatch, period):
+    """enable_low_pass replaced by fixed fb edges of the given period for the first pass and of 4 ns after."""
+    calls = []
+
+    def fake(corner_, band, b_state, prop, full=False, stem="enable_low", window=None, check=True):
+        calls.append((stem, np.array(b_state), check))
+        edges = fb_edges(period if len(calls) == 1 else T_REF)
+        if check and not bench.periods_within(edges):
+            raise spice.SimulationError("period check")
+        return edges, DELAY
+
+    monkeypatch.setattr(bench, "enable_low_pass", fake)
+    return calls
+
+
+def test_first_pass_stands_when_its_periods_hold(monkeypatch):
+    calls = first_pass_only(monkeypatch, T_REF + 3 * PS)
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.0, SHAPE_B, SHAPE_ON, VDD)
+    ratios = []
+    b_state, fb_low, delay = bench.corrected_pass(corner(Path('.')), 5, levels, VDD / 2, TABLE, SHAPE_B, SHAPE_ON,
+                                                  on_ratio=ratios.append)
+    assert [stem for stem, _, _ in calls] == ["enable_low"]
+    np.testing.assert_array_equal(b_state, levels)
+    np.testing.assert_array_equal(fb_low, fb_edges(T_REF + 3 * PS))
+    assert delay == DELAY
+    assert ratios == [pytest.approx((T_REF + 3 * PS) / T_REF, rel=1e-9)]
+
+
+def test_first_pass_off_is_corrected_and_run_again(monkeypatch):
+    period = T_REF - 40 * PS
+    calls = first_pass_only(monkeypatch, period)
+    levels, _ = bench.behavioural.settled_state(TABLE / 1e9, 4.0, SHAPE_B, SHAPE_ON, VDD)
+    b_state, fb_low, _ = bench.corrected_pass(corner(Path('.')), 5, levels, VDD / 2, TABLE, SHAPE_B, SHAPE_ON)
+    assert [(stem, check) for stem, _, check in calls] == [("enable_low", False), ("enable_low_corrected", True)]
+    np.testing.assert_array_equal(calls[1][1], b_state)
+    # The transistor ring ran fast, so the fitted ring is asked for less than 4.0 GHz
+    hertz = bench.fitted_frequency(TABLE, b_state, SHAPE_B, SHAPE_ON)
+    assert hertz == pytest.approx(4.0e9 * period / T_REF, rel=1e-6)
+    np.testing.assert_array_equal(fb_low, fb_edges(T_REF))

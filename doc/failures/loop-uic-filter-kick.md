@@ -10,12 +10,16 @@ The transistor decks start with `uic`. Nodes whose capacitance is mostly the dev
 
 ## Fix
 
-None in this change. The correction pass already sets the storage voltages for 4.0 GHz times the measured ratio, so both transistor segments still start within 10 ps of a 4 ns fb period, but they run with mf about 0.9 mV high and the active cell 3.5 cells lower than the fitted ring's code at ff.
+The transistor deck now holds mf at its operating point, the `.ic` value from the bias solved alone, through a switch of 1 Ohm that opens at 2 ns (`mf_hold` in `benches/loop.py`), which is the start-up that the en-low pass already leaves out of its period check. The product does the same with PRESET's bypass, which ties mf to m until it has settled. Open, the switch leaks 1 fA a mV.
+
+In 24 ns en-low passes from the fitted ring's code for 4.0 GHz (schematic, outside signoff, fits of this commit's loop bench), mf then stayed within 2 uV of its start at tt_0v70_25c and within 27 uV at ss_0v665_125c, and the transistor ring ran 415, 749 and 358 ppm off the fitted ring at tt, ss and ff, against 7840 ppm at tt without the hold. Its fb periods were flat within 1 ps from the first at tt and ff. At ss the first period was 14 ps long and the third on within 0.3 ps, because the core's m still settles there for about 20 ns, and mf follows it only through Rfilt.
+
+With the ring this close to the fitted one, the lead segment's first en-low pass keeps its storage voltages where its last two fb periods lie within 10 ps of 4 ns, and only a pass that misses them is corrected and run again. That drops one pass of each loop bench. The passes are cut from 24 to 20 ns, which still leave the ss start-up's long period ahead of the two periods that the check reads.
 
 ## Runs
 
-`benches/loop.py` functions `fit_blocks` and `enable_low_pass` at tt and ff outside signoff, and the probe copy of the ff trial deck, each at commit 28f0bf7.
+`benches/loop.py` functions `fit_blocks` and `enable_low_pass` at tt and ff outside signoff, and the probe copy of the ff trial deck, each at commit 28f0bf7. The hold was tried with a copy of the en-low deck (24 ns, with and without the hold at tt; with it at ss and ff), and the loop bench was then run at the three corners outside signoff (see the sdpll document's Transistor loop).
 
 ## Not covered
 
-A start that holds mf to its operating point, or an operating point that solves with the ring and divider in place of `uic`, was not tried. The loop bench's power and spur figures carry the 2 % of extra rail current.
+An operating point that solves with the ring and divider in place of `uic` was not tried. The settling deck, whose ring is behavioural and whose bias has no rail feeders, moved mf by 9 uV at tt in a four-cycle copy, so it is left without the hold. The CI checks before this change carry about 2 % of extra rail current in the loop bench's power and spur figures.

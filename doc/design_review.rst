@@ -166,7 +166,7 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - The transistor ring runs 1.5 to 3.5 MHz away from the fitted ring, so the locked segment's offset walks during its eight periods.
      - Makes the locked spur read optimistic
      - An en-low pass from the same state, the active cell's b corrected by the measured period error, and the segment counted only if its offset moves less than 5 ps. The en-low pass, the correction (for the lead segment too: the storage voltages are set again from the fitted ring at 4.0 GHz times the measured period ratio, ``tests/test_loop_segment.py``) and the printed drift are built; the 5 ps gate is not.
-     - The loop bench prints ``locked_offset_drift_ps`` at every corner (-3.0, -12.6 and -0.9 ps at tt, ss and ff in the CI check of commit d7c6e9b, with the transistor ring 8300, 5400 and 12600 ppm off the fitted one before the correction; the locked segment takes the lead segment's ratio). To come: the 5 ps gate and a known-answer test with a planted 2 MHz mismatch that must be rejected.
+     - The loop bench prints ``locked_offset_drift_ps`` at every corner (-3.0, -12.6 and -0.9 ps at tt, ss and ff in the CI check of commit d7c6e9b, with the transistor ring 8300, 5400 and 12600 ppm off the fitted one before the correction; the locked segment takes the lead segment's ratio). With mf held through the start-up the ring ran 351, 676 and 376 ppm off, and the drift was -6.1, -10.7 and -5.2 ps (loop bench of commit 34d70ca outside signoff). To come: the 5 ps gate and a known-answer test with a planted 2 MHz mismatch that must be rejected.
    * - R5-1
      - Every current of the ring's rail and the pumps is copied through single instances, so one sigma of the specification's 12 mV a device moves the rail current by 12 to 19 % and Icp1 by 19 %, and at ss the top of the cover fell below 4.4 GHz on four of six seeds.
      - Band cover and bandwidth under mismatch
@@ -190,5 +190,5 @@ The plan was reviewed before any circuit was designed, by working concrete cases
    * - R5-5
      - A fresh clone of commit bf1d29e took 95 minutes of CI on 8 cores, the loop bench its critical path at 55 to 72 CPU minutes a corner.
      - CI aim
-     - The locked segment takes the lead segment's ring ratio in place of its own trial pass, the model bench runs its supply steps, edge noise and jitter estimate side by side, both benches fit the cell and pulses beside the ring, and the settling deck and the pulse deck leave out the bias's rail feeders (``doc/failures/loop-bench-ci-aim.md``). The matching issue added the bias's units and the mismatch runs, which took the ring bench from 18 to 28 to 33 CPU minutes a corner (``ring-cpu``).
+     - The locked segment takes the lead segment's ring ratio in place of its own trial pass, the model bench runs its supply steps, edge noise and jitter estimate side by side, both benches fit the cell and pulses beside the ring, and the settling deck and the pulse deck leave out the bias's rail feeders (``doc/failures/loop-bench-ci-aim.md``). The loop bench takes its block fits from the model bench's runs through the run cache, which a planted fault's copy shares; the transistor decks hold mf through the start-up, so the lead segment's first 20 ns en-low pass stands without a correction (``doc/failures/loop-uic-filter-kick.md``). The matching issue added the bias's units and the mismatch runs, which took the ring bench from 18 to 28 to 33 CPU minutes a corner (``ring-cpu``).
      - The README records CI's times (CPU time). The check of commit d7c6e9b took 58.4 minutes; the spec stage of the check of commit 744c5de took 49.1 minutes against 44.1. Under ``taskset -c 0,1`` a check of commit b8fad08 took 188.6 minutes and passed, against 100 (``ci-two-cores``).

@@ -115,8 +115,8 @@ Open items, each also in `signoff/pending`:
 - The divider bench is over its CPU budget at every corner, and it checks 12 of the 1000 MASH cycles in CI. The ring and model benches are over their CPU budgets too.
 - At the ss models and -40 C the ring bench stops at band 0, whose frequency leaves too few edges in its window; the model misses the bandwidth at two crossings (see Range crossings).
 - The divider's and output buffer's own edge noise are not in the jitter estimate.
-- The locked segment's offset still drifts over its eight periods (-11.5 ps at ss), and its 5 ps gate (R4-11) is not built.
-- The transistor segments start with mf kicked by the uic start (note "Transistor segments start with mf kicked by about 1 mV"), and no band-step run has been made with the bias of unit instances (the fast corner's stopped with the bias before it).
+- The locked segment's offset still drifts over its eight periods (-10.7 ps at ss outside signoff with mf held through the start-up), and its 5 ps gate (R4-11) is not built.
+- No band-step run has been made with the bias of unit instances (the fast corner's stopped with the bias before it).
 - The logic's flow, the doubled-wire-load run and a CI check under two cores are not built or not run yet.
 
 ## Getting started
@@ -147,7 +147,7 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 | `circuits/behavioural/` | behavioural twins of the PFD, pumps and array for the behavioural loop deck |
 | `benches/` | the command benches `ring`, `pump`, `divider`, `model`, `loop` and `logic`, the behavioural loop, the edge-noise, jitter cross-check, band-step and whole-ring power-up runs (`edge_noise.py`, `jitter_crosscheck.py`, `bandstep.py`, `powerup.py`), and the generators of the trim table (`trim_table.py`) and of the plots (`plot_tuning.py`, `plot_lock.py`, `plot_phase_noise.py`) |
 | `logic/` | SystemVerilog: sequencer, band search, lock detector, bandwidth trim, registers, MASH 1-1 and triangle, with the top `sdpll_logic`; the cocotb cases and loop plant under `logic/tb/` |
-| `sdpll/` | ngspice runner, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the supply-step run (`supply.py`), the mismatch seeds (`mismatch.py`, `model_mismatch.py`), the replica amplifiers' loop gain (`replica_loop.py`), the power-up run on the fitted ring load (`powerup.py`), the band search's reference model and the RTL parameter reader (`band_search.py`, `rtl.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
+| `sdpll/` | ngspice runner with its run cache, waveform measurements, the loop model and its block fits, the jitter estimate (`jitter.py`, `edge_noise.py`, `phase_noise.py`), the supply-step run (`supply.py`), the mismatch seeds (`mismatch.py`, `model_mismatch.py`), the replica amplifiers' loop gain (`replica_loop.py`), the power-up run on the fitted ring load (`powerup.py`), the band search's reference model and the RTL parameter reader (`band_search.py`, `rtl.py`), the trim table, MASH reference, the behavioural ring and divider, and the writer of run records (`records.py`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
 | `doc/` | design review table, design failure notes (`doc/failures/`), records of runs outside CI (`doc/records/`) and generated plots (`doc/plots/`) |
@@ -156,13 +156,13 @@ The other benches run the same way (`make ring`, `make pump`, `make divider`, ea
 
 A full transistor loop takes far more than 30 minutes a corner here (about 25 ms of CPU per time step with 1200 devices), so the loop bench uses the two-run form.
 
-The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model). In both of its runs only six cells of the storage array are on transistors: the active cell, two below it and three above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. A window of eight cells took the loop bench from 100, 79 and 104 to 73, 57 and 76 CPU minutes at tt, ss and ff while the settling run grew from 240 to 320 cycles, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); six cells moved the settling run's offsets by under 0.1 ps more over 40 cycles at typical (note "Loop bench too long for the CI aim"). `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias's core, filter and pump references, and the reference buffer on transistors, and a behavioural ring and divider built from those fits. The bias's band sources, replicas and amplifiers feed only the ring's rail, which the fitted ring stands in for with the rail held, so the settling deck leaves them out: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
+The loop bench first makes the model's block fits at its corner (the same runs as the model bench, described under Model); where the model bench has already run them at that corner, the run cache gives the loop bench their outputs (see CPU time). In both of its runs only six cells of the storage array are on transistors: the active cell, two below it and three above. Every other cell is held at its rail through 10 kOhm, with a static a output, and loads the pump and bias lines with the gate capacitance of its devices there (0.042 fF a fin and 20 nm of length). The settling run fails if a cell at the edge of that window ends more than 50 mV from its rail. A window of eight cells took the loop bench from 100, 79 and 104 to 73, 57 and 76 CPU minutes at tt, ss and ff while the settling run grew from 240 to 320 cycles, and it moved the fb edges by under 1 ps in trial runs at typical (see the note "Landing CI did not finish within its 7200 s"); six cells moved the settling run's offsets by under 0.1 ps more over 40 cycles at typical (note "Loop bench too long for the CI aim"). `python3 benches/loop.py --corner CORNER --full-array` keeps every cell on transistors. The settling run has the PFD, both pumps, the storage array, the bias's core, filter and pump references, and the reference buffer on transistors, and a behavioural ring and divider built from those fits. The bias's band sources, replicas and amplifiers feed only the ring's rail, which the fitted ring stands in for with the rail held, so the settling deck leaves them out: the ring's frequency over the code at the locked band, each cell's share of branch current against its b, and Kprop at prop's rest. The fits settle each code for 2 ns. The settling run starts with the array half a cell below its settled code, prop at VDD/2 and the reference leading by 100 ps, and runs 320 reference cycles. Outside the sign-off (`make loop`) it reports every 20 cycles as it goes; under `signoff run` the sign-off's ngspice settings turn off the time print that these reports come from. The figures `locked`, `offset_mean_ps`, `array_cells_moved` and `settle_ref_spur_dbc` come from this run, so they rest on the fitted ring and divider.
 
 `model_error_pct` compares the model with the settling run. The model, with the same ring and branch fits (its Kprop from the table over prop, where the settling run takes the slope at rest), starts from the settling run's storage voltages and prop, and from its first measured fb-to-ref offset, and runs 64 reference cycles. The figure is the RMS difference of the two phase-error sequences as a share of the settling run's RMS.
 
-Two transistor segments have every block on transistors, with the array's far cells held as above. The lead segment starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. A trial pass of the deck holds en low for 24 ns with the reference pad at rest, and its last two fb periods give the ratio of the fitted ring's frequency to the transistor ring's from the same storage voltages (about 2800 ppm at typical). The storage voltages are then set for 4.0 GHz times that ratio, and a first pass from them holds en low for 24 ns. The second pass repeats it, with the first reference edge placed 100 ps before the second-to-last fb edge of the first pass, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the first pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead) and `fb_period_shortening_ps` (that first period against the same period with en low) come from this segment. It also prints `lead_ref_spur_dbc` and `lead_power_mw` over its last eight reference periods, where fb still leads by 84 to 28 ps at typical, so that spur is a pull-in figure.
+Two transistor segments have every block on transistors, with the array's far cells held as above. The lead segment starts from the storage voltages that put the fitted ring at 4.0 GHz, which is the code the settling run heads for, with prop at VDD/2, so it runs beside the settling run rather than after it. Both segments start with uic from the operating-point voltages of the bias solved alone, and a switch holds the bias's filtered line mf at its operating point for the first 2 ns, while the nodes whose capacitance is the devices' own leave their starting voltages. Without the hold their swing kicked mf by about 2 mV, which Cfilt keeps for 64 us, and the transistor ring ran 7840 ppm faster than the fitted ring at typical; with it, 415, 749 and 358 ppm (24 ns passes outside signoff, note "Transistor segments start with mf kicked by about 1 mV"). A first pass of the deck holds en low for 20 ns with the reference pad at rest, and its last two fb periods give the ratio of the fitted ring's frequency to the transistor ring's from the same storage voltages. Where both periods lie within 10 ps of 4 ns, that pass stands; otherwise the storage voltages are set for 4.0 GHz times the ratio and the pass is run again from them. The second pass repeats the standing one, with the first reference edge placed 100 ps before its second-to-last fb edge, and en released half a reference period earlier. It then runs ten reference cycles. Because both passes are the same circuit from the same state until en rises, the led fb edge is one that the standing pass has already shown. The bench stops unless the two fb periods around that edge lie within 10 ps of 4 ns (so the ring starts within 0.25 % of lock), the fb edges before en rose agree within 0.5 ps, and the measured lead is 100 ps within 20 ps. The figures `div_count` (ring edges between consecutive fb edges after the first fb period that follows the lead) and `fb_period_shortening_ps` (that first period against the same period with en low) come from this segment. It also prints `lead_ref_spur_dbc` and `lead_power_mw` over its last eight reference periods, where fb still leads by 84 to 28 ps at typical, so that spur is a pull-in figure.
 
-The locked segment follows the settling run. It starts from that run's final storage voltages, prop and last fb-to-ref offset, with its window of transistor cells taken from those voltages (a cell within 50 mV of a rail counts as at the rail). The transistor ring runs a little off the fitted one, so the storage voltages are first set for 4.0 GHz times the ratio of the two rings that the lead segment's first en-low pass measured near the same code. An en-low pass of its own deck from that state places the reference so that the second-to-last fb edge of the pass follows it at the PFD by the settled offset, and the segment then runs eight reference periods. `ref_spur_dbc` and `power_mw` are taken over them. The spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level. The bench stops unless the fb edges before en rose match the pass within 0.5 ps, the offset at the first reference edge lies within 20 ps of the settled offset, and every reference edge has one fb edge. It prints the offset at the first and last edges and their difference (`locked_offset_start_ps`, `locked_offset_end_ps`, `locked_offset_drift_ps`) without gating on them. The transistor ring runs about 1 to 3.5 MHz faster than the fitted one, so the offset walks during the eight periods; where it passes through zero, the proportional kick changes sign inside the window and the fitted tone partly cancels, so the spur then reads optimistic (note "Locked spur segment drifts through zero offset"). The storage voltages are corrected by the rings' ratio as R4-11 asks, but its 5 ps gate on the drift is not built, and `signoff/pending` keeps the case as `locked-spur-drift`.
+The locked segment follows the settling run. It starts from that run's final storage voltages, prop and last fb-to-ref offset, with its window of transistor cells taken from those voltages (a cell within 50 mV of a rail counts as at the rail). The transistor ring runs a little off the fitted one, so the storage voltages are first set for 4.0 GHz times the ratio of the two rings that the lead segment's first en-low pass measured near the same code. An en-low pass of its own deck from that state places the reference so that the second-to-last fb edge of the pass follows it at the PFD by the settled offset, and the segment then runs eight reference periods. `ref_spur_dbc` and `power_mw` are taken over them. The spur comes from the ring's edge times, detrended by a quadratic fit, with the component at 250 MHz setting the sideband level. The bench stops unless the fb edges before en rose match the pass within 0.5 ps, the offset at the first reference edge lies within 20 ps of the settled offset, and every reference edge has one fb edge. It prints the offset at the first and last edges and their difference (`locked_offset_start_ps`, `locked_offset_end_ps`, `locked_offset_drift_ps`) without gating on them. The offset still walks during the eight periods (by -6.1, -10.7 and -5.2 ps at tt, ss and ff in the runs of commit 34d70ca's loop bench outside signoff, with mf held through the start-up and the ring 351, 676 and 376 ppm faster than the fitted one before the correction); where it passes through zero, the proportional kick changes sign inside the window and the fitted tone partly cancels, so the spur then reads optimistic (note "Locked spur segment drifts through zero offset"). The storage voltages are corrected by the rings' ratio as R4-11 asks, but its 5 ps gate on the drift is not built, and `signoff/pending` keeps the case as `locked-spur-drift`.
 
 ## Bias
 
@@ -377,7 +377,7 @@ or `python3 benches/model.py --corner tt_0v70_25c`. Under `signoff run` it is th
 
 ### Model figures
 
-The model rows at every corner are in the Results table, from the CI check. The locked band was 5, 11 and 1 at tt, ss and ff, and Kprop at prop's rest was 1.50, 0.54 and 3.24 GHz/V. `TRIM_TABLE` gave cp1 and cp2 codes of 4 and 2 (design ratios 1.0x and 0.25x of nominal), 14 and 9 (2.88x and 0.69x) and 1 and 0 (0.44x and 0.125x); cp1's top codes give less (see Ports). The records in `doc/records/model-CORNER.txt` are runs of the bench outside signoff with the final table (schematic blocks, commit 2a5f95e); the fits that made the table came from runs of commit a3716e9, whose blocks are the same.
+The model rows at every corner are in the Results table, from the CI check of commit 744c5de, where the locked band was 6, 10 and 2 at tt, ss and ff. `TRIM_TABLE` gives cp1 and cp2 codes of 4 and 2 there (design ratios 1.0x and 0.25x of nominal), 12 and 6 (2.50x and 0.50x) and 1 and 0 (0.44x and 0.125x); cp1's top codes give less (see Ports). Kprop at prop's rest was 1.57, 0.60 and 3.31 GHz/V in the fits that made the table (commit 1524c42, with the bias of unit instances). The records in `doc/records/model-CORNER.txt` are older runs of the bench outside signoff (schematic blocks, commit 2a5f95e, before the bias's rebuild and the table's refit), which locked in bands 5, 11 and 1.
 
 The area is an estimate from the netlist: the fins and lengths of every device, the capacitors at 2 fF/um2 and the resistors at 500 Ohm a square and 100 nm wide, with no layout.
 
@@ -475,6 +475,8 @@ The model was fitted at the four older crossings with the rebuilt bias (commit 1
 The slow cold crossing now locks in band 10 with the slow corner, whose Kprop at 125 C is 0.60 GHz/V against 1.06, and the fast crossing at 0.665 V locks in band 2 with the fast corner (1.89 against 3.31 GHz/V). No trim pair of a band-indexed table meets both fits of such a band, so the table keeps the corner's own choice and both crossings miss (`crossings` in `signoff/pending`). A trim that follows Kprop itself, or the NMOS pair on prop that the plan asks for (R3-1), is the fix. The pump and divider benches and the model's lock offset and cold start were not rerun at the crossings with the rebuilt bias; their earlier records predate it.
 
 ## CPU time
+
+Every batch ngspice run goes through a run cache in `build/spice_cache` (`cached_run` in `sdpll/spice.py`). Its key is the deck and what the deck reads: every line outside subcircuits, in the deck and in each file it includes, and of the subcircuits only those that the deck instantiates, directly or through another; comment lines are left out. A run whose key has already run, with every check of the runner passed, takes that run's log and output files, and its folder holds a note `STEM.cached` that names the key. ngspice gives the same output for the same deck at one thread, so a figure is the same either way. The loop bench thereby takes most of its block fits from the model bench at the same corner, and a planted fault's copy of the project (the Makefile points it at the same cache) runs again only the runs whose circuit the fault changes. One key runs at a time, under a lock, so a bench that asks for a run another bench is making waits for it. Each model and loop bench logs how many runs it took from the cache. `SDPLL_SPICE_CACHE=off` turns the cache off, and the interactive runs that report their progress (among them the loop's settling and transistor runs) never use it.
 
 Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 744c5de on a fresh clone with an empty HOME and 8 cores of this machine, against the budgets of the architecture. Five ring bench runs at the range crossings ran beside it at nice 19 (the lowest priority), so its times are a little long.
 

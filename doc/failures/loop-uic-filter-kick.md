@@ -18,7 +18,7 @@ With the ring this close to the fitted one, the lead segment's first en-low pass
 
 ## Runs
 
-`benches/loop.py` functions `fit_blocks` and `enable_low_pass` at tt and ff outside signoff, and the probe copy of the ff trial deck, each at commit 28f0bf7. The hold was tried with a copy of the en-low deck (24 ns, with and without the hold at tt; with it at ss and ff), and the loop bench was then run at the three corners outside signoff (see the sdpll document's Transistor loop).
+`benches/loop.py` functions `fit_blocks` and `enable_low_pass` at tt and ff outside signoff, and the probe copy of the ff trial deck, each at commit 28f0bf7. The hold was tried with a copy of the en-low deck (24 ns, with and without the hold at tt; with it at ss and ff), and the loop bench of commit 34d70ca was then run at the three corners outside signoff, side by side. Each corner's first en-low pass stood (ring 351, 676 and 376 ppm off the fitted one at tt, ss and ff), every row that the bench measures was met, and the bench took 3763, 3360 and 4375 s of CPU with its block fits taken from the run cache, against 5374, 4556 and 5863 s in the CI check of commit ff16bfc on the same machine with the trial pass and 24 ns passes. The locked segment's offset still moved by -6.1, -10.7 and -5.2 ps over its eight periods, so the kick was not the cause of that drift (`locked-spur-drift` in `signoff/pending`).
 
 ## Not covered
 

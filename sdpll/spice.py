@@ -16,6 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
+from sdpll.mismatch import joined_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 LIMITS = ROOT / "signoff" / "sdpll.limits.toml"
@@ -280,17 +282,6 @@ def cache_folder():
     return Path(setting) if setting else ROOT / "build" / "spice_cache"
 
 
-def logical_lines(text):
-    """Lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
-
 def instance_subckt(line):
     """Lower-case name of the subcircuit that an X line instantiates, or None for any other line."""
     words = line.split()
@@ -311,7 +302,7 @@ def netlist_parts(text):
     the bench's name. A definition or an include inside a subcircuit has no key here, since the key could not follow it.
     """
     outside, subckts, current = [], {}, None
-    for line in logical_lines(text):
+    for line in joined_lines(text):
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue

@@ -346,13 +346,16 @@ def file_parts(path, seen=()):
     if path.suffix.lower() == ".osdi":
         parts = ([f"osdi {hashlib.sha256(path.read_bytes()).hexdigest()}"], {})
     else:
-        parts = text_parts(path.read_text(errors="replace"), path.parent, (*seen, path))
+        parts = text_parts(path.read_text(errors="replace"), (*seen, path))
     _PARTS[path] = ((stat.st_mtime_ns, stat.st_size), parts)
     return parts
 
 
-def text_parts(text, folder, seen=()):
-    """netlist_parts of a deck or file, where each include line stands for the parts of the file it names."""
+def text_parts(text, seen=()):
+    """netlist_parts of a deck or file, where each include line stands for the parts of the file it names.
+
+    An include must name its file by its whole path.
+    """
     outside, subckts = [], {}
     own_outside, own_subckts = netlist_parts(text)
     for line in own_outside:
@@ -360,7 +363,9 @@ def text_parts(text, folder, seen=()):
         if not found:
             outside.append(line)
             continue
-        included_outside, included_subckts = file_parts(Path(folder) / found.group(1), seen)
+        if not Path(found.group(1)).is_absolute():
+            raise CacheKeyError(f"include {found.group(1)} is relative, so ngspice's source path decides it")
+        included_outside, included_subckts = file_parts(found.group(1), seen)
         outside += [f"include {found.group(1).rsplit('/', 1)[-1]}"] + included_outside
         for name, (lines, children) in included_subckts.items():
             merged = subckts.setdefault(name, ([], set()))
@@ -382,18 +387,38 @@ def ngspice_identity():
     return f"{Path(program).resolve()} {stat.st_size} {stat.st_mtime_ns}"
 
 
+SOURCE_PATH_LINE = re.compile(r"^\s*setcs\s+sourcepath\b", re.IGNORECASE)
+
+
+def init_files(workdir):
+    """The text of each start-up file that ngspice may read for a run in workdir.
+
+    signoff gives its own through SPICE_USERINIT_DIR, and it sets more printed digits than
+    ngspice's default, so a run outside signoff and one under it differ in their logs. The
+    line that sets ngspice's source path is left out: it names the project's folder, which a
+    planted fault's copy moves, and it only says where a relative include is looked for, which
+    the key does not take (see text_parts).
+    """
+    places = [os.environ.get("SPICE_USERINIT_DIR"), os.environ.get("HOME"), str(workdir)]
+    texts = []
+    for place in places:
+        path = Path(place) / ".spiceinit" if place else None
+        text = path.read_text(errors="replace") if path and path.is_file() else ""
+        texts.append([line for line in text.splitlines() if line.strip() and not SOURCE_PATH_LINE.match(line)])
+    return texts
+
+
 def cache_key(deck_text, workdir, expect):
     """Key of a batch run: the deck and what it reads, with only the subcircuits that it instantiates.
 
-    Every line outside subcircuits, in the deck and in each file that it includes (a relative
-    include from workdir, where ngspice looks for it), counts in order; of the subcircuits, only
+    Every line outside subcircuits, in the deck and in each file that it includes, counts in order; of the subcircuits, only
     those that the deck instantiates, directly or through another, count, so that a run whose
-    circuit a changed cell is not part of keeps its key. The expected outputs and the ngspice
-    program count too.
+    circuit a changed cell is not part of keeps its key. The expected outputs, ngspice's start-up
+    files and the ngspice program count too.
     """
-    outside, subckts = text_parts(deck_text, workdir)
+    outside, subckts = text_parts(deck_text)
     digest = hashlib.sha256(ngspice_identity().encode())
-    digest.update(json.dumps(sorted(expect)).encode())
+    digest.update(json.dumps([sorted(expect), init_files(workdir)]).encode())
     for line in outside:
         digest.update(line.encode() + b"\n")
     used, waiting = set(), [name for name in map(instance_subckt, (l.strip() for l in outside)) if name]

@@ -314,3 +314,22 @@ def test_cache_entry_with_a_file_missing_is_run_again(tmp_path, monkeypatch, dam
     # The run stored again, whole, serves the next one
     spice.run(deck, "divide", tmp_path / "third", expect=["out.txt"])
     assert (tmp_path / "third" / "divide.cached").exists()
+
+
+def test_cache_key_follows_the_start_up_file(tmp_path, monkeypatch):
+    init = tmp_path / "init"
+    init.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
+    base = cell_key(tmp_path, CELLS)
+    (init / ".spiceinit").write_text("set numdgt=10\n")
+    digits = cell_key(tmp_path, CELLS)
+    assert digits != base
+    # The source path, which names the project's folder, does not count
+    (init / ".spiceinit").write_text("set numdgt=10\nsetcs sourcepath = ( $sourcepath '/var/tmp/copy' )\n")
+    assert cell_key(tmp_path, CELLS) == digits
+
+
+def test_cache_key_refuses_a_relative_include(tmp_path):
+    (tmp_path / "cells.sp").write_text(CELLS)
+    with pytest.raises(spice.CacheKeyError, match="relative"):
+        spice.cache_key(CELL_DECK.format(cells="cells.sp"), tmp_path, ())

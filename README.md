@@ -478,7 +478,7 @@ The slow cold crossing now locks in band 10 with the slow corner, whose Kprop at
 
 Every batch ngspice run goes through a run cache in `build/spice_cache` (`cached_run` in `sdpll/spice.py`). Its key is the deck and what the deck reads: every line outside subcircuits, in the deck and in each file it includes, and of the subcircuits only those that the deck instantiates, directly or through another; comment lines are left out. A run whose key has already run, with every check of the runner passed, takes that run's log and output files, and its folder holds a note `STEM.cached` that names the key. ngspice gives the same output for the same deck at one thread, so a figure is the same either way. The loop bench thereby takes most of its block fits from the model bench at the same corner, and a planted fault's copy of the project (the Makefile points it at the same cache) runs again only the runs whose circuit the fault changes. One key runs at a time, under a lock, so a bench that asks for a run another bench is making waits for it. Each model and loop bench logs how many runs it took from the cache. `SDPLL_SPICE_CACHE=off` turns the cache off, and the interactive runs that report their progress (among them the loop's settling and transistor runs) never use it.
 
-`signoff run` starts eight benches at a time on eight cores, and each runs one to four ngspice runs, so in the first half of the spec stage the machine runs two to three times oversubscribed and a bench's wall time is two to three times its CPU time. In the CI check of commit ff16bfc on this machine, the ring bench at tt and the model bench at every corner ran past their time-outs of 45 and 20 minutes, as the model bench at tt did in the landing check of that commit on the CI machine, and the model bench at tt ran past 20 minutes again in a check of commit af334f4 here, which was stopped then. The time-outs in `signoff/sdpll.toml` are watchdogs on wall time for a bench that hangs, and they are now 80 minutes for the ring bench and 40 for the model bench. The architecture's CPU budgets stay the figures that are held, and the benches over them stay in `signoff/pending`.
+`signoff run` starts eight benches at a time on eight cores, and each runs one to four ngspice runs, so in the first half of the spec stage the machine runs two to three times oversubscribed and a bench's wall time is two to three times its CPU time. In the CI check of commit ff16bfc on this machine, the ring bench at tt and the model bench at every corner ran past their time-outs of 45 and 20 minutes, as the model bench at tt did in the landing check of that commit on the CI machine, and the model bench at tt ran past 20 minutes again in a check of commit af334f4 here, which was stopped then. The time-outs in `signoff/sdpll.toml` are watchdogs on wall time for a bench that hangs, and they are now 80 minutes for the ring bench and 40 for the model bench (note "Model and ring benches ran past their time-outs under load"). The architecture's CPU budgets stay the figures that are held, and the benches over them stay in `signoff/pending`.
 
 Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 744c5de on a fresh clone with an empty HOME and 8 cores of this machine, against the budgets of the architecture. Five ring bench runs at the range crossings ran beside it at nice 19 (the lowest priority), so its times are a little long.
 

@@ -434,9 +434,21 @@ def cache_key(deck_text, workdir, expect):
     return digest.hexdigest()
 
 
-def folder_state(workdir):
-    return {entry.name: (entry.stat().st_mtime_ns, entry.stat().st_size)
-            for entry in Path(workdir).iterdir() if entry.is_file()}
+OUTPUT_LINE = re.compile(r"^\s*(?:wrdata|write)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+
+
+def deck_outputs(deck_text, expect):
+    """The files that a deck writes by its wrdata and write commands, and the expected outputs."""
+    return sorted(set(OUTPUT_LINE.findall(deck_text)) | set(expect))
+
+
+def file_states(workdir, names):
+    states = {}
+    for name in names:
+        path = Path(workdir) / name
+        if path.is_file():
+            states[name] = (path.stat().st_mtime_ns, path.stat().st_size)
+    return states
 
 
 def cached_run(deck_text, stem, workdir, expect):
@@ -444,8 +456,10 @@ def cached_run(deck_text, stem, workdir, expect):
 
     One process runs a key at a time under a lock, so a second bench waits for the first rather
     than run the deck again. Only a run that passed every check of run_ngspice is stored: its log
-    and every file of workdir that the run wrote or changed, the deck aside. A reused run writes
-    its deck and those files into workdir, and a note, STEM.cached, that names the key.
+    and each file that its own wrdata or write commands name and that the run wrote or changed.
+    Other files of workdir are left alone, since another run may be writing them there at the
+    same time. A reused run writes its deck and those files into workdir, and a note,
+    STEM.cached, that names the key.
     """
     folder = cache_folder()
     try:
@@ -465,11 +479,11 @@ def cached_run(deck_text, stem, workdir, expect):
             with CACHE_COUNTS_LOCK:
                 CACHE_COUNTS["reused"] += 1
             return (workdir / f"{stem}.log").read_text(errors="replace")
-        before = folder_state(workdir)
+        outputs = [name for name in deck_outputs(deck_text, expect) if name not in (f"{stem}.sp", f"{stem}.log")]
+        before = file_states(workdir, outputs)
         log = run_ngspice(deck_text, stem, workdir, expect)
-        after = folder_state(workdir)
-        written = sorted(name for name, state in after.items()
-                         if before.get(name) != state and name not in (f"{stem}.sp", f"{stem}.log"))
+        after = file_states(workdir, outputs)
+        written = sorted(name for name, state in after.items() if before.get(name) != state)
         staging = Path(tempfile.mkdtemp(prefix="store_", dir=folder))
         shutil.copyfile(workdir / f"{stem}.log", staging / "ngspice.log")
         for name in written:

@@ -1,5 +1,6 @@
 """ngspice runner tests"""
 
+import json
 from pathlib import Path
 
 import numpy as np
@@ -333,3 +334,30 @@ def test_cache_key_refuses_a_relative_include(tmp_path):
     (tmp_path / "cells.sp").write_text(CELLS)
     with pytest.raises(spice.CacheKeyError, match="relative"):
         spice.cache_key(CELL_DECK.format(cells="cells.sp"), tmp_path, ())
+
+
+def test_cache_stores_only_the_runs_own_outputs(tmp_path, monkeypatch):
+    # Another run in the same folder writes its own file while this one runs
+    monkeypatch.setenv(spice.CACHE_ENV, str(tmp_path / "cache"))
+    folder = tmp_path / "shared"
+    run_ngspice = spice.run_ngspice
+
+    def beside(deck_text, stem, workdir, expect=(), report=None):
+        (Path(workdir) / "other.txt").write_text("half written by another run\n")
+        return run_ngspice(deck_text, stem, workdir, expect, report)
+
+    monkeypatch.setattr(spice, "run_ngspice", beside)
+    deck = cached_deck(tmp_path, 2.0)
+    spice.run(deck, "divide", folder, expect=["out.txt"])
+    [manifest] = (tmp_path / "cache").glob("*/*/manifest.json")
+    assert sorted(json.loads(manifest.read_text())["files"]) == ["ngspice.log", "out.txt"]
+    # A reuse in that folder leaves the other run's file as it is
+    (folder / "other.txt").write_text("whole\n")
+    spice.run(deck, "divide", folder, expect=["out.txt"])
+    assert (folder / "divide.cached").exists()
+    assert (folder / "other.txt").read_text() == "whole\n"
+
+
+def test_deck_outputs_reads_wrdata_and_write():
+    deck = "tran 1p 1n\nwrdata wave.txt v(a)\n  write state.raw\nprint v(a)\n"
+    assert spice.deck_outputs(deck, ["extra.txt"]) == ["extra.txt", "state.raw", "wave.txt"]

@@ -480,6 +480,8 @@ Every batch ngspice run goes through a run cache in `build/spice_cache` (`cached
 
 `signoff run` starts eight benches at a time on eight cores, and each runs one to four ngspice runs, so in the first half of the spec stage the machine runs two to three times oversubscribed and a bench's wall time is two to three times its CPU time. In the CI check of commit ff16bfc on this machine, the ring bench at tt and the model bench at every corner ran past their time-outs of 45 and 20 minutes, as the model bench at tt did in the landing check of that commit on the CI machine, and the model bench at tt ran past 20 minutes again in a check of commit af334f4 here, which was stopped then. The time-outs in `signoff/sdpll.toml` are watchdogs on wall time for a bench that hangs, and they are now 80 minutes for the ring bench and 40 for the model bench (note "Model and ring benches ran past their time-outs under load"). The architecture's CPU budgets stay the figures that are held, and the benches over them stay in `signoff/pending`.
 
+A CI check of commit 4a4f103 on this session's machine (fresh clone, empty HOME, 8 cores, nothing else running) took 89.4 minutes and ended SIGNOFF FAIL in the planted faults alone. Its spec stage (4578 s) ended OPEN, with every failed row on the pending list. The bleed fault's model run at tt then read back a file that the run cache had stored half-written, which commit 51c3a7e fixed (note "Run cache stored another run's half-written file"); no whole check was run after that fix. In that spec stage the ring bench took 3575, 3419 and 4061 s of CPU at tt, ss and ff (51 to 57 minutes of wall time), the model bench 1480, 1473 and 1426 s (24 to 25 minutes), the loop bench 2974 to 3713 s with its block fits from the cache (44 to 54 minutes), and the divider 803 to 1199 s. This machine gives a run about twice the CPU time of the machine of the check of commit 744c5de below, and on it the loop bench had taken 5374, 4556 and 5863 s in the check of commit ff16bfc, before the held mf and the cache.
+
 Each bench prints its own CPU time as `cpu_s`. The figures are from the CI check of commit 744c5de on a fresh clone with an empty HOME and 8 cores of this machine, against the budgets of the architecture. Five ring bench runs at the range crossings ran beside it at nice 19 (the lowest priority), so its times are a little long.
 
 | bench | budget a run | CPU a run (tt, ss, ff) | runs in CI |

@@ -1,0 +1,21 @@
+# Run cache stored another run's half-written file
+
+## What was seen
+
+The CI check of commit 4a4f103 on this session's machine passed its spec stage (SIGNOFF OPEN, every failed row pending) and then failed the planted bleed fault: the fault copy's model bench at tt_0v70_25c stopped with "the number of columns changed from 12 to 18 at row 8513" while it read a waveform back, so `clean_handover` gave no value there.
+
+## Cause
+
+The run cache stored with each run every file of its folder that changed while the run went on. The jitter estimate runs its two kick decks side by side in one folder, so each deck's entry also took the other's output file as it stood at that moment, half written. In the fault copy both decks were taken from the cache, and each copied its own file and the other's over the same names, so one file ended as a mix of two.
+
+## Fix
+
+A cached run stores only its log and the files that its own `wrdata` and `write` commands name, with the expected outputs (`deck_outputs` in `sdpll/spice.py`), and a reused run writes only those into its folder. A test has another run write a file in the same folder during a run, and checks that the entry leaves it out and that a reuse leaves it alone.
+
+## Runs
+
+The CI check of commit 4a4f103 (fresh clone, empty HOME, 8 cores), whose fault run's log is under build/signoff/sdpll/faults/bleed_wrong_rail of its clone. After the fix, the model bench was run at the three corners outside signoff with one cache, and then again on a copy with the bleed patch applied and the same cache (see the closing note of this change for the outcome).
+
+## Not covered
+
+No whole CI check was run after the fix. Two runs that write the same file name in one folder at the same time would still overwrite each other, with or without the cache; no bench does that.

@@ -191,4 +191,4 @@ The plan was reviewed before any circuit was designed, by working concrete cases
      - A fresh clone of commit bf1d29e took 95 minutes of CI on 8 cores, the loop bench its critical path at 55 to 72 CPU minutes a corner.
      - CI aim
      - The locked segment takes the lead segment's ring ratio in place of its own trial pass, the model bench runs its supply steps, edge noise and jitter estimate side by side, both benches fit the cell and pulses beside the ring, and the settling deck and the pulse deck leave out the bias's rail feeders (``doc/failures/loop-bench-ci-aim.md``). The loop bench takes its block fits from the model bench's runs through the run cache, which a planted fault's copy shares; the transistor decks hold mf through the start-up, so the lead segment's first 20 ns en-low pass stands without a correction (``doc/failures/loop-uic-filter-kick.md``). The matching issue added the bias's units and the mismatch runs, which took the ring bench from 18 to 28 to 33 CPU minutes a corner (``ring-cpu``).
-     - The README records CI's times (CPU time). The check of commit d7c6e9b took 58.4 minutes; the spec stage of the check of commit 744c5de took 49.1 minutes against 44.1. Under ``taskset -c 0,1`` a check of commit b8fad08 took 188.6 minutes and passed, against 100 (``ci-two-cores``).
+     - The README records CI's times (CPU time). The check of commit d7c6e9b took 58.4 minutes; the spec stage of the check of commit 744c5de took 49.1 minutes against 44.1. Under ``taskset -c 0,1`` a check of commit b8fad08 took 188.6 minutes and passed, against 100 (``ci-two-cores``). A check of commit 4a4f103 on a machine that gives about twice the CPU time took 89.4 minutes (spec stage 4578 s, OPEN) and failed in its faults stage on a cache fault, fixed after it (``doc/failures/run-cache-shared-folder.md``).

@@ -14,7 +14,7 @@ A cached run stores only its log and the files that its own `wrdata` and `write`
 
 ## Runs
 
-The CI check of commit 4a4f103 (fresh clone, empty HOME, 8 cores), whose fault run's log is under build/signoff/sdpll/faults/bleed_wrong_rail of its clone. After the fix, the model bench was run at the three corners outside signoff with one cache, and then again on a copy with the bleed patch applied and the same cache (see the closing note of this change for the outcome).
+The CI check of commit 4a4f103 (fresh clone, empty HOME, 8 cores), whose fault run's log is under build/signoff/sdpll/faults/bleed_wrong_rail of its clone. After the fix (commit afe3bc2's tree), the model bench was run at the three corners outside signoff on a fresh clone with one cache (0 mid-swing clamps at each corner, 1389 to 1567 s of wall time beside each other), and then on a second clone with the bleed patch applied and the same cache. There it took 42 of its 77 batch runs from the cache, the jitter's two kick decks among them, ran the 35 whose circuit holds the storage cell, and gave 12, 18 and 9 mid-swing clamps at tt, ss and ff in 324 to 357 s of wall time.
 
 ## Not covered
 

@@ -14,7 +14,9 @@ A cached run stores only its log and the files that its own `wrdata` and `write`
 
 ## Runs
 
-The CI check of commit 4a4f103 (fresh clone, empty HOME, 8 cores), whose fault run's log is under build/signoff/sdpll/faults/bleed_wrong_rail of its clone. After the fix (commit afe3bc2's tree), the model bench was run at the three corners outside signoff on a fresh clone with one cache (0 mid-swing clamps at each corner, 1389 to 1567 s of wall time beside each other), and then on a second clone with the bleed patch applied and the same cache. There it took 42 of its 77 batch runs from the cache, the jitter's two kick decks among them, ran the 35 whose circuit holds the storage cell, and gave 12, 18 and 9 mid-swing clamps at tt, ss and ff in 324 to 357 s of wall time.
+The CI check of commit 4a4f103 (fresh clone, empty HOME, 8 cores), whose fault run's log is under build/signoff/sdpll/faults/bleed_wrong_rail of its clone. After the fix (commit afe3bc2's tree), the model bench was run at the three corners outside signoff on a fresh clone with one cache (0 mid-swing clamps at each corner, 1485 to 1567 s of wall time side by side, beside a faults-only sign-off run), and then on a second clone with the bleed patch applied and the same cache. There it took 42 of its 77 batch runs from the cache, the jitter's two kick decks among them, ran the 35 whose circuit holds the storage cell, and gave 12, 18 and 9 mid-swing clamps at tt, ss and ff in 324 to 357 s of wall time.
+
+That faults-only run, `signoff run signoff/sdpll.toml --only faults` on the check's clone at commit afe3bc2 with its cache emptied and the Makefile's cache setting, ran each fault's bench first: the bleed fault's model bench gave 12 and 18 mid-swing clamps at tt and ss, the free fourth cell 59 divider miscounts at each corner, and the unlatched watchdog one failed logic check. It then began the clean rows, the ring bench among them, and was stopped before its verdict, with the bleed fault's ff run unfinished.
 
 ## Not covered
 

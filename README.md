@@ -476,9 +476,9 @@ The slow cold crossing now locks in band 10 with the slow corner, whose Kprop at
 
 ## CPU time
 
-Every batch ngspice run goes through a run cache in `build/spice_cache` (`cached_run` in `sdpll/spice.py`). Its key is the deck and what the deck reads: every line outside subcircuits, in the deck and in each file it includes, and of the subcircuits only those that the deck instantiates, directly or through another; comment lines are left out. A run whose key has already run, with every check of the runner passed, takes that run's log and output files, and its folder holds a note `STEM.cached` that names the key. ngspice gives the same output for the same deck at one thread, so a figure is the same either way. The loop bench thereby takes most of its block fits from the model bench at the same corner, and a planted fault's copy of the project (the Makefile points it at the same cache) runs again only the runs whose circuit the fault changes. One key runs at a time, under a lock, so a bench that asks for a run another bench is making waits for it. Each model and loop bench logs how many runs it took from the cache. `SDPLL_SPICE_CACHE=off` turns the cache off, and the interactive runs that report their progress (among them the loop's settling and transistor runs) never use it.
+Every batch ngspice run goes through a run cache in `build/spice_cache` (`cached_run` in `sdpll/spice.py`). Its key is the deck and what the deck reads: every line outside subcircuits, in the deck and in each file it includes, and of the subcircuits only those that the deck instantiates, directly or through another; comment lines are left out. A run whose key has already run, with every check of the runner passed, takes that run's log and the files that its own `wrdata` and `write` commands name, and its folder holds a note `STEM.cached` that names the key. ngspice gives the same output for the same deck at one thread, so a figure is the same either way. The loop bench thereby takes most of its block fits from the model bench at the same corner, and a planted fault's copy of the project (the Makefile points it at the same cache) runs again only the runs whose circuit the fault changes. One key runs at a time, under a lock, so a bench that asks for a run another bench is making waits for it. Each model and loop bench logs how many runs it took from the cache. `SDPLL_SPICE_CACHE=off` turns the cache off, and the interactive runs that report their progress (among them the loop's settling and transistor runs) never use it.
 
-`signoff run` starts eight benches at a time on eight cores, and each runs one to four ngspice runs, so in the first half of the spec stage the machine runs two to three times oversubscribed and a bench's wall time is two to three times its CPU time. In the CI check of commit ff16bfc on this machine, the ring bench at tt and the model bench at every corner ran past their time-outs of 45 and 20 minutes, as the model bench at tt did in the landing check of that commit on the CI machine, and the model bench at tt ran past 20 minutes again in a check of commit af334f4 here, which was stopped then. The time-outs in `signoff/sdpll.toml` are watchdogs on wall time for a bench that hangs, and they are now 80 minutes for the ring bench and 40 for the model bench (note "Model and ring benches ran past their time-outs under load"). The architecture's CPU budgets stay the figures that are held, and the benches over them stay in `signoff/pending`.
+`signoff run` starts eight benches at a time on eight cores, and each runs one to four ngspice runs, so in the first half of the spec stage the machine runs two to three times oversubscribed and a bench's wall time is two to three times its CPU time. In the CI check of commit ff16bfc on this machine, the ring bench at tt and the model bench at every corner ran past their time-outs of 45 and 20 minutes, as the model bench at tt did in the landing check of commit 192cc66 on the CI machine, and the model bench at tt ran past 20 minutes again in a check of commit af334f4 here, which was stopped then. The time-outs in `signoff/sdpll.toml` are watchdogs on wall time for a bench that hangs, and they are now 80 minutes for the ring bench and 40 for the model bench (note "Model and ring benches ran past their time-outs under load"). The architecture's CPU budgets stay the figures that are held, and the benches over them stay in `signoff/pending`.
 
 A CI check of commit 4a4f103 on this session's machine (fresh clone, empty HOME, 8 cores, nothing else running) took 89.4 minutes and ended SIGNOFF FAIL in the planted faults alone. Its spec stage (4578 s) ended OPEN, with every failed row on the pending list. The bleed fault's model run at tt then read back a file that the run cache had stored half-written, which commit 51c3a7e fixed (note "Run cache stored another run's half-written file"); no whole check was run after that fix. In that spec stage the ring bench took 3575, 3419 and 4061 s of CPU at tt, ss and ff (51 to 57 minutes of wall time), the model bench 1480, 1473 and 1426 s (24 to 25 minutes), the loop bench 2974 to 3713 s with its block fits from the cache (44 to 54 minutes), and the divider 803 to 1199 s. This machine gives a run about twice the CPU time of the machine of the check of commit 744c5de below, and on it the loop bench had taken 5374, 4556 and 5863 s in the check of commit ff16bfc, before the held mf and the cache.
 

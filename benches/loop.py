@@ -409,7 +409,7 @@ def mf_hold(level):
     the filter's 64 us, and the transistor ring ran 7840 ppm faster than the fitted ring. Held to
     its operating point until the start-up has passed, mf stays there, as PRESET's bypass leaves
     it in the product, and the ring runs 415 ppm off (note "Transistor segments start with mf
-    kicked by about 1 mV"). Open, the switch leaks 1 fA a mV.
+    kicked by about 1 mV"). Open, the switch leaks 1 aA a mV.
     """
     return (f"Vmf_hold mf_hold 0 {level:.6f}\n"
             "Smf_hold xdut.xbias.mf mf_hold mf_hold_on 0 mf_hold_switch\n"

@@ -10,7 +10,7 @@ The transistor decks start with `uic`. Nodes whose capacitance is mostly the dev
 
 ## Fix
 
-The transistor deck now holds mf at its operating point, the `.ic` value from the bias solved alone, through a switch of 1 Ohm that opens at 2 ns (`mf_hold` in `benches/loop.py`), which is the start-up that the en-low pass already leaves out of its period check. The product does the same with PRESET's bypass, which ties mf to m until it has settled. Open, the switch leaks 1 fA a mV.
+The transistor deck now holds mf at its operating point, the `.ic` value from the bias solved alone, through a switch of 1 Ohm that opens at 2 ns (`mf_hold` in `benches/loop.py`), which is the start-up that the en-low pass already leaves out of its period check. The product does the same with PRESET's bypass, which ties mf to m until it has settled. Open, the switch leaks 1 aA a mV.
 
 In 24 ns en-low passes from the fitted ring's code for 4.0 GHz (schematic, outside signoff, fits of this commit's loop bench), mf then stayed within 2 uV of its start at tt_0v70_25c and within 27 uV at ss_0v665_125c, and the transistor ring ran 415, 749 and 358 ppm off the fitted ring at tt, ss and ff, against 7840 ppm at tt without the hold. Its fb periods were flat within 1 ps from the first at tt and ff. At ss the first period was 14 ps long and the third on within 0.3 ps, because the core's m still settles there for about 20 ns, and mf follows it only through Rfilt.
 
